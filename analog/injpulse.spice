@@ -1,0 +1,42 @@
+.subckt injpulse vdd vss ref inj_en inj sclk
+
+* input buffer
+xm1 rb ref vss vss sg13_lv_nmos w=0.5u l=0.13u $ small load on the reference line
+xm2 rb ref vdd vdd sg13_lv_pmos w=1u l=0.13u $ balanced edges
+xm3 r rb vss vss sg13_lv_nmos w=1u l=0.13u $ drives both gate inputs
+xm4 r rb vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced edges
+
+* width delay line
+xm5 d1 rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
+xm6 d1 rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, four gate delays set the width
+xm7 d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
+xm8 d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, four gate delays set the width
+xm9 d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
+xm10 d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, four gate delays set the width
+xm11 d d3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ sharp edge ends the pulse
+xm12 d d3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ sharp edge ends the pulse
+
+* injection gate
+xm13 g r s1 vss sg13_lv_nmos w=1.5u l=0.13u $ ref on top of the stack for the fastest start
+xm14 s1 d s2 vss sg13_lv_nmos w=1.5u l=0.13u $ three-high stack
+xm15 s2 inj_en vss vss sg13_lv_nmos w=1.5u l=0.13u $ three-high stack
+xm16 g r vdd vdd sg13_lv_pmos w=1u l=0.13u $ pull-up only restores between pulses
+xm17 g d vdd vdd sg13_lv_pmos w=1u l=0.13u $ ends the pulse
+xm18 g inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ holds inj low when disabled
+xm19 inj g vss vss sg13_lv_nmos w=1u l=0.13u $ switch gate is about 2 fF
+xm20 inj g vdd vdd sg13_lv_pmos w=2u l=0.13u $ switch gate is about 2 fF
+
+* sampler clock replica
+xm21 gr r s3 vss sg13_lv_nmos w=1.5u l=0.13u $ same as xm13
+xm22 s3 vdd s4 vss sg13_lv_nmos w=1.5u l=0.13u $ same as xm14, held on
+xm23 s4 vdd vss vss sg13_lv_nmos w=1.5u l=0.13u $ same as xm15, held on
+xm24 gr r vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as xm16
+xm25 gr vdd vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as xm17, held off
+xm26 gr vdd vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as xm18, held off
+xm27 sclk gr vss vss sg13_lv_nmos w=1u l=0.13u $ same as xm19
+xm28 sclk gr vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ narrower than xm20, so the sampler clocks slow the rise onto the no-correction instant
+
+* wiring
+cw1 inj vss {3f*wire_scale}
+cw2 sclk vss {4f*wire_scale}
+.ends

@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors at one corner, run by signoff as the bench `loop`."""
+
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = 50e6
+RATIO = 8
+TARGET_HZ = RATIO * REFERENCE
+PRESET_OFFSET = 2
+PHASE_ERROR = 200e-12
+RUN = 1e-6
+MAX_STEP = 20e-12
+FIRST_CODE = 2400
+SETTLE = 30e-9
+STROBE = 45e-9
+CHARACTERISE_STOP = 47e-9
+GUESS_EXPONENT = 0.7
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.name = environment("SIGNOFF_CORNER")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                fail(f"{path} is missing")
+
+
+def code_lines(code):
+    """DAC pin levels for a code: thermometer then binary, active low."""
+    thermometer = [index < code >> 6 for index in range(63)]
+    binary = [bool(code >> bit & 1) for bit in range(6)]
+    return thermometer + binary
+
+
+def line_names():
+    return [f"therm_n{index}" for index in range(63)] + [f"bin_n{bit}" for bit in range(6)]
+
+
+def dut_line():
+    outputs = " ".join(f"clk_out{index}" for index in range(8))
+    return ("xdut vdd 0 en trim3 trim2 trim1 trim0 ref inj_en ratio3 ratio2 ratio1 ratio0 load\n+ "
+            + " ".join(line_names()) + "\n+ " + outputs
+            + " div early crossing bg_ready reg_ready ring_multiplier\n")
+
+
+def common_deck(corner, first_edge):
+    loads = "".join(f"cload{index} clk_out{index} 0 50f\n" for index in range(8))
+    return f"""* ring multiplier loop at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT}/analog/ring_multiplier.spice
+.option method=trap
+
+* supply and straps
+vsup vdd 0 {{vdd}}
+ren en vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rratio3 ratio3 vdd 1k
+rratio2 ratio2 0 1k
+rratio1 ratio1 0 1k
+rratio0 ratio0 0 1k
+rload load 0 1k
+rinj inj_en vdd 1k
+
+* reference through its driver impedance
+vref refsource 0 pulse(0 {{vdd}} {first_edge} 50p 50p {0.5 / REFERENCE - 50e-12} {1 / REFERENCE})
+rref refsource ref 200
+
+* dut and loads
+{dut_line()}{loads}
+* ring kick, the same in every run
+.ic v(xdut.p0)=0.7 v(xdut.n0)=0.2
+"""
+
+
+def static_code(code):
+    lines = []
+    for name, active in zip(line_names(), code_lines(code)):
+        lines.append(f"r{name} {name} {'0' if active else 'vdd'} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def logic(preset, load_end):
+    """The tracking logic in d_cosim, holding the preset until load_end."""
+    straps = "".join(f"rpreset{bit} load_code{bit} {'vdd' if preset >> bit & 1 else '0'} 1k\n"
+                     for bit in range(12))
+    straps += "".join(f"rgain{bit} gain{bit} 0 1k\n" for bit in range(3))
+    # the bridges show their reset state during the operating point, so the DAC
+    # lines are held at the preset there to start the bias nodes where the
+    # static deck starts them
+    straps += "".join(f".ic v({name})={{{'0' if active else 'vdd'}}}\n"
+                      for name, active in zip(line_names(), code_lines(preset)))
+    return f""".param logic_release=0.5n logic_load_end={load_end}
+.include {ROOT}/benches/logic_cosim.inc
+{straps}"""
+
+
+def run_ngspice(corner, name, deck):
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.folder / f"{name}.log"
+    started = clock.time()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error|d_cosim failed", text, re.IGNORECASE | re.MULTILINE):
+        fail(f"ngspice failed on {name}, see {log}")
+    return text, clock.time() - started
+
+
+def prepare(corner):
+    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (corner.folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(lines) + "\n")
+    library = ROOT / "build" / "rtl" / "loop_logic.so"
+    if not library.is_file():
+        fail(f"{library} is missing, run make first")
+    link = corner.folder / "loop_logic.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(library)
+
+
+# characterisation
+
+def free_running(corner, name, section):
+    """Ring frequency with the reference idle until STROBE, and the sclk delay."""
+    deck = common_deck(corner, STROBE) + section + f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {CHARACTERISE_STOP} 0 {MAX_STEP}
+wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
+.endc
+.end
+"""
+    _, seconds = run_ngspice(corner, name, deck)
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    time = data["time"]
+    stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
+    rising = measure.crossings(time, stage, 0.0, 1)
+    window = rising[(rising > SETTLE) & (rising < STROBE)]
+    if len(window) < 4:
+        fail(f"{name}: the ring made {len(window)} cycles between {SETTLE} and {STROBE} s")
+    frequency = (len(window) - 1) / (window[-1] - window[0])
+    reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1)
+    if len(reference) != 1:
+        fail(f"{name}: expected one reference edge, found {len(reference)}")
+    strobe = measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, 1)
+    strobe = strobe[strobe > reference[0]]
+    if len(strobe) == 0:
+        fail(f"{name}: no sclk edge after the reference edge")
+    return {"frequency": frequency, "rising": window, "sclk_delay": strobe[0] - reference[0],
+            "seconds": seconds}
+
+
+def characterise(corner):
+    """Target code from a power-law secant over two static runs, then the preset deck.
+
+    The third run is the loop deck itself with the reference idle, so it also
+    gives the ring's phase at the first reference edge of the loop run.
+    """
+    first = free_running(corner, "free_first", static_code(FIRST_CODE))
+    guess = FIRST_CODE * (TARGET_HZ / first["frequency"]) ** (1 / GUESS_EXPONENT)
+    second_code = int(round(min(max(guess, 64), 4031)))
+    if second_code == FIRST_CODE:
+        second_code += 64
+    second = free_running(corner, "free_second", static_code(second_code))
+    exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / FIRST_CODE)
+    if not 0.1 < exponent < 3:
+        fail(f"frequency against code has an exponent of {exponent:.2f}")
+    estimate = second_code * (TARGET_HZ / second["frequency"]) ** (1 / exponent)
+    preset = int(round(estimate)) + PRESET_OFFSET
+    if not 1 <= preset <= 4094:
+        fail(f"the preset code {preset} is out of range")
+    third = free_running(corner, "free_preset", logic(preset, STROBE + 5e-9))
+    if preset != second_code:
+        exponent = np.log(third["frequency"] / second["frequency"]) / np.log(preset / second_code)
+    target = preset * (TARGET_HZ / third["frequency"]) ** (1 / exponent)
+    seconds = first["seconds"] + second["seconds"] + third["seconds"]
+    print(f"characterisation: code {FIRST_CODE} runs at {first['frequency'] / 1e6:.3f} MHz, "
+          f"code {second_code} at {second['frequency'] / 1e6:.3f} MHz, preset {preset} at "
+          f"{third['frequency'] / 1e6:.3f} MHz, target code {target:.2f}, "
+          f"sclk {third['sclk_delay'] * 1e12:.1f} ps after ref, {seconds:.0f} s")
+    return {"target": target, "preset": preset, "free": third}
+
+
+# closed loop
+
+def first_reference_edge(free):
+    """Reference edge that puts sclk PHASE_ERROR ahead of a rising stage-0 crossing.
+
+    The loop deck is the free-running preset deck up to this edge, so the
+    ring's crossings there are known from that run.
+    """
+    for crossing in free["rising"]:
+        edge = crossing - PHASE_ERROR - free["sclk_delay"]
+        if edge > SETTLE:
+            return edge
+    fail("no stage-0 crossing late enough for the first reference edge")
+
+
+def closed_loop(corner, character):
+    first_edge = first_reference_edge(character["free"])
+    saved = ["v(ref)", "v(xdut.sclk)", "v(xdut.p0)", "v(xdut.n0)", "v(clk_out0)", "v(early)",
+             "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
+    deck = common_deck(corner, first_edge) + logic(character["preset"], first_edge + 5e-9)
+    deck += f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(saved)}
+tran 5p {RUN} 0 {MAX_STEP}
+wrdata loop.txt {' '.join(saved)}
+let points = length(time)
+echo "time points: $&points"
+.endc
+.end
+"""
+    log, seconds = run_ngspice(corner, "loop", deck)
+    found = re.search(r"time points: (\d+)", log)
+    if not found:
+        fail("the loop run printed no point count")
+    return {"first_edge": first_edge, "points": int(found.group(1)), "seconds": seconds}
+
+
+def device_count(corner):
+    """Kit transistors in the loop deck, counted through the hierarchy."""
+    text = corner.netlist.read_text() + (ROOT / "analog" / "ring_multiplier.spice").read_text()
+    lines, body = [], {}
+    for raw in text.replace("\n+", " ").splitlines():
+        lines.append(raw.split("$")[0].split())
+    current = None
+    for fields in lines:
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            current = fields[1].lower()
+            body[current] = []
+        elif fields[0].lower().startswith(".ends"):
+            current = None
+        elif current and fields[0][0].lower() == "x":
+            body[current].append([field for field in fields if "=" not in field][-1].lower())
+
+    def count(name):
+        return sum(1 if child.startswith("sg13_lv_") else count(child) for child in body.get(name, []))
+
+    if "ring_multiplier" not in body:
+        fail("ring_multiplier is not in the netlist")
+    return count("ring_multiplier")
+
+
+def evaluate(corner, character, run):
+    data = measure.read_wrdata(corner.folder / "loop.txt")
+    time = data["time"]
+    half = corner.vdd / 2
+    reference = measure.crossings(time, data["v(ref)"], half, 1)
+    if len(reference) < 3:
+        fail(f"only {len(reference)} reference edges in the loop run")
+    stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
+    ring_rising = measure.crossings(time, stage, 0.0, 1)
+    stage_crossings = measure.crossings(time, stage, 0.0, 0)
+    strobes = measure.crossings(time, data["v(xdut.sclk)"], half, 1)
+
+    cycles = len(reference) - 1
+    counts = measure.counts_per_cycle(reference, ring_rising)
+    strobe_in_cycle = [strobes[(strobes >= reference[k]) & (strobes < reference[k + 1])] for k in range(cycles)]
+    if any(len(found) != 1 for found in strobe_in_cycle):
+        fail("each reference cycle must hold exactly one sclk edge")
+    strobe_times = np.array([found[0] for found in strobe_in_cycle])
+    errors = measure.nearest_offsets(strobe_times, stage_crossings)
+    middle = reference[:-1] + 0.5 / REFERENCE
+    codes = measure.codes_from_bits([measure.sample(time, data[f"v(code{bit})"], middle) for bit in range(12)], half)
+    early = measure.sample(time, data["v(early)"], middle) > half
+    crossing = measure.sample(time, data["v(crossing)"], middle) > half
+    decisions = (early ^ crossing).astype(int)
+
+    held, reason = measure.lock_cycles(counts, errors, codes, decisions, RATIO,
+                                       character["target"], character["preset"])
+    window = held if held >= 10 else min(20, cycles)
+    start = reference[cycles - window]
+    stop = reference[cycles]
+    spur = measure.spur_dbc(time, data["v(clk_out0)"], start, window, REFERENCE, RATIO)
+    power = measure.mean_power(time, data["i(vsup)"], corner.vdd, start, stop)
+
+    for k in range(cycles):
+        print(f"cycle {k:2d}: ring cycles {counts[k]}, phase error {errors[k] * 1e12:7.1f} ps, "
+              f"code {codes[k]}, early {int(early[k])}, crossing {int(crossing[k])}")
+    if reason:
+        print(f"no lock counted: {reason}")
+    if held < 10:
+        print(f"spur and power taken over the last {window} cycles, as fewer than 10 were held")
+    return held, spur, power * 1e3
+
+
+def main():
+    corner = Corner()
+    prepare(corner)
+    started = clock.time()
+    character = characterise(corner)
+    run = closed_loop(corner, character)
+    held, spur, power = evaluate(corner, character, run)
+    print(f"loop run: {run['seconds']:.0f} s, whole bench {clock.time() - started:.0f} s, "
+          f"preset code {character['preset']}, first reference edge {run['first_edge'] * 1e9:.3f} ns")
+    print(f"lock_cycles = {held}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"devices = {device_count(corner)}")
+    print(f"time_points = {run['points']}")
+
+
+if __name__ == "__main__":
+    main()

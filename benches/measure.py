@@ -1,0 +1,133 @@
+"""Measurements of the closed loop, from ngspice waveforms."""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: no vector names in the first line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def crossings(time, value, level, direction=0):
+    """Interpolated times at which value crosses level (1 rising, -1 falling, 0 both)."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def counts_per_cycle(ref_edges, edges):
+    """Edges that fall in each reference cycle [ref_k, ref_k+1)."""
+    return np.diff(np.searchsorted(edges, ref_edges, side="left"))
+
+
+def nearest_offsets(strobes, events):
+    """For each strobe, the nearest event's time minus the strobe's (positive: event late)."""
+    if len(events) == 0:
+        raise MeasureError("no events to compare with the strobes")
+    index = np.clip(np.searchsorted(events, strobes), 1, len(events) - 1)
+    before, after = events[index - 1], events[index]
+    nearest = np.where(strobes - before <= after - strobes, before, after)
+    return nearest - strobes
+
+
+def sample(time, value, instants):
+    return np.interp(instants, time, value)
+
+
+def codes_from_bits(bits, threshold):
+    """Integer code from analog bit waveforms sampled at the same instants, bit 0 first."""
+    code = np.zeros(len(bits[0]), dtype=int)
+    for weight, bit in enumerate(bits):
+        code += (np.asarray(bit) > threshold).astype(int) << weight
+    return code
+
+
+def lock_cycles(counts, errors, codes, decisions, ratio, target, start_code,
+                error_limit=50e-12, code_limit=2.0):
+    """Reference cycles held in lock, counted back from the last one.
+
+    A cycle is held when the ring makes exactly `ratio` cycles in it, the sampled
+    phase error is within error_limit and the code within code_limit of target.
+    The count is zero unless the code first moved towards the target and both
+    decision signs occur among the held cycles, because a preset near the target
+    would otherwise pass with the tracking dead or reversed.
+    Returns the count and the reason for a zero.
+    """
+    lengths = {len(counts), len(errors), len(codes), len(decisions)}
+    if len(lengths) != 1:
+        raise MeasureError(f"per-cycle arrays differ in length: {sorted(lengths)}")
+    held = 0
+    for count, error, code in zip(counts[::-1], errors[::-1], codes[::-1]):
+        if count != ratio or abs(error) > error_limit or abs(code - target) > code_limit:
+            break
+        held += 1
+    if held == 0:
+        return 0, "the last cycle is not in lock"
+
+    moved = np.nonzero(np.asarray(codes) != start_code)[0]
+    if len(moved) == 0:
+        return 0, "the code never moved"
+    first = codes[moved[0]]
+    if abs(first - target) >= abs(start_code - target):
+        return 0, f"the code first moved away from the target ({start_code} to {first})"
+
+    signs = set(np.asarray(decisions)[len(decisions) - held:].tolist())
+    if signs != {0, 1}:
+        return 0, "the decisions are one-sided in the held cycles"
+    return held, ""
+
+
+def spur_dbc(time, value, start, cycles, reference, ratio, points_per_cycle=4096):
+    """Larger reference spur of one output phase, in dB against the carrier.
+
+    The window is a whole number of reference cycles, so carrier and spurs fall
+    on exact bins and no window function is needed.
+    """
+    if cycles < 2:
+        raise MeasureError("the spectrum needs at least two reference cycles")
+    period = 1.0 / reference
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError("the spectrum window lies outside the waveform")
+    grid = start + np.arange(cycles * points_per_cycle) * (period / points_per_cycle)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, value)))
+    carrier = spectrum[ratio * cycles]
+    spur = max(spectrum[(ratio - 1) * cycles], spectrum[(ratio + 1) * cycles])
+    if carrier <= 0:
+        raise MeasureError("no carrier in the spectrum")
+    return 20 * np.log10(max(spur, 1e-300) / carrier)
+
+
+def mean_power(time, current, supply, start, stop):
+    """Mean power delivered by a supply whose branch current is `current`."""
+    if start < time[0] or stop > time[-1] * (1 + 1e-12) or stop <= start:
+        raise MeasureError("the power window lies outside the waveform")
+    grid = np.linspace(start, stop, 20001)
+    return -supply * np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)

@@ -1,0 +1,54 @@
+regulator start-up on the bandgap, output voltage, line and load regulation
+
+* options
+.option method=trap
+
+* sources
+* ramp, nominal until 6 us, 1.14 V from 6.5 us, 1.26 V from 9 us, nominal from 11.5 us
+vsup vdd 0 pwl 0 0 1u {vdd} 6u {vdd} 6.5u 1.14 8.5u 1.14 9u 1.26 11u 1.26 11.5u {vdd}
+vground vss 0 0
+
+* enable and trim 1000, tied to the supply through the logic's output impedance
+ren vdd en 1k
+rtrim3 vdd trim3 1k
+rtrim2 vss trim2 1k
+rtrim1 vss trim1 1k
+rtrim0 vss trim0 1k
+
+* bias source and its idac load
+xbandgap vdd vss en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat bandgap_ready bandgap
+xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=60
+
+* dut
+xregulator vdd vss en ibias_reg intat vreg ready regulator
+
+* load: nmos mirror 1:10, 0.5 mA, 0.4 mA from 12 us, 2 mA from 14.5 us
+iref vss load_gate pwl 0 45u 12u 45u 12.1u 36u 14.5u 36u 14.6u 199u
+xload_ref load_gate load_gate vss vss sg13_lv_nmos w=2u l=0.5u
+vload vreg load_drain 0
+xload load_drain load_gate vss vss sg13_lv_nmos w=2u l=0.5u m=10
+cready ready vss 5f
+
+* measures
+.control
+set num_threads=1
+tran 1n 17u 0 2n
+
+* uniform 1 ns grid, so averages and maxima replace measures that could fail
+linearize v(ready) v(vreg) i(vload)
+let low = v(ready) lt 0.6
+let start = low*time
+let ready_us = vecmax(start[0,5000])*1e6
+let vreg_v = mean(v(vreg)[5000,6000])
+let line_mv = abs(mean(v(vreg)[10000,11000]) - mean(v(vreg)[7500,8500]))*1000
+let load_mv = (mean(v(vreg)[13500,14500]) - mean(v(vreg)[16000,17000]))*1000
+let light_ma = mean(i(vload)[13500,14500])*1000
+let heavy_ma = mean(i(vload)[16000,17000])*1000
+echo "load currents in mA: $&light_ma and $&heavy_ma"
+echo "vreg_v = $&vreg_v"
+echo "ready_us = $&ready_us"
+echo "line_mv = $&line_mv"
+echo "load_mv = $&load_mv"
+.endc
+
+.end

@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+REFERENCE = 50e6
+RATIO = 8
+
+
+def modulated_square(beta, cycles=20, step=2e-12):
+    time = np.arange(0, cycles / REFERENCE + step / 2, step)
+    phase = 2 * np.pi * RATIO * REFERENCE * time + beta * np.sin(2 * np.pi * REFERENCE * time)
+    return time, 0.6 + 0.6 * np.tanh(4 * np.sin(phase))
+
+
+# spur
+
+@pytest.mark.parametrize("beta", [0.02, 0.04])
+def test_spur_of_phase_modulation(beta):
+    time, value = modulated_square(beta)
+    spur = measure.spur_dbc(time, value, 0.0, 20, REFERENCE, RATIO)
+    assert spur == pytest.approx(20 * np.log10(beta / 2), abs=0.3)
+
+
+def test_spur_takes_the_larger_side_in_both_orders():
+    time = np.arange(0, 20 / REFERENCE + 2.5e-12, 5e-12)
+    carrier = 2 * np.pi * RATIO * REFERENCE * time
+    offset = 2 * np.pi * REFERENCE * time
+    for upper, lower in [(0.01, 0.003), (0.003, 0.01)]:
+        value = np.sin(carrier) + upper * np.sin(carrier + offset) + lower * np.sin(carrier - offset)
+        spur = measure.spur_dbc(time, value, 0.0, 20, REFERENCE, RATIO)
+        assert spur == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_window_outside_fails():
+    time, value = modulated_square(0.02, cycles=5)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(time, value, 0.0, 10, REFERENCE, RATIO)
+
+
+# edges and phase
+
+def test_crossings_directions():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.cos(2 * np.pi * 1e9 * time)
+    rising = measure.crossings(time, value, 0.0, 1)
+    falling = measure.crossings(time, value, 0.0, -1)
+    assert rising[0] == pytest.approx(0.75e-9, abs=1e-13)
+    assert falling[0] == pytest.approx(0.25e-9, abs=1e-13)
+    assert len(measure.crossings(time, value, 0.0)) == len(rising) + len(falling)
+
+
+def test_counts_and_offsets():
+    ref_edges = np.array([0.0, 20e-9, 40e-9])
+    edges = np.concatenate([np.arange(8) * 2.5e-9 + 1e-10, 20e-9 + np.arange(9) * 2.2e-9])
+    assert list(measure.counts_per_cycle(ref_edges, edges)) == [8, 9]
+    offsets = measure.nearest_offsets(np.array([1.0e-9, 5.0e-9]), np.array([0.8e-9, 5.3e-9, 9e-9]))
+    assert offsets == pytest.approx([-0.2e-9, 0.3e-9])
+
+
+def test_codes_from_bits():
+    bits = [np.array([0.0, 1.2]), np.array([1.2, 0.0]), np.array([1.2, 1.2])]
+    assert list(measure.codes_from_bits(bits, 0.6)) == [6, 5]
+
+
+# lock count
+
+def lock_case(codes, decisions, errors=None, counts=None):
+    cycles = len(codes)
+    errors = np.zeros(cycles) if errors is None else np.asarray(errors)
+    counts = np.full(cycles, RATIO) if counts is None else np.asarray(counts)
+    return measure.lock_cycles(counts, errors, np.asarray(codes), np.asarray(decisions),
+                               RATIO, target=2400.2, start_code=2402)
+
+
+def test_lock_counts_back_from_the_end():
+    codes = [2402] * 5 + [2401] * 5 + [2400, 2401] * 10
+    decisions = [1] * 10 + [0, 1] * 10
+    errors = [300e-12] * 3 + [10e-12] * 27
+    held, reason = lock_case(codes, decisions, errors)
+    assert (held, reason) == (27, "")
+
+
+def test_lock_breaks_on_a_wrong_count_or_error():
+    codes = [2401] * 30
+    decisions = [0, 1] * 15
+    counts = [RATIO] * 30
+    counts[24] = RATIO + 1
+    assert lock_case(codes, decisions, counts=counts)[0] == 5
+    errors = [0.0] * 30
+    errors[20] = -60e-12
+    assert lock_case(codes, decisions, errors=errors)[0] == 9
+
+
+def test_lock_refuses_dead_or_reversed_tracking():
+    assert lock_case([2402] * 30, [1] * 30)[0] == 0
+    assert lock_case([2402] * 30, [0, 1] * 15)[0] == 0
+    assert lock_case([2403] * 5 + [2402] * 25, [0, 1] * 15)[0] == 0
+    assert lock_case([2401] * 30, [1] * 30)[0] == 0
+
+
+def test_lock_arrays_of_unequal_length_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.lock_cycles(np.full(3, RATIO), np.zeros(2), np.zeros(3), np.zeros(3), RATIO, 0, 0)
+
+
+# power and files
+
+def test_mean_power():
+    time = np.linspace(0, 1e-6, 1001)
+    current = -1e-3 * (1 + np.sin(2 * np.pi * 10e6 * time))
+    assert measure.mean_power(time, current, 1.2, 0, 1e-6) == pytest.approx(1.2e-3, rel=1e-3)
+
+
+def test_wrdata_reads_and_refuses_garbage(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    data = measure.read_wrdata(good)
+    assert list(data["v(b)"]) == [2.0, 4.0]
+    for text in ["", "time v(a)\n0 1\n", "time v(a)\n0 1\n1e-9 x\n", "time v(a)\n0 1\n1e-9\n",
+                 "time v(a)\n1e-9 1\n0 2\n"]:
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_wrdata(bad)
+    with pytest.raises(OSError):
+        measure.read_wrdata(tmp_path / "missing.txt")

@@ -1,0 +1,60 @@
+# Eight-phase injection-locked ring multiplier on IHP SG13G2
+
+This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on IHP SG13G2. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45° apart, 400 MHz at N = 8, from a 1.2 V supply over -40 to 125 °C on the low-voltage devices.
+
+The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, run from a PT-counteracting regulator and tuned by a 12-bit segmented PMOS current DAC. Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
+
+## Block diagram
+
+```
+                 vdd 1.2 V
+                    │
+  en ──▶ bandgap ──▶ regulator ── vreg ──────────────┐
+            │ ibias_dac                              ▼
+            ▼                                 ┌────────────┐ p[3:0] n[3:0] ┌──────────┐
+  logic ─ therm_n, bin_n ─▶ idac ── iosc ───▶ │    ring    │──────────────▶│ outbuf×8 │──▶ clk_out[7:0]
+    ▲                                         └────────────┘               └──────────┘
+    │                                       inj ▲       │ p0/n0, p2/n2          │ clk_out0
+    │                             ┌─────────┐   │       ▼                       ▼
+    │              ref ──────────▶│injpulse │───┘  ┌──────────┐           ┌─────────┐
+    │                             └─────────┘─sclk▶│sampler×2 │           │ divider │──▶ div
+    │                                              └──────────┘           └─────────┘
+    └──────────────────────────────── early, crossing ◀┘
+```
+
+| block | file | function |
+|---|---|---|
+| bandgap | `analog/bandgap.spice` | current-mode bandgap, DAC and regulator bias, NTAT trim current, ready |
+| regulator | `analog/regulator.spice` | PT-counteracting ring rail after Kavala et al., equation 5 |
+| idac | `analog/idac.spice` | 63 thermometer cells of 64 units and six binary cells, active-low lines |
+| ring | `analog/ring.spice` | four differential starved stages, injection switch on stage 0 |
+| injpulse | `analog/injpulse.spice` | injection pulse and the sampler clock sclk |
+| sampler | `analog/sampler.spice` | StrongARM sense amplifier with a latch |
+| divider | `analog/divider.spice` | loadable TSPC divide-by-N with retimed load |
+| outbuf | `analog/outbuf.spice` | level shifter from the vreg swing to vdd and driver |
+| level above | `analog/ring_multiplier.spice` | the blocks wired as in the loop, with equal ring loads |
+| tracking logic | `rtl/tracker.sv`, `rtl/dac_decode.sv`, `rtl/loop_logic.sv` | integrator and DAC decode, run in the loop deck through d_cosim |
+
+Each block has a design page under `doc/`, and each design failure met on the way has a note under `doc/failures/`.
+
+## Results
+
+RESULTS
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
+
+## Use
+
+The closed loop on transistors at the typical corner (about 25 minutes on one thread):
+
+```
+make loop
+```
+
+The tests and the whole sign-off:
+
+```
+make test
+```
