@@ -1,10 +1,10 @@
 .subckt injpulse vdd vss ref inj_en inj sclk
 
 * input buffer
-xm1 rb ref vss vss sg13_lv_nmos w=0.5u l=0.13u $ small load on the reference line
-xm2 rb ref vdd vdd sg13_lv_pmos w=1u l=0.13u $ balanced edges
-xm3 r rb vss vss sg13_lv_nmos w=1u l=0.13u $ drives both gate inputs
-xm4 r rb vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced edges
+xm1 rb ref vss vss sg13_lv_nmos w=1u l=0.13u $ small load on the reference line
+xm2 rb ref vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced edges
+xm3 r rb vss vss sg13_lv_nmos w=2u l=0.13u $ drives both gate inputs
+xm4 r rb vdd vdd sg13_lv_pmos w=4u l=0.13u $ balanced edges
 
 * width delay line
 xm5 d1 rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
@@ -27,14 +27,12 @@ xm19 inj g vss vss sg13_lv_nmos w=1u l=0.13u $ switch gate is about 2 fF
 xm20 inj g vdd vdd sg13_lv_pmos w=2u l=0.13u $ switch gate is about 2 fF
 
 * sampler clock replica
-xm21 gr r s3 vss sg13_lv_nmos w=1.5u l=0.13u $ same as xm13
-xm22 s3 vdd s4 vss sg13_lv_nmos w=1.5u l=0.13u $ same as xm14, held on
-xm23 s4 vdd vss vss sg13_lv_nmos w=1.5u l=0.13u $ same as xm15, held on
-xm24 gr r vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as xm16
-xm25 gr vdd vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as xm17, held off
-xm26 gr vdd vdd vdd sg13_lv_pmos w=1u l=0.13u $ same as xm18, held off
-xm27 sclk gr vss vss sg13_lv_nmos w=1u l=0.13u $ same as xm19
-xm28 sclk gr vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ narrower than xm20, so the sampler clocks slow the rise onto the no-correction instant
+xm21 sclk r s3 vss sg13_lv_nmos w=6u l=0.13u $ same as xm13
+xm22 s3 vdd s4 vss sg13_lv_nmos w=6u l=0.13u $ same as xm14, held on
+xm23 s4 vdd vss vss sg13_lv_nmos w=6u l=0.13u $ same as xm15, held on
+xm24 sclk r vdd vdd sg13_lv_pmos w=4u l=0.13u $ same as xm16
+xm25 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ same as xm17, held off
+xm26 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ same as xm18, held off
 
 * wiring
 cw1 inj vss {3f*wire_scale}

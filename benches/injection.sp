@@ -1,7 +1,7 @@
-injection no-correction instant against the sampler clock
+injection no-correction instant against the effective sampling instant
 
 .option method=trap
-.param tfirst=14n
+.param tfirst=8n
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -67,13 +67,15 @@ xml2 early_l early vdd vdd sg13_lv_pmos w=1u l=0.13u
 xml3 crossing_l crossing vss vss sg13_lv_nmos w=0.5u l=0.13u
 xml4 crossing_l crossing vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-.ic v(p0)=0.9 v(n0)=0 v(p1)=0 v(n1)=0.9 v(p2)=0.9 v(n2)=0 v(p3)=0 v(n3)=0.9
+.ic v(p0)=0.9 v(n0)=0 v(p1)=0.9 v(n1)=0 v(p2)=0.9 v(n2)=0 v(p3)=0.9 v(n3)=0
 
 .control
 set num_threads=1
 set cycles = 7
 
 * free-running frequency, secant steps on the tuning current
+* the samplers load the ring differently while they evaluate and while they reset, which moves
+* its frequency by about 3%, so the frequency is taken over eight periods from the first ref edge
 set current_old = 0.4e-3
 alter iosc dc = $current_old
 tran 2p 36n 0 2p
@@ -85,15 +87,18 @@ let tprev = time[0,n-2]
 let tnext = time[1,n-1]
 let up = (dprev lt 0) * (dnext ge 0)
 let tc = tprev - dprev*(tnext - tprev)/((dnext - dprev)*up + 1 - up)
-let mask = up * (tprev gt 12n)
+let mask = up * (tprev gt 8n)
 let count = mean(mask)*length(mask)
-let freq = (count - 1)/(vecmax(tc*mask) - vecmin(tc*mask + 1 - mask))
+let first = vecmin(tc*mask + 1 - mask)
+let period = (vecmax(tc*mask) - first)/(count - 1)
+let mask = up * (tprev gt first + 7.5*period)
+let freq = 8/(vecmin(tc*mask + 1 - mask) - first)
 set freq_old = "$&freq"
 echo free run at $current_old A, $freq_old Hz
 let next = $current_old*400e6/$freq_old
 set current = "$&next"
 
-repeat 4
+repeat 5
   alter iosc dc = $current
   tran 2p 36n 0 2p
   let n = length(time)
@@ -104,9 +109,12 @@ repeat 4
   let tnext = time[1,n-1]
   let up = (dprev lt 0) * (dnext ge 0)
   let tc = tprev - dprev*(tnext - tprev)/((dnext - dprev)*up + 1 - up)
-  let mask = up * (tprev gt 12n)
+  let mask = up * (tprev gt 8n)
   let count = mean(mask)*length(mask)
-  let freq = (count - 1)/(vecmax(tc*mask) - vecmin(tc*mask + 1 - mask))
+  let first = vecmin(tc*mask + 1 - mask)
+  let period = (vecmax(tc*mask) - first)/(count - 1)
+  let mask = up * (tprev gt first + 7.5*period)
+  let freq = 8/(vecmin(tc*mask + 1 - mask) - first)
   set freq = "$&freq"
   echo free run at $current A, $freq Hz
   let next = $current + (400e6 - $freq)*($current - $current_old)/($freq - $freq_old + 1e-3)
@@ -128,9 +136,12 @@ let dprev = d[0,n-2]
 let dnext = d[1,n-1]
 let up = (dprev lt 0) * (dnext ge 0)
 let tc = tprev - dprev*(tnext - tprev)/((dnext - dprev)*up + 1 - up)
-let mask = up * (tprev gt 12n)
+let mask = up * (tprev gt 8n)
 let count = mean(mask)*length(mask)
-let freq = (count - 1)/(vecmax(tc*mask) - vecmin(tc*mask + 1 - mask))
+let first = vecmin(tc*mask + 1 - mask)
+let period = (vecmax(tc*mask) - first)/(count - 1)
+let mask = up * (tprev gt first + 7.5*period)
+let freq = 8/(vecmin(tc*mask + 1 - mask) - first)
 let free_mhz = freq/1e6
 let error_ppm = (freq/400e6 - 1)*1e6
 let current_ma = $current*1e3
@@ -141,8 +152,10 @@ set current_ma = "$&current_ma"
 let s = v(sclk) - vsupply/2
 let sprev = s[0,n-2]
 let snext = s[1,n-1]
-let sup = (sprev lt 0) * (snext ge 0) * (tprev gt 14n) * (tprev lt 16n)
-let ts = mean(sup*(tprev - sprev*(tnext - tprev)/((snext - sprev)*sup + 1 - sup)))*length(sup)
+let sdown = (sprev gt 0) * (snext le 0) * (tprev gt 8n) * (tprev lt 10n)
+let ts = mean(sdown*(tprev - sprev*(tnext - tprev)/((snext - sprev)*sdown + 1 - sdown)))*length(sdown)
+let sclk_delay = ts - 8n
+set sclk_delay = "$&sclk_delay"
 let up = (dprev lt 0) * (dnext ge 0) * (tprev gt ts)
 let down = (dprev gt 0) * (dnext le 0) * (tprev gt ts)
 let trise = vecmin(up*(tprev - dprev*(tnext - tprev)/((dnext - dprev)*up + 1 - up)) + 1 - up)
@@ -151,14 +164,61 @@ let shift_rise = trise - ts
 let shift_fall = tfall - ts
 set shift_rise = "$&shift_rise"
 set shift_fall = "$&shift_fall"
+let after = (dprev lt 0) * (dnext ge 0) * (tprev gt 4n)
+let target = vecmin(after*(tprev - dprev*(tnext - tprev)/((dnext - dprev)*after + 1 - after)) + 1 - after)
+set target = "$&target"
 
-* lock on each crossing of stage 0, the first injection placed on the crossing
+* aperture of the early sampler on the free-running ring
+* the sclk edge is swept across a rising crossing of stage 0 with injection off, and the
+* crossing is taken from each run because the sampler kickback moves it by a fraction of a ps
+set low = -50e-12
+set high = 150e-12
+set measured_low = "$low"
+set measured_high = "$high"
+repeat 9
+  let trial = ($low + $high)/2
+  set trial = "$&trial"
+  let start = $target - $sclk_delay - $trial
+  set start = "$&start"
+  let stop = $target + 1n
+  set stop = "$&stop"
+  alter @vrefb[pulse] = [ $vsupply 0 $start 30p 30p 10n 20n ]
+  tran 2p $stop 0 2p
+  let n = length(time)
+  let tprev = time[0,n-2]
+  let tnext = time[1,n-1]
+  let s = v(sclk) - $vsupply/2
+  let sprev = s[0,n-2]
+  let snext = s[1,n-1]
+  let sdown = (sprev gt 0) * (snext le 0) * (tprev gt $start)
+  let ts = mean(sdown*(tprev - sprev*(tnext - tprev)/((snext - sprev)*sdown + 1 - sdown)))*length(sdown)
+  let d = v(p0) - v(n0)
+  let dprev = d[0,n-2]
+  let dnext = d[1,n-1]
+  let up = (dprev lt 0) * (dnext ge 0) * (tprev gt $target - 0.5n) * (tprev lt $target + 0.5n)
+  let tc = mean(up*(tprev - dprev*(tnext - tprev)/((dnext - dprev)*up + 1 - up)))*length(up)
+  let measured = tc - ts
+  let decision = v(early)[n-1] gt $vsupply/2
+  if decision
+    set low = "$trial"
+    set measured_low = "$&measured"
+  else
+    set high = "$trial"
+    set measured_high = "$&measured"
+  end
+end
+let aperture = ($measured_low + $measured_high)/2
+set aperture = "$&aperture"
+let aperture_ps = aperture*1e12
+set aperture_ps = "$&aperture_ps"
+
+* lock on each crossing of stage 0, the first sampling instant placed on the crossing
 alter venb dc = 0
 foreach direction 1 -1
   if $direction > 0
-    let start = 14n + $shift_rise
+    let start = 8n + $shift_rise - $aperture
   else
-    let start = 14n + $shift_fall
+    let start = 8n + $shift_fall - $aperture
   end
   set start = "$&start"
   alter @vrefb[pulse] = [ $vsupply 0 $start 30p 30p 10n 20n ]
@@ -179,12 +239,13 @@ foreach direction 1 -1
   let k = 0
   while k < $cycles
     let edge = $start + k*20n
-    let sup = (sprev lt 0) * (snext ge 0) * (tprev gt edge) * (tprev lt edge + 2n)
-    let ts = mean(sup*(tprev - sprev*(tnext - tprev)/((snext - sprev)*sup + 1 - sup)))*length(sup)
-    let up = (dprev lt 0) * (dnext ge 0) * (tprev gt ts - 1.25n) * (tprev lt ts + 1.25n)
+    let sdown = (sprev gt 0) * (snext le 0) * (tprev gt edge) * (tprev lt edge + 2n)
+    let ts = mean(sdown*(tprev - sprev*(tnext - tprev)/((snext - sprev)*sdown + 1 - sdown)))*length(sdown)
+    let instant = ts + $aperture
+    let up = (dprev lt 0) * (dnext ge 0) * (tprev gt instant - 1.25n) * (tprev lt instant + 1.25n)
     let tc = mean(up*(tprev - dprev*(tnext - tprev)/((dnext - dprev)*up + 1 - up)))*length(up)
     let previous = skew
-    let skew = (ts - tc)*1e12
+    let skew = (instant - tc)*1e12
     echo lock $direction cycle $&k skew $&skew ps
     let k = k + 1
   end
@@ -210,6 +271,7 @@ end
 echo iosc_ma = $current_ma
 echo free_mhz = $free_mhz
 echo free_error_ppm = $error_ppm
+echo aperture_ps = $aperture_ps
 echo skew_rise_ps = $skew_rise
 echo skew_fall_ps = $skew_fall
 echo skew_ps = $&worst

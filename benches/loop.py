@@ -26,6 +26,9 @@ SETTLE = 30e-9
 STROBE = 45e-9
 CHARACTERISE_STOP = 47e-9
 GUESS_EXPONENT = 0.7
+KICK_MIDDLE = 0.45
+KICK_SWING = 0.3
+SAMPLING_EDGE = -1  # the samplers decide on the falling edge of sclk
 
 
 def fail(message):
@@ -98,9 +101,20 @@ rref refsource ref 200
 
 * dut and loads
 {dut_line()}{loads}
-* ring kick, the same in every run
-.ic v(xdut.p0)=0.7 v(xdut.n0)=0.2
-"""
+{kick()}"""
+
+
+def kick():
+    """Ring nodes preset to one instant of the oscillation, the same in every run.
+
+    All eight nodes are given, because the operating point does not converge
+    with only stage 0 held apart.
+    """
+    lines = []
+    for stage in range(4):
+        swing = KICK_SWING * np.sin(np.radians(90 - 135 * stage))
+        lines.append(f"v(xdut.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.n{stage})={KICK_MIDDLE - swing:.4f}")
+    return "* ring preset\n.ic " + "\n+ ".join(lines) + "\n"
 
 
 def static_code(code):
@@ -116,8 +130,7 @@ def logic(preset, load_end):
                      for bit in range(12))
     straps += "".join(f"rgain{bit} gain{bit} 0 1k\n" for bit in range(3))
     # the bridges show their reset state during the operating point, so the DAC
-    # lines are held at the preset there to start the bias nodes where the
-    # static deck starts them
+    # lines are held at the preset there, as the static runs have them
     straps += "".join(f".ic v({name})={{{'0' if active else 'vdd'}}}\n"
                       for name, active in zip(line_names(), code_lines(preset)))
     return f""".param logic_release=0.5n logic_load_end={load_end}
@@ -176,7 +189,7 @@ wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
     reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1)
     if len(reference) != 1:
         fail(f"{name}: expected one reference edge, found {len(reference)}")
-    strobe = measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, 1)
+    strobe = measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, SAMPLING_EDGE)
     strobe = strobe[strobe > reference[0]]
     if len(strobe) == 0:
         fail(f"{name}: no sclk edge after the reference edge")
@@ -290,7 +303,7 @@ def evaluate(corner, character, run):
     stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
     ring_rising = measure.crossings(time, stage, 0.0, 1)
     stage_crossings = measure.crossings(time, stage, 0.0, 0)
-    strobes = measure.crossings(time, data["v(xdut.sclk)"], half, 1)
+    strobes = measure.crossings(time, data["v(xdut.sclk)"], half, SAMPLING_EDGE)
 
     cycles = len(reference) - 1
     counts = measure.counts_per_cycle(reference, ring_rising)

@@ -35,13 +35,13 @@ cwire_n3 n3 0 {5f*wire_scale}
 
 * output buffers
 xbuf0 vdd vreg 0 p0 n0 out0 outbuf
-xbuf1 vdd vreg 0 n1 p1 out1 outbuf
+xbuf1 vdd vreg 0 p1 n1 out1 outbuf
 xbuf2 vdd vreg 0 p2 n2 out2 outbuf
-xbuf3 vdd vreg 0 n3 p3 out3 outbuf
+xbuf3 vdd vreg 0 p3 n3 out3 outbuf
 xbuf4 vdd vreg 0 n0 p0 out4 outbuf
-xbuf5 vdd vreg 0 p1 n1 out5 outbuf
+xbuf5 vdd vreg 0 n1 p1 out5 outbuf
 xbuf6 vdd vreg 0 n2 p2 out6 outbuf
-xbuf7 vdd vreg 0 p3 n3 out7 outbuf
+xbuf7 vdd vreg 0 n3 p3 out7 outbuf
 cload0 out0 0 50f
 cload1 out1 0 50f
 cload2 out2 0 50f
@@ -51,7 +51,7 @@ cload5 out5 0 50f
 cload6 out6 0 50f
 cload7 out7 0 50f
 
-* every node at 0 V with a 1 mV imbalance on p0
+* power-up state, 1 mV on p0
 .ic v(p0)=1m v(n0)=0 v(p1)=0 v(n1)=0 v(p2)=0 v(n2)=0 v(p3)=0 v(n3)=0
 
 .control
