@@ -1,9 +1,9 @@
 .subckt injpulse vdd vss ref inj_en inj sclk
 
 * input buffer
-xm1 rb ref vss vss sg13_lv_nmos w=1u l=0.13u $ small load on the reference line
+xm1 rb ref vss vss sg13_lv_nmos w=1u l=0.13u $ drives the delay line and the wide r buffer
 xm2 rb ref vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced edges
-xm3 r rb vss vss sg13_lv_nmos w=2u l=0.13u $ drives both gate inputs
+xm3 r rb vss vss sg13_lv_nmos w=2u l=0.13u $ drives the gate and its 4x replica
 xm4 r rb vdd vdd sg13_lv_pmos w=4u l=0.13u $ balanced edges
 
 * width delay line
@@ -27,12 +27,14 @@ xm19 inj g vss vss sg13_lv_nmos w=1u l=0.13u $ switch gate is about 2 fF
 xm20 inj g vdd vdd sg13_lv_pmos w=2u l=0.13u $ switch gate is about 2 fF
 
 * sampler clock replica
-xm21 sclk r s3 vss sg13_lv_nmos w=6u l=0.13u $ same as xm13
-xm22 s3 vdd s4 vss sg13_lv_nmos w=6u l=0.13u $ same as xm14, held on
-xm23 s4 vdd vss vss sg13_lv_nmos w=6u l=0.13u $ same as xm15, held on
-xm24 sclk r vdd vdd sg13_lv_pmos w=4u l=0.13u $ same as xm16
-xm25 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ same as xm17, held off
-xm26 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ same as xm18, held off
+* sclk is the replica nand output itself and falls with g. the samplers fire on this falling edge,
+* so no inverter sits between the replica and the sense amplifier tails
+xm21 sclk r s3 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm13 for four times the load of g
+xm22 s3 vdd s4 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm14, held on
+xm23 s4 vdd vss vss sg13_lv_nmos w=6u l=0.13u $ 4x xm15, held on
+xm24 sclk r vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm16, restores sclk while ref is low
+xm25 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm17, held off
+xm26 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm18, held off
 
 * wiring
 cw1 inj vss {3f*wire_scale}

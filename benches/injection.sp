@@ -74,6 +74,8 @@ set num_threads=1
 set cycles = 7
 
 * free-running frequency, secant steps on the tuning current
+* each step is held within 0.7 to 1.4 times the last current, because the ring saturates near
+* 0.4 mA at ss_hot and an unbounded secant step stops it
 * the samplers load the ring differently while they evaluate and while they reset, which moves
 * its frequency by about 3%, so the frequency is taken over eight periods from the first ref edge
 set current_old = 0.4e-3
@@ -118,6 +120,12 @@ repeat 5
   set freq = "$&freq"
   echo free run at $current A, $freq Hz
   let next = $current + (400e6 - $freq)*($current - $current_old)/($freq - $freq_old + 1e-3)
+  if next > 1.4*$current
+    let next = 1.4*$current
+  end
+  if next < 0.7*$current
+    let next = 0.7*$current
+  end
   set current_old = "$current"
   set freq_old = "$freq"
   set current = "$&next"
@@ -170,7 +178,7 @@ set target = "$&target"
 
 * aperture of the early sampler on the free-running ring
 * the sclk edge is swept across a rising crossing of stage 0 with injection off, and the
-* crossing is taken from each run because the sampler kickback moves it by a fraction of a ps
+* crossing is taken from each run because the sampler kickback can move it
 set low = -50e-12
 set high = 150e-12
 set measured_low = "$low"

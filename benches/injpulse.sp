@@ -24,9 +24,9 @@ iosc vdd iosc dc 0.4m
 xring vreg vss iosc inj p0 p1 p2 p3 n0 n1 n2 n3 ring
 cw_p0 p0 vss {5f*wire_scale}
 cw_n0 n0 vss {5f*wire_scale}
-.ic v(p0)=0.9 v(n0)=0 v(p1)=0 v(n1)=0.9 v(p2)=0.9 v(n2)=0 v(p3)=0 v(n3)=0.9
+.ic v(p0)=0.9 v(n0)=0 v(p1)=0.9 v(n1)=0 v(p2)=0.9 v(n2)=0 v(p3)=0.9 v(n3)=0
 
-* two sampler clocks
+* both samplers on sclk
 xearly vdd vss sclk p0 n0 early sampler
 xcrossing vdd vss sclk p2 n2 crossing sampler
 
@@ -40,12 +40,12 @@ let window = (time gt 1n) * (time lt 5n)
 let ref_high = integ(window * (v(ref) gt half))
 let inj_high = integ(window * (v(inj) gt half))
 let inj_moment = integ(window * (v(inj) gt half) * time)
-let sclk_high = integ(window * (v(sclk) gt half))
+let sclk_low = integ(window * (v(sclk) lt half))
 let last = length(time) - 1
 let ref_edge = 5n - ref_high[last]
 let width = inj_high[last]
 let centre = inj_moment[last]/width
-let sclk_edge = 5n - sclk_high[last]
+let sclk_edge = 5n - sclk_low[last]
 
 let width_ps = width*1e12
 let delay_ps = (centre - ref_edge)*1e12

@@ -3,7 +3,7 @@
 * folder, since ngspice lowers the case of a library path taken from a parameter
 
 * bridge models
-.model logic_cosim d_cosim simulation="./loop_logic.so" delay=150p
+.model logic_cosim d_cosim simulation="./loop_logic.so" delay=1p
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 

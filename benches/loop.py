@@ -20,14 +20,17 @@ TARGET_HZ = RATIO * REFERENCE
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
 RUN = 1e-6
-MAX_STEP = 20e-12
-FIRST_CODE = 2400
+MAX_STEP = 40e-12
+FIRST_CODE = 1600
+REFERENCE_START = 2e-9
 SETTLE = 30e-9
-STROBE = 45e-9
-CHARACTERISE_STOP = 47e-9
+CHARACTERISE_STOP = SETTLE + 1 / REFERENCE + 4e-9
+INJECTION_EDGE = 2
+NEVER = 1.0
 GUESS_EXPONENT = 0.7
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
+APERTURE_STEPS = 10
 SAMPLING_EDGE = -1  # the samplers decide on the falling edge of sclk
 
 
@@ -73,7 +76,7 @@ def dut_line():
             + " div early crossing bg_ready reg_ready ring_multiplier\n")
 
 
-def common_deck(corner, first_edge):
+def common_deck(corner, shift, injection_on):
     loads = "".join(f"cload{index} clk_out{index} 0 50f\n" for index in range(8))
     return f"""* ring multiplier loop at {corner.name}
 .include {corner.header}
@@ -93,11 +96,12 @@ rratio2 ratio2 0 1k
 rratio1 ratio1 0 1k
 rratio0 ratio0 0 1k
 rload load 0 1k
-rinj inj_en vdd 1k
 
-* reference through its driver impedance
-vref refsource 0 pulse(0 {{vdd}} {first_edge} 50p 50p {0.5 / REFERENCE - 50e-12} {1 / REFERENCE})
+* reference and injection enable through their driver impedance
+vref refsource 0 pulse(0 {{vdd}} {REFERENCE_START + shift} 50p 50p {0.5 / REFERENCE - 50e-12} {1 / REFERENCE})
 rref refsource ref 200
+vinj injsource 0 pwl(0 0 {injection_on} 0 {injection_on + 50e-12} {{vdd}})
+rinj injsource inj_en 1k
 
 * dut and loads
 {dut_line()}{loads}
@@ -112,7 +116,7 @@ def kick():
     """
     lines = []
     for stage in range(4):
-        swing = KICK_SWING * np.sin(np.radians(90 - 135 * stage))
+        swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
         lines.append(f"v(xdut.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.n{stage})={KICK_MIDDLE - swing:.4f}")
     return "* ring preset\n.ic " + "\n+ ".join(lines) + "\n"
 
@@ -167,8 +171,13 @@ def prepare(corner):
 # characterisation
 
 def free_running(corner, name, section):
-    """Ring frequency with the reference idle until STROBE, and the sclk delay."""
-    deck = common_deck(corner, STROBE) + section + f""".control
+    """Ring frequency over one reference cycle with injection off, and the sclk delay.
+
+    The samplers keep running, because their inputs load the ring differently
+    while they reset and while they evaluate, so only a whole reference cycle
+    gives the frequency that the ring has in the loop.
+    """
+    deck = common_deck(corner, 0.0, NEVER) + section + f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -182,19 +191,20 @@ wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
     time = data["time"]
     stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
     rising = measure.crossings(time, stage, 0.0, 1)
-    window = rising[(rising > SETTLE) & (rising < STROBE)]
-    if len(window) < 4:
-        fail(f"{name}: the ring made {len(window)} cycles between {SETTLE} and {STROBE} s")
-    frequency = (len(window) - 1) / (window[-1] - window[0])
+    stop = SETTLE + 1 / REFERENCE
+    if len(rising) < 4 or rising[0] > SETTLE or rising[-1] < stop:
+        fail(f"{name}: the ring does not run through {SETTLE} to {stop} s")
+    phase = np.interp([SETTLE, stop], rising, np.arange(len(rising)))
+    frequency = (phase[1] - phase[0]) * REFERENCE
     reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1)
-    if len(reference) != 1:
-        fail(f"{name}: expected one reference edge, found {len(reference)}")
     strobe = measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, SAMPLING_EDGE)
-    strobe = strobe[strobe > reference[0]]
-    if len(strobe) == 0:
-        fail(f"{name}: no sclk edge after the reference edge")
-    return {"frequency": frequency, "rising": window, "sclk_delay": strobe[0] - reference[0],
-            "seconds": seconds}
+    delays = [strobe[strobe > edge][0] - edge for edge in reference if np.any(strobe > edge)]
+    if len(delays) < 2:
+        fail(f"{name}: no sclk edges after the reference edges")
+    index = np.searchsorted(time, rising[-1])
+    slope = (stage[index] - stage[index - 1]) / (time[index] - time[index - 1])
+    return {"frequency": frequency, "rising": rising, "reference": reference,
+            "sclk_delay": delays[-1], "slope": slope, "seconds": seconds}
 
 
 def characterise(corner):
@@ -216,38 +226,105 @@ def characterise(corner):
     preset = int(round(estimate)) + PRESET_OFFSET
     if not 1 <= preset <= 4094:
         fail(f"the preset code {preset} is out of range")
-    third = free_running(corner, "free_preset", logic(preset, STROBE + 5e-9))
+    third = free_running(corner, "free_preset", logic(preset, NEVER))
     if preset != second_code:
         exponent = np.log(third["frequency"] / second["frequency"]) / np.log(preset / second_code)
     target = preset * (TARGET_HZ / third["frequency"]) ** (1 / exponent)
+    sampling = aperture(corner, third["slope"])
     seconds = first["seconds"] + second["seconds"] + third["seconds"]
     print(f"characterisation: code {FIRST_CODE} runs at {first['frequency'] / 1e6:.3f} MHz, "
           f"code {second_code} at {second['frequency'] / 1e6:.3f} MHz, preset {preset} at "
           f"{third['frequency'] / 1e6:.3f} MHz, target code {target:.2f}, "
-          f"sclk {third['sclk_delay'] * 1e12:.1f} ps after ref, {seconds:.0f} s")
-    return {"target": target, "preset": preset, "free": third}
+          f"sclk {third['sclk_delay'] * 1e12:.1f} ps after ref, aperture {sampling * 1e12:.1f} ps, "
+          f"{seconds:.0f} s")
+    return {"target": target, "preset": preset, "free": third, "aperture": sampling}
+
+
+def aperture(corner, slope):
+    """Delay from the sampling edge of sclk to the instant the early sampler decides on.
+
+    A differential ramp with the ring's slope at its crossing is swept across the
+    sclk edge of the real injpulse and sampler cells, and a bisection finds where
+    the decision flips.
+    """
+    swing = KICK_MIDDLE / (slope / 2)
+    edge = 2e-9
+    low, high = -100e-12, 300e-12
+    strobe = None
+    for step in range(APERTURE_STEPS):
+        trial = (low + high) / 2
+        if strobe is not None:
+            centre = strobe + trial
+        else:
+            centre = edge + trial
+        points_p = f"0 0 {centre - swing} 0 {centre + swing} {2 * KICK_MIDDLE} 10n {2 * KICK_MIDDLE}"
+        points_n = f"0 {2 * KICK_MIDDLE} {centre - swing} {2 * KICK_MIDDLE} {centre + swing} 0 10n 0"
+        deck = f"""* sampler aperture at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.option method=trap
+vsup vdd 0 {{vdd}}
+vref refsource 0 pulse(0 {{vdd}} {edge} 50p 50p 5n 20n)
+rref refsource ref 200
+rinj inj_en vdd 1k
+xpulse vdd 0 ref inj_en inj sclk injpulse
+xswitch 0 inj 0 0 sg13_lv_nmos w=1u l=0.13u
+xearly vdd 0 sclk inp inn early sampler
+xcrossing vdd 0 sclk high low crossing sampler
+vinp inp 0 pwl({points_p})
+vinn inn 0 pwl({points_n})
+vhigh high 0 {2 * KICK_MIDDLE}
+vlow low 0 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p 4n 0 5p
+wrdata aperture.txt v(ref) v(sclk) v(early)
+.endc
+.end
+"""
+        run_ngspice(corner, "aperture", deck)
+        data = measure.read_wrdata(corner.folder / "aperture.txt")
+        edges = measure.crossings(data["time"], data["v(sclk)"], corner.vdd / 2, SAMPLING_EDGE)
+        edges = edges[edges > edge]
+        if len(edges) == 0:
+            fail("no sampling edge of sclk in the aperture run")
+        if strobe is None:
+            strobe = edges[0]
+            continue
+        if data["v(early)"][-1] > corner.vdd / 2:
+            low = trial
+        else:
+            high = trial
+    return (low + high) / 2
 
 
 # closed loop
 
-def first_reference_edge(free):
-    """Reference edge that puts sclk PHASE_ERROR ahead of a rising stage-0 crossing.
+def reference_shift(free, sampling):
+    """Shift of the reference that puts a rising stage-0 crossing PHASE_ERROR after
+    the sampling instant of the first injecting edge.
 
-    The loop deck is the free-running preset deck up to this edge, so the
-    ring's crossings there are known from that run.
+    The loop deck is the free-running preset deck up to that edge, so the ring's
+    crossings are known from that run. Shifting the reference also shifts the
+    samplers' load on the ring, so a few tens of picoseconds remain, and the
+    first cycle's error is printed as measured.
     """
-    for crossing in free["rising"]:
-        edge = crossing - PHASE_ERROR - free["sclk_delay"]
-        if edge > SETTLE:
-            return edge
-    fail("no stage-0 crossing late enough for the first reference edge")
+    period = 1 / free["frequency"]
+    instant = free["reference"][INJECTION_EDGE] + free["sclk_delay"] + sampling
+    crossing = free["rising"][np.argmin(np.abs(free["rising"] - instant))]
+    shift = (crossing - PHASE_ERROR - instant + period / 2) % period - period / 2
+    return shift
 
 
 def closed_loop(corner, character):
-    first_edge = first_reference_edge(character["free"])
+    shift = reference_shift(character["free"], character["aperture"])
+    injecting = REFERENCE_START + shift + INJECTION_EDGE / REFERENCE
     saved = ["v(ref)", "v(xdut.sclk)", "v(xdut.p0)", "v(xdut.n0)", "v(clk_out0)", "v(early)",
              "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
-    deck = common_deck(corner, first_edge) + logic(character["preset"], first_edge + 5e-9)
+    deck = (common_deck(corner, shift, injecting - 0.5 / REFERENCE)
+            + logic(character["preset"], injecting + 5e-9))
     deck += f""".control
 set num_threads=1
 set wr_singlescale
@@ -264,7 +341,7 @@ echo "time points: $&points"
     found = re.search(r"time points: (\d+)", log)
     if not found:
         fail("the loop run printed no point count")
-    return {"first_edge": first_edge, "points": int(found.group(1)), "seconds": seconds}
+    return {"first_edge": injecting, "points": int(found.group(1)), "seconds": seconds}
 
 
 def device_count(corner):
@@ -298,6 +375,7 @@ def evaluate(corner, character, run):
     time = data["time"]
     half = corner.vdd / 2
     reference = measure.crossings(time, data["v(ref)"], half, 1)
+    reference = reference[reference > run["first_edge"] - 0.1 / REFERENCE]
     if len(reference) < 3:
         fail(f"only {len(reference)} reference edges in the loop run")
     stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
@@ -311,7 +389,7 @@ def evaluate(corner, character, run):
     if any(len(found) != 1 for found in strobe_in_cycle):
         fail("each reference cycle must hold exactly one sclk edge")
     strobe_times = np.array([found[0] for found in strobe_in_cycle])
-    errors = measure.nearest_offsets(strobe_times, stage_crossings)
+    errors = measure.nearest_offsets(strobe_times + character["aperture"], stage_crossings)
     middle = reference[:-1] + 0.5 / REFERENCE
     codes = measure.codes_from_bits([measure.sample(time, data[f"v(code{bit})"], middle) for bit in range(12)], half)
     early = measure.sample(time, data["v(early)"], middle) > half
@@ -344,7 +422,7 @@ def main():
     run = closed_loop(corner, character)
     held, spur, power = evaluate(corner, character, run)
     print(f"loop run: {run['seconds']:.0f} s, whole bench {clock.time() - started:.0f} s, "
-          f"preset code {character['preset']}, first reference edge {run['first_edge'] * 1e9:.3f} ns")
+          f"preset code {character['preset']}, first injecting edge {run['first_edge'] * 1e9:.3f} ns")
     print(f"lock_cycles = {held}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power:.3f}")

@@ -7,7 +7,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * clock through a kit inverter
-vclkb clkb 0 pulse({vdd} 0 1n 20p 20p 2n 4n)
+vclkb clkb 0 pulse(0 {vdd} 1n 20p 20p 2n 4n)
 xmc1 clk clkb vss vss sg13_lv_nmos w=1u l=0.13u
 xmc2 clk clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
@@ -32,15 +32,15 @@ cwo out vss {3f*wire_scale}
 .control
 set num_threads=1
 
-* clock-to-output, a 30 mV low decision then a 10 mV high one
+* clock-to-output, a 30 mV low decision then a 10 mV high one, from the falling clk edge
 alter vd dc = -30m
 tran 1p 7n 0 2p
 let vsupply = v(vdd)[0]
 set vsupply = "$&vsupply"
 let window = (time gt 4n) * (time lt 7n)
-let clk_high = integ(window * (v(clk) gt $vsupply/2))
+let clk_low = integ(window * (v(clk) lt $vsupply/2))
 let out_high = integ(window * (v(out) gt $vsupply/2))
-let clk_q = (clk_high[length(time)-1] - out_high[length(time)-1])*1e12
+let clk_q = (clk_low[length(time)-1] - out_high[length(time)-1])*1e12
 set clk_q = "$&clk_q"
 destroy all
 
@@ -72,7 +72,7 @@ repeat 12
   let delay = 1n + trial
   set trial = "$&trial"
   set delay = "$&delay"
-  alter @vclkb[pulse] = [ $vsupply 0 $delay 20p 20p 2n 4n ]
+  alter @vclkb[pulse] = [ 0 $vsupply $delay 20p 20p 2n 4n ]
   tran 1p 10.5n 0 2p
   let decision = v(out)[length(v(out))-1]
   if decision > $vsupply/2
@@ -81,8 +81,8 @@ repeat 12
     set early = "$trial"
   end
   let window = (time gt 8.5n) * (time lt 10.5n)
-  let clk_high = integ(window * (v(clk) gt $vsupply/2))
-  let edge = 10.5n - clk_high[length(time)-1]
+  let clk_low = integ(window * (v(clk) lt $vsupply/2))
+  let edge = 10.5n - clk_low[length(time)-1]
   set edge = "$&edge"
   destroy all
 end

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A sampler fired at the leading edge of the injection pulse sees a correction in every cycle, because the no-correction instant lies between the pulse centre and its trailing edge. The spur reaches -24 to -34 dBc.
      - serious
      - sclk comes from a replica of the pulse path, placed at the measured no-correction instant within 12 ps.
-     - Injection bench (row injection_skew) and the loop bench (row reference_spur).
+     - Injection bench (row injection_skew, with the sampler's own aperture counted) and the loop bench (row reference_spur).
    * - R3
      - Search trials run the ring up to 1.5 times the target, above the divider's rating, so counts are dropped and the search ends far off or flags a false failure.
      - serious
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A four-stage ring can stay latched with p = n at power-up, and no bench starts it from there.
      - serious
      - Start-up bench ramps vreg from zero with a millivolt imbalance. The latch and start-up sizing follows its result.
-     - Ring start-up bench.
+     - Ring start-up bench (row ring_startup): the ring started at tt, ss_hot and ff_cold with no start-up device.
    * - C3
      - load is asynchronous to the ring clock, so a release at a clock edge can corrupt the first count and a search decision.
      - serious
      - load is retimed through two flops clocked by the ring inside the divider, with a fixed latency.
-     - Divider bench, which sweeps the release of load over one clock period.
+     - Divider bench (row divider_load_release), which sweeps the release of load over one clock period: no wrong first edge at tt, ss_hot and ff_cold.
    * - C4
      - When the div edge drifts across the capturing reference edge with temperature, the lock detector sees 0 and 2 edges in a cycle and reports lost lock.
      - serious

@@ -59,19 +59,25 @@ The cell contains 122 devices: 2 in the clock input, 22 in the load retiming, 80
 Results
 -------
 
-The testbench ``divider`` drives an outbuf with complementary 0 to 0.9 V phases, made by kit inverters on a 0.9 V rail from pulse sources through 1 kOhm. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock is raised from 700 MHz in steps of 25% until ``div`` misses its period, and three halvings then narrow the gap. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. At N = 8 and 700 MHz, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
+The testbench ``divider`` holds two circuits, selected by the parameter ``tuning``. The control section runs the first, then drops it with ``alterparam`` and ``reset``, so that the divider runs do not carry its 376 devices.
 
-The speed margin is taken against 700 MHz, which stands for the ring's frequency at code 4095 until the tuning bench provides it. The specification's divider_speed row asks for at least 20%.
+The first circuit measures the ring's frequency at code 4095 (f4095). The idac has all 69 lines at 0 V through 1 kOhm and its ``ibias`` drawn by a 10 uA sink, and its ``iosc`` feeds the ring. The ring rail is 0.9 V through 2 Ohm, and ``inj`` is held low. Each ring node carries the loads of the top level: a kit PMOS gate in place of a sampler input, one input of each of two outbufs, and 5 fF of wire scaled by ``wire_scale``. Every outbuf output drives a divider clock input and 50 fF. All eight ring nodes start at one instant of the oscillation, and f4095 is taken from the rising crossings of ``p0`` over ``n0`` between 20 ns and 50 ns.
 
-================  ========  =====  ===============================================
-Figure            Unit      tt     Note
-================  ========  =====  ===============================================
-fmax_mhz          MHz       875    same at N = 5 and N = 9, fails at 902 MHz
-speed_margin_pct  %         25     against 700 MHz
-load_errors       runs      0      of 8, each with four sampling edges to div
-================  ========  =====  ===============================================
+The second circuit drives an outbuf with complementary 0 to 0.9 V phases, made by kit inverters on a 0.9 V rail from pulse sources through 1 kOhm. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock starts at 1.2 times f4095. It rises in steps of 25% until ``div`` misses its period, or falls in steps of 20% until it passes, and three halvings then narrow the gap between the highest pass and the lowest failure. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. The lower result of the two ratios is fmax. At N = 8 and f4095, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
 
-The figures are schematic results at tt only. The bench was not run at ss_hot or ff_cold. At 950 MHz the outbuf output no longer falls below 0.27 V, and the divider's input inverter stops switching, so the limit above belongs to the outbuf in the out[0] path. Driven by a kit inverter chain with full swing, the divider alone gave the right period at 3.0 GHz and stopped at 3.6 GHz (N = 9, tt).
+The speed margin is 100 x (fmax / f4095 - 1). The specification's divider_speed row asks for at least 20%.
+
+================  ========  ======  ======  =======  ==========================================
+Figure            Unit      tt      ss_hot  ff_cold  Note
+================  ========  ======  ======  =======  ==========================================
+f4095_mhz         MHz       630.4   522.8   773.8    iosc 682 uA at every corner
+fmax_mhz          MHz       1004.7  705.8   1378.4   same at N = 5 and 9
+fails at          MHz       1034.3  725.4   1414.6   lowest failing point of the search
+speed_margin_pct  %         59.4    35.0    78.1
+load_errors       runs      0       0       0        of 8, each with four sampling edges to div
+================  ========  ======  ======  =======  ==========================================
+
+The figures are schematic results, and the bench takes 2.5 to 3.5 minutes a corner. The search resolves fmax to about 3%, because three halvings leave an eighth of a 25% step. Driven by a kit inverter chain with full swing, the divider alone gave the right period at 3.0 GHz and stopped at 3.6 GHz (N = 9, tt), so fmax is set by the outbuf in the out[0] path.
 
 Limitations
 -----------
@@ -79,3 +85,4 @@ Limitations
 * Every flop holds its state on dynamic nodes for half a clock period. At tt the divider gave the right period at 20 MHz (N = 9), but leakage at 125 C has not been checked at low clock rates. A slow trial of the code search, or a stopped ring, may therefore leave a wrong state, and the divider must be reloaded after the clock has stopped.
 * The cell has no reset, so it relies on ``load`` after power-up. Without it, states 10 to 15 still return to the count within two cycles.
 * Ratio values outside 5 to 9 are not supported. The register block refuses them.
+* f4095 is measured with the ring rail at 0.9 V and an ideal 10 uA bias. The regulator can set the rail up to 1.0 V, where the ring runs faster and the speed margin is smaller.

@@ -14,7 +14,7 @@ Characterisation
 The bench first finds the code at which the free-running ring, with all its
 loads, runs at exactly 8 x 50 MHz at the corner. Frequency against code
 follows a power law closely enough for a secant in log-log coordinates, so two
-runs at fixed codes (2400, then the power-law guess) give the target code. A
+runs at fixed codes (1600, near the typical target, then the power-law guess) give the target code. A
 third run is the loop deck itself with the reference held low, so injection is
 idle and the tracking logic holds the preset. Each of these runs lasts 47 ns,
 measures the ring over 30 to 45 ns after its kick has settled, and ends with one

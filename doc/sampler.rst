@@ -4,9 +4,11 @@ Timing sampler (sampler)
 Design
 ------
 
-The sampler is a StrongARM sense amplifier followed by an SR latch. On each rising edge of ``clk`` it compares ``inp`` with ``inn`` and drives ``out`` to 1 if ``inp`` is the higher, else to 0, and ``out`` holds until the next rising edge. Two instances sit in the ring multiplier, both clocked by ``sclk`` from the injection pulse generator. One samples p0/n0 and tells whether the ring arrived early or late. The other samples p2/n2, which is at a full-swing extreme at that instant, and tells which crossing of stage 0 the ring is held on.
+The sampler is a StrongARM sense amplifier followed by an SR latch. On each falling edge of ``clk`` it compares ``inp`` with ``inn`` and drives ``out`` to 1 if ``inp`` is the higher, else to 0, and ``out`` holds until the next falling edge. Two instances sit in the ring multiplier, both clocked by ``sclk`` from the injection pulse generator, which falls at every rising reference edge. One samples p0/n0 and tells whether the ring arrived early or late. The other samples p2/n2, which is at a full-swing extreme at that instant, and tells which crossing of stage 0 the ring is held on.
 
-The inputs are ring nodes that swing from 0 to ``vreg`` and cross near 0.45 V. An NMOS input pair would sit below its threshold there, so the input pair is PMOS and the amplifier is the PMOS mirror image of the usual circuit. An inverter inside the cell makes ``clkb``. While ``clk`` is low, ``clkb`` is high, the PMOS tail is off, and four NMOS switches hold both outputs ``a`` and ``b`` and both pair drains at vss. When ``clk`` rises the tail turns on, the pair drains charge at rates set by the two inputs, and the cross-coupled PMOS and NMOS pairs regenerate until one output is at vdd and the other at vss. The side of the lower input rises, so ``b`` rises when ``inp`` is higher than ``inn``.
+The inputs are ring nodes that swing from 0 to ``vreg`` and cross near 0.45 V. An NMOS input pair would sit below its threshold there, so the input pair is PMOS and the amplifier is the PMOS mirror image of the usual circuit. ``clk`` drives the PMOS tail and the two output resets directly, with no inverter in the cell. While ``clk`` is high the tail is off and the outputs ``a`` and ``b`` are held at vss. When ``clk`` falls the tail turns on, the pair drains charge at rates set by the two inputs, and the cross-coupled PMOS and NMOS pairs regenerate until one output is at vdd and the other at vss. The side of the lower input rises, so ``b`` rises when ``inp`` is higher than ``inn``.
+
+The pair drains (``xp``, ``xn``) have no reset switches. During reset they discharge through the regeneration PMOS to about one PMOS threshold, so regeneration begins as soon as the tail conducts. In a probe deck with a sharp clock edge, removing the two drain resets and narrowing the regeneration PMOS from 0.6 um to 0.5 um shortened the aperture from 62 ps to 49 ps.
 
 The outputs reset low, so the latch is built from two NOR gates. ``a`` resets ``out`` and ``b`` sets it. Both outputs carry exactly one NOR input, which keeps the regeneration nodes balanced. During reset both NOR inputs are low and the latch holds its state.
 
@@ -18,35 +20,40 @@ Port   Direction  Description
 =====  =========  ===============================================================
 vdd    supply     1.2 V (1.14 to 1.26 V)
 vss    supply     0 V
-clk    input      sampling clock, vdd swing, samples on the rising edge
+clk    input      sampling clock, vdd swing, samples on the falling edge, resets while high
 inp    input      ring node, 0 to vreg swing
 inn    input      complementary ring node, 0 to vreg swing
-out    output     1 if inp > inn at the last rising clk edge, held, vdd swing
+out    output     1 if inp > inn at the last falling clk edge, held, vdd swing
 =====  =========  ===============================================================
 
 Sizing
 ------
 
-With the inputs at 0.45 V and the tail node close to vdd, the input devices see about 0.75 V of source-gate voltage, where a w=1u l=0.13u PMOS carries about 38 uA at tt. An NMOS of the same size carries only 2.3 uA with 0.45 V on its gate. The pair is w=1.5u l=0.13u, which is the gate load that the sampler adds to each ring node and that the dummy inputs on p1/n1 and p3/n3 must copy. The tail is w=4u so that it drops little of the drive.
+With the inputs at 0.45 V and the tail node close to vdd, the input devices see about 0.75 V of source-gate voltage, where a w=1u l=0.13u PMOS carries about 38 uA at tt. The pair is w=1.5u l=0.13u, which is the gate load that the sampler adds to each ring node and that the dummy inputs on p1/n1 and p3/n3 must copy. The tail is w=6u so that the pair sees nearly all of vdd as soon as ``clk`` falls.
 
-The regeneration pairs are w=1u (PMOS) and w=0.5u (NMOS). The reset switches are w=0.3u, because the low half of the 50 MHz clock leaves them 10 ns. The clock inverter is w=1u (NMOS) and w=2u (PMOS), because it drives the tail and four resets. The NOR latch uses w=0.3u NMOS and w=1u PMOS in a two-high stack.
+The regeneration pairs are w=0.5u (PMOS) and w=0.3u (NMOS), small to keep the pair drains and outputs light. The two output resets are w=0.3u, because the low half of the reference leaves them 10 ns. The clock load of one sampler is the tail and the two resets (6.6 um of gate), and the replica in ``injpulse`` is scaled for two samplers. The NOR latch uses w=0.3u NMOS and w=1u PMOS in a two-high stack.
 
-The cell contains 21 devices: 2 in the clock inverter, 11 in the amplifier and 8 in the latch.
+The cell contains 17 devices: 9 in the amplifier and 8 in the latch.
 
 Results
 -------
 
-The figures below are from the ``sampler`` bench at tt (1.2 V, 27 C) on the schematic, with nominal devices, run with ``signoff sim signoff/ring_multiplier.toml sampler --corner tt``. The clock comes from a pulse source through a kit inverter. Each input is driven through 1 kOhm with a 5 fF wire capacitor, and ``out`` drives a kit inverter. The bench takes about 35 s.
+The figures below are from the ``sampler`` bench at tt (1.2 V, 27 C) on the schematic, with nominal devices, run with ``signoff sim signoff/ring_multiplier.toml sampler --corner tt``. The clock comes from a pulse source through a kit inverter (w=1u and 2u). Each input is driven through 1 kOhm with a 5 fF wire capacitor, and ``out`` drives a kit inverter. The bench takes about 30 s.
 
 =================  ==========  ==================================================================
 Figure             Value       Definition
 =================  ==========  ==================================================================
-``offset_mv``      -0.56 mV    input step (inp minus inn, common mode 0.45 V) at which the decision flips, by 14 steps of bisection over -20 to +20 mV
-``offset_ps``      -0.031 ps   offset_mv over the slope of a ring crossing, 2 x 0.9 V per 100 ps (18 mV/ps)
-``clk_q_ps``       462 ps      clk at vdd/2 to out at vdd/2, rising, 10 mV input after a -30 mV decision
-``aperture_ps``    70 ps       time from clk at vdd/2 to the input crossing that the decision follows
+``offset_mv``      -0.14 mV    input step (inp minus inn, common mode 0.45 V) at which the decision flips, by 14 steps of bisection over -20 to +20 mV
+``offset_ps``      -0.008 ps   offset_mv over 18 mV/ps, the slope of the bench's own input ramp
+``clk_q_ps``       408 ps      falling clk at vdd/2 to out at vdd/2, rising, 10 mV input after a -30 mV decision
+``aperture_ps``    53 ps       time from the falling clk at vdd/2 to the input crossing that the decision follows
 =================  ==========  ==================================================================
 
-Because the devices are nominal, the offset is the systematic part only, which comes from the unequal loads on ``out`` and ``outb`` and from clock kickback. The offset under mismatch has not been simulated. The clock-to-output delay grows as the input shrinks. It only has to stay well inside the 10 ns high time of the clock.
+Because the devices are nominal, the offset is the systematic part only. The offset under mismatch has not been simulated. Note that the ring's own differential slope at the crossing is about 4 mV/ps at tt, so one millivolt of offset is worth about 0.25 ps on the ring. The clock-to-output delay grows as the input shrinks and only has to stay well inside the 10 ns low time of ``sclk``.
 
-The aperture is found with a full ring-like crossing on the inputs (each side 0 to 0.9 V in 100 ps, so 18 mV/ps differential) at 9 ns, by 12 steps of bisection on the clock delay. It is measured from the crossing at the sources, ahead of the 1 kOhm source resistors, and it contains the delay of the internal clock inverter (31 ps at tt in a separate run of the same deck). The sampler therefore decides on the ring as it stands about 70 ps after ``sclk`` rises. The ``injection`` bench places ``sclk`` itself on the crossing, so the effective sampling instant of the early/late sampler lies about 70 ps after the no-correction instant. This must be settled before the loop is closed, either by moving ``sclk`` earlier by the aperture or by a faster sampler.
+The aperture is found with a ramp on the inputs (each side 0 to 0.9 V in 100 ps) crossing at 9 ns, by 12 steps of bisection on the clock delay, and it is measured from the crossing at the sources, ahead of the 1 kOhm resistors. The figure that the loop depends on is the aperture on the ring itself, with ``sclk`` from ``injpulse`` and the ring's slower crossing. The ``injection`` bench measures it (80 ps at tt) and places the effective sampling instant against the no-correction instant, as described in the injection pulse generator's page.
+
+Load on the ring
+----------------
+
+The sampler input presents a different load to the ring while it resets and while it evaluates. During evaluation the pair sources sit at vdd and the channels are inverted, which matches the static PMOS dummies on p1/n1 and p3/n3. During reset the tail node floats and the pair follows the ring node, so the gate load is smaller. In a free run of the injection bench's netlist at tt (iosc 0.212 mA, injection off), the stage-0 period was 2452 ps while the samplers reset (``sclk`` high) and 2539 ps while they evaluated. With static PMOS gates in place of both samplers it was 2527 to 2530 ps, and the first sampler (drain resets and an internal clock inverter) gave 2478 ps while resetting and 2530 ps while evaluating. The difference repeats every reference cycle, so it moves the ring's phase by tens of picoseconds within a cycle and adds to the reference spur. The loop bench must judge it. A reset that keeps the pair conducting could reduce it, which has not been simulated.

@@ -153,9 +153,16 @@ kept off the net name ``load``, which the divider uses.
 element      parameter              value
 ============ ====================== =======
 adc_bridge   rise_delay, fall_delay 10 ps
-d_cosim      delay                  150 ps
+d_cosim      delay                  1 ps
 dac_bridge   t_rise, t_fall         50 ps
 ============ ====================== =======
+
+The output delay of ``d_cosim`` is kept at 1 ps because the bridges hold their
+reset state until the first evaluation, so every picosecond of it is a glitch
+of the DAC to full scale at the start of a run, which leaves the off cells'
+internal nodes to recover for tens of nanoseconds. The logic's own
+clock-to-output delay is not modelled, and the ring averages the DAC current
+over its period.
 
 The model is loaded from ``./loop_logic.so``, which must be a link in the
 folder where ngspice runs, to ``build/rtl/loop_logic.so``. A path given

@@ -39,7 +39,26 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-RESULTS
+All figures below come from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), at the corner named. The loop figures come from the bench `loop` (`benches/loop.py`), the others from the block benches in `benches/`, each run through `signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER`. Rows that are not met, or not built yet, are listed with their best figure in `signoff/pending`.
+
+| row | figure | limit | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|---|---|
+LOOPROWS| injection_skew | injection.skew_ps | at most 15 ps | 5.9 | 6.5 | 11.9 | schematic, bench injection |
+| divider_speed | divider.speed_margin_pct | at least 20% | 59.4 | 35.0 | 78.1 | schematic, bench divider |
+| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | schematic, bench divider |
+| ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 | schematic, bench ring_start |
+| phase_spacing | ring.spacing_err_ps, 3 sigma of 30 samples | at most 15 ps | about 26 (estimate from 6 samples) | not run | not run | schematic, bench ring |
+
+The tuning, tempco, supply, jitter, model, logic and flow rows have no bench yet. Block figures at tt that no row judges:
+
+| block | figures at tt (schematic) |
+|---|---|
+| bandgap | ready 0.89 us, ibias_dac 10.0 uA, intat 4.03 uA at trim 1000, supply 52.7 uA |
+| regulator | vreg 0.900 V, ready 0.82 us, line 1.3 mV over 1.14 to 1.26 V, load 10.2 mV over 0.4 to 2 mA, settling 15 ns after a 0.2 mA step |
+| idac | 399.6 uA at code 2400, 681.9 uA at code 4095, LSB 0.042%, worst step 0.098%, supply 0.013% |
+| ring | 400.8 MHz at 0.40 mA with a 0.90 V rail, 182 MHz at 0.167 mA, 484 MHz at 0.65 mA |
+| injpulse | pulse 100 ps, sclk falls 118 ps after ref |
+| sampler | offset -0.14 mV, aperture 53 ps |
 
 ## Tools
 
