@@ -192,10 +192,7 @@ wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
     stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
     rising = measure.crossings(time, stage, 0.0, 1)
     stop = SETTLE + 1 / REFERENCE
-    if len(rising) < 4 or rising[0] > SETTLE or rising[-1] < stop:
-        fail(f"{name}: the ring does not run through {SETTLE} to {stop} s")
-    phase = np.interp([SETTLE, stop], rising, np.arange(len(rising)))
-    frequency = (phase[1] - phase[0]) * REFERENCE
+    frequency = measure.mean_frequency(rising, SETTLE, stop)
     reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1)
     strobe = measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, SAMPLING_EDGE)
     delays = [strobe[strobe > edge][0] - edge for edge in reference if np.any(strobe > edge)]

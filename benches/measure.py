@@ -131,3 +131,11 @@ def mean_power(time, current, supply, start, stop):
         raise MeasureError("the power window lies outside the waveform")
     grid = np.linspace(start, stop, 20001)
     return -supply * np.trapezoid(np.interp(grid, time, current), grid) / (stop - start)
+
+
+def mean_frequency(edges, start, stop):
+    """Cycles per second between two instants, from edge times interpolated in phase."""
+    if len(edges) < 2 or edges[0] > start or edges[-1] < stop or stop <= start:
+        raise MeasureError("the edges do not span the window")
+    phase = np.interp([start, stop], edges, np.arange(len(edges)))
+    return (phase[1] - phase[0]) / (stop - start)

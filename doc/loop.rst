@@ -14,22 +14,27 @@ Characterisation
 The bench first finds the code at which the free-running ring, with all its
 loads, runs at exactly 8 x 50 MHz at the corner. Frequency against code
 follows a power law closely enough for a secant in log-log coordinates, so two
-runs at fixed codes (1600, near the typical target, then the power-law guess) give the target code. A
-third run is the loop deck itself with the reference held low, so injection is
-idle and the tracking logic holds the preset. Each of these runs lasts 47 ns,
-measures the ring over 30 to 45 ns after its kick has settled, and ends with one
-reference edge that gives the delay from ``ref`` to ``sclk``. The three runs
-take about four minutes at tt.
+runs at fixed codes (1600, near the typical target, then the power-law guess)
+give an estimate. A third run is the loop deck itself with injection disabled
+and the preset code held, and the target code is taken from it. The reference
+keeps running in all three, because the samplers load the ring differently
+while they reset and while they evaluate, and the frequency is measured over
+exactly one reference cycle (30 to 50 ns after the ring's preset start). A
+short deck of the injpulse and sampler cells then finds the sampler's aperture,
+the delay from the falling edge of sclk to the instant its decision flips, with
+a differential ramp of the ring's slope. The characterisation takes about four
+minutes at tt.
 
 Closed loop
 -----------
 
-The loop run starts from the preset code, 2 LSB above the target, at gain 0.
-Up to its first reference edge the loop deck is the third characterisation run,
-so the ring's stage-0 crossings are known. The first reference edge is placed
-so that ``sclk`` comes 200 ps before a rising crossing of stage 0, which gives a
-phase error of 200 ps of the opposite sign to the frequency error. The run
-lasts 1 us.
+The loop run starts from the preset code, 2 LSB above the estimated target, at
+gain 0. Up to its first injecting edge, the third reference edge, the loop deck
+is the third characterisation run with the reference shifted so that a rising
+stage-0 crossing comes 200 ps after the sampling instant (sclk plus aperture).
+The shift also moves the samplers' load pattern, so the first cycle's error is
+printed as measured. Injection is enabled half a reference cycle before that
+edge, and the tracking logic is released 5 ns after it. The run lasts 1 us.
 
 Figures
 -------
@@ -39,7 +44,7 @@ figure          definition
 =============== =====================================================================
 lock_cycles     reference cycles, counted back from the last, in which the ring makes
                 exactly N cycles (rising crossings of p0 - n0), the stage-0 crossing
-                nearest sclk lies within 50 ps of it, and the code lies within 2 LSB
+                nearest the sampling instant (sclk plus aperture) lies within 50 ps of it, and the code lies within 2 LSB
                 of the target. The count is zero unless the code first moved towards
                 the target and both decision signs occur among the counted cycles.
 spur_dbc        larger of the two reference spurs of clk_out0 against its carrier,

@@ -129,3 +129,12 @@ def test_wrdata_reads_and_refuses_garbage(tmp_path):
             measure.read_wrdata(bad)
     with pytest.raises(OSError):
         measure.read_wrdata(tmp_path / "missing.txt")
+
+
+def test_mean_frequency_over_a_window():
+    edges = np.arange(40) * 2.5e-9 + 0.3e-9
+    assert measure.mean_frequency(edges, 10e-9, 30e-9) == pytest.approx(400e6)
+    modulated = np.cumsum(np.where(np.arange(60) % 8 < 4, 2.4e-9, 2.6e-9))
+    assert measure.mean_frequency(modulated, modulated[8], modulated[24]) == pytest.approx(400e6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(edges, 10e-9, 200e-9)

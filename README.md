@@ -43,13 +43,17 @@ All figures below come from ngspice on the schematic netlists (kit devices, esti
 
 | row | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-LOOPROWS| injection_skew | injection.skew_ps | at most 15 ps | 5.9 | 6.5 | 11.9 | schematic, bench injection |
+| lock_typical | loop.lock_cycles | at least 20 | 0 | | | schematic, bench loop |
+| lock_corners | loop.lock_cycles | at least 20 | 0 | 0 | not finished | schematic, bench loop |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -22.7 | -24.2 | not finished | schematic, bench loop |
+| power | loop.power_mw | at most 10 mW | 1.33 | | | schematic, bench loop |
+| injection_skew | injection.skew_ps | at most 15 ps | 5.9 | 6.5 | 11.9 | schematic, bench injection |
 | divider_speed | divider.speed_margin_pct | at least 20% | 59.4 | 35.0 | 78.1 | schematic, bench divider |
 | divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | schematic, bench divider |
 | ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 | schematic, bench ring_start |
-| phase_spacing | ring.spacing_err_ps, 3 sigma of 30 samples | at most 15 ps | about 26 (estimate from 6 samples) | not run | not run | schematic, bench ring |
+| phase_spacing | ring.spacing_err_ps, 3 sigma of 30 samples | at most 15 ps | 33.4 | | | schematic, bench ring |
 
-The tuning, tempco, supply, jitter, model, logic and flow rows have no bench yet. Block figures at tt that no row judges:
+At tt and ss_hot the transistor loop holds injection lock from the preset, with exactly 8 ring cycles in every reference cycle, a sampled phase error within 36 ps, both decision signs and a code that first moved towards the target. The code settles 2.4 to 2.9 LSB above the free-running target (tt), so no cycle is counted. At ff_cold the operating point of the characterisation did not converge in the run made. The loop deck holds 619 transistors, and its 1 us run at tt took 66,880 time points and about 28 minutes on one thread, after 4 minutes of characterisation. The tuning, tempco, supply, jitter, model, logic and flow rows have no bench yet. Block figures at tt that no row judges:
 
 | block | figures at tt (schematic) |
 |---|---|
@@ -66,7 +70,7 @@ The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilo
 
 ## Use
 
-The closed loop on transistors at the typical corner (about 25 minutes on one thread):
+The closed loop on transistors at the typical corner (about 32 minutes on one thread):
 
 ```
 make loop
