@@ -10,4 +10,4 @@ the circuit's.
 
 Fix: the regulator was redesigned for settling within 20 ns after a 0.2 mA load
 step (see the regulator's page), and the characterisation measures the ring
-over 30 to 45 ns after its start.
+over one reference cycle starting 30 ns after its preset start.
