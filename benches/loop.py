@@ -19,7 +19,7 @@ RATIO = 8
 TARGET_HZ = RATIO * REFERENCE
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
-RUN = 1e-6
+RUN = 0.8e-6
 MAX_STEP = 40e-12
 FIRST_CODE = 1600
 REFERENCE_START = 2e-9
@@ -32,6 +32,20 @@ KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
 APERTURE_STEPS = 10
 SAMPLING_EDGE = -1  # the samplers decide on the falling edge of sclk
+RING_NODES = [f"xdut.{side}{stage}" for stage in range(4) for side in "pn"]
+LATCHES = ["early", "crossing"]
+VREG_RANGE = (0.75, 1.0)
+LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
+DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d|load_code\d+)$")
+CODE_NODE = re.compile(r"xdut\.xidac\.")
+
+# operating point limits
+# The optran lines set opstepsize to 0, which turns off the transient operating
+# point that ngspice 45 runs for 10 us after failed stepping; at ff_cold it ran
+# the whole deck for an hour.
+ITERATIONS = ".option itl1=100 itl2=50\n"
+START_LADDER = "optran 1 1 1 0 1n 0"
+NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 
 
 def fail(message):
@@ -76,14 +90,15 @@ def dut_line():
             + " div early crossing bg_ready reg_ready ring_multiplier\n")
 
 
-def common_deck(corner, shift, injection_on):
+def common_deck(corner, shift, injection_on, nodesets=()):
     loads = "".join(f"cload{index} clk_out{index} 0 50f\n" for index in range(8))
+    includes = "".join(f".include {path}\n" for path in nodesets)
     return f"""* ring multiplier loop at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
 .include {ROOT}/analog/ring_multiplier.spice
 .option method=trap
-
+{ITERATIONS}{includes}
 * supply and straps
 vsup vdd 0 {{vdd}}
 ren en vdd 1k
@@ -109,16 +124,31 @@ rinj injsource inj_en 1k
 
 
 def kick():
-    """Ring nodes preset to one instant of the oscillation, the same in every run.
+    """Ring nodes preset to one instant of the oscillation and both sampler
+    latches reset, the same in every run.
 
-    All eight nodes are given, because the operating point does not converge
-    with only stage 0 held apart.
+    All eight ring nodes are given, because the operating point does not
+    converge with only stage 0 held apart. A free latch settles at its
+    metastable point.
     """
     lines = []
     for stage in range(4):
         swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
         lines.append(f"v(xdut.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.n{stage})={KICK_MIDDLE - swing:.4f}")
-    return "* ring preset\n.ic " + "\n+ ".join(lines) + "\n"
+    latches = " ".join(f"v({name})=0" for name in LATCHES)
+    return "* ring and latch preset\n.ic " + "\n+ ".join(lines) + f"\n.ic {latches}\n"
+
+
+def control(ladder, body):
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{ladder}
+{body}
+.endc
+.end
+"""
 
 
 def static_code(code):
@@ -151,9 +181,28 @@ def run_ngspice(corner, name, deck):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    if re.search(r"operating point could not be simulated|Too many iterations without convergence", text):
+        fail(f"{name}: no operating point at {corner.name} within the iteration limits, see {log}")
+    if re.search(r"timestep too small", text, re.IGNORECASE):
+        fail(f"{name}: time step too small at {corner.name}, see {log}")
     if result.returncode != 0 or re.search(r"^\s*error|d_cosim failed", text, re.IGNORECASE | re.MULTILINE):
         fail(f"ngspice failed on {name}, see {log}")
     return text, clock.time() - started
+
+
+def operating_method(text):
+    if "Source stepping completed" in text:
+        return "source stepping"
+    if re.search(r"gmin stepping completed", text, re.IGNORECASE):
+        return "gmin stepping"
+    return "Newton"
+
+
+def time_points(name, text):
+    found = re.search(r"time points: (\d+)", text)
+    if not found:
+        fail(f"{name} printed no point count")
+    return int(found.group(1))
 
 
 def prepare(corner):
@@ -168,25 +217,88 @@ def prepare(corner):
     link.symlink_to(library)
 
 
+# start point
+
+def read_operating_point(path):
+    """Node voltages at the first point of an ascii rawfile."""
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [line.split() for line in lines[first:first + count]]
+        values = lines.index("Values:") + 1
+        numbers = [float(lines[values].split()[1])] + [float(line) for line in lines[values + 1:values + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        fail(f"{path} is not an ascii rawfile with one point ({error})")
+    if len(numbers) != count or any(len(fields) < 3 for fields in variables):
+        fail(f"{path} ends inside its first point")
+    voltages = {}
+    for (_, name, kind, *_), value in zip(variables, numbers):
+        if kind == "voltage" and "#" not in name:
+            voltages[re.sub(r"^v\((.*)\)$", r"\1", name).lower()] = value
+    return voltages
+
+
+def start_point(corner):
+    """Operating point of the loop deck at the first code, the starting guess of every later run.
+
+    The ring, both latches and the DAC lines are held, so the point that gmin or
+    source stepping reaches does not depend on the path they take. Every later
+    run gets its node voltages as .nodeset and must converge by Newton alone.
+    The DAC's own nodes are left out, because a cell that another code turns
+    off sends Newton away from a guess taken with it on.
+    """
+    deck = (common_deck(corner, 0.0, NEVER) + logic(FIRST_CODE, NEVER)
+            + control(START_LADDER, "set filetype=ascii\ntran 1p 2p\nwrite start.raw"))
+    text, seconds = run_ngspice(corner, "start", deck)
+    voltages = read_operating_point(corner.folder / "start.raw")
+
+    half = corner.vdd / 2
+    problems = []
+    if not all(np.isfinite(value) for value in voltages.values()):
+        problems.append("node voltages that are not finite")
+    for name in ("bg_ready", "reg_ready"):
+        if voltages.get(name, 0.0) < half:
+            problems.append(f"{name} low")
+    vreg = voltages.get("xdut.vreg", 0.0)
+    if not VREG_RANGE[0] <= vreg <= VREG_RANGE[1]:
+        problems.append(f"vreg at {vreg:.3f} V")
+    for name in LATCHES:
+        if abs(voltages.get(name, half)) > 0.1 * corner.vdd:
+            problems.append(f"the {name} latch unresolved")
+    if problems:
+        fail(f"start point at {corner.name} has " + ", ".join(problems) + f", see {corner.folder / 'start.log'}")
+
+    shared, logic_only = [], []
+    for name, value in voltages.items():
+        if name in RING_NODES or name in LATCHES or DRIVEN_NODE.match(name) or CODE_NODE.match(name):
+            continue
+        (logic_only if LOGIC_NODE.match(name) else shared).append(f".nodeset v({name})={value:.6g}\n")
+    (corner.folder / "start.nodeset").write_text("".join(shared))
+    (corner.folder / "start_logic.nodeset").write_text("".join(logic_only))
+    print(f"start point: {operating_method(text)}, {seconds:.0f} s, vreg {vreg:.3f} V, "
+          f"{len(shared) + len(logic_only)} nodesets")
+    return {"static": [corner.folder / "start.nodeset"],
+            "logic": [corner.folder / "start.nodeset", corner.folder / "start_logic.nodeset"],
+            "seconds": seconds}
+
+
 # characterisation
 
-def free_running(corner, name, section):
+def free_running(corner, name, section, nodesets):
     """Ring frequency over one reference cycle with injection off, and the sclk delay.
 
     The samplers keep running, because their inputs load the ring differently
     while they reset and while they evaluate, so only a whole reference cycle
     gives the frequency that the ring has in the loop.
     """
-    deck = common_deck(corner, 0.0, NEVER) + section + f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+    deck = common_deck(corner, 0.0, NEVER, nodesets) + section + control(NEWTON_ONLY, f"""\
 tran 5p {CHARACTERISE_STOP} 0 {MAX_STEP}
 wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
-.endc
-.end
-"""
-    _, seconds = run_ngspice(corner, name, deck)
+let points = length(time)
+echo "time points: $&points"
+""")
+    text, seconds = run_ngspice(corner, name, deck)
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     time = data["time"]
     stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
@@ -200,22 +312,25 @@ wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
         fail(f"{name}: no sclk edges after the reference edges")
     index = np.searchsorted(time, rising[-1])
     slope = (stage[index] - stage[index - 1]) / (time[index] - time[index - 1])
+    points = time_points(name, text)
+    print(f"{name}: {frequency / 1e6:.3f} MHz, {points} time points, {seconds:.0f} s")
     return {"frequency": frequency, "rising": rising, "reference": reference,
             "sclk_delay": delays[-1], "slope": slope, "seconds": seconds}
 
 
-def characterise(corner):
+def characterise(corner, start):
     """Target code from a power-law secant over two static runs, then the preset deck.
 
     The third run is the loop deck itself with the reference idle, so it also
     gives the ring's phase at the first reference edge of the loop run.
     """
-    first = free_running(corner, "free_first", static_code(FIRST_CODE))
+    started = clock.time()
+    first = free_running(corner, "free_first", static_code(FIRST_CODE), start["static"])
     guess = FIRST_CODE * (TARGET_HZ / first["frequency"]) ** (1 / GUESS_EXPONENT)
     second_code = int(round(min(max(guess, 64), 4031)))
     if second_code == FIRST_CODE:
         second_code += 64
-    second = free_running(corner, "free_second", static_code(second_code))
+    second = free_running(corner, "free_second", static_code(second_code), start["static"])
     exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / FIRST_CODE)
     if not 0.1 < exponent < 3:
         fail(f"frequency against code has an exponent of {exponent:.2f}")
@@ -223,12 +338,12 @@ def characterise(corner):
     preset = int(round(estimate)) + PRESET_OFFSET
     if not 1 <= preset <= 4094:
         fail(f"the preset code {preset} is out of range")
-    third = free_running(corner, "free_preset", logic(preset, NEVER))
+    third = free_running(corner, "free_preset", logic(preset, NEVER), start["logic"])
     if preset != second_code:
         exponent = np.log(third["frequency"] / second["frequency"]) / np.log(preset / second_code)
     target = preset * (TARGET_HZ / third["frequency"]) ** (1 / exponent)
     sampling = aperture(corner, third["slope"])
-    seconds = first["seconds"] + second["seconds"] + third["seconds"]
+    seconds = start["seconds"] + clock.time() - started
     print(f"characterisation: code {FIRST_CODE} runs at {first['frequency'] / 1e6:.3f} MHz, "
           f"code {second_code} at {second['frequency'] / 1e6:.3f} MHz, preset {preset} at "
           f"{third['frequency'] / 1e6:.3f} MHz, target code {target:.2f}, "
@@ -272,15 +387,10 @@ vinp inp 0 pwl({points_p})
 vinn inn 0 pwl({points_n})
 vhigh high 0 {2 * KICK_MIDDLE}
 vlow low 0 0
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+{ITERATIONS}.ic {" ".join(f"v({name})=0" for name in LATCHES)}
+""" + control(START_LADDER, """\
 tran 2p 4n 0 5p
-wrdata aperture.txt v(ref) v(sclk) v(early)
-.endc
-.end
-"""
+wrdata aperture.txt v(ref) v(sclk) v(early)""")
         run_ngspice(corner, "aperture", deck)
         data = measure.read_wrdata(corner.folder / "aperture.txt")
         edges = measure.crossings(data["time"], data["v(sclk)"], corner.vdd / 2, SAMPLING_EDGE)
@@ -315,30 +425,22 @@ def reference_shift(free, sampling):
     return shift
 
 
-def closed_loop(corner, character):
+def closed_loop(corner, character, start):
     shift = reference_shift(character["free"], character["aperture"])
     injecting = REFERENCE_START + shift + INJECTION_EDGE / REFERENCE
     saved = ["v(ref)", "v(xdut.sclk)", "v(xdut.p0)", "v(xdut.n0)", "v(clk_out0)", "v(early)",
              "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
-    deck = (common_deck(corner, shift, injecting - 0.5 / REFERENCE)
+    deck = (common_deck(corner, shift, injecting - 0.5 / REFERENCE, start["logic"])
             + logic(character["preset"], injecting + 5e-9))
-    deck += f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+    deck += control(NEWTON_ONLY, f"""\
 save {' '.join(saved)}
 tran 5p {RUN} 0 {MAX_STEP}
 wrdata loop.txt {' '.join(saved)}
 let points = length(time)
 echo "time points: $&points"
-.endc
-.end
-"""
+""")
     log, seconds = run_ngspice(corner, "loop", deck)
-    found = re.search(r"time points: (\d+)", log)
-    if not found:
-        fail("the loop run printed no point count")
-    return {"first_edge": injecting, "points": int(found.group(1)), "seconds": seconds}
+    return {"first_edge": injecting, "points": time_points("loop", log), "seconds": seconds}
 
 
 def device_count(corner):
@@ -395,6 +497,7 @@ def evaluate(corner, character, run):
 
     held, reason = measure.lock_cycles(counts, errors, codes, decisions, RATIO,
                                        character["target"], character["preset"])
+    offset = measure.code_offset(codes, character["target"], held)
     window = held if held >= 10 else min(20, cycles)
     start = reference[cycles - window]
     stop = reference[cycles]
@@ -408,23 +511,35 @@ def evaluate(corner, character, run):
         print(f"no lock counted: {reason}")
     if held < 10:
         print(f"spur and power taken over the last {window} cycles, as fewer than 10 were held")
-    return held, spur, power * 1e3
+    if held == 0:
+        print(f"code offset taken over the last {measure.OFFSET_CYCLES} cycles, as none was held")
+    return held, offset, spur, power * 1e3
 
 
 def main():
     corner = Corner()
     prepare(corner)
     started = clock.time()
-    character = characterise(corner)
-    run = closed_loop(corner, character)
-    held, spur, power = evaluate(corner, character, run)
-    print(f"loop run: {run['seconds']:.0f} s, whole bench {clock.time() - started:.0f} s, "
-          f"preset code {character['preset']}, first injecting edge {run['first_edge'] * 1e9:.3f} ns")
+    start = start_point(corner)
+    character = characterise(corner, start)
+    if "--characterise" in sys.argv[1:]:
+        print(f"characterisation only, {clock.time() - started:.0f} s")
+        return
+    run = closed_loop(corner, character, start)
+    held, offset, spur, power = evaluate(corner, character, run)
+    devices = device_count(corner)
+    total = clock.time() - started
+    print(f"loop run: {devices} devices, {run['points']} time points, {run['seconds']:.0f} s; "
+          f"whole bench {total:.0f} s; preset code {character['preset']}, "
+          f"first injecting edge {run['first_edge'] * 1e9:.3f} ns")
     print(f"lock_cycles = {held}")
+    print(f"code_offset_lsb = {offset:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power:.3f}")
-    print(f"devices = {device_count(corner)}")
+    print(f"devices = {devices}")
     print(f"time_points = {run['points']}")
+    print(f"loop_minutes = {run['seconds'] / 60:.1f}")
+    print(f"bench_minutes = {total / 60:.1f}")
 
 
 if __name__ == "__main__":

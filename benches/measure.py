@@ -104,6 +104,27 @@ def lock_cycles(counts, errors, codes, decisions, ratio, target, start_code,
     return held, ""
 
 
+OFFSET_CYCLES = 20
+
+
+def code_offset(codes, target, held, fallback=OFFSET_CYCLES):
+    """Mean integer code over the held cycles at the end, less the free-running target.
+
+    With no cycle held, the last `fallback` cycles are taken instead.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or codes.dtype.kind not in "iu":
+        raise MeasureError("the codes must be a non-empty sequence of integers")
+    if not np.isfinite(target):
+        raise MeasureError(f"the target code {target} is not finite")
+    if int(held) != held or not 0 <= held <= len(codes):
+        raise MeasureError(f"{held} held cycles out of {len(codes)}")
+    window = int(held) if held > 0 else fallback
+    if window > len(codes):
+        raise MeasureError(f"the offset needs {window} cycles, the run has {len(codes)}")
+    return float(np.mean(codes[-window:]) - target)
+
+
 def spur_dbc(time, value, start, cycles, reference, ratio, points_per_cycle=4096):
     """Larger reference spur of one output phase, in dB against the carrier.
 

@@ -108,6 +108,33 @@ def test_lock_arrays_of_unequal_length_fail():
         measure.lock_cycles(np.full(3, RATIO), np.zeros(2), np.zeros(3), np.zeros(3), RATIO, 0, 0)
 
 
+# code offset
+
+def test_code_offset_over_the_held_cycles():
+    codes = [2402] * 5 + [2400, 2401] * 10
+    assert measure.code_offset(codes, 2400.2, 20) == pytest.approx(0.3)
+    assert measure.code_offset(codes, 2400.2, 5) == pytest.approx(0.4)
+
+
+def test_code_offset_without_held_cycles_takes_the_last_twenty():
+    codes = np.array([2403] * 10 + [2402] * 20)
+    assert measure.code_offset(codes, 2400.2, 0) == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("codes, target, held", [
+    ([], 2400.2, 0),
+    ([2400] * 10, 2400.2, 0),
+    ([2400] * 30, float("nan"), 5),
+    ([2400] * 30, 2400.2, 31),
+    ([2400] * 30, 2400.2, -1),
+    ([2400.0] * 29 + [float("nan")], 2400.2, 5),
+    ([[2400, 2401]] * 20, 2400.2, 5),
+])
+def test_code_offset_refuses_missing_or_garbled_input(codes, target, held):
+    with pytest.raises(measure.MeasureError):
+        measure.code_offset(codes, target, held)
+
+
 # power and files
 
 def test_mean_power():
