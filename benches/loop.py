@@ -43,7 +43,7 @@ CODE_NODE = re.compile(r"xdut\.xidac\.")
 # The optran lines set opstepsize to 0, which turns off the transient operating
 # point that ngspice 45 runs for 10 us after failed stepping; at ff_cold it ran
 # the whole deck for an hour.
-ITERATIONS = ".option itl1=100 itl2=50\n"
+ITERATIONS = ".option itl1=200 itl2=100\n"
 START_LADDER = "optran 1 1 1 0 1n 0"
 NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 
