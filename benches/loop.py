@@ -40,9 +40,9 @@ DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d|load_code\d+)$")
 CODE_NODE = re.compile(r"xdut\.xidac\.")
 
 # operating point limits
-# The optran lines set opstepsize to 0, which turns off the transient operating
-# point that ngspice 45 runs for 10 us after failed stepping; at ff_cold it ran
-# the whole deck for an hour.
+# The optran lines set the step to 0, which turns off the transient operating
+# point that ngspice 45 otherwise runs after failed stepping. It simulates the
+# whole deck for 10 us and has no iteration bound.
 ITERATIONS = ".option itl1=200 itl2=100\n"
 START_LADDER = "optran 1 1 1 0 1n 0"
 NEWTON_ONLY = "optran 1 0 0 0 1n 0"
@@ -219,26 +219,6 @@ def prepare(corner):
 
 # start point
 
-def read_operating_point(path):
-    """Node voltages at the first point of an ascii rawfile."""
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        first = lines.index("Variables:") + 1
-        variables = [line.split() for line in lines[first:first + count]]
-        values = lines.index("Values:") + 1
-        numbers = [float(lines[values].split()[1])] + [float(line) for line in lines[values + 1:values + count]]
-    except (StopIteration, ValueError, IndexError) as error:
-        fail(f"{path} is not an ascii rawfile with one point ({error})")
-    if len(numbers) != count or any(len(fields) < 3 for fields in variables):
-        fail(f"{path} ends inside its first point")
-    voltages = {}
-    for (_, name, kind, *_), value in zip(variables, numbers):
-        if kind == "voltage" and "#" not in name:
-            voltages[re.sub(r"^v\((.*)\)$", r"\1", name).lower()] = value
-    return voltages
-
-
 def start_point(corner):
     """Operating point of the loop deck at the first code, the starting guess of every later run.
 
@@ -251,7 +231,10 @@ def start_point(corner):
     deck = (common_deck(corner, 0.0, NEVER) + logic(FIRST_CODE, NEVER)
             + control(START_LADDER, "set filetype=ascii\ntran 1p 2p\nwrite start.raw"))
     text, seconds = run_ngspice(corner, "start", deck)
-    voltages = read_operating_point(corner.folder / "start.raw")
+    try:
+        voltages = measure.read_operating_point(corner.folder / "start.raw")
+    except (OSError, measure.MeasureError) as error:
+        fail(f"start point at {corner.name}: {error}")
 
     half = corner.vdd / 2
     problems = []

@@ -1,5 +1,8 @@
 """Measurements of the closed loop, from ngspice waveforms."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 
@@ -28,6 +31,28 @@ def read_wrdata(path):
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+def read_operating_point(path):
+    """Node voltages at the first point of an ascii rawfile, internal device nodes left out."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        variables = [line.split() for line in lines[first:first + count]]
+        start = lines.index("Values:") + 1
+        values = [float(lines[start].split()[1])] + [float(line) for line in lines[start + 1:start + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ascii rawfile ({error})") from None
+    if len(values) != count or len(variables) != count or any(len(fields) < 3 for fields in variables):
+        raise MeasureError(f"{path}: ends inside its first point")
+    voltages = {}
+    for (_, name, kind, *_), value in zip(variables, values):
+        if kind == "voltage" and "#" not in name:
+            voltages[re.sub(r"^v\((.*)\)$", r"\1", name).lower()] = value
+    if not voltages:
+        raise MeasureError(f"{path}: no node voltages")
+    return voltages
 
 
 def crossings(time, value, level, direction=0):

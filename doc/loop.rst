@@ -27,8 +27,8 @@ as ``.nodeset``. The nodes that a run sets itself (ring, latches, DAC lines,
 preset straps) and the DAC's internal nodes, which follow the code, are left
 out. Every later run must converge by Newton alone from that guess.
 
-The search is bounded by counts in every run. Newton stops after itl1 = 100
-iterations and each gmin or source step after itl2 = 50. The transient
+The search is bounded by counts in every run. Newton stops after itl1 = 200
+iterations and each gmin or source step after itl2 = 100. The transient
 operating point that ngspice 45 otherwise falls back to is turned off by
 ``optran`` with a step of 0. A run that does not converge makes the bench exit
 with its name, the corner and its log within a few minutes.

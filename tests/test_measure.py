@@ -158,6 +158,53 @@ def test_wrdata_reads_and_refuses_garbage(tmp_path):
         measure.read_wrdata(tmp_path / "missing.txt")
 
 
+RAW = """Title: * loop
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(xdut.vreg)\tvoltage
+\t3\tv(n.xdut.xm1.nsg13_lv_nmos#gp)\tvoltage
+\t4\ti(vsup)\tcurrent
+Values:
+ 0\t0.000000000000000e+00
+\t1.2
+\t9.04e-01
+\t0.5
+\t-7.6e-04
+ 1\t1.0e-12
+\t1.2
+\t9.05e-01
+\t0.5
+\t-7.6e-04
+"""
+
+
+def test_operating_point_reads_the_first_point(tmp_path):
+    raw = tmp_path / "start.raw"
+    raw.write_text(RAW)
+    assert measure.read_operating_point(raw) == {"vdd": 1.2, "xdut.vreg": 0.904}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    RAW.replace("No. Variables: 5", "No. Variables: five"),
+    RAW.split("Values:")[0],
+    RAW.split("\t0.5")[0],
+    RAW.replace("9.04e-01", "nine"),
+])
+def test_operating_point_refuses_garbage(tmp_path, text):
+    raw = tmp_path / "start.raw"
+    raw.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_operating_point(raw)
+    with pytest.raises(OSError):
+        measure.read_operating_point(tmp_path / "missing.raw")
+
+
 def test_mean_frequency_over_a_window():
     edges = np.arange(40) * 2.5e-9 + 0.3e-9
     assert measure.mean_frequency(edges, 10e-9, 30e-9) == pytest.approx(400e6)
