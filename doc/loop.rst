@@ -65,31 +65,42 @@ The shift also moves the samplers' load pattern, so the first cycle's error is
 printed as measured. Injection is enabled half a reference cycle before that
 edge, and the tracking logic is released 5 ns after it.
 
-The run lasts 0.8 us, 40 reference cycles. Two pass before the first injecting
-edge. At gain 0 the code moves 1/8 LSB a reference cycle, so the 2 LSB preset
-offset takes 16 cycles to work off, and 20 cycles remain after that for
-``lock_cycles``. The step is limited to 40 ps with ``method=trap``, as in the
-characterisation.
+The run lasts 0.8 us, 40 reference cycles, of which the first two pass before
+the first injecting edge. At gain 0 the code moves 1/8 LSB a reference cycle,
+so a 2 LSB preset offset takes 16 cycles to work off, and 22 cycles remain
+after that for ``lock_cycles``. The step is limited to 40 ps with
+``method=trap``, as in the characterisation.
+
+Note that the preset is 2 LSB above the secant estimate of the first two runs,
+not above the final target. Those runs have static DAC lines and so run at
+trtol 7, and the preset lies 3.9, 4.5 and 6.2 LSB above the final target at tt,
+ss_hot and ff_cold. At ff_cold the code needs about 34 cycles to come within
+2 LSB of the target.
 
 Run time
 --------
 
 One corner must finish within 30 minutes on one thread, with at most 5 of
 them in the characterisation. The deck holds 619 kit transistors, and the PSP
-models cost about 35 us of CPU a device and time point. The logic deck takes
-about 68 time points a nanosecond against 30 for the same deck with static DAC
-lines, so the loop run costs about 25 ms a nanosecond.
+models cost about 35 us of CPU a device and time point. ngspice reduces trtol
+from 7 to 1 when XSPICE instances are present, so the runs with the logic in
+``d_cosim`` take about twice the time points of the static-code runs (68
+against 30 a nanosecond at tt). The tolerance is kept: the preset run with
+``xtrtol=7`` moved the ring's crossings by up to 18 ps and its frequency by
+716 ppm within 54 ns.
 
-=================== =========== ============ ========
-run                 simulated   time points  at tt
-=================== =========== ============ ========
-start               op          1            31 s
-free_first          54 ns       1651         55 s
-free_second         54 ns       1628         40 s
-free_preset         54 ns       3656         79 s
-aperture (x10)      4 ns        small        9 s
-loop                0.8 us      (printed)    (printed)
-=================== =========== ============ ========
+The figures below come from ``signoff sim`` with the three corners running
+side by side on one machine, one thread each.
+
+=================== ============= ============= =============
+                    tt            ss_hot        ff_cold
+=================== ============= ============= =============
+start point         source, 31 s  gmin, 10 s    source, 46 s
+characterisation    3.6 min       2.7 min       4.5 min
+loop time points    53474         41468         (stopped)
+loop run            25.5 min      20.3 min      over 25.5 min
+whole bench         29.1 min      23.0 min      over 30 min
+=================== ============= ============= =============
 
 The bench prints each run's time points and seconds, the loop run's device
 count, time points and minutes, and the whole bench's minutes.
