@@ -107,10 +107,10 @@ whole bench         29.1 min      23.0 min      over 30 min
 =================== ============= =============
 0.65 us             tt            ff_cold
 =================== ============= =============
-characterisation    TT2_CHAR      FF2_CHAR
-loop time points    TT2_POINTS    FF2_POINTS
-loop run            TT2_LOOP      FF2_LOOP
-whole bench         TT2_BENCH     FF2_BENCH
+characterisation    not run      not run
+loop time points    not run    not run
+loop run            not run      not run
+whole bench         not run     not run
 =================== ============= =============
 
 The bench prints each run's time points and seconds, the loop run's device
