@@ -19,7 +19,7 @@ RATIO = 8
 TARGET_HZ = RATIO * REFERENCE
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
-RUN = 0.65e-6
+RUN = 0.8e-6
 MAX_STEP = 40e-12
 FIRST_CODE = 1600
 REFERENCE_START = 2e-9
@@ -302,12 +302,10 @@ echo "time points: $&points"
 
 
 def characterise(corner, start):
-    """Target code from a power-law secant over two runs, then the preset deck.
+    """Target code from a power-law secant over two static runs, then the preset deck.
 
-    The first run has static DAC lines. The second and third are the loop deck
-    itself with injection off, because ngspice runs decks with XSPICE devices at
-    trtol 1, and a static run at trtol 7 reads the ring 700 ppm slow. The third
-    also gives the ring's phase at the first reference edge of the loop run.
+    The third run is the loop deck itself with the reference idle, so it also
+    gives the ring's phase at the first reference edge of the loop run.
     """
     started = clock.time()
     first = free_running(corner, "free_first", static_code(FIRST_CODE), start["static"])
@@ -315,7 +313,7 @@ def characterise(corner, start):
     second_code = int(round(min(max(guess, 64), 4031)))
     if second_code == FIRST_CODE:
         second_code += 64
-    second = free_running(corner, "free_second", logic(second_code, NEVER), start["logic"])
+    second = free_running(corner, "free_second", static_code(second_code), start["static"])
     exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / FIRST_CODE)
     if not 0.1 < exponent < 3:
         fail(f"frequency against code has an exponent of {exponent:.2f}")

@@ -40,12 +40,8 @@ The bench then finds the code at which the free-running ring, with all its
 loads, runs at exactly 8 x 50 MHz at the corner. Frequency against code
 follows a power law closely enough for a secant in log-log coordinates, so two
 runs at fixed codes (1600, near the typical target, then the power-law guess)
-give an estimate. A third run at the preset code gives the target code. The
-second and third runs are the loop deck itself with injection disabled and the
-code held by the logic. ngspice runs any deck with XSPICE devices at trtol 1
-instead of 7, and a run with static DAC lines reads the ring about 700 ppm
-(1.7 LSB) slow, so the first run, which is static, only sets the exponent's
-starting point. The reference
+give an estimate. A third run is the loop deck itself with injection disabled
+and the preset code held, and the target code is taken from it. The reference
 keeps running in all three, because the samplers load the ring differently
 while they reset and while they evaluate, and the frequency is measured over
 exactly one reference cycle (30 to 50 ns after the ring's preset start). A
@@ -69,13 +65,19 @@ The shift also moves the samplers' load pattern, so the first cycle's error is
 printed as measured. Injection is enabled half a reference cycle before that
 edge, and the tracking logic is released 5 ns after it.
 
-The run lasts 0.65 us, 32 reference cycles, of which the first two pass before
-the first injecting edge. The preset lies within the 2 LSB that ``lock_cycles``
-allows, so every cycle after the phase error has settled can be counted, about
-26 when the loop works. At gain 0 the code moves 1/8 LSB a reference cycle, so
-it works off the preset offset in about 16 cycles and dithers for the rest of
-the run. The step is limited to 40 ps with ``method=trap``, as in the
-characterisation.
+The run lasts 0.8 us, 40 reference cycles, of which the first two pass before
+the first injecting edge. At gain 0 the code moves 1/8 LSB a reference cycle,
+so a 2 LSB preset offset takes 16 cycles to work off, and 22 cycles remain
+after that for ``lock_cycles``. The step is limited to 40 ps with
+``method=trap``, as in the characterisation.
+
+Note that the preset is 2 LSB above the secant estimate of the first two runs,
+not above the final target. The power law holds only roughly over that step,
+and the preset lies 3.9, 4.5 and 6.2 LSB above the final target at tt, ss_hot
+and ff_cold (3.1 and 6.1 LSB at tt and ff_cold with the second run on the
+logic deck). At ff_cold the code needs about 34 cycles to come within 2 LSB of
+the target, so ``lock_cycles`` cannot reach 20 there until the preset follows
+the final target.
 
 Run time
 --------
@@ -89,13 +91,13 @@ against 30 a nanosecond at tt). The tolerance is kept: the preset run with
 ``xtrtol=7`` moved the ring's crossings by up to 18 ps and its frequency by
 716 ppm within 54 ns.
 
-The figures below come from ``signoff sim``, one thread a corner, with other
-simulations running on the same machine. The first set was taken with a 0.8 us
-loop run and a static second characterisation run. ff_cold then reached only
-662 ns of its loop run within the 30 minutes, so the run was cut to 0.65 us.
+The figures below come from ``signoff sim``, one thread a corner, with the
+three corners and other simulations running on the same machine. ff_cold
+reached only 662 ns of its loop run within the 30 minutes, so the bench does
+not yet meet the limit at that corner.
 
 =================== ============= ============= =============
-0.8 us              tt            ss_hot        ff_cold
+                    tt            ss_hot        ff_cold
 =================== ============= ============= =============
 start point         source, 31 s  gmin, 10 s    source, 46 s
 characterisation    3.6 min       2.7 min       4.5 min
@@ -103,15 +105,6 @@ loop time points    53474         41468         (stopped)
 loop run            25.5 min      20.3 min      over 25.5 min
 whole bench         29.1 min      23.0 min      over 30 min
 =================== ============= ============= =============
-
-=================== ============= =============
-0.65 us             tt            ff_cold
-=================== ============= =============
-characterisation    not run      not run
-loop time points    not run    not run
-loop run            not run      not run
-whole bench         not run     not run
-=================== ============= =============
 
 The bench prints each run's time points and seconds, the loop run's device
 count, time points and minutes, and the whole bench's minutes.
