@@ -1,25 +1,33 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test unit signoff loop clean
+.PHONY: all rtl deps test unit signoff loop clean
 
 all: rtl
+
+# python packages of the benches and tests, installed once a build folder
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build
+	touch $@
 
 rtl:
 	$(MAKE) -C rtl
 
-unit: all
+unit: all deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 	tests/run_behavioural_loop.sh
 
-signoff: all
+signoff: all deps
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff
 
-loop: all
+loop: all deps
 	signoff sim signoff/ring_multiplier.toml loop --corner tt
 
 clean:

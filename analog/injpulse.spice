@@ -26,14 +26,31 @@ xm18 g inj_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ holds inj low when disabled
 xm19 inj g vss vss sg13_lv_nmos w=1u l=0.13u $ switch gate is about 2 fF
 xm20 inj g vdd vdd sg13_lv_pmos w=2u l=0.13u $ switch gate is about 2 fF
 
+* sampler clock window delay line
+* the samplers evaluate only while sclk is low, so sclk returns high about 1 ns after ref rises
+* and the latch holds the decision for the rest of the cycle
+xm27 e1 ref vss vss sg13_lv_nmos w=0.3u l=0.13u $ small load on ref, off the pulse width line
+xm28 e1 ref vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ small load on ref, off the pulse width line
+xm29 e2 e1 vss vss sg13_lv_nmos w=0.3u l=2u $ long channel sets the window
+xm30 e2 e1 vdd vdd sg13_lv_pmos w=0.6u l=2u $ long channel sets the window
+xm31 e e2 vss vss sg13_lv_nmos w=1u l=0.13u $ sharp end of the sampling window
+xm32 e e2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ sharp end of the sampling window
+
 * sampler clock replica
 * sclk is the replica nand output itself and falls with g. the samplers fire on this falling edge,
-* so no inverter sits between the replica and the sense amplifier tails
-xm21 sclk r s3 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm13 for four times the load of g
-xm22 s3 vdd s4 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm14, held on
+* so no inverter sits between the replica and the sense amplifier tails.
+* the replica has its own buffer, and xm43 and xm44 keep r loaded as before, so the pulse is unchanged.
+* the weak buffer places sclk about 26 ps later than r would at tt, where the loop's own loads and
+* rail put the no-correction instant
+xm39 rd rb vss vss sg13_lv_nmos w=0.8u l=0.13u $ weak, sets the sampling instant
+xm40 rd rb vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ weak, sets the sampling instant
+xm43 vss r vss vss sg13_lv_nmos w=6u l=0.13u $ gate of xm21, keeps the load of r
+xm44 vdd r vdd vdd sg13_lv_pmos w=4u l=0.13u $ gate of xm24, keeps the load of r
+xm21 sclk rd s3 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm13 for four times the load of g
+xm22 s3 e s4 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm14, ends the sampling window
 xm23 s4 vdd vss vss sg13_lv_nmos w=6u l=0.13u $ 4x xm15, held on
-xm24 sclk r vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm16, restores sclk while ref is low
-xm25 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm17, held off
+xm24 sclk rd vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm16, restores sclk while ref is low
+xm25 sclk e vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm17, ends the sampling window
 xm26 sclk vdd vdd vdd sg13_lv_pmos w=4u l=0.13u $ 4x xm18, held off
 
 * wiring

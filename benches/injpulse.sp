@@ -40,18 +40,20 @@ let window = (time gt 1n) * (time lt 5n)
 let ref_high = integ(window * (v(ref) gt half))
 let inj_high = integ(window * (v(inj) gt half))
 let inj_moment = integ(window * (v(inj) gt half) * time)
-let sclk_low = integ(window * (v(sclk) lt half))
 let last = length(time) - 1
 let ref_edge = 5n - ref_high[last]
 let width = inj_high[last]
 let centre = inj_moment[last]/width
-let sclk_edge = 5n - sclk_low[last]
 
 let width_ps = width*1e12
 let delay_ps = (centre - ref_edge)*1e12
-let sclk_ps = (sclk_edge - ref_edge)*1e12
 echo width_ps = $&width_ps
 echo delay_ps = $&delay_ps
+meas tran sclk_fall when v(sclk)=half fall=1 td=1n
+meas tran sclk_rise when v(sclk)=half rise=1 td=1n
+let sclk_ps = (sclk_fall - ref_edge)*1e12
+let window_ps = (sclk_rise - sclk_fall)*1e12
 echo sclk_ps = $&sclk_ps
+echo window_ps = $&window_ps
 .endc
 .end

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner, run by signoff as the bench `loop`."""
 
-import os
 import re
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -13,27 +11,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-REFERENCE = 50e6
-RATIO = 8
-TARGET_HZ = RATIO * REFERENCE
+from toplevel import (LATCHES, MAX_STEP, NEVER, RATIO, REFERENCE, REFERENCE_START, SAMPLING_EDGE,  # noqa: E402
+                      ROOT, TARGET_HZ, BenchError)
+import toplevel  # noqa: E402
+
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
-RUN = 0.8e-6
-MAX_STEP = 40e-12
-FIRST_CODE = 1600
-REFERENCE_START = 2e-9
-SETTLE = 30e-9
-CHARACTERISE_STOP = SETTLE + 1 / REFERENCE + 4e-9
+RUN = 1e-6
+FIRST_CODE = 1500
 INJECTION_EDGE = 2
-NEVER = 1.0
 GUESS_EXPONENT = 0.7
-KICK_MIDDLE = 0.45
-KICK_SWING = 0.3
-APERTURE_STEPS = 10
-SAMPLING_EDGE = -1  # the samplers decide on the falling edge of sclk
+APERTURE_STEPS = 6
+APERTURE_RANGE = (-20e-12, 236e-12)
 RING_NODES = [f"xdut.{side}{stage}" for stage in range(4) for side in "pn"]
-LATCHES = ["early", "crossing"]
 VREG_RANGE = (0.75, 1.0)
 LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d|load_code\d+)$")
@@ -49,113 +39,11 @@ NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 
 
 def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
+    toplevel.fail("loop", message)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
-
-
-class Corner:
-    def __init__(self):
-        self.header = Path(environment("SIGNOFF_HEADER"))
-        self.netlist = Path(environment("SIGNOFF_NETLIST"))
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        self.name = environment("SIGNOFF_CORNER")
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                fail(f"{path} is missing")
-
-
-def code_lines(code):
-    """DAC pin levels for a code: thermometer then binary, active low."""
-    thermometer = [index < code >> 6 for index in range(63)]
-    binary = [bool(code >> bit & 1) for bit in range(6)]
-    return thermometer + binary
-
-
-def line_names():
-    return [f"therm_n{index}" for index in range(63)] + [f"bin_n{bit}" for bit in range(6)]
-
-
-def dut_line():
-    outputs = " ".join(f"clk_out{index}" for index in range(8))
-    return ("xdut vdd 0 en trim3 trim2 trim1 trim0 ref inj_en ratio3 ratio2 ratio1 ratio0 load\n+ "
-            + " ".join(line_names()) + "\n+ " + outputs
-            + " div early crossing bg_ready reg_ready ring_multiplier\n")
-
-
-def common_deck(corner, shift, injection_on, nodesets=()):
-    loads = "".join(f"cload{index} clk_out{index} 0 50f\n" for index in range(8))
-    includes = "".join(f".include {path}\n" for path in nodesets)
-    return f"""* ring multiplier loop at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-.include {ROOT}/analog/ring_multiplier.spice
-.option method=trap
-{ITERATIONS}{includes}
-* supply and straps
-vsup vdd 0 {{vdd}}
-ren en vdd 1k
-rtrim3 trim3 vdd 1k
-rtrim2 trim2 0 1k
-rtrim1 trim1 0 1k
-rtrim0 trim0 0 1k
-rratio3 ratio3 vdd 1k
-rratio2 ratio2 0 1k
-rratio1 ratio1 0 1k
-rratio0 ratio0 0 1k
-rload load 0 1k
-
-* reference and injection enable through their driver impedance
-vref refsource 0 pulse(0 {{vdd}} {REFERENCE_START + shift} 50p 50p {0.5 / REFERENCE - 50e-12} {1 / REFERENCE})
-rref refsource ref 200
-vinj injsource 0 pwl(0 0 {injection_on} 0 {injection_on + 50e-12} {{vdd}})
-rinj injsource inj_en 1k
-
-* dut and loads
-{dut_line()}{loads}
-{kick()}"""
-
-
-def kick():
-    """Ring nodes preset to one instant of the oscillation and both sampler
-    latches reset, the same in every run.
-
-    All eight ring nodes are given, because the operating point does not
-    converge with only stage 0 held apart. A free latch settles at its
-    metastable point.
-    """
-    lines = []
-    for stage in range(4):
-        swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
-        lines.append(f"v(xdut.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.n{stage})={KICK_MIDDLE - swing:.4f}")
-    latches = " ".join(f"v({name})=0" for name in LATCHES)
-    return "* ring and latch preset\n.ic " + "\n+ ".join(lines) + f"\n.ic {latches}\n"
-
-
-def control(ladder, body):
-    return f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{ladder}
-{body}
-.endc
-.end
-"""
-
-
-def static_code(code):
-    lines = []
-    for name, active in zip(line_names(), code_lines(code)):
-        lines.append(f"r{name} {name} {'0' if active else 'vdd'} 1k")
-    return "\n".join(lines) + "\n"
+def guesses(paths):
+    return ITERATIONS + "".join(f".include {path}\n" for path in paths)
 
 
 def logic(preset, load_end):
@@ -166,28 +54,10 @@ def logic(preset, load_end):
     # the bridges show their reset state during the operating point, so the DAC
     # lines are held at the preset there, as the static runs have them
     straps += "".join(f".ic v({name})={{{'0' if active else 'vdd'}}}\n"
-                      for name, active in zip(line_names(), code_lines(preset)))
+                      for name, active in zip(toplevel.line_names(), toplevel.code_lines(preset)))
     return f""".param logic_release=0.5n logic_load_end={load_end}
 .include {ROOT}/benches/logic_cosim.inc
 {straps}"""
-
-
-def run_ngspice(corner, name, deck):
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck)
-    log = corner.folder / f"{name}.log"
-    started = clock.time()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if re.search(r"operating point could not be simulated|Too many iterations without convergence", text):
-        fail(f"{name}: no operating point at {corner.name} within the iteration limits, see {log}")
-    if re.search(r"timestep too small", text, re.IGNORECASE):
-        fail(f"{name}: time step too small at {corner.name}, see {log}")
-    if result.returncode != 0 or re.search(r"^\s*error|d_cosim failed", text, re.IGNORECASE | re.MULTILINE):
-        fail(f"ngspice failed on {name}, see {log}")
-    return text, clock.time() - started
 
 
 def operating_method(text):
@@ -198,23 +68,23 @@ def operating_method(text):
     return "Newton"
 
 
-def time_points(name, text):
-    found = re.search(r"time points: (\d+)", text)
-    if not found:
-        fail(f"{name} printed no point count")
-    return int(found.group(1))
-
-
 def prepare(corner):
-    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = [f"osdi '{kit / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (corner.folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(lines) + "\n")
     library = ROOT / "build" / "rtl" / "loop_logic.so"
     if not library.is_file():
         fail(f"{library} is missing, run make first")
     link = corner.folder / "loop_logic.so"
     link.unlink(missing_ok=True)
     link.symlink_to(library)
+
+
+def run(corner, name, text):
+    started = clock.time()
+    toplevel.run_ngspice(corner, name, text)
+    log = (corner.folder / f"{name}.log").read_text(errors="replace")
+    found = re.search(r"time points: (\d+)", log)
+    if not found:
+        fail(f"{name} printed no point count")
+    return log, int(found.group(1)), clock.time() - started
 
 
 # start point
@@ -228,9 +98,19 @@ def start_point(corner):
     The DAC's own nodes are left out, because a cell that another code turns
     off sends Newton away from a guess taken with it on.
     """
-    deck = (common_deck(corner, 0.0, NEVER) + logic(FIRST_CODE, NEVER)
-            + control(START_LADDER, "set filetype=ascii\ntran 1p 2p\nwrite start.raw"))
-    text, seconds = run_ngspice(corner, "start", deck)
+    deck = (toplevel.deck(corner, 0.0, NEVER, ITERATIONS + logic(FIRST_CODE, NEVER))
+            + f""".control
+set num_threads=1
+set xtrtol=7
+{START_LADDER}
+set filetype=ascii
+tran 1p 2p
+write start.raw
+echo "time points: 1"
+.endc
+.end
+""")
+    text, _, seconds = run(corner, "start", deck)
     try:
         voltages = measure.read_operating_point(corner.folder / "start.raw")
     except (OSError, measure.MeasureError) as error:
@@ -261,169 +141,92 @@ def start_point(corner):
     (corner.folder / "start_logic.nodeset").write_text("".join(logic_only))
     print(f"start point: {operating_method(text)}, {seconds:.0f} s, vreg {vreg:.3f} V, "
           f"{len(shared) + len(logic_only)} nodesets")
-    return {"static": [corner.folder / "start.nodeset"],
-            "logic": [corner.folder / "start.nodeset", corner.folder / "start_logic.nodeset"],
+    return {"static": guesses([corner.folder / "start.nodeset"]),
+            "logic": guesses([corner.folder / "start.nodeset", corner.folder / "start_logic.nodeset"]),
             "seconds": seconds}
 
 
 # characterisation
 
-def free_running(corner, name, section, nodesets):
-    """Ring frequency over one reference cycle with injection off, and the sclk delay.
-
-    The samplers keep running, because their inputs load the ring differently
-    while they reset and while they evaluate, so only a whole reference cycle
-    gives the frequency that the ring has in the loop.
-    """
-    deck = common_deck(corner, 0.0, NEVER, nodesets) + section + control(NEWTON_ONLY, f"""\
-tran 5p {CHARACTERISE_STOP} 0 {MAX_STEP}
-wrdata {name}.txt v(xdut.p0) v(xdut.n0) v(ref) v(xdut.sclk)
-let points = length(time)
-echo "time points: $&points"
-""")
-    text, seconds = run_ngspice(corner, name, deck)
-    data = measure.read_wrdata(corner.folder / f"{name}.txt")
-    time = data["time"]
-    stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
-    rising = measure.crossings(time, stage, 0.0, 1)
-    stop = SETTLE + 1 / REFERENCE
-    frequency = measure.mean_frequency(rising, SETTLE, stop)
-    reference = measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1)
-    strobe = measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, SAMPLING_EDGE)
-    delays = [strobe[strobe > edge][0] - edge for edge in reference if np.any(strobe > edge)]
-    if len(delays) < 2:
-        fail(f"{name}: no sclk edges after the reference edges")
-    index = np.searchsorted(time, rising[-1])
-    slope = (stage[index] - stage[index - 1]) / (time[index] - time[index - 1])
-    points = time_points(name, text)
-    print(f"{name}: {frequency / 1e6:.3f} MHz, {points} time points, {seconds:.0f} s")
-    return {"frequency": frequency, "rising": rising, "reference": reference,
-            "sclk_delay": delays[-1], "slope": slope, "seconds": seconds}
+def free_running(corner, name, code, start):
+    started = clock.time()
+    free = toplevel.free_running(corner, name, code, extra=start["static"], ladder=NEWTON_ONLY)
+    print(f"{name}: code {code} at {free['frequency'] / 1e6:.3f} MHz, {free['points']} time points, "
+          f"{clock.time() - started:.0f} s")
+    return free
 
 
 def characterise(corner, start):
-    """Target code from a power-law secant over two static runs, then the preset deck.
+    """Target code from a power-law secant over two static runs, and the sampling instant.
 
-    The third run is the loop deck itself with the reference idle, so it also
-    gives the ring's phase at the first reference edge of the loop run.
+    The first code is near the typical target, so the second run lands within
+    a few codes of it, and the preset's own crossings are that run's scaled to
+    the preset's frequency.
     """
     started = clock.time()
-    first = free_running(corner, "free_first", static_code(FIRST_CODE), start["static"])
+    first = free_running(corner, "free_first", FIRST_CODE, start)
     guess = FIRST_CODE * (TARGET_HZ / first["frequency"]) ** (1 / GUESS_EXPONENT)
     second_code = int(round(min(max(guess, 64), 4031)))
     if second_code == FIRST_CODE:
-        second_code += 64
-    second = free_running(corner, "free_second", static_code(second_code), start["static"])
+        second_code += 16
+    second = free_running(corner, "free_second", second_code, start)
     exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / FIRST_CODE)
     if not 0.1 < exponent < 3:
         fail(f"frequency against code has an exponent of {exponent:.2f}")
-    estimate = second_code * (TARGET_HZ / second["frequency"]) ** (1 / exponent)
-    preset = int(round(estimate)) + PRESET_OFFSET
+    target = second_code * (TARGET_HZ / second["frequency"]) ** (1 / exponent)
+    preset = int(round(target)) + PRESET_OFFSET
     if not 1 <= preset <= 4094:
         fail(f"the preset code {preset} is out of range")
-    third = free_running(corner, "free_preset", logic(preset, NEVER), start["logic"])
-    if preset != second_code:
-        exponent = np.log(third["frequency"] / second["frequency"]) / np.log(preset / second_code)
-    target = preset * (TARGET_HZ / third["frequency"]) ** (1 / exponent)
-    sampling = aperture(corner, third["slope"])
+    sampling = toplevel.aperture(corner, second_code, second, APERTURE_STEPS, *APERTURE_RANGE,
+                                 extra=start["static"], ladder=NEWTON_ONLY)
     seconds = start["seconds"] + clock.time() - started
-    print(f"characterisation: code {FIRST_CODE} runs at {first['frequency'] / 1e6:.3f} MHz, "
-          f"code {second_code} at {second['frequency'] / 1e6:.3f} MHz, preset {preset} at "
-          f"{third['frequency'] / 1e6:.3f} MHz, target code {target:.2f}, "
-          f"sclk {third['sclk_delay'] * 1e12:.1f} ps after ref, aperture {sampling * 1e12:.1f} ps, "
-          f"{seconds:.0f} s")
-    return {"target": target, "preset": preset, "free": third, "aperture": sampling}
-
-
-def aperture(corner, slope):
-    """Delay from the sampling edge of sclk to the instant the early sampler decides on.
-
-    A differential ramp with the ring's slope at its crossing is swept across the
-    sclk edge of the real injpulse and sampler cells, and a bisection finds where
-    the decision flips.
-    """
-    swing = KICK_MIDDLE / (slope / 2)
-    edge = 2e-9
-    low, high = -100e-12, 300e-12
-    strobe = None
-    for step in range(APERTURE_STEPS):
-        trial = (low + high) / 2
-        if strobe is not None:
-            centre = strobe + trial
-        else:
-            centre = edge + trial
-        points_p = f"0 0 {centre - swing} 0 {centre + swing} {2 * KICK_MIDDLE} 10n {2 * KICK_MIDDLE}"
-        points_n = f"0 {2 * KICK_MIDDLE} {centre - swing} {2 * KICK_MIDDLE} {centre + swing} 0 10n 0"
-        deck = f"""* sampler aperture at {corner.name}
-.include {corner.header}
-.include {corner.netlist}
-.option method=trap
-vsup vdd 0 {{vdd}}
-vref refsource 0 pulse(0 {{vdd}} {edge} 50p 50p 5n 20n)
-rref refsource ref 200
-rinj inj_en vdd 1k
-xpulse vdd 0 ref inj_en inj sclk injpulse
-xswitch 0 inj 0 0 sg13_lv_nmos w=1u l=0.13u
-xearly vdd 0 sclk inp inn early sampler
-xcrossing vdd 0 sclk high low crossing sampler
-vinp inp 0 pwl({points_p})
-vinn inn 0 pwl({points_n})
-vhigh high 0 {2 * KICK_MIDDLE}
-vlow low 0 0
-{ITERATIONS}.ic {" ".join(f"v({name})=0" for name in LATCHES)}
-""" + control(START_LADDER, """\
-tran 2p 4n 0 5p
-wrdata aperture.txt v(ref) v(sclk) v(early)""")
-        run_ngspice(corner, "aperture", deck)
-        data = measure.read_wrdata(corner.folder / "aperture.txt")
-        edges = measure.crossings(data["time"], data["v(sclk)"], corner.vdd / 2, SAMPLING_EDGE)
-        edges = edges[edges > edge]
-        if len(edges) == 0:
-            fail("no sampling edge of sclk in the aperture run")
-        if strobe is None:
-            strobe = edges[0]
-            continue
-        if data["v(early)"][-1] > corner.vdd / 2:
-            low = trial
-        else:
-            high = trial
-    return (low + high) / 2
+    print(f"characterisation: exponent {exponent:.3f}, target code {target:.2f}, preset {preset}, "
+          f"aperture {sampling * 1e12:.1f} ps, {seconds:.0f} s")
+    speed = (preset / second_code) ** exponent
+    return {"target": target, "preset": preset, "free": second, "speed": speed, "aperture": sampling}
 
 
 # closed loop
 
-def reference_shift(free, sampling):
+def reference_shift(character):
     """Shift of the reference that puts a rising stage-0 crossing PHASE_ERROR after
     the sampling instant of the first injecting edge.
 
-    The loop deck is the free-running preset deck up to that edge, so the ring's
-    crossings are known from that run. Shifting the reference also shifts the
-    samplers' load on the ring, so a few tens of picoseconds remain, and the
-    first cycle's error is printed as measured.
+    The loop deck runs freely at the preset up to that edge, so its crossings
+    are the second static run's, with time scaled by the frequency ratio.
     """
-    period = 1 / free["frequency"]
-    instant = free["reference"][INJECTION_EDGE] + free["sclk_delay"] + sampling
-    crossing = free["rising"][np.argmin(np.abs(free["rising"] - instant))]
-    shift = (crossing - PHASE_ERROR - instant + period / 2) % period - period / 2
-    return shift
+    free = character["free"]
+    period = 1 / (TARGET_HZ * character["speed"])
+    strobe = free["strobe"][free["strobe"] > free["reference"][INJECTION_EDGE]][0]
+    instant = strobe + character["aperture"]
+    rising = free["rising"] / character["speed"]
+    crossing = rising[np.argmin(np.abs(rising - instant))]
+    return (crossing - PHASE_ERROR - instant + period / 2) % period - period / 2
 
 
 def closed_loop(corner, character, start):
-    shift = reference_shift(character["free"], character["aperture"])
+    shift = reference_shift(character)
     injecting = REFERENCE_START + shift + INJECTION_EDGE / REFERENCE
     saved = ["v(ref)", "v(xdut.sclk)", "v(xdut.p0)", "v(xdut.n0)", "v(clk_out0)", "v(early)",
              "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
-    deck = (common_deck(corner, shift, injecting - 0.5 / REFERENCE, start["logic"])
-            + logic(character["preset"], injecting + 5e-9))
-    deck += control(NEWTON_ONLY, f"""\
+    deck = toplevel.deck(corner, shift, injecting - 0.5 / REFERENCE,
+                         start["logic"] + logic(character["preset"], injecting + 5e-9))
+    deck += f""".control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+{NEWTON_ONLY}
 save {' '.join(saved)}
 tran 5p {RUN} 0 {MAX_STEP}
 wrdata loop.txt {' '.join(saved)}
 let points = length(time)
 echo "time points: $&points"
-""")
-    log, seconds = run_ngspice(corner, "loop", deck)
-    return {"first_edge": injecting, "points": time_points("loop", log), "seconds": seconds}
+.endc
+.end
+"""
+    _, points, seconds = run(corner, "loop", deck)
+    return {"first_edge": injecting, "points": points, "seconds": seconds}
 
 
 def device_count(corner):
@@ -500,16 +303,19 @@ def evaluate(corner, character, run):
 
 
 def main():
-    corner = Corner()
-    prepare(corner)
     started = clock.time()
-    start = start_point(corner)
-    character = characterise(corner, start)
-    if "--characterise" in sys.argv[1:]:
-        print(f"characterisation only, {clock.time() - started:.0f} s")
-        return
-    run = closed_loop(corner, character, start)
-    held, offset, spur, power = evaluate(corner, character, run)
+    try:
+        corner = toplevel.Corner()
+        prepare(corner)
+        start = start_point(corner)
+        character = characterise(corner, start)
+        if "--characterise" in sys.argv[1:]:
+            print(f"characterisation only, {clock.time() - started:.0f} s")
+            return
+        run = closed_loop(corner, character, start)
+        held, offset, spur, power = evaluate(corner, character, run)
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))
     devices = device_count(corner)
     total = clock.time() - started
     print(f"loop run: {devices} devices, {run['points']} time points, {run['seconds']:.0f} s; "

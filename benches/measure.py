@@ -185,3 +185,21 @@ def mean_frequency(edges, start, stop):
         raise MeasureError("the edges do not span the window")
     phase = np.interp([start, stop], edges, np.arange(len(edges)))
     return (phase[1] - phase[0]) / (stop - start)
+
+
+def sampler_phase_periods(edges, strobes, start, stop):
+    """Mean ring period of the cycles that hold a sampling edge, and of the others.
+
+    Only cycles that lie wholly inside [start, stop] count. A cycle holds a
+    sampling edge when a strobe falls between its two edges.
+    """
+    edges = np.asarray(edges)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError("fewer than two whole cycles in the window")
+    periods = np.diff(edges)
+    strobed = np.array([np.any((strobes >= first) & (strobes < second))
+                        for first, second in zip(edges[:-1], edges[1:])])
+    if not strobed.any() or strobed.all():
+        raise MeasureError("the window needs cycles with and without a sampling edge")
+    return periods[strobed].mean(), periods[~strobed].mean()

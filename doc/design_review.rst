@@ -82,3 +82,53 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - serious
      - The model bench must measure the bandwidth with a step of 1 to 2 LSB at the highest tracking gain. Where that exceeds 1 MHz, tracking steps are limited to 1/32 LSB a cycle or less and 1/8 LSB is kept for acquisition. The integrator still follows 2^-(g+3) LSB until that bench exists.
      - Model bench (row tracking_bandwidth, not built yet).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop on transistors was reviewed by reading its netlists, benches and waveforms, and by short runs of single blocks at tt and at the crossings that the three sign-off corners leave out. Each finding has its failing case and the run that must show it gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The samplers evaluate for half of every reference cycle and load the ring 2.6% more than while they reset, a triangle of about 65 ps at the reference rate and a spur of -22.7 dBc in the loop at tt.
+     - serious
+     - Part fixed. sclk is low for about 1 ns a cycle and the latch holds the decision, so the heavier load lasts one ring cycle in eight. Isolation inverters removed the load step (0.08%) but moved the sampling instant by the ring's slow edges, over 70 ps apart between corners, and were taken back.
+     - Injection bench, figure load_step_pct (row sampler_load_step, open); loop bench, row reference_spur (open).
+   * - R11
+     - The injection bench measured the skew on a lighter ring than the loop's, with stand-in loads and an ideal rail and current, and the loop bench used a third definition of the sampler's delay. The loop's code settled 2.4 to 2.9 LSB from its target.
+     - serious
+     - Fixed in the benches. The injection and loop benches share one deck of the ring multiplier's own netlist and one aperture search, and the injection bench interpolates the lock crossing to the exact free-running target. The sclk replica has its own weak buffer, which puts the sampling instant on the no-correction instant at tt. The loop prints its code offset (row code_offset).
+     - Injection bench at tt, ss_hot and ff_cold (row injection_skew); loop bench (rows code_offset, lock_typical, lock_corners).
+   * - R12
+     - Phase spacing is set by single-ended edges and an output buffer that trips on one input's threshold, and the ring bench runs on stand-in loads at 0.40 mA. 33.4 ps at 3 sigma against 15 ps.
+     - serious
+     - Open. The ring bench is not yet on the ring multiplier's loads, and the buffer is unchanged.
+     - Ring bench under mismatch (row phase_spacing, open).
+   * - R13
+     - The loop bench's operating point was left to gmin stepping with the latches and dynamic nodes free, it never converged at ff_cold in 60 minutes, and the bench took 32 minutes at tt.
+     - serious
+     - Fixed. One start run holds the ring, the latches and the DAC lines and may step gmin and sources. Every later run takes its node voltages as nodesets and must converge by Newton within counted iterations, and the transient operating point is off. Every deck integrates with trtol 7 whether or not the logic is in it, which halves the loop run's points.
+     - Loop bench at tt, ss_hot and ff_cold, with its printed counts and minutes.
+   * - R14
+     - At ss, -40 C and 1.14 V the regulator's amplifier tails keep about 0.11 V, and the rail it asks for is 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.
+     - serious
+     - Open, not yet redesigned.
+     - Regulator bench at each process corner at -40 and 125 C (not built yet, pending item regulator_corners).
+   * - R15
+     - When hot or fast the regulator's output cannot rise above its tail node and the pass device still conducts, so vreg follows the supply and the load (line 53 to 198 mV).
+     - serious
+     - Open, not yet redesigned.
+     - Regulator bench at each process corner at -40 and 125 C (pending item regulator_corners); rows supply_drift and temperature_drift.
+   * - R16
+     - At ss and -40 C some DAC codes read about 200 units high, a worst step of 13.1% against 2%, and the cascode bias resistor runs past its model's voltage range.
+     - serious
+     - Open, not yet redesigned.
+     - DAC bench at each process corner at -40 and 125 C (pending item dac_corners); row dac_step.

@@ -176,7 +176,7 @@ Every runner must treat that line as a failure.
 Behavioural loop
 ----------------
 
-``tests/loop_behavioural.sp`` closes the loop around the real logic with
+``tests/cases/loop_behavioural.sp`` closes the loop around the real logic with
 behavioural analog blocks. The ring has four differential stages, crossed at
 stage 0, whose nodes are charged by B-sources scaled by the DAC current, so
 its frequency is proportional to that current. The DAC sums the decoded lines

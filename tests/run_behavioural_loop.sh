@@ -4,7 +4,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-deck=$root/tests/loop_behavioural.sp
+deck=$root/tests/cases/loop_behavioural.sp
 run=${1:-$root/build/loop_behavioural}
 
 make -s -C "$root/rtl" all
@@ -19,7 +19,7 @@ start=$(sed -n 's/^\.param .*ring_start=\([0-9.]*\)n.*/\1/p' "$deck")
 # starting the ring half a period later puts the other crossing on the injection
 later=$(awk -v start="$start" 'BEGIN { printf "%.3f", start + 1.25 }')
 sed -e "s/ring_start=${start}n/ring_start=${later}n/" \
-    -e "s|^\.include \.\./|.include $root/|" "$deck" > other_crossing.sp
+    -e "s|^\.include \.\./\.\./|.include $root/|" "$deck" > other_crossing.sp
 
 status=0
 for case in nominal other_crossing; do

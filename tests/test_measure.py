@@ -212,3 +212,33 @@ def test_mean_frequency_over_a_window():
     assert measure.mean_frequency(modulated, modulated[8], modulated[24]) == pytest.approx(400e6)
     with pytest.raises(measure.MeasureError):
         measure.mean_frequency(edges, 10e-9, 200e-9)
+
+
+# sampler load on the ring
+
+def stretched_edges(evaluate, reset, cycles=24, strobe_every=8):
+    """Ring edges whose period is `evaluate` for each cycle that holds a strobe."""
+    edges, strobes, now = [0.0], [], 0.0
+    for index in range(cycles):
+        if index % strobe_every == 3:
+            strobes.append(now + 0.4 * evaluate)
+            now += evaluate
+        else:
+            now += reset
+        edges.append(now)
+    return np.array(edges), np.array(strobes)
+
+
+@pytest.mark.parametrize("evaluate, reset", [(2.52e-9, 2.46e-9), (2.46e-9, 2.52e-9)])
+def test_sampler_phase_periods_in_both_orders(evaluate, reset):
+    edges, strobes = stretched_edges(evaluate, reset)
+    found = measure.sampler_phase_periods(edges, strobes, 0.0, edges[-1])
+    assert found == pytest.approx((evaluate, reset), rel=1e-9)
+
+
+def test_sampler_phase_periods_needs_both_kinds_of_cycle():
+    edges, _ = stretched_edges(2.5e-9, 2.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.sampler_phase_periods(edges, np.array([]), 0.0, edges[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.sampler_phase_periods(edges[:2], np.array([1e-9]), 0.0, edges[-1])

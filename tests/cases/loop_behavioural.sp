@@ -95,7 +95,7 @@ vgain1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 vgain2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 
 * tracking logic
-.include ../benches/logic_cosim.inc
+.include ../../benches/logic_cosim.inc
 
 .control
 set num_threads=1

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Sampling instant against the injection's no-correction instant, run by signoff as the bench `injection`."""
+
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import toplevel  # noqa: E402
+from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
+
+FIRST_CODE = 1600
+LOCK_CYCLES = 5
+BRACKET_ATTEMPTS = 3
+
+
+def lock(corner, code, free, sampling, direction):
+    """Injection on from the first reference edge after RAIL_SETTLE, with the sampling
+    instant placed on a crossing of stage 0 (direction 1 rising, -1 falling).
+    Returns the skew (sampling instant minus crossing) of each injected cycle."""
+    strobe = free["strobe"][free["strobe"] > RAIL_SETTLE][0]
+    crossings = free["rising"] if direction > 0 else free["falling"]
+    crossing = crossings[np.argmin(np.abs(crossings - strobe - sampling))]
+    shift = crossing - strobe - sampling
+    first_edge = free["reference"][free["reference"] > RAIL_SETTLE][0] + shift
+    stop = first_edge + LOCK_CYCLES / REFERENCE + 1.5e-9
+    name = f"lock_{code}_{'rise' if direction > 0 else 'fall'}"
+    vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)", "v(crossing)"]
+    section = toplevel.static_code(code)
+    toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, first_edge - 0.5 / REFERENCE, section)
+                         + toplevel.transient(stop, vectors, name))
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    found = toplevel.edges(corner, data)
+    strobes = found["strobe"][found["strobe"] > first_edge - 1e-9]
+    events = found["rising"] if direction > 0 else found["falling"]
+    skews = -measure.nearest_offsets(strobes + sampling, events)
+    decision = int(data["v(crossing)"][-1] > corner.vdd / 2)
+    return skews, decision
+
+
+def bracket(corner, estimate):
+    """Two adjacent codes whose free-running frequencies bracket the target.
+
+    Each step measures the code below the estimate and the one above it, then
+    moves the estimate by the local slope.
+    """
+    runs = {}
+    for attempt in range(BRACKET_ATTEMPTS):
+        low_code = int(np.floor(estimate))
+        for code in (low_code, low_code + 1):
+            if code not in runs:
+                runs[code] = toplevel.free_running(corner, f"free_{code}", code)
+        low, high = runs[low_code], runs[low_code + 1]
+        if low["frequency"] <= TARGET_HZ < high["frequency"]:
+            return low_code, low, high
+        slope = high["frequency"] - low["frequency"]
+        if slope <= 0:
+            raise toplevel.BenchError(f"the ring slows from code {low_code} to {low_code + 1}")
+        estimate = low_code + (TARGET_HZ - low["frequency"]) / slope
+    raise toplevel.BenchError(f"no two adjacent codes bracket the target after {BRACKET_ATTEMPTS} steps, "
+                              f"last {low_code} at {low['frequency'] / 1e6:.3f} MHz")
+
+
+def main():
+    started = clock.time()
+    try:
+        corner = toplevel.Corner()
+        estimate, exponent, trials = toplevel.target_code(corner, FIRST_CODE)
+        low_code, low, high = bracket(corner, estimate)
+        target = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"])
+        sampling = toplevel.aperture(corner, low_code, low)
+        evaluate, reset = measure.sampler_phase_periods(low["rising"], low["strobe"], RAIL_SETTLE, low["time"][-1])
+
+        skew = {}
+        decisions = {}
+        for direction, label in ((1, "rise"), (-1, "fall")):
+            runs = []
+            for code, free in ((low_code, low), (low_code + 1, high)):
+                skews, decision = lock(corner, code, free, sampling, direction)
+                print(f"lock {label} at code {code}: skew by cycle " + " ".join(f"{value * 1e12:.2f}" for value in skews)
+                      + f" ps, crossing decision {decision}")
+                runs.append(skews)
+                decisions.setdefault(label, set()).add(decision)
+            # the ring runs at exactly 400 MHz between the two codes, where the lock
+            # crossing is the no-correction instant
+            skew[label] = runs[0][-1] + (target - low_code) * (runs[1][-1] - runs[0][-1])
+            skew[f"settle_{label}"] = max(abs(run[-1] - run[-2]) for run in runs)
+    except (toplevel.BenchError, measure.MeasureError) as error:
+        toplevel.fail("injection", error)
+
+    for label, found in decisions.items():
+        if len(found) != 1:
+            toplevel.fail("injection", f"the crossing decision differs between codes on the {label} crossing")
+    for (code, frequency) in trials:
+        print(f"free run at code {code}: {frequency / 1e6:.3f} MHz")
+    print(f"free run at code {low_code}: {low['frequency'] / 1e6:.3f} MHz, code {low_code + 1}: "
+          f"{high['frequency'] / 1e6:.3f} MHz, exponent {exponent:.3f}; whole bench {clock.time() - started:.0f} s")
+    print(f"target_code = {target:.3f}")
+    print(f"aperture_ps = {sampling * 1e12:.2f}")
+    print(f"period_evaluate_ps = {evaluate * 1e12:.2f}")
+    print(f"period_reset_ps = {reset * 1e12:.2f}")
+    print(f"load_step_pct = {abs(evaluate / reset - 1) * 100:.4f}")
+    print(f"skew_rise_ps = {skew['rise'] * 1e12:.2f}")
+    print(f"skew_fall_ps = {skew['fall'] * 1e12:.2f}")
+    print(f"skew_ps = {max(abs(skew['rise']), abs(skew['fall'])) * 1e12:.2f}")
+    print(f"settle_rise_ps = {skew['settle_rise'] * 1e12:.2f}")
+    print(f"settle_fall_ps = {skew['settle_fall'] * 1e12:.2f}")
+    print(f"crossing_rise = {decisions['rise'].pop()}")
+    print(f"crossing_fall = {decisions['fall'].pop()}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,267 @@
+"""Decks of the ring multiplier's own netlist, shared by the command benches."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = 50e6
+RATIO = 8
+TARGET_HZ = RATIO * REFERENCE
+REFERENCE_START = 2e-9
+MAX_STEP = 40e-12
+SETTLE = 20e-9
+RAIL_SETTLE = 40e-9
+KICK_MIDDLE = 0.45
+KICK_SWING = 0.3
+SAMPLING_EDGE = -1  # the samplers decide on the falling edge of sclk
+NEVER = 1.0
+LATCHES = ["early", "crossing"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(bench, message):
+    print(f"{bench}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.name = environment("SIGNOFF_CORNER")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        models = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+        lines = [f"osdi '{kit / name}'" for name in models]
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(lines) + "\n")
+
+
+# deck pieces
+
+def line_names():
+    return [f"therm_n{index}" for index in range(63)] + [f"bin_n{bit}" for bit in range(6)]
+
+
+def code_lines(code):
+    """DAC pin levels for a code: thermometer then binary, active low."""
+    thermometer = [index < code >> 6 for index in range(63)]
+    binary = [bool(code >> bit & 1) for bit in range(6)]
+    return thermometer + binary
+
+
+def static_code(code):
+    return "".join(f"r{name} {name} {'0' if active else 'vdd'} 1k\n"
+                   for name, active in zip(line_names(), code_lines(code)))
+
+
+def dut_line():
+    outputs = " ".join(f"clk_out{index}" for index in range(8))
+    return ("xdut vdd 0 en trim3 trim2 trim1 trim0 ref inj_en ratio3 ratio2 ratio1 ratio0 load\n+ "
+            + " ".join(line_names()) + "\n+ " + outputs
+            + " div early crossing bg_ready reg_ready ring_multiplier\n")
+
+
+def kick():
+    """Ring nodes preset to one instant of the oscillation and both sampler
+    latches reset, the same in every run.
+
+    All eight ring nodes are given, because the operating point does not
+    converge with only stage 0 held apart. A free latch settles at its
+    metastable point.
+    """
+    lines = []
+    for stage in range(4):
+        swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
+        lines.append(f"v(xdut.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.n{stage})={KICK_MIDDLE - swing:.4f}")
+    latches = " ".join(f"v({name})=0" for name in LATCHES)
+    return "* ring and latch preset\n.ic " + "\n+ ".join(lines) + f"\n.ic {latches}\n"
+
+
+def deck(corner, shift, injection_on, section):
+    """The whole ring multiplier with its loads, the reference delayed by shift.
+
+    rshunt gives the divider's dynamic nodes and the latches a path in the
+    operating point, where they float; 1 GOhm holds a 5 fF node for 5 us.
+    """
+    loads = "".join(f"cload{index} clk_out{index} 0 50f\n" for index in range(8))
+    return f"""* ring multiplier at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.include {ROOT}/analog/ring_multiplier.spice
+.option method=trap rshunt=1e9
+
+* supply and straps
+vsup vdd 0 {{vdd}}
+ren en vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rratio3 ratio3 vdd 1k
+rratio2 ratio2 0 1k
+rratio1 ratio1 0 1k
+rratio0 ratio0 0 1k
+rload load 0 1k
+
+* reference and injection enable through their driver impedance
+vref refsource 0 pulse(0 {{vdd}} {REFERENCE_START + shift} 50p 50p {0.5 / REFERENCE - 50e-12} {1 / REFERENCE})
+rref refsource ref 200
+vinj injsource 0 pwl(0 0 {injection_on} 0 {injection_on + 50e-12} {{vdd}})
+rinj injsource inj_en 1k
+
+* dut and loads
+{dut_line()}{loads}
+{kick()}{section}"""
+
+
+def transient(stop, vectors, name, ladder=""):
+    """Control section of a transient run.
+
+    ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE models unless
+    xtrtol is set, and that moved the free-running ring by about 700 ppm, more
+    than a code, so every deck keeps 7, with the logic or without.
+    """
+    return f""".control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+{ladder}
+tran 5p {stop} 0 {MAX_STEP}
+wrdata {name}.txt {' '.join(vectors)}
+let points = length(time)
+echo "time points: $&points"
+.endc
+.end
+"""
+
+
+def run_ngspice(corner, name, text):
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    if re.search(r"operating point could not be simulated|Too many iterations without convergence", output):
+        raise BenchError(f"{name}: no operating point at {corner.name} within the iteration limits, see {log}")
+    if re.search(r"timestep too small", output, re.IGNORECASE):
+        raise BenchError(f"{name}: time step too small at {corner.name}, see {log}")
+    if result.returncode != 0 or re.search(r"^\s*error|d_cosim failed", output, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed on {name}, see {log}")
+    found = re.search(r"time points: (\d+)", output)
+    return int(found.group(1)) if found else 0
+
+
+# measurements on the free-running ring
+
+def edges(corner, data):
+    time = data["time"]
+    stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
+    return {
+        "time": time,
+        "stage": stage,
+        "rising": measure.crossings(time, stage, 0.0, 1),
+        "falling": measure.crossings(time, stage, 0.0, -1),
+        "reference": measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1),
+        "strobe": measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, SAMPLING_EDGE),
+    }
+
+
+def free_running(corner, name, code, shift=0.0, extra="", ladder=""):
+    """Ring frequency over one whole reference cycle with injection off.
+
+    The samplers keep running, so the frequency includes whatever load they
+    put on the ring in each of their phases. The window starts after
+    RAIL_SETTLE, because vreg dips by about 15 mV as the ring starts and takes
+    some 30 ns to recover, and 0.4 mV of vreg is worth one code.
+    """
+    stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + 3e-9
+    vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)"]
+    points = run_ngspice(corner, name, deck(corner, shift, NEVER, extra + static_code(code))
+                         + transient(stop, vectors, name, ladder))
+    found = edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    start = found["reference"][found["reference"] > RAIL_SETTLE][0]
+    found["frequency"] = measure.mean_frequency(found["rising"], start, start + 1 / REFERENCE)
+    found["window"] = (start, start + 1 / REFERENCE)
+    found["points"] = points
+    return found
+
+
+def target_code(corner, first_code, exponent_guess=0.7):
+    """Code of the free-running target from a power-law secant over two runs."""
+    first = free_running(corner, "free_first", first_code)
+    guess = first_code * (TARGET_HZ / first["frequency"]) ** (1 / exponent_guess)
+    second_code = int(round(min(max(guess, 64), 4031)))
+    if second_code == first_code:
+        second_code += 64
+    second = free_running(corner, "free_second", second_code)
+    exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / first_code)
+    if not 0.1 < exponent < 3:
+        raise BenchError(f"frequency against code has an exponent of {exponent:.2f}")
+    estimate = second_code * (TARGET_HZ / second["frequency"]) ** (1 / exponent)
+    return estimate, exponent, [(first_code, first["frequency"]), (second_code, second["frequency"])]
+
+
+def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", ladder=""):
+    """Delay from the falling sclk edge to the stage-0 crossing at which the early
+    sampler's decision flips, on the free-running ring in the whole netlist.
+
+    The reference is moved so that the first sclk edge after SETTLE lands at a
+    trial distance before a rising crossing of p0 - n0, and a bisection on that
+    distance finds the flip. Both instants are taken from each run.
+    """
+    first = free["strobe"][free["strobe"] > SETTLE][0]
+    rising = free["rising"]
+    crossing = rising[np.argmin(np.abs(rising - (first + (low + high) / 2)))]
+    measured = {}
+    for step in range(steps):
+        trial = (low + high) / 2
+        shift = crossing - trial - first
+        stop = first + shift + 1.3e-9
+        vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)", "v(early)"]
+        name = "aperture"
+        run_ngspice(corner, name, deck(corner, shift, NEVER, extra + static_code(code))
+                    + transient(stop, vectors, name, ladder))
+        data = measure.read_wrdata(corner.folder / f"{name}.txt")
+        found = edges(corner, data)
+        strobe = found["strobe"][found["strobe"] > SETTLE + shift]
+        if len(strobe) == 0:
+            raise BenchError("no sampling edge of sclk in the aperture run")
+        near = found["rising"][np.argmin(np.abs(found["rising"] - strobe[0] - trial))]
+        # early is high when p0 was above n0 at the sampling instant, so the
+        # crossing came before it
+        decision = data["v(early)"][-1] > corner.vdd / 2
+        print(f"aperture trial {trial * 1e12:.1f} ps: crossing {(near - strobe[0]) * 1e12:.2f} ps "
+              f"after sclk, early {int(decision)}")
+        if decision:
+            low = trial
+            measured["low"] = near - strobe[0]
+        else:
+            high = trial
+            measured["high"] = near - strobe[0]
+    if set(measured) != {"low", "high"}:
+        raise BenchError("the aperture search did not bracket the decision's flip")
+    return (measured["low"] + measured["high"]) / 2

@@ -15,6 +15,13 @@ aperture on the ring's slow crossings, and the injection bench then measured a
 skew of 70 ps, which sclk cannot absorb because it is already taken from the
 earliest point of the replica path. The change was taken back.
 
-Fix for now: the loop bench keeps the samplers clocked while it characterises
-the ring and measures its frequency over exactly one reference cycle. The spur
-is open and listed against the row reference_spur.
+The loop bench then kept the samplers clocked while it characterised the ring
+and measured its frequency over exactly one reference cycle, which put the
+target right but left the spur at -22.7 dBc.
+
+Part fix: sclk is now low for only about 1 ns of each reference cycle, and the
+NOR latch holds the decision for the rest, so the heavier load lasts one ring
+cycle in eight instead of four. The ring cycle that holds the sampling edge is
+still about 1.6% longer than the others (row sampler_load_step, at most
+0.12%), so the spur stays open. Isolation inverters are in the note on the
+sampler isolation and the sampling instant.
