@@ -10,8 +10,8 @@ xm5 b a xn vdd sg13_lv_pmos w=0.5u l=0.13u $ small, keeps the pair drains light
 * one pmos threshold, so regeneration starts as soon as the tail turns on and the aperture is short
 xm6 a b vss vss sg13_lv_nmos w=0.3u l=0.13u $ regeneration
 xm7 b a vss vss sg13_lv_nmos w=0.3u l=0.13u $ regeneration
-xm8 a clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset, the low half of ref leaves it 10 ns
-xm9 b clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset, the low half of ref leaves it 10 ns
+xm8 a clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset, sclk is high for all but about 1.2 ns of the cycle
+xm9 b clk vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset, sclk is high for all but about 1.2 ns of the cycle
 
 * nor latch
 xm10 out a vss vss sg13_lv_nmos w=0.3u l=0.13u $ equal loads on a and b

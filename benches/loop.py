@@ -21,7 +21,7 @@ RUN = 1e-6
 FIRST_CODE = 1500
 INJECTION_EDGE = 2
 GUESS_EXPONENT = 0.7
-APERTURE_STEPS = 6
+APERTURE_STEPS = 5
 APERTURE_RANGE = (-20e-12, 236e-12)
 RING_NODES = [f"xdut.{side}{stage}" for stage in range(4) for side in "pn"]
 VREG_RANGE = (0.75, 1.0)
@@ -157,11 +157,13 @@ def free_running(corner, name, code, start):
 
 
 def characterise(corner, start):
-    """Target code from a power-law secant over two static runs, and the sampling instant.
+    """Target code from a power-law secant over two static runs, the sampling
+    instant, and the loop deck itself up to its first injecting edge.
 
     The first code is near the typical target, so the second run lands within
-    a few codes of it, and the preset's own crossings are that run's scaled to
-    the preset's frequency.
+    a few codes of it. The third run is the loop deck with injection off, which
+    gives the ring's crossings at that edge: a static run scaled to the preset
+    missed them by 0.6 ns, because the logic's deck starts the ring faster.
     """
     started = clock.time()
     first = free_running(corner, "free_first", FIRST_CODE, start)
@@ -179,11 +181,23 @@ def characterise(corner, start):
         fail(f"the preset code {preset} is out of range")
     sampling = toplevel.aperture(corner, second_code, second, APERTURE_STEPS, *APERTURE_RANGE,
                                  extra=start["static"], ladder=NEWTON_ONLY)
+    free = preset_run(corner, preset, start)
     seconds = start["seconds"] + clock.time() - started
     print(f"characterisation: exponent {exponent:.3f}, target code {target:.2f}, preset {preset}, "
           f"aperture {sampling * 1e12:.1f} ps, {seconds:.0f} s")
-    speed = (preset / second_code) ** exponent
-    return {"target": target, "preset": preset, "free": second, "speed": speed, "aperture": sampling}
+    return {"target": target, "preset": preset, "free": free, "aperture": sampling}
+
+
+def preset_run(corner, preset, start):
+    """The loop deck with injection off, up to just past its first injecting edge."""
+    stop = REFERENCE_START + INJECTION_EDGE / REFERENCE + 3e-9
+    vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)"]
+    deck = (toplevel.deck(corner, 0.0, NEVER, start["logic"] + logic(preset, NEVER))
+            + toplevel.transient(stop, vectors, "free_preset", NEWTON_ONLY))
+    _, points, seconds = run(corner, "free_preset", deck)
+    free = toplevel.edges(corner, measure.read_wrdata(corner.folder / "free_preset.txt"))
+    print(f"free_preset: code {preset}, {points} time points, {seconds:.0f} s")
+    return free
 
 
 # closed loop
@@ -192,15 +206,16 @@ def reference_shift(character):
     """Shift of the reference that puts a rising stage-0 crossing PHASE_ERROR after
     the sampling instant of the first injecting edge.
 
-    The loop deck runs freely at the preset up to that edge, so its crossings
-    are the second static run's, with time scaled by the frequency ratio.
+    The loop deck is the preset run up to that edge, so the ring's crossings
+    are known from it. Shifting the reference also shifts the samplers' load
+    on the ring, so a few picoseconds remain, and the first cycle's error is
+    printed as measured.
     """
     free = character["free"]
-    period = 1 / (TARGET_HZ * character["speed"])
+    period = 1 / TARGET_HZ
     strobe = free["strobe"][free["strobe"] > free["reference"][INJECTION_EDGE]][0]
     instant = strobe + character["aperture"]
-    rising = free["rising"] / character["speed"]
-    crossing = rising[np.argmin(np.abs(rising - instant))]
+    crossing = free["rising"][np.argmin(np.abs(free["rising"] - instant))]
     return (crossing - PHASE_ERROR - instant + period / 2) % period - period / 2
 
 

@@ -105,7 +105,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - R11
      - The injection bench measured the skew on a lighter ring than the loop's, with stand-in loads and an ideal rail and current, and the loop bench used a third definition of the sampler's delay. The loop's code settled 2.4 to 2.9 LSB from its target.
      - serious
-     - Fixed in the benches. The injection and loop benches share one deck of the ring multiplier's own netlist and one aperture search, and the injection bench interpolates the lock crossing to the exact free-running target. The sclk replica has its own weak buffer, which puts the sampling instant on the no-correction instant at tt. The loop prints its code offset (row code_offset).
+     - Fixed in the benches. The injection and loop benches share one deck of the ring multiplier's own netlist and one aperture search, and the injection bench interpolates the lock crossing to the exact free-running target. The sclk replica has its own weak buffer, which puts the sampling instant on the no-correction instant at tt. The loop prints its code offset (row code_offset): -0.05 LSB at tt, where lock_typical holds 42 cycles. The skew is 1.9, 7.6 and 10.9 ps at tt, ss_hot and ff_cold, but each code moves the lock crossing by only about 3.4 ps, so the code offset at ss_hot (-2.05 LSB) and ff_cold (+1.39 LSB) is still open.
      - Injection bench at tt, ss_hot and ff_cold (row injection_skew); loop bench (rows code_offset, lock_typical, lock_corners).
    * - R12
      - Phase spacing is set by single-ended edges and an output buffer that trips on one input's threshold, and the ring bench runs on stand-in loads at 0.40 mA. 33.4 ps at 3 sigma against 15 ps.
@@ -115,7 +115,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - R13
      - The loop bench's operating point was left to gmin stepping with the latches and dynamic nodes free, it never converged at ff_cold in 60 minutes, and the bench took 32 minutes at tt.
      - serious
-     - Fixed. One start run holds the ring, the latches and the DAC lines and may step gmin and sources. Every later run takes its node voltages as nodesets and must converge by Newton within counted iterations, and the transient operating point is off. Every deck integrates with trtol 7 whether or not the logic is in it, which halves the loop run's points.
+     - Fixed. One start run holds the ring, the latches and the DAC lines and may step gmin and sources. Every later run takes its node voltages as nodesets and must converge by Newton within counted iterations, and the transient operating point is off. Every deck integrates with trtol 7 whether or not the logic is in it, which halves the loop run's points. The bench took 18.0, 13.2 and 20.6 minutes at tt, ss_hot and ff_cold, side by side.
      - Loop bench at tt, ss_hot and ff_cold, with its printed counts and minutes.
    * - R14
      - At ss, -40 C and 1.14 V the regulator's amplifier tails keep about 0.11 V, and the rail it asks for is 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.

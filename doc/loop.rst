@@ -12,7 +12,7 @@ corner's fixed seed and the corner's run folder.
 Start point
 -----------
 
-The bench first solves one operating point of the loop deck at code 1600, with
+The bench first solves one operating point of the loop deck at code 1500, with
 the reference idle and the logic holding the code. The eight ring nodes are
 held at one instant of the oscillation, both sampler latch outputs (``early``
 and ``crossing``) at 0 V and the DAC lines at the code, all by ``.ic``, so the
@@ -33,81 +33,84 @@ operating point that ngspice 45 otherwise falls back to is turned off by
 ``optran`` with a step of 0. A run that does not converge makes the bench exit
 with its name, the corner and its log within a few minutes.
 
+Every deck of the bench, and of the injection bench, is built by
+``benches/toplevel.py`` from the ring multiplier's own netlist. Every run sets
+``xtrtol`` to 7, because ngspice otherwise lowers the truncation tolerance from
+7 to 1 in a deck that holds XSPICE models, and the loop deck would then
+integrate the ring differently from the static-code runs (about 700 ppm in
+frequency, more than a code).
+
 Characterisation
 ----------------
 
 The bench then finds the code at which the free-running ring, with all its
 loads, runs at exactly 8 x 50 MHz at the corner. Frequency against code
 follows a power law closely enough for a secant in log-log coordinates, so two
-runs at fixed codes (1600, near the typical target, then the power-law guess)
-give an estimate. A third run is the loop deck itself with injection disabled
-and the preset code held, and the target code is taken from it. The reference
-keeps running in all three, because the samplers load the ring differently
-while they reset and while they evaluate, and the frequency is measured over
-exactly one reference cycle (30 to 50 ns after the ring's preset start). A
-short deck of the injpulse and sampler cells then finds the sampler's aperture,
-the delay from the falling edge of sclk to the instant its decision flips, with
-a differential ramp of the ring's slope. Its latches are held at 0 V by
-``.ic`` as in the loop deck.
+static-code runs (1500, near the typical target, then the power-law guess)
+give the target code. The second run lands within a few codes of it. The
+reference keeps running, and the frequency is measured over exactly one
+reference cycle that starts after 40 ns, when the rail has recovered from the
+ring's start.
+
+The aperture is then found on the second run's free-running ring with the
+injection bench's search: the reference is moved by 6 steps of bisection over
+-20 to 236 ps until the early sampler's decision flips on a rising stage-0
+crossing (a resolution of 4 ps, ample against the 50 ps phase window). The
+characterisation takes about 5 minutes.
 
 ``python3 benches/loop.py --characterise``, run with the signoff environment of
-a corner, stops after the characterisation, to check the start point and the
-three runs at that corner without the loop run.
+a corner, stops after the characterisation.
 
 Closed loop
 -----------
 
-The loop run starts from the preset code, 2 LSB above the estimated target, at
-gain 0. Up to its first injecting edge, the third reference edge, the loop deck
-is the third characterisation run with the reference shifted so that a rising
-stage-0 crossing comes 200 ps after the sampling instant (sclk plus aperture).
-The shift also moves the samplers' load pattern, so the first cycle's error is
-printed as measured. Injection is enabled half a reference cycle before that
-edge, and the tracking logic is released 5 ns after it.
+The loop run starts from the preset code, 2 LSB above the target, at gain 0.
+The reference is shifted so that a rising stage-0 crossing comes 200 ps after
+the sampling instant (sclk plus aperture) of the first injecting edge, the
+third reference edge. The crossings there are those of the second
+characterisation run, with time scaled by the power law to the preset's
+frequency, so the first cycle's error is printed as measured. Injection is
+enabled half a reference cycle before that edge, and the tracking logic is
+released 5 ns after it.
 
-The run lasts 0.8 us, 40 reference cycles, of which the first two pass before
+The run lasts 1 us, 50 reference cycles, of which the first two pass before
 the first injecting edge. At gain 0 the code moves 1/8 LSB a reference cycle,
-so a 2 LSB preset offset takes 16 cycles to work off, and 22 cycles remain
-after that for ``lock_cycles``. The step is limited to 40 ps with
-``method=trap``, as in the characterisation.
-
-Note that the preset is 2 LSB above the secant estimate of the first two runs,
-not above the final target. The power law holds only roughly over that step,
-and the preset lies 3.9, 4.5 and 6.2 LSB above the final target at tt, ss_hot
-and ff_cold (3.1 and 6.1 LSB at tt and ff_cold with the second run on the
-logic deck). At ff_cold the code needs about 34 cycles to come within 2 LSB of
-the target, so ``lock_cycles`` cannot reach 20 there until the preset follows
-the final target.
+so a 2 LSB preset offset takes 16 cycles to work off, and about 30 cycles
+remain after that for ``lock_cycles``. The step is limited to 40 ps with
+``method=trap``, at least 60 points a ring cycle.
 
 Run time
 --------
 
 One corner must finish within 30 minutes on one thread, with at most 5 of
 them in the characterisation. The deck holds 619 kit transistors, and the PSP
-models cost about 35 us of CPU a device and time point. ngspice reduces trtol
-from 7 to 1 when XSPICE instances are present, so the runs with the logic in
-``d_cosim`` take about twice the time points of the static-code runs (68
-against 30 a nanosecond at tt). The tolerance is kept: the preset run with
-``xtrtol=7`` moved the ring's crossings by up to 18 ps and its frequency by
-716 ppm within 54 ns.
+models cost about 35 us of CPU a device and time point. The bench prints each
+run's time points and seconds, the loop run's device count, time points and
+minutes, and the whole bench's minutes.
 
-The figures below come from ``signoff sim``, one thread a corner, with the
-three corners and other simulations running on the same machine. ff_cold
-reached only 662 ns of its loop run within the 30 minutes, so the bench does
-not yet meet the limit at that corner.
+The figures below come from ``signoff sim`` of the committed netlists, one
+thread a corner, with the three corners and other simulations running on the
+same machine.
 
 =================== ============= ============= =============
                     tt            ss_hot        ff_cold
 =================== ============= ============= =============
-start point         source, 31 s  gmin, 10 s    source, 46 s
-characterisation    3.6 min       2.7 min       4.5 min
-loop time points    53474         41468         (stopped)
-loop run            25.5 min      20.3 min      over 25.5 min
-whole bench         29.1 min      23.0 min      over 30 min
+start point         source, 34 s  gmin, 8 s     gmin, 8 s
+characterisation    230 s         187 s         261 s
+loop time points    30013         25781         32554
+loop run            14.1 min      10.0 min      16.2 min
+whole bench         18.0 min      13.2 min      20.6 min
+lock_cycles         42            0             47
+code_offset_lsb     -0.05         -2.05         1.39
+spur_dbc            -31.91        -34.16        -29.49
+power_mw            1.328         1.148         1.529
 =================== ============= ============= =============
 
-The bench prints each run's time points and seconds, the loop run's device
-count, time points and minutes, and the whole bench's minutes.
+The first injected cycle prints an error of 19 to 47 ps rather than 200 ps,
+because it is sampled after that cycle's own injection, which removes most of
+the error at once. At ss_hot the code settles 2.1 LSB below the target, the
+offset that the injection bench's +7.6 ps of skew predicts, so no cycle is
+counted there.
 
 Figures
 -------

@@ -39,21 +39,23 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-All figures below come from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), at the corner named. The loop figures come from the bench `loop` (`benches/loop.py`), the others from the block benches in `benches/`, each run through `signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER`. Rows that are not met, or not built yet, are listed with their best figure in `signoff/pending`.
+All figures below come from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), at the corner named, each from one `signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER` run of the committed netlists. The loop figures come from the bench `loop` (`benches/loop.py`), the sampling instant from `injection` (`benches/injection.py`), both on the ring multiplier's own netlist, and the others from the block benches in `benches/`. Rows that are not met, or not built yet, are listed with their best figure in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| lock_typical | loop.lock_cycles | at least 20 | 0 | | | schematic, bench loop |
-| lock_corners | loop.lock_cycles | at least 20 | 0 | 0 | not finished | schematic, bench loop |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -22.7 | -24.2 | not finished | schematic, bench loop |
+| lock_typical | loop.lock_cycles | at least 20 | 42 | | | schematic, bench loop |
+| lock_corners | loop.lock_cycles | at least 20 | 42 | 0 | 47 | schematic, bench loop |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | -0.05 | -2.05 | 1.39 | schematic, bench loop |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -31.91 | -34.16 | -29.49 | schematic, bench loop |
 | power | loop.power_mw | at most 10 mW | 1.33 | | | schematic, bench loop |
-| injection_skew | injection.skew_ps | at most 15 ps | 5.9 | 6.5 | 11.9 | schematic, bench injection |
-| divider_speed | divider.speed_margin_pct | at least 20% | 59.4 | 35.0 | 78.1 | schematic, bench divider |
-| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | schematic, bench divider |
-| ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 | schematic, bench ring_start |
-| phase_spacing | ring.spacing_err_ps, 3 sigma of 30 samples | at most 15 ps | 33.4 | | | schematic, bench ring |
+| injection_skew | injection.skew_ps | at most 15 ps | 1.86 | 7.62 | 10.86 | schematic, bench injection |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 2.25 | 1.57 | 1.90 | schematic, bench injection |
+| divider_speed | divider.speed_margin_pct | at least 20% | 59.4 | 35.0 | 78.1 | schematic, bench divider (previous netlists, unchanged blocks) |
+| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | schematic, bench divider (previous netlists, unchanged blocks) |
+| ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 | schematic, bench ring_start (previous netlists, unchanged blocks) |
+| phase_spacing | ring.spacing_err_ps, 3 sigma of 30 samples | at most 15 ps | 33.4 | | | schematic, bench ring (previous netlists, unchanged blocks) |
 
-At tt and ss_hot the transistor loop holds injection lock from the preset, with exactly 8 ring cycles in every reference cycle, a sampled phase error within 36 ps, both decision signs and a code that first moved towards the target. The code settles 2.4 to 2.9 LSB above the free-running target (tt), so no cycle is counted. At ff_cold the operating point of the characterisation did not converge in the run made. The loop deck holds 619 transistors, and its 1 us run at tt took 66,880 time points and about 28 minutes on one thread, after 4 minutes of characterisation. The tuning, tempco, supply, jitter, model, logic and flow rows have no bench yet. Block figures at tt that no row judges:
+At tt the transistor loop starts 2 LSB above its free-running target with the sampling instant 200 ps before a rising crossing, moves the code towards the target, holds exactly 8 ring cycles in every reference cycle and settles with a mean code 0.05 LSB below the target, with both decision signs in the last 42 cycles. At ff_cold it holds lock 1.4 LSB above its target, which is the code that a sampling skew of about -10 ps asks for. At ss_hot the skew of +7.6 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, so no cycle is counted: the lock crossing moves by only about 3.4 ps a code, so the sampling instant must sit within a few picoseconds of the no-correction instant. The loop deck holds 629 transistors. Its 1 us run took 30,013, 25,781 and 32,554 time points and 14.1, 10.0 and 16.2 minutes at tt, ss_hot and ff_cold, and the whole bench 18.0, 13.2 and 20.6 minutes, with the three corners and other simulations side by side on one machine. The tuning, tempco, supply, jitter, model, logic and flow rows have no bench yet. Block figures at tt that no row judges:
 
 | block | figures at tt (schematic) |
 |---|---|
@@ -61,8 +63,8 @@ At tt and ss_hot the transistor loop holds injection lock from the preset, with 
 | regulator | vreg 0.900 V, ready 0.82 us, line 1.3 mV over 1.14 to 1.26 V, load 10.2 mV over 0.4 to 2 mA, settling 15 ns after a 0.2 mA step |
 | idac | 399.6 uA at code 2400, 681.9 uA at code 4095, LSB 0.042%, worst step 0.098%, supply 0.013% |
 | ring | 400.8 MHz at 0.40 mA with a 0.90 V rail, 182 MHz at 0.167 mA, 484 MHz at 0.65 mA |
-| injpulse | pulse 100 ps, sclk falls 118 ps after ref |
-| sampler | offset -0.14 mV, aperture 53 ps |
+| injpulse | pulse 100 ps, its centre 217.5 ps after ref, sclk falls 155 ps after ref and stays low 1.23 ns |
+| sampler | offset -0.14 mV, aperture 53 ps on a ramp (66 ps on the ring, injection bench) |
 
 ## Tools
 
@@ -70,14 +72,16 @@ The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilo
 
 ## Use
 
-The closed loop on transistors at the typical corner (about 32 minutes on one thread):
+The closed loop on transistors at the typical corner (about 16 minutes on one thread), which first installs the Python packages of `requirements.txt`:
 
 ```
 make loop
 ```
 
-The tests and the whole sign-off:
+The tests and the whole sign-off, which install the same packages first:
 
 ```
 make test
 ```
+
+`.ci/run` installs the Debian packages as well and then calls `make test`. The whole sign-off takes about 40 minutes on eight cores, most of it in the loop and injection benches.
