@@ -84,4 +84,4 @@ The tests and the whole sign-off, which install the same packages first:
 make test
 ```
 
-`.ci/run` installs the Debian packages as well and then calls `make test`. The whole sign-off takes about 40 minutes on eight cores, most of it in the loop and injection benches.
+`.ci/run` installs the Debian packages as well and then calls `make test`. The whole sign-off took 20 minutes on eight cores in a clean clone, most of it in the loop and injection benches.
