@@ -68,7 +68,7 @@ def main():
     started = clock.time()
     try:
         corner = toplevel.Corner()
-        estimate, exponent, trials = toplevel.target_code(corner, FIRST_CODE)
+        estimate, exponent, *trials = toplevel.target_code(corner, FIRST_CODE)
         low_code, low, high = bracket(corner, estimate)
         target = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"])
         sampling = toplevel.aperture(corner, low_code, low)
@@ -94,8 +94,8 @@ def main():
     for label, found in decisions.items():
         if len(found) != 1:
             toplevel.fail("injection", f"the crossing decision differs between codes on the {label} crossing")
-    for (code, frequency) in trials:
-        print(f"free run at code {code}: {frequency / 1e6:.3f} MHz")
+    for trial in trials:
+        print(f"free run at code {trial['code']}: {trial['frequency'] / 1e6:.3f} MHz")
     print(f"free run at code {low_code}: {low['frequency'] / 1e6:.3f} MHz, code {low_code + 1}: "
           f"{high['frequency'] / 1e6:.3f} MHz, exponent {exponent:.3f}; whole bench {clock.time() - started:.0f} s")
     print(f"target_code = {target:.3f}")

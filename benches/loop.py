@@ -148,14 +148,6 @@ echo "time points: 1"
 
 # characterisation
 
-def free_running(corner, name, code, start):
-    started = clock.time()
-    free = toplevel.free_running(corner, name, code, extra=start["static"], ladder=NEWTON_ONLY)
-    print(f"{name}: code {code} at {free['frequency'] / 1e6:.3f} MHz, {free['points']} time points, "
-          f"{clock.time() - started:.0f} s")
-    return free
-
-
 def characterise(corner, start):
     """Target code from a power-law secant over two static runs, the sampling
     instant, and the loop deck itself up to its first injecting edge.
@@ -166,20 +158,14 @@ def characterise(corner, start):
     missed them by 0.6 ns, because the logic's deck starts the ring faster.
     """
     started = clock.time()
-    first = free_running(corner, "free_first", FIRST_CODE, start)
-    guess = FIRST_CODE * (TARGET_HZ / first["frequency"]) ** (1 / GUESS_EXPONENT)
-    second_code = int(round(min(max(guess, 64), 4031)))
-    if second_code == FIRST_CODE:
-        second_code += 16
-    second = free_running(corner, "free_second", second_code, start)
-    exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / FIRST_CODE)
-    if not 0.1 < exponent < 3:
-        fail(f"frequency against code has an exponent of {exponent:.2f}")
-    target = second_code * (TARGET_HZ / second["frequency"]) ** (1 / exponent)
+    target, exponent, first, second = toplevel.target_code(corner, FIRST_CODE, GUESS_EXPONENT,
+                                                           start["static"], NEWTON_ONLY)
+    for trial in (first, second):
+        print(f"free run: code {trial['code']} at {trial['frequency'] / 1e6:.3f} MHz, {trial['points']} time points")
     preset = int(round(target)) + PRESET_OFFSET
     if not 1 <= preset <= 4094:
         fail(f"the preset code {preset} is out of range")
-    sampling = toplevel.aperture(corner, second_code, second, APERTURE_STEPS, *APERTURE_RANGE,
+    sampling = toplevel.aperture(corner, second["code"], second, APERTURE_STEPS, *APERTURE_RANGE,
                                  extra=start["static"], ladder=NEWTON_ONLY)
     free = preset_run(corner, preset, start)
     seconds = start["seconds"] + clock.time() - started

@@ -190,7 +190,7 @@ def edges(corner, data):
     }
 
 
-def free_running(corner, name, code, shift=0.0, extra="", ladder=""):
+def free_running(corner, name, code, extra="", ladder=""):
     """Ring frequency over one whole reference cycle with injection off.
 
     The samplers keep running, so the frequency includes whatever load they
@@ -200,7 +200,7 @@ def free_running(corner, name, code, shift=0.0, extra="", ladder=""):
     """
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + 3e-9
     vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)"]
-    points = run_ngspice(corner, name, deck(corner, shift, NEVER, extra + static_code(code))
+    points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
                          + transient(stop, vectors, name, ladder))
     found = edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
     start = found["reference"][found["reference"] > RAIL_SETTLE][0]
@@ -210,19 +210,23 @@ def free_running(corner, name, code, shift=0.0, extra="", ladder=""):
     return found
 
 
-def target_code(corner, first_code, exponent_guess=0.7):
-    """Code of the free-running target from a power-law secant over two runs."""
-    first = free_running(corner, "free_first", first_code)
+def target_code(corner, first_code, exponent_guess=0.7, extra="", ladder=""):
+    """Code of the free-running target from a power-law secant over two runs.
+
+    Returns the estimate, the exponent and both runs, each with its code.
+    """
+    first = free_running(corner, "free_first", first_code, extra, ladder)
     guess = first_code * (TARGET_HZ / first["frequency"]) ** (1 / exponent_guess)
     second_code = int(round(min(max(guess, 64), 4031)))
     if second_code == first_code:
-        second_code += 64
-    second = free_running(corner, "free_second", second_code)
+        second_code += 16
+    second = free_running(corner, "free_second", second_code, extra, ladder)
     exponent = np.log(second["frequency"] / first["frequency"]) / np.log(second_code / first_code)
     if not 0.1 < exponent < 3:
         raise BenchError(f"frequency against code has an exponent of {exponent:.2f}")
     estimate = second_code * (TARGET_HZ / second["frequency"]) ** (1 / exponent)
-    return estimate, exponent, [(first_code, first["frequency"]), (second_code, second["frequency"])]
+    first["code"], second["code"] = first_code, second_code
+    return estimate, exponent, first, second
 
 
 def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", ladder=""):
