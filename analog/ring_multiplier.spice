@@ -23,6 +23,15 @@ xidac vdd vss ibias_dac
 + therm_n61 therm_n62 bin_n0 bin_n1 bin_n2 bin_n3 bin_n4 bin_n5
 + iosc idac
 
+* ring, its loads and the timing detector
+xcore vdd vss vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
++ clk_out0 clk_out1 clk_out2 clk_out3 clk_out4 clk_out5 clk_out6 clk_out7 div early crossing ring_core
+.ends
+
+* every ring node with its loads, shared with the ring bench, which feeds vreg and iosc itself
+.subckt ring_core vdd vss vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
++ clk_out0 clk_out1 clk_out2 clk_out3 clk_out4 clk_out5 clk_out6 clk_out7 div early crossing
+
 * oscillator
 xring vreg vss iosc inj p0 p1 p2 p3 n0 n1 n2 n3 ring
 xinjpulse vdd vss ref inj_en inj sclk injpulse

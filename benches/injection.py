@@ -28,7 +28,7 @@ def lock(corner, code, free, sampling, direction):
     first_edge = free["reference"][free["reference"] > RAIL_SETTLE][0] + shift
     stop = first_edge + LOCK_CYCLES / REFERENCE + 1.5e-9
     name = f"lock_{code}_{'rise' if direction > 0 else 'fall'}"
-    vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)", "v(crossing)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)", "v(crossing)"]
     section = toplevel.static_code(code)
     toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, first_edge - 0.5 / REFERENCE, section)
                          + toplevel.transient(stop, vectors, name))

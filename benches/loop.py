@@ -23,7 +23,7 @@ INJECTION_EDGE = 2
 GUESS_EXPONENT = 0.7
 APERTURE_STEPS = 5
 APERTURE_RANGE = (-20e-12, 236e-12)
-RING_NODES = [f"xdut.{side}{stage}" for stage in range(4) for side in "pn"]
+RING_NODES = [f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"]
 VREG_RANGE = (0.75, 1.0)
 LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d|load_code\d+)$")
@@ -177,7 +177,7 @@ def characterise(corner, start):
 def preset_run(corner, preset, start):
     """The loop deck with injection off, up to just past its first injecting edge."""
     stop = REFERENCE_START + INJECTION_EDGE / REFERENCE + 3e-9
-    vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
     deck = (toplevel.deck(corner, 0.0, NEVER, start["logic"] + logic(preset, NEVER))
             + toplevel.transient(stop, vectors, "free_preset", NEWTON_ONLY))
     _, points, seconds = run(corner, "free_preset", deck)
@@ -208,7 +208,7 @@ def reference_shift(character):
 def closed_loop(corner, character, start):
     shift = reference_shift(character)
     injecting = REFERENCE_START + shift + INJECTION_EDGE / REFERENCE
-    saved = ["v(ref)", "v(xdut.sclk)", "v(xdut.p0)", "v(xdut.n0)", "v(clk_out0)", "v(early)",
+    saved = ["v(ref)", "v(xdut.xcore.sclk)", "v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(clk_out0)", "v(early)",
              "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
     deck = toplevel.deck(corner, shift, injecting - 0.5 / REFERENCE,
                          start["logic"] + logic(character["preset"], injecting + 5e-9))
@@ -264,10 +264,10 @@ def evaluate(corner, character, run):
     reference = reference[reference > run["first_edge"] - 0.1 / REFERENCE]
     if len(reference) < 3:
         fail(f"only {len(reference)} reference edges in the loop run")
-    stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
+    stage = data["v(xdut.xcore.p0)"] - data["v(xdut.xcore.n0)"]
     ring_rising = measure.crossings(time, stage, 0.0, 1)
     stage_crossings = measure.crossings(time, stage, 0.0, 0)
-    strobes = measure.crossings(time, data["v(xdut.sclk)"], half, SAMPLING_EDGE)
+    strobes = measure.crossings(time, data["v(xdut.xcore.sclk)"], half, SAMPLING_EDGE)
 
     cycles = len(reference) - 1
     counts = measure.counts_per_cycle(reference, ring_rising)

@@ -93,7 +93,7 @@ def kick():
     lines = []
     for stage in range(4):
         swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
-        lines.append(f"v(xdut.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.n{stage})={KICK_MIDDLE - swing:.4f}")
+        lines.append(f"v(xdut.xcore.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.xcore.n{stage})={KICK_MIDDLE - swing:.4f}")
     latches = " ".join(f"v({name})=0" for name in LATCHES)
     return "* ring and latch preset\n.ic " + "\n+ ".join(lines) + f"\n.ic {latches}\n"
 
@@ -179,14 +179,14 @@ def run_ngspice(corner, name, text):
 
 def edges(corner, data):
     time = data["time"]
-    stage = data["v(xdut.p0)"] - data["v(xdut.n0)"]
+    stage = data["v(xdut.xcore.p0)"] - data["v(xdut.xcore.n0)"]
     return {
         "time": time,
         "stage": stage,
         "rising": measure.crossings(time, stage, 0.0, 1),
         "falling": measure.crossings(time, stage, 0.0, -1),
         "reference": measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1),
-        "strobe": measure.crossings(time, data["v(xdut.sclk)"], corner.vdd / 2, SAMPLING_EDGE),
+        "strobe": measure.crossings(time, data["v(xdut.xcore.sclk)"], corner.vdd / 2, SAMPLING_EDGE),
     }
 
 
@@ -199,7 +199,7 @@ def free_running(corner, name, code, extra="", ladder=""):
     some 30 ns to recover, and 0.4 mV of vreg is worth one code.
     """
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + 3e-9
-    vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
     points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
                          + transient(stop, vectors, name, ladder))
     found = edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
@@ -245,7 +245,7 @@ def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", l
         trial = (low + high) / 2
         shift = crossing - trial - first
         stop = first + shift + 1.3e-9
-        vectors = ["v(xdut.p0)", "v(xdut.n0)", "v(ref)", "v(xdut.sclk)", "v(early)"]
+        vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)", "v(early)"]
         name = "aperture"
         run_ngspice(corner, name, deck(corner, shift, NEVER, extra + static_code(code))
                     + transient(stop, vectors, name, ladder))
