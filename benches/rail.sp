@@ -58,8 +58,8 @@ while index < 11
   echo "rail $&rail V: $&mhz MHz"
 
   if $rail_v = 0
-    if $previous_mhz < 400
-      if mhz >= 400
+    if $previous_mhz <= 400
+      if mhz > 400
         let found = $previous_rail + (400 - $previous_mhz)*(rail - $previous_rail)/(mhz - $previous_mhz)
         set rail_v = "$&found"
       end
