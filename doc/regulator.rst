@@ -85,3 +85,5 @@ Limitations
 -----------
 
 The rail stays inside 0.75 to 1.0 V at all nine points. The line figure misses 3 mV at -40 C at every process corner and at 125 C at ss, because the bandgap's ``ibias_reg`` output moves by 1 to 2% over the supply range when cold and the fixed offset current is a copy of it. At ff and 125 C the load figure is 5.9 mV and ``ready`` does not rise within 5 us, which has not been traced yet. The phase margin is 35 to 55 degrees, so a load step settles in 70 to 180 ns. Mismatch has not been run.
+
+The ``replica_half_ratio`` fault gives both replica halves 0.5 in place of 0.6 of the replica voltages. With it, the regulator bench at ff_cold gives vreg 0.774, 0.748 and 0.688 V at -40, 27 and 125 C, so ``regulator_rail`` fails at 27 and 125 C.

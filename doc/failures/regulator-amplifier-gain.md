@@ -1,12 +1,5 @@
-# Regulator amplifier gain limited by the NMOS output resistance
+# regulator: line regulation over budget with short input devices
 
-The first symmetrical OTA used plain NMOS mirrors (w=2u l=2u, then w=4u l=4u)
-for the output sink. Operating points at tt gave an amplifier gain of about
-60, a systematic offset of 3 to 5 mV at the tap and 11 mV of vreg between
-0.4 and 2 mA. The NMOS gds at 10 to 20 uA was 2 to 3 uS even at l=4u, so the
-longer device did not help.
+With input pairs of l=1u and loads of l=2u, the amplifier output moved by 128 mV over the supply range while its gain was about 25, so the tap moved by 4.7 mV and vreg by 3.2 mV from 1.14 to 1.26 V, over the 3 mV line budget.
 
-Fix: the output sink is cascoded (xcas), and the branch that copies db into
-the PMOS mirror gets a matching cascode (xcasm), so both mirrors see the same
-drain voltage and their errors cancel. Loop gain went to about 60 dB and the
-load figure to 1.1 to 2.7 mV at tt (regulator bench, schematic).
+The pairs are now l=2u and the loads l=4u. The gain rose to about 40 and the line figure fell to 1.1 mV.
