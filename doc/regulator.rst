@@ -60,6 +60,22 @@ ss        27 C     not reached                345 MHz (1.00 V)
 
 At 0.25 mA the ring is rail-limited below its peak, and above the peak its frequency falls slowly with the rail. At a fixed current it runs faster when hot, so the rail must fall with temperature, which is why the sign of the NTAT term is of little use here and its weight is small. Cold and at ss the ring cannot reach 400 MHz at the tt current on any rail, so the temperature drift at fixed code cannot be held within 4% by the rail alone. The regulator places the rail near the peak in those cases. The ss corner at 125 C and the ff corner were not finished in this run.
 
+The bandgap that biases the regulator gives the following at the same nine points (``bandgap`` bench on the schematic, ``signoff sim -j 1 signoff/ring_multiplier.toml bandgap --corner tt,ss_hot,ff_cold --at temp=-40,27,125``, trim 1000, currents at the corner's own vdd).
+
+=========  =======  ==========  ==========  ==========
+Corner     Temp     ready_us    ibias_ua    intat_ua
+=========  =======  ==========  ==========  ==========
+tt         -40 C    0.914       9.98        4.39
+tt         27 C     0.889       10.02       4.03
+tt         125 C    0.829       10.12       3.57
+ss_hot     -40 C    0.921       9.04        3.86
+ss_hot     27 C     1.024       9.04        3.55
+ss_hot     125 C    0.968       9.14        3.15
+ff_cold    -40 C    0.791       11.20       4.98
+ff_cold    27 C     0.775       11.22       4.58
+ff_cold    125 C    0.701       11.31       4.07
+=========  =======  ==========  ==========  ==========
+
 Results
 -------
 
