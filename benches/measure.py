@@ -203,3 +203,26 @@ def sampler_phase_periods(edges, strobes, start, stop):
     if not strobed.any() or strobed.all():
         raise MeasureError("the window needs cycles with and without a sampling edge")
     return periods[strobed].mean(), periods[~strobed].mean()
+
+
+def checked_frequencies(reference, values, least):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < least:
+        raise MeasureError(f"at least {least} frequencies are needed, got {values.size}")
+    if not np.isfinite(reference) or reference <= 0:
+        raise MeasureError(f"the reference frequency {reference} is not a positive number")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"a frequency is not a positive number: {values.tolist()}")
+    return values
+
+
+def largest_deviation_pct(reference, values):
+    """Largest departure of any value from the reference, in percent of the reference."""
+    values = checked_frequencies(reference, values, 1)
+    return float(np.max(np.abs(values / reference - 1)) * 100)
+
+
+def spread_pct(reference, values):
+    """Highest less lowest value, in percent of the reference."""
+    values = checked_frequencies(reference, values, 2)
+    return float((values.max() - values.min()) / reference * 100)

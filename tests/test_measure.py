@@ -242,3 +242,43 @@ def test_sampler_phase_periods_needs_both_kinds_of_cycle():
         measure.sampler_phase_periods(edges, np.array([]), 0.0, edges[-1])
     with pytest.raises(measure.MeasureError):
         measure.sampler_phase_periods(edges[:2], np.array([1e-9]), 0.0, edges[-1])
+
+
+# drift over temperature and supply
+
+@pytest.mark.parametrize("values, expected", [
+    ([392e6, 410e6], 2.5),
+    ([410e6, 392e6], 2.5),
+    ([388e6, 404e6], 3.0),
+    ([404e6, 388e6], 3.0),
+])
+def test_largest_deviation_in_both_orders(values, expected):
+    assert measure.largest_deviation_pct(400e6, values) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[398e6, 400e6, 402.4e6], [402.4e6, 398e6, 400e6]])
+def test_spread_in_both_orders(values):
+    assert measure.spread_pct(400e6, values) == pytest.approx(1.1, abs=1e-9)
+
+
+def test_spread_is_relative_to_the_reference():
+    assert measure.spread_pct(200e6, [198e6, 202e6]) == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("function", [measure.largest_deviation_pct, measure.spread_pct])
+@pytest.mark.parametrize("reference, values", [
+    (400e6, []),
+    (400e6, [float("nan"), 401e6]),
+    (400e6, [0.0, 401e6]),
+    (0.0, [399e6, 401e6]),
+    (float("inf"), [399e6, 401e6]),
+    (400e6, [[399e6, 401e6]]),
+])
+def test_drift_refuses_missing_or_garbled_input(function, reference, values):
+    with pytest.raises(measure.MeasureError):
+        function(reference, values)
+
+
+def test_spread_needs_two_values():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_pct(400e6, [401e6])
