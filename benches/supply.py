@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import toplevel  # noqa: E402
-from tempco import Condition, point, report, search, tag  # noqa: E402
+from tempco import FIRST_CODE, Condition, point, report, report_ready, search, settle, tag  # noqa: E402
 
 SEARCH_VDD = 1.20
 SUPPLIES = (1.14, 1.26)
@@ -17,11 +17,14 @@ SUPPLIES = (1.14, 1.26)
 def main():
     started = clock.time()
     try:
-        nominal = Condition(vdd=SEARCH_VDD)
+        own = settle(Condition(), FIRST_CODE)
+        nominal = settle(Condition(vdd=SEARCH_VDD), FIRST_CODE, own)
         code, reference, trials = search(nominal)
         points = {SEARCH_VDD: reference}
+        conditions = {SEARCH_VDD: nominal}
         for vdd in SUPPLIES:
-            points[vdd] = point(Condition(vdd=vdd), f"vdd_{tag(vdd)}", code)
+            conditions[vdd] = settle(Condition(vdd=vdd), code, nominal)
+            points[vdd] = point(conditions[vdd], f"vdd_{tag(vdd)}", code)
         spread = measure.spread_pct(reference["frequency"], [run["frequency"] for run in points.values()])
     except (toplevel.BenchError, measure.MeasureError) as error:
         toplevel.fail("supply", error)
@@ -31,6 +34,7 @@ def main():
         report(f"search at {SEARCH_VDD:.2f} V", run)
     for vdd in sorted(points):
         report(f"{vdd:.2f} V at {temp} C", points[vdd])
+        report_ready(f"{vdd:.2f} V at {temp} C", conditions[vdd])
     print(f"whole bench {clock.time() - started:.0f} s")
     print(f"code = {code}")
     for vdd in sorted(points):
