@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import toplevel  # noqa: E402
-from tempco import FIRST_CODE, Condition, point, report, report_ready, search, settle, tag  # noqa: E402
+from tempco import FIRST_CODE, Condition, point, report, report_ready, search, settle, tag, walk  # noqa: E402
 
 SEARCH_VDD = 1.20
 SUPPLIES = (1.14, 1.26)
@@ -18,12 +18,12 @@ def main():
     started = clock.time()
     try:
         own = settle(Condition(), FIRST_CODE)
-        nominal = settle(Condition(vdd=SEARCH_VDD), FIRST_CODE, own)
+        nominal = walk(own, FIRST_CODE, vdd=SEARCH_VDD)
         code, reference, trials = search(nominal)
         points = {SEARCH_VDD: reference}
         conditions = {SEARCH_VDD: nominal}
         for vdd in SUPPLIES:
-            conditions[vdd] = settle(Condition(vdd=vdd), code, nominal)
+            conditions[vdd] = walk(nominal, code, vdd=vdd)
             points[vdd] = point(conditions[vdd], f"vdd_{tag(vdd)}", code)
         spread = measure.spread_pct(reference["frequency"], [run["frequency"] for run in points.values()])
     except (toplevel.BenchError, measure.MeasureError) as error:

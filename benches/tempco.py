@@ -16,40 +16,41 @@ FIRST_CODE = 1500
 SEARCH_TEMP = 27
 TEMPS = (-40, 125)
 CODE_TOLERANCE = 0.005
-SECANT_STEPS = 2
+GUESS_EXPONENT = 0.7
+SEARCH_RUNS = 5
+TAIL = 10e-9
+TEMP_STEP = 25
+VDD_STEP = 0.03
 RING_NODES = {f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"}
 HELD_NODE = re.compile(r"(therm_n\d+|bin_n\d|xdut\.xidac\..*)$")
 
 # operating point limits
 # The optran line sets the step to 0, which turns off the transient operating
 # point that ngspice 45 falls back to after failed stepping. It has no
-# iteration bound and ran for over 10 minutes on the whole deck at 1.14 V.
+# iteration bound and was still running after 3 minutes on the whole deck at
+# 1.14 V.
 ITERATIONS = ".option itl1=200 itl2=100\n"
 STEPPING = "optran 1 1 1 0 1n 0"
 
 
 class Condition(toplevel.Corner):
-    """The corner with its temperature or supply moved, through an own copy of the header.
+    """The corner at another temperature or supply, through an own copy of its header.
 
-    guess is the .nodeset file of a converged point, set by settle().
+    guess is the .nodeset file of the converged point, set by settle().
     """
 
     def __init__(self, temp=None, vdd=None):
         super().__init__()
         self.guess = None
-        text = self.header.read_text()
-        label = []
-        if temp is not None:
-            text = replace_line(text, r"\.temp\s+\S+", f".temp {temp}")
-            label.append(f"{temp} C")
-        if vdd is not None:
-            text = replace_line(text, r"\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}")
-            self.vdd = vdd
-            label.append(f"{vdd:.2f} V")
-        self.suffix = "_".join(tag(value) for value in (temp, vdd) if value is not None) or "corner"
+        self.ready = {}
+        self.temp = int(round(float(toplevel.environment("SIGNOFF_TEMP")) if temp is None else temp))
+        self.vdd = round(self.vdd if vdd is None else vdd, 3)
+        text = replace_line(self.header.read_text(), r"\.temp\s+\S+", f".temp {self.temp}")
+        text = replace_line(text, r"\.param\s+vdd\s*=\s*\S+", f".param vdd={self.vdd}")
+        self.suffix = f"{tag(self.temp)}c_{tag(self.vdd)}v"
         self.header = self.folder / f"header_{self.suffix}.spice"
         self.header.write_text(text)
-        self.name = " ".join([self.name] + label)
+        self.name = f"{self.name} {self.temp} C {self.vdd:.2f} V"
 
 
 def replace_line(text, pattern, line):
@@ -104,42 +105,66 @@ echo "time points: 1"
     return corner
 
 
-def options(corner):
-    guess = f".include {corner.guess}\n" if corner.guess else ""
-    return {"extra": rail_measure() + ITERATIONS + guess, "ladder": STEPPING}
+def walk(start, code, temp=None, vdd=None):
+    """Converged point at temp and vdd, reached from start in steps of at most
+    TEMP_STEP and VDD_STEP.
+
+    A single step from 125 C to 27 C at ss and 1.14 V failed Newton, gmin and
+    source stepping alike, while steps of 25 K converge in a few seconds each.
+    """
+    temp = start.temp if temp is None else temp
+    vdd = start.vdd if vdd is None else vdd
+    steps = max(1, math.ceil(abs(temp - start.temp) / TEMP_STEP - 1e-9),
+                math.ceil(abs(vdd - start.vdd) / VDD_STEP - 1e-9))
+    corner = start
+    for step in range(1, steps + 1):
+        fraction = step / steps
+        corner = settle(Condition(start.temp + fraction * (temp - start.temp),
+                                  start.vdd + fraction * (vdd - start.vdd)), code, corner)
+    return corner
 
 
 def point(corner, name, code):
-    run = toplevel.free_running(corner, name, code, **options(corner))
-    run["code"] = code
-    run["vreg"] = rail(corner, name)
-    return run
+    """Free-running frequency and mean vreg at a code, as in toplevel.free_running.
+
+    The run goes on for TAIL after the reference cycle that is measured, so a
+    ring down to 100 MHz still has an edge after the window.
+    """
+    guess = f".include {corner.guess}\n" if corner.guess else ""
+    section = rail_measure() + ITERATIONS + guess + toplevel.static_code(code)
+    stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + TAIL
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
+    points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, section)
+                                  + toplevel.transient(stop, vectors, name, STEPPING))
+    found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    start = found["reference"][found["reference"] > RAIL_SETTLE][0]
+    return {"code": code, "frequency": measure.mean_frequency(found["rising"], start, start + 1 / REFERENCE),
+            "vreg": rail(corner, name), "points": points}
 
 
-def search(corner, first_code=FIRST_CODE):
+def search(corner):
     """Integer code nearest 400 MHz at this condition, with its own free run.
 
-    The power-law secant of toplevel gives the estimate, and up to SECANT_STEPS
-    more runs refine it while the rounded code misses the target by more than
-    CODE_TOLERANCE.
+    Frequency follows a power law of the code closely, so each step is a secant
+    in log-log coordinates through the last two runs.
     """
-    estimate, exponent, first, second = toplevel.target_code(corner, first_code, **options(corner))
     runs = {}
-    for run, name in ((first, "free_first"), (second, "free_second")):
-        run["vreg"] = rail(corner, name)
-        runs[run["code"]] = run
-    for step in range(SECANT_STEPS + 1):
-        code = int(round(min(max(estimate, 64), 4031)))
-        if code not in runs:
-            runs[code] = point(corner, f"search_{code}", code)
-        run = runs[code]
+    code, exponent, previous = FIRST_CODE, GUESS_EXPONENT, None
+    for attempt in range(SEARCH_RUNS):
+        run = runs[code] = point(corner, f"search_{code}", code)
         if abs(run["frequency"] / TARGET_HZ - 1) <= CODE_TOLERANCE:
-            break
+            return code, run, [runs[key] for key in sorted(runs)]
+        if previous:
+            exponent = math.log(run["frequency"] / previous["frequency"]) / math.log(code / previous["code"])
+            if not 0.1 < exponent < 3:
+                raise toplevel.BenchError(f"frequency against code has an exponent of {exponent:.2f} "
+                                          f"at {corner.name}")
         estimate = code * (TARGET_HZ / run["frequency"]) ** (1 / exponent)
-    else:
-        raise toplevel.BenchError(f"code {code} runs at {run['frequency'] / 1e6:.3f} MHz after "
-                                  f"{SECANT_STEPS} secant steps at {corner.name}")
-    return code, run, sorted(runs.values(), key=lambda item: item["code"])
+        previous, code = run, int(round(min(max(estimate, 64), 4095)))
+        if code in runs:
+            break
+    raise toplevel.BenchError(f"no code within {CODE_TOLERANCE * 100:.1f}% of 400 MHz after {len(runs)} runs "
+                              f"at {corner.name}, last code {previous['code']} at {previous['frequency'] / 1e6:.3f} MHz")
 
 
 def tag(value):
@@ -161,12 +186,12 @@ def main():
     started = clock.time()
     try:
         own = settle(Condition(), FIRST_CODE)
-        nominal = settle(Condition(temp=SEARCH_TEMP), FIRST_CODE, own)
+        nominal = walk(own, FIRST_CODE, temp=SEARCH_TEMP)
         code, reference, trials = search(nominal)
         points = {SEARCH_TEMP: reference}
         conditions = {SEARCH_TEMP: nominal}
         for temp in TEMPS:
-            conditions[temp] = settle(Condition(temp=temp), code, nominal)
+            conditions[temp] = walk(nominal, code, temp=temp)
             points[temp] = point(conditions[temp], f"temp_{tag(temp)}", code)
         drift = measure.largest_deviation_pct(reference["frequency"],
                                               [points[temp]["frequency"] for temp in TEMPS])
