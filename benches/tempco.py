@@ -67,8 +67,8 @@ def rail_measure():
 
 
 def rail(corner, name):
-    found = re.search(r"^\s*vreg_mean\s*=\s*(\S+)", (corner.folder / f"{name}.log").read_text(errors="replace"),
-                      re.MULTILINE)
+    log = (corner.folder / f"{name}.log").read_text(errors="replace")
+    found = re.search(r"^\s*vreg_mean\s*=\s*([-+0-9.eE]+)\s", log, re.MULTILINE)
     if not found:
         raise toplevel.BenchError(f"{name}: no vreg_mean in the log at {corner.name}")
     return float(found.group(1))
