@@ -156,9 +156,9 @@ xdac vdd vss ibias therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm
 + therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58
 + therm59 therm60 therm61 therm62 bin0 bin1 bin2 bin3 bin4 bin5 iosc idac
 
-* ring diode load
+* load, the ring's diode
 vsense iosc load 0
-xload load load vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xload load load vss vss sg13_lv_nmos w=14u l=2u m=4
 
 .control
 set num_threads=1
