@@ -163,6 +163,10 @@ xload load load vss vss sg13_lv_nmos w=14u l=2u m=4
 .control
 set num_threads=1
 
+* a code that needs ngspice's transient operating point must void the run, because that
+* fallback stops after a fixed time and can leave the code unsettled
+optran 1 1 1 1e-15 1e-15 0
+
 * nominal supply
 * every op makes a new current plot, so the loop keeps its vectors in a plot of its own
 op

@@ -50,7 +50,7 @@ The cell has 211 PMOS and 2 NMOS devices: 189 in the thermometer cells, 18 in th
 Results
 -------
 
-The figures below are from the ``idac`` bench on the schematic, run with ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` for each of tt, ss_hot and ff_cold. Each corner keeps its own supply (1.2, 1.14 and 1.26 V) and passives. The bench sinks 10 uA from ``ibias`` with an ideal source, loads iosc with a kit NMOS diode of the ring's size (w=14u l=2u m=4), ties every code line through 1 kOhm to vdd or vss, and finds each code by a DC operating point started from scratch. It covers codes 0, 1, 63, 64, 2399, 2400, 2431, 2432 and 4095, and both sides of every thermometer carry from 1023/1024 to 4031/4032. A point takes about 30 s on one core.
+The figures below are from the ``idac`` bench on the schematic, run with ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` for each of tt, ss_hot and ff_cold (92, 93 and 113 s for three points). Each corner keeps its own supply (1.2, 1.14 and 1.26 V) and passives. The bench sinks 10 uA from ``ibias`` with an ideal source, loads iosc with a kit NMOS diode of the ring's size (w=14u l=2u m=4), ties every code line through 1 kOhm to vdd or vss, and finds each code by a DC operating point started from scratch. It covers codes 0, 1, 63, 64, 2399, 2400, 2431, 2432 and 4095, and both sides of every thermometer carry from 1023/1024 to 4031/4032. A point takes about 30 s on one core.
 
 =========================  =============================================================
 Figure                     Definition
@@ -76,7 +76,7 @@ ff       1.26 V  27 C     399.32          681.70             0.04170       0.098
 ff       1.26 V  125 C    399.67          681.56             0.04173       0.1101 %      0.025 %
 =======  ======  =======  ==============  =================  ============  ============  ============
 
-Every code at all nine points converged by Newton with gmin stepping. None fell back to the transient operating point. The row ``dac_corners`` holds the worst step to at most 0.2%, which is two LSB at code 1000, the lowest code in the 240 to 470 MHz band. The nominal step at code 1024 is 0.098%, so the row fails on any code that lands more than about one LSB away from its neighbours.
+Every code at all nine points converged by Newton with gmin stepping. The bench sets ngspice's transient operating point to a length of 1 fs, so a code that Newton, gmin stepping and source stepping cannot solve ends the run with an error in place of an unsettled figure. With the earlier resistor bias and the earlier stand-in load at ss, -40 C and 1.14 V, the bench now fails this way. The row ``dac_corners`` holds the worst step to at most 0.2%, which is two LSB at code 1000, the lowest code in the 240 to 470 MHz band. The nominal step at code 1024 is 0.098%, so the row fails on any code that lands more than about one LSB away from its neighbours.
 
 The worst step is not taken over every code. The listed codes are the thermometer carries, where the most cells change, and two binary steps. A DC sweep of the code over every value from 1000 to 4095 was tried at tt. It took about 6 minutes for one point, because 560 of the 3096 codes needed gmin stepping from the previous code, and over the full range it differed from the fresh operating points by up to 0.033%, which is at the level of the solver tolerance. It was left out of the bench.
 
