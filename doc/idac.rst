@@ -14,7 +14,7 @@ The input branch is a diode of 60 units with its own cascode of 60 cascode units
 
 The cascode bias ``pcas`` comes from a weak PMOS diode from vdd. Its current is a copy of the unit current: eight source units on ``ibias`` feed an NMOS diode, and an equal NMOS device sinks 1.33 uA from ``pcas``. The drop across the weak diode is one cascode gate-source voltage plus the headroom left to the sources. Because the bias current follows the unit current and the drop follows vdd, the sources keep their headroom over process, temperature and supply. The bias has no resistor.
 
-The bias has a single operating point. If ``pcas`` were at vdd, the input cascode would be off, the bandgap would pull ``ibias`` down, the copy would turn on and the NMOS sink would pull ``pcas`` down again.
+The bias has no stable state without current. If ``pcas`` were at vdd, the input cascode would be off, the bandgap would pull ``ibias`` down, the copy would turn on and the NMOS sink would pull ``pcas`` down again.
 
 Ports
 -----
@@ -24,7 +24,7 @@ Port                    Direction  Description
 ======================  =========  ===========================================================
 vdd                     supply     1.2 V (1.14 to 1.26 V)
 vss                     supply     0 V
-ibias                   input      PMOS diode from vdd, the bandgap sinks 10 uA (about 0.70 V)
+ibias                   input      PMOS diode from vdd, the bandgap sinks 10 uA (0.58 to 0.87 V)
 therm0 to therm62       input      thermometer cells of 64 units, active low
 bin0 to bin5            input      binary cells of 1 to 32 units, active low
 iosc                    output     DAC current, sourced into the ring's NMOS diode
