@@ -14,6 +14,7 @@ from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 
 FIRST_CODE = 1600
 LOCK_CYCLES = 5
+LOAD_CYCLES = 3
 BRACKET_ATTEMPTS = 3
 
 
@@ -28,7 +29,7 @@ def lock(corner, code, free, sampling, direction):
     first_edge = free["reference"][free["reference"] > RAIL_SETTLE][0] + shift
     stop = first_edge + LOCK_CYCLES / REFERENCE + 1.5e-9
     name = f"lock_{code}_{'rise' if direction > 0 else 'fall'}"
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)", "v(crossing)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES, "v(crossing)"]
     section = toplevel.static_code(code)
     toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, first_edge - 0.5 / REFERENCE, section)
                          + toplevel.transient(stop, vectors, name))
@@ -39,6 +40,27 @@ def lock(corner, code, free, sampling, direction):
     skews = -measure.nearest_offsets(strobes + sampling, events)
     decision = int(data["v(crossing)"][-1] > corner.vdd / 2)
     return skews, decision
+
+
+def load_step(corner, code, free, sampling):
+    """Ring period in the cycles that hold a sampling edge against their neighbours,
+    injection off, with the reference placed so that each sampling instant falls on a
+    rising crossing of stage 0, where it sits in lock.
+
+    At the code just below the target the ring drifts by less than a code's worth
+    of phase, about 12 ps, in each reference cycle, so the later sampling
+    instants stay near the crossing too.
+    """
+    strobe = free["strobe"][free["strobe"] > RAIL_SETTLE][0]
+    crossing = free["rising"][np.argmin(np.abs(free["rising"] - strobe - sampling))]
+    shift = crossing - strobe - sampling
+    stop = RAIL_SETTLE + toplevel.REFERENCE_START + LOAD_CYCLES / REFERENCE + shift + 3e-9
+    name = f"load_{code}"
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES]
+    toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, toplevel.NEVER, toplevel.static_code(code))
+                         + toplevel.transient(stop, vectors, name))
+    found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    return measure.sampler_phase_periods(found["rising"], found["strobe"], RAIL_SETTLE, found["time"][-1])
 
 
 def bracket(corner, estimate):
@@ -72,7 +94,7 @@ def main():
         low_code, low, high = bracket(corner, estimate)
         target = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"])
         sampling = toplevel.aperture(corner, low_code, low)
-        evaluate, reset = measure.sampler_phase_periods(low["rising"], low["strobe"], RAIL_SETTLE, low["time"][-1])
+        evaluate, reset = load_step(corner, low_code, low, sampling)
 
         skew = {}
         decisions = {}
@@ -100,8 +122,8 @@ def main():
           f"{high['frequency'] / 1e6:.3f} MHz, exponent {exponent:.3f}; whole bench {clock.time() - started:.0f} s")
     print(f"target_code = {target:.3f}")
     print(f"aperture_ps = {sampling * 1e12:.2f}")
-    print(f"period_evaluate_ps = {evaluate * 1e12:.2f}")
-    print(f"period_reset_ps = {reset * 1e12:.2f}")
+    print(f"period_swap_ps = {evaluate * 1e12:.2f}")
+    print(f"period_other_ps = {reset * 1e12:.2f}")
     print(f"load_step_pct = {abs(evaluate / reset - 1) * 100:.4f}")
     print(f"skew_rise_ps = {skew['rise'] * 1e12:.2f}")
     print(f"skew_fall_ps = {skew['fall'] * 1e12:.2f}")

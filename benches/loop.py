@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-from toplevel import (LATCHES, MAX_STEP, NEVER, RATIO, REFERENCE, REFERENCE_START, SAMPLING_EDGE,  # noqa: E402
+from toplevel import (HELD, LATCHES, MAX_STEP, NEVER, RATIO, REFERENCE, REFERENCE_START, STROBES,  # noqa: E402
                       ROOT, TARGET_HZ, BenchError)
 import toplevel  # noqa: E402
 
@@ -22,7 +22,7 @@ FIRST_CODE = 1500
 INJECTION_EDGE = 2
 GUESS_EXPONENT = 0.7
 APERTURE_STEPS = 5
-APERTURE_RANGE = (-20e-12, 236e-12)
+APERTURE_RANGE = (-120e-12, 136e-12)
 RING_NODES = [f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"]
 VREG_RANGE = (0.75, 1.0)
 LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
@@ -134,7 +134,7 @@ echo "time points: 1"
 
     shared, logic_only = [], []
     for name, value in voltages.items():
-        if name in RING_NODES or name in LATCHES or DRIVEN_NODE.match(name) or CODE_NODE.match(name):
+        if name in RING_NODES or name in LATCHES or name in HELD or DRIVEN_NODE.match(name) or CODE_NODE.match(name):
             continue
         (logic_only if LOGIC_NODE.match(name) else shared).append(f".nodeset v({name})={value:.6g}\n")
     (corner.folder / "start.nodeset").write_text("".join(shared))
@@ -177,7 +177,7 @@ def characterise(corner, start):
 def preset_run(corner, preset, start):
     """The loop deck with injection off, up to just past its first injecting edge."""
     stop = REFERENCE_START + INJECTION_EDGE / REFERENCE + 3e-9
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *STROBES]
     deck = (toplevel.deck(corner, 0.0, NEVER, start["logic"] + logic(preset, NEVER))
             + toplevel.transient(stop, vectors, "free_preset", NEWTON_ONLY))
     _, points, seconds = run(corner, "free_preset", deck)
@@ -208,7 +208,7 @@ def reference_shift(character):
 def closed_loop(corner, character, start):
     shift = reference_shift(character)
     injecting = REFERENCE_START + shift + INJECTION_EDGE / REFERENCE
-    saved = ["v(ref)", "v(xdut.xcore.sclk)", "v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(clk_out0)", "v(early)",
+    saved = ["v(ref)", *STROBES, "v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(clk_out0)", "v(early)",
              "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
     deck = toplevel.deck(corner, shift, injecting - 0.5 / REFERENCE,
                          start["logic"] + logic(character["preset"], injecting + 5e-9))
@@ -267,13 +267,13 @@ def evaluate(corner, character, run):
     stage = data["v(xdut.xcore.p0)"] - data["v(xdut.xcore.n0)"]
     ring_rising = measure.crossings(time, stage, 0.0, 1)
     stage_crossings = measure.crossings(time, stage, 0.0, 0)
-    strobes = measure.crossings(time, data["v(xdut.xcore.sclk)"], half, SAMPLING_EDGE)
+    strobes = toplevel.strobes(data, corner.vdd)
 
     cycles = len(reference) - 1
     counts = measure.counts_per_cycle(reference, ring_rising)
     strobe_in_cycle = [strobes[(strobes >= reference[k]) & (strobes < reference[k + 1])] for k in range(cycles)]
     if any(len(found) != 1 for found in strobe_in_cycle):
-        fail("each reference cycle must hold exactly one sclk edge")
+        fail("each reference cycle must hold exactly one sampling edge")
     strobe_times = np.array([found[0] for found in strobe_in_cycle])
     errors = measure.nearest_offsets(strobe_times + character["aperture"], stage_crossings)
     middle = reference[:-1] + 0.5 / REFERENCE

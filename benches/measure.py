@@ -188,18 +188,24 @@ def mean_frequency(edges, start, stop):
 
 
 def sampler_phase_periods(edges, strobes, start, stop):
-    """Mean ring period of the cycles that hold a sampling edge, and of the others.
+    """Mean ring period of the cycles that hold a sampling edge, and of the cycles
+    just before and after each of them.
 
-    Only cycles that lie wholly inside [start, stop] count. A cycle holds a
-    sampling edge when a strobe falls between its two edges.
+    Only cycles that lie wholly inside [start, stop] count, and a strobed cycle
+    counts only with both neighbours, so a slow drift of the rail cancels. A
+    cycle holds a sampling edge when a strobe falls between its two edges.
     """
     edges = np.asarray(edges)
     edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 3:
-        raise MeasureError("fewer than two whole cycles in the window")
+    if len(edges) < 4:
+        raise MeasureError("fewer than three whole cycles in the window")
     periods = np.diff(edges)
     strobed = np.array([np.any((strobes >= first) & (strobes < second))
                         for first, second in zip(edges[:-1], edges[1:])])
-    if not strobed.any() or strobed.all():
-        raise MeasureError("the window needs cycles with and without a sampling edge")
-    return periods[strobed].mean(), periods[~strobed].mean()
+    inner = [index for index in range(1, len(periods) - 1)
+             if strobed[index] and not strobed[index - 1] and not strobed[index + 1]]
+    if not inner:
+        raise MeasureError("the window needs a cycle with a sampling edge between two without")
+    held = np.mean([periods[index] for index in inner])
+    around = np.mean([(periods[index - 1] + periods[index + 1]) / 2 for index in inner])
+    return held, around

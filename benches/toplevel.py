@@ -20,9 +20,19 @@ SETTLE = 20e-9
 RAIL_SETTLE = 40e-9
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
-SAMPLING_EDGE = -1  # the samplers decide on the falling edge of sclk
 NEVER = 1.0
 LATCHES = ["early", "crossing"]
+STROBES = ["v(xdut.xcore.sa)", "v(xdut.xcore.sb)"]
+
+# sampler latches and the toggle, each preset to one state: a free latch settles at its
+# metastable point, and 1 is the supply
+HELD = {
+    "xdut.xcore.xdetector.xearly.out_a": 0, "xdut.xcore.xdetector.xearly.outb_a": 1,
+    "xdut.xcore.xdetector.xearly.out_b": 0, "xdut.xcore.xdetector.xearly.outb_b": 1,
+    "xdut.xcore.xinjpulse.q": 1, "xdut.xcore.xinjpulse.qb": 0,
+    "xdut.xcore.xinjpulse.m": 0, "xdut.xcore.xinjpulse.mb": 1,
+    "xdut.xcore.xdetector.xcrossing.qb": 1, "crossing": 0,
+}
 
 
 class BenchError(Exception):
@@ -82,7 +92,7 @@ def dut_line():
             + " div early crossing bg_ready reg_ready ring_multiplier\n")
 
 
-def kick():
+def kick(corner):
     """Ring nodes preset to one instant of the oscillation and both sampler
     latches reset, the same in every run.
 
@@ -94,7 +104,7 @@ def kick():
     for stage in range(4):
         swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
         lines.append(f"v(xdut.xcore.p{stage})={KICK_MIDDLE + swing:.4f} v(xdut.xcore.n{stage})={KICK_MIDDLE - swing:.4f}")
-    latches = " ".join(f"v({name})=0" for name in LATCHES)
+    latches = " ".join(f"v({name})={level * corner.vdd:g}" for name, level in HELD.items())
     return "* ring and latch preset\n.ic " + "\n+ ".join(lines) + f"\n.ic {latches}\n"
 
 
@@ -132,7 +142,7 @@ rinj injsource inj_en 1k
 
 * dut and loads
 {dut_line()}{loads}
-{kick()}{section}"""
+{kick(corner)}{section}"""
 
 
 def transient(stop, vectors, name, ladder=""):
@@ -177,6 +187,12 @@ def run_ngspice(corner, name, text):
 
 # measurements on the free-running ring
 
+def strobes(data, vdd):
+    """Sampling instants: the falling edges of sa and sb, which open the switches in turn."""
+    found = [measure.crossings(data["time"], data[name], vdd / 2, -1) for name in STROBES]
+    return np.sort(np.concatenate(found))
+
+
 def edges(corner, data):
     time = data["time"]
     stage = data["v(xdut.xcore.p0)"] - data["v(xdut.xcore.n0)"]
@@ -186,7 +202,7 @@ def edges(corner, data):
         "rising": measure.crossings(time, stage, 0.0, 1),
         "falling": measure.crossings(time, stage, 0.0, -1),
         "reference": measure.crossings(time, data["v(ref)"], corner.vdd / 2, 1),
-        "strobe": measure.crossings(time, data["v(xdut.xcore.sclk)"], corner.vdd / 2, SAMPLING_EDGE),
+        "strobe": strobes(data, corner.vdd),
     }
 
 
@@ -199,7 +215,7 @@ def free_running(corner, name, code, extra="", ladder=""):
     some 30 ns to recover, and 0.4 mV of vreg is worth one code.
     """
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + 3e-9
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *STROBES]
     points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
                          + transient(stop, vectors, name, ladder))
     found = edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
@@ -229,11 +245,11 @@ def target_code(corner, first_code, exponent_guess=0.7, extra="", ladder=""):
     return estimate, exponent, first, second
 
 
-def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", ladder=""):
-    """Delay from the falling sclk edge to the stage-0 crossing at which the early
+def aperture(corner, code, free, steps=8, low=-120e-12, high=136e-12, extra="", ladder=""):
+    """Delay from the sampling edge to the stage-0 crossing at which the early
     sampler's decision flips, on the free-running ring in the whole netlist.
 
-    The reference is moved so that the first sclk edge after SETTLE lands at a
+    The reference is moved so that the first sampling edge after SETTLE lands at a
     trial distance before a rising crossing of p0 - n0, and a bisection on that
     distance finds the flip. Both instants are taken from each run.
     """
@@ -245,7 +261,7 @@ def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", l
         trial = (low + high) / 2
         shift = crossing - trial - first
         stop = first + shift + 1.3e-9
-        vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)", "v(early)"]
+        vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *STROBES, "v(early)"]
         name = "aperture"
         run_ngspice(corner, name, deck(corner, shift, NEVER, extra + static_code(code))
                     + transient(stop, vectors, name, ladder))
@@ -253,13 +269,13 @@ def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", l
         found = edges(corner, data)
         strobe = found["strobe"][found["strobe"] > SETTLE + shift]
         if len(strobe) == 0:
-            raise BenchError("no sampling edge of sclk in the aperture run")
+            raise BenchError("no sampling edge in the aperture run")
         near = found["rising"][np.argmin(np.abs(found["rising"] - strobe[0] - trial))]
         # early is high when p0 was above n0 at the sampling instant, so the
         # crossing came before it
         decision = data["v(early)"][-1] > corner.vdd / 2
         print(f"aperture trial {trial * 1e12:.1f} ps: crossing {(near - strobe[0]) * 1e12:.2f} ps "
-              f"after sclk, early {int(decision)}")
+              f"after the sampling edge, early {int(decision)}")
         if decision:
             low = trial
             measured["low"] = near - strobe[0]

@@ -241,4 +241,11 @@ def test_sampler_phase_periods_needs_both_kinds_of_cycle():
     with pytest.raises(measure.MeasureError):
         measure.sampler_phase_periods(edges, np.array([]), 0.0, edges[-1])
     with pytest.raises(measure.MeasureError):
-        measure.sampler_phase_periods(edges[:2], np.array([1e-9]), 0.0, edges[-1])
+        measure.sampler_phase_periods(edges[:3], np.array([1e-9]), 0.0, edges[-1])
+
+
+def test_sampler_phase_periods_cancel_a_drift():
+    edges, strobes = stretched_edges(2.5e-9, 2.5e-9)
+    drifting = edges * (1 + 0.01 * edges / edges[-1])
+    held, around = measure.sampler_phase_periods(drifting, strobes, 0.0, drifting[-1])
+    assert held / around - 1 == pytest.approx(0.0, abs=1e-5)
