@@ -32,11 +32,12 @@ meas tran crossing when diff=0 rise=1 td=6n
 meas tran edge when v(out)={vdd/2} rise=1 td=crossing
 meas tran crossing_fall when diff=0 fall=1 td=6n
 meas tran edge_fall when v(out)={vdd/2} fall=1 td=crossing_fall
-meas tran slew_cross deriv diff at=crossing
+meas tran below when diff=-0.05 rise=1 td=6n
+meas tran above when diff=0.05 rise=1 td=6n
 meas tran current avg i(vvdd) from=6n to=8.5n
 let delay_ps = 1e12*(edge - crossing)
 let delay_fall_ps = 1e12*(edge_fall - crossing_fall)
-let slew_mv_ps = 1e-9*slew_cross
+let slew_mv_ps = 0.1e-9/(above - below)
 let supply_ua = -0.5e6*current
 echo "delay_ps = $&delay_ps"
 echo "delay_fall_ps = $&delay_fall_ps"

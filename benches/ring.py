@@ -12,7 +12,7 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import ROOT, TARGET_HZ  # noqa: E402
 
-FIRST_CURRENT = 0.38e-3
+FIRST_CURRENT = 0.40e-3
 FIRST_LOAD = 0.15e-3
 EXPONENT_GUESS = 0.9
 TOLERANCE = 1e-3
