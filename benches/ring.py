@@ -13,9 +13,10 @@ import toplevel  # noqa: E402
 from toplevel import ROOT, TARGET_HZ  # noqa: E402
 
 FIRST_CURRENT = 0.40e-3
-FIRST_LOAD = 0.15e-3
+FIRST_LOAD = 0.152e-3
 EXPONENT_GUESS = 0.9
 TOLERANCE = 1e-3
+RAIL_TOLERANCE = 0.3e-3
 SEARCH_RUNS = 5
 SETTLE = 8e-9
 CYCLES = 4
@@ -32,12 +33,15 @@ def rail(corner, load):
 .include {corner.netlist}
 .option rshunt=1e9
 
+* supply, enable and trim 1000
 vsup vdd 0 {{vdd}}
 ren en vdd 1k
 rtrim3 trim3 vdd 1k
 rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
+
+* bias and rail, the dac's bias input as a pmos diode, the ring as its mean current
 xbandgap vdd 0 en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat bandgap_ready bandgap
 xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=60
 xregulator vdd 0 en ibias_reg intat vreg ready regulator
@@ -77,6 +81,7 @@ def deck(corner, vreg, current):
     for stage in range(4):
         swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
         kick.append(f"v(xcore.p{stage})={KICK_MIDDLE + swing:.4f} v(xcore.n{stage})={KICK_MIDDLE - swing:.4f}")
+    preset = "\n+ ".join(kick)
     stop = SETTLE + (CYCLES + 1.5) / TARGET_HZ
     vectors = [f"v(clk_out{index})" for index in range(8)] + ["i(vreg)"]
     return f"""* ring on its loads at {corner.name}
@@ -99,11 +104,12 @@ rratio1 ratio1 0 1k
 rratio0 ratio0 0 1k
 rload load 0 1k
 
+* ring core and the output loads
 xcore vdd 0 vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
 + {outputs} div early crossing ring_core
 {loads}
 * ring and latch preset
-.ic {chr(10).join(kick).replace(chr(10), chr(10) + '+ ')}
+.ic {preset}
 .ic v(early)=0 v(crossing)=0
 
 .control
@@ -158,18 +164,23 @@ def search(corner, current, exponent=EXPONENT_GUESS):
     """Secant on log current against log frequency until the ring runs within TOLERANCE of the target.
 
     The rail is set again from the ring's own current after the first run, because the regulator's
-    load regulation moves it by a few millivolts and the ring moves 0.16% a millivolt.
+    load regulation moves it by a few millivolts and the ring moves 0.16% a millivolt. The first run
+    only counts if the rail moved by less than RAIL_TOLERANCE.
     """
     runs = []
     vreg = rail(corner, FIRST_LOAD)
     for attempt in range(SEARCH_RUNS):
         found = oscillate(corner, vreg, current)
+        found["rail"] = vreg
         runs.append((current, found))
+        moved = False
         print(f"run {attempt + 1}: {current * 1e3:.5f} mA on {vreg:.5f} V, {found['frequency'] / 1e6:.3f} MHz")
         if attempt == 0:
-            vreg = rail(corner, found["supply"])
-        if attempt > 0 and abs(found["frequency"] / TARGET_HZ - 1) < TOLERANCE:
-            return current, found, runs, vreg
+            loaded = rail(corner, found["supply"])
+            moved = abs(loaded - vreg) > RAIL_TOLERANCE
+            vreg = loaded
+        if not moved and abs(found["frequency"] / TARGET_HZ - 1) < TOLERANCE:
+            return current, found, runs, found["rail"]
         if len(runs) > 1:
             (low_current, low), (high_current, high) = runs[-2], runs[-1]
             exponent = np.log(high["frequency"] / low["frequency"]) / np.log(high_current / low_current)
