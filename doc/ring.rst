@@ -78,4 +78,4 @@ Limitations
 
 Only the tt corner has been simulated, on the schematic, and the ring bench has not been run at ss_hot or ff_cold.
 
-The phase spacing misses its limit. Of the spread, the outbuf gives about 4 ps sigma on each edge (outbuf bench) and the ring the rest. In the ring, every edge starts when a main device crosses its threshold on an edge of the stage before, and the starved falls move at only about 0.8 mV/ps, so a few millivolts of threshold mismatch become several picoseconds. Wider devices reduce this only with the square root of their area, while the node load, and with it the current for 400 MHz, grows in proportion. Tails of four times the area at twice the length (a run of five samples on a copy of the top level with matched sampler dummies) made the ring starved enough that its delay followed every node capacitance, and the spread did not fall (see the failure note on long tails).
+The phase spacing misses its limit. The outbuf gives about 4 ps sigma on each edge (outbuf bench). With the outbuf's mismatch switched off in a copy of the netlists (the kit's ``mm_ok=0`` on its devices), samples 1 to 6 gave 5.0 to 10.4 ps against 5.5 to 17.9 ps with it, so the ring and its other loads alone leave a mean of about 8 ps. In the ring, every edge starts when a main device crosses its threshold on an edge of the stage before, and the starved falls move at only about 0.8 mV/ps, so a few millivolts of threshold mismatch become several picoseconds. Wider devices reduce this only with the square root of their area, while the node load, and with it the current for 400 MHz, grows in proportion. Tails of four times the area at twice the length (a run of five samples on a copy of the top level with matched sampler dummies) made the ring starved enough that its delay followed every node capacitance, and the spread did not fall (see the failure note on long tails).
