@@ -74,8 +74,8 @@ xvpa vp vp vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ wide, so xvpb stays saturated wi
 xvpb vy vp vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ same as xvpa
 
 * its start-up
-xvpc vs vp vdd vdd sg13_lv_pmos w=4u l=2u $ half the loop current
-xvns vs en vss vss sg13_lv_nmos w=0.25u l=20u $ about 1 uA, so vs falls only while the loop is off
+xvpc vs vp vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ full loop current, so vs stays high at ff and -40 C
+xvns vs en vss vss sg13_lv_nmos w=0.25u l=60u $ well under 1 uA, so vs falls only while the loop is off
 xvpu vs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds vs high while disabled
 xvsu vy vs vdd vdd sg13_lv_pmos w=0.5u l=2u $ lifts vy while the loop is off
 
