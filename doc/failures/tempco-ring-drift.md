@@ -14,9 +14,8 @@ The ring is starved on its pull-downs only. A falling node needs to pull only
 far enough below vreg to turn on the next stage's unstarved PMOS, so the delay
 most likely follows C |Vtp| / I, and |Vtp| falls as the temperature rises.
 
-Fix: not made here, because it lies in the ring, the bandgap or the regulator.
-The frequency at fixed current must become nearly flat over temperature (a
-delay that does not follow |Vtp|), or the DAC's reference current must fall
-with temperature by about as much as the ring speeds up, or the ring must
-depend on its rail strongly enough for the regulator of Kavala et al. to
-correct it. The row stays pending.
+Fix: the DAC's reference current ``ibias_dac`` is now threshold-referenced
+in the bandgap and falls with temperature about as fast as the ring speeds up
+(12.89, 11.31 and 8.13 uA at -40, 27 and 125 C at tt in the ``bandgap``
+bench). The ring itself and the regulator are unchanged. The figures that
+result are in the temperature and supply drift page.
