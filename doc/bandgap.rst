@@ -27,7 +27,7 @@ The ring is starved on its pull-downs only, and at a fixed current its frequency
 
    I_{loop} = \frac{V_{GS,vm1}(I_{loop})}{R_v}, \qquad I_{dac} \approx 2.1\, I_{loop}
 
-``xvm1`` runs near threshold (about 0.25 V at tt and 27 C), so its gate-source voltage falls by about 1 mV/K and faster towards 125 C, and it is higher at the slow corner, which gives the slow ring more current. The follower ``xvm2`` carries the resistor current into the PMOS diode ``xvpa``, and ``xvpb`` returns it to the drain of ``xvm1``, which closes the loop. ``xmdac`` has the gate of ``xvm1`` and 2.1 times its width, and it reaches ``ibias_dac`` through the cascode ``xcdac`` on node ``a``. ``rppd`` is used for ``xvr`` because its own coefficient is small (+170 ppm/K). ``rhigh`` (-2300 ppm/K) would cancel most of the drift that is wanted.
+``xvm1`` runs near threshold (about 0.25 V at tt and 27 C), so its gate-source voltage falls by about 1 mV/K and faster towards 125 C. Its gate voltage is higher at ss, but the higher rppd sheet resistance of that corner cancels it, so the current at 27 C is about the same at every corner and does not pull the corners' codes together. The follower ``xvm2`` carries the resistor current into the PMOS diode ``xvpa``, and ``xvpb`` returns it to the drain of ``xvm1``, which closes the loop. ``xmdac`` has the gate of ``xvm1`` and 2.1 times its width, and it reaches ``ibias_dac`` through the cascode ``xcdac`` on node ``a``. ``rppd`` is used for ``xvr`` because its own coefficient is small (+170 ppm/K). ``rhigh`` (-2300 ppm/K) would cancel most of the drift that is wanted.
 
 The loop has a zero-current state, so it has its own start-up. A full copy of the loop current (``xvpc``) is compared with a long NMOS sink of well under 1 uA (``xvns``). While the loop is off, ``vs`` falls and ``xvsu`` lifts ``vy``. Once the loop runs, ``vs`` sits within about 0.1 V of vdd and ``xvsu`` is off. With ``en`` low, ``xvf`` opens the resistor and ``xvpu`` holds ``vs`` at vdd.
 
@@ -35,7 +35,8 @@ The loop has a zero-current state, so it has its own start-up. A full copy of th
 Figure                   -40 C       27 C        125 C       Run
 =======================  ==========  ==========  ==========  ==============================================
 ``ibias_dac`` at tt      12.89 uA    11.31 uA    8.13 uA     ``bandgap``, tt, ``--at temp=-40,125``
-``ibias_dac`` at ff      not run     11.56 uA    7.34 uA     ``bandgap``, ff_cold, ``--at temp=27,125``
+``ibias_dac`` at ss      12.21 uA    10.96 uA    8.49 uA     ``bandgap``, ss_hot, ``--at temp=-40,27,125``
+``ibias_dac`` at ff      13.53 uA    11.56 uA    7.34 uA     ``bandgap``, ff_cold, ``--at temp=-40``, ``27,125``
 =======================  ==========  ==========  ==========  ==============================================
 
 The ring's frequency at the 27 C code over temperature is given in the temperature and supply drift page. These figures come from the schematic.
@@ -92,9 +93,11 @@ Operating-point sweeps at tt outside the bench, with ``intat`` held at 0.5 V, we
 Limitations
 -----------
 
-Apart from the DAC current, only the tt corner has been simulated. The other corners, the crossings and mismatch have not been run, and neither loop has had an AC stability check beyond transients. The DAC current loop has been run at ff_cold only at 27 and 125 C, and not at ss_hot in this bench.
+Apart from the DAC current, only the tt corner has been simulated. The other corners, the crossings and mismatch have not been run, and neither loop has had an AC stability check beyond transients.
 
 During a supply ramp the core can pass through the state in which both emitters are off, at vdd between about 0.85 and 1.05 V. ``ready`` then pulses high for about 0.15 us before the kick returns and the core settles. The logic must not act on ``ready`` before its own reset is released. The bench reports the last rising edge.
+
+``ibias_dac`` moves by 1.1% between 1.14 and 1.26 V at tt (11.25 and 11.37 uA in the ``bandgap`` bench with ``--at vdd=1.14,1.26``), against 0.08% for the zero-TC mirror it replaced. The ``supply`` bench at tt still meets its row (0.41%), but the DAC's share of that budget is 0.3%.
 
 The DAC current follows the NMOS threshold, while the ring's delay most likely follows the PMOS threshold. The two move together at tt, ss and ff, but the sf and fs corners have not been run.
 
