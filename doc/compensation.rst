@@ -58,11 +58,8 @@ Results
 -------
 
 The figures below come from the schematic netlists, each from one run of
-``signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER``. The
-tempco columns and the tt supply column are from the design with the
-threshold-referenced DAC current. The ss_hot and ff_cold supply columns are
-from the design before it, with the zero-TC DAC current, and have not been
-run again. The specification allows a drift of 4% over temperature and 1%
+``signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER`` on the
+design with the threshold-referenced DAC current. The specification allows a drift of 4% over temperature and 1%
 over supply.
 
 ===========  ==========  ==========  ==========  ========================================
@@ -76,14 +73,14 @@ vreg -40 C   0.9184 V    0.9852 V    0.8581 V    tempco
 vreg 27 C    0.8872 V    0.9563 V    0.8267 V    tempco
 vreg 125 C   0.8361 V    0.9014 V    0.7886 V    tempco
 drift        3.64%       3.79%       6.19%       ``tempco.drift_pct``
-code         1344        1473        1391        supply, search at 1.20 V
-f at 1.14 V  399.57 MHz  397.79 MHz  408.76 MHz  supply
-f at 1.20 V  400.29 MHz  400.26 MHz  400.31 MHz  supply
-f at 1.26 V  401.21 MHz  408.86 MHz  397.88 MHz  supply
-vreg 1.14 V  0.8882 V    0.9352 V    0.8420 V    supply
-vreg 1.20 V  0.8872 V    0.9388 V    0.8452 V    supply
-vreg 1.26 V  0.8868 V    0.9542 V    0.8627 V    supply
-spread       0.41%       2.76%       2.72%       ``supply.drift_pct``
+code         1344        1758        1162        supply, search at 1.20 V
+f at 1.14 V  399.57 MHz  397.05 MHz  399.11 MHz  supply
+f at 1.20 V  400.29 MHz  399.23 MHz  400.29 MHz  supply
+f at 1.26 V  401.21 MHz  400.86 MHz  401.22 MHz  supply
+vreg 1.14 V  0.8882 V    0.9016 V    0.8674 V    supply
+vreg 1.20 V  0.8872 V    0.9037 V    0.8612 V    supply
+vreg 1.26 V  0.8868 V    0.9053 V    0.8590 V    supply
+spread       0.41%       0.95%       0.53%       ``supply.drift_pct``
 ===========  ==========  ==========  ==========  ========================================
 
 A bench takes between 5 and 9 minutes a corner on one thread.
@@ -121,12 +118,13 @@ run about 4 to 6% slow, which leaves the row pending. A current that is less
 curved, for example one mixed from Veb over a resistor and a smaller PTAT
 part, would suit the ring better but has not been tried.
 
-The rail moves by 19 mV at ss_hot and 21 mV at ff_cold over 1.14 to 1.26 V
-in the supply runs of the first design. At ss_hot a copy of the 1.26 V deck,
-with ``vreg`` held at its 1.14 V value (0.9352 V), ran at 398.38 MHz against
-397.79 MHz at 1.14 V, although the DAC current rose from 225.2 to 227.3 uA.
-Nearly all of the 2.76% spread there came from the rail. The split has not
-been run at ff_cold, where the frequency falls as the rail rises.
+The supply row is met at all three corners, with ss_hot close to its limit.
+The first design gave 0.51%, 2.76% and 2.72% at tt, ss_hot and ff_cold, when
+the rail of the earlier regulator moved by 19 to 21 mV over the supply range.
+The rail now moves by 1 to 8 mV. The DAC current itself moves by 1.1% over
+the supply range at tt in the ``bandgap`` bench, which is more than the DAC's
+0.3% share of the budget, and the ring's response to its rail partly offsets
+it.
 
 Limitations
 -----------
