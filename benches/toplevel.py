@@ -18,6 +18,7 @@ REFERENCE_START = 2e-9
 MAX_STEP = 40e-12
 SETTLE = 20e-9
 RAIL_SETTLE = 40e-9
+FREE_TAIL = 6e-9  # one period of a 170 MHz ring after the measured cycle
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
 NEVER = 1.0
@@ -214,7 +215,7 @@ def free_running(corner, name, code, extra="", ladder=""):
     RAIL_SETTLE, because vreg dips by about 15 mV as the ring starts and takes
     some 30 ns to recover, and 0.4 mV of vreg is worth one code.
     """
-    stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + 3e-9
+    stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + FREE_TAIL
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *STROBES]
     points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
                          + transient(stop, vectors, name, ladder))
