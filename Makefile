@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps test unit signoff loop clean
+.PHONY: all rtl deps test unit signoff loop plots clean
 
 all: rtl
 
@@ -29,6 +29,11 @@ test: unit signoff
 
 loop: all deps
 	signoff sim signoff/ring_multiplier.toml loop --corner tt
+
+# tuning curves from the recorded runs; RECORD=1 first copies the last runs from build/signoff
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
 
 clean:
 	rm -rf build

@@ -1,164 +1,142 @@
-divider through outbuf against the ring at code 4095, top frequency and load release
+divider through outbuf against the whole ring multiplier at code 4095, top frequency and load release
 
 * options
 .option method=trap
-.param tuning=1 period=1.4286n release=6n ratio=8
+.param tuning=1 period=1.4286n release=6n ratio=8 rail=0.9
 
 * sources
 vvdd vdd 0 {vdd}
 
-* The deck holds two circuits, chosen by tuning. The control section drops the ring circuit
-* with alterparam and reset after its one run, because its 376 devices would otherwise
-* more than triple the cost of every divider run.
+* The deck holds two circuits, chosen by tuning. The control section drops the top level
+* with alterparam and reset after its one run, because its devices would otherwise
+* multiply the cost of every divider run.
+.include ../analog/ring_multiplier.spice
+.option rshunt=1e9
+
 .if (tuning == 1)
 
-* ring rail and dac bias
-vvreg vreg_source 0 0.9
-rvreg vreg_source vreg 2
-ibias ibias 0 dc 10u
+* straps, trim at its typical setting, ratio 8, count held
+ren en vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+rratio3 ratio3 vdd 1k
+rratio2 ratio2 0 1k
+rratio1 ratio1 0 1k
+rratio0 ratio0 0 1k
+rload load 0 1k
+
+* reference through its driver, injection off
+vref refsource 0 pulse(0 {vdd} 2n 50p 50p 9.95n 20n)
+rref refsource ref 200
+rinj inj_en 0 1k
 
 * every code line active
-rline_t0 therm0 0 1k
-rline_t1 therm1 0 1k
-rline_t2 therm2 0 1k
-rline_t3 therm3 0 1k
-rline_t4 therm4 0 1k
-rline_t5 therm5 0 1k
-rline_t6 therm6 0 1k
-rline_t7 therm7 0 1k
-rline_t8 therm8 0 1k
-rline_t9 therm9 0 1k
-rline_t10 therm10 0 1k
-rline_t11 therm11 0 1k
-rline_t12 therm12 0 1k
-rline_t13 therm13 0 1k
-rline_t14 therm14 0 1k
-rline_t15 therm15 0 1k
-rline_t16 therm16 0 1k
-rline_t17 therm17 0 1k
-rline_t18 therm18 0 1k
-rline_t19 therm19 0 1k
-rline_t20 therm20 0 1k
-rline_t21 therm21 0 1k
-rline_t22 therm22 0 1k
-rline_t23 therm23 0 1k
-rline_t24 therm24 0 1k
-rline_t25 therm25 0 1k
-rline_t26 therm26 0 1k
-rline_t27 therm27 0 1k
-rline_t28 therm28 0 1k
-rline_t29 therm29 0 1k
-rline_t30 therm30 0 1k
-rline_t31 therm31 0 1k
-rline_t32 therm32 0 1k
-rline_t33 therm33 0 1k
-rline_t34 therm34 0 1k
-rline_t35 therm35 0 1k
-rline_t36 therm36 0 1k
-rline_t37 therm37 0 1k
-rline_t38 therm38 0 1k
-rline_t39 therm39 0 1k
-rline_t40 therm40 0 1k
-rline_t41 therm41 0 1k
-rline_t42 therm42 0 1k
-rline_t43 therm43 0 1k
-rline_t44 therm44 0 1k
-rline_t45 therm45 0 1k
-rline_t46 therm46 0 1k
-rline_t47 therm47 0 1k
-rline_t48 therm48 0 1k
-rline_t49 therm49 0 1k
-rline_t50 therm50 0 1k
-rline_t51 therm51 0 1k
-rline_t52 therm52 0 1k
-rline_t53 therm53 0 1k
-rline_t54 therm54 0 1k
-rline_t55 therm55 0 1k
-rline_t56 therm56 0 1k
-rline_t57 therm57 0 1k
-rline_t58 therm58 0 1k
-rline_t59 therm59 0 1k
-rline_t60 therm60 0 1k
-rline_t61 therm61 0 1k
-rline_t62 therm62 0 1k
-rline_b0 bin0 0 1k
-rline_b1 bin1 0 1k
-rline_b2 bin2 0 1k
-rline_b3 bin3 0 1k
-rline_b4 bin4 0 1k
-rline_b5 bin5 0 1k
+rline_t0 therm_n0 0 1k
+rline_t1 therm_n1 0 1k
+rline_t2 therm_n2 0 1k
+rline_t3 therm_n3 0 1k
+rline_t4 therm_n4 0 1k
+rline_t5 therm_n5 0 1k
+rline_t6 therm_n6 0 1k
+rline_t7 therm_n7 0 1k
+rline_t8 therm_n8 0 1k
+rline_t9 therm_n9 0 1k
+rline_t10 therm_n10 0 1k
+rline_t11 therm_n11 0 1k
+rline_t12 therm_n12 0 1k
+rline_t13 therm_n13 0 1k
+rline_t14 therm_n14 0 1k
+rline_t15 therm_n15 0 1k
+rline_t16 therm_n16 0 1k
+rline_t17 therm_n17 0 1k
+rline_t18 therm_n18 0 1k
+rline_t19 therm_n19 0 1k
+rline_t20 therm_n20 0 1k
+rline_t21 therm_n21 0 1k
+rline_t22 therm_n22 0 1k
+rline_t23 therm_n23 0 1k
+rline_t24 therm_n24 0 1k
+rline_t25 therm_n25 0 1k
+rline_t26 therm_n26 0 1k
+rline_t27 therm_n27 0 1k
+rline_t28 therm_n28 0 1k
+rline_t29 therm_n29 0 1k
+rline_t30 therm_n30 0 1k
+rline_t31 therm_n31 0 1k
+rline_t32 therm_n32 0 1k
+rline_t33 therm_n33 0 1k
+rline_t34 therm_n34 0 1k
+rline_t35 therm_n35 0 1k
+rline_t36 therm_n36 0 1k
+rline_t37 therm_n37 0 1k
+rline_t38 therm_n38 0 1k
+rline_t39 therm_n39 0 1k
+rline_t40 therm_n40 0 1k
+rline_t41 therm_n41 0 1k
+rline_t42 therm_n42 0 1k
+rline_t43 therm_n43 0 1k
+rline_t44 therm_n44 0 1k
+rline_t45 therm_n45 0 1k
+rline_t46 therm_n46 0 1k
+rline_t47 therm_n47 0 1k
+rline_t48 therm_n48 0 1k
+rline_t49 therm_n49 0 1k
+rline_t50 therm_n50 0 1k
+rline_t51 therm_n51 0 1k
+rline_t52 therm_n52 0 1k
+rline_t53 therm_n53 0 1k
+rline_t54 therm_n54 0 1k
+rline_t55 therm_n55 0 1k
+rline_t56 therm_n56 0 1k
+rline_t57 therm_n57 0 1k
+rline_t58 therm_n58 0 1k
+rline_t59 therm_n59 0 1k
+rline_t60 therm_n60 0 1k
+rline_t61 therm_n61 0 1k
+rline_t62 therm_n62 0 1k
+rline_b0 bin_n0 0 1k
+rline_b1 bin_n1 0 1k
+rline_b2 bin_n2 0 1k
+rline_b3 bin_n3 0 1k
+rline_b4 bin_n4 0 1k
+rline_b5 bin_n5 0 1k
 
-* dac and ring
-xdac vdd 0 ibias therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
-+ therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22
-+ therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34
-+ therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46
-+ therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58
-+ therm59 therm60 therm61 therm62 bin0 bin1 bin2 bin3 bin4 bin5 iosc_dac idac
-vsense iosc_dac iosc 0
-xring vreg 0 iosc 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
+* whole ring multiplier at code 4095 with its pad loads
+xdut vdd 0 en trim3 trim2 trim1 trim0 ref inj_en ratio3 ratio2 ratio1 ratio0 load
++ therm_n0 therm_n1 therm_n2 therm_n3 therm_n4 therm_n5 therm_n6 therm_n7 therm_n8 therm_n9
++ therm_n10 therm_n11 therm_n12 therm_n13 therm_n14 therm_n15 therm_n16 therm_n17 therm_n18
++ therm_n19 therm_n20 therm_n21 therm_n22 therm_n23 therm_n24 therm_n25 therm_n26 therm_n27
++ therm_n28 therm_n29 therm_n30 therm_n31 therm_n32 therm_n33 therm_n34 therm_n35 therm_n36
++ therm_n37 therm_n38 therm_n39 therm_n40 therm_n41 therm_n42 therm_n43 therm_n44 therm_n45
++ therm_n46 therm_n47 therm_n48 therm_n49 therm_n50 therm_n51 therm_n52 therm_n53 therm_n54
++ therm_n55 therm_n56 therm_n57 therm_n58 therm_n59 therm_n60 therm_n61 therm_n62 bin_n0 bin_n1
++ bin_n2 bin_n3 bin_n4 bin_n5
++ clk_out0 clk_out1 clk_out2 clk_out3 clk_out4 clk_out5 clk_out6 clk_out7 div early crossing bg_ready reg_ready
++ ring_multiplier
+cpad0 clk_out0 0 50f
+cpad1 clk_out1 0 50f
+cpad2 clk_out2 0 50f
+cpad3 clk_out3 0 50f
+cpad4 clk_out4 0 50f
+cpad5 clk_out5 0 50f
+cpad6 clk_out6 0 50f
+cpad7 clk_out7 0 50f
 
-* ring node loads as at the top level
-xsample_p0 vdd p0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_p1 vdd p1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_p2 vdd p2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_p3 vdd p3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_n0 vdd n0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_n1 vdd n1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_n2 vdd n2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsample_n3 vdd n3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-cwire_p0 p0 0 {5f*wire_scale}
-cwire_p1 p1 0 {5f*wire_scale}
-cwire_p2 p2 0 {5f*wire_scale}
-cwire_p3 p3 0 {5f*wire_scale}
-cwire_n0 n0 0 {5f*wire_scale}
-cwire_n1 n1 0 {5f*wire_scale}
-cwire_n2 n2 0 {5f*wire_scale}
-cwire_n3 n3 0 {5f*wire_scale}
-xbuf0 vdd vreg 0 p0 n0 out0 outbuf
-xbuf1 vdd vreg 0 p1 n1 out1 outbuf
-xbuf2 vdd vreg 0 p2 n2 out2 outbuf
-xbuf3 vdd vreg 0 p3 n3 out3 outbuf
-xbuf4 vdd vreg 0 n0 p0 out4 outbuf
-xbuf5 vdd vreg 0 n1 p1 out5 outbuf
-xbuf6 vdd vreg 0 n2 p2 out6 outbuf
-xbuf7 vdd vreg 0 n3 p3 out7 outbuf
-
-* outbuf loads, a divider clock input and the pad load each
-xclock_p0 vdd out0 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n0 0 out0 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p1 vdd out1 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n1 0 out1 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p2 vdd out2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n2 0 out2 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p3 vdd out3 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n3 0 out3 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p4 vdd out4 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n4 0 out4 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p5 vdd out5 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n5 0 out5 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p6 vdd out6 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n6 0 out6 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xclock_p7 vdd out7 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xclock_n7 0 out7 0 0 sg13_lv_nmos w=1.5u l=0.13u
-cpad0 out0 0 50f
-cpad1 out1 0 50f
-cpad2 out2 0 50f
-cpad3 out3 0 50f
-cpad4 out4 0 50f
-cpad5 out5 0 50f
-cpad6 out6 0 50f
-cpad7 out7 0 50f
-
-* ring preset
-* Every node is set to one instant of the oscillation (stage k at 90 - 45k degrees), because the
-* operating point does not converge with only some of the nodes held.
-.ic v(p0)=0.75 v(n0)=0.15 v(p1)=0.6621 v(n1)=0.2379 v(p2)=0.45 v(n2)=0.45 v(p3)=0.2379 v(n3)=0.6621
+* ring and latch preset
+* Every ring node is set to one instant of the oscillation (stage k at 90 - 45k degrees), because
+* the operating point does not converge with only some of the nodes held.
+.ic v(xdut.xcore.p0)=0.7500 v(xdut.xcore.n0)=0.1500
++ v(xdut.xcore.p1)=0.6621 v(xdut.xcore.n1)=0.2379
++ v(xdut.xcore.p2)=0.4500 v(xdut.xcore.n2)=0.4500
++ v(xdut.xcore.p3)=0.2379 v(xdut.xcore.n3)=0.6621
+.ic v(early)=0 v(crossing)=0
 
 .else
 
-* divider path rail
-vvreg vreg 0 0.9
+* divider path rail, set to the top level's vreg
+vvreg vreg 0 {rail}
 
 * ring-like phases, 0 to 0.9 V
 vphase_p phase_p_in 0 pulse(0 {vdd} 0 {period/5} {period/5} {0.3*period} {period})
@@ -205,40 +183,38 @@ cwire_div div 0 {3f*wire_scale}
 set num_threads=1
 
 * ring at code 4095
-tran 20p 50n 0 20p
+* The window is the reference cycle from 42 ns, after the rail has recovered from the ring's start.
+tran 5p 65n 0 40p
 let count = length(time)
 let last = count - 1
 let before = count - 2
 let now = time[1,$&last]
 let then = time[0,$&before]
-let swing = v(p0) - v(n0)
+let swing = v(xdut.xcore.p0) - v(xdut.xcore.n0)
 let old = swing[0,$&before]
 let new = swing[1,$&last]
 let rise = (old lt 0)*(new ge 0)
 let rise_at = then + (0 - old)/(abs(new - old) + 1e-9)*(now - then)
-let settled = rise*(then ge 20e-9)
+let settled = rise*(then ge 42e-9)*(now le 62e-9)
 let edges = mean(settled)*length(settled)
 let first = vecmin(rise_at*settled + (1 - settled))
 let final = vecmax(rise_at*settled)
 let frequency = (edges - 1)/(final - first + 1e-15)
-let late = rise*(then ge 35e-9)
-let late_edges = mean(late)*length(late)
-let late_first = vecmin(rise_at*late + (1 - late))
-let late_frequency = (late_edges - 1)/(final - late_first + 1e-15)
-let window = (time ge 20e-9)
-let iosc_ua = 1e6*mean(i(vsense)*window)/mean(window)
+let window = (time ge 42e-9)*(time le 62e-9)
+let vreg_v = mean(v(xdut.vreg)*window)/mean(window)
 let full_mhz = frequency/1e6
-let late_mhz = late_frequency/1e6
-echo ring at code 4095: $&full_mhz MHz from 20 ns, $&late_mhz MHz from 35 ns, iosc $&iosc_ua uA
+echo ring at code 4095: $&full_mhz MHz over $&edges rising edges from 42 to 62 ns, vreg $&vreg_v V
 if edges < 6
   echo ring did not oscillate at code 4095
   quit 1
 end
 set f4095 = "$&frequency"
+set rail = "$&vreg_v"
 destroy all
 
 * divider path only from here
 alterparam tuning = 0
+alterparam rail = $rail
 set fmax = 1e12
 
 * speed at ratio 5 and 9

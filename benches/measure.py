@@ -33,6 +33,29 @@ def read_wrdata(path):
     return {name.lower(): data[:, column] for column, name in enumerate(header)}
 
 
+def read_sweep(path):
+    """Columns of an ngspice wrdata file of a DC sweep, its scale (v-sweep or i-sweep) first and rising."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) < 2 or not header[0].endswith("-sweep"):
+            raise MeasureError(f"{path}: no sweep scale in the first line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two sweep points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the sweep does not rise")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
 def read_operating_point(path):
     """Node voltages at the first point of an ascii rawfile, internal device nodes left out."""
     lines = Path(path).read_text().splitlines()
@@ -203,3 +226,73 @@ def sampler_phase_periods(edges, strobes, start, stop):
     if not strobed.any() or strobed.all():
         raise MeasureError("the window needs cycles with and without a sampling edge")
     return periods[strobed].mean(), periods[~strobed].mean()
+
+
+def tuning_steps(currents, codes, frequencies):
+    """Frequency of every code and a bound on every one-code step, in percent.
+
+    currents holds the DC output of every code, code 0 first, and the ring ran
+    at frequencies at the given codes. Between two runs the frequency follows a
+    power law of the current. The step from code k to k + 1 takes the largest
+    exponent of the segment that holds k and of its two neighbours, because the
+    exponent is only known as a mean over each segment.
+    """
+    currents = np.asarray(currents, dtype=float)
+    codes = np.asarray(codes)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if currents.ndim != 1 or len(currents) < 2 or not np.all(np.isfinite(currents)):
+        raise MeasureError("the currents must be a finite sequence over at least two codes")
+    if codes.shape != frequencies.shape or codes.ndim != 1 or len(codes) < 2:
+        raise MeasureError("the runs need a frequency at each of at least two codes")
+    if codes.dtype.kind not in "iu" or np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= len(currents):
+        raise MeasureError(f"the run codes {codes.tolist()} must rise and lie inside the code range")
+    if not np.all(frequencies > 0) or not np.all(currents[codes] > 0):
+        raise MeasureError("every run needs a positive frequency and current")
+    if np.any(np.diff(currents[codes]) <= 0):
+        raise MeasureError("the current does not rise between the run codes")
+
+    logs = np.log(currents[codes])
+    exponents = np.diff(np.log(frequencies)) / np.diff(logs)
+    if np.any(exponents <= 0):
+        raise MeasureError(f"the ring slows as the current rises (exponents {np.round(exponents, 3).tolist()})")
+
+    positive = currents > 0
+    level = np.log(np.where(positive, currents, 1.0))
+    segment = np.clip(np.searchsorted(logs, level, side="right") - 1, 0, len(exponents) - 1)
+    estimate = np.where(positive, frequencies[segment] * np.exp(exponents[segment] * (level - logs[segment])), 0.0)
+
+    padded = np.concatenate([exponents[:1], exponents, exponents[-1:]])
+    bound = np.maximum(np.maximum(padded[:-2], padded[1:-1]), padded[2:])
+    ratio = np.divide(currents[1:], currents[:-1], out=np.full(len(currents) - 1, np.inf), where=positive[:-1])
+    steps = 100 * np.abs(np.power(ratio, bound[segment[:-1]]) - 1)
+    return estimate, steps
+
+
+def worst_step(frequencies, steps, low, high):
+    """Largest step among the codes whose step touches the band [low, high].
+
+    Returns the step and the code it starts from.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    steps = np.asarray(steps, dtype=float)
+    if len(steps) != len(frequencies) - 1 or len(steps) == 0:
+        raise MeasureError(f"{len(steps)} steps for {len(frequencies)} codes")
+    lower = np.minimum(frequencies[:-1], frequencies[1:])
+    upper = np.maximum(frequencies[:-1], frequencies[1:])
+    inside = np.nonzero((lower <= high) & (upper >= low))[0]
+    if len(inside) == 0:
+        raise MeasureError(f"no code runs between {low / 1e6:.0f} and {high / 1e6:.0f} MHz")
+    if not np.all(np.isfinite(steps[inside])):
+        raise MeasureError("a step in the band has no finite bound")
+    worst = inside[np.argmax(steps[inside])]
+    return float(steps[worst]), int(worst)
+
+
+def code_at(frequencies, target):
+    """Fractional code at which the frequency first reaches target."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    reached = np.nonzero(frequencies >= target)[0]
+    if len(reached) == 0 or reached[0] == 0:
+        raise MeasureError(f"{target / 1e6:.1f} MHz lies outside the codes' range")
+    code = reached[0] - 1
+    return code + (target - frequencies[code]) / (frequencies[code + 1] - frequencies[code])

@@ -242,3 +242,106 @@ def test_sampler_phase_periods_needs_both_kinds_of_cycle():
         measure.sampler_phase_periods(edges, np.array([]), 0.0, edges[-1])
     with pytest.raises(measure.MeasureError):
         measure.sampler_phase_periods(edges[:2], np.array([1e-9]), 0.0, edges[-1])
+
+
+# tuning
+
+def power_law(codes, exponent, scale=400e6, at=2000):
+    return scale * (np.asarray(codes, dtype=float) / at) ** exponent
+
+
+def test_tuning_steps_follow_a_power_law():
+    currents = np.arange(4096) * 0.1e-6
+    runs = np.array([500, 1000, 2000, 4095])
+    frequency, steps = measure.tuning_steps(currents, runs, power_law(runs, 0.8))
+    assert frequency[1500] == pytest.approx(power_law(1500, 0.8), rel=1e-9)
+    assert frequency[0] == 0
+    assert steps[999] == pytest.approx(100 * ((1000 / 999) ** 0.8 - 1), rel=1e-9)
+    assert steps[0] == np.inf
+
+
+def test_tuning_steps_take_the_steeper_neighbour():
+    currents = np.arange(1, 4097) * 0.1e-6
+    runs = np.array([99, 399, 1599, 4095])
+    frequency = np.array([100e6, 200e6, 600e6, 800e6])
+    _, steps = measure.tuning_steps(currents, runs, frequency)
+    steepest = np.log(3) / np.log(4)
+    # a code of the first segment and one of the last both border the steepest one
+    assert steps[200] == pytest.approx(100 * ((202 / 201) ** steepest - 1), rel=1e-9)
+    assert steps[3000] == pytest.approx(100 * ((3002 / 3001) ** steepest - 1), rel=1e-9)
+
+
+def test_tuning_steps_catch_a_dac_glitch():
+    currents = np.arange(4096) * 0.1e-6
+    currents[1344:] += 3e-6
+    runs = np.array([500, 1000, 2000, 4095])
+    _, steps = measure.tuning_steps(currents, runs, 3e12 * currents[runs])
+    assert steps[1343] == pytest.approx(100 * (137.4 / 134.3 - 1), rel=1e-6)
+    assert steps[1344] == pytest.approx(100 * (137.5 / 137.4 - 1), rel=1e-6)
+
+
+def test_tuning_steps_refuse_bad_runs():
+    currents = np.arange(4096) * 0.1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_steps(currents, np.array([2000, 1000]), np.array([400e6, 300e6]))
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_steps(currents, np.array([1000, 2000]), np.array([400e6, 300e6]))
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_steps(currents, np.array([1000, 5000]), np.array([300e6, 400e6]))
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_steps(currents[:1], np.array([0]), np.array([300e6]))
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_steps(np.full(4096, np.nan), np.array([1000, 2000]), np.array([300e6, 400e6]))
+
+
+def test_worst_step_in_both_orders():
+    frequency = np.array([100e6, 200e6, 250e6, 300e6, 400e6, 480e6, 600e6])
+    for first, second in [(1.5, 0.5), (0.5, 1.5)]:
+        steps = np.array([9.0, first, 0.2, second, 0.1, 9.0])
+        worst, code = measure.worst_step(frequency, steps, 240e6, 470e6)
+        assert worst == max(first, second)
+        assert code == (1 if first > second else 3)
+
+
+def test_worst_step_counts_steps_that_cross_the_band_edge():
+    frequency = np.array([230e6, 245e6, 300e6])
+    assert measure.worst_step(frequency, np.array([3.0, 1.0]), 240e6, 470e6) == (3.0, 0)
+
+
+def test_worst_step_refuses_an_empty_band_and_bad_lengths():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_step(np.array([100e6, 200e6]), np.array([1.0]), 240e6, 470e6)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_step(np.array([300e6, 400e6]), np.array([1.0, 2.0]), 240e6, 470e6)
+
+
+def test_code_at_interpolates():
+    frequency = np.array([0.0, 100e6, 300e6, 500e6])
+    assert measure.code_at(frequency, 400e6) == pytest.approx(2.5)
+    assert measure.code_at(frequency, 100e6) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.code_at(frequency, 600e6)
+
+
+# dc sweeps
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep  i(vsense)  v(vreg)\n 0 1e-9 0.9\n 1 2e-7 0.9\n 2 4e-7 0.91\n")
+    data = measure.read_sweep(path)
+    assert list(data) == ["v-sweep", "i(vsense)", "v(vreg)"]
+    assert data["i(vsense)"][2] == pytest.approx(4e-7)
+
+
+@pytest.mark.parametrize("text", [
+    " time  v(a)\n 0 1\n 1 2\n",
+    " v-sweep  v(a)\n 0 1\n 1\n",
+    " v-sweep  v(a)\n 0 1\n 1 x\n",
+    " v-sweep  v(a)\n 1 1\n 0 2\n",
+    " v-sweep  v(a)\n 0 1\n",
+])
+def test_read_sweep_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_sweep(path)

@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Tuning range and DAC step on the whole netlist, run by signoff as the bench `tuning`."""
+
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import toplevel  # noqa: E402
+
+CODES = 4096
+RANGE_LOW = 240e6
+RANGE_HIGH = 470e6
+BOTTOM = 0.85
+CEILING = 1.05
+GAP = 1.4
+AIM_ATTEMPTS = 3
+EXTRACTED_LOW = 0.45
+FIRST_HOLD = 0.5
+CEILING_HOLD = FIRST_HOLD
+HOLDS = 3
+DIODE_POINTS = 2000
+
+
+def code_lines():
+    """One swept source carries the code, and behavioural sources split it into
+    the 69 active-low lines, so that each point starts from the last one's solution."""
+    lines = []
+    for index, name in enumerate(toplevel.line_names()):
+        if name.startswith("therm"):
+            level = f"u(floor((v(code) + 0.5)/64) - {index} - 0.5)"
+        else:
+            bit = int(name[len("bin_n"):])
+            level = f"(floor((v(code) + 0.5)/{2 ** bit}) - 2*floor((v(code) + 0.5)/{2 ** (bit + 1)}))"
+        lines.append(f"b{name} {name}_in 0 v = {{vdd}}*(1 - {level})\n"
+                     f"r{name} {name}_in {name} 1k\n")
+    return "".join(lines)
+
+
+def bias(corner, title):
+    return f"""* {title} at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+.option reltol=1e-4
+
+* supply and straps
+vsup vdd 0 {{vdd}}
+ren en vdd 1k
+rtrim3 trim3 vdd 1k
+rtrim2 trim2 0 1k
+rtrim1 trim1 0 1k
+rtrim0 trim0 0 1k
+
+* bias and rail
+xbandgap vdd 0 en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat bg_ready bandgap
+xregulator vdd 0 en ibias_reg intat vreg reg_ready regulator
+"""
+
+
+def transfer_deck(corner, name, hold):
+    """DC sweep of every code through the idac, biased by the bandgap, with its output held at hold."""
+    return bias(corner, "idac transfer") + f"""
+* code lines
+vcode code 0 0
+{code_lines()}
+* dac
+xidac vdd 0 ibias_dac
++ {' '.join(toplevel.line_names())}
++ iosc_dac idac
+vsense iosc_dac iosc 0
+vhold iosc 0 {hold:.6f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 {CODES - 1} 1
+wrdata {name}.txt i(vsense) v(vreg) v(bg_ready) v(reg_ready)
+.endc
+.end
+"""
+
+
+def diode_deck(corner, name, top):
+    """The ring's tail diode alone, fed a swept current, with the ring held by its rail on vss."""
+    return bias(corner, "ring diode") + f"""
+* ring held
+iiosc 0 iosc 0
+xring 0 0 iosc 0 p0 p1 p2 p3 n0 n1 n2 n3 ring
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc iiosc 0 {top:.6e} {top / DIODE_POINTS:.6e}
+wrdata {name}.txt v(iosc)
+.endc
+.end
+"""
+
+
+def sweep(corner, name, text, columns):
+    toplevel.run_ngspice(corner, name, text)
+    data = measure.read_sweep(corner.folder / f"{name}.txt")
+    scale = data[next(iter(data))]
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise toplevel.BenchError(f"{name}: no {', '.join(missing)} in the sweep")
+    return scale, data
+
+
+def held_sweep(corner, hold):
+    columns = ["i(vsense)", "v(vreg)", "v(bg_ready)", "v(reg_ready)"]
+    name = f"transfer_{hold * 1e3:.0f}mv"
+    scale, data = sweep(corner, name, transfer_deck(corner, name, hold), columns)
+    codes = np.rint(scale).astype(int)
+    if len(codes) != CODES or np.any(codes != np.arange(CODES)):
+        raise toplevel.BenchError(f"the DC sweep covers {len(codes)} of {CODES} codes")
+    for name in ("v(bg_ready)", "v(reg_ready)"):
+        if data[name].min() < corner.vdd / 2:
+            raise toplevel.BenchError(f"{name} is low in the DC sweep")
+    # ngspice gives the branch current flowing into the positive node, here out of the DAC
+    return data["i(vsense)"], data["v(vreg)"]
+
+
+def transfer(corner):
+    """DC output current of every code into the ring's tail diode.
+
+    A sweep of the idac into the diode stalls Newton at most codes above about
+    2860 (gmin stepping at every point, over 15 minutes at tt). A sweep into a
+    fixed voltage converges at once up to about 0.5 V, and so does the diode on
+    a swept current, but above 0.5 V the held sweep stalls as well. So the idac
+    is swept at HOLDS fixed voltages from the diode's voltage at a sixteenth of
+    full scale up to at most CEILING_HOLD, and each code's current is the point where
+    its output curve, interpolated and extrapolated linearly, meets the diode's.
+    """
+    guess, rail = held_sweep(corner, FIRST_HOLD)
+    if guess[-1] <= 0:
+        raise toplevel.BenchError(f"the idac gives {guess[-1] * 1e6:.2f} uA at code {CODES - 1}")
+    level, diode = sweep(corner, "diode", diode_deck(corner, "diode", 1.3 * guess[-1]), ["v(iosc)"])
+    voltage = diode["v(iosc)"]
+
+    span = np.interp([guess[-1] / 16, guess[-1]], level, voltage)
+    holds = np.linspace(span[0], min(span[1] + 0.01, CEILING_HOLD), HOLDS)
+    curves = np.array([guess if abs(hold - FIRST_HOLD) < 1e-6 else held_sweep(corner, hold)[0] for hold in holds])
+
+    currents = guess.copy()
+    for iteration in range(20):
+        at = np.interp(currents, level, voltage)
+        upper = np.clip(np.searchsorted(holds, at), 1, HOLDS - 1)
+        weight = (at - holds[upper - 1]) / (holds[upper] - holds[upper - 1])
+        columns = np.arange(CODES)
+        update = curves[upper - 1, columns] + weight * (curves[upper, columns] - curves[upper - 1, columns])
+        change = np.max(np.abs(update - currents))
+        currents = update
+        if change < 1e-12:
+            break
+    else:
+        raise toplevel.BenchError(f"the idac and diode curves do not meet ({change * 1e9:.3f} nA apart)")
+    above = np.interp(currents, level, voltage) - holds[-1]
+    return currents, rail, holds, int(np.sum(above > 0)), float(max(above.max(), 0.0))
+
+
+def code_for(currents, current):
+    """Lowest code whose DC output reaches current."""
+    above = np.nonzero(currents >= current)[0]
+    return int(above[0]) if len(above) else CODES - 1
+
+
+class Runs:
+    def __init__(self, corner):
+        self.corner = corner
+        self.frequency = {}
+
+    def __call__(self, code):
+        if code not in self.frequency:
+            started = clock.time()
+            found = toplevel.free_running(self.corner, f"free_{code}", code)
+            self.frequency[code] = found["frequency"]
+            print(f"free run at code {code}: {found['frequency'] / 1e6:.3f} MHz, "
+                  f"{found['points']} points, {clock.time() - started:.0f} s")
+        return self.frequency[code]
+
+
+def aim(currents, runs, low_code, high_code, frequency):
+    """Code expected to run at frequency, from the power law between two runs."""
+    exponent = (np.log(runs(high_code) / runs(low_code))
+                / np.log(currents[high_code] / currents[low_code]))
+    current = currents[high_code] * (frequency / runs(high_code)) ** (1 / exponent)
+    return min(max(code_for(currents, current), 1), CODES - 2)
+
+
+def choose(currents, runs):
+    """Run codes that bracket the band and cover it in steps of at most GAP in current.
+
+    The first guess for the bottom assumes a frequency proportional to current,
+    and each miss is corrected with the exponent that the last runs showed.
+    """
+    top = CODES - 1
+    bottom = code_for(currents, currents[top] * BOTTOM * RANGE_LOW / runs(top))
+    for attempt in range(AIM_ATTEMPTS):
+        if runs(bottom) < RANGE_LOW:
+            break
+        bottom = aim(currents, runs, bottom, top, BOTTOM * RANGE_LOW)
+    else:
+        raise toplevel.BenchError(f"no code below {RANGE_LOW / 1e6:.0f} MHz found, "
+                                  f"code {bottom} runs at {runs(bottom) / 1e6:.1f} MHz")
+    if runs(top) <= RANGE_HIGH:
+        return [bottom, top]
+
+    ceiling = aim(currents, runs, bottom, top, CEILING * RANGE_HIGH)
+    for attempt in range(AIM_ATTEMPTS):
+        if runs(ceiling) > RANGE_HIGH or ceiling == top:
+            break
+        ceiling = aim(currents, runs, ceiling, top, CEILING * RANGE_HIGH)
+    else:
+        raise toplevel.BenchError(f"no code above {RANGE_HIGH / 1e6:.0f} MHz found below code {top}")
+
+    count = int(np.ceil(np.log(currents[ceiling] / currents[bottom]) / np.log(GAP)))
+    for current in np.geomspace(currents[bottom], currents[ceiling], count + 1)[1:-1]:
+        runs(code_for(currents, current))
+    return sorted(runs.frequency)
+
+
+def record(path, currents, frequency, steps):
+    with open(path, "w") as handle:
+        handle.write("code,current_ua,frequency_mhz,step_pct\n")
+        for code in range(CODES):
+            step = f"{steps[code]:.5f}" if code < CODES - 1 and np.isfinite(steps[code]) else ""
+            handle.write(f"{code},{currents[code] * 1e6:.5f},{frequency[code] / 1e6:.4f},{step}\n")
+
+
+def main():
+    started = clock.time()
+    try:
+        corner = toplevel.Corner()
+        currents, rail, holds, extrapolated, beyond = transfer(corner)
+        print(f"DC transfer of {CODES} codes: {currents[0] * 1e9:.2f} nA at code 0, "
+              f"{currents[-1] * 1e6:.2f} uA at code {CODES - 1}, vreg {rail.min():.4f} to {rail.max():.4f} V, "
+              f"output held at {', '.join(f'{hold:.3f}' for hold in holds)} V, {extrapolated} codes extrapolated "
+              f"by up to {beyond * 1e3:.0f} mV, {clock.time() - started:.0f} s")
+        backwards = np.nonzero(np.diff(currents) <= 0)[0]
+        if len(backwards):
+            print(f"the DAC current falls at {len(backwards)} codes, first from {backwards[0]} to {backwards[0] + 1}")
+
+        runs = Runs(corner)
+        codes = np.array(choose(currents, runs))
+        frequencies = np.array([runs.frequency[code] for code in codes])
+        frequency, steps = measure.tuning_steps(currents, codes, frequencies)
+        worst, worst_code = measure.worst_step(frequency, steps, RANGE_LOW, RANGE_HIGH)
+        target = measure.code_at(frequency, toplevel.TARGET_HZ)
+        record(corner.folder / "tuning_curve.csv", currents, frequency, steps)
+    except (toplevel.BenchError, measure.MeasureError) as error:
+        toplevel.fail("tuning", error)
+
+    top = runs.frequency[CODES - 1]
+    print(f"runs at codes {codes.tolist()}; worst step from code {worst_code}; whole bench {clock.time() - started:.0f} s")
+    print(f"fmin_mhz = {frequencies[0] / 1e6:.3f}")
+    print(f"fmin_code = {codes[0]}")
+    print(f"fmax_mhz = {frequencies.max() / 1e6:.3f}")
+    print(f"f4095_mhz = {top / 1e6:.3f}")
+    print(f"step_pct = {worst:.4f}")
+    print(f"code_400mhz = {target:.1f}")
+    print(f"iosc4095_ua = {currents[-1] * 1e6:.2f}")
+    # an extracted ring keeps 0.45 to 0.8 of this frequency
+    print(f"extracted_room = {EXTRACTED_LOW * top / RANGE_HIGH:.3f}")
+
+
+if __name__ == "__main__":
+    main()
