@@ -23,6 +23,7 @@ FIRST_HOLD = 0.5
 CEILING_HOLD = FIRST_HOLD
 HOLDS = 3
 DIODE_POINTS = 2000
+TAIL = 15e-9
 
 
 def code_lines():
@@ -170,6 +171,21 @@ def code_for(currents, current):
     return int(above[0]) if len(above) else CODES - 1
 
 
+def free_running(corner, name, code):
+    """Ring frequency over one reference cycle with injection off, as toplevel.free_running.
+
+    The run goes on for TAIL after the window, where the shared deck stops 3 ns
+    after it and so fails on a ring slower than about 330 MHz.
+    """
+    stop = toplevel.RAIL_SETTLE + toplevel.REFERENCE_START + 1 / toplevel.REFERENCE + TAIL
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
+    points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, toplevel.static_code(code))
+                                  + toplevel.transient(stop, vectors, name))
+    found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    start = found["reference"][found["reference"] > toplevel.RAIL_SETTLE][0]
+    return measure.mean_frequency(found["rising"], start, start + 1 / toplevel.REFERENCE), points
+
+
 class Runs:
     def __init__(self, corner):
         self.corner = corner
@@ -178,10 +194,9 @@ class Runs:
     def __call__(self, code):
         if code not in self.frequency:
             started = clock.time()
-            found = toplevel.free_running(self.corner, f"free_{code}", code)
-            self.frequency[code] = found["frequency"]
-            print(f"free run at code {code}: {found['frequency'] / 1e6:.3f} MHz, "
-                  f"{found['points']} points, {clock.time() - started:.0f} s")
+            frequency, points = free_running(self.corner, f"free_{code}", code)
+            self.frequency[code] = frequency
+            print(f"free run at code {code}: {frequency / 1e6:.3f} MHz, {points} points, {clock.time() - started:.0f} s")
         return self.frequency[code]
 
 
