@@ -18,7 +18,7 @@ BOTTOM = 0.85
 CEILING = 1.05
 GAP = 1.4
 AIM_ATTEMPTS = 3
-EXTRACTED_LOW = 0.45
+EXTRACTED = (0.45, 0.8)
 FIRST_HOLD = 0.5
 CEILING_HOLD = FIRST_HOLD
 HOLDS = 3
@@ -280,8 +280,9 @@ def main():
     print(f"step_pct = {worst:.4f}")
     print(f"code_400mhz = {target:.1f}")
     print(f"iosc4095_ua = {currents[-1] * 1e6:.2f}")
-    # an extracted ring keeps 0.45 to 0.8 of this frequency
-    print(f"extracted_room = {EXTRACTED_LOW * top / RANGE_HIGH:.3f}")
+    # an extracted ring keeps 0.45 to 0.8 of its schematic frequency
+    print(f"f4095_extracted_low_mhz = {EXTRACTED[0] * top / 1e6:.1f}")
+    print(f"f4095_extracted_high_mhz = {EXTRACTED[1] * top / 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -59,11 +59,11 @@ The cell contains 122 devices: 2 in the clock input, 22 in the load retiming, 80
 Results
 -------
 
-The testbench ``divider`` holds two circuits, selected by the parameter ``tuning``. The control section runs the first, then drops it with ``alterparam`` and ``reset``, so that the divider runs do not carry its 376 devices.
+The testbench ``divider`` holds two circuits, selected by the parameter ``tuning``. The control section runs the first, then drops it with ``alterparam`` and ``reset``, so that the divider runs do not carry the whole ring multiplier.
 
-The first circuit measures the ring's frequency at code 4095 (f4095). The idac has all 69 lines at 0 V through 1 kOhm and its ``ibias`` drawn by a 10 uA sink, and its ``iosc`` feeds the ring. The ring rail is 0.9 V through 2 Ohm, and ``inj`` is held low. Each ring node carries the loads of the top level: a kit PMOS gate in place of a sampler input, one input of each of two outbufs, and 5 fF of wire scaled by ``wire_scale``. Every outbuf output drives a divider clock input and 50 fF. All eight ring nodes start at one instant of the oscillation, and f4095 is taken from the rising crossings of ``p0`` over ``n0`` between 20 ns and 50 ns.
+The first circuit is the ring multiplier's own netlist at code 4095 with its bandgap, regulator and idac, so the ring runs from its regulated rail on the DAC's full-scale current. All 69 code lines are at 0 V through 1 kOhm, the trim is at its typical setting, N is 8 and ``load`` is held low. The reference runs through 200 Ohm and clocks the samplers, injection is off, and each of the eight outputs drives 50 fF. All eight ring nodes start at one instant of the oscillation. f4095 is taken from the rising crossings of ``p0`` over ``n0`` in the reference cycle from 42 ns to 62 ns, after the rail has recovered from the ring's start, which is the window of the tuning bench. The mean of ``vreg`` over the same window is kept as ``rail``.
 
-The second circuit drives an outbuf with complementary 0 to 0.9 V phases, made by kit inverters on a 0.9 V rail from pulse sources through 1 kOhm. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock starts at 1.2 times f4095. It rises in steps of 25% until ``div`` misses its period, or falls in steps of 20% until it passes, and three halvings then narrow the gap between the highest pass and the lowest failure. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. The lower result of the two ratios is fmax. At N = 8 and f4095, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
+The second circuit drives an outbuf with complementary phases from 0 V to ``rail``, made by kit inverters on a ``rail`` supply from pulse sources through 1 kOhm. The deck keeps ``.option rshunt=1e9`` for the top level's operating point, which puts 1 GOhm on every node of the divider runs as well. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock starts at 1.2 times f4095. It rises in steps of 25% until ``div`` misses its period, or falls in steps of 20% until it passes, and three halvings then narrow the gap between the highest pass and the lowest failure. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. The lower result of the two ratios is fmax. At N = 8 and f4095, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
 
 The speed margin is 100 x (fmax / f4095 - 1). The specification's divider_speed row asks for at least 20%.
 
@@ -85,4 +85,4 @@ Limitations
 * Every flop holds its state on dynamic nodes for half a clock period. At tt the divider gave the right period at 20 MHz (N = 9), but leakage at 125 C has not been checked at low clock rates. A slow trial of the code search, or a stopped ring, may therefore leave a wrong state, and the divider must be reloaded after the clock has stopped.
 * The cell has no reset, so it relies on ``load`` after power-up. Without it, states 10 to 15 still return to the count within two cycles.
 * Ratio values outside 5 to 9 are not supported. The register block refuses them.
-* f4095 is measured with the ring rail at 0.9 V and an ideal 10 uA bias. The regulator can set the rail up to 1.0 V, where the ring runs faster and the speed margin is smaller.
+* The outbuf and the phase inverters of the divider runs sit on an ideal source at the top level's mean ``vreg``, so ripple on the rail is not part of the speed search.
