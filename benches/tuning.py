@@ -15,6 +15,7 @@ CODES = 4096
 RANGE_LOW = 240e6
 RANGE_HIGH = 470e6
 BOTTOM = 0.85
+FLOOR = 0.5
 CEILING = 1.05
 GAP = 1.4
 AIM_ATTEMPTS = 3
@@ -208,25 +209,37 @@ def aim(currents, runs, low_code, high_code, frequency):
     return min(max(code_for(currents, current), 1), CODES - 2)
 
 
+def nearest(currents, runs, code):
+    """The run other than code that lies nearest to it in current."""
+    others = [other for other in runs.frequency if other != code]
+    return min(others, key=lambda other: abs(np.log(currents[other] / currents[code])))
+
+
 def choose(currents, runs):
     """Run codes that bracket the band and cover it in steps of at most GAP in current.
 
     The first guess for the bottom assumes a frequency proportional to current,
-    and each miss is corrected with the exponent that the last runs showed.
+    and each miss is corrected with the exponent between it and the nearest run.
+    A bottom far below the band is refused too, because the run would be too
+    slow to measure and the curve steepens there.
     """
     top = CODES - 1
+    runs(top)
     bottom = code_for(currents, currents[top] * BOTTOM * RANGE_LOW / runs(top))
     for attempt in range(AIM_ATTEMPTS):
-        if runs(bottom) < RANGE_LOW:
+        if FLOOR * RANGE_LOW <= runs(bottom) < RANGE_LOW:
             break
-        bottom = aim(currents, runs, bottom, top, BOTTOM * RANGE_LOW)
+        other = nearest(currents, runs, bottom)
+        bottom = aim(currents, runs, min(bottom, other), max(bottom, other), BOTTOM * RANGE_LOW)
     else:
-        raise toplevel.BenchError(f"no code below {RANGE_LOW / 1e6:.0f} MHz found, "
-                                  f"code {bottom} runs at {runs(bottom) / 1e6:.1f} MHz")
+        if runs(bottom) >= RANGE_LOW:
+            raise toplevel.BenchError(f"no code below {RANGE_LOW / 1e6:.0f} MHz found, "
+                                      f"code {bottom} runs at {runs(bottom) / 1e6:.1f} MHz")
     if runs(top) <= RANGE_HIGH:
         return [bottom, top]
 
-    ceiling = aim(currents, runs, bottom, top, CEILING * RANGE_HIGH)
+    below = max(code for code, frequency in runs.frequency.items() if frequency < RANGE_HIGH)
+    ceiling = aim(currents, runs, below, top, CEILING * RANGE_HIGH)
     for attempt in range(AIM_ATTEMPTS):
         if runs(ceiling) > RANGE_HIGH or ceiling == top:
             break
