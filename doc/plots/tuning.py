@@ -19,10 +19,9 @@ def recorded(corner):
     return HERE / f"tuning_{corner}.csv"
 
 
-def record(corners):
+def record(sources):
     """Keep every eighth code of a run's curve, with the largest step of its eight codes."""
-    for corner in corners:
-        source = BUILD / corner / "tuning_curve.csv"
+    for corner, source in sources.items():
         if not source.is_file():
             sys.exit(f"no tuning run at {corner}: {source} is missing")
         with open(source) as handle:
@@ -49,8 +48,11 @@ def plot(output):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    corners = [corner for corner in CORNERS if recorded(corner).is_file()]
+    if not corners:
+        sys.exit("no tuning run is recorded in doc/plots")
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(7, 6), sharex=True)
-    for corner in CORNERS:
+    for corner in corners:
         code, frequency, step = read(corner)
         upper.plot(code, frequency, label=corner)
         band = (frequency >= 240) & (frequency <= 470)
@@ -62,7 +64,7 @@ def plot(output):
     lower.set_ylabel("one-code step bound (%)")
     lower.set_xlabel("DAC code")
     upper.legend()
-    upper.set_title("bench tuning, schematic, corners " + ", ".join(CORNERS), fontsize=10)
+    upper.set_title("bench tuning, schematic, corners " + ", ".join(corners), fontsize=10)
     lower.set_title("steps between 240 and 470 MHz, largest of every 8 codes", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
@@ -71,10 +73,17 @@ def plot(output):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", action="store_true", help="copy the curves of the last runs from build/signoff")
+    parser.add_argument("--curve", action="append", default=[], metavar="CORNER=CSV",
+                        help="record one corner from another run's tuning_curve.csv")
     parser.add_argument("--output", default=str(ROOT / "doc" / "tuning.png"))
     arguments = parser.parse_args()
-    if arguments.record:
-        record(CORNERS)
+    sources = {corner: BUILD / corner / "tuning_curve.csv" for corner in CORNERS} if arguments.record else {}
+    for given in arguments.curve:
+        corner, _, path = given.partition("=")
+        if corner not in CORNERS or not path:
+            sys.exit(f"--curve takes one of {', '.join(CORNERS)} and a file, not {given}")
+        sources[corner] = Path(path)
+    record(sources)
     plot(arguments.output)
 
 
