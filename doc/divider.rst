@@ -67,17 +67,19 @@ The second circuit drives an outbuf with complementary phases from 0 V to ``rail
 
 The speed margin is 100 x (fmax / f4095 - 1). The specification's divider_speed row asks for at least 20%.
 
-================  ========  ======  ======  =======  ==========================================
-Figure            Unit      tt      ss_hot  ff_cold  Note
-================  ========  ======  ======  =======  ==========================================
-f4095_mhz         MHz       630.4   522.8   773.8    iosc 682 uA at every corner
-fmax_mhz          MHz       1004.7  705.8   1378.4   same at N = 5 and 9
-fails at          MHz       1034.3  725.4   1414.6   lowest failing point of the search
-speed_margin_pct  %         59.4    35.0    78.1
-load_errors       runs      0       0       0        of 8, each with four sampling edges to div
-================  ========  ======  ======  =======  ==========================================
+=================  ========  ======  ======  =======  ==========  ==========================================
+Figure             Unit      tt      ss_hot  ff_cold  ff, 125 C   Note
+=================  ========  ======  ======  =======  ==========  ==========================================
+f4095_mhz          MHz       653.3   569.2   721.7    1271.7      ring of the whole netlist at code 4095
+vreg               V         0.906   0.933   0.853    1.042       mean over 42 to 62 ns, the divider's rail
+fmax_mhz           MHz       1010.6  704.4   1395.5    1129.3      same at N = 5 and 9
+speed_margin_pct   %         54.7    23.8    93.4     -11.2
+load_errors        runs      0       0       0        8           of 8, each with four sampling edges to div
+=================  ========  ======  ======  =======  ==========  ==========================================
 
-The figures are schematic results, and the bench takes 2.5 to 3.5 minutes a corner. The search resolves fmax to about 3%, because three halvings leave an eighth of a 25% step. Driven by a kit inverter chain with full swing, the divider alone gave the right period at 3.0 GHz and stopped at 3.6 GHz (N = 9, tt), so fmax is set by the outbuf in the out[0] path.
+The figures are schematic results of ``signoff sim signoff/ring_multiplier.toml divider`` at ``--corner tt``, ``ss_hot`` and ``ff_cold``, and at ``--corner ff_cold --at temp=125`` for the last column. The bench takes 2.5 to 4 minutes a corner. The search resolves fmax to about 3%, because three halvings leave an eighth of a 25% step. Driven by a kit inverter chain with full swing, the divider alone gave the right period at 3.0 GHz and stopped at 3.6 GHz (N = 9, tt), so fmax is set by the outbuf in the out[0] path.
+
+At ff and 125 C the regulator lets vreg rise to 1.042 V, the ring runs at 1271.7 MHz at code 4095, and the out[0] path stops at 1129.3 MHz. The divider_speed row is therefore missed at that crossing, and the load release sweep, which runs at f4095, gives no div edge in any of its runs. CI's three corners do not include this case (``doc/failures/divider-fast-hot-rail.md``).
 
 Limitations
 -----------
