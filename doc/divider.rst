@@ -72,7 +72,7 @@ Figure             Unit      tt      ss_hot  ff_cold  ff, 125 C   Note
 =================  ========  ======  ======  =======  ==========  ==========================================
 f4095_mhz          MHz       653.3   569.2   721.7    1271.7      ring of the whole netlist at code 4095
 vreg               V         0.906   0.933   0.853    1.042       mean over 42 to 62 ns, the divider's rail
-fmax_mhz           MHz       1010.6  704.4   1395.5    1129.3      same at N = 5 and 9
+fmax_mhz           MHz       1010.6  704.4   1395.5   1129.3      same at N = 5 and 9
 speed_margin_pct   %         54.7    23.8    93.4     -11.2
 load_errors        runs      0       0       0        8           of 8, each with four sampling edges to div
 =================  ========  ======  ======  =======  ==========  ==========================================
