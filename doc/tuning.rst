@@ -6,7 +6,7 @@ Method
 
 The testbench ``tuning`` judges the ring's tuning range and the largest frequency step of one DAC code on the ring multiplier's own netlist at each corner. It is a Python script (``benches/tuning.py``) that signoff runs as a command bench with all eight cells. It combines a DC transfer of every code with transient runs of the free-running ring at a few codes.
 
-The DC transfer covers all 4096 codes in one DC sweep. A single swept source carries the code, and behavioural sources split it into the 63 thermometer and 6 binary lines, which drive the idac through 1 kOhm like the logic. The idac takes its bias from the bandgap, whose other outputs feed the regulator. Each point starts from the previous one's solution, so a sweep takes about two minutes at tt.
+Every DC sweep of the transfer covers all 4096 codes in one run. A single swept source carries the code, and behavioural sources split it into the 63 thermometer and 6 binary lines, which drive the idac through 1 kOhm like the logic. The idac takes its bias from the bandgap, whose other outputs feed the regulator. Each point starts from the previous one's solution, so a sweep takes about two minutes at tt, and the transfer with its three sweeps and the diode about seven.
 
 A sweep of the idac straight into the ring's tail diode stalls Newton above about code 2860, and so does a sweep into a fixed voltage above 0.5 V. The idac is therefore swept into three fixed output voltages (``vhold``) from the diode's voltage at a sixteenth of full scale up to 0.5 V, and the diode alone is swept on a current source with the ring held by its rail on vss. Each code's current is the point where its output curve, interpolated linearly between the three holds, meets the diode curve. Codes whose diode voltage lies above the highest hold are extrapolated, and the bench prints their number and the largest extrapolation. The sweep stall is described in ``doc/failures/tuning-dc-sweep-convergence.md``.
 
