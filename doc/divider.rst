@@ -59,25 +59,27 @@ The cell contains 122 devices: 2 in the clock input, 22 in the load retiming, 80
 Results
 -------
 
-The testbench ``divider`` holds two circuits, selected by the parameter ``tuning``. The control section runs the first, then drops it with ``alterparam`` and ``reset``, so that the divider runs do not carry its 376 devices.
+The testbench ``divider`` holds two circuits, selected by the parameter ``tuning``. The control section runs the first, then drops it with ``alterparam`` and ``reset``, so that the divider runs do not carry the whole ring multiplier.
 
-The first circuit measures the ring's frequency at code 4095 (f4095). The idac has all 69 lines at 0 V through 1 kOhm and its ``ibias`` drawn by a 10 uA sink, and its ``iosc`` feeds the ring. The ring rail is 0.9 V through 2 Ohm, and ``inj`` is held low. Each ring node carries the loads of the top level: a kit PMOS gate in place of a sampler input, one input of each of two outbufs, and 5 fF of wire scaled by ``wire_scale``. Every outbuf output drives a divider clock input and 50 fF. All eight ring nodes start at one instant of the oscillation, and f4095 is taken from the rising crossings of ``p0`` over ``n0`` between 20 ns and 50 ns.
+The first circuit is the ring multiplier's own netlist at code 4095 with its bandgap, regulator and idac, so the ring runs from its regulated rail on the DAC's full-scale current. All 69 code lines are at 0 V through 1 kOhm, the trim is at its typical setting, N is 8 and ``load`` is held low. The reference runs through 200 Ohm and clocks the samplers, injection is off, and each of the eight outputs drives 50 fF. All eight ring nodes start at one instant of the oscillation. f4095 is taken from the rising crossings of ``p0`` over ``n0`` in the reference cycle from 42 ns to 62 ns, after the rail has recovered from the ring's start, which is the window of the tuning bench. The mean of ``vreg`` over the same window is kept as ``rail``.
 
-The second circuit drives an outbuf with complementary 0 to 0.9 V phases, made by kit inverters on a 0.9 V rail from pulse sources through 1 kOhm. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock starts at 1.2 times f4095. It rises in steps of 25% until ``div`` misses its period, or falls in steps of 20% until it passes, and three halvings then narrow the gap between the highest pass and the lowest failure. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. The lower result of the two ratios is fmax. At N = 8 and f4095, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
+The second circuit drives an outbuf with complementary phases from 0 V to ``rail``, made by kit inverters on a ``rail`` supply from pulse sources through 1 kOhm. The deck keeps ``.option rshunt=1e9`` for the top level's operating point, which puts 1 GOhm on every node of the divider runs as well. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock starts at 1.2 times f4095. It rises in steps of 25% until ``div`` misses its period, or falls in steps of 20% until it passes, and three halvings then narrow the gap between the highest pass and the lowest failure. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. The lower result of the two ratios is fmax. At N = 8 and f4095, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
 
 The speed margin is 100 x (fmax / f4095 - 1). The specification's divider_speed row asks for at least 20%.
 
-================  ========  ======  ======  =======  ==========================================
-Figure            Unit      tt      ss_hot  ff_cold  Note
-================  ========  ======  ======  =======  ==========================================
-f4095_mhz         MHz       630.4   522.8   773.8    iosc 682 uA at every corner
-fmax_mhz          MHz       1004.7  705.8   1378.4   same at N = 5 and 9
-fails at          MHz       1034.3  725.4   1414.6   lowest failing point of the search
-speed_margin_pct  %         59.4    35.0    78.1
-load_errors       runs      0       0       0        of 8, each with four sampling edges to div
-================  ========  ======  ======  =======  ==========================================
+=================  ========  ======  ======  =======  ==========  ==========================================
+Figure             Unit      tt      ss_hot  ff_cold  ff, 125 C   Note
+=================  ========  ======  ======  =======  ==========  ==========================================
+f4095_mhz          MHz       653.3   569.2   721.7    1271.7      ring of the whole netlist at code 4095
+vreg               V         0.906   0.933   0.853    1.042       mean over 42 to 62 ns, the divider's rail
+fmax_mhz           MHz       1010.6  704.4   1395.5   1129.3      same at N = 5 and 9
+speed_margin_pct   %         54.7    23.8    93.4     -11.2
+load_errors        runs      0       0       0        8           of 8, each with four sampling edges to div
+=================  ========  ======  ======  =======  ==========  ==========================================
 
-The figures are schematic results, and the bench takes 2.5 to 3.5 minutes a corner. The search resolves fmax to about 3%, because three halvings leave an eighth of a 25% step. Driven by a kit inverter chain with full swing, the divider alone gave the right period at 3.0 GHz and stopped at 3.6 GHz (N = 9, tt), so fmax is set by the outbuf in the out[0] path.
+The figures are schematic results of ``signoff sim signoff/ring_multiplier.toml divider`` at ``--corner tt``, ``ss_hot`` and ``ff_cold``, and at ``--corner ff_cold --at temp=125`` for the last column. The bench takes 2.5 to 4 minutes a corner. The search resolves fmax to about 3%, because three halvings leave an eighth of a 25% step. Driven by a kit inverter chain with full swing, the divider alone gave the right period at 3.0 GHz and stopped at 3.6 GHz (N = 9, tt), so fmax is set by the outbuf in the out[0] path.
+
+At ff and 125 C the regulator lets vreg rise to 1.042 V, the ring runs at 1271.7 MHz at code 4095, and the out[0] path stops at 1129.3 MHz. The divider_speed row is therefore missed at that crossing, and the load release sweep, which runs at f4095, gives no div edge in any of its runs. CI's three corners do not include this case (``doc/failures/divider-fast-hot-rail.md``).
 
 Limitations
 -----------
@@ -85,4 +87,4 @@ Limitations
 * Every flop holds its state on dynamic nodes for half a clock period. At tt the divider gave the right period at 20 MHz (N = 9), but leakage at 125 C has not been checked at low clock rates. A slow trial of the code search, or a stopped ring, may therefore leave a wrong state, and the divider must be reloaded after the clock has stopped.
 * The cell has no reset, so it relies on ``load`` after power-up. Without it, states 10 to 15 still return to the count within two cycles.
 * Ratio values outside 5 to 9 are not supported. The register block refuses them.
-* f4095 is measured with the ring rail at 0.9 V and an ideal 10 uA bias. The regulator can set the rail up to 1.0 V, where the ring runs faster and the speed margin is smaller.
+* The outbuf and the phase inverters of the divider runs sit on an ideal source at the top level's mean ``vreg``, so ripple on the rail is not part of the speed search.
