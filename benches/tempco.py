@@ -98,7 +98,8 @@ echo "time points: 1"
     if not all(map(math.isfinite, voltages.values())):
         raise toplevel.BenchError(f"{name}: node voltages that are not finite at {corner.name}")
     lines = [f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()
-             if node not in RING_NODES and node not in toplevel.LATCHES and not HELD_NODE.match(node)]
+             if node not in RING_NODES and node not in toplevel.LATCHES and node not in toplevel.HELD
+             and not HELD_NODE.match(node)]
     corner.guess = corner.folder / f"{name}.nodeset"
     corner.guess.write_text("".join(lines))
     corner.ready = {node: voltages.get(node, math.nan) for node in ("bg_ready", "reg_ready")}
@@ -133,7 +134,7 @@ def point(corner, name, code):
     guess = f".include {corner.guess}\n" if corner.guess else ""
     section = rail_measure() + ITERATIONS + guess + toplevel.static_code(code)
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + TAIL
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.xcore.sclk)"]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES]
     points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, section)
                                   + toplevel.transient(stop, vectors, name, STEPPING))
     found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
