@@ -30,7 +30,7 @@ xcc out vss cap_cmim w=40u l=40u $ dominant pole of the core loop, about 2.4 pF
 xp3 nb pg vdd vdd sg13_lv_pmos w=1u l=2u m=3 $ 1.5 times the branch current, 10 uA
 xcnd nb a nd vss sg13_lv_nmos w=2u l=1u m=3 $ cascode on the emitter voltage, holds every mirror drain equal
 xmnd nd nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ output mirror reference
-xmdac dd vx vss vss sg13_lv_nmos w=13u l=2u m=2 $ about 14 uA to the idac at 27 C, falls with temperature, full scale above 470 MHz at ss_hot
+xmdac dd vx vss vss sg13_lv_nmos w=10.5u l=2u m=2 $ about 11 uA to the idac at 27 C, falls with temperature
 xcdac ibias_dac a dd vss sg13_lv_nmos w=2u l=1u m=3 $ keeps the output from following vdd
 xmreg dr nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ 10 uA to the regulator
 xcreg ibias_reg a dr vss sg13_lv_nmos w=2u l=1u m=3 $ keeps the output from following vdd

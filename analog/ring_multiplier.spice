@@ -34,10 +34,17 @@ xcore vdd vss vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
 
 * oscillator
 xring vreg vss iosc inj p0 p1 p2 p3 n0 n1 n2 n3 ring
-xinjpulse vdd vss ref inj_en inj sa sb fire_a fire_b tick injpulse
+xinjpulse vdd vss ref inj_en inj sclk injpulse
 
 * timing detector
-xdetector vdd vss sa sb fire_a fire_b tick stage0 p0 n0 p1 n1 p2 n2 p3 n3 early crossing sampler
+xearly vdd vss sclk p0 n0 early sampler
+xcrossing vdd vss sclk p2 n2 crossing sampler
+
+* sampler input dummies on stages 1 and 3
+xsample_p1 vdd p1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
+xsample_n1 vdd n1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
+xsample_p3 vdd p3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
+xsample_n3 vdd n3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
 
 * eight phases
 xout0 vdd vreg vss p0 n0 clk_out0 outbuf
@@ -59,8 +66,8 @@ xclockp_2 vdd clk_out2 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divi
 xclockn_2 vss clk_out2 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the divider clock input
 xclockp_3 vdd clk_out3 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divider clock input
 xclockn_3 vss clk_out3 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the divider clock input
-xclockp_4 stage0 clk_out4 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divider clock input, feeds the crossing flop
-xclockn_4 stage0 clk_out4 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the divider clock input, feeds the crossing flop
+xclockp_4 vdd clk_out4 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divider clock input
+xclockn_4 vss clk_out4 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the divider clock input
 xclockp_5 vdd clk_out5 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divider clock input
 xclockn_5 vss clk_out5 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the divider clock input
 xclockp_6 vdd clk_out6 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divider clock input

@@ -1,4 +1,4 @@
-injection pulse width and sampling edge placement
+injection pulse width and sampler clock placement
 
 .option method=trap
 
@@ -15,8 +15,7 @@ xme1 inj_en vss vss vss sg13_lv_nmos w=0.5u l=0.13u
 xme2 inj_en vss vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * dut
-xdut vdd vss ref inj_en inj sa sb fire_a fire_b tick injpulse
-.ic v(xdut.q)={vdd} v(xdut.qb)=0 v(xdut.m)=0 v(xdut.mb)={vdd}
+xdut vdd vss ref inj_en inj sclk injpulse
 
 * ring as the injection load
 vreg_source vreg_source 0 0.9
@@ -27,8 +26,9 @@ cw_p0 p0 vss {5f*wire_scale}
 cw_n0 n0 vss {5f*wire_scale}
 .ic v(p0)=0.9 v(n0)=0 v(p1)=0.9 v(n1)=0 v(p2)=0.9 v(n2)=0 v(p3)=0.9 v(n3)=0
 
-* timing detector as in the ring multiplier
-xdetector vdd vss sa sb fire_a fire_b tick vss p0 n0 p1 n1 p2 n2 p3 n3 early crossing sampler
+* both samplers on sclk
+xearly vdd vss sclk p0 n0 early sampler
+xcrossing vdd vss sclk p2 n2 crossing sampler
 
 .control
 set num_threads=1
@@ -49,14 +49,11 @@ let width_ps = width*1e12
 let delay_ps = (centre - ref_edge)*1e12
 echo width_ps = $&width_ps
 echo delay_ps = $&delay_ps
-meas tran switch_open when v(sa)=half fall=1 td=1n
-meas tran switch_close when v(sb)=half rise=1 td=1n
-meas tran fire when v(fire_a)=half fall=1 td=1n
-let switch_ps = (switch_open - ref_edge)*1e12
-let gap_ps = (switch_close - switch_open)*1e12
-let fire_ps = (fire - switch_open)*1e12
-echo switch_ps = $&switch_ps
-echo gap_ps = $&gap_ps
-echo fire_ps = $&fire_ps
+meas tran sclk_fall when v(sclk)=half fall=1 td=1n
+meas tran sclk_rise when v(sclk)=half rise=1 td=1n
+let sclk_ps = (sclk_fall - ref_edge)*1e12
+let window_ps = (sclk_rise - sclk_fall)*1e12
+echo sclk_ps = $&sclk_ps
+echo window_ps = $&window_ps
 .endc
 .end

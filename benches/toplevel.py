@@ -20,20 +20,14 @@ SETTLE = 20e-9
 RAIL_SETTLE = 40e-9
 FREE_TAIL = 6e-9  # one period of a 170 MHz ring after the measured cycle
 KICK_MIDDLE = 0.45
-KICK_SWING = 0.05
+KICK_SWING = 0.3
 NEVER = 1.0
 LATCHES = ["early", "crossing"]
-STROBES = ["v(xdut.xcore.sa)", "v(xdut.xcore.sb)"]
+STROBES = ["v(xdut.xcore.sclk)"]
 
-# sampler latches and the toggle, each preset to one state: a free latch settles at its
-# metastable point, and 1 is the supply
-HELD = {
-    "xdut.xcore.xdetector.xearly.out_a": 0, "xdut.xcore.xdetector.xearly.outb_a": 1,
-    "xdut.xcore.xdetector.xearly.out_b": 0, "xdut.xcore.xdetector.xearly.outb_b": 1,
-    "xdut.xcore.xinjpulse.q": 1, "xdut.xcore.xinjpulse.qb": 0,
-    "xdut.xcore.xinjpulse.m": 0, "xdut.xcore.xinjpulse.mb": 1,
-    "xdut.xcore.xdetector.xcrossing.qb": 1, "crossing": 0,
-}
+# sampler latches, each preset to one state because a free latch settles at its
+# metastable point; 1 is the supply
+HELD = {"early": 0, "crossing": 0}
 
 
 class BenchError(Exception):
@@ -98,9 +92,7 @@ def kick(corner):
     latches reset, the same in every run.
 
     All eight ring nodes are given, because the operating point does not
-    converge with only stage 0 held apart, and they are held only 50 mV apart,
-    because with the ring's wider latches a preset of 0.3 V left the operating
-    point to the transient fallback at tt. A free latch settles at its
+    converge with only stage 0 held apart. A free latch settles at its
     metastable point.
     """
     lines = []
@@ -191,7 +183,7 @@ def run_ngspice(corner, name, text):
 # measurements on the free-running ring
 
 def strobes(data, vdd):
-    """Sampling instants: the falling edges of sa and sb, which open the switches in turn."""
+    """Sampling instants: the falling edges of sclk, on which the samplers decide."""
     found = [measure.crossings(data["time"], data[name], vdd / 2, -1) for name in STROBES]
     return np.sort(np.concatenate(found))
 
@@ -248,7 +240,7 @@ def target_code(corner, first_code, exponent_guess=0.7, extra="", ladder=""):
     return estimate, exponent, first, second
 
 
-def aperture(corner, code, free, steps=8, low=-120e-12, high=136e-12, extra="", ladder=""):
+def aperture(corner, code, free, steps=8, low=-20e-12, high=236e-12, extra="", ladder=""):
     """Delay from the sampling edge to the stage-0 crossing at which the early
     sampler's decision flips, on the free-running ring in the whole netlist.
 

@@ -4,13 +4,15 @@ Injection pulse generator (injpulse)
 Design
 ------
 
-The injection pulse generator turns every rising edge of the 50 MHz reference into a short pulse on ``inj``, which drives the gate of the NMOS switch across p0/n0 inside the ring. The pulse is the AND of the reference with its own delayed inverse, gated by ``inj_en``. The same edge also starts the timing detector's clocks: ``tick``, ``sa`` and ``sb``, which open the sampling switches in turn, and ``fire_a`` and ``fire_b``, which release the two sense amplifiers.
+The injection pulse generator turns every rising edge of the 50 MHz reference into a short pulse on ``inj``, which drives the gate of the NMOS switch across p0/n0 inside the ring. The pulse is the AND of the reference with its own delayed inverse, gated by ``inj_en``. A replica of the same gate makes ``sclk``, the clock of both samplers.
 
-An inverter buffers ``ref`` into ``rb``. The pulse path takes two more inverters to ``rbi``, then ``r`` and a delay line of four inverters that gives ``d``, the delayed inverse of the reference. A three-input NAND of ``r``, ``d`` and ``inj_en`` followed by an inverter drives ``inj``. At a rising reference edge ``d`` is still high, so ``inj`` rises with ``r`` and falls when ``d`` goes low. The ``r`` transistor is placed at the top of the NAND stack, where the two transistors below it are already on, so the start of the pulse does not wait for the stack to discharge. With ``inj_en`` low the NAND output is held at vdd and ``inj`` stays low.
+Two inverters buffer ``ref`` into ``rb`` and ``r``. A delay line of four inverters from ``rb`` gives ``d``, the delayed inverse of the reference. A three-input NAND of ``r``, ``d`` and ``inj_en`` followed by an inverter drives ``inj``. At a rising reference edge ``d`` is still high, so ``inj`` rises with ``r`` and falls when ``d`` goes low. The width is therefore three inverter delays of the delay line plus the difference between the two NAND inputs. The ``r`` transistor is placed at the top of the NAND stack, where the two transistors below it are already on, so the start of the pulse does not wait for the stack to discharge. With ``inj_en`` low the NAND output is held at vdd and ``inj`` stays low.
 
-The sampling path runs from ``rb`` through three inverters to ``tick``, then through a toggle and one inverter pair to ``sa`` or ``sb``. The toggle is a master-slave pair of clocked inverters. On every rising ``tick`` one of its outputs ``q`` and ``qb`` is pulled down through an NMOS stack and the other is pulled up through a PMOS stack, and ``sa`` follows ``q`` and ``sb`` follows ``qb`` through two inverters. The falling edge of ``sa`` or ``sb`` opens one hold node's switches and is the sampling instant, and the rising edge of the other closes the other hold node's switches. The first inverter after ``q`` or ``qb`` rises slowly and falls fast, so that the closing edge, whose PMOS stack waits for ``tickb``, catches up with the opening one. The two paths hold about as many gates each, so the sampling instant follows the middle of the pulse over corners. The middle inverter of the tick path (w=0.6u and 1.2u) sets the sampling instant.
+The replica is the same NAND scaled by four. Its ``inj_en`` input is tied to vdd, its middle input is ``e``, and its top input is ``rd``, a copy of ``r`` from a buffer of its own. Its output is ``sclk`` itself. It carries the clock load of both samplers (about 13 um of gate and a 4 fF wire), about four times the load of the main NAND, so ``sclk`` falls with the main NAND output and moves with it over corners. Two dummy gates keep the load on ``r`` what the replica presented before, so the pulse itself does not depend on the replica.
 
-``fire_a`` falls about 90 ps after ``sa``, when ``tick`` has passed four more inverters and ``q`` is low, and returns high when ``tick`` falls half a reference cycle later. ``fire_b`` does the same for ``sb``. ``tick`` also clocks the crossing flip-flop. The detector's clocks run whether or not ``inj_en`` is high.
+The buffer of ``rd`` (w=0.8u and 1.6u) is weaker than that of ``r`` and places ``sclk`` later by a gate delay, about 26 ps at tt. That is where the ring multiplier's real loads and rail put the no-correction instant against the sampler's aperture, as the injection bench measures it. A capacitor on ``sclk`` gave the same shift at tt but stretched the aperture most at the slow corner, so the buffer is used, which scales like the injection path.
+
+``e`` is the reference, inverted and delayed by about 1.2 ns through a long-channel inverter. At a rising reference edge ``e`` is high and ``sclk`` falls with ``rd``. When ``e`` falls, ``sclk`` returns high and the samplers reset, and their NOR latches hold the decisions for the rest of the cycle. The samplers' inputs load the ring more while they evaluate, so the short window keeps that extra load to about one ring cycle in eight. ``sclk`` runs whether or not ``inj_en`` is high.
 
 Ports
 -----
@@ -23,19 +25,19 @@ vss     supply     0 V
 ref     input      50 MHz reference, vdd swing
 inj_en  input      injection enable, active high, from the ref domain
 inj     output     injection pulse of 80 to 150 ps on each rising ref edge, to the ring
-sa      output     falls on every second rising ref edge (sampling instant of hold node A), rises on the others
-sb      output     the same for hold node B, in the other cycles
-fire_a  output     low for half a reference cycle while A holds, releases A's sense amplifier
-fire_b  output     the same for B
-tick    output     ref delayed by four inverters, clocks the crossing flip-flop
+sclk    output     sampler clock, falls on each rising ref edge and stays low for about 1.2 ns, to both samplers
 ======  =========  ===================================================================
 
 Sizing
 ------
 
-The delay line uses minimum-length inverters of w=0.3u (NMOS) and w=0.6u (PMOS) for the first three stages and w=0.5u and 1u for the last, which gives a sharp end to the pulse. The main NAND uses w=1.5u NMOS and w=1u PMOS, and the ``inj`` driver w=1u and w=2u into the ring's switch gate and a 3 fF wire. ``r`` keeps two dummy gates (w=6u and 4u) from the earlier sampler clock replica, so its edge and the width are as before. The pulse path's two extra inverters are w=2u/4u and w=3u/6u.
+The delay line uses minimum-length inverters of w=0.3u (NMOS) and w=0.6u (PMOS) for the first three stages and w=0.5u and 1u for the last, which gives a sharp end to the pulse. The width window of 80 to 150 ps spans a ratio of 1.9, and an inverter delay changes by 1.8 to 2.0 between the fast and slow corners, so the width should sit near the geometric middle of the window (110 ps) at tt. It is 100 ps at present, because the wider input buffer sharpens ``rb`` and speeds up the delay line, which leaves less margin at the fast corner than at the slow one.
 
-The toggle's stacks are w=3u (NMOS) and 4u (PMOS), its keepers w=0.3u l=0.26u. ``sa`` and ``sb`` are driven by w=2u and 4u inverters into two switch gates, the master's inputs and a 4 fF wire each. The inverter before them is w=1.5u (NMOS) and 0.9u (PMOS), skewed as described. The cell contains 82 devices.
+The main NAND uses w=1.5u NMOS and w=1u PMOS. The ``inj`` driver is w=1u (NMOS) and w=2u (PMOS) into the ring's switch gate (w=2u l=0.13u) and a 3 fF wire. The replica NAND uses w=6u NMOS and w=4u PMOS. The input buffer is w=1u and 2u, and the second buffer (w=2u and 4u) drives the main NAND and the replica's dummy gates. The window line is a minimum inverter, one of l=2u and a sharp inverter.
+
+The sampling instant is trimmed by the buffer of ``rd``. At 1u and 2u it moved ``sclk`` 17 ps later against the pulse centre, at 0.8u and 1.6u 26 ps, and at 0.7u and 1.4u 34 ps, at tt in the injpulse bench. The scale of the replica is a poor trim, because it changes the load of ``r`` and so the pulse width.
+
+The cell contains 36 devices: 4 in the input buffer, 8 in the delay line, 8 in the injection gate and driver, 6 in the window line, 2 in the ``rd`` buffer, 2 dummy gates and 6 in the replica.
 
 Results
 -------

@@ -22,7 +22,7 @@ Port        Direction  Description
 ==========  =========  ===================================================================
 vreg        supply     ring rail, 0.75 to 1.0 V
 vss         supply     0 V
-iosc        input      DAC current into the NMOS diode, 0.40 mA for 400 MHz at tt
+iosc        input      DAC current into the NMOS diode, 0.48 V at 0.40 mA
 inj         input      injection pulse, vdd logic, active high
 p0..p3      output     phases 0, 45, 90 and 135 degrees, 0 to vreg swing
 n0..n3      output     phases 180, 225, 270 and 315 degrees, 0 to vreg swing
@@ -33,49 +33,52 @@ Sizing
 
 The ring has 45 devices: eight tails, 32 inverter devices, the diode and four switches.
 
-* Node load. The vreg current at 400 MHz (152 uA) is 8 C V f with one full charge of each node per cycle, which gives C = 52 fF per node. The node carries the gates of the next stage and of its own latch, one switch or dummy, one sampler input or its dummy, the ``inp`` of one outbuf and the ``inn`` of another (w=3u l=0.13u each), and 5 fF of wire times ``wire_scale``.
-* Tail current. The tails are w=8.6u l=2u against a diode of 4 x w=14u l=2u, so each carries 0.154 of ``iosc``, 62 uA at the 0.40 mA that gives 400 MHz at tt. The tails are long for matching and flicker.
-* Main devices. The NMOS (w=3u) and PMOS (w=4u) are at minimum length. With longer main devices the edges are set by the switches rather than the tails and the frequency stops following ``iosc`` (see the failure notes on device-limited frequency and on matching sizes). Both are wider than their speed needs. The PMOS turns on as the previous stage falls at about 0.8 mV/ps and the NMOS as it rises, so their threshold mismatch enters the edges directly. Wider still, they would push the current for 400 MHz above 0.4 mA.
-* Latch. The latch PMOS (w=0.7u l=0.26u) holds the level without stalling the starved fall. The latch NMOS (w=0.6u l=0.26u) sits on the tail and was doubled in width with the main PMOS for matching.
-* Injection switch. The switch is w=2u l=0.13u. A phase-response sweep of one pulse on the first sizes (1.2 V, 20 ps edges, 100 ps top, through 1 kOhm, iosc = 0.40 mA, run outside the benches) gave a correction slope of 1.0 ps per ps of phase error near the no-correction point and largest corrections of 146 and 214 ps. It has not been repeated on the present sizes.
-
-Ring bench
-----------
-
-The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, which holds the ring with every load that it has in the loop: the injection pulse generator and switch, both samplers and their dummies, the eight outbufs, the divider and its input dummies, and the wire capacitors. Each ``clk_out`` pin carries 50 fF. The reference is held low, ``inj_en`` is low and the ratio is 8. ``vreg`` is an ideal source at the value that the bandgap and regulator give at their operating point in the same sample, loaded by the ring's own mean current from the first transient. ``iosc`` is fed from an ideal current, and a secant on log current against log frequency sets it until ``clk_out0`` runs within 0.1% of 400 MHz, which takes two to four transients of 18 ns. The spacing error is taken on the last of these.
-
-The rising edges of ``clk_out0`` to ``clk_out7`` at ``vdd``/2 are compared with a grid of period/8 steps starting at each ``clk_out0`` edge. Each output's deviation is averaged over the four whole cycles after 8 ns, the mean over the eight outputs is removed, and ``spacing_err_ps`` is the largest remaining magnitude. The bench also prints the rail, the current and the ring's vreg current. A sample takes about 50 to 75 s.
+* Node load. The vreg current at 400 MHz (131 uA) is 8 C V f with one full charge of each node per cycle, which gives C = 45 fF per node. Of this, 15 fF is the sampler input and wire estimate, and two outbuf inputs (w=1u l=0.26u) add about 5 fF.
+* Tail current. The tails are w=8.6u l=2u against a diode of 4 x w=14u l=2u, so each tail carries about 61 uA at iosc = 0.40 mA. A starved half swing takes C (vreg/2) / I = 45 fF x 0.45 V / 61 uA = 330 ps, and eight such delays give 379 MHz against 401 MHz simulated. The tails are long for matching and flicker, and the diode sits at 0.37 to 0.56 V over 0.167 to 0.65 mA, which leaves headroom for the DAC's cascoded cells.
+* Main devices. The PMOS (w=3u) and NMOS (w=2u) are at minimum length. With longer or narrower main devices the edge rates were set by the switches rather than the tails and the frequency stopped following iosc (see the failure note on device-limited frequency). Twice the minimum length was kept for the latch devices, where speed allows it.
+* Latch. The latch PMOS (w=0.5u l=0.26u) carries about 20 uA at full gate drive from a 0.9 V rail, a third of the tail current, so it holds the level without stalling the starved fall. The latch NMOS (w=0.3u l=0.26u) sits on the tail.
+* Injection switch. The switch is w=2u l=0.13u. A phase-response sweep of one pulse (1.2 V, 20 ps edges, 100 ps top, through 1 kOhm) at iosc = 0.40 mA, run outside the benches, gave a correction slope of 1.0 ps per ps of phase error near the no-correction point, so one pulse removes nearly all of a small error. The no-correction point has the free-running crossing 21 ps after the pulse centre. The largest correction from one pulse is 146 ps in one direction and 214 ps in the other, which limits the frequency error that injection alone can hold to about 0.7% at a 50 MHz reference. With w=1u the slope was 0.73 and the largest corrections 93 and 165 ps. The ring never stopped during the sweep.
 
 Results
 -------
 
-All figures are from the schematic at tt (1.2 V, 27 C). The nominal run is ``signoff sim signoff/ring_multiplier.toml ring --corner tt --samples 0`` (41 s). The mismatch run is the same bench with ``--samples 30`` (seeds 1 to 30, 55 s a sample on average and 78 s at most, 15 minutes on two threads). It was made before the first transient was allowed to count when the rail moves by less than 0.3 mV, which saves one transient in most samples and does not change the measurement.
+The figures are from the ``ring`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml ring --corner tt --samples 0`` (about 45 s). The bench feeds ``vreg`` from 0.90 V through 2 Ohm and ``iosc`` from a current source with 1 MOhm in parallel. Each ring node carries the switch or dummy inside the ring, a 10 fF sampler stand-in, a wire capacitor of 5 fF times ``wire_scale`` and two outbuf inputs, and each of the eight outbufs drives 50 fF. Initial conditions kick the ring.
 
-==========================  ===========  =================  ==========================================
-Figure                      Nominal      30 samples         Definition
-==========================  ===========  =================  ==========================================
-``ring.vreg_v``             0.9067 V     0.882 to 0.933 V   rail from the bandgap and regulator
-``ring.iosc_ma``            0.4026 mA    0.386 to 0.427 mA  current that gives 400 MHz
-``ring.supply_ua``          152.0 uA     148 to 158 uA      mean ring current from ``vreg``
-``ring.spacing_err_ps``     2.18 ps      4.74 to 17.87 ps   see above
-==========================  ===========  =================  ==========================================
+========================  ===========  ===========================================================
+Figure                    Value        Definition
+========================  ===========  ===========================================================
+``ring.freq_mhz``         400.81 MHz   out0 frequency at iosc = 0.40 mA
+``ring.freq_low_mhz``     181.98 MHz   the same at 0.167 mA
+``ring.freq_high_mhz``    483.55 MHz   the same at 0.65 mA
+``ring.supply_ua``        130.86 uA    mean vreg current at 0.40 mA
+``ring.spacing_err_ps``   0.04 ps      largest deviation of the eight out rising edges from an
+                                       evenly spaced grid whose offset is their mean, no mismatch
+========================  ===========  ===========================================================
 
-Over the 30 samples the spacing error has a mean of 9.72 ps and a standard deviation of 3.14 ps, so the mean plus three sigma is 19.2 ps against the specification's 15 ps. The row stays open. The nominal 2.18 ps alternates in sign from stage to stage and comes from the sampler dummies of the top level (see the failure note on them).
-
-The ``ring_start`` bench ramps ``vreg`` from 0 to 0.90 V in 1 us with every ring node at 0 V and 1 mV on ``p0``, on stand-in node loads, and counts ``out0`` cycles in the following 1 us. It was run with ``signoff sim signoff/ring_multiplier.toml ring_start --corner tt`` (about 5 minutes).
+The ``ring_start`` bench ramps ``vreg`` from 0 to 0.90 V in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. It has no entry in the sign-off configuration, so it was run with plain ngspice on the tt corner libraries (about 5 minutes).
 
 ==========================  =======  =======================================
 Figure                      Value    Definition
 ==========================  =======  =======================================
-``ring_start.cycles``       274      cycles in 1 us at iosc = 0.34 mA
-``ring_start.cycles_low``   61       cycles in 1 us at iosc = 0.10 mA
+``ring_start.cycles``       365      cycles in 1 us at iosc = 0.34 mA
+``ring_start.cycles_low``   92       cycles in 1 us at iosc = 0.10 mA
 ==========================  =======  =======================================
 
-The ``divider`` bench runs the ring at DAC code 4095 on a 0.90 V rail with stand-in node loads and reached 516 MHz (``signoff sim signoff/ring_multiplier.toml divider --corner tt``). This is not yet the top level's loads.
+A sweep of the rail at fixed current, outside the benches, gives the following frequencies in MHz.
+
+===========  ==========  ==========  ==========
+iosc         vreg 0.8 V  vreg 0.9 V  vreg 1.0 V
+===========  ==========  ==========  ==========
+0.167 mA     188         182         166
+0.40 mA      317         401         449
+0.65 mA      365         484         596
+===========  ==========  ==========  ==========
 
 Limitations
 -----------
 
-Only the tt corner has been simulated, on the schematic, and the ring bench has not been run at ss_hot or ff_cold.
+Only the tt corner has been simulated, on the schematic.
 
-The phase spacing misses its limit. The outbuf gives about 4 ps sigma on each edge (outbuf bench). With the outbuf's mismatch switched off in a copy of the netlists (the kit's ``mm_ok=0`` on its devices), samples 1 to 6 gave 5.0 to 10.4 ps against 5.5 to 17.9 ps with it, so the ring and its other loads alone leave a mean of about 8 ps. In the ring, every edge starts when a main device crosses its threshold on an edge of the stage before, and the starved falls move at only about 0.8 mV/ps, so a few millivolts of threshold mismatch become several picoseconds. Wider devices reduce this only with the square root of their area, while the node load, and with it the current for 400 MHz, grows in proportion. Tails of four times the area at twice the length (a run of five samples on a copy of the top level with matched sampler dummies) made the ring starved enough that its delay followed every node capacitance, and the spread did not fall (see the failure note on long tails).
+The frequency bends over above 0.40 mA. A fit of period against 1/iosc through the 0.167 and 0.40 mA points predicts 600 MHz at 0.65 mA, against 484 MHz simulated, because the unstarved rising edge takes a growing share of the period. For the same reason the frequency rises with ``vreg`` at 0.40 mA and above (0.16% per mV at 0.40 mA), while at 0.167 mA it falls slightly, as equation 2 expects. The rail table of the regulator must be made with these slopes.
+
+The phase spacing misses its limit under mismatch. Six local mismatch samples at tt with plain ngspice (the kit's MOS mismatch models, seeds 1 to 6) gave spacing errors of 10.3 to 20.7 ps, a mean of 14.2 ps and a standard deviation of 3.9 ps, so the mean plus three sigma is about 26 ps against 15 ps. The differential crossings of the ring nodes deviate by only 4 to 11 ps in the same samples, but the single-ended rising edges at mid-swing, which the outbufs sense, deviate by 7 to 18 ps. Enlarging the outbuf devices by four in area, the main PMOS, the main NMOS or the latch devices one group at a time did not reduce the error, so the fix will have to make the outbuf sense the differential crossing or enlarge the whole ring together. The signoff mismatch run of 30 samples has not been run on the final sizes.

@@ -1,86 +1,61 @@
-Timing detector (sampler)
-=========================
+Timing sampler (sampler)
+========================
 
 Design
 ------
 
-The timing detector tells the tracking logic, once every reference cycle, whether stage 0 of the
-ring crossed before or after the injection's no-correction instant (``early``) and on which of its
-two crossings the ring is held (``crossing``). It is one cell, ``sampler``, with four parts:
+The sampler is a StrongARM sense amplifier followed by an SR latch. On each falling edge of ``clk`` it compares ``inp`` with ``inn`` and drives ``out`` to 1 if ``inp`` is the higher, else to 0, and ``out`` holds until the next falling edge. Two instances sit in the ring multiplier, both clocked by ``sclk`` from the injection pulse generator, which falls at every rising reference edge and rises again about 1.2 ns later. One samples p0/n0 and tells whether the ring arrived early or late. The other samples p2/n2, which is at a full-swing extreme at that instant, and tells which crossing of stage 0 the ring is held on.
 
-* ``stage_sampler`` on p0/n0, which makes the early decision,
-* ``sampler_load`` on p1/n1, p2/n2 and p3/n3, which gives those nodes the same load,
-* ``crossing_flop``, which makes the crossing decision from stage 0's output buffer,
-* ``sense``, the sense amplifier with its latch, used twice inside ``stage_sampler``.
+The inputs are ring nodes that swing from 0 to ``vreg`` and cross near 0.45 V. An NMOS input pair would sit below its threshold there, so the input pair is PMOS and the amplifier is the PMOS mirror image of the usual circuit. ``clk`` drives the PMOS tail and the two output resets directly, with no inverter in the cell. While ``clk`` is high the tail is off and the outputs ``a`` and ``b`` are held at vss. When ``clk`` falls the tail turns on, the pair drains charge at rates set by the two inputs, and the cross-coupled PMOS and NMOS pairs regenerate until one output is at vdd and the other at vss. The side of the lower input rises, so ``b`` rises when ``inp`` is higher than ``inn``.
 
-The sampling instant is the falling edge of ``sa`` or ``sb``, which opens an NMOS switch between
-each ring node and a hold node. Each ring node has two such switches and two hold nodes, A and B,
-used in turn. While A holds the sample of this reference cycle and its sense amplifier compares
-it, B tracks the ring, and at the next sampling edge they swap. A ring node therefore always
-carries one closed switch with one hold node behind it and one open switch, so its load does not
-change with the detector's phase. The hold node that closes again kept the sample of one
-reference cycle before, taken on the same crossing when the loop is in lock, so it shares almost
-no charge with the ring when it reconnects.
+The pair drains (``xp``, ``xn``) have no reset switches. During reset they discharge through the regeneration PMOS to about one PMOS threshold, so regeneration begins as soon as the tail conducts. In a probe deck with a sharp clock edge, removing the two drain resets and narrowing the regeneration PMOS from 0.6 um to 0.5 um shortened the aperture from 62 ps to 49 ps.
 
-The sense amplifiers are PMOS-input StrongARM stages, because the ring crosses near 0.45 V where an
-NMOS pair would sit below threshold. Their tail is a current source of about 50 uA that also
-conducts in reset, into the reset switches. A clocked tail would float low in reset and jump to
-vdd at the start of each comparison, lifting the 3 fF hold nodes by some 0.4 V. ``fire_a`` releases
-A's reset about 90 ps after A starts to hold and keeps it released for half a reference cycle, so
-even a small input has time to resolve. Each amplifier drives a NOR latch, and a transmission-gate
-multiplexer passes the latch of the half that holds (``sa`` low selects A) to ``early``. The logic
-reads ``early`` on the next rising reference edge.
-
-``crossing`` comes from a TSPC flip-flop clocked by ``tick``, the rising edge that starts the
-swap. Its input is stage 0's own output through the divider dummy of ``clk_out4``, so the output
-buffers keep equal loads. At the tick, a quarter to half a ring cycle before the sampling instant
-once the buffer's delay is counted, it reads the level before the crossing: 0 on the rising
-crossing of p0 - n0 and 1 on the falling crossing, as the earlier design did.
+The outputs reset low, so the latch is built from two NOR gates. ``a`` resets ``out`` and ``b`` sets it. Both outputs carry exactly one NOR input, which keeps the regeneration nodes balanced. During reset both NOR inputs are low and the latch holds its state.
 
 Ports
 -----
 
-==========  =========  ===============================================================
-Port        Direction  Description
-==========  =========  ===============================================================
-vdd         supply     1.2 V (1.14 to 1.26 V)
-vss         supply     0 V
-sa, sb      input      switch clocks from ``injpulse``, high while the half tracks
-fire_a/b    input      sense amplifier clocks, low while the half compares
-tick        input      rising at each reference edge, clocks the crossing flip-flop
-stage0      input      stage 0's output level (p0 above n0), vdd swing
-p0 .. n3    input      ring nodes, 0 to vreg swing
-early       output     1 if p0 > n0 at the last sampling instant, vdd swing
-crossing    output     stage 0's level before the last sampling instant, vdd swing
-==========  =========  ===============================================================
+=====  =========  ===============================================================
+Port   Direction  Description
+=====  =========  ===============================================================
+vdd    supply     1.2 V (1.14 to 1.26 V)
+vss    supply     0 V
+clk    input      sampling clock, vdd swing, samples on the falling edge, resets while high
+inp    input      ring node, 0 to vreg swing
+inn    input      complementary ring node, 0 to vreg swing
+out    output     1 if inp > inn at the last falling clk edge, held, vdd swing
+=====  =========  ===============================================================
 
 Sizing
 ------
 
-The switches are w=0.5u, which with a hold node of about 3 fF (the pair's gate and the switch's
-junction) tracks the ring within a few picoseconds and keeps the channel charge on the ring small.
-The pair is w=1.5u l=0.13u, and the tail w=1u l=0.5u. The loads on stages 1 to 3 are one switch held
-closed onto a copy of the pair in its reset state and one switch held open. ``stage_sampler`` has
-44 devices, each load 9, the flip-flop 11, and the cell 82.
+With the inputs at 0.45 V and the tail node close to vdd, the input devices see about 0.75 V of source-gate voltage, where a w=1u l=0.13u PMOS carries about 38 uA at tt. The pair is w=1.5u l=0.13u, which is the gate load that the sampler adds to each ring node and that the dummy inputs on p1/n1 and p3/n3 must copy. The tail is w=6u so that the pair sees nearly all of vdd as soon as ``clk`` falls.
+
+The regeneration pairs are w=0.5u (PMOS) and w=0.3u (NMOS), small to keep the pair drains and outputs light. The two output resets are w=0.3u, because the sampler resets for almost the whole reference cycle. The clock load of one sampler is the tail and the two resets (6.6 um of gate), and the replica in ``injpulse`` is scaled for two samplers. The NOR latch uses w=0.3u NMOS and w=1u PMOS in a two-high stack.
+
+The cell contains 17 devices: 9 in the amplifier and 8 in the latch.
 
 Results
 -------
 
-The ``sampler`` bench drives the switch and fire clocks through kit inverters and the inputs
-through 1 kOhm with 5 fF, as ring nodes. At tt on the schematic (``signoff sim
-signoff/ring_multiplier.toml sampler --corner tt``):
+The figures below are from the ``sampler`` bench at tt (1.2 V, 27 C) on the schematic, with nominal devices, run with ``signoff sim signoff/ring_multiplier.toml sampler --corner tt``. The clock comes from a pulse source through a kit inverter (w=1u and 2u). Each input is driven through 1 kOhm with a 5 fF wire capacitor, and ``out`` drives a kit inverter. The bench takes about 30 s.
 
 =================  ==========  ==================================================================
 Figure             Value       Definition
 =================  ==========  ==================================================================
-``offset_mv``      -2.29 mV    input step (common mode 0.45 V) at which A's decision flips, by bisection
-``offset_ps``      -0.13 ps    offset_mv over 18 mV/ps, the slope of the bench's own input ramp
-``clk_q_ps``       243 ps      falling ``fire_b`` at vdd/2 to ``early`` at vdd/2, 10 mV after a -30 mV decision
-``aperture_ps``    -31 ps      input crossing that the decision follows, against the falling ``sa`` at vdd/2
+``offset_mv``      -0.14 mV    input step (inp minus inn, common mode 0.45 V) at which the decision flips, by 14 steps of bisection over -20 to +20 mV
+``offset_ps``      -0.008 ps   offset_mv over 18 mV/ps, the slope of the bench's own input ramp
+``clk_q_ps``       408 ps      falling clk at vdd/2 to out at vdd/2, rising, 10 mV input after a -30 mV decision
+``aperture_ps``    53 ps       time from the falling clk at vdd/2 to the input crossing that the decision follows
 =================  ==========  ==================================================================
 
-The aperture is negative because the switch opens early on the falling edge of ``sa``, where its
-gate drops below the node voltage plus a threshold, and because the hold node lags the ring node.
-The figure that the loop depends on is the aperture on the ring itself, measured by the
-``injection`` bench on the whole netlist, which places the sampling instant against the
-no-correction instant (see the injection pulse generator's page).
+Because the devices are nominal, the offset is the systematic part only. The offset under mismatch has not been simulated. Note that the ring's own differential slope at the crossing is about 4 mV/ps at tt, so one millivolt of offset is worth about 0.25 ps on the ring. The clock-to-output delay grows as the input shrinks and only has to stay well inside the low time of ``sclk``, 0.9 ns at ff_cold.
+
+The aperture is found with a ramp on the inputs (each side 0 to 0.9 V in 100 ps) crossing at 9 ns, by 12 steps of bisection on the clock delay, and it is measured from the crossing at the sources, ahead of the 1 kOhm resistors. The figure that the loop depends on is the aperture on the ring itself, with ``sclk`` from ``injpulse`` and the ring's slower crossing. The ``injection`` bench measures it (80 ps at tt) and places the effective sampling instant against the no-correction instant, as described in the injection pulse generator's page.
+
+Load on the ring
+----------------
+
+The sampler input presents a different load to the ring while it resets and while it evaluates. During evaluation the pair sources sit at vdd and the channels are inverted, which matches the static PMOS dummies on p1/n1 and p3/n3. During reset the tail node floats and the pair follows the ring node, so the gate load is smaller. ``sclk`` is therefore low for only about 1.2 ns of each reference cycle, and the NOR latch holds the decision for the rest. The ring cycle that holds the sampling edge is still 1.6 to 2.3% longer than the others in the injection bench (``load_step_pct``, three corners), against the 0.12% that the spur budget allows, so the reference spur stays at -32 dBc in the loop at tt.
+
+Small inverters on the ring rail in front of the samplers removed the step (0.08%) but put the sampling instant about 140 ps behind the ring's crossing, a delay that follows the ring's slow edges and not the logic, and no placement of ``sclk`` held the injection skew within 15 ps at both ss_hot and tt. They were taken back. The ``clk_q_ps`` figure above (408 ps) stays well inside the 1.2 ns window.
