@@ -34,6 +34,7 @@ loop: all deps
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
+	$(PYTHON) doc/plots/lock.py
 
 clean:
 	rm -rf build

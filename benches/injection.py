@@ -15,10 +15,10 @@ from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 FIRST_CODE = 1400
 LOCK_CYCLES = 5
 LOAD_CYCLES = 3
-BRACKET_ATTEMPTS = 3
+BRACKET_ATTEMPTS = 5
 
 
-def lock(corner, code, free, sampling, direction):
+def lock(corner, code, free, sampling, direction, guess):
     """Injection on from the first reference edge after RAIL_SETTLE, with the sampling
     instant placed on a crossing of stage 0 (direction 1 rising, -1 falling).
     Returns the skew (sampling instant minus crossing) of each injected cycle."""
@@ -31,8 +31,8 @@ def lock(corner, code, free, sampling, direction):
     name = f"lock_{code}_{'rise' if direction > 0 else 'fall'}"
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES, "v(crossing)"]
     section = toplevel.static_code(code)
-    toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, first_edge - 0.5 / REFERENCE, section)
-                         + toplevel.transient(stop, vectors, name))
+    toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, first_edge - 0.5 / REFERENCE, guess + section)
+                         + toplevel.transient(stop, vectors, name, toplevel.NEWTON_ONLY))
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     found = toplevel.edges(corner, data)
     strobes = found["strobe"][found["strobe"] > first_edge - 1e-9]
@@ -42,7 +42,7 @@ def lock(corner, code, free, sampling, direction):
     return skews, decision
 
 
-def load_step(corner, code, free, sampling):
+def load_step(corner, code, free, sampling, guess):
     """Ring period in the cycles that hold a sampling edge against their neighbours,
     injection off, with the reference placed so that each sampling instant falls on a
     rising crossing of stage 0, where it sits in lock.
@@ -57,51 +57,64 @@ def load_step(corner, code, free, sampling):
     stop = RAIL_SETTLE + toplevel.REFERENCE_START + LOAD_CYCLES / REFERENCE + shift + 3e-9
     name = f"load_{code}"
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES]
-    toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, toplevel.NEVER, toplevel.static_code(code))
-                         + toplevel.transient(stop, vectors, name))
+    toplevel.run_ngspice(corner, name, toplevel.deck(corner, shift, toplevel.NEVER, guess + toplevel.static_code(code))
+                         + toplevel.transient(stop, vectors, name, toplevel.NEWTON_ONLY))
     found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
     return measure.sampler_phase_periods(found["rising"], found["strobe"], RAIL_SETTLE, found["time"][-1])
 
 
-def bracket(corner, estimate):
+def bracket(corner, estimate, exponent, guess):
     """Two adjacent codes whose free-running frequencies bracket the target.
 
     Each step measures the code below the estimate and the one above it, then
-    moves the estimate by the local slope.
+    moves the estimate by the power-law slope of the search, at least one code,
+    because one code moves the ring by only a few hundredths of a percent, about
+    as much as the noise of a one-cycle measurement. If no pair brackets the
+    target, the pair nearest to it is returned, with the fraction clamped.
     """
     runs = {}
+    nearest = None
     for attempt in range(BRACKET_ATTEMPTS):
         low_code = int(np.floor(estimate))
         for code in (low_code, low_code + 1):
             if code not in runs:
-                runs[code] = toplevel.free_running(corner, f"free_{code}", code)
+                runs[code] = toplevel.free_running(corner, f"free_{code}", code, guess, toplevel.NEWTON_ONLY)
         low, high = runs[low_code], runs[low_code + 1]
         if low["frequency"] <= TARGET_HZ < high["frequency"]:
-            return low_code, low, high
-        slope = high["frequency"] - low["frequency"]
-        if slope <= 0:
-            raise toplevel.BenchError(f"the ring slows from code {low_code} to {low_code + 1}")
-        estimate = low_code + (TARGET_HZ - low["frequency"]) / slope
-    raise toplevel.BenchError(f"no two adjacent codes bracket the target after {BRACKET_ATTEMPTS} steps, "
-                              f"last {low_code} at {low['frequency'] / 1e6:.3f} MHz")
+            return low_code, low, high, True
+        middle = (low["frequency"] + high["frequency"]) / 2
+        if nearest is None or abs(middle - TARGET_HZ) < abs(nearest[0] - TARGET_HZ):
+            nearest = (middle, low_code)
+        slope = exponent * middle / (low_code + 0.5)
+        move = (TARGET_HZ - middle) / slope
+        estimate = low_code + 0.5 + np.sign(move) * max(1.0, abs(move)) - 0.5
+    low_code = nearest[1]
+    return low_code, runs[low_code], runs[low_code + 1], False
 
 
 def main():
     started = clock.time()
     try:
         corner = toplevel.Corner()
-        estimate, exponent, *trials = toplevel.target_code(corner, FIRST_CODE)
-        low_code, low, high = bracket(corner, estimate)
-        target = low_code + (TARGET_HZ - low["frequency"]) / (high["frequency"] - low["frequency"])
-        sampling = toplevel.aperture(corner, low_code, low)
-        evaluate, reset = load_step(corner, low_code, low, sampling)
+        guess = toplevel.start_point(corner, FIRST_CODE)
+        estimate, exponent, *trials = toplevel.target_code(corner, FIRST_CODE, extra=guess, ladder=toplevel.NEWTON_ONLY)
+        low_code, low, high, bracketed = bracket(corner, estimate, exponent, guess)
+        step = high["frequency"] - low["frequency"]
+        fraction = (TARGET_HZ - low["frequency"]) / step if step > 0 else 0.5
+        if not bracketed:
+            fraction = min(max(fraction, 0.0), 1.0)
+            print(f"no adjacent pair brackets 400 MHz within the noise of a one-cycle free run; "
+                  f"codes {low_code} and {low_code + 1} are taken, fraction clamped to {fraction:.2f}")
+        target = low_code + fraction
+        sampling = toplevel.aperture(corner, low_code, low, extra=guess, ladder=toplevel.NEWTON_ONLY)
+        evaluate, reset = load_step(corner, low_code, low, sampling, guess)
 
         skew = {}
         decisions = {}
         for direction, label in ((1, "rise"), (-1, "fall")):
             runs = []
             for code, free in ((low_code, low), (low_code + 1, high)):
-                skews, decision = lock(corner, code, free, sampling, direction)
+                skews, decision = lock(corner, code, free, sampling, direction, guess)
                 print(f"lock {label} at code {code}: skew by cycle " + " ".join(f"{value * 1e12:.2f}" for value in skews)
                       + f" ps, crossing decision {decision}")
                 runs.append(skews)

@@ -20,7 +20,7 @@ SETTLE = 20e-9
 RAIL_SETTLE = 40e-9
 FREE_TAIL = 6e-9  # one period of a 170 MHz ring after the measured cycle
 KICK_MIDDLE = 0.45
-KICK_SWING = 0.3
+KICK_SWING = 0.05
 NEVER = 1.0
 LATCHES = ["early", "crossing"]
 STROBES = ["v(xdut.xcore.sclk)"]
@@ -28,6 +28,16 @@ STROBES = ["v(xdut.xcore.sclk)"]
 # sampler latches, each preset to one state because a free latch settles at its
 # metastable point; 1 is the supply
 HELD = {"early": 0, "crossing": 0}
+
+
+# operating point limits
+# optran with a step of 0 turns off the transient operating point that ngspice 45
+# otherwise runs after failed stepping, without any iteration bound
+ITERATIONS = ".option itl1=200 itl2=100\n"
+START_LADDER = "optran 1 1 1 0 1n 0"
+NEWTON_ONLY = "optran 1 0 0 0 1n 0"
+DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d)$")
+CODE_NODE = re.compile(r"xdut\.xidac\.")
 
 
 class BenchError(Exception):
@@ -92,7 +102,9 @@ def kick(corner):
     latches reset, the same in every run.
 
     All eight ring nodes are given, because the operating point does not
-    converge with only stage 0 held apart. A free latch settles at its
+    converge with only stage 0 held apart. They are held only 50 mV apart,
+    because at some codes a preset of 0.3 V left the operating point at tt to
+    the transient fallback, which ran without end. A free latch settles at its
     metastable point.
     """
     lines = []
@@ -178,6 +190,36 @@ def run_ngspice(corner, name, text):
         raise BenchError(f"ngspice failed on {name}, see {log}")
     found = re.search(r"time points: (\d+)", output)
     return int(found.group(1)) if found else 0
+
+
+def start_point(corner, code):
+    """Operating point at a static code by gmin and source stepping, whose node
+    voltages every later run takes as nodesets, with Newton alone.
+
+    The ring nodes, the preset latches, the DAC lines and the DAC's own nodes
+    are left out, because they differ from run to run.
+    """
+    name = "start"
+    text = deck(corner, 0.0, NEVER, ITERATIONS + static_code(code)) + f""".control
+set num_threads=1
+set xtrtol=7
+{START_LADDER}
+set filetype=ascii
+tran 1p 2p
+write {name}.raw
+echo "time points: 1"
+.endc
+.end
+"""
+    run_ngspice(corner, name, text)
+    voltages = measure.read_operating_point(corner.folder / f"{name}.raw")
+    ring = {f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"}
+    lines = [f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()
+             if node not in ring and node not in HELD and node not in LATCHES
+             and not DRIVEN_NODE.match(node) and not CODE_NODE.match(node)]
+    path = corner.folder / f"{name}.nodeset"
+    path.write_text("".join(lines))
+    return ITERATIONS + f".include {path}\n"
 
 
 # measurements on the free-running ring

@@ -100,35 +100,35 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - R10
      - The samplers evaluate for half of every reference cycle and load the ring 2.6% more than while they reset, a triangle of about 65 ps at the reference rate and a spur of -22.7 dBc in the loop at tt.
      - serious
-     - Part fixed. sclk is low for about 1 ns a cycle and the latch holds the decision, so the heavier load lasts one ring cycle in eight. Isolation inverters removed the load step (0.08%) but moved the sampling instant by the ring's slow edges, over 70 ps apart between corners, and were taken back.
+     - Open. A detector with two sampling switches and hold nodes a ring node, used in turn, removed the load step (0.08% at ss_hot) and gave -36.2 dBc in the loop at tt, but it missed injection_skew at ss_hot and lock_typical at tt, and was not adopted (failure note on the switched-hold detector). The samplers of the earlier release stay, with the 1.2 ns window.
      - Injection bench, figure load_step_pct (row sampler_load_step, open); loop bench, row reference_spur (open).
    * - R11
      - The injection bench measured the skew on a lighter ring than the loop's, with stand-in loads and an ideal rail and current, and the loop bench used a third definition of the sampler's delay. The loop's code settled 2.4 to 2.9 LSB from its target.
      - serious
-     - Fixed in the benches. The injection and loop benches share one deck of the ring multiplier's own netlist and one aperture search, and the injection bench interpolates the lock crossing to the exact free-running target. The sclk replica has its own weak buffer, which puts the sampling instant on the no-correction instant at tt. The loop prints its code offset (row code_offset): -0.05 LSB at tt, where lock_typical holds 42 cycles. The skew is 1.9, 7.6 and 10.9 ps at tt, ss_hot and ff_cold, but each code moves the lock crossing by only about 3.4 ps, so the code offset at ss_hot (-2.05 LSB) and ff_cold (+1.39 LSB) is still open.
+     - Fixed in the benches, open in the design. The injection and loop benches share one deck of the ring multiplier's own netlist and one aperture search, the injection bench interpolates the lock crossing to the exact target, and the loop prints its code offset (row code_offset). The skew holds within 15 ps at the three corners, but the lock crossing moves only a few picoseconds a code, so the code offset at ss_hot and ff_cold stays over 1 LSB. The divider bench now runs its ring on the whole netlist at code 4095 (failure note on the fixed rail).
      - Injection bench at tt, ss_hot and ff_cold (row injection_skew); loop bench (rows code_offset, lock_typical, lock_corners).
    * - R12
      - Phase spacing is set by single-ended edges and an output buffer that trips on one input's threshold, and the ring bench runs on stand-in loads at 0.40 mA. 33.4 ps at 3 sigma against 15 ps.
      - serious
-     - Open. The ring bench is not yet on the ring multiplier's loads, and the buffer is unchanged.
+     - Open. The ring bench now runs ``ring_core``, the ring with every load it has in the loop, at the regulated rail and at the current for 400 MHz. A wider ring with a crossing-sensing buffer reached 19.2 ps but needed 0.40 mA, lost lock at ss_hot and moved the range, and was not adopted (failure note on the wider ring).
      - Ring bench under mismatch (row phase_spacing, open).
    * - R13
      - The loop bench's operating point was left to gmin stepping with the latches and dynamic nodes free, it never converged at ff_cold in 60 minutes, and the bench took 32 minutes at tt.
      - serious
-     - Fixed. One start run holds the ring, the latches and the DAC lines and may step gmin and sources. Every later run takes its node voltages as nodesets and must converge by Newton within counted iterations, and the transient operating point is off. Every deck integrates with trtol 7 whether or not the logic is in it, which halves the loop run's points. The bench took 18.0, 13.2 and 20.6 minutes at tt, ss_hot and ff_cold, side by side.
+     - Fixed. One start run holds the ring, the latches and the DAC lines and may step gmin and sources. Every later run takes its node voltages as nodesets and must converge by Newton within counted iterations, and the transient operating point is off. Every deck integrates with trtol 7 whether or not the logic is in it. The bench's device count, time points and minutes are printed and given in the README.
      - Loop bench at tt, ss_hot and ff_cold, with its printed counts and minutes.
    * - R14
      - At ss, -40 C and 1.14 V the regulator's amplifier tails keep about 0.11 V, and the rail it asks for is 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.
      - serious
-     - Open, not yet redesigned.
-     - Regulator bench at each process corner at -40 and 125 C (not built yet, pending item regulator_corners).
+     - Fixed. The amplifier compares the divider tap with halves of the replica voltages, about 0.3 V, so its tails keep at least 0.29 V at ss, -40 C and 1.14 V, and the rail there is 0.990 V. Line regulation there is 3.69 mV against 3 mV (row regulator_line, open).
+     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_rail, regulator_line, regulator_load, regulator_ready); tempco bench at the ss corner.
    * - R15
      - When hot or fast the regulator's output cannot rise above its tail node and the pass device still conducts, so vreg follows the supply and the load (line 53 to 198 mV).
      - serious
-     - Open, not yet redesigned.
-     - Regulator bench at each process corner at -40 and 125 C (pending item regulator_corners); rows supply_drift and temperature_drift.
+     - Part fixed. The amplifier's PMOS output mirror reaches within about 0.1 V of vdd and the pass device is 100 um, so the rail regulates at every process corner from -40 to 125 C except load regulation and ready at ff and 125 C (rows regulator_load and regulator_ready, open). Line regulation misses 3 mV at four of the nine points (row regulator_line, open).
+     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_line, regulator_load, regulator_ready); supply and tempco benches.
    * - R16
      - At ss and -40 C some DAC codes read about 200 units high, a worst step of 13.1% against 2%, and the cascode bias resistor runs past its model's voltage range.
      - serious
-     - Open, not yet redesigned.
-     - DAC bench at each process corner at -40 and 125 C (pending item dac_corners); row dac_step.
+     - Fixed. The cascode bias is a copy of the unit current into an NMOS diode, with no resistor, and every code converges at every corner. The idac bench fails a run that needs the transient fallback. The worst step is 0.098 to 0.110% at the nine points.
+     - idac bench at each process corner at -40, 27 and 125 C (row dac_corners); tuning bench (row dac_step).

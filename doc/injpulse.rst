@@ -64,12 +64,12 @@ The skew is the effective sampling instant of the early/late sampler minus the s
 
 The bench runs in four steps:
 
-1. Two free runs with injection off (code 1600, then a power-law guess) estimate the code of 400 MHz. Two adjacent codes are then run until they bracket 400 MHz, and the target code is interpolated between them. Each frequency is taken over one whole reference cycle that starts after 40 ns, once the rail has settled from the ring's start, with the samplers clocked.
+1. Two free runs with injection off (code 1400, then a power-law guess) estimate the code of 400 MHz. Two adjacent codes are then run until they bracket 400 MHz, and the target code is interpolated between them. Each frequency is taken over one whole reference cycle that starts after 40 ns, once the rail has settled from the ring's start, with the samplers clocked.
 2. On the free run of the lower code, the reference is moved by 8 steps of bisection until the early sampler's decision flips on a rising crossing of stage 0 (p0 - n0 = 0). The crossing is taken from each run. The aperture is the crossing minus the ``sclk`` edge at the flip.
 3. Injection is enabled at each of the two codes, with the reference placed so that the first sampling instant lands on the rising crossing, or in the second run on the falling one. Each run injects five reference cycles after 40 ns.
 4. The skew of the last cycle at each code is interpolated to the target code, where the ring runs at exactly 400 MHz and the lock crossing is the no-correction instant. The lock crossing moves by about 4 ps a code at tt.
 
-The same free run gives ``load_step_pct``: the period of the ring cycle that holds the sampling edge against the mean of the others, the samplers' load on the ring in their two phases (row sampler_load_step, at most 0.12%, from the spur budget). The bench is run with ``signoff sim signoff/ring_multiplier.toml injection --corner CORNER`` and takes 11 to 14 minutes a corner on one thread.
+A further free run at the lower code, with the reference placed so that each sampling instant falls on a rising crossing of stage 0 as in lock, gives ``load_step_pct``: the period of each ring cycle that holds a sampling edge against the mean of the cycles just before and after it, so that a slow drift of the rail cancels. It is the samplers' load on the ring in their two phases (row sampler_load_step, at most 0.12%, from the spur budget), printed with ``period_swap_ps`` and ``period_other_ps``. The bench is run with ``signoff sim signoff/ring_multiplier.toml injection --corner CORNER`` and takes 11 to 14 minutes a corner on one thread.
 
 The figures below come from one ``signoff sim`` run of the bench at each corner on the schematic, with the sampling buffer as committed.
 
@@ -85,8 +85,8 @@ Figure                  tt        ss_hot    ff_cold    Definition
 ``settle_fall_ps``      2.06      0.26      4.37       the same, falling crossing
 ``crossing_rise``       0         0         0          decision of the p2/n2 sampler on the rising crossing
 ``crossing_fall``       1         1         1          decision of the p2/n2 sampler on the falling crossing
-``period_evaluate_ps``  2550.0    2535.0    2542.4     period of the ring cycle that holds the sampling edge
-``period_reset_ps``     2493.8    2495.7    2495.0     mean period of the other ring cycles
+``period_swap_ps``      2550.0    2535.0    2542.4     period of the ring cycle that holds the sampling edge
+``period_other_ps``     2493.8    2495.7    2495.0     mean period of the other ring cycles
 ``load_step_pct``       2.25      1.57      1.90       difference of the two (limit 0.12%)
 ======================  ========  ========  =========  ==========================================================
 

@@ -39,20 +39,22 @@ The ring has 45 devices: eight tails, 32 inverter devices, the diode and four sw
 * Latch. The latch PMOS (w=0.5u l=0.26u) carries about 20 uA at full gate drive from a 0.9 V rail, a third of the tail current, so it holds the level without stalling the starved fall. The latch NMOS (w=0.3u l=0.26u) sits on the tail.
 * Injection switch. The switch is w=2u l=0.13u. A phase-response sweep of one pulse (1.2 V, 20 ps edges, 100 ps top, through 1 kOhm) at iosc = 0.40 mA, run outside the benches, gave a correction slope of 1.0 ps per ps of phase error near the no-correction point, so one pulse removes nearly all of a small error. The no-correction point has the free-running crossing 21 ps after the pulse centre. The largest correction from one pulse is 146 ps in one direction and 214 ps in the other, which limits the frequency error that injection alone can hold to about 0.7% at a 50 MHz reference. With w=1u the slope was 0.73 and the largest corrections 93 and 165 ps. The ring never stopped during the sweep.
 
-Results
--------
+Ring bench
+----------
 
-The figures are from the ``ring`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml ring --corner tt --samples 0`` (about 45 s). The bench feeds ``vreg`` from 0.90 V through 2 Ohm and ``iosc`` from a current source with 1 MOhm in parallel. Each ring node carries the switch or dummy inside the ring, a 10 fF sampler stand-in, a wire capacitor of 5 fF times ``wire_scale`` and two outbuf inputs, and each of the eight outbufs drives 50 fF. Initial conditions kick the ring.
+The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, which holds the ring with every load that it has in the loop: the injection pulse generator and switch, both samplers and their dummies, the eight outbufs, the divider and its input dummies, and the wire capacitors. Each ``clk_out`` pin carries 50 fF. The reference is held low, ``inj_en`` is low and the ratio is 8. ``vreg`` is an ideal source at the value that the bandgap and regulator give at their operating point in the same sample, loaded by the ring's own mean current. ``iosc`` is fed from an ideal current, and a secant on log current against log frequency sets it until ``clk_out0`` runs within 0.1% of 400 MHz. The spacing error is taken on the last of these transients.
+
+The rising edges of ``clk_out0`` to ``clk_out7`` at vdd/2 are compared with a grid of period/8 steps starting at each ``clk_out0`` edge. Each output's deviation is averaged over four whole cycles, the mean over the eight outputs is removed, and ``spacing_err_ps`` is the largest remaining magnitude. The bench also prints the rail, the current and the ring's vreg current. The row phase_spacing takes the mean plus three standard deviations over 30 mismatch samples at tt. Its figure on the ring and buffer below comes from the sign-off run and is given in the README. A wider ring with a crossing-sensing buffer reached 19.2 ps on this bench but was not adopted (see the failure note on the wider ring).
+
+The figures below were taken on the earlier stand-in bench (``vreg`` at 0.90 V through 2 Ohm, a 10 fF sampler stand-in on each node), at tt on the schematic.
 
 ========================  ===========  ===========================================================
 Figure                    Value        Definition
 ========================  ===========  ===========================================================
-``ring.freq_mhz``         400.81 MHz   out0 frequency at iosc = 0.40 mA
-``ring.freq_low_mhz``     181.98 MHz   the same at 0.167 mA
-``ring.freq_high_mhz``    483.55 MHz   the same at 0.65 mA
-``ring.supply_ua``        130.86 uA    mean vreg current at 0.40 mA
-``ring.spacing_err_ps``   0.04 ps      largest deviation of the eight out rising edges from an
-                                       evenly spaced grid whose offset is their mean, no mismatch
+``freq_mhz``              400.81 MHz   out0 frequency at iosc = 0.40 mA
+``freq_low_mhz``          181.98 MHz   the same at 0.167 mA
+``freq_high_mhz``         483.55 MHz   the same at 0.65 mA
+``supply_ua``             130.86 uA    mean vreg current at 0.40 mA
 ========================  ===========  ===========================================================
 
 The ``ring_start`` bench ramps ``vreg`` from 0 to 0.90 V in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. It has no entry in the sign-off configuration, so it was run with plain ngspice on the tt corner libraries (about 5 minutes).

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Lock transient of a recorded loop run at tt, and the recording of it from a loop bench log."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+RECORD = HERE / "lock_tt.csv"
+LINE = re.compile(r"cycle (\d+): ring cycles (\d+), phase error\s+(-?[\d.]+) ps, code (\d+), early (\d), crossing (\d)")
+
+
+def record(log):
+    rows = [match.groups() for match in map(LINE.search, Path(log).read_text().splitlines()) if match]
+    if not rows:
+        sys.exit(f"no cycle lines in {log}")
+    with open(RECORD, "w") as handle:
+        handle.write("cycle,ring_cycles,phase_error_ps,code,early,crossing\n")
+        for row in rows:
+            handle.write(",".join(row) + "\n")
+
+
+def plot(source, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(RECORD) as handle:
+        rows = list(csv.DictReader(handle))
+    cycle = [int(row["cycle"]) for row in rows]
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
+    axes[0].step(cycle, [int(row["code"]) for row in rows], where="post")
+    axes[0].set_ylabel("code")
+    axes[1].plot(cycle, [float(row["phase_error_ps"]) for row in rows], "o-", markersize=3)
+    axes[1].set_ylabel("phase error (ps)")
+    axes[2].step(cycle, [int(row["early"]) for row in rows], where="post")
+    axes[2].set_ylabel("early")
+    axes[2].set_xlabel("reference cycle")
+    axes[0].set_title(f"transistor loop at tt, schematic ({source})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", metavar="LOG", help="loop bench log to record first")
+    parser.add_argument("--source", default="loop bench, tt", help="run named on the plot")
+    arguments = parser.parse_args()
+    if arguments.record:
+        record(arguments.record)
+    plot(arguments.source, ROOT / "doc" / "lock_tt.png")
+
+
+if __name__ == "__main__":
+    main()
