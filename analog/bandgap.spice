@@ -30,7 +30,7 @@ xcc out vss cap_cmim w=40u l=40u $ dominant pole of the core loop, about 2.4 pF
 xp3 nb pg vdd vdd sg13_lv_pmos w=1u l=2u m=3 $ 1.5 times the branch current, 10 uA
 xcnd nb a nd vss sg13_lv_nmos w=2u l=1u m=3 $ cascode on the emitter voltage, holds every mirror drain equal
 xmnd nd nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ output mirror reference
-xmdac dd vx vss vss sg13_lv_nmos w=10.5u l=2u m=2 $ about 11 uA to the idac at 27 C, falls with temperature
+xmdac dd nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ 10 uA to the idac
 xcdac ibias_dac a dd vss sg13_lv_nmos w=2u l=1u m=3 $ keeps the output from following vdd
 xmreg dr nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ 10 uA to the regulator
 xcreg ibias_reg a dr vss sg13_lv_nmos w=2u l=1u m=3 $ keeps the output from following vdd
@@ -64,20 +64,6 @@ xt2 d2 n2 vss vss sg13_lv_nmos w=1u l=2u m=4 $ 2 uA
 xs2 intat trim2 d2 vss sg13_lv_nmos w=2u l=0.13u $ trim switch
 xt3 d3 n2 vss vss sg13_lv_nmos w=1u l=2u m=8 $ 4 uA
 xs3 intat trim3 d3 vss sg13_lv_nmos w=4u l=0.13u $ trim switch
-
-* threshold-referenced dac current
-xvm1 vy vx vss vss sg13_lv_nmos w=10u l=2u $ near threshold, so its gate voltage over xvr falls about as fast as the ring speeds up
-xvm2 vp vy vx vss sg13_lv_nmos w=20u l=0.5u $ wide follower, keeps vy low enough for xvpb at 1.14 V
-xvr vx vf vss rppd w=0.5u l=90u $ about 5 uA from the gate voltage of xvm1
-xvf vf en vss vss sg13_lv_nmos w=4u l=0.13u $ opens the loop while disabled, under 1% of xvr
-xvpa vp vp vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ wide, so xvpb stays saturated with vy near 0.6 V
-xvpb vy vp vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ same as xvpa
-
-* its start-up
-xvpc vs vp vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ full loop current, so vs stays high at ff and -40 C
-xvns vs en vss vss sg13_lv_nmos w=0.25u l=60u $ well under 1 uA, so vs falls only while the loop is off
-xvpu vs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ holds vs high while disabled
-xvsu vy vs vdd vdd sg13_lv_pmos w=0.5u l=2u $ lifts vy while the loop is off
 
 * output routes
 cw_dac ibias_dac vss {20f*wire_scale} $ route to the idac

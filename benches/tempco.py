@@ -12,7 +12,7 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import RAIL_SETTLE, REFERENCE, REFERENCE_START, TARGET_HZ  # noqa: E402
 
-FIRST_CODE = 1400
+FIRST_CODE = 1500
 SEARCH_TEMP = 27
 TEMPS = (-40, 125)
 CODE_TOLERANCE = 0.005

@@ -20,7 +20,7 @@ SETTLE = 20e-9
 RAIL_SETTLE = 40e-9
 FREE_TAIL = 6e-9  # one period of a 170 MHz ring after the measured cycle
 KICK_MIDDLE = 0.45
-KICK_SWING = 0.05
+KICK_SWING = 0.3
 NEVER = 1.0
 LATCHES = ["early", "crossing"]
 STROBES = ["v(xdut.xcore.sclk)"]
@@ -102,9 +102,7 @@ def kick(corner):
     latches reset, the same in every run.
 
     All eight ring nodes are given, because the operating point does not
-    converge with only stage 0 held apart. They are held only 50 mV apart,
-    because at some codes a preset of 0.3 V left the operating point at tt to
-    the transient fallback, which ran without end. A free latch settles at its
+    converge with only stage 0 held apart.. A free latch settles at its
     metastable point.
     """
     lines = []

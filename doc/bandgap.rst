@@ -4,42 +4,19 @@ Bias generator (bandgap)
 Design
 ------
 
-The bandgap is a sub-1-V current-mode reference in the style of Banba et al., "A CMOS Bandgap Reference Circuit with Sub-1-V Operation" (IEEE Journal of Solid-State Circuits, 1999), and it plays the part of the bias current generator in Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.1. It delivers a zero-TC current of 10 uA and an NTAT current for the regulator, and a threshold-referenced current for the DAC that falls with temperature as fast as the ring speeds up.
+The bandgap is a sub-1-V current-mode reference in the style of Banba et al., "A CMOS Bandgap Reference Circuit with Sub-1-V Operation" (IEEE Journal of Solid-State Circuits, 1999), and it plays the part of the bias current generator in Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.1. It delivers two zero-TC currents of 10 uA and one NTAT current that trims the regulator.
 
 Two equal PMOS branches feed a unit pnpMPA emitter (node ``a``) and an eight-unit emitter through R0 (node ``b``). Each node also carries a CTAT resistor R2 to vss. The amplifier holds ``a`` and ``b`` at the same voltage, so R0 carries the PTAT current dVbe/R0 and each R2 carries the CTAT current Veb/R2. The branch current is their sum. The amplifier senses taps at 45% of each R2 (``tapa``, ``tapb``, about 0.34 V), so its PMOS input pair keeps its tail in saturation at 1.14 V and -40 C, where the emitters rise to 0.86 V.
 
 The amplifier is a five-transistor PMOS stage whose tail is biased from the core itself. Its output ``out`` does not drive the mirror gates directly. It drives an NMOS (``xdrv``) into a PMOS diode that sets the mirror gate ``pg``. The amplifier output then sits at one NMOS gate-source voltage, matched to its own load diode, instead of following vdd, which removes the systematic offset that otherwise moved the core current by 3.5% over the supply range. A 2.4 pF MIM capacitor on ``out`` is the dominant pole of the core loop.
 
-A third PMOS branch at 1.5 times the branch current feeds an NMOS diode, and an NMOS mirror sinks 10 uA from ``ibias_reg``. Every NMOS in this mirror, the diode included, has a cascode whose gate is the emitter node ``a``, so the mirror drains sit at the same voltage whatever the load pin does. The ``ibias_dac`` sink uses the same kind of cascode on its own mirror, described below.
+A third PMOS branch at 1.5 times the branch current feeds an NMOS diode, and two NMOS mirrors sink 10 uA each from ``ibias_dac`` and ``ibias_reg``. Every NMOS in this mirror, the diode included, has a cascode whose gate is the emitter node ``a``, so all three mirror drains sit at the same voltage whatever the load pin does.
 
 The NTAT loop is a second small amplifier that forces node ``c`` to ``tapa`` across the resistor Rc. Its current, tapa/Rc, falls with temperature like Veb. The loop's own NMOS diode (``n2``) sets the gates of four binary trim cells of 1, 2, 4 and 8 units of 0.52 uA, and each cell reaches ``intat`` through a switch driven by its trim bit.
 
 Start-up and ready share one current comparator. A PMOS copy of half the branch current (``sense``) is compared with a weak NMOS sink of about 1 uA. While the core is off, ``kick`` is high and an NMOS follower lifts ``out``, which turns the driver and then the core on. Once the copy exceeds the sink, ``kick`` falls and ``ready`` rises. The threshold sits near a third of the full current, above the current of the state in which both emitters are off and the amplifier sees no difference.
 
-With ``en`` low, a PMOS holds ``pg`` at vdd and an NMOS foot opens the amplifier and driver, so no current flows and ``ready`` stays low. The disabled supply current was 8 nA at tt before the DAC current loop was added, and it has not been measured since.
-
-DAC current
------------
-
-The ring is starved on its pull-downs only, and at a fixed current its frequency rises by about 65% from -40 to 125 C. The DAC's unit current is therefore not taken from the zero-TC mirror. A self-biased loop sets the gate-source voltage of ``xvm1`` across the resistor ``xvr``:
-
-.. math::
-
-   I_{loop} = \frac{V_{GS,vm1}(I_{loop})}{R_v}, \qquad I_{dac} \approx 2.1\, I_{loop}
-
-``xvm1`` runs near threshold (about 0.25 V at tt and 27 C), so its gate-source voltage falls by about 1 mV/K and faster towards 125 C. Its gate voltage is higher at ss, but the higher rppd sheet resistance of that corner cancels it, so the current at 27 C is about the same at every corner and does not pull the corners' codes together. The follower ``xvm2`` carries the resistor current into the PMOS diode ``xvpa``, and ``xvpb`` returns it to the drain of ``xvm1``, which closes the loop. ``xmdac`` has the gate of ``xvm1`` and 2.1 times its width, and it reaches ``ibias_dac`` through the cascode ``xcdac`` on node ``a``. ``rppd`` is used for ``xvr`` because its own coefficient is small (+170 ppm/K). ``rhigh`` (-2300 ppm/K) would cancel most of the drift that is wanted.
-
-The loop has a zero-current state, so it has its own start-up. A full copy of the loop current (``xvpc``) is compared with a long NMOS sink of well under 1 uA (``xvns``). While the loop is off, ``vs`` falls and ``xvsu`` lifts ``vy``. Once the loop runs, ``vs`` sits within about 0.1 V of vdd and ``xvsu`` is off. With ``en`` low, ``xvf`` opens the resistor and ``xvpu`` holds ``vs`` at vdd.
-
-=======================  ==========  ==========  ==========  ==============================================
-Figure                   -40 C       27 C        125 C       Run
-=======================  ==========  ==========  ==========  ==============================================
-``ibias_dac`` at tt      12.89 uA    11.31 uA    8.13 uA     ``bandgap``, tt, ``--at temp=-40,125``
-``ibias_dac`` at ss      12.21 uA    10.96 uA    8.49 uA     ``bandgap``, ss_hot, ``--at temp=-40,27,125``
-``ibias_dac`` at ff      13.53 uA    11.56 uA    7.34 uA     ``bandgap``, ff_cold, ``--at temp=-40``, ``27,125``
-=======================  ==========  ==========  ==========  ==============================================
-
-The ring's frequency at the 27 C code over temperature is given in the temperature and supply drift page. These figures come from the schematic.
+With ``en`` low, a PMOS holds ``pg`` at vdd and an NMOS foot opens the amplifier and driver, so no current flows and ``ready`` stays low. The disabled supply current is 8 nA at tt.
 
 Ports
 -----
@@ -51,7 +28,7 @@ vdd           supply     1.2 V (1.14 to 1.26 V)
 vss           supply     0 V
 en            input      active high, vdd logic
 trim3..trim0  input      binary NTAT trim, vdd logic, typical setting 1000
-ibias_dac     output     sinks 11.3 uA at 27 C from the idac's PMOS diode, threshold-referenced
+ibias_dac     output     sinks 10 uA from the idac's PMOS diode
 ibias_reg     output     sinks 10 uA from the regulator's PMOS diode
 intat         output     sinks the trimmed NTAT current from the regulator's intat diode
 ready         output     vdd logic, high once the core current is up
@@ -67,40 +44,34 @@ The sizes below come from hand calculation, with R0 and the overall resistor sca
 * dVeb/dT of about -1.6 mV/K over 210 kOhm and 0.18 mV/K over 19.1 kOhm give a current that rises by about 280 ppm/K for fixed resistors. This leaves the voltage slightly PTAT, which offsets the +170 ppm/K of rppd and gives a flat current.
 * The mirror PMOS are w=1u l=2u, two fingers a branch, so ``pg`` sits near 0.47 V and the input pair keeps about 0.35 V across it at 125 C. The pair is w=4u l=2u and its NMOS load w=1.6u l=4u. The driver is two load units at twice the load current, so ``out`` and the load diode sit at the same voltage.
 * The output mirror is w=2u l=6u with three fingers, and its cascodes w=2u l=1u. The cascodes leave about 0.37 V across the mirror at 27 C and 0.29 V at 125 C.
-* ``xvm1`` is w=10u l=2u and ``xvr`` is 90 um of rppd at w=0.5u (47 kOhm), which gives about 5.4 uA in the loop at tt and 27 C. A longer ``xvr`` puts ``xvm1`` deeper below threshold and bends the current down more steeply towards 125 C. The length was chosen by the ``bandgap`` bench at -40, 27 and 125 C against the ring's current for 400 MHz at a fixed rail, which at tt is 1.23 times the 27 C value at -40 C and 0.69 times at 125 C.
-* ``xvm2`` is wide (w=20u l=0.5u) and the PMOS pair is w=4u l=2u with two fingers, so ``vy`` stays near 0.5 V and ``xvpb`` stays saturated at 1.14 V.
 * Rc is 160 um of rppd at w=0.5u (82 kOhm). At tapa = 0.344 V it carries 4.2 uA, which the eight-finger loop diode copies, so one trim unit is 0.52 uA and code 1000 gives 4.2 uA.
 * The ``sense`` copy is one mirror finger (3.2 uA at full current) against a w=0.25u l=20u NMOS with its gate at vdd (about 1 uA).
 
-The supply current is the sum of two core branches, the amplifier tail, the driver, the 10 uA output branch, the NTAT loop, the sense copy, the DAC current loop and its output, about 64 uA against a budget of 80 uA.
+The supply current is the sum of two core branches, the amplifier tail, the driver, the 10 uA output branch, the NTAT loop and the sense copy, about 53 uA against a budget of 80 uA.
 
 Results
 -------
 
-The figures below are from the ``bandgap`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml bandgap --corner tt`` in about 7 s. The bench ramps vdd from 0 to 1.2 V in 1 us with ``en`` and the trim tied through 1 kOhm, and loads the outputs with the idac's input diode (w=0.5u l=4u m=60) and the regulator's ``ibias`` and ``intat`` diodes.
+The figures below are from the ``bandgap`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml bandgap --corner tt`` in about 4 s. The bench ramps vdd from 0 to 1.2 V in 1 us with ``en`` and the trim tied through 1 kOhm, and loads the outputs with the idac's input diode (w=0.5u l=4u m=60) and the regulator's ``ibias`` and ``intat`` diodes.
 
 =======================  ===========  ============================================================
 Figure                   Value        Definition
 =======================  ===========  ============================================================
-``bandgap.ready_us``     0.885 us     last rising edge of ready, from the start of the ramp
-``bandgap.ibias_ua``     11.31 uA     ibias_dac current into the idac diode, 9 to 10 us
+``bandgap.ready_us``     0.889 us     last rising edge of ready, from the start of the ramp
+``bandgap.ibias_ua``     10.02 uA     ibias_dac current into the idac diode, 9 to 10 us
 ``bandgap.intat_ua``     4.03 uA      intat current at trim 1000, 9 to 10 us
-``bandgap.supply_ua``    64.5 uA      bandgap supply current, 9 to 10 us
+``bandgap.supply_ua``    52.7 uA      bandgap supply current, 9 to 10 us
 =======================  ===========  ============================================================
 
-Operating-point sweeps at tt outside the bench, with ``intat`` held at 0.5 V, were made before the DAC current loop was added and give the following. ``intat`` at trim 1000 is 4.29, 3.94 and 3.44 uA at -40, 27 and 125 C (about -1300 ppm/K). The trim is monotonic from 0 to 7.56 uA in steps of 0.51 to 0.53 uA. A transient with vdd already up and ``en`` rising shows ``ready`` 40 ns after ``en`` and the outputs within 5% after 0.8 us, with an overshoot to about 2.6 times the final current while the kick releases.
+Operating-point sweeps at tt outside the bench, with ``intat`` held at 0.5 V, give the following. ``ibias_dac`` is 9.97, 10.00 and 10.07 uA at -40, 27 and 125 C (1.1% span), and it moves by 0.08% between 1.14 and 1.26 V. ``intat`` at trim 1000 is 4.29, 3.94 and 3.44 uA at -40, 27 and 125 C (about -1300 ppm/K). The trim is monotonic from 0 to 7.56 uA in steps of 0.51 to 0.53 uA. A transient with vdd already up and ``en`` rising shows ``ready`` 40 ns after ``en`` and the outputs within 5% after 0.8 us, with an overshoot to about 2.6 times the final current while the kick releases.
 
 Limitations
 -----------
 
-Apart from the DAC current, only the tt corner has been simulated. The other corners, the crossings and mismatch have not been run, and neither loop has had an AC stability check beyond transients.
+Only the tt corner has been simulated. The other corners, the crossings and mismatch have not been run, and the loop has had no AC stability check beyond transients.
 
 During a supply ramp the core can pass through the state in which both emitters are off, at vdd between about 0.85 and 1.05 V. ``ready`` then pulses high for about 0.15 us before the kick returns and the core settles. The logic must not act on ``ready`` before its own reset is released. The bench reports the last rising edge.
 
-``ibias_dac`` moves by 1.1% between 1.14 and 1.26 V at tt (11.25 and 11.37 uA in the ``bandgap`` bench with ``--at vdd=1.14,1.26``), against 0.08% for the zero-TC mirror it replaced. The ``supply`` bench still meets its 1% row (0.41% at tt, 0.95% at ss_hot, 0.53% at ff_cold), but the DAC's share of that budget is 0.3%.
-
-The DAC current follows the NMOS threshold, while the ring's delay most likely follows the PMOS threshold. The two move together at tt, ss and ff, but the sf and fs corners have not been run.
-
 The NTAT current falls by about -1300 ppm/K, well short of the -2300 ppm/K of Veb over rppd, because the NTAT loop has a loop gain of only about 5 and its tail follows the zero-TC core current.
 
-The cell has 59 devices and three wire capacitors, above the 20 to 30 devices planned. The cascodes, the driver stage and the foot switch were added to fix the supply sensitivity and the disabled current, and ten devices make the DAC current loop and its start-up.
+The cell has 49 devices and three wire capacitors, above the 20 to 30 devices planned. The cascodes, the driver stage and the foot switch were added to fix the supply sensitivity and the disabled current.

@@ -21,7 +21,7 @@ left regulation.
 A moved temperature or supply is a copy of the corner's header with its
 ``.temp`` or ``.param vdd`` line replaced. The process, the passives and the
 wire scale stay those of the corner. The code nearest 400 MHz is found by a
-secant in log-log coordinates from code 1400 and is accepted within 0.5% of
+secant in log-log coordinates from code 1500 and is accepted within 0.5% of
 400 MHz, which takes two to four runs.
 
 ==========  ======================================  ======================================

@@ -120,15 +120,15 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - R14
      - At ss, -40 C and 1.14 V the regulator's amplifier tails keep about 0.11 V, and the rail it asks for is 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.
      - serious
-     - Fixed. The amplifier compares the divider tap with halves of the replica voltages, about 0.3 V, so its tails keep at least 0.29 V at ss, -40 C and 1.14 V, and the rail there is 0.990 V. Line regulation there is 3.69 mV against 3 mV (row regulator_line, open).
+     - Open. A redesign (two low input pairs at about 0.3 V through replica halves, a PMOS output mirror, a 100 um pass device) kept its tails at 0.29 V and the rail at 0.990 V there, but the transistor loop on it, with the threshold-referenced DAC current, held no cycle in lock at tt, so both were set aside (failure note on the set-aside regulator). The regulator bench now judges every process corner at -40, 27 and 125 C: the committed regulator reads 1.111 V at ss, -40 C.
      - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_rail, regulator_line, regulator_load, regulator_ready); tempco bench at the ss corner.
    * - R15
      - When hot or fast the regulator's output cannot rise above its tail node and the pass device still conducts, so vreg follows the supply and the load (line 53 to 198 mV).
      - serious
-     - Part fixed. The amplifier's PMOS output mirror reaches within about 0.1 V of vdd and the pass device is 100 um, so the rail regulates at every process corner from -40 to 125 C except load regulation and ready at ff and 125 C (rows regulator_load and regulator_ready, open). Line regulation misses 3 mV at four of the nine points (row regulator_line, open).
-     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_line, regulator_load, regulator_ready); supply and tempco benches.
+     - Open. The committed regulator reads 85 mV of line and 65 mV of load regulation at tt, 125 C and 198 and 250 mV at ff, 125 C in the regulator bench (rows regulator_line and regulator_load, open). The set-aside redesign regulated at every corner except load and line at a few points.
+     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_line, regulator_load); supply and tempco benches.
    * - R16
      - At ss and -40 C some DAC codes read about 200 units high, a worst step of 13.1% against 2%, and the cascode bias resistor runs past its model's voltage range.
      - serious
-     - Fixed. The cascode bias is a copy of the unit current into an NMOS diode, with no resistor, and every code converges at every corner. The idac bench fails a run that needs the transient fallback. The worst step is 0.098 to 0.110% at the nine points.
+     - Open in the design, met in the bench. The idac bench now loads the DAC with the ring's own bias diode, which sits about 0.27 V below the earlier stand-in at full scale, and fails a run that needs the transient fallback. On it the committed DAC meets dac_corners at every process corner at -40, 27 and 125 C (worst step 0.098 to 0.110%), and the full scale at ss, 125 C is 682 uA. The cascode bias resistor still warns past its model's voltage range at ss, -40 C. A bias from a copy of the unit current, with no resistor, is kept on the branch detector-wip.
      - idac bench at each process corner at -40, 27 and 125 C (row dac_corners); tuning bench (row dac_step).

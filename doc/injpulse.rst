@@ -64,7 +64,7 @@ The skew is the effective sampling instant of the early/late sampler minus the s
 
 The bench runs in four steps:
 
-1. Two free runs with injection off (code 1400, then a power-law guess) estimate the code of 400 MHz. Two adjacent codes are then run until they bracket 400 MHz, and the target code is interpolated between them. Each frequency is taken over one whole reference cycle that starts after 40 ns, once the rail has settled from the ring's start, with the samplers clocked.
+1. Two free runs with injection off (code 1600, then a power-law guess) estimate the code of 400 MHz. Two adjacent codes are then run until they bracket 400 MHz, and the target code is interpolated between them. Each frequency is taken over one whole reference cycle that starts after 40 ns, once the rail has settled from the ring's start, with the samplers clocked.
 2. On the free run of the lower code, the reference is moved by 8 steps of bisection until the early sampler's decision flips on a rising crossing of stage 0 (p0 - n0 = 0). The crossing is taken from each run. The aperture is the crossing minus the ``sclk`` edge at the flip.
 3. Injection is enabled at each of the two codes, with the reference placed so that the first sampling instant lands on the rising crossing, or in the second run on the falling one. Each run injects five reference cycles after 40 ns.
 4. The skew of the last cycle at each code is interpolated to the target code, where the ring runs at exactly 400 MHz and the lock crossing is the no-correction instant. The lock crossing moves by about 4 ps a code at tt.

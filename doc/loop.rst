@@ -12,7 +12,7 @@ corner's fixed seed and the corner's run folder.
 Start point
 -----------
 
-The bench first solves one operating point of the loop deck at code 1400, with
+The bench first solves one operating point of the loop deck at code 1500, with
 the reference idle and the logic holding the code. The eight ring nodes are
 held at one instant of the oscillation, both sampler latch outputs (``early``
 and ``crossing``) at 0 V and the DAC lines at the code, all by ``.ic``, so the
@@ -46,7 +46,7 @@ Characterisation
 The bench then finds the code at which the free-running ring, with all its
 loads, runs at exactly 8 x 50 MHz at the corner. Frequency against code
 follows a power law closely enough for a secant in log-log coordinates, so two
-static-code runs (1400, near the typical target, then the power-law guess)
+static-code runs (1500, near the typical target, then the power-law guess)
 give the target code. The second run lands within a few codes of it. The
 reference keeps running, and the frequency is measured over exactly one
 reference cycle that starts after 40 ns, when the rail has recovered from the
