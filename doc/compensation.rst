@@ -59,72 +59,59 @@ Results
 
 The figures below come from the schematic netlists, each from one run of
 ``signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER`` on the
-design with the threshold-referenced DAC current. The specification allows a drift of 4% over temperature and 1%
-over supply.
+design as committed with these benches. The specification allows a drift of
+4% over temperature and 1% over supply.
 
 ===========  ==========  ==========  ==========  ========================================
 Figure       tt          ss_hot      ff_cold     Run
 ===========  ==========  ==========  ==========  ========================================
-code         1344        1655        1093        tempco, search at 27 C
-f at -40 C   385.73 MHz  394.58 MHz  375.70 MHz  tempco
-f at 27 C    400.29 MHz  400.23 MHz  400.47 MHz  tempco
-f at 125 C   397.16 MHz  385.08 MHz  384.13 MHz  tempco
-vreg -40 C   0.9184 V    0.9852 V    0.8581 V    tempco
-vreg 27 C    0.8872 V    0.9563 V    0.8267 V    tempco
-vreg 125 C   0.8361 V    0.9014 V    0.7886 V    tempco
-drift        3.64%       3.79%       6.19%       ``tempco.drift_pct``
-code         1344        1758        1162        supply, search at 1.20 V
-f at 1.14 V  399.57 MHz  397.05 MHz  399.11 MHz  supply
-f at 1.20 V  400.29 MHz  399.23 MHz  400.29 MHz  supply
-f at 1.26 V  401.21 MHz  400.86 MHz  401.22 MHz  supply
-vreg 1.14 V  0.8882 V    0.9016 V    0.8674 V    supply
-vreg 1.20 V  0.8872 V    0.9037 V    0.8612 V    supply
-vreg 1.26 V  0.8868 V    0.9053 V    0.8590 V    supply
-spread       0.41%       0.95%       0.53%       ``supply.drift_pct``
+code         1486        1888        1125        tempco, search at 27 C
+f at -40 C   320.68 MHz  313.33 MHz  310.10 MHz  tempco
+f at 27 C    399.04 MHz  399.29 MHz  401.27 MHz  tempco
+f at 125 C   536.95 MHz  455.51 MHz  493.66 MHz  tempco
+vreg -40 C   0.9714 V    1.1278 V    0.8670 V    tempco
+vreg 27 C    0.9088 V    1.0590 V    0.9191 V    tempco
+vreg 125 C   0.9043 V    0.9345 V    1.1241 V    tempco
+drift        34.56%      21.53%      23.03%      ``tempco.drift_pct``
+code         1486        1473        1391        supply, search at 1.20 V
+f at 1.14 V  401.08 MHz  397.79 MHz  408.76 MHz  supply
+f at 1.20 V  399.04 MHz  400.26 MHz  400.31 MHz  supply
+f at 1.26 V  399.20 MHz  408.86 MHz  397.88 MHz  supply
+vreg 1.14 V  0.9092 V    0.9352 V    0.8420 V    supply
+vreg 1.20 V  0.9088 V    0.9388 V    0.8452 V    supply
+vreg 1.26 V  0.9149 V    0.9542 V    0.8627 V    supply
+spread       0.51%       2.76%       2.72%       ``supply.drift_pct``
 ===========  ==========  ==========  ==========  ========================================
 
-A bench takes between 5 and 9 minutes a corner on one thread.
+A bench takes between 4.5 and 9 minutes a corner on one thread.
 
-At a fixed current the ring speeds up strongly with temperature. With the
-zero-TC DAC current of the first design, the tempco bench gave 34.56% at tt,
-21.53% at ss_hot and 23.03% at ff_cold. At tt and code 1490 (400.03 MHz at
-27 C, from an earlier tempco run) a copy of the deck with a 0 V source in the
-DAC output, run outside the bench, gave a DAC current of 248.9, 249.6 and
-252.4 uA at -40, 27 and 125 C. With ``vreg`` held by an ideal source at its
-27 C value (0.9088 V) the ring still ran at 328.4 MHz at -40 C and 541.8 MHz
-at 125 C. The rail that the regulator sets moves the ring by a few percent at
-most, so it cannot cancel a drift of this size.
+The temperature drift comes from the ring itself. At tt and code 1490 (400.03
+MHz at 27 C, from an earlier tempco run) a copy of the deck with a 0 V source
+in the DAC output, run outside the bench, gives a DAC current of 248.9, 249.6
+and 252.4 uA at -40, 27 and 125 C. With ``vreg`` held by an ideal source at its
+27 C value (0.9088 V) the ring still runs at 328.4 MHz at -40 C and 541.8 MHz
+at 125 C, against 321.8 and 537.7 MHz on the regulator. The rail that the
+regulator sets moves the ring by a few percent at most, so it cannot cancel a
+drift of this size.
 
-The DAC's reference current is therefore threshold-referenced, as described
-in the bias generator page, and falls from 12.9 to 8.1 uA between -40 and
-125 C at tt. A
-short deck of ``ring_core`` at a fixed rail and an ideal current, run outside
-the project, gives the current for 400 MHz at each corner relative to its
-27 C value:
+At ss and -40 C the rail sits at 1.128 V with 1.14 V in, which is the
+regulator's dropout, and at ff and 125 C it sits at 1.124 V against 0.919 V at
+27 C, which is the loss of regulation when hot and fast. The rail moves by 19
+mV at ss_hot and 21 mV at ff_cold over 1.14 to 1.26 V. At ss_hot a copy
+of the 1.26 V deck, with ``vreg`` held at its 1.14 V value (0.9352 V), runs
+at 398.38 MHz against 397.79 MHz at 1.14 V, although the DAC current rises from
+225.2 to 227.3 uA. Nearly all of the 2.76% spread there comes from the rail.
+The split has not been run at ff_cold, where the frequency falls as the rail
+rises.
 
-=========  ==========  ==========  ==================================
-Corner     -40 C       125 C       rail held at
-=========  ==========  ==========  ==================================
-tt         1.23        0.69        0.909 V, vdd 1.20 V
-ss         1.16        0.72        1.059 V, vdd 1.14 V
-ff         1.24        0.67        0.919 V, vdd 1.26 V
-=========  ==========  ==========  ==================================
+Compensated DAC current
+-----------------------
 
-The ring needs a current that falls nearly exponentially with temperature,
-whereas the gate voltage of a device near threshold falls nearly linearly and
-bends down towards 125 C. At tt and ss_hot the fit stays inside 4%, with the
-cold end short at tt and the hot end short at ss_hot. At ff_cold both ends
-run about 4 to 6% slow, which leaves the row pending. A current that is less
-curved, for example one mixed from Veb over a resistor and a smaller PTAT
-part, would suit the ring better but has not been tried.
-
-The supply row is met at all three corners, with ss_hot close to its limit.
-The first design gave 0.51%, 2.76% and 2.72% at tt, ss_hot and ff_cold, when
-the rail of the earlier regulator moved by 19 to 21 mV over the supply range.
-The rail now moves by 1 to 8 mV. The DAC current itself moves by 1.1% over
-the supply range at tt in the ``bandgap`` bench, which is more than the DAC's
-0.3% share of the budget, and the ring's response to its rail partly offsets
-it.
+A DAC reference current set by an NMOS near threshold across rppd, which falls with temperature
+as the ring speeds up, brought the drift to 3.64%, 3.79% and 6.19% at tt, ss_hot and ff_cold, and
+with the redesigned regulator the supply spread to 0.41%, 0.95% and 0.53%, in these benches. The
+transistor loop did not lock on those blocks, so they were set aside (see the failure note on the
+set-aside regulator and DAC). The figures above are those of the committed blocks.
 
 Limitations
 -----------

@@ -62,6 +62,11 @@ Figure                     Value        Hand value   Definition
 
 At code 0 the off switches leak 5 nA (0.03 LSB). The iosc node is at 0.681 V at code 2400 and 0.804 V at code 4095. A separate DC sweep of the supply at full scale, outside the bench, gives a drop of 0.11% at vdd = 1.10 V and 0.03% at 1.14 V, with 0.23 V across the sources, 0.14 V across the cascodes and 24 mV across the switches at 1.2 V. The largest step is the plain LSB at code 1024, because the cells match exactly without mismatch.
 
+Corners
+-------
+
+The bench now loads ``iosc`` with the ring's own bias diode (w=14u l=2u, four in parallel), which sits about 0.27 V lower at full scale than the earlier stand-in, and voids any run in which a code needs ngspice's transient operating point, because that fallback stops after a fixed time and can leave a code unsettled. The row dac_corners judges the worst step at every process corner at -40, 27 and 125 C. On the schematic (``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125``) the worst step is 0.0976 to 0.0994% at tt, 0.0975 to 0.0977% at ss_hot and 0.0977 to 0.1101% at ff_cold, and the full scale is 682.0 to 682.1 uA at every point, against the limit of 0.2%, two LSB at code 1000. The cascode bias resistor still warns past its model's voltage range while Newton searches at ss and -40 C.
+
 Limitations
 -----------
 

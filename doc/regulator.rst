@@ -79,6 +79,44 @@ Load     tt               ss_hot           ff_cold
 
 A transient at tt outside the bench, with ideal bias sinks, steps the load from 0.4 to 0.6 mA. ``vreg`` dips by 23 mV, is within 1 mV after 15 ns and overshoots its final value by 0.3 mV. With a 570 MHz ripple of about +-0.3 mA added by an NMOS switched through 1 kOhm, the ripple on ``vreg`` is 46 mV peak to peak, and the mean over each ripple cycle settles within 1 mV in 15 ns after a 0.2 mA step. The ring with its eight output buffers draws about 0.13 mA from an ideal 0.9 V rail at 400 MHz with a ripple of about +-20 uA, which puts about 3 mV peak to peak on 6.1 pF.
 
+Corners
+-------
+
+The ``regulator`` bench judges the rail, line and load regulation and the ready time at every process corner at -40, 27 and 125 C (rows regulator_rail, regulator_line, regulator_load and regulator_ready), each at the corner's own vdd. The figures below are from ``signoff sim -j 1 signoff/ring_multiplier.toml regulator --corner CORNER --at temp=-40,27,125`` on the schematic of this regulator.
+
+========  =======  ========  ========  ========  ========  ========
+Corner    Temp     vreg_v    line_mv   load_mv   ready_us  settle_ns
+========  =======  ========  ========  ========  ========  ========
+tt        -40 C    0.966     5.14      7.91      0.871     14
+tt        27 C     0.900     1.32      10.16     0.821     15
+tt        125 C    0.812     85.08     65.47     0.716     45
+ss_hot    -40 C    1.111     6.10      14.52     1.010     103
+ss_hot    27 C     1.053     6.88      10.40     0.967     40
+ss_hot    125 C    0.926     1.13      11.63     0.891     27
+ff_cold   -40 C    0.839     4.20      15.27     0.715     17
+ff_cold   27 C     0.823     52.80     72.58     0.672     36
+ff_cold   125 C    0.995     198.20    249.53    0.588     44
+========  =======  ========  ========  ========  ========  ========
+
+Only the ready time meets its row at all nine points. The amplifier's tails run out of headroom at ss and -40 C, where the rail asks for 1.111 V, and when hot or fast the amplifier's output cannot rise far enough to turn the pass device off, so the rail follows the supply and the load (review findings R14 and R15). A redesign that meets most of these points is described in the failure note on the set-aside regulator and DAC.
+
+Rail that holds 400 MHz
+-----------------------
+
+The ``rail`` bench runs the ring core of the top level (ring, injection pulse generator, both samplers with their dummies, eight output buffers with 50 fF each, the divider at ratio 1000) from an ideal rail and 0.25 mA into ``iosc``, with the reference and ``inj_en`` low. It steps the rail from 0.65 to 1.15 V in 50 mV and counts the ring's cycles after 12 ns. The figures below are from ``signoff sim signoff/ring_multiplier.toml rail --corner CORNER --at temp=-40,27,125`` on the schematic of the committed ring, about 3.7 minutes a point.
+
+========  =======  =========================  =====================================
+Corner    Temp     Rail for 400 MHz           Highest frequency (rail)
+========  =======  =========================  =====================================
+tt        -40 C    not reached                331 MHz (0.90 V)
+tt        27 C     0.90 V                     409 MHz (1.00 V)
+tt        125 C    0.77 V                     597 MHz (1.05 V)
+ss        -40 C    not reached                290 MHz (0.95 V)
+ss        27 C     not reached                345 MHz (1.00 V)
+========  =======  =========================  =====================================
+
+At 0.25 mA the ring is rail-limited below its peak, and above the peak its frequency falls slowly with the rail. At a fixed current it runs faster when hot, so the rail would have to fall with temperature. Cold and at ss the ring cannot reach 400 MHz at the tt current on any rail, so the temperature drift at fixed code cannot be held within 4% by the rail alone. The ss corner at 125 C and the ff corner were not run.
+
 Limitations
 -----------
 
