@@ -65,7 +65,7 @@ At code 0 the off switches leak 5 nA (0.03 LSB). The iosc node is at 0.681 V at 
 Corners
 -------
 
-The bench now loads ``iosc`` with the ring's own bias diode (w=14u l=2u, four in parallel), which sits about 0.27 V lower at full scale than the earlier stand-in, and voids any run in which a code needs ngspice's transient operating point, because that fallback stops after a fixed time and can leave a code unsettled. The row dac_corners judges the worst step at every process corner at -40, 27 and 125 C. On the schematic (``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125``) the worst step is 0.0976 to 0.0994% at tt, 0.0975 to 0.0977% at ss_hot and 0.0977 to 0.1101% at ff_cold, and the full scale is 682.0 to 682.1 uA at every point, against the limit of 0.2%, two LSB at code 1000. The cascode bias resistor still warns past its model's voltage range while Newton searches at ss and -40 C.
+The bench now loads ``iosc`` with the ring's own bias diode (w=14u l=2u, four in parallel), which sits about 0.27 V lower at full scale than the earlier stand-in, and voids any run in which a code needs ngspice's transient operating point, because that fallback stops after a fixed time and can leave a code unsettled. The row dac_corners judges the worst step at every process corner at -40, 27 and 125 C. On the schematic (``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125``) the worst step is 0.0976 to 0.0994% at tt, 0.0975 to 0.0977% at ss_hot and 0.0977 to 0.1101% at ff_cold, and the full scale is 681.7 to 682.3 uA at every point (the bench sinks an ideal 10 uA from ibias), against the limit of 0.2%, two LSB at code 1000. The cascode bias resistor still warns past its model's voltage range while Newton searches at ss and -40 C.
 
 Limitations
 -----------
