@@ -143,3 +143,11 @@ The bench prints a line a reference cycle with the ring's count, the sampled
 phase error, the code and both decisions, so a failed lock can be read from the
 log. The measurements are in ``benches/measure.py`` and are tested by
 ``tests/test_measure.py`` on signals with known answers.
+
+Lock transient
+--------------
+
+``doc/lock_tt.png`` shows the code, the sampled phase error and the early decision in each
+reference cycle of the loop bench at tt in the sign-off run, from the tenth cycle on. It is drawn
+by ``doc/plots/lock.py`` (``make plots``) from ``doc/plots/lock_tt.csv``, which the same script
+writes from a loop bench log with ``--record``. Both files are generated and are not edited by hand.

@@ -39,7 +39,7 @@ def plot(source, target):
     axes[2].step(cycle, [int(row["early"]) for row in rows], where="post")
     axes[2].set_ylabel("early")
     axes[2].set_xlabel("reference cycle")
-    axes[0].set_title(f"transistor loop at tt, schematic ({source})", fontsize=9)
+    axes[0].set_title(f"transistor loop, {source}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

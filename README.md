@@ -39,36 +39,54 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-All figures below come from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), at the corner named, each from one `signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER` run of the committed netlists. The loop figures come from the bench `loop` (`benches/loop.py`), the sampling instant from `injection` (`benches/injection.py`), both on the ring multiplier's own netlist, and the others from the block benches in `benches/`. Rows that are not met, or not built yet, are listed with their best figure in `signoff/pending`.
+All figures below come from one run of the test command (`.ci/run`, which calls `make test` and so `signoff run signoff/ring_multiplier.toml`) on a clean clone of this release: ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet). The loop figures come from the bench `loop` (`benches/loop.py`) and the sampling instant from `injection` (`benches/injection.py`), both on the ring multiplier's own netlist. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
-| row | figure | limit | tt | ss_hot | ff_cold | source |
-|---|---|---|---|---|---|---|
-| lock_typical | loop.lock_cycles | at least 20 | 42 | | | schematic, bench loop |
-| lock_corners | loop.lock_cycles | at least 20 | 42 | 0 | 47 | schematic, bench loop |
-| code_offset | loop.code_offset_lsb | -1 to 1 LSB | -0.05 | -2.05 | 1.39 | schematic, bench loop |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -31.91 | -34.16 | -29.49 | schematic, bench loop |
-| power | loop.power_mw | at most 10 mW | 1.33 | | | schematic, bench loop |
-| injection_skew | injection.skew_ps | at most 15 ps | 1.86 | 7.62 | 10.86 | schematic, bench injection |
-| sampler_load_step | injection.load_step_pct | at most 0.12% | 2.25 | 1.57 | 1.90 | schematic, bench injection |
-| divider_speed | divider.speed_margin_pct | at least 20% | 59.4 | 35.0 | 78.1 | schematic, bench divider (previous netlists, unchanged blocks) |
-| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | schematic, bench divider (previous netlists, unchanged blocks) |
-| ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 | schematic, bench ring_start (previous netlists, unchanged blocks) |
-| phase_spacing | ring.spacing_err_ps, 3 sigma of 30 samples | at most 15 ps | 33.4 | | | schematic, bench ring (previous netlists, unchanged blocks) |
+| row | figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| lock_typical | loop.lock_cycles | at least 20 | 42 | | |
+| lock_corners | loop.lock_cycles | at least 20 | 42 | 0 | 47 |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | -0.05 | -2.05 | 1.39 |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -31.91 | -34.16 | -29.49 |
+| power | loop.power_mw | at most 10 mW | 1.33 | | |
+| injection_skew | injection.skew_ps | at most 15 ps | 2.31 | 7.62 | 11.39 |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.20 | 1.16 | 0.91 |
+| range_low | tuning.fmin_mhz | at most 240 MHz | 86.2 | 33.5 | 108.8 |
+| range_high | tuning.fmax_mhz | at least 470 MHz | 653.5 | 569.3 | 721.5 |
+| dac_step | tuning.step_pct | at most 2% | 0.167 | 0.165 | 0.168 |
+| temperature_drift | tempco.drift_pct | at most 4% | 34.56 | 21.53 | 23.03 |
+| supply_drift | supply.drift_pct | at most 1% | 0.51 | 2.76 | 2.72 |
+| divider_speed | divider.speed_margin_pct | at least 20% | 54.7 | 23.8 | 93.4 |
+| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 |
+| ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 |
+| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 43.8 | | |
 
-At tt the transistor loop starts 2 LSB above its free-running target with the sampling instant 200 ps before a rising crossing, moves the code towards the target, holds exactly 8 ring cycles in every reference cycle and settles with a mean code 0.05 LSB below the target, with both decision signs in the last 42 cycles. At ff_cold it holds lock 1.4 LSB above its target, which is the code that a sampling skew of about -10 ps asks for. At ss_hot the skew of +7.6 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, so no cycle is counted: the lock crossing moves by only about 3.4 ps a code, so the sampling instant must sit within a few picoseconds of the no-correction instant. The loop deck holds 629 transistors. Its 1 us run took 30,013, 25,781 and 32,554 time points and 14.1, 10.0 and 16.2 minutes at tt, ss_hot and ff_cold, and the whole bench 18.0, 13.2 and 20.6 minutes, with the three corners and other simulations side by side on one machine. The tuning, tempco, supply, jitter, model, logic and flow rows have no bench yet. Block figures at tt that no row judges:
+The regulator and DAC rows are judged at every process corner at -40, 27 and 125 C, at the corner's own vdd:
+
+| row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
+|---|---|---|---|---|---|
+| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.966 / 0.900 / 0.812 | 1.111 / 1.053 / 0.926 | 0.839 / 0.823 / 0.995 |
+| regulator_line | regulator.line_mv | at most 3 mV | 5.1 / 1.3 / 85.1 | 6.1 / 6.9 / 1.1 | 4.2 / 52.8 / 198.2 |
+| regulator_load | regulator.load_mv | at most 3 mV | 7.9 / 10.2 / 65.5 | 14.5 / 10.4 / 11.6 | 15.3 / 72.6 / 249.5 |
+| regulator_ready | regulator.ready_us | at most 3 us | 0.87 / 0.82 / 0.72 | 1.01 / 0.97 / 0.89 | 0.72 / 0.67 / 0.59 |
+| dac_corners | idac.worst_step_pct | at most 0.2% | 0.098 / 0.098 / 0.099 | 0.098 / 0.098 / 0.098 | 0.098 / 0.098 / 0.110 |
+
+At tt the transistor loop starts 2 LSB above its free-running target, moves the code towards it, holds exactly 8 ring cycles in every reference cycle and settles 0.05 LSB below the target, with both decision signs in the last 42 cycles (`doc/lock_tt.png`). At ff_cold it holds lock 1.4 LSB above its target. At ss_hot the skew of +7.6 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, because the lock crossing moves by only about 3.4 ps a code. The loop deck holds 629 transistors, and the loop bench took 19.3, 14.3 and 20.7 minutes at tt, ss_hot and ff_cold, side by side with the other benches. The random jitter, model, logic and flow rows have no bench yet.
+
+Redesigns of the timing detector, the ring and its output buffer, the regulator, the DAC's cascode bias and the DAC's reference current each met their own bench but did not hold the loop in lock together. They are kept on the branch `detector-wip`, and their figures are given in the failure notes on the set-aside designs and in `signoff/pending`.
+
+Block figures at tt that no row judges:
 
 | block | figures at tt (schematic) |
 |---|---|
 | bandgap | ready 0.89 us, ibias_dac 10.0 uA, intat 4.03 uA at trim 1000, supply 52.7 uA |
-| regulator | vreg 0.900 V, ready 0.82 us, line 1.3 mV over 1.14 to 1.26 V, load 10.2 mV over 0.4 to 2 mA, settling 15 ns after a 0.2 mA step |
-| idac | 399.6 uA at code 2400, 681.9 uA at code 4095, LSB 0.042%, worst step 0.098%, supply 0.013% |
-| ring | 400.8 MHz at 0.40 mA with a 0.90 V rail, 182 MHz at 0.167 mA, 484 MHz at 0.65 mA |
+| idac | 399.6 uA at code 2400, 682.0 uA at code 4095, LSB 0.042%, supply 0.006% (idac bench, sign-off run) |
+| ring | 400.8 MHz at 0.40 mA with a 0.90 V rail, 182 MHz at 0.167 mA, 484 MHz at 0.65 mA (earlier stand-in bench) |
 | injpulse | pulse 100 ps, its centre 217.5 ps after ref, sclk falls 155 ps after ref and stays low 1.23 ns |
-| sampler | offset -0.14 mV, aperture 53 ps on a ramp (66 ps on the ring, injection bench) |
+| sampler | offset -0.14 mV, aperture 53 ps on a ramp (65 ps on the ring, loop bench) |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
+The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
 
 ## Use
 
@@ -84,4 +102,4 @@ The tests and the whole sign-off, which install the same packages first:
 make test
 ```
 
-`.ci/run` installs the Debian packages as well and then calls `make test`. The whole sign-off took 20 minutes on eight cores in a clean clone, most of it in the loop and injection benches.
+`.ci/run` installs the Debian packages as well and then calls `make test`. It took 39 minutes on eight cores in a clean clone of this release, most of it in the loop, injection and tuning benches and the 30 mismatch samples of the ring bench.
