@@ -56,6 +56,6 @@ The aperture is found with a ramp on the inputs (each side 0 to 0.9 V in 100 ps)
 Load on the ring
 ----------------
 
-The sampler input presents a different load to the ring while it resets and while it evaluates. During evaluation the pair sources sit at vdd and the channels are inverted, which matches the static PMOS dummies on p1/n1 and p3/n3. During reset the tail node floats and the pair follows the ring node, so the gate load is smaller. ``sclk`` is therefore low for only about 1.2 ns of each reference cycle, and the NOR latch holds the decision for the rest. The ring cycle that holds the sampling edge is still 1.6 to 2.3% longer than the others in the injection bench (``load_step_pct``, three corners), against the 0.12% that the spur budget allows, so the reference spur stays at -32 dBc in the loop at tt.
+The sampler input presents a different load to the ring while it resets and while it evaluates. During evaluation the pair sources sit at vdd and the channels are inverted, which matches the static PMOS dummies on p1/n1 and p3/n3. During reset the tail node floats and the pair follows the ring node, so the gate load is smaller. ``sclk`` is therefore low for only about 1.2 ns of each reference cycle, and the NOR latch holds the decision for the rest. With the sampling instant on the crossing, as in lock, the ring cycle that holds the sampling edge still differs from its neighbours by 0.9 to 1.2% in the injection bench (``load_step_pct``, three corners, sign-off run), against the 0.12% that the spur budget allows, so the reference spur stays at -32 dBc in the loop at tt.
 
-Small inverters on the ring rail in front of the samplers removed the step (0.08%) but put the sampling instant about 140 ps behind the ring's crossing, a delay that follows the ring's slow edges and not the logic, and no placement of ``sclk`` held the injection skew within 15 ps at both ss_hot and tt. They were taken back. The ``clk_q_ps`` figure above (408 ps) stays well inside the 1.2 ns window.
+Small inverters on the ring rail in front of the samplers removed the step (0.08%) but put the sampling instant about 140 ps behind the ring's crossing, a delay that follows the ring's slow edges and not the logic, and no placement of ``sclk`` held the injection skew within 15 ps at both ss_hot and tt. They were taken back. Two hold nodes a ring node, used in turn, removed the step too but were not adopted (see the failure note on the switched-hold detector). The ``clk_q_ps`` figure above (408 ps) stays well inside the 1.2 ns window.
