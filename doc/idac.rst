@@ -67,11 +67,14 @@ Corners
 
 The bench now loads ``iosc`` with the ring's own bias diode (w=14u l=2u, four in parallel), which sits about 0.27 V lower at full scale than the earlier stand-in, and voids any run in which a code needs ngspice's transient operating point, because that fallback stops after a fixed time and can leave a code unsettled. The row dac_corners judges the worst step at every process corner at -40, 27 and 125 C. On the schematic (``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125``) the worst step is 0.0976 to 0.0994% at tt, 0.0975 to 0.0977% at ss_hot and 0.0977 to 0.1101% at ff_cold, and the full scale is 681.7 to 682.3 uA at every point (the bench sinks an ideal 10 uA from ibias), against the limit of 0.2%, two LSB at code 1000. The cascode bias resistor still warns past its model's voltage range while Newton searches at ss and -40 C.
 
+Planted fault
+-------------
+
+``tests/faults/dac_binary_lines_swapped.patch`` is a deliberate test bug, applied by the sign-off to a copy of the project and never to the product. It crosses the gate lines of the two largest binary switches: bin4 drives the 32-unit cell and bin5 the 16-unit cell. A code whose binary part is 16 to 31 then gives 16 units too many, and one of 32 to 47 gives 16 too few; codes with both bits or neither are right, so every thermometer carry from 1023 to 4032 still steps by one unit. The bench's step from 2399 to 2400 (binary 31 to 32) falls by 31 units instead of rising by one. In the run ``signoff run signoff/ring_multiplier.toml --only faults`` (schematic), the copy read a worst step of 1.293 to 1.301% at every process corner at -40, 27 and 125 C against the row's 0.2%, and the faults check counts it as caught because the clean project passes the same row. A single ``signoff sim`` of the copy at tt took about 1.6 minutes for the three temperatures.
+
 Limitations
 -----------
 
-Only the tt corner has been simulated. Mismatch, temperature and the other process corners have not been run, and neither has a transient.
+The bench runs no mismatch samples, so every worst step above is that of exactly matched cells.
 
 A cell that is off lets its source and cascode nodes rise to vdd. When the cell is turned on, the charge on those nodes flows into iosc as a short current glitch. The glitch has not been simulated in the ring.
-
-The bench diode sits higher than the 0.5 to 0.6 V given for the ring's diode (0.80 V at full scale). The DAC still covers it at tt, but the margin at vdd = 1.14 V and full scale is only about 40 mV, and a ring diode that sits higher at a slow corner will cut into it.

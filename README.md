@@ -74,6 +74,8 @@ At tt the transistor loop starts 2 LSB above its free-running target, moves the 
 
 Redesigns of the timing detector, the ring and its output buffer, the regulator, the DAC's cascode bias and the DAC's reference current each met their own bench but did not hold the loop in lock together. They are kept on the branch `detector-wip`, and their figures are given in the failure notes on the set-aside designs and in `signoff/pending`.
 
+One of the specification's circuit faults is built. `tests/faults/dac_binary_lines_swapped.patch`, a deliberate test bug applied to a copy, crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up. The sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C. In `signoff run signoff/ring_multiplier.toml --only faults` (schematic) the copy read a worst step of 1.293 to 1.301% at all nine points against 0.2%, without a crash. The circuit fault that moves a row of the model, the logic fault and the layout fault are not built yet.
+
 Block figures at tt that no row judges:
 
 | block | figures at tt (schematic) |
