@@ -130,5 +130,5 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - R16
      - At ss and -40 C some DAC codes read about 200 units high, a worst step of 13.1% against 2%, and the cascode bias resistor runs past its model's voltage range.
      - serious
-     - Open in the design, met in the bench. The idac bench now loads the DAC with the ring's own bias diode, which sits about 0.27 V below the earlier stand-in at full scale, and fails a run that needs the transient fallback. On it the committed DAC meets dac_corners at every process corner at -40, 27 and 125 C (worst step 0.098 to 0.110%), and the full scale at ss, 125 C is 682 uA with the bench's ideal bias. The cascode bias resistor still warns past its model's voltage range at ss, -40 C. A bias from a copy of the unit current, with no resistor, is kept on the branch detector-wip.
+     - Fixed. The idac bench now loads the DAC with the ring's own bias diode, which sits about 0.27 V below the earlier stand-in at full scale, and fails a run that needs the transient fallback. The cascode bias now comes from a copy of the unit current (eight source units into an NMOS mirror that sinks 1.33 uA from the weak PMOS diode), with no resistor, so it has one operating point that follows the unit current at every corner. On it the DAC meets dac_corners at every process corner at -40, 27 and 125 C (worst step 0.098 to 0.110%, full scale 681.6 to 682.1 uA with the bench's ideal 10 uA), and the transistor loop at tt held 42 cycles in lock, as with the resistor bias.
      - idac bench at each process corner at -40, 27 and 125 C (row dac_corners); tuning bench (row dac_step).

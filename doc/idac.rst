@@ -12,7 +12,9 @@ Every therm and bin line is active low. A cell conducts into iosc while its line
 
 The input branch is a diode of 60 units with its own cascode of 60 cascode units. The bandgap sinks 10 uA from ``ibias``, so the unit current is 10 uA / 60 = 0.1667 uA. The input cascode carries the same current density as the cell cascodes, so the diode and the cell sources see the same source-drain voltage and the ratio holds without a channel-length error.
 
-The cascode bias ``pcas`` comes from a weak PMOS diode from vdd loaded by an rhigh resistor to vss. The drop across the weak diode is one cascode gate-source voltage plus the headroom left to the sources, and it follows vdd, so the sources keep their headroom over the supply range.
+The cascode bias ``pcas`` comes from a weak PMOS diode from vdd. Its current is a copy of the unit current: eight source units on ``ibias`` feed an NMOS diode, and an equal NMOS device sinks 1.33 uA from ``pcas``. The drop across the weak diode is one cascode gate-source voltage plus the headroom left to the sources. Because the bias current follows the unit current and the drop follows vdd, the sources keep their headroom over process, temperature and supply. The bias has no resistor.
+
+The bias has no stable state without current. If ``pcas`` were at vdd, the input cascode would be off, the bandgap would pull ``ibias`` down, the copy would turn on and the NMOS sink would pull ``pcas`` down again.
 
 Ports
 -----
@@ -22,7 +24,7 @@ Port                    Direction  Description
 ======================  =========  ===========================================================
 vdd                     supply     1.2 V (1.14 to 1.26 V)
 vss                     supply     0 V
-ibias                   input      PMOS diode from vdd, the bandgap sinks 10 uA (about 0.70 V)
+ibias                   input      PMOS diode from vdd, the bandgap sinks 10 uA (0.58 to 0.87 V)
 therm0 to therm62       input      thermometer cells of 64 units, active low
 bin0 to bin5            input      binary cells of 1 to 32 units, active low
 iosc                    output     DAC current, sourced into the ring's NMOS diode
@@ -33,48 +35,67 @@ Sizing
 
 The unit current and the code give the output directly. Code 2400 gives 2400 x 0.1667 uA = 400 uA (400 MHz in the ring) and code 4095 gives 682.5 uA. One LSB at code 2400 is 1/2400 = 0.042% of the current, and the largest one-code step above code 1000 falls at code 1024, where it is 1/1024 = 0.098%.
 
-The headroom budget is set by the ring's diode. The bench diode (w=8u l=0.5u) sits at 0.68 V at 400 uA and 0.80 V at full scale, which leaves 0.34 V at vdd = 1.14 V for a source, a cascode and a switch. It is split as follows:
+The headroom budget is set by the ring's diode (w=14u l=2u m=4), which sits at 0.48 V at 400 uA and 0.57 V at full scale at tt, and at 0.50 to 0.66 V at full scale over the process corners from -40 to 125 C. That leaves at least 0.48 V at vdd = 1.14 V for a source, a cascode and a switch. It is split as follows:
 
 * The source unit is w=0.5u l=4u. At 0.1667 uA it runs in moderate inversion with a source-gate voltage of about 0.49 V, and it leaves the triode region near 0.2 V of source-drain voltage. The long channel gives 2 um² of gate per unit for matching and flicker noise.
 * The cascode unit is w=1u l=1u, in weak inversion at the unit current. It needs about 0.1 V (four thermal voltages) to stay saturated.
-* The thermometer switch is w=2u l=0.13u and drops about 25 mV at 10.7 uA with its gate at 0 V. The 32-unit binary switch is w=1u, and the smaller binary switches are w=0.5u to keep the off leakage low.
+* The thermometer switch is w=2u l=0.13u. With its gate at 0 V and its body at vdd it drops 0.05 V (125 C) to 0.14 V (-40 C) at 10.7 uA into the ring's diode. The 32-unit binary switch is w=1u and drops the same at 5.3 uA, and the smaller binary switches are w=0.5u to keep the off leakage low.
 
-The weak diode (w=0.75u l=2u) carries about 1.7 uA through 324 kOhm of rhigh (w=0.5u l=100u). It sits at about 0.65 V below vdd, which places ``pcas`` at 0.55 V and leaves 0.23 V across the sources. The three drops add up to about 0.40 V at full scale, but the sources and cascodes hold their current a little below that, and the full-scale current falls by 0.1% once iosc comes within about 0.30 V of vdd.
+The weak diode (w=0.75u l=2u) carries 1.33 uA and sits 0.55 V (ff) to 0.67 V (ss) below vdd. This leaves 0.18 V (-40 C) to 0.25 V (125 C) across the sources and the input diode at full scale, and 0.17 to 0.46 V across the cascodes. The copy and its NMOS diode (w=1u l=4u) keep at least 0.69 V across the copy at vdd = 1.14 V. The input diode and the cell sources see the same source-drain voltage through their cascodes, so the ratio holds even where that voltage is small. An ideal ``pcas`` swept at full scale moves the current by less than 0.1% between 0.2 V and 0.53 V at ss, -40 C and 1.14 V, and the bias sits at 0.47 V there.
 
 The ``ibias`` pin sits at vdd minus one source-gate voltage (0.70 V at tt), which gives the bandgap's NMOS mirror ample compliance.
 
-The cell has 210 PMOS devices and one resistor: 189 in the thermometer cells, 18 in the binary cells and 3 in the bias.
+The cell has 211 PMOS and 2 NMOS devices: 189 in the thermometer cells, 18 in the binary cells and 6 in the input branch and the bias.
 
 Results
 -------
 
-The figures below are from the ``idac`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml idac --corner tt``. The bench sinks 10 uA from ``ibias`` with an ideal source, loads iosc with a kit NMOS diode (w=8u l=0.5u ng=4), ties every code line through 1 kOhm to vdd or vss, and finds each code by a DC operating point. It covers codes 0, 1, 63, 64, 2399, 2400, 2431, 2432 and 4095, and both sides of every major carry from 1024 to 4032. It takes about 13 s.
+The figures below are from the ``idac`` bench on the schematic, run with ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` for each of tt, ss_hot and ff_cold (92, 93 and 113 s for three points). Each corner keeps its own supply (1.2, 1.14 and 1.26 V) and passives. The bench sinks 10 uA from ``ibias`` with an ideal source, loads iosc with a kit NMOS diode of the ring's size (w=14u l=2u m=4), ties every code line through 1 kOhm to vdd or vss, and finds each code by a DC operating point started from scratch. It covers codes 0, 1, 63, 64, 2399, 2400, 2431, 2432 and 4095, and both sides of every thermometer carry from 1023/1024 to 4031/4032. A point takes about 30 s on one core.
 
-=========================  ===========  ===========  =============================================
-Figure                     Value        Hand value   Definition
-=========================  ===========  ===========  =============================================
-``idac.iosc_ua``           399.57 uA    400.0 uA     iosc at code 2400
-``idac.fullscale_ua``      681.87 uA    682.5 uA     iosc at code 4095
-``idac.lsb_pct``           0.0417 %     0.0417 %     mean step from 2399 to 2432 over iosc at 2400
-``idac.worst_step_pct``    0.0977 %     0.098 %      largest one-code step over 1000 to 4095
-``idac.supply_pct``        0.013 %                   iosc change at code 2400 from 1.14 to 1.26 V
-=========================  ===========  ===========  =============================================
+=========================  =============================================================
+Figure                     Definition
+=========================  =============================================================
+``idac.iosc_ua``           iosc at code 2400
+``idac.fullscale_ua``      iosc at code 4095
+``idac.lsb_pct``           mean step from 2399 to 2432 over iosc at 2400
+``idac.worst_step_pct``    largest one-code step over the carries and at 2400 and 2432
+``idac.supply_pct``        iosc change at code 2400 from 1.14 to 1.26 V
+=========================  =============================================================
 
-At code 0 the off switches leak 5 nA (0.03 LSB). The iosc node is at 0.681 V at code 2400 and 0.804 V at code 4095. A separate DC sweep of the supply at full scale, outside the bench, gives a drop of 0.11% at vdd = 1.10 V and 0.03% at 1.14 V, with 0.23 V across the sources, 0.14 V across the cascodes and 24 mV across the switches at 1.2 V. The largest step is the plain LSB at code 1024, because the cells match exactly without mismatch.
+=======  ======  =======  ==============  =================  ============  ============  ============
+Process  Supply  Temp     ``iosc_ua``     ``fullscale_ua``   ``lsb_pct``   worst step    supply
+=======  ======  =======  ==============  =================  ============  ============  ============
+tt       1.20 V  -40 C    399.69          682.12             0.04168       0.0976 %      0.013 %
+tt       1.20 V  27 C     399.60          682.02             0.04168       0.0977 %      0.010 %
+tt       1.20 V  125 C    399.68          682.00             0.04168       0.0994 %      0.017 %
+ss       1.14 V  -40 C    399.73          682.11             0.04167       0.0976 %      0.017 %
+ss       1.14 V  27 C     399.73          682.13             0.04167       0.0976 %      0.014 %
+ss       1.14 V  125 C    399.77          682.09             0.04167       0.0977 %      0.018 %
+ff       1.26 V  -40 C    399.59          682.04             0.04169       0.0977 %      0.010 %
+ff       1.26 V  27 C     399.32          681.70             0.04170       0.0981 %      0.008 %
+ff       1.26 V  125 C    399.67          681.56             0.04173       0.1101 %      0.025 %
+=======  ======  =======  ==============  =================  ============  ============  ============
 
-Corners
--------
+Every code at all nine points converged by Newton with gmin stepping. The bench sets ngspice's transient operating point to a length of 1 fs, so a code that Newton, gmin stepping and source stepping cannot solve ends the run with an error in place of an unsettled figure. With the earlier resistor bias and the earlier stand-in load at ss, -40 C and 1.14 V, the bench now fails this way. The row ``dac_corners`` holds the worst step to at most 0.2%, which is two LSB at code 1000, the lowest code in the 240 to 470 MHz band. The nominal step at code 1024 is 0.098%, so the row fails on any code that lands more than about one LSB away from its neighbours.
 
-The bench now loads ``iosc`` with the ring's own bias diode (w=14u l=2u, four in parallel), which sits about 0.27 V lower at full scale than the earlier stand-in, and voids any run in which a code needs ngspice's transient operating point, because that fallback stops after a fixed time and can leave a code unsettled. The row dac_corners judges the worst step at every process corner at -40, 27 and 125 C. On the schematic (``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125``) the worst step is 0.0976 to 0.0994% at tt, 0.0975 to 0.0977% at ss_hot and 0.0977 to 0.1101% at ff_cold, and the full scale is 681.7 to 682.3 uA at every point (the bench sinks an ideal 10 uA from ibias), against the limit of 0.2%, two LSB at code 1000. The cascode bias resistor still warns past its model's voltage range while Newton searches at ss and -40 C.
+The worst step is not taken over every code. The listed codes are the thermometer carries, where the most cells change, and two binary steps. A DC sweep of the code over every value from 1000 to 4095 was tried at tt. It took about 6 minutes for one point, because 560 of the 3096 codes needed gmin stepping from the previous code, and over the full range it differed from the fresh operating points by up to 0.033%, which is at the level of the solver tolerance. It was left out of the bench.
+
+Off switches leak into iosc when hot. Code 0 leaves 5 nA at tt and 27 C, 0.32 uA at tt and 125 C, and 1.66 uA (10 LSB) at ff and 125 C. Each cell that turns on removes its own leakage, so the worst step at ff and 125 C is 0.110% against 0.098% nominal. The iosc node sits at 0.48 V at code 2400 and 0.57 V at code 4095 at tt.
+
+One LSB is 1/code of the current. At code 2400 it is 0.042%, at code 1800 it is 0.056%, and at code 1490 (the loop's 400 MHz target code at tt, 1489.6 in the loop bench's free runs) it is 0.067%. Where the ring reaches 400 MHz below code 1800, the LSB is above the 0.056% budget of the Blocks table. The resolution has not been changed.
+
+The nine points above come from ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` at tt, ss_hot and ff_cold with this bias in the ring multiplier of this release. With it, the transistor loop at tt (``signoff sim -j 1 signoff/ring_multiplier.toml loop --corner tt``, schematic) held 42 cycles in lock, settled 0.05 LSB above its target and read -31.74 dBc of reference spur, the same as with the earlier resistor bias.
 
 Planted fault
 -------------
 
-``tests/faults/dac_binary_lines_swapped.patch`` is a deliberate test bug, applied by the sign-off to a copy of the project and never to the product. It crosses the gate lines of the two largest binary switches: bin4 drives the 32-unit cell and bin5 the 16-unit cell. A code whose binary part is 16 to 31 then gives 16 units too many, and one of 32 to 47 gives 16 too few; codes with both bits or neither are right, so every thermometer carry from 1023 to 4032 still steps by one unit. The bench's step from 2399 to 2400 (binary 31 to 32) falls by 31 units instead of rising by one. In the run ``signoff run signoff/ring_multiplier.toml --only faults`` (schematic), the copy read a worst step of 1.293 to 1.301% at every process corner at -40, 27 and 125 C against the row's 0.2%, and the faults check counts it as caught because the clean project passes the same row. A single ``signoff sim`` of the copy at tt took about 1.6 minutes for the three temperatures.
+``tests/faults/dac_binary_lines_swapped.patch`` is a deliberate test bug, applied by the sign-off to a copy of the project and never to the product. It crosses the gate lines of the two largest binary switches: bin4 drives the 32-unit cell and bin5 the 16-unit cell. A code whose binary part is 16 to 31 then gives 16 units too many, and one of 32 to 47 gives 16 too few; codes with both bits or neither are right, so every thermometer carry from 1023 to 4032 still steps by one unit. The bench's step from 2399 to 2400 (binary 31 to 32) falls by 31 units instead of rising by one. On the earlier resistor bias, the run ``signoff run signoff/ring_multiplier.toml --only faults`` (schematic) read a worst step of 1.293 to 1.301% on the copy at every process corner at -40, 27 and 125 C, against the row's 0.2%; the faults check counts it as caught because the clean project passes the same row.
 
 Limitations
 -----------
 
-The bench runs no mismatch samples, so every worst step above is that of exactly matched cells.
+Mismatch has not been run, so the worst step and the transfer hold for matched cells only.
 
-A cell that is off lets its source and cascode nodes rise to vdd. When the cell is turned on, the charge on those nodes flows into iosc as a short current glitch. The glitch has not been simulated in the ring.
+A cell that is off lets its source and cascode nodes rise to vdd. When the cell is turned on, the charge on those nodes flows into iosc as a short current glitch. The glitch has not been simulated in the ring. The same nodes make the operating point harder to find, and every code needs gmin stepping.
+
+The bench load is a kit device of the ring's diode size, not the ring itself. If the ring's diode changes, the bench must follow it. With the earlier stand-in diode (w=8u l=0.5u ng=4), which sits at 0.92 V at full scale at ss and 125 C, the full scale falls to about 663 uA even with an ideal cascode bias, because the sources and cascodes run out of headroom within about 0.22 V of vdd.
