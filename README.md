@@ -72,7 +72,7 @@ The regulator and DAC rows are judged at every process corner at -40, 27 and 125
 
 At tt the transistor loop starts 2 LSB above its free-running target, moves the code towards it, holds exactly 8 ring cycles in every reference cycle and settles 0.05 LSB below the target, with both decision signs in the last 42 cycles (`doc/lock_tt.png`). At ff_cold it holds lock 1.4 LSB above its target. At ss_hot the skew of +7.6 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, because the lock crossing moves by only about 3.4 ps a code. The loop deck holds 629 transistors, and the loop bench took 19.3, 14.3 and 20.7 minutes at tt, ss_hot and ff_cold, side by side with the other benches. The random jitter, model, logic and flow rows have no bench yet.
 
-Redesigns of the timing detector, the ring and its output buffer, the regulator, the DAC's cascode bias and the DAC's reference current each met their own bench but did not hold the loop in lock together. They are kept on the branch `detector-wip`, and their figures are given in the failure notes on the set-aside designs and in `signoff/pending`.
+Redesigns of the timing detector, the ring and its output buffer, the regulator and the DAC's reference current each met their own bench but are not in this release; they are kept on the branch `detector-wip`, and their figures are given in the failure notes on the set-aside designs and in `signoff/pending`. The loop at tt held no cycle with the redesigned regulator alone in place, whose rail is still settling when the bench's free runs measure the ring, and held lock with the DAC's new cascode bias (adopted) or the new reference current alone; the new reference current fails the tempco bench at ff_cold on the committed regulator (failure note on the set-aside regulator and DAC).
 
 One of the specification's circuit faults is built. `tests/faults/dac_binary_lines_swapped.patch`, a deliberate test bug applied to a copy, crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up. The sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C. In `signoff run signoff/ring_multiplier.toml --only faults` (schematic) the copy read a worst step of 1.293 to 1.301% at all nine points against 0.2%, without a crash. The circuit fault that moves a row of the model, the logic fault and the layout fault are not built yet.
 
