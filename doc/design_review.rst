@@ -120,7 +120,7 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
    * - R14
      - At ss, -40 C and 1.14 V the regulator's amplifier tails keep about 0.11 V, and the rail it asks for is 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.
      - serious
-     - Open. A redesign (two low input pairs at about 0.3 V through replica halves, a PMOS output mirror, a 100 um pass device) kept its tails at 0.29 V and the rail at 0.990 V there, but the transistor loop on it, with the threshold-referenced DAC current, held no cycle in lock at tt, so both were set aside (failure note on the set-aside regulator). The regulator bench now judges every process corner at -40, 27 and 125 C: the committed regulator reads 1.111 V at ss, -40 C.
+     - Open. A redesign (two low input pairs at about 0.3 V through replica halves, a PMOS output mirror, a 100 um pass device) kept its tails at 0.29 V and the rail at 0.990 V there, but the transistor loop on it held no cycle in lock at tt, with or without the threshold-referenced DAC current: after the start point its rail swings from 0.926 to 0.886 V and settles only after about 150 ns, after the bench's free runs have measured the ring. It was set aside (failure note on the set-aside regulator). The regulator bench now judges every process corner at -40, 27 and 125 C: the committed regulator reads 1.111 V at ss, -40 C.
      - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_rail, regulator_line, regulator_load, regulator_ready); tempco bench at the ss corner.
    * - R15
      - When hot or fast the regulator's output cannot rise above its tail node and the pass device still conducts, so vreg follows the supply and the load (line 53 to 198 mV).
