@@ -83,33 +83,34 @@ Run time
 --------
 
 One corner must finish within 30 minutes on one thread, with at most 5 of
-them in the characterisation. The deck holds 619 kit transistors, and the PSP
+them in the characterisation. The deck holds 632 kit transistors, and the PSP
 models cost about 35 us of CPU a device and time point. The bench prints each
 run's time points and seconds, the loop run's device count, time points and
 minutes, and the whole bench's minutes.
 
-The figures below come from ``signoff sim`` of the committed netlists, one
-thread a corner, with the three corners and other simulations running on the
-same machine.
+The figures below come from the loop bench in one run of ``make test`` (the
+whole sign-off) on a clean clone of this release's netlists, one thread a
+corner, with the three corners and the other benches running side by side on
+eight cores.
 
 =================== ============= ============= =============
                     tt            ss_hot        ff_cold
 =================== ============= ============= =============
-start point         source, 34 s  gmin, 8 s     gmin, 8 s
-characterisation    230 s         187 s         261 s
-loop time points    30013         25781         32554
-loop run            14.1 min      10.0 min      16.2 min
-whole bench         18.0 min      13.2 min      20.6 min
+start point         gmin, 11 s    gmin, 9 s     gmin, 8 s
+characterisation    348 s         260 s         378 s
+loop time points    30003         25781         32569
+loop run            15.6 min      10.4 min      17.5 min
+whole bench         21.4 min      14.7 min      23.8 min
 lock_cycles         42            0             47
-code_offset_lsb     -0.05         -2.05         1.39
-spur_dbc            -31.91        -34.16        -29.49
-power_mw            1.328         1.148         1.529
+code_offset_lsb     0.05          -2.08         1.28
+spur_dbc            -31.74        -34.25        -29.42
+power_mw            1.330         1.149         1.530
 =================== ============= ============= =============
 
-The first injected cycle prints an error of 19 to 47 ps rather than 200 ps,
+The first injected cycle prints an error of 22 to 47 ps rather than 200 ps,
 because it is sampled after that cycle's own injection, which removes most of
 the error at once. At ss_hot the code settles 2.1 LSB below the target, the
-offset that the injection bench's +7.6 ps of skew predicts, so no cycle is
+offset that the injection bench's +7.4 ps of skew predicts, so no cycle is
 counted there.
 
 Figures
@@ -148,6 +149,6 @@ Lock transient
 --------------
 
 ``doc/lock_tt.png`` shows the code, the sampled phase error and the early decision in each
-reference cycle of the loop bench at tt in the sign-off run, from the tenth cycle on. It is drawn
+reference cycle of the loop bench at tt in the sign-off run, from the first injected cycle on. It is drawn
 by ``doc/plots/lock.py`` (``make plots``) from ``doc/plots/lock_tt.csv``, which the same script
 writes from a loop bench log with ``--record``. Both files are generated and are not edited by hand.

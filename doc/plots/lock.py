@@ -10,7 +10,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RECORD = HERE / "lock_tt.csv"
-LINE = re.compile(r"cycle (\d+): ring cycles (\d+), phase error\s+(-?[\d.]+) ps, code (\d+), early (\d), crossing (\d)")
+LINE = re.compile(r"cycle\s+(\d+): ring cycles (\d+), phase error\s+(-?[\d.]+) ps, code (\d+), early (\d), crossing (\d)")
 
 
 def record(log):

@@ -39,22 +39,22 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-All figures below come from one run of the test command (`.ci/run`, which calls `make test` and so `signoff run signoff/ring_multiplier.toml`) on a clean clone of this release: ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet). The loop figures come from the bench `loop` (`benches/loop.py`) and the sampling instant from `injection` (`benches/injection.py`), both on the ring multiplier's own netlist. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+All figures below come from one run of the test command (`make test`, which `.ci/run` calls, and so `signoff run signoff/ring_multiplier.toml`) on a clean clone of this release's netlists: ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet). The loop figures come from the bench `loop` (`benches/loop.py`) and the sampling instant from `injection` (`benches/injection.py`), both on the ring multiplier's own netlist. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | lock_typical | loop.lock_cycles | at least 20 | 42 | | |
 | lock_corners | loop.lock_cycles | at least 20 | 42 | 0 | 47 |
-| code_offset | loop.code_offset_lsb | -1 to 1 LSB | -0.05 | -2.05 | 1.39 |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -31.91 | -34.16 | -29.49 |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.05 | -2.08 | 1.28 |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -31.74 | -34.25 | -29.42 |
 | power | loop.power_mw | at most 10 mW | 1.33 | | |
-| injection_skew | injection.skew_ps | at most 15 ps | 2.31 | 7.62 | 11.39 |
-| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.20 | 1.16 | 0.91 |
-| range_low | tuning.fmin_mhz | at most 240 MHz | 86.2 | 33.5 | 108.8 |
-| range_high | tuning.fmax_mhz | at least 470 MHz | 653.5 | 569.3 | 721.5 |
+| injection_skew | injection.skew_ps | at most 15 ps | 1.70 | 7.41 | 11.23 |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.18 | 1.15 | 0.90 |
+| range_low | tuning.fmin_mhz | at most 240 MHz | 85.8 | 33.5 | 108.9 |
+| range_high | tuning.fmax_mhz | at least 470 MHz | 653.4 | 569.3 | 721.6 |
 | dac_step | tuning.step_pct | at most 2% | 0.167 | 0.165 | 0.168 |
-| temperature_drift | tempco.drift_pct | at most 4% | 34.56 | 21.53 | 23.03 |
-| supply_drift | supply.drift_pct | at most 1% | 0.51 | 2.76 | 2.72 |
+| temperature_drift | tempco.drift_pct | at most 4% | 34.56 | 21.52 | 22.88 |
+| supply_drift | supply.drift_pct | at most 1% | 0.51 | 2.77 | 2.71 |
 | divider_speed | divider.speed_margin_pct | at least 20% | 54.7 | 23.8 | 93.4 |
 | divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 |
 | ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 |
@@ -70,7 +70,7 @@ The regulator and DAC rows are judged at every process corner at -40, 27 and 125
 | regulator_ready | regulator.ready_us | at most 3 us | 0.87 / 0.82 / 0.72 | 1.01 / 0.97 / 0.89 | 0.72 / 0.67 / 0.59 |
 | dac_corners | idac.worst_step_pct | at most 0.2% | 0.098 / 0.098 / 0.099 | 0.098 / 0.098 / 0.098 | 0.098 / 0.098 / 0.110 |
 
-At tt the transistor loop starts 2 LSB above its free-running target, moves the code towards it, holds exactly 8 ring cycles in every reference cycle and settles 0.05 LSB below the target, with both decision signs in the last 42 cycles (`doc/lock_tt.png`). At ff_cold it holds lock 1.4 LSB above its target. At ss_hot the skew of +7.6 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, because the lock crossing moves by only about 3.4 ps a code. The loop deck holds 629 transistors, and the loop bench took 19.3, 14.3 and 20.7 minutes at tt, ss_hot and ff_cold, side by side with the other benches. The random jitter, model, logic and flow rows have no bench yet.
+At tt the transistor loop starts 2 LSB above its free-running target, moves the code towards it, holds exactly 8 ring cycles in every reference cycle and settles 0.05 LSB above the target, with both decision signs in the last 42 cycles (`doc/lock_tt.png`). At ff_cold it holds lock 1.3 LSB above its target. At ss_hot the skew of +7.4 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, because the lock crossing moves by only about 3.4 ps a code. The loop deck holds 632 transistors, and the loop bench took 21.4, 14.7 and 23.8 minutes at tt, ss_hot and ff_cold, side by side with the other benches. The random jitter, model, logic and flow rows have no bench yet.
 
 Redesigns of the timing detector, the ring and its output buffer, the regulator and the DAC's reference current each met their own bench but are not in this release; they are kept on the branch `detector-wip`, and their figures are given in the failure notes on the set-aside designs and in `signoff/pending`. The loop at tt held no cycle with the redesigned regulator alone in place, whose rail is still settling when the bench's free runs measure the ring, and held lock with the DAC's new cascode bias (adopted) or the new reference current alone; the new reference current fails the tempco bench at ff_cold on the committed regulator (failure note on the set-aside regulator and DAC).
 
@@ -81,7 +81,7 @@ Block figures at tt that no row judges:
 | block | figures at tt (schematic) |
 |---|---|
 | bandgap | ready 0.89 us, ibias_dac 10.0 uA, intat 4.03 uA at trim 1000, supply 52.7 uA |
-| idac | 399.6 uA at code 2400, 682.0 uA at code 4095, LSB 0.042%, supply 0.006% (idac bench, sign-off run) |
+| idac | 399.6 uA at code 2400, 682.0 uA at code 4095, LSB 0.042%, supply 0.010% (idac bench, sign-off run) |
 | ring | 400.8 MHz at 0.40 mA with a 0.90 V rail, 182 MHz at 0.167 mA, 484 MHz at 0.65 mA (earlier stand-in bench) |
 | injpulse | pulse 100 ps, its centre 217.5 ps after ref, sclk falls 155 ps after ref and stays low 1.23 ns |
 | sampler | offset -0.14 mV, aperture 53 ps on a ramp (65 ps on the ring, loop bench) |
@@ -104,4 +104,4 @@ The tests and the whole sign-off, which install the same packages first:
 make test
 ```
 
-`.ci/run` installs the Debian packages as well and then calls `make test`. It took 39 minutes on eight cores in a clean clone of this release, most of it in the loop, injection and tuning benches and the 30 mismatch samples of the ring bench.
+`.ci/run` installs the Debian packages as well and then calls `make test`. `make test` took 44 minutes on eight cores in a clean clone of this release's netlists, most of it in the loop, injection and tuning benches and the 30 mismatch samples of the ring bench.
