@@ -57,30 +57,30 @@ stops the bench within minutes with the run's name. Each step takes about 5 s.
 Results
 -------
 
-The figures below come from the schematic netlists, each from one run of
-``signoff sim signoff/ring_multiplier.toml BENCH --corner CORNER`` on the
-design as committed with these benches. The specification allows a drift of
+The figures below come from the schematic netlists, from the tempco and
+supply benches in one run of ``make test`` (the whole sign-off) on a clean
+clone of this release's netlists. The specification allows a drift of
 4% over temperature and 1% over supply.
 
 ===========  ==========  ==========  ==========  ========================================
 Figure       tt          ss_hot      ff_cold     Run
 ===========  ==========  ==========  ==========  ========================================
 code         1486        1888        1125        tempco, search at 27 C
-f at -40 C   320.68 MHz  313.33 MHz  310.10 MHz  tempco
-f at 27 C    399.04 MHz  399.29 MHz  401.27 MHz  tempco
-f at 125 C   536.95 MHz  455.51 MHz  493.66 MHz  tempco
+f at -40 C   320.72 MHz  313.41 MHz  310.16 MHz  tempco
+f at 27 C    399.07 MHz  399.33 MHz  401.35 MHz  tempco
+f at 125 C   536.96 MHz  455.52 MHz  493.18 MHz  tempco
 vreg -40 C   0.9714 V    1.1278 V    0.8670 V    tempco
 vreg 27 C    0.9088 V    1.0590 V    0.9191 V    tempco
-vreg 125 C   0.9043 V    0.9345 V    1.1241 V    tempco
-drift        34.56%      21.53%      23.03%      ``tempco.drift_pct``
+vreg 125 C   0.9043 V    0.9345 V    1.1242 V    tempco
+drift        34.56%      21.52%      22.88%      ``tempco.drift_pct``
 code         1486        1473        1391        supply, search at 1.20 V
-f at 1.14 V  401.08 MHz  397.79 MHz  408.76 MHz  supply
-f at 1.20 V  399.04 MHz  400.26 MHz  400.31 MHz  supply
-f at 1.26 V  399.20 MHz  408.86 MHz  397.88 MHz  supply
+f at 1.14 V  401.11 MHz  397.81 MHz  408.79 MHz  supply
+f at 1.20 V  399.07 MHz  400.28 MHz  400.34 MHz  supply
+f at 1.26 V  399.22 MHz  408.88 MHz  397.93 MHz  supply
 vreg 1.14 V  0.9092 V    0.9352 V    0.8420 V    supply
 vreg 1.20 V  0.9088 V    0.9388 V    0.8452 V    supply
 vreg 1.26 V  0.9149 V    0.9542 V    0.8627 V    supply
-spread       0.51%       2.76%       2.72%       ``supply.drift_pct``
+spread       0.51%       2.77%       2.71%       ``supply.drift_pct``
 ===========  ==========  ==========  ==========  ========================================
 
 A bench takes between 4.5 and 9 minutes a corner on one thread.
@@ -100,7 +100,7 @@ regulator's dropout, and at ff and 125 C it sits at 1.124 V against 0.919 V at
 mV at ss_hot and 21 mV at ff_cold over 1.14 to 1.26 V. At ss_hot a copy
 of the 1.26 V deck, with ``vreg`` held at its 1.14 V value (0.9352 V), runs
 at 398.38 MHz against 397.79 MHz at 1.14 V, although the DAC current rises from
-225.2 to 227.3 uA. Nearly all of the 2.76% spread there comes from the rail.
+225.2 to 227.3 uA. Nearly all of the spread there (2.76% in that earlier run, with the DAC's earlier cascode bias) comes from the rail.
 The split has not been run at ff_cold, where the frequency falls as the rail
 rises.
 

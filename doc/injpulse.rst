@@ -71,25 +71,25 @@ The bench runs in four steps:
 
 A further free run at the lower code, with the reference placed so that each sampling instant falls on a rising crossing of stage 0 as in lock, gives ``load_step_pct``: the period of each ring cycle that holds a sampling edge against the mean of the cycles just before and after it, so that a slow drift of the rail cancels. It is the samplers' load on the ring in their two phases (row sampler_load_step, at most 0.12%, from the spur budget), printed with ``period_swap_ps`` and ``period_other_ps``. The bench is run with ``signoff sim signoff/ring_multiplier.toml injection --corner CORNER`` and takes 11 to 14 minutes a corner on one thread.
 
-The figures below come from the injection bench in the sign-off run of this release (``.ci/run`` on a clean clone), on the schematic.
+The figures below come from the injection bench in the sign-off run of this release's netlists (``make test`` on a clean clone), on the schematic.
 
 ======================  ========  ========  =========  ==========================================================
 Figure                  tt        ss_hot    ff_cold    Definition
 ======================  ========  ========  =========  ==========================================================
-``target_code``         1489.8    1485.6    1398.8     code at which the free-running ring runs at 400 MHz
-``aperture_ps``         66.1      101.0     38.6       falling ``sclk`` to the crossing at which the early sampler flips
-``skew_rise_ps``        1.93      7.61      -8.30      sampling instant minus the lock crossing, rising crossing of p0
-``skew_fall_ps``        2.31      7.62      -11.39     the same, falling crossing of p0
-``skew_ps``             2.31      7.62      11.39      larger magnitude of the two (limit 15 ps)
-``settle_rise_ps``      1.30      0.26      5.12       largest change of the skew over the last cycle, either code
-``settle_fall_ps``      1.37      0.26      1.82       the same, falling crossing
+``target_code``         1489.7    1485.5    1398.6     code at which the free-running ring runs at 400 MHz
+``aperture_ps``         64.3      100.8     39.5       falling ``sclk`` to the crossing at which the early sampler flips
+``skew_rise_ps``        1.70      7.39      -7.15      sampling instant minus the lock crossing, rising crossing of p0
+``skew_fall_ps``        0.08      7.41      -11.23     the same, falling crossing of p0
+``skew_ps``             1.70      7.41      11.23      larger magnitude of the two (limit 15 ps)
+``settle_rise_ps``      2.22      0.29      6.03       largest change of the skew over the last cycle, either code
+``settle_fall_ps``      0.78      0.30      6.64       the same, falling crossing
 ``crossing_rise``       0         0         0          decision of the p2/n2 sampler on the rising crossing
 ``crossing_fall``       1         1         1          decision of the p2/n2 sampler on the falling crossing
-``period_swap_ps``      2494.2    2491.7    2500.1     period of the ring cycles that hold a sampling edge
-``period_other_ps``     2524.4    2520.9    2523.1     mean period of the cycles just before and after them
-``load_step_pct``       1.20      1.16      0.91       difference of the two (limit 0.12%)
+``period_swap_ps``      2493.8    2491.8    2500.0     period of the ring cycles that hold a sampling edge
+``period_other_ps``     2523.6    2520.7    2522.8     mean period of the cycles just before and after them
+``load_step_pct``       1.18      1.15      0.90       difference of the two (limit 0.12%)
 ======================  ========  ========  =========  ==========================================================
 
-The bench took 18, 12 and 20 minutes at tt, ss_hot and ff_cold. With the sampling instant on the crossing, as in lock, the cycle that holds the sampling edge is the shorter one. Measured against the mean of all other cycles at a random phase, as before, it was 2.25, 1.57 and 1.90% longer.
+The bench took 20, 14 and 24 minutes at tt, ss_hot and ff_cold, side by side with the other benches. With the sampling instant on the crossing, as in lock, the cycle that holds the sampling edge is the shorter one. Measured against the mean of all other cycles at a random phase, as before, it was 2.25, 1.57 and 1.90% longer.
 
-At ff_cold the lock crossing moves by about 5 ps from cycle to cycle, so the skew there holds less margin than the figure suggests. The sampler's aperture grows by a factor of 2.6 from ff_cold to ss_hot while the skew stays within 12 ps, because the replica and its buffer follow the injection path. The samplers still change the ring's period by about 1% in the cycle that holds the sampling edge, which is the open part of the reference spur.
+At ff_cold the lock crossing moves by about 6 ps from cycle to cycle, so the skew there holds less margin than the figure suggests. The sampler's aperture grows by a factor of 2.6 from ff_cold to ss_hot while the skew stays within 12 ps, because the replica and its buffer follow the injection path. The samplers still change the ring's period by about 1% in the cycle that holds the sampling edge, which is the open part of the reference spur.
