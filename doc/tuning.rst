@@ -41,23 +41,23 @@ The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at l
 Results
 -------
 
-The figures below are schematic results of ``signoff sim signoff/ring_multiplier.toml tuning --corner CORNER`` at the three corners. Every row holds on the schematic at all three.
+The figures below are schematic results of the tuning bench in one run of ``make test`` (the whole sign-off) on a clean clone of this release's netlists, side by side with the other benches. Every row holds on the schematic at all three corners.
 
 ================================  ========  ========  ========
 Figure                            tt        ss_hot    ff_cold
 ================================  ========  ========  ========
-fmin_mhz (at fmin_code)           86.2      33.5      108.8
-fmin_code                         500       221       568
-fmax_mhz = f4095_mhz              653.5     569.3     721.5
-step_pct                          0.168     0.165     0.168
-code of the worst step            959       874       943
-code_400mhz                       1503.6    1489.9    1416.3
+fmin_mhz (at fmin_code)           85.8      33.5      108.9
+fmin_code                         499       221       568
+fmax_mhz = f4095_mhz              653.4     569.3     721.6
+step_pct                          0.167     0.165     0.168
+code of the worst step            960       874       943
+code_400mhz                       1509.8    1489.8    1416.1
 iosc4095_ua                       683.1     623.4     763.6
 vreg in the DC sweep (V)          0.956     1.001     0.979
-codes extrapolated above 0.5 V    1330      1976      397
+codes extrapolated above 0.5 V    1330      1976      398
 largest extrapolation (mV)        66        136       15
-transient runs                    9         9         7
-bench time (s)                    1024      800       979
+codes run in transient            7         9         7
+bench time (s)                    1003      912       1175
 ================================  ========  ========  ========
 
 The worst step lies at the bottom of the band at every corner, where the frequency rises fastest against current and a code adds the largest share of current. Between codes 880 and 960 the frequency goes as current to the power 1.42 at tt, 1.17 at ss_hot and 1.43 at ff_cold, against 0.30, 0.24 and 0.34 from code 2800 to 4095, where the ring is limited by its rail. The DC current rose at every code in every sweep.
@@ -65,7 +65,7 @@ The worst step lies at the bottom of the band at every corner, where the frequen
 Room for the drawn ring
 -----------------------
 
-An extracted ring is expected to run at 0.45 to 0.8 of its schematic frequency. The band from 240 to 470 MHz then needs a schematic f4095 of at least 470 / 0.45 = 1044 MHz, and at least 588 MHz even with the mildest extraction. The schematic reaches 653.5 MHz at tt, 569.3 MHz at ss_hot and 721.5 MHz at ff_cold, so the extracted range would top out at 294 to 523 MHz at tt, 256 to 455 MHz at ss_hot and 325 to 577 MHz at ff_cold. At ss_hot even the mildest extraction leaves the ring short of 470 MHz. The low end has ample room. The top end does not, and the drawn ring will need more DAC current or a lighter ring before range_high can hold on the extracted netlist.
+An extracted ring is expected to run at 0.45 to 0.8 of its schematic frequency. The band from 240 to 470 MHz then needs a schematic f4095 of at least 470 / 0.45 = 1044 MHz, and at least 588 MHz even with the mildest extraction. The schematic reaches 653.4 MHz at tt, 569.3 MHz at ss_hot and 721.6 MHz at ff_cold, so the extracted range would top out at 294 to 523 MHz at tt, 256 to 455 MHz at ss_hot and 325 to 577 MHz at ff_cold. At ss_hot even the mildest extraction leaves the ring short of 470 MHz. The low end has ample room. The top end does not, and the drawn ring will need more DAC current or a lighter ring before range_high can hold on the extracted netlist.
 
 Limitations
 -----------
