@@ -36,7 +36,7 @@ f4095_extracted_low_mhz   MHz    0.45 x f4095, the slowest extracted ring expect
 f4095_extracted_high_mhz  MHz    0.8 x f4095, the fastest extracted ring expected
 ========================  =====  ==============================================================
 
-The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at least 470 MHz) and dac_step (step at most 2%) hold these figures at every corner. The bench also writes ``tuning_curve.csv`` with the current, the frequency estimate and the step bound of every code. ``make plots`` draws ``doc/tuning.png`` from the copies of those files kept in ``doc/plots/`` (``make plots RECORD=1`` refreshes the copies from the last runs under ``build/signoff``).
+The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at least 470 MHz) and dac_step (step at most 2%) hold these figures at every corner. The bench also writes ``tuning_curve.csv`` with the current, the frequency estimate and the step bound of every code. ``make plots`` draws ``doc/tuning.png`` from the copies of those files kept in ``doc/plots/`` (``make plots RECORD=1`` refreshes the copies from the last runs under ``build/signoff``). The copies in this release come from the tuning bench of the sign-off run given under Results.
 
 Results
 -------
