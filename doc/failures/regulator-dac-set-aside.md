@@ -28,7 +28,7 @@ slips a cycle every eight to fifteen reference cycles for the whole microsecond.
 the same loop deck that also saved the rail points to the free runs: after
 the start point (ring stopped) the redesigned regulator's rail rises to 0.926 V at 10 ns, falls to
 0.886 V at 60 ns and settles at 0.897 V only after about 150 ns, while the committed regulator's
-rail peaks at 0.932 V at 5 ns and sits at 0.9087 V from about 30 ns on. The bench's free runs end
+rail peaks at 0.932 V at 5 ns, is within 2 mV of 0.9087 V by 30 ns and sits there from about 40 ns on. The bench's free runs end
 at 45 to 68 ns, so with the redesigned regulator they measure the ring on a rail that is still
 moving by several millivolts, and below a 0.9 V rail the ring moves by about 0.14% a millivolt (233 and 297 MHz at 0.75 and 0.90 V in the review's bare-ring runs at 0.25 mA). The
 likely result is a target and preset off by more than the injection holds; the ring's frequency
