@@ -1,14 +1,14 @@
-rail that holds 400 MHz at a fixed ring current, whole ring core with its loads
+rail that holds 400 MHz at the 27 C tt code's current, whole ring core with its loads
 
 * options
 .option method=trap
-.param iosc_ma=0.25
+.param iosc_ma=0.3556
 
 .include $ROOT/analog/ring_multiplier.spice
 
 * sources
 vvdd vdd 0 {vdd}
-vvreg vreg 0 0.9
+vvreg vreg 0 0.8
 iosc 0 iosc {iosc_ma*1m}
 vlow low 0 0
 
@@ -25,19 +25,30 @@ cload6 clk_out6 0 50f
 cload7 clk_out7 0 50f
 
 * kick
-.ic v(xcore.p0)=0.9 v(xcore.n0)=0 v(xcore.p1)=0.9 v(xcore.n1)=0 v(xcore.p2)=0.9 v(xcore.n2)=0
-+ v(xcore.p3)=0.9 v(xcore.n3)=0
+.ic v(xcore.p0)=0.8 v(xcore.n0)=0 v(xcore.p1)=0.8 v(xcore.n1)=0 v(xcore.p2)=0.8 v(xcore.n2)=0
++ v(xcore.p3)=0.8 v(xcore.n3)=0
 
 .control
 set num_threads=1
 
-* rails from 0.65 to 1.15 V, the 400 MHz rail interpolated on the rising side of f(vreg)
-set rail_v = 0
-set previous_rail = 0
-set previous_mhz = 0
+* secant on the rail for 400 MHz from two first rails, then the sensitivity 10 mV above the result
+let rails = vector(8)
+let mhz = vector(8)
+let rails[0] = 0.78
+let rails[1] = 0.84
 let index = 0
-while index < 11
-  let rail = 0.65 + 0.05*index
+let done = 0
+while index < 8
+  if index >= 2
+    let previous = index - 1
+    let before = index - 2
+    let slope = (mhz[previous] - mhz[before])/(rails[previous] - rails[before])
+    let rails[index] = rails[previous] + (400 - mhz[previous])/slope
+    if done = 1
+      let rails[index] = rails[previous] + 0.01
+    end
+  end
+  let rail = rails[index]
   alter vvreg dc = $&rail
   tran 20p 36n 0 20p uic
   linearize v(xcore.p0) v(xcore.n0)
@@ -51,26 +62,32 @@ while index < 11
   let count = mean(rise)*length(rise)
   let last = vecmax(rise*stamps)
   let first = vecmin(rise*stamps + (1 - rise))
-  let mhz = 0
+  let frequency = 0
   if count > 2
-    let mhz = (count - 1)/(last - first)/1e6
+    let frequency = (count - 1)/(last - first)/1e6
   end
-  echo "rail $&rail V: $&mhz MHz"
-
-  if $rail_v = 0
-    if $previous_mhz <= 400
-      if mhz > 400
-        let found = $previous_rail + (400 - $previous_mhz)*(rail - $previous_rail)/(mhz - $previous_mhz)
-        set rail_v = "$&found"
-      end
-    end
-  end
-  set previous_rail = "$&rail"
-  set previous_mhz = "$&mhz"
+  let mhz[index] = frequency
+  echo "rail $&rail V: $&frequency MHz"
   destroy all
-  let index = index + 1
+
+  if done = 1
+    let found = rails[index - 1]
+    let found_mhz = mhz[index - 1]
+    let sensitivity = (mhz[index] - found_mhz)/found_mhz/10*100
+    echo "rail_v = $&found"
+    echo "rail_mhz = $&found_mhz"
+    echo "pct_per_mv = $&sensitivity"
+    let index = 8
+  else
+    if abs(mhz[index] - 400) < 0.4
+      let done = 1
+    end
+    let index = index + 1
+  end
 end
-echo "rail_v = $rail_v"
+if done = 0
+  echo "rail: no rail within 0.1% of 400 MHz after 8 runs"
+end
 .endc
 
 .end
