@@ -12,7 +12,7 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 
-FIRST_CODE = 1600
+FIRST_CODE = toplevel.FIRST_CODE
 LOCK_CYCLES = 5
 LOAD_CYCLES = 3
 BRACKET_ATTEMPTS = 5

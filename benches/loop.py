@@ -18,13 +18,13 @@ import toplevel  # noqa: E402
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
 RUN = 1e-6
-FIRST_CODE = 1500
+FIRST_CODE = toplevel.FIRST_CODE
 INJECTION_EDGE = 2
 GUESS_EXPONENT = 0.7
 APERTURE_STEPS = 5
 APERTURE_RANGE = (-20e-12, 236e-12)
 RING_NODES = [f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"]
-VREG_RANGE = (0.75, 1.0)
+VREG_RANGE = (0.62, 1.06)
 LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d|load_code\d+)$")
 CODE_NODE = re.compile(r"xdut\.xidac\.")

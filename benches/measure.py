@@ -210,6 +210,20 @@ def mean_frequency(edges, start, stop):
     return (phase[1] - phase[0]) / (stop - start)
 
 
+def rail_drift(time, value, start, stop):
+    """Mean of a rail over the second half of a window less its mean over the first half.
+
+    The ring's supply current ripples at its own frequency, so the halves are
+    averaged rather than sampled, which leaves a rail that still settles.
+    """
+    if stop <= start or time[0] > start or time[-1] < stop:
+        raise MeasureError("the rail samples do not span the window")
+    middle = (start + stop) / 2
+    grid = np.linspace(start, stop, 2001)
+    level = np.interp(grid, time, value)
+    return float(np.mean(level[grid >= middle]) - np.mean(level[grid < middle]))
+
+
 def sampler_phase_periods(edges, strobes, start, stop):
     """Mean ring period of the cycles that hold a sampling edge, and of the cycles
     just before and after each of them.

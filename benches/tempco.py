@@ -12,7 +12,7 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import RAIL_SETTLE, REFERENCE, REFERENCE_START, TARGET_HZ  # noqa: E402
 
-FIRST_CODE = 1500
+FIRST_CODE = toplevel.FIRST_CODE
 SEARCH_TEMP = 27
 TEMPS = (-40, 125)
 CODE_TOLERANCE = 0.005
@@ -134,11 +134,13 @@ def point(corner, name, code):
     guess = f".include {corner.guess}\n" if corner.guess else ""
     section = rail_measure() + ITERATIONS + guess + toplevel.static_code(code)
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + TAIL
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *toplevel.STROBES]
     points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, section)
                                   + toplevel.transient(stop, vectors, name, STEPPING))
-    found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    found = toplevel.edges(corner, data)
     start = found["reference"][found["reference"] > RAIL_SETTLE][0]
+    toplevel.settled(corner, name, data, start, start + 1 / REFERENCE)
     return {"code": code, "frequency": measure.mean_frequency(found["rising"], start, start + 1 / REFERENCE),
             "vreg": rail(corner, name), "points": points}
 

@@ -18,6 +18,8 @@ REFERENCE_START = 2e-9
 MAX_STEP = 40e-12
 SETTLE = 20e-9
 RAIL_SETTLE = 40e-9
+RAIL_DRIFT = 0.2e-3  # about 0.06% of frequency at 0.3% a millivolt
+FIRST_CODE = 1710  # 400 MHz at tt, 27 C on the 0.80 V rail
 FREE_TAIL = 6e-9  # one period of a 170 MHz ring after the measured cycle
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
@@ -241,21 +243,34 @@ def edges(corner, data):
     }
 
 
+def settled(corner, name, data, start, stop):
+    """The rail's drift over a free-running window, which must stay within RAIL_DRIFT.
+
+    A frequency taken while vreg still settles after the ring starts puts the
+    target code off by as many codes as the rail moves in tenths of a millivolt.
+    """
+    drift = measure.rail_drift(data["time"], data["v(xdut.vreg)"], start, stop)
+    if abs(drift) > RAIL_DRIFT:
+        raise BenchError(f"{name}: vreg moves {drift * 1e3:.3f} mV over the free-running window at {corner.name}")
+    return drift
+
+
 def free_running(corner, name, code, extra="", ladder=""):
     """Ring frequency over one whole reference cycle with injection off.
 
     The samplers keep running, so the frequency includes whatever load they
     put on the ring in each of their phases. The window starts after
-    RAIL_SETTLE, because vreg dips by about 15 mV as the ring starts and takes
-    some 30 ns to recover, and 0.4 mV of vreg is worth one code.
+    RAIL_SETTLE, once vreg has recovered from the ring's start.
     """
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + FREE_TAIL
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *STROBES]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *STROBES]
     points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
                          + transient(stop, vectors, name, ladder))
-    found = edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    found = edges(corner, data)
     start = found["reference"][found["reference"] > RAIL_SETTLE][0]
     found["frequency"] = measure.mean_frequency(found["rising"], start, start + 1 / REFERENCE)
+    found["drift"] = settled(corner, name, data, start, start + 1 / REFERENCE)
     found["window"] = (start, start + 1 / REFERENCE)
     found["points"] = points
     return found

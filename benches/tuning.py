@@ -179,12 +179,15 @@ def free_running(corner, name, code):
     after it and so fails on a ring slower than about 330 MHz.
     """
     stop = toplevel.RAIL_SETTLE + toplevel.REFERENCE_START + 1 / toplevel.REFERENCE + TAIL
-    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *toplevel.STROBES]
+    vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *toplevel.STROBES]
     points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, toplevel.static_code(code))
                                   + toplevel.transient(stop, vectors, name))
-    found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+    data = measure.read_wrdata(corner.folder / f"{name}.txt")
+    found = toplevel.edges(corner, data)
     start = found["reference"][found["reference"] > toplevel.RAIL_SETTLE][0]
-    return measure.mean_frequency(found["rising"], start, start + 1 / toplevel.REFERENCE), points
+    stop = start + 1 / toplevel.REFERENCE
+    toplevel.settled(corner, name, data, start, stop)
+    return measure.mean_frequency(found["rising"], start, stop), points
 
 
 class Runs:

@@ -392,3 +392,25 @@ def test_read_sweep_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_sweep(path)
+
+
+# rail drift
+
+@pytest.mark.parametrize("slope", [2e3, -5e3])
+def test_rail_drift_of_a_ramp(slope):
+    time = np.linspace(0, 30e-9, 3001)
+    value = 0.8 + slope * time
+    drift = measure.rail_drift(time, value, 5e-9, 25e-9)
+    assert drift == pytest.approx(slope * 10e-9, rel=1e-3)
+
+
+def test_rail_drift_ignores_ripple():
+    time = np.linspace(0, 30e-9, 30001)
+    value = 0.8 + 5e-3 * np.sin(2 * np.pi * 400e6 * time)
+    assert abs(measure.rail_drift(time, value, 5e-9, 25e-9)) < 2e-6
+
+
+def test_rail_drift_window_outside_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.rail_drift(time, np.full_like(time, 0.8), 5e-9, 25e-9)
