@@ -264,8 +264,16 @@ def free_running(corner, name, code, extra="", ladder=""):
     """
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + FREE_TAIL
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *STROBES]
-    points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
-                         + transient(stop, vectors, name, ladder))
+    text = deck(corner, 0.0, NEVER, extra + static_code(code))
+    try:
+        points = run_ngspice(corner, name, text + transient(stop, vectors, name, ladder))
+    except BenchError as error:
+        # at ff and 125 C Newton from the start point's nodesets can miss a
+        # code's own point, so that run alone goes through the stepping ladder
+        if ladder != NEWTON_ONLY or "no operating point" not in str(error):
+            raise
+        print(f"{name}: Newton alone found no operating point, run again with gmin and source stepping")
+        points = run_ngspice(corner, name, text + transient(stop, vectors, name, START_LADDER))
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     found = edges(corner, data)
     start = found["reference"][found["reference"] > RAIL_SETTLE][0]
