@@ -1,4 +1,5 @@
 PYTHON ?= python3
+SOURCE ?= loop bench, tt, schematic, sign-off run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl deps test unit signoff loop plots clean
@@ -30,11 +31,11 @@ test: unit signoff
 loop: all deps
 	signoff sim signoff/ring_multiplier.toml loop --corner tt
 
-# tuning curves from the recorded runs; RECORD=1 first copies the last runs from build/signoff
+# plots from the recorded runs; RECORD=1 first copies them from the last sign-off run in build/signoff
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
-	$(PYTHON) doc/plots/lock.py
+	$(PYTHON) doc/plots/lock.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/loop/tt/run.log --source "$(SOURCE)")
 
 clean:
 	rm -rf build

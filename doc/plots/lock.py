@@ -13,22 +13,27 @@ RECORD = HERE / "lock_tt.csv"
 LINE = re.compile(r"cycle\s+(\d+): ring cycles (\d+), phase error\s+(-?[\d.]+) ps, code (\d+), early (\d), crossing (\d)")
 
 
-def record(log):
+def record(log, source):
     rows = [match.groups() for match in map(LINE.search, Path(log).read_text().splitlines()) if match]
     if not rows:
         sys.exit(f"no cycle lines in {log}")
     with open(RECORD, "w") as handle:
+        handle.write(f"# {source}\n")
         handle.write("cycle,ring_cycles,phase_error_ps,code,early,crossing\n")
         for row in rows:
             handle.write(",".join(row) + "\n")
 
 
-def plot(source, target):
+def plot(target):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     with open(RECORD) as handle:
+        first = handle.readline()
+        if not first.startswith("# "):
+            sys.exit(f"{RECORD} does not name its run in its first line")
+        source = first[2:].strip()
         rows = list(csv.DictReader(handle))
     cycle = [int(row["cycle"]) for row in rows]
     figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
@@ -47,11 +52,11 @@ def plot(source, target):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", metavar="LOG", help="loop bench log to record first")
-    parser.add_argument("--source", default="loop bench, tt", help="run named on the plot")
+    parser.add_argument("--source", default="loop bench, tt, schematic", help="run named on the plot, with --record")
     arguments = parser.parse_args()
     if arguments.record:
-        record(arguments.record)
-    plot(arguments.source, ROOT / "doc" / "lock_tt.png")
+        record(arguments.record, arguments.source)
+    plot(ROOT / "doc" / "lock_tt.png")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-BUILD = ROOT / "build" / "signoff" / "ring_multiplier.sim.tuning" / "spec" / "tuning"
+BUILD = ROOT / "build" / "signoff" / "ring_multiplier" / "spec" / "tuning"
 EVERY = 8
 
 
@@ -72,7 +72,7 @@ def plot(output):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--record", action="store_true", help="copy the curves of the last runs from build/signoff")
+    parser.add_argument("--record", action="store_true", help="copy the curves of the last sign-off run from build/signoff")
     parser.add_argument("--curve", action="append", default=[], metavar="CORNER=CSV",
                         help="record one corner from another run's tuning_curve.csv")
     parser.add_argument("--output", default=str(ROOT / "doc" / "tuning.png"))
