@@ -1,47 +1,68 @@
 .subckt regulator vdd vss en ibias intat vreg ready
 
-* bias diode and replica sense
+* replica sense
 xpb ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u m=2 $ takes the 10 uA that the bandgap sinks
 xpn vsn ibias vdd vdd sg13_lv_pmos w=2u l=2u m=2 $ 10 uA into the nmos replica
-xrn vsn vsn vss vss sg13_lv_nmos w=2u l=0.13u $ ring main nmos, about 0.49 V
+xrn vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.13u $ ring nmos at a quarter of its width, so its tempco nears the rail's
 xpp vsp ibias vdd vdd sg13_lv_pmos w=2u l=2u m=2 $ 10 uA into the pmos replica
-xrp vss vss vsp vsp sg13_lv_pmos w=3u l=0.13u $ ring main pmos, about 0.49 V
+xrp vss vss vsp vsp sg13_lv_pmos w=0.75u l=0.13u $ ring pmos at a quarter of its width, same reason
 
-* error amplifier, two input pairs
-xt1 tail1 ibias vdd vdd sg13_lv_pmos w=2u l=2u m=12 $ sets the loop bandwidth, about 47 uA with only 0.17 V across it
-xt2 tail2 ibias vdd vdd sg13_lv_pmos w=2u l=2u m=12 $ same as xt1
-xa1 x tap tail1 tail1 sg13_lv_pmos w=16u l=1u $ wide for weak inversion, tap against the nmos replica
-xb1 y vsn tail1 tail1 sg13_lv_pmos w=16u l=1u $ same as xa1
-xa2 x tap tail2 tail2 sg13_lv_pmos w=16u l=1u $ wide for weak inversion, tap against the pmos replica
-xb2 y vsp tail2 tail2 sg13_lv_pmos w=16u l=1u $ same as xa2
-xlx x x vss vss sg13_lv_nmos w=2u l=2u m=2 $ mirror load, x near 0.6 V
-xly y x vss vss sg13_lv_nmos w=2u l=2u m=2 $ same as xlx
+* replica average, scaled down
+xan vsn sense vss rhigh w=0.5u l=260u $ 0.71 mohm, about 0.4 uA from each replica
+xap vsp sense vss rhigh w=0.5u l=260u $ same as xan
+xab sense vss vss rhigh w=0.5u l=112u $ sense at 0.46 of the replica mean, 0.33 v at ss and -40 c
+
+* error amplifier
+xtail tail ibias vdd vdd sg13_lv_pmos w=2u l=2u m=8 $ 40 uA, keeps 0.25 v at ss, -40 c and 1.14 v
+xinf da tap tail tail sg13_lv_pmos w=16u l=1u $ wide for gm at 20 uA
+xinr db sense tail tail sg13_lv_pmos w=16u l=1u $ same as xinf
+xla da da vss vss sg13_lv_nmos w=2u l=1u m=2 $ load diode
+xlb db db vss vss sg13_lv_nmos w=2u l=1u m=2 $ same as xla
+xsink sunk da vss vss sg13_lv_nmos w=2u l=1u m=4 $ output sink, twice the load
+xcas gate cascode sunk vss sg13_lv_nmos w=8u l=0.5u $ cascode for output resistance
+xcb cascode ibias vdd vdd sg13_lv_pmos w=2u l=2u $ 5 uA
+xcbd cascode cascode vss vss sg13_lv_nmos w=1u l=4u $ cascode bias
+xmb mirrored db vss vss sg13_lv_nmos w=2u l=1u m=4 $ copies db to the pmos mirror
+xcasm pm cascode mirrored vss sg13_lv_nmos w=8u l=0.5u $ same drain voltage as xsink
+xpm pm pm vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ output mirror diode
+xsource gate pm vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ output source, pulls the pass gate to within 0.1 v of vdd
 
 * ntat current into the tap
-xpi intat intat vdd vdd sg13_lv_pmos w=2u l=4u m=2 $ takes the trim current that the bandgap sinks
-xpm tap intat vdd vdd sg13_lv_pmos w=2u l=4u m=2 $ sources it into the tap, so vreg falls as intat rises
+xgt vdd gbias vss rhigh w=0.5u l=200u $ gbias moves half as far as vdd
+xgb gbias gfoot vss rhigh w=0.5u l=200u $ same as xgt
+xgd gfoot gfoot vss vss sg13_lv_nmos w=1u l=0.5u $ offsets gbias by the cascode's vgs
+xci ntat gbias intat vss sg13_lv_nmos w=4u l=0.5u $ pin cascode, cancels the bandgap's supply dependence of intat
+xpi ntat ntat vdd vdd sg13_lv_pmos w=2u l=4u m=5 $ ntat mirror diode
+xpt tap ntat vdd vdd sg13_lv_pmos w=2u l=4u m=6 $ 1.2 times intat into the tap, so vreg rises as intat falls
+
+* fixed current from the tap
+xpk offset ibias vdd vdd sg13_lv_pmos w=0.5u l=6.7u $ about 0.4 uA, sets the fit's offset
+xnk offset offset vss vss sg13_lv_nmos w=0.5u l=4u $ mirror diode
+xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg rises by r1 times it
 
 * pass device and divider
-xpass vreg y vdd vdd sg13_lv_pmos w=10u l=0.13u m=20 $ 200 um, drops 28 mV at 2 mA with its gate at 0 V at ss_hot
-xcc y vreg cap_cmim w=24u l=24u $ 0.86 pF miller capacitor, splits the gate and output poles
-xr1 vreg mark vss rppd w=0.5u l=183.8u $ R1 upper part, 94 kOhm
-xr1b mark tap vss rppd w=0.5u l=8.2u $ 4.2 kOhm puts mark 17 mV above the tap, 5% of vreg
-xff vreg tap cap_cmim w=10u l=10u $ 0.15 pF across R1 cancels the pole of the tap, no more, to avoid a slow tail
-xr2 tap vss vss rppd w=0.5u l=118.3u $ R2, 61 kOhm sets 0.90 V at trim 1000
-xcout vreg vss cap_cmim w=64u l=64u $ 6.1 pF keeps the output pole above the loop at 0.1 mA
-xoff y en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
+xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, about 80 mv at 2 ma at ss_hot
+xcc gate vreg cap_cmim w=10u l=10u $ 0.15 pf miller capacitor
+xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
+xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, 5% of vreg
+xr2 tap vss vss rppd w=0.5u l=48.4u $ r2 24.8 kohm, gain 1 + r1/r2 = 3.9
+xff vreg tap cap_cmim w=10u l=10u $ 0.15 pf, zero near 15 mhz, close below crossover
+xcout vreg vss cap_cmim w=63u l=63u $ 6 pf decoupling
+xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
 
 * ready
-xavn vsn avg vss rppd w=0.5u l=100u $ replica average for the comparator
-xavp avg vsp vss rppd w=0.5u l=100u $ same as xavn
 xct ctail ibias vdd vdd sg13_lv_pmos w=2u l=2u $ 5 uA
-xc1 cd mark ctail ctail sg13_lv_pmos w=4u l=2u $ mark against the replica average
-xc2 compare avg ctail ctail sg13_lv_pmos w=4u l=2u $ same as xc1
+xc1 cd mark ctail ctail sg13_lv_pmos w=4u l=2u $ mark against the scaled replica mean
+xc2 compare sense ctail ctail sg13_lv_pmos w=4u l=2u $ same as xc1
 xcd cd cd vss vss sg13_lv_nmos w=1u l=4u $ mirror load
 xco compare cd vss vss sg13_lv_nmos w=1u l=4u $ same as xcd
-xn1p readyb compare vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand with en
+xg2 okb compare vss vss sg13_lv_nmos w=0.5u l=1u $ gain stage, compare swings only to its tail
+xg2l okb ibias vdd vdd sg13_lv_pmos w=2u l=2u $ 5 uA load
+xokp ok okb vdd vdd sg13_lv_pmos w=1u l=0.13u $ inverter
+xokn ok okb vss vss sg13_lv_nmos w=0.5u l=0.13u $ inverter
+xn1p readyb ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand with en
 xn2p readyb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand with en
-xn1n readyb compare stack vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
+xn1n readyb ok stack vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
 xn2n stack en vss vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
 xip ready readyb vdd vdd sg13_lv_pmos w=1u l=0.13u $ output inverter, drives logic
 xin ready readyb vss vss sg13_lv_nmos w=0.5u l=0.13u $ output inverter, drives logic
