@@ -7,25 +7,28 @@ xrn vsn vsn vss vss sg13_lv_nmos w=0.5u l=0.13u $ ring nmos at a quarter of its 
 xpp vsp ibias vdd vdd sg13_lv_pmos w=2u l=2u m=2 $ 10 uA into the pmos replica
 xrp vss vss vsp vsp sg13_lv_pmos w=0.75u l=0.13u $ ring pmos at a quarter of its width, same reason
 
-* replica average, scaled down
+* replica mean, scaled down
 xan vsn sense vss rhigh w=0.5u l=260u $ 0.71 mohm, about 0.4 uA from each replica
 xap vsp sense vss rhigh w=0.5u l=260u $ same as xan
 xab sense vss vss rhigh w=0.5u l=112u $ sense at 0.46 of the replica mean, 0.33 v at ss and -40 c
+xsc sense vss cap_cmim w=32u l=32u $ 1.5 pf, holds sense against the tail's kick through the input gate
 
 * error amplifier
 xtail tail ibias vdd vdd sg13_lv_pmos w=2u l=2u m=8 $ 40 uA, keeps 0.25 v at ss, -40 c and 1.14 v
-xinf da tap tail tail sg13_lv_pmos w=16u l=1u $ wide for gm at 20 uA
-xinr db sense tail tail sg13_lv_pmos w=16u l=1u $ same as xinf
-xla da da vss vss sg13_lv_nmos w=2u l=1u m=2 $ load diode
-xlb db db vss vss sg13_lv_nmos w=2u l=1u m=2 $ same as xla
-xsink sunk da vss vss sg13_lv_nmos w=2u l=1u m=4 $ output sink, twice the load
+xinf da tap tail tail sg13_lv_pmos w=8u l=0.5u $ short and small, so the input gates load the tap little
+xinr db sense tail tail sg13_lv_pmos w=8u l=0.5u $ same as xinf
+xla da da vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ load diode
+xlb db db vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ same as xla
+xxa da db vss vss sg13_lv_nmos w=2u l=0.5u $ half the diode, doubles the load's differential resistance
+xxb db da vss vss sg13_lv_nmos w=2u l=0.5u $ same as xxa
+xsink sunk da vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ output sink, twice the diode
 xcas gate cascode sunk vss sg13_lv_nmos w=8u l=0.5u $ cascode for output resistance
 xcb cascode ibias vdd vdd sg13_lv_pmos w=2u l=2u $ 5 uA
 xcbd cascode cascode vss vss sg13_lv_nmos w=1u l=4u $ cascode bias
-xmb mirrored db vss vss sg13_lv_nmos w=2u l=1u m=4 $ copies db to the pmos mirror
+xmb mirrored db vss vss sg13_lv_nmos w=2u l=0.5u m=4 $ copies db to the pmos mirror
 xcasm pm cascode mirrored vss sg13_lv_nmos w=8u l=0.5u $ same drain voltage as xsink
-xpm pm pm vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ output mirror diode
-xsource gate pm vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ output source, pulls the pass gate to within 0.1 v of vdd
+xpm pm pm vdd vdd sg13_lv_pmos w=4u l=1u m=4 $ output mirror diode
+xsource gate pm vdd vdd sg13_lv_pmos w=4u l=1u m=4 $ output source, pulls the pass gate to within 0.1 v of vdd
 
 * ntat current into the tap
 xgt vdd gbias vss rhigh w=0.5u l=200u $ gbias moves half as far as vdd
@@ -41,19 +44,18 @@ xnk offset offset vss vss sg13_lv_nmos w=0.5u l=4u $ mirror diode
 xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg rises by r1 times it
 
 * pass device and divider
-xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, about 80 mv at 2 ma at ss_hot
-xcc gate vreg cap_cmim w=10u l=10u $ 0.15 pf miller capacitor
+xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, for the 80 mv dropout at 2 ma at ss_hot
+xcc gate vreg cap_cmim w=24u l=24u $ 0.86 pf miller capacitor
 xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
 xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, 5% of vreg
 xr2 tap vss vss rppd w=0.5u l=48.4u $ r2 24.8 kohm, gain 1 + r1/r2 = 3.9
-xff vreg tap cap_cmim w=10u l=10u $ 0.15 pf, zero near 15 mhz, close below crossover
-xcout vreg vss cap_cmim w=63u l=63u $ 6 pf decoupling
+xcout vreg vss cap_cmim w=50u l=50u $ 3.75 pf, larger slows the load step
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
 
 * ready
 xct ctail ibias vdd vdd sg13_lv_pmos w=2u l=2u $ 5 uA
-xc1 cd mark ctail ctail sg13_lv_pmos w=4u l=2u $ mark against the scaled replica mean
-xc2 compare sense ctail ctail sg13_lv_pmos w=4u l=2u $ same as xc1
+xc1 cd mark ctail ctail sg13_lv_pmos w=2u l=1u $ mark against the scaled replica mean
+xc2 compare sense ctail ctail sg13_lv_pmos w=2u l=1u $ same as xc1
 xcd cd cd vss vss sg13_lv_nmos w=1u l=4u $ mirror load
 xco compare cd vss vss sg13_lv_nmos w=1u l=4u $ same as xcd
 xg2 okb compare vss vss sg13_lv_nmos w=0.5u l=1u $ gain stage, compare swings only to its tail
