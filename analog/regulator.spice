@@ -10,7 +10,7 @@ xrp vss vss vsp vsp sg13_lv_pmos w=0.75u l=0.13u $ ring pmos at a quarter of its
 * replica mean, scaled down
 xan vsn sense vss rhigh w=0.5u l=260u $ 0.71 mohm, about 0.4 uA from each replica
 xap vsp sense vss rhigh w=0.5u l=260u $ same as xan
-xab sense vss vss rhigh w=0.5u l=112u $ sense at 0.46 of the replica mean, 0.33 v at ss and -40 c
+xab sense vss vss rhigh w=0.5u l=104u $ sense at 0.44 of the replica mean, 0.31 v at ss and -40 c
 xsc sense vss cap_cmim w=32u l=32u $ 1.5 pf, holds sense against the tail's kick through the input gate
 
 * error amplifier
@@ -47,8 +47,8 @@ xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg
 xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, for the 80 mv dropout at 2 ma at ss_hot
 xcc gate vreg cap_cmim w=24u l=24u $ 0.86 pf miller capacitor
 xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
-xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, 5% of vreg
-xr2 tap vss vss rppd w=0.5u l=48.4u $ r2 24.8 kohm, gain 1 + r1/r2 = 3.9
+xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, about 5% of vreg
+xr2 tap vss vss rppd w=0.5u l=45.83u $ r2 23.5 kohm, gain 1 + r1/r2 = 4.06
 xcout vreg vss cap_cmim w=50u l=50u $ 3.75 pf, larger slows the load step
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
 

@@ -1,4 +1,4 @@
-regulator start-up on the bandgap, output voltage, line and load regulation, load step settling
+regulator start-up on the bandgap, output voltage and replica mean, line and load regulation, load step settling
 
 * options
 .option method=trap
@@ -37,11 +37,12 @@ set num_threads=1
 tran 1n 17.9u 0 1n
 
 * uniform 1 ns grid, so averages and maxima replace measures that could fail
-linearize v(ready) v(vreg) i(vload)
+linearize v(ready) v(vreg) i(vload) v(xregulator.vsn) v(xregulator.vsp)
 let low = v(ready) lt 0.6
 let start = low*time
 let ready_us = vecmax(start[0,5000])*1e6
 let vreg_v = mean(v(vreg)[5000,6000])
+let vs_v = (mean(v(xregulator.vsn)[5000,6000]) + mean(v(xregulator.vsp)[5000,6000]))/2
 let line_mv = abs(mean(v(vreg)[10000,11000]) - mean(v(vreg)[7500,8500]))*1000
 let load_mv = (mean(v(vreg)[13500,14500]) - mean(v(vreg)[16000,17000]))*1000
 let light_ma = mean(i(vload)[13500,14500])*1000
@@ -58,6 +59,7 @@ let settle_ns = (rise_ns + fall_ns + abs(rise_ns - fall_ns))/2
 let step_ma = (mean(i(vload)[17500,17600]) - mean(i(vload)[17800,17900]))*1000
 echo "load currents in mA: $&light_ma and $&heavy_ma, step $&step_ma"
 echo "vreg_v = $&vreg_v"
+echo "vs_v = $&vs_v"
 echo "ready_us = $&ready_us"
 echo "line_mv = $&line_mv"
 echo "load_mv = $&load_mv"

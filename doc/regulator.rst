@@ -6,19 +6,19 @@ Design
 
 The regulator is the PT-counteracting regulator of Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.4. It supplies the ring's rail ``vreg`` from vdd through a PMOS pass device and sets it to
 
-    vreg = (1 + R1/R2) Vs - R1 Intat
+    vreg = (1 + R1/R2) k Vs - R1 (1.2 Intat - Ioff)
 
-(equation 5 of that paper), where Vs follows the ring's transistors and Intat is the trimmed NTAT current of the bandgap. At a slow corner Vs rises and so does the rail, which speeds the ring up. As the temperature rises Vs falls and Intat falls too, and the two terms partly cancel.
+which is equation 5 of that paper with two additions. Vs is the mean of the two replica voltages, k is the ratio of the divider that scales it down to the amplifier's input, and Ioff is a small fixed current drawn from the tap. Vs falls by about 0.5 mV/K and Intat falls with temperature too, so the NTAT term lifts the rail as it warms and the rail falls only as fast as the ring needs. At a slow corner Vs rises and so does the rail, which speeds the ring up.
 
-The bandgap sinks 10 uA from the PMOS diode on ``ibias``. Two mirrors of that diode feed the replica sense, each on its own branch. One branch is a diode-connected NMOS (``vsn``) and the other a diode-connected PMOS (``vsp``), both with the width and length of the ring's main inverter devices. Each sits near 0.49 V at tt. A stacked pair of diodes is not used, because Vthn + |Vthp| reaches about 1.1 V at ss and -40 C.
+The bandgap sinks 10 uA from the PMOS diode on ``ibias``. Two mirrors of that diode feed the replicas, each on its own branch: a diode-connected NMOS (``vsn``) and a diode-connected PMOS (``vsp``), both of the ring's main-device length at a quarter of its width. At four times the ring's current density their temperature coefficient is close to that of the rail that holds 400 MHz, so the NTAT term stays small. A stacked pair of diodes is not used, because Vthn + \|Vthp\| reaches about 1.1 V at ss and -40 C.
 
-The error amplifier is a single stage with two PMOS input pairs on separate tails. One pair compares the divider tap with ``vsn`` and the other with ``vsp``. Their drains are joined on both sides into one NMOS mirror load, so the loop settles where the two differences cancel and the tap sits at the average of the two replica voltages. The output drives the gate of the pass device, and a 0.86 pF MIM capacitor from that gate to ``vreg`` splits the poles of the gate and the output. The loop crosses unity gain near 24 MHz at tt, so a step of the ring's current is corrected within about 15 ns.
+Three rhigh resistors form the scaled replica mean ``sense`` = 0.44 (vsn + vsp)/2, about 0.27 V at tt and 27 C and 0.31 V at ss and -40 C. A 1.5 pF MIM capacitor holds ``sense`` steady, because the input pair's tail would otherwise couple the tap's swing into this high-impedance node and slow the loop.
 
-A 0.15 pF MIM capacitor across R1 cancels the pole that the divider forms with the input gates on the tap. It is sized to keep the divider ratio flat with frequency. A larger value raises the loop gain above a few MHz, but the charge it leaves on the tap decays through the divider in about 80 ns and appears as a tail of 1 mV on ``vreg`` at ss_hot. A 6.1 pF MIM capacitor on ``vreg`` is the decoupling. It is kept small so that the output pole stays above the crossover at 0.1 mA, where the pass device has its lowest transconductance.
+The error amplifier is a single-stage symmetrical OTA. A PMOS input pair on a 40 uA tail compares the tap with ``sense``. Its NMOS diode loads are each paralleled by a cross-coupled device of half their size, which doubles the load's differential resistance and so the gain. The tap-side load drives a cascoded NMOS sink onto the pass gate, and the other side drives a PMOS mirror whose output device sources into the pass gate. The pass gate therefore swings from a few hundred millivolts to within about 0.1 V of vdd, so the pass device turns off at ff and 125 C and conducts 2 mA at ss and -40 C. A 0.86 pF MIM capacitor from the pass gate to ``vreg`` is the Miller compensation. No capacitor is placed across R1, because any value that sped up the loop left a slow tail on the load step. A 3.75 pF MIM capacitor decouples ``vreg``.
 
-The bandgap sinks Intat from the ``intat`` pin. A current drawn straight from the tap would add R1 Intat to the rail and turn the sign of equation 5 around, so the pin is a PMOS diode instead and a matched PMOS sources the same current into the tap.
+The bandgap sinks Intat from the ``intat`` pin. The pin is the source of an NMOS cascode whose gate follows half the supply change, and a PMOS mirror of 5:6 sources 1.2 Intat into the tap. The cascode cancels the bandgap's supply dependence of Intat, which would otherwise move vreg by several millivolts over the supply range. Sourcing the current into the tap gives equation 5 its minus sign.
 
-``ready`` comes from a separate comparator. R1 is split so that a node ``mark`` sits 17 mV above the tap at the target, which is 5% of ``vreg`` referred to the tap. Two equal resistors between ``vsn`` and ``vsp`` form the replica average ``avg``. A PMOS pair compares ``mark`` with ``avg``, and its output goes through a NAND with ``en`` and an inverter to ``ready``. ``ready`` is therefore high while ``vreg`` is above about 95% of its target. With ``en`` low a PMOS holds the pass gate at vdd and ``ready`` is low.
+``ready`` comes from a separate comparator. R1 is split so that a node ``mark`` sits about 11 mV above the tap at the target, which corresponds to 5% of ``vreg``. A PMOS pair compares ``mark`` with ``sense``, a common-source stage and an inverter restore the swing, and a NAND with ``en`` and an inverter drive ``ready``. ``ready`` is therefore high while ``vreg`` is above about 95% of its target. With ``en`` low a PMOS holds the pass gate at vdd and ``ready`` is low.
 
 Ports
 -----
@@ -29,103 +29,93 @@ Port     Direction  Description
 vdd      supply     1.2 V (1.14 to 1.26 V)
 vss      supply     0 V
 en       input      active high, vdd logic
-ibias    input      PMOS diode from vdd, the bandgap sinks 10 uA (about 0.52 V at tt)
-intat    input      PMOS diode from vdd, the bandgap sinks the NTAT current (about 0.55 V at tt)
-vreg     output     ring rail, 0.90 V at tt and trim 1000, 0.4 to 2 mA
+ibias    input      PMOS diode from vdd, the bandgap sinks 10 uA
+intat    input      NMOS cascode source, the bandgap sinks the NTAT current (trim 1000 typical)
+vreg     output     ring rail, 0.64 to 0.93 V over process and temperature, 0.1 to 2 mA
 ready    output     vdd logic, high while vreg is within 5% of its target
 =======  =========  ============================================================================
-
-Note that ``intat`` is not the divider tap itself. The tap is internal and receives a mirrored copy of the pin current.
 
 Sizing
 ------
 
-* Both replicas run at 10 uA. The NMOS is w=2u l=0.13u and the PMOS w=3u l=0.13u, the sizes of the ring's main devices, which places both near 0.49 V.
-* Each tail is twelve fingers of the bias diode's device (w=2u l=2u), 60 uA if mirrored exactly. The tail drains sit 0.17 V below vdd at tt, so each tail is near triode and carries about 47 uA.
-* The input pairs are w=16u l=1u, wide enough to stay in weak inversion at that current, and the loads are w=2u l=2u with two fingers. The amplifier gain is about 40. With ideal 10 uA and 3.9 uA sinks on the bias pins the line figure would be about 8 mV at tt. In the bench the supply dependence of the bandgap's currents partly cancels the amplifier's error, so the line figure depends on the bandgap as well.
-* R1 is 192 um of rppd at w=0.5u (98.6 kOhm) in two parts of 183.8 um and 8.2 um, and R2 is 118.3 um (60.8 kOhm). With the tap at 0.496 V and Intat at 3.9 uA, equation 5 gives 2.62 x 0.496 V - 98.6 kOhm x 3.9 uA = 0.91 V. R2 was trimmed from this estimate to 0.90 V in the bench.
-* The ``mark`` resistor follows from the current in R1 at the target, (0.90 - 0.496) V / 98.6 kOhm = 4.1 uA, and 17 mV / 4.1 uA = 4.2 kOhm.
-* The pass device is w=10u l=0.13u with 20 fingers (200 um). An operating point at ss_hot with 1.14 V on the source and 2 mA gives a drop of 28 mV with the gate at 0 V and 38 mV with the gate at 0.2 V, within the 80 mV dropout budget.
-* The Miller capacitor of 0.86 pF and the 6.1 pF output set the loop's crossover and phase margin together. The loop gain was found with the feedback broken at the top of the divider (1 TH series inductor, 1 TF injection capacitor), ideal 10 uA and 3.9 uA sinks on ``ibias`` and ``intat``, and an ideal current load.
+=================  =========================  ==================================================================
+Element            Size                       Reason
+=================  =========================  ==================================================================
+replicas           NMOS w=0.5u, PMOS w=0.75u  ring device length at a quarter of the width, 10 uA each
+                   l=0.13u
+sense divider      rhigh 260u, 260u, 104u     k = 0.44, inputs low enough for 0.25 V across the tail at ss,
+                   (w=0.5u)                   -40 C and 1.14 V
+tail               40 uA                      crossover near 20 MHz with the 0.86 pF Miller capacitor
+input pair         w=8u l=0.5u                small gate capacitance on the tap and on ``sense``
+R1                 rppd 140.35u (72 kOhm)     sets the NTAT term, split 137.35u and 3u for ``mark``
+R2                 rppd 45.83u (23.5 kOhm)    1 + R1/R2 = 4.06, so (1 + R1/R2) k sets b
+NTAT mirror        5:6 (w=2u l=4u)            1.2 Intat into the tap, sets c with R1
+offset             about 0.37 uA from ibias   R1 Ioff lifts the rail by about 27 mV, the fit's offset
+pass device        w=10u l=0.13u, 10 fingers  sized for the 80 mV dropout at 2 mA at ss_hot
+output capacitor   3.75 pF                    6 pF and larger lowered the output pole and slowed the step
+=================  =========================  ==================================================================
 
-The regulator draws 141 uA besides its load at tt, most of it in the two tails. The rest is 10 uA in the bias diode, 20 uA in the replicas, 5 uA in the comparator tail, 8 uA in the NTAT mirror and 4 uA through R1.
-
-Results
--------
-
-The figures below are from the ``regulator`` bench on the schematic, run with ``signoff sim signoff/ring_multiplier.toml regulator --corner CORNER`` in about 20 s a corner. The bench ramps vdd from 0 V in 1 us with ``en`` and trim 1000 tied through 1 kOhm, biases the regulator from the bandgap (the idac's diode loads ``ibias_dac``), and loads ``vreg`` with a 1:10 NMOS mirror. One transient covers start-up at 0.5 mA, vdd at 1.14 V and 1.26 V, loads of 0.40 mA and 2.00 mA, and steps between 0.40 and 0.60 mA in 100 ps.
-
-========================  ==========  ==========  ==========  ==============================================================
-Figure                    tt          ss_hot      ff_cold     Definition
-========================  ==========  ==========  ==========  ==============================================================
-``regulator.vreg_v``      0.9000 V    0.9257 V    0.8387 V    vreg at 0.5 mA and nominal vdd, 5 to 6 us
-``regulator.ready_us``    0.821 us    0.891 us    0.715 us    last rising edge of ready in the first 5 us, from the ramp start
-``regulator.line_mv``     1.32 mV     1.13 mV     4.20 mV     vreg change between vdd 1.14 V and 1.26 V at 0.5 mA
-``regulator.load_mv``     10.2 mV     11.6 mV     15.3 mV     vreg at 0.40 mA less vreg at 2.00 mA
-``regulator.settle_ns``   15 ns       27 ns       17 ns       time for vreg to stay within 1 mV of its final value after a 0.2 mA step, the longer of the up and down steps
-========================  ==========  ==========  ==========  ==============================================================
-
-``settle_ns`` is read from a 1 ns grid, and the final value is the mean over the last 100 ns of each 300 ns step. The requirement is 20 ns at tt.
-
-The loop gain with the feedback broken at the divider gives the following phase margins. The gain margin is at least 16 dB in every case.
-
-=======  ===============  ===============  ===============
-Load     tt               ss_hot           ff_cold
-=======  ===============  ===============  ===============
-0.1 mA   22 MHz, 56 deg   15 MHz, 60 deg   28 MHz, 61 deg
-0.4 mA   24 MHz, 70 deg   16 MHz, 74 deg   33 MHz, 69 deg
-2 mA     24 MHz, 77 deg   16 MHz, 81 deg   34 MHz, 76 deg
-=======  ===============  ===============  ===============
-
-A transient at tt outside the bench, with ideal bias sinks, steps the load from 0.4 to 0.6 mA. ``vreg`` dips by 23 mV, is within 1 mV after 15 ns and overshoots its final value by 0.3 mV. With a 570 MHz ripple of about +-0.3 mA added by an NMOS switched through 1 kOhm, the ripple on ``vreg`` is 46 mV peak to peak, and the mean over each ripple cycle settles within 1 mV in 15 ns after a 0.2 mA step. The ring with its eight output buffers draws about 0.13 mA from an ideal 0.9 V rail at 400 MHz with a ripple of about +-20 uA, which puts about 3 mV peak to peak on 6.1 pF.
-
-Corners
--------
-
-The ``regulator`` bench judges the rail, line and load regulation and the ready time at every process corner at -40, 27 and 125 C (rows regulator_rail, regulator_line, regulator_load and regulator_ready), each at the corner's own vdd. The figures below are from ``signoff sim -j 1 signoff/ring_multiplier.toml regulator --corner CORNER --at temp=-40,27,125`` on the schematic of this regulator.
-
-========  =======  ========  ========  ========  ========  ========
-Corner    Temp     vreg_v    line_mv   load_mv   ready_us  settle_ns
-========  =======  ========  ========  ========  ========  ========
-tt        -40 C    0.966     5.14      7.91      0.871     14
-tt        27 C     0.900     1.32      10.16     0.821     15
-tt        125 C    0.812     85.08     65.47     0.716     45
-ss_hot    -40 C    1.111     6.10      14.52     1.010     103
-ss_hot    27 C     1.053     6.88      10.40     0.967     40
-ss_hot    125 C    0.926     1.13      11.63     0.891     27
-ff_cold   -40 C    0.839     4.20      15.27     0.715     17
-ff_cold   27 C     0.823     52.80     72.58     0.672     36
-ff_cold   125 C    0.995     198.20    249.53    0.588     44
-========  =======  ========  ========  ========  ========  ========
-
-Only the ready time meets its row at all nine points. The amplifier's tails run out of headroom at ss and -40 C, where the rail asks for 1.111 V, and when hot or fast the amplifier's output cannot rise far enough to turn the pass device off, so the rail follows the supply and the load (review findings R14 and R15). A redesign that meets most of these points is described in the failure note on the set-aside regulator and DAC.
+R2 carries about 12 uA, and the divider's impedance at the tap is about 18 kOhm, so the pole that the tap's gate load forms with it lies well above the crossover.
 
 Rail that holds 400 MHz
 -----------------------
 
-The ``rail`` bench runs the ring core of the top level (ring, injection pulse generator, both samplers with their dummies, eight output buffers with 50 fF each, the divider at ratio 1000) from an ideal rail and 0.25 mA into ``iosc``, with the reference and ``inj_en`` low. It steps the rail from 0.65 to 1.15 V in 50 mV and counts the ring's cycles after 12 ns. The figures below are from ``signoff sim signoff/ring_multiplier.toml rail --corner CORNER --at temp=-40,27,125`` on the schematic of the committed ring, about 3.7 minutes a point.
+The ``rail`` bench finds the rail that holds 400 MHz at 355.6 uA, the DAC's 27 C tt code current, on the whole ring core with all its loads, with ideal rail and current. The table below is from ``signoff sim -j 6 --out build/railtable signoff/ring_multiplier.toml rail --corner tt,ss_hot,ff_cold --at temp=-40,27,125`` on the schematic. The sensitivity is the ring's change in frequency for a millivolt of rail at that point.
 
-========  =======  =========================  =====================================
-Corner    Temp     Rail for 400 MHz           Highest frequency (rail)
-========  =======  =========================  =====================================
-tt        -40 C    not reached                331 MHz (0.90 V)
-tt        27 C     0.90 V                     409 MHz (1.00 V)
-tt        125 C    0.77 V                     597 MHz (1.05 V)
-ss        -40 C    not reached                290 MHz (0.95 V)
-ss        27 C     not reached                345 MHz (1.00 V)
-========  =======  =========================  =====================================
+=========  ========  ========  ========  ==========================
+Process    -40 C     27 C      125 C     Sensitivity (%/mV)
+=========  ========  ========  ========  ==========================
+tt 1.20 V  0.8342 V  0.8009 V  0.7414 V  0.265, 0.302, 0.321
+ss 1.14 V  0.9480 V  0.9048 V  0.8525 V  0.108, 0.237, 0.283
+ff 1.26 V  0.7375 V  0.7025 V  0.6361 V  0.340, 0.359, 0.369
+=========  ========  ========  ========  ==========================
 
-At 0.25 mA the ring is rail-limited below its peak, and above the peak its frequency falls slowly with the rail. At a fixed current it runs faster when hot, so the rail would have to fall with temperature. Cold and at ss the ring cannot reach 400 MHz at the tt current on any rail, so the temperature drift at fixed code cannot be held within 4% by the rail alone. The ss corner at 125 C and the ff corner were not run.
+Fit
+---
+
+A least-squares fit of the table as vreg = a + b Vs + c (T - 27 C), with each point weighted by its sensitivity and Vs the ``regulator.vs_v`` figure of the run below, gives
+
+=====  ===============
+a      -0.3613 V
+b      1.914
+c      +0.361 mV/K
+=====  ===============
+
+R1, R2, the NTAT mirror and Ioff were set so that the regulator's own rail follows this fit. The same form fitted to the regulator's ``vreg_v`` gives a = -0.3447 V, b = 1.886 and c = +0.342 mV/K, within 1.2 mV of its nine points. The fit alone misses the table by at most 1.46% of frequency, and the temperature drift within a process corner, measured from the corner's 27 C point, by at most 1.83%.
+
+Results
+-------
+
+The figures below are from the ``regulator`` bench on the schematic, run with ``signoff sim -j 3 --out build/reg9 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125``. The bench ramps vdd from 0 V in 1 us with ``en`` and trim 1000 tied through 1 kOhm, biases the regulator from the bandgap (the idac's diode loads ``ibias_dac``), and loads ``vreg`` with a 1:10 NMOS mirror. One transient covers start-up at 0.5 mA, vdd at 1.14 V and 1.26 V, loads of 0.40 mA and 2.00 mA, and steps between 0.40 and 0.60 mA in 100 ps. ``vs_v`` and ``vreg_v`` are read at 0.5 mA and the corner's own vdd.
+
+The error columns give the frequency error that the rail's difference from the table causes, (vreg - table) times the sensitivity. The whole-table error is the code offset that process leaves after the fit, and the error within a corner is taken relative to that corner's 27 C point, because the code search at 27 C absorbs the rest.
+
+=========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
+Process    Temp    vs_v    vreg_v    Table     Error      Within       line_mv  load_mv  ready_us  settle
+                   (V)     (V)       (V)       (%)        corner (%)                                (ns)
+=========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
+tt         -40 C   0.6382  0.8346    0.8342    +0.10      -0.30        1.29     2.36     1.111     14
+tt         27 C    0.6086  0.8024    0.8009    +0.46      0            0.41     2.87     0.906     16
+tt         125 C   0.5574  0.7396    0.7414    -0.57      -1.06        1.09     3.99     0.833     18
+ss_hot     -40 C   0.6897  0.9332    0.9480    -1.60      -1.82        1.77     2.37     1.327     20
+ss_hot     27 C    0.6633  0.9068    0.9048    +0.48      0            0.75     2.87     1.243     22
+ss_hot     125 C   0.6145  0.8471    0.8525    -1.53      -2.10        1.64     3.88     1.162     25
+ff_cold    -40 C   0.5862  0.7377    0.7375    +0.08      -0.05        1.59     2.51     0.806     15
+ff_cold    27 C    0.5552  0.7029    0.7025    +0.14      0            0.42     3.10     0.777     17
+ff_cold    125 C   0.5031  0.6377    0.6361    +0.59      +0.44        0.69     4.79     0.476     20
+=========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
+
+``settle_ns`` is the time for ``vreg`` to stay within 1 mV of its final value after a 0.2 mA step, the longer of the up and down steps, read from a 1 ns grid. The final value is the mean over the last 100 ns of each 300 ns step.
+
+The rail holds the table within -1.60 to +0.59% of frequency, and within each process corner the drift from -40 to 125 C stays within -2.10 to +0.44%. Line regulation (0.41 to 1.77 mV) and the ready time (0.48 to 1.33 us) meet their rows at all nine points.
 
 Limitations
 -----------
 
-At ss_hot and ff_cold only the bench, the loop gain and the dropout operating point have been run. Mismatch and the rail over temperature have not been run. The tails work with 0.17 V across them at tt and less at 1.14 V, so their current follows the supply. At ss and -40 C the replicas rise towards 0.6 V, which leaves even less for the tails.
+Load regulation misses the 3 mV of ``regulator_load`` at 125 C at every process corner (3.88 to 4.79 mV) and at ff and 27 C (3.10 mV). The bench's load spans 1.6 mA, while the ring's DAC current spans about 0.6 mA. A stronger cross-coupled load raised the gain but slowed the load step.
 
-The line figure at ff_cold is 4.2 mV, over the 3 mV budget. An amplifier with 5 uA tails gives 4.4 mV in the same bench at ff_cold, so the excess comes from the amplifier gain at that corner and not from the faster loop. The loop gain at ff_cold and 0.1 mA is only 29 dB. The pass gate then sits 0.14 V below the tails, which leaves the output-side input devices little drain voltage.
+The load step misses the 20 ns of ``regulator_settle`` at ss_hot and 27 C (22 ns) and ss_hot and 125 C (25 ns). The same design with the amplifier's inputs 4% higher (R2 and the sense divider scaled to keep the rail) settled in 20 to 23 ns at the hot points and met the load row at ff and 27 C (2.97 mV), but left less than 0.25 V across the tail at ss, -40 C and 1.14 V.
 
-The ``ready`` threshold has not been measured by a load sweep on this version. The comparator and the divider tap are unchanged apart from R2.
+``regulator_rail`` keeps the first plan's window of 0.75 to 1.0 V, which the rail that holds 400 MHz leaves at ff at every temperature and at tt and 125 C. The ring's blocks are specified down to 0.62 V.
 
-The rail's temperature coefficient follows from the replica and NTAT slopes, roughly 2.6 x (-0.6 mV/K) + 98.6 kOhm x 5 nA/K = -1.1 mV/K at tt, so the rail falls with temperature. R1, R2 and the typical trim must be set again from the table of rails that hold 400 MHz at each corner and temperature.
-
-Load regulation is 10 mV from 0.4 to 2 mA at tt, limited by the amplifier gain of about 40. The 6.1 pF output gives more ripple than a larger capacitor would, and a load that draws a large current at the ring's own frequency will need decoupling at the ring, outside this loop.
+The fit's worst point is ss and 125 C, where the replicas fall faster with temperature than the ring's rail. The ready threshold has not been measured by a load sweep, the loop gain has not been run as a bench, and mismatch has not been run. The 3.75 pF output capacitor leaves the ring's own current ripple on ``vreg``, so the ring may need local decoupling.
