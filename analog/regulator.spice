@@ -45,7 +45,7 @@ xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg
 
 * pass device and divider
 xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, for the 80 mv dropout at 2 ma at ss_hot
-xcc gate vreg cap_cmim w=24u l=24u $ 0.86 pf miller capacitor
+xcc gate vreg cap_cmim w=22u l=22u $ 0.73 pf miller capacitor
 xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
 xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, about 5% of vreg
 xr2 tap vss vss rppd w=0.5u l=45.83u $ r2 23.5 kohm, gain 1 + r1/r2 = 4.06

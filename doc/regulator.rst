@@ -14,7 +14,7 @@ The bandgap sinks 10 uA from the PMOS diode on ``ibias``. Two mirrors of that di
 
 Three rhigh resistors form the scaled replica mean ``sense`` = 0.44 (vsn + vsp)/2, about 0.27 V at tt and 27 C and 0.31 V at ss and -40 C. A 1.5 pF MIM capacitor holds ``sense`` steady, because the input pair's tail would otherwise couple the tap's swing into this high-impedance node and slow the loop.
 
-The error amplifier is a single-stage symmetrical OTA. A PMOS input pair on a 40 uA tail compares the tap with ``sense``. Its NMOS diode loads are each paralleled by a cross-coupled device of half their size, which doubles the load's differential resistance and so the gain. The tap-side load drives a cascoded NMOS sink onto the pass gate, and the other side drives a PMOS mirror whose output device sources into the pass gate. The pass gate therefore swings from a few hundred millivolts to within about 0.1 V of vdd, so the pass device turns off at ff and 125 C and conducts 2 mA at ss and -40 C. A 0.86 pF MIM capacitor from the pass gate to ``vreg`` is the Miller compensation. No capacitor is placed across R1, because any value that sped up the loop left a slow tail on the load step. A 3.75 pF MIM capacitor decouples ``vreg``.
+The error amplifier is a single-stage symmetrical OTA. A PMOS input pair on a 40 uA tail compares the tap with ``sense``. Its NMOS diode loads are each paralleled by a cross-coupled device of half their size, which doubles the load's differential resistance and so the gain. The tap-side load drives a cascoded NMOS sink onto the pass gate, and the other side drives a PMOS mirror whose output device sources into the pass gate. The pass gate therefore swings from a few hundred millivolts to within about 0.1 V of vdd, so the pass device turns off at ff and 125 C and conducts 2 mA at ss and -40 C. A 0.73 pF MIM capacitor from the pass gate to ``vreg`` is the Miller compensation. No capacitor is placed across R1, because any value that sped up the loop left a slow tail on the load step. A 3.75 pF MIM capacitor decouples ``vreg``.
 
 The bandgap sinks Intat from the ``intat`` pin. The pin is the source of an NMOS cascode whose gate follows half the supply change, and a PMOS mirror of 5:6 sources 1.2 Intat into the tap. The cascode cancels the bandgap's supply dependence of Intat, which would otherwise move vreg by several millivolts over the supply range. Sourcing the current into the tap gives equation 5 its minus sign.
 
@@ -45,7 +45,7 @@ replicas           NMOS w=0.5u, PMOS w=0.75u  ring device length at a quarter of
                    l=0.13u
 sense divider      rhigh 260u, 260u, 104u     k = 0.44, inputs low enough for 0.25 V across the tail at ss,
                    (w=0.5u)                   -40 C and 1.14 V
-tail               40 uA                      crossover near 20 MHz with the 0.86 pF Miller capacitor
+tail               40 uA                      sets the loop's speed with the 0.73 pF Miller capacitor
 input pair         w=8u l=0.5u                small gate capacitance on the tap and on ``sense``
 R1                 rppd 140.35u (72 kOhm)     sets the NTAT term, split 137.35u and 3u for ``mark``
 R2                 rppd 45.83u (23.5 kOhm)    1 + R1/R2 = 4.06, so (1 + R1/R2) k sets b
@@ -94,27 +94,27 @@ The error columns give the frequency error that the rail's difference from the t
 Process    Temp    vs_v    vreg_v    Table     Error      Within       line_mv  load_mv  ready_us  settle
                    (V)     (V)       (V)       (%)        corner (%)                                (ns)
 =========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
-tt         -40 C   0.6382  0.8346    0.8342    +0.10      -0.30        1.29     2.36     1.111     14
-tt         27 C    0.6086  0.8024    0.8009    +0.46      0            0.41     2.87     0.906     16
-tt         125 C   0.5574  0.7396    0.7414    -0.57      -1.06        1.09     3.99     0.833     18
-ss_hot     -40 C   0.6897  0.9332    0.9480    -1.60      -1.82        1.77     2.37     1.327     20
-ss_hot     27 C    0.6633  0.9068    0.9048    +0.48      0            0.75     2.87     1.243     22
-ss_hot     125 C   0.6145  0.8471    0.8525    -1.53      -2.10        1.64     3.88     1.162     25
-ff_cold    -40 C   0.5862  0.7377    0.7375    +0.08      -0.05        1.59     2.51     0.806     15
-ff_cold    27 C    0.5552  0.7029    0.7025    +0.14      0            0.42     3.10     0.777     17
-ff_cold    125 C   0.5031  0.6377    0.6361    +0.59      +0.44        0.69     4.79     0.476     20
+tt         -40 C   0.6382  0.8346    0.8342    +0.10      -0.30        1.29     2.36     1.099     17
+tt         27 C    0.6086  0.8024    0.8009    +0.46      0            0.41     2.87     0.904     19
+tt         125 C   0.5574  0.7396    0.7414    -0.57      -1.06        1.09     3.99     0.828     22
+ss_hot     -40 C   0.6897  0.9332    0.9480    -1.60      -1.82        1.77     2.37     1.312     15
+ss_hot     27 C    0.6633  0.9068    0.9048    +0.48      0            0.75     2.87     1.227     17
+ss_hot     125 C   0.6145  0.8471    0.8525    -1.53      -2.10        1.64     3.88     1.142     19
+ff_cold    -40 C   0.5862  0.7377    0.7375    +0.08      -0.05        1.59     2.51     0.804     16
+ff_cold    27 C    0.5552  0.7029    0.7025    +0.14      0            0.42     3.10     0.770     18
+ff_cold    125 C   0.5031  0.6377    0.6361    +0.59      +0.44        0.69     4.79     0.476     21
 =========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
 
 ``settle_ns`` is the time for ``vreg`` to stay within 1 mV of its final value after a 0.2 mA step, the longer of the up and down steps, read from a 1 ns grid. The final value is the mean over the last 100 ns of each 300 ns step.
 
-The rail holds the table within -1.60 to +0.59% of frequency, and within each process corner the drift from -40 to 125 C stays within -2.10 to +0.44%. Line regulation (0.41 to 1.77 mV) and the ready time (0.48 to 1.33 us) meet their rows at all nine points.
+The rail holds the table within -1.60 to +0.59% of frequency, and within each process corner the drift from -40 to 125 C stays within -2.10 to +0.44%. Line regulation (0.41 to 1.77 mV) and the ready time (0.48 to 1.31 us) meet their rows at all nine points, and the load step settles within 15 to 22 ns.
 
 Limitations
 -----------
 
 Load regulation misses the 3 mV of ``regulator_load`` at 125 C at every process corner (3.88 to 4.79 mV) and at ff and 27 C (3.10 mV). The bench's load spans 1.6 mA, while the ring's DAC current spans about 0.6 mA. A stronger cross-coupled load raised the gain but slowed the load step.
 
-The load step misses the 20 ns of ``regulator_settle`` at ss_hot and 27 C (22 ns) and ss_hot and 125 C (25 ns). The same design with the amplifier's inputs 4% higher (R2 and the sense divider scaled to keep the rail) settled in 20 to 23 ns at the hot points and met the load row at ff and 27 C (2.97 mV), but left less than 0.25 V across the tail at ss, -40 C and 1.14 V.
+The load step misses the 20 ns of ``regulator_settle`` at tt and 125 C (22 ns) and ff_cold and 125 C (21 ns). A Miller capacitor of 0.86 pF moved the misses to ss_hot at 27 and 125 C (22 and 25 ns), and a 50 uA tail met the row at ss_hot and ff_cold at 125 C but raised the load figure there to 4.1 and 5.4 mV.
 
 ``regulator_rail`` keeps the first plan's window of 0.75 to 1.0 V, which the rail that holds 400 MHz leaves at ff at every temperature and at tt and 125 C. The ring's blocks are specified down to 0.62 V.
 
