@@ -40,11 +40,11 @@ xinjpulse vdd vss ref inj_en inj sclk injpulse
 xearly vdd vss sclk p0 n0 early sampler
 xcrossing vdd vss sclk p2 n2 crossing sampler
 
-* sampler input dummies on stages 1 and 3
-xsample_p1 vdd p1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
-xsample_n1 vdd n1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
-xsample_p3 vdd p3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
-xsample_n3 vdd n3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ same gate as a sampler input
+* sampler dummies on stages 1 and 3
+* the same cell on the same sclk, because a sampler input loads its node differently in reset and
+* in evaluation. the outputs stay open, as the live ones only meet the logic's input bridges
+xspare1 vdd vss sclk p1 n1 spare1 sampler
+xspare3 vdd vss sclk p3 n3 spare3 sampler
 
 * eight phases
 xout0 vdd vreg vss p0 n0 clk_out0 outbuf

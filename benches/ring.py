@@ -12,9 +12,9 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import ROOT, TARGET_HZ  # noqa: E402
 
-FIRST_CURRENT = 0.40e-3
+FIRST_CURRENT = 0.355e-3
 FIRST_LOAD = 0.152e-3
-EXPONENT_GUESS = 0.9
+EXPONENT_GUESS = 0.35
 TOLERANCE = 1e-3
 RAIL_TOLERANCE = 0.3e-3
 SEARCH_RUNS = 5
@@ -110,7 +110,7 @@ xcore vdd 0 vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
 {loads}
 * ring and latch preset
 .ic {preset}
-.ic v(early)=0 v(crossing)=0
+.ic v(early)=0 v(crossing)=0 v(xcore.spare1)=0 v(xcore.spare3)=0
 
 .control
 set num_threads=1

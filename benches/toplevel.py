@@ -27,7 +27,7 @@ STROBES = ["v(xdut.xcore.sclk)"]
 
 # sampler latches, each preset to one state because a free latch settles at its
 # metastable point; 1 is the supply
-HELD = {"early": 0, "crossing": 0}
+HELD = {"early": 0, "crossing": 0, "xdut.xcore.spare1": 0, "xdut.xcore.spare3": 0}
 
 
 # operating point limits
