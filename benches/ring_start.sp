@@ -5,7 +5,7 @@ ring start-up from a rising rail
 
 * sources
 vvdd vdd 0 {vdd}
-vvreg vreg_source 0 pwl(0 0 1u 0.9)
+vvreg vreg_source 0 pwl(0 0 1u 0.62)
 rvreg vreg_source vreg 2
 idac vdd iosc dc 0.34m
 rdac vdd iosc 1meg
