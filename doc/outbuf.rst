@@ -38,19 +38,21 @@ The cell has 12 devices: four in the level shifter, a first inverter and its dum
 Results
 -------
 
-The buffer is judged in the ``ring`` bench, whose setup is described in the ring documentation. The figures below are from that bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml ring --corner tt --samples 0``, with the ring at 400.8 MHz.
+The buffer is judged in the ``ring`` bench, whose setup is described in the ring documentation. Its phase spacing figures are given there.
 
-==========================  ===========  ==========================================================
-Figure                      Value        Definition
-==========================  ===========  ==========================================================
-``ring.outbuf_delay_ps``    277.7 ps     out0 rising edge after the rising p0/n0 crossing
-``ring.duty_pct``           62.4 %       high time of out0 over the period
-``ring.outbuf_ua``          424.3 uA     vdd current of all eight instances, 50 fF loads included
-==========================  ===========  ==========================================================
+A probe deck outside the benches drives two instances with the outbuf bench's ring-like edges (0.35 ns rise and 1.1 ns fall at every point, through 2 kOhm, each node carrying the ``inp`` of one instance and the ``inn`` of the other) at the swing of the 400 MHz rail at three points, 50 fF on each output, schematic. The delay is taken from the rising ``inp``/``inn`` crossing to ``out`` at vdd/2.
 
-The eight instances take 0.51 mW at 400 MHz, of which the 50 fF loads account for 0.23 mW.
+=================  =========  ==========  ===========  ===================
+Point              Swing      Delay       Supply       Delay sigma
+=================  =========  ==========  ===========  ===================
+tt, 1.20 V, 27 C   0.80 V     312.5 ps    53.1 uA      3.8 ps (20 seeds)
+ff, 1.26 V, 125 C  0.636 V    314.6 ps    60.6 uA
+ss, 1.14 V, -40 C  0.95 V     341.0 ps    49.5 uA
+=================  =========  ==========  ===========  ===================
+
+The supply is the vdd current of one instance with its 50 fF load. The delay sigma comes from 20 local mismatch seeds of the kit's MOS mismatch models at tt. On the ring bench at ff, 1.26 V and 125 C with the rail held at 0.636 V (see the ring documentation), all eight buffers switched on every cycle and the largest phase error was 0.11 ps without mismatch.
 
 Limitations
 -----------
 
-Only the tt corner has been simulated, on the schematic. The buffer switches on the single-ended level of ``inp`` rather than on the crossing of ``inp`` and ``inn``, so the shape of each ring edge enters its delay. Under mismatch this makes the eight output edges spread by 8 to 26 ps in six local samples, most of it from the ring, as described in the ring documentation. A variant with a shared tail under the two pull-downs, meant to make the shifter sense the crossing, was tried and gave a longer delay and no smaller spread.
+The buffer switches on the single-ended level of ``inp`` rather than on the crossing of ``inp`` and ``inn``, so the shape of each ring edge enters its delay. Crossing detectors built on a PMOS pair were tried at the 0.80 V operating point and not adopted. Their input pair cannot have more gate area than the level shifter's pull-downs without moving the ring's current, and their slower internal nodes spread the delay by 12 to 17 ps (sigma, same probe deck) against 3.8 ps. On the ring bench one of them raised the spacing error in five of six mismatch samples. The failure notes on the mirror-loaded detector, the input pair's ring load and the crossing-detector mismatch give the figures.

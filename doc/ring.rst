@@ -10,7 +10,9 @@ Each output node has a main inverter and a latch inverter. The main inverter's P
 
 Stage k takes its ``p`` input from ``n(k-1)`` and its ``n`` input from ``p(k-1)``. Stage 0 closes the loop with the twist (``p0`` from ``p3`` and ``n0`` from ``n3``), which gives the odd number of inversions that four differential stages need. The phases ``p0``, ``p1``, ``p2``, ``p3``, ``n0``, ``n1``, ``n2`` and ``n3`` then lag one another by 45 degrees, and the top level numbers ``clk_out0`` to ``clk_out7`` in that order.
 
-A diode-connected NMOS (``xdiode``) takes the DAC current on ``iosc`` and biases the eight tails, each of which carries 0.154 of ``iosc``. The injection switch ``xswitch0`` is an NMOS across ``p0`` and ``n0`` with its gate on ``inj``. While ``inj`` is high it shorts the two nodes of stage 0 and pulls its crossing onto the pulse. Stages 1 to 3 carry the same device with its gate on ``vss`` (``xdummy1`` to ``xdummy3``), so every node sees the same load.
+A diode-connected NMOS (``xdiode``) takes the DAC current on ``iosc`` and biases the eight tails, each of which carries 0.154 of ``iosc``. The injection switch ``xswitch0`` is an NMOS across ``p0`` and ``n0`` with its gate on ``inj``. While ``inj`` is high it shorts the two nodes of stage 0 and pulls its crossing onto the pulse. Stages 1 to 3 carry the same device with its gate on ``vss`` (``xdummy1`` to ``xdummy3``).
+
+In the top level (``ring_core``) every ring node carries the same load: one switch or its dummy, one input of a sampler clocked by ``sclk``, the ``inp`` of one outbuf and the ``inn`` of another, and a 5 fF wire estimate scaled by ``wire_scale``. The samplers on stages 0 and 2 (``xearly``, ``xcrossing``) drive the logic. Stages 1 and 3 carry the same sampler cell (``xspare1``, ``xspare3``) with its output left open, because a sampler input loads a node differently while it resets and while it evaluates, and only the same cell on the same clock follows both states.
 
 At power-up every node starts at 0 V while ``vreg`` rises, so ``p`` and ``n`` are equal in every stage. The common-mode loop of four inverting stages is bistable and can hold a state in which alternate stages sit high and low with only the latches opposing it. The ``ring_start`` bench covers this case. With the sizes below the ring leaves the symmetric state and oscillates at both currents tried, so no start-up device is fitted.
 
@@ -20,7 +22,7 @@ Ports
 ==========  =========  ===================================================================
 Port        Direction  Description
 ==========  =========  ===================================================================
-vreg        supply     ring rail, 0.75 to 1.0 V
+vreg        supply     ring rail, 0.62 to 1.06 V
 vss         supply     0 V
 iosc        input      DAC current into the NMOS diode, 0.48 V at 0.40 mA
 inj         input      injection pulse, vdd logic, active high
@@ -42,29 +44,50 @@ The ring has 45 devices: eight tails, 32 inverter devices, the diode and four sw
 Ring bench
 ----------
 
-The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, which holds the ring with every load that it has in the loop: the injection pulse generator and switch, both samplers and their dummies, the eight outbufs, the divider and its input dummies, and the wire capacitors. Each ``clk_out`` pin carries 50 fF. The reference is held low, ``inj_en`` is low and the ratio is 8. ``vreg`` is an ideal source at the value that the bandgap and regulator give at their operating point in the same sample, loaded by the ring's own mean current. ``iosc`` is fed from an ideal current, and a secant on log current against log frequency sets it until ``clk_out0`` runs within 0.1% of 400 MHz. The spacing error is taken on the last of these transients.
+The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, which holds the ring with every load that it has in the loop: the injection pulse generator and switch, the four samplers, the eight outbufs, the divider and its input dummies, and the wire capacitors. Each ``clk_out`` pin carries 50 fF. The reference is held low, ``inj_en`` is low and the ratio is 8. ``vreg`` is an ideal source at the value that the bandgap and regulator give at their operating point in the same sample, loaded by the ring's own mean current. ``iosc`` is fed from an ideal current, and a secant on log current against log frequency sets it until ``clk_out0`` runs within 0.1% of 400 MHz. The spacing error is taken on the last of these transients.
 
-The rising edges of ``clk_out0`` to ``clk_out7`` at vdd/2 are compared with a grid of period/8 steps starting at each ``clk_out0`` edge. Each output's deviation is averaged over four whole cycles, the mean over the eight outputs is removed, and ``spacing_err_ps`` is the largest remaining magnitude. The bench also prints the rail, the current and the ring's vreg current. The row phase_spacing takes the mean plus three standard deviations over 30 mismatch samples at tt. Its figure on the ring and buffer below comes from the sign-off run and is given in the README. A wider ring with a crossing-sensing buffer reached 19.2 ps on this bench but was not adopted (see the failure note on the wider ring).
+The rising edges of ``clk_out0`` to ``clk_out7`` at vdd/2 are compared with a grid of period/8 steps starting at each ``clk_out0`` edge. Each output's deviation is averaged over four whole cycles, the mean over the eight outputs is removed, and ``spacing_err_ps`` is the largest remaining magnitude. The bench also prints the rail, the current and the ring's vreg current. The row phase_spacing takes the mean plus three standard deviations over 30 mismatch samples at tt. A wider ring with a crossing-sensing buffer reached 19.2 ps on this bench at the earlier operating point but was not adopted (see the failure note on the wider ring).
 
-The figures below were taken on the earlier stand-in bench (``vreg`` at 0.90 V through 2 Ohm, a 10 fF sampler stand-in on each node), at tt on the schematic.
+The regulator of this release still holds the rail near 0.90 V, the earlier operating point. The figures below were therefore taken with the bench's rail function replaced, in a working copy only, by a fixed rail: 0.8009 V at tt, which the ``rail`` bench found for 400 MHz at 355.6 uA with the earlier loads, and 0.636 V at ff, 1.26 V and 125 C, the lowest rail of the table. All come from the schematic.
 
-========================  ===========  ===========================================================
-Figure                    Value        Definition
-========================  ===========  ===========================================================
-``freq_mhz``              400.81 MHz   out0 frequency at iosc = 0.40 mA
-``freq_low_mhz``          181.98 MHz   the same at 0.167 mA
-``freq_high_mhz``         483.55 MHz   the same at 0.65 mA
-``supply_ua``             130.86 uA    mean vreg current at 0.40 mA
-========================  ===========  ===========================================================
+The runs were ``signoff sim -j 1 signoff/ring_multiplier.toml ring --corner tt --samples 0`` and the same with ``--corner ff_cold --at temp=125``.
 
-The ``ring_start`` bench ramps ``vreg`` from 0 to 0.90 V in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. It has no entry in the sign-off configuration, so it was run with plain ngspice on the tt corner libraries (about 5 minutes).
+===================  ==========  ===========  ==========  ===============
+Point                Rail        ``iosc``     Frequency   Largest error
+===================  ==========  ===========  ==========  ===============
+tt, 1.20 V, 27 C     0.8009 V    330.88 uA    399.90 MHz  0.21 ps
+ff, 1.26 V, 125 C    0.636 V     315.46 uA    399.86 MHz  0.11 ps
+===================  ==========  ===========  ==========  ===============
 
-==========================  =======  =======================================
-Figure                      Value    Definition
-==========================  =======  =======================================
-``ring_start.cycles``       365      cycles in 1 us at iosc = 0.34 mA
-``ring_start.cycles_low``   92       cycles in 1 us at iosc = 0.10 mA
-==========================  =======  =======================================
+The deviation of each output's rising edge from the grid in the same two runs is as follows, in ps.
+
+==========  ==========  ==========
+Output      tt          ff, 125 C
+==========  ==========  ==========
+clk_out0    -0.21       -0.11
+clk_out1    0.01        0.06
+clk_out2    0.10        -0.03
+clk_out3    0.11        0.02
+clk_out4    0.03        0.03
+clk_out5    -0.01       0.04
+clk_out6    -0.02       -0.03
+clk_out7    -0.02       0.02
+==========  ==========  ==========
+
+With PMOS gates tied to vdd in place of the samplers on stages 1 and 3, the same tt run gave +6.5 to +6.8 ps on the even outputs and -6.6 to -6.8 ps on the odd ones at 353.55 uA. The bench holds ``ref`` low, so the samplers stay in reset, and in reset a sampler input loads its node less than the stand-in gate did. The ring is therefore faster on the same current. On the 0.8009 V rail, 400 MHz needs 330.9 uA instead of 353.6 uA, and the ``rail`` bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml rail --corner tt``, schematic) puts the 400 MHz rail for 355.6 uA at 0.7937 V (0.32%/mV) instead of 0.8009 V. The rail table must be made again on this netlist.
+
+The 30 mismatch samples of the row phase_spacing were run on the same netlist and rail with ``signoff sim -j 3 signoff/ring_multiplier.toml ring --corner tt --samples 30``. The spacing error ranged from 8.72 to 45.21 ps, with a mean of 19.06 ps and a standard deviation of 8.50 ps, so phase_spacing reads 44.55 ps against its limit of 15 ps. Each output's own deviation had a standard deviation of 9.9 to 14.6 ps over the samples, and the current for 400 MHz ranged from 318.7 to 355.0 uA.
+
+The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. ``iosc`` is 0.34 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input, its wire estimate and two outbufs. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER`` on the schematic, the last at ff_cold's process, supply and passives with ``--at temp=125``.
+
+==================  ======================  ==========================
+Corner              ``cycles`` (0.34 mA)    ``cycles_low`` (0.10 mA)
+==================  ======================  ==========================
+tt                  143                     94
+ss_hot              123                     86
+ff_cold             185                     107
+ff, 1.26 V, 125 C   285                     177
+==================  ======================  ==========================
 
 A sweep of the rail at fixed current, outside the benches, gives the following frequencies in MHz.
 
@@ -79,8 +102,10 @@ iosc         vreg 0.8 V  vreg 0.9 V  vreg 1.0 V
 Limitations
 -----------
 
-Only the tt corner has been simulated, on the schematic.
+The ring bench has been run at tt and at ff, 1.26 V and 125 C, and ``ring_start`` at the four points above, all on the schematic. The sizing figures and the rail sweep above come from the earlier operating point (0.40 mA on a 0.90 V rail) and the earlier stand-in loads.
 
 The frequency bends over above 0.40 mA. A fit of period against 1/iosc through the 0.167 and 0.40 mA points predicts 600 MHz at 0.65 mA, against 484 MHz simulated, because the unstarved rising edge takes a growing share of the period. For the same reason the frequency rises with ``vreg`` at 0.40 mA and above (0.16% per mV at 0.40 mA), while at 0.167 mA it falls slightly, as equation 2 expects. The rail table of the regulator must be made with these slopes.
 
-The phase spacing misses its limit under mismatch. Six local mismatch samples at tt with plain ngspice (the kit's MOS mismatch models, seeds 1 to 6) gave spacing errors of 10.3 to 20.7 ps, a mean of 14.2 ps and a standard deviation of 3.9 ps, so the mean plus three sigma is about 26 ps against 15 ps. The differential crossings of the ring nodes deviate by only 4 to 11 ps in the same samples, but the single-ended rising edges at mid-swing, which the outbufs sense, deviate by 7 to 18 ps. Enlarging the outbuf devices by four in area, the main PMOS, the main NMOS or the latch devices one group at a time did not reduce the error, so the fix will have to make the outbuf sense the differential crossing or enlarge the whole ring together. The signoff mismatch run of 30 samples has not been run on the final sizes.
+The phase spacing misses its limit under mismatch by about three times. The 44.55 ps is close to the 43.8 ps that the design review recorded on the stand-in loads at the earlier operating point (row R18). Equal loads removed the systematic alternation but not the spread, which the design review traced to the ring's single-ended edges and the level shifters that trip on them (row R12). The crossing detectors tried in place of the level shifter spread more than it does (see the output buffer documentation).
+
+The two sampler dummies add the clock load of two samplers to ``sclk``. In a probe deck outside the benches (the ``injpulse`` bench's circuit with the ring at 0.8009 V and 0.355 mA and all four samplers on ``sclk``, tt, schematic), the falling ``sclk`` edge came 165.6 ps after ``ref`` against 155.0 ps with two samplers, 10.6 ps later, and the sampling window grew by 10.8 ps. ``injpulse`` has not been retuned for it.
