@@ -187,7 +187,7 @@ def search(corner, current, exponent=EXPONENT_GUESS):
             if not 0.1 < exponent < 3:
                 raise toplevel.BenchError(f"frequency against current has an exponent of {exponent:.2f}")
         current = current * (TARGET_HZ / found["frequency"]) ** (1 / exponent)
-        if not 0.05e-3 < current < 0.68e-3:
+        if not 0.05e-3 < current < 0.85e-3:
             raise toplevel.BenchError(f"the search left the DAC's range at {current * 1e3:.3f} mA")
     raise toplevel.BenchError(f"no current within {TOLERANCE * 100:.1f}% of the target after {SEARCH_RUNS} runs")
 
