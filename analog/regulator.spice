@@ -50,6 +50,7 @@ xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
 xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, about 5% of vreg
 xr2 tap vss vss rppd w=0.5u l=45.83u $ r2 23.5 kohm, gain 1 + r1/r2 = 4.06
 xcout vreg vss cap_cmim w=50u l=50u $ 3.75 pf, larger slows the load step
+xbleed vreg vss vss rppd w=2u l=18.5u $ 2.4 kOhm keeps at least 0.27 mA in the pass device, so the loop stays damped at the lowest codes
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
 
 * ready

@@ -1,8 +1,8 @@
-rail that holds 400 MHz at the 27 C tt code's current, whole ring core with its loads
+rail that holds 400 MHz at the 27 C tt code's current (code 1587), whole ring core with its loads
 
 * options
 .option method=trap
-.param iosc_ma=0.3556
+.param iosc_ma=0.3306
 
 .include $ROOT/analog/ring_multiplier.spice
 

@@ -7,7 +7,7 @@ ring start-up from a rising rail
 vvdd vdd 0 {vdd}
 vvreg vreg_source 0 pwl(0 0 1u 0.62)
 rvreg vreg_source vreg 2
-idac vdd iosc dc 0.34m
+idac vdd iosc dc 0.427m
 rdac vdd iosc 1meg
 rhalf_top vdd half 100k
 rhalf_bottom half 0 100k

@@ -4,7 +4,7 @@ Timing sampler (sampler)
 Design
 ------
 
-The sampler is a StrongARM sense amplifier followed by an SR latch. On each falling edge of ``clk`` it compares ``inp`` with ``inn`` and drives ``out`` to 1 if ``inp`` is the higher, else to 0, and ``out`` holds until the next falling edge. Two instances sit in the ring multiplier, both clocked by ``sclk`` from the injection pulse generator, which falls at every rising reference edge and rises again about 1.2 ns later. One samples p0/n0 and tells whether the ring arrived early or late. The other samples p2/n2, which is at a full-swing extreme at that instant, and tells which crossing of stage 0 the ring is held on.
+The sampler is a StrongARM sense amplifier followed by an SR latch. On each falling edge of ``clk`` it compares ``inp`` with ``inn`` and drives ``out`` to 1 if ``inp`` is the higher, else to 0, and ``out`` holds until the next falling edge. Four instances sit in the ring multiplier, one on each stage, all clocked by ``sclk`` from the injection pulse generator, which falls at every rising reference edge and rises again about 1.2 ns later. The one on p0/n0 tells whether the ring arrived early or late. The one on p2/n2, which is at a full-swing extreme at that instant, tells which crossing of stage 0 the ring is held on. The two on stages 1 and 3 have open outputs and are there so that every ring node carries the same load in both phases of ``sclk``.
 
 The inputs are ring nodes that swing from 0 to ``vreg`` and cross near 0.45 V. An NMOS input pair would sit below its threshold there, so the input pair is PMOS and the amplifier is the PMOS mirror image of the usual circuit. ``clk`` drives the PMOS tail and the two output resets directly, with no inverter in the cell. While ``clk`` is high the tail is off and the outputs ``a`` and ``b`` are held at vss. When ``clk`` falls the tail turns on, the pair drains charge at rates set by the two inputs, and the cross-coupled PMOS and NMOS pairs regenerate until one output is at vdd and the other at vss. The side of the lower input rises, so ``b`` rises when ``inp`` is higher than ``inn``.
 
@@ -29,9 +29,9 @@ out    output     1 if inp > inn at the last falling clk edge, held, vdd swing
 Sizing
 ------
 
-With the inputs at 0.45 V and the tail node close to vdd, the input devices see about 0.75 V of source-gate voltage, where a w=1u l=0.13u PMOS carries about 38 uA at tt. The pair is w=1.5u l=0.13u, which is the gate load that the sampler adds to each ring node and that the dummy inputs on p1/n1 and p3/n3 must copy. The tail is w=6u so that the pair sees nearly all of vdd as soon as ``clk`` falls.
+With the inputs at 0.45 V and the tail node close to vdd, the input devices see about 0.75 V of source-gate voltage, where a w=1u l=0.13u PMOS carries about 38 uA at tt. The pair is w=1.5u l=0.13u, which is the gate load that the sampler adds to each ring node. The tail is w=6u so that the pair sees nearly all of vdd as soon as ``clk`` falls.
 
-The regeneration pairs are w=0.5u (PMOS) and w=0.3u (NMOS), small to keep the pair drains and outputs light. The two output resets are w=0.3u, because the sampler resets for almost the whole reference cycle. The clock load of one sampler is the tail and the two resets (6.6 um of gate), and the replica in ``injpulse`` is scaled for two samplers. The NOR latch uses w=0.3u NMOS and w=1u PMOS in a two-high stack.
+The regeneration pairs are w=0.5u (PMOS) and w=0.3u (NMOS), small to keep the pair drains and outputs light. The two output resets are w=0.3u, because the sampler resets for almost the whole reference cycle. The clock load of one sampler is the tail and the two resets (6.6 um of gate), so ``sclk`` drives 26.4 um of gate. The NOR latch uses w=0.3u NMOS and w=1u PMOS in a two-high stack.
 
 The cell contains 17 devices: 9 in the amplifier and 8 in the latch.
 
@@ -56,6 +56,6 @@ The aperture is found with a ramp on the inputs (each side 0 to 0.9 V in 100 ps)
 Load on the ring
 ----------------
 
-The sampler input presents a different load to the ring while it resets and while it evaluates. During evaluation the pair sources sit at vdd and the channels are inverted, which matches the static PMOS dummies on p1/n1 and p3/n3. During reset the tail node floats and the pair follows the ring node, so the gate load is smaller. ``sclk`` is therefore low for only about 1.2 ns of each reference cycle, and the NOR latch holds the decision for the rest. With the sampling instant on the crossing, as in lock, the ring cycle that holds the sampling edge still differs from its neighbours by 0.9 to 1.2% in the injection bench (``load_step_pct``, three corners, sign-off run), against the 0.12% that the spur budget allows, so the reference spur stays at -32 dBc in the loop at tt.
+The sampler input presents a different load to the ring while it resets and while it evaluates. During evaluation the pair sources sit at vdd and the channels are inverted. During reset the tail node floats and the pair follows the ring node, so the gate load is smaller. Static PMOS gates on stages 1 and 3 copied only the evaluating state and gave a phase error of about 7 ps on alternate outputs with no mismatch, so every stage now carries the same sampler (see the failure note on the sampler dummies). ``sclk`` is therefore low for only about 1.2 ns of each reference cycle, and the NOR latch holds the decision for the rest. With the sampling instant on the crossing, as in lock, the ring cycle that holds the sampling edge still differs from its neighbours by 0.9 to 1.2% in the injection bench (``load_step_pct``, three corners, sign-off run), against the 0.12% that the spur budget allows, so the reference spur stays at -32 dBc in the loop at tt.
 
 Small inverters on the ring rail in front of the samplers removed the step (0.08%) but put the sampling instant about 140 ps behind the ring's crossing, a delay that follows the ring's slow edges and not the logic, and no placement of ``sclk`` held the injection skew within 15 ps at both ss_hot and tt. They were taken back. Two hold nodes a ring node, used in turn, removed the step too but were not adopted (see the failure note on the switched-hold detector). The ``clk_q_ps`` figure above (408 ps) stays well inside the 1.2 ns window.
