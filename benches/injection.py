@@ -13,9 +13,10 @@ import toplevel  # noqa: E402
 from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 
 FIRST_CODE = toplevel.FIRST_CODE
-LOCK_CYCLES = 5
+LOCK_CYCLES = 4
 LOAD_CYCLES = 3
-BRACKET_ATTEMPTS = 5
+BRACKET_ATTEMPTS = 4
+SPAN = 8  # codes between the bracketing pair, about 0.17% at tt
 
 
 def lock(corner, code, free, sampling, direction, guess):
@@ -64,32 +65,32 @@ def load_step(corner, code, free, sampling, guess):
 
 
 def bracket(corner, estimate, exponent, guess):
-    """Two adjacent codes whose free-running frequencies bracket the target.
+    """Two codes SPAN apart whose free-running frequencies bracket the target.
 
-    Each step measures the code below the estimate and the one above it, then
-    moves the estimate by the power-law slope of the search, at least one code,
-    because one code moves the ring by only a few hundredths of a percent, about
-    as much as the noise of a one-cycle measurement. If no pair brackets the
-    target, the pair nearest to it is returned, with the fraction clamped.
+    One code moves the ring by about 0.02%, no more than the noise of a
+    one-cycle measurement, so a pair of adjacent codes brackets the target only
+    by chance. Each step measures the pair around the estimate and moves it by
+    the power-law slope of the search. If no pair brackets the target, the pair
+    nearest to it is returned, with the fraction clamped.
     """
     runs = {}
     nearest = None
     for attempt in range(BRACKET_ATTEMPTS):
-        low_code = int(np.floor(estimate))
-        for code in (low_code, low_code + 1):
+        low_code = int(np.floor(estimate - SPAN / 2))
+        for code in (low_code, low_code + SPAN):
             if code not in runs:
                 runs[code] = toplevel.free_running(corner, f"free_{code}", code, guess, toplevel.NEWTON_ONLY)
-        low, high = runs[low_code], runs[low_code + 1]
+        low, high = runs[low_code], runs[low_code + SPAN]
         if low["frequency"] <= TARGET_HZ < high["frequency"]:
             return low_code, low, high, True
         middle = (low["frequency"] + high["frequency"]) / 2
         if nearest is None or abs(middle - TARGET_HZ) < abs(nearest[0] - TARGET_HZ):
             nearest = (middle, low_code)
-        slope = exponent * middle / (low_code + 0.5)
+        slope = exponent * middle / (low_code + SPAN / 2)
         move = (TARGET_HZ - middle) / slope
-        estimate = low_code + 0.5 + np.sign(move) * max(1.0, abs(move)) - 0.5
+        estimate = low_code + SPAN / 2 + np.sign(move) * max(SPAN / 2, abs(move))
     low_code = nearest[1]
-    return low_code, runs[low_code], runs[low_code + 1], False
+    return low_code, runs[low_code], runs[low_code + SPAN], False
 
 
 def main():
@@ -103,9 +104,9 @@ def main():
         fraction = (TARGET_HZ - low["frequency"]) / step if step > 0 else 0.5
         if not bracketed:
             fraction = min(max(fraction, 0.0), 1.0)
-            print(f"no adjacent pair brackets 400 MHz within the noise of a one-cycle free run; "
-                  f"codes {low_code} and {low_code + 1} are taken, fraction clamped to {fraction:.2f}")
-        target = low_code + fraction
+            print(f"no pair {SPAN} codes apart brackets 400 MHz; "
+                  f"codes {low_code} and {low_code + SPAN} are taken, fraction clamped to {fraction:.2f}")
+        target = low_code + SPAN * fraction
         sampling = toplevel.aperture(corner, low_code, low, extra=guess, ladder=toplevel.NEWTON_ONLY)
         evaluate, reset = load_step(corner, low_code, low, sampling, guess)
 
@@ -113,7 +114,7 @@ def main():
         decisions = {}
         for direction, label in ((1, "rise"), (-1, "fall")):
             runs = []
-            for code, free in ((low_code, low), (low_code + 1, high)):
+            for code, free in ((low_code, low), (low_code + SPAN, high)):
                 skews, decision = lock(corner, code, free, sampling, direction, guess)
                 print(f"lock {label} at code {code}: skew by cycle " + " ".join(f"{value * 1e12:.2f}" for value in skews)
                       + f" ps, crossing decision {decision}")
@@ -121,8 +122,9 @@ def main():
                 decisions.setdefault(label, set()).add(decision)
             # the ring runs at exactly 400 MHz between the two codes, where the lock
             # crossing is the no-correction instant
-            skew[label] = runs[0][-1] + (target - low_code) * (runs[1][-1] - runs[0][-1])
+            skew[label] = runs[0][-1] + (target - low_code) / SPAN * (runs[1][-1] - runs[0][-1])
             skew[f"settle_{label}"] = max(abs(run[-1] - run[-2]) for run in runs)
+            skew[f"gain_{label}"] = (runs[1][-1] - runs[0][-1]) / SPAN
     except (toplevel.BenchError, measure.MeasureError) as error:
         toplevel.fail("injection", error)
 
@@ -131,7 +133,7 @@ def main():
             toplevel.fail("injection", f"the crossing decision differs between codes on the {label} crossing")
     for trial in trials:
         print(f"free run at code {trial['code']}: {trial['frequency'] / 1e6:.3f} MHz")
-    print(f"free run at code {low_code}: {low['frequency'] / 1e6:.3f} MHz, code {low_code + 1}: "
+    print(f"free run at code {low_code}: {low['frequency'] / 1e6:.3f} MHz, code {low_code + SPAN}: "
           f"{high['frequency'] / 1e6:.3f} MHz, exponent {exponent:.3f}; whole bench {clock.time() - started:.0f} s")
     print(f"target_code = {target:.3f}")
     print(f"aperture_ps = {sampling * 1e12:.2f}")
@@ -143,6 +145,8 @@ def main():
     print(f"skew_ps = {max(abs(skew['rise']), abs(skew['fall'])) * 1e12:.2f}")
     print(f"settle_rise_ps = {skew['settle_rise'] * 1e12:.2f}")
     print(f"settle_fall_ps = {skew['settle_fall'] * 1e12:.2f}")
+    print(f"gain_rise_ps_per_lsb = {skew['gain_rise'] * 1e12:.3f}")
+    print(f"gain_fall_ps_per_lsb = {skew['gain_fall'] * 1e12:.3f}")
     print(f"crossing_rise = {decisions['rise'].pop()}")
     print(f"crossing_fall = {decisions['fall'].pop()}")
 

@@ -19,6 +19,7 @@ FLOOR = 0.5
 CEILING = 1.05
 GAP = 1.4
 AIM_ATTEMPTS = 3
+MIN_EXPONENT = 0.5
 EXTRACTED = (0.45, 0.8)
 FIRST_HOLD = 0.5
 CEILING_HOLD = FIRST_HOLD
@@ -205,9 +206,15 @@ class Runs:
 
 
 def aim(currents, runs, low_code, high_code, frequency):
-    """Code expected to run at frequency, from the power law between two runs."""
+    """Code expected to run at frequency, from the power law between two runs.
+
+    The exponent is held to at least MIN_EXPONENT, because the ring follows its
+    current more closely below its rail-limited knee than between the top code
+    and the middle, and the raw exponent there aims at a ring too slow to measure.
+    """
     exponent = (np.log(runs(high_code) / runs(low_code))
                 / np.log(currents[high_code] / currents[low_code]))
+    exponent = max(exponent, MIN_EXPONENT)
     current = currents[high_code] * (frequency / runs(high_code)) ** (1 / exponent)
     return min(max(code_for(currents, current), 1), CODES - 2)
 
