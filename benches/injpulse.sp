@@ -18,17 +18,19 @@ xme2 inj_en vss vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdut vdd vss ref inj_en inj sclk injpulse
 
 * ring as the injection load
-vreg_source vreg_source 0 0.9
+vreg_source vreg_source 0 0.8
 rreg vreg_source vreg 2
-iosc vdd iosc dc 0.4m
+iosc vdd iosc dc 0.33m
 xring vreg vss iosc inj p0 p1 p2 p3 n0 n1 n2 n3 ring
 cw_p0 p0 vss {5f*wire_scale}
 cw_n0 n0 vss {5f*wire_scale}
-.ic v(p0)=0.9 v(n0)=0 v(p1)=0.9 v(n1)=0 v(p2)=0.9 v(n2)=0 v(p3)=0.9 v(n3)=0
+.ic v(p0)=0.8 v(n0)=0 v(p1)=0.8 v(n1)=0 v(p2)=0.8 v(n2)=0 v(p3)=0.8 v(n3)=0
 
-* both samplers on sclk
+* the four samplers on sclk, as in the top level
 xearly vdd vss sclk p0 n0 early sampler
+xspare1 vdd vss sclk p1 n1 spare1 sampler
 xcrossing vdd vss sclk p2 n2 crossing sampler
+xspare3 vdd vss sclk p3 n3 spare3 sampler
 
 .control
 set num_threads=1
