@@ -42,8 +42,8 @@ xm32 e e2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ sharp end of the sampling window
 * the replica has its own buffer, and xm43 and xm44 keep r loaded as before, so the pulse is unchanged.
 * the weak buffer places sclk about 26 ps later than r would at tt, where the loop's own loads and
 * rail put the no-correction instant
-xm39 rd rb vss vss sg13_lv_nmos w=0.8u l=0.13u $ weak, sets the sampling instant
-xm40 rd rb vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ weak, sets the sampling instant
+xm39 rd rb vss vss sg13_lv_nmos w=0.9u l=0.13u $ weak, sets the sampling instant
+xm40 rd rb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ weak, sets the sampling instant
 xm43 vss r vss vss sg13_lv_nmos w=6u l=0.13u $ gate of xm21, keeps the load of r
 xm44 vdd r vdd vdd sg13_lv_pmos w=4u l=0.13u $ gate of xm24, keeps the load of r
 xm21 sclk rd s3 vss sg13_lv_nmos w=6u l=0.13u $ 4x xm13 for four times the load of g

@@ -1,8 +1,8 @@
-rail that holds 400 MHz at the 27 C tt code's current (code 1587), whole ring core with its loads
+rail that holds 400 MHz at the 27 C tt code's current (code 1606), whole ring core with its loads
 
 * options
 .option method=trap
-.param iosc_ma=0.3306
+.param iosc_ma=0.3346
 
 .include $ROOT/analog/ring_multiplier.spice
 
@@ -86,7 +86,8 @@ while index < 8
   end
 end
 if done = 0
-  echo "rail: no rail within 0.1% of 400 MHz after 8 runs"
+  let ceiling = vecmax(mhz)
+  echo "rail: no rail within 0.1% of 400 MHz after 8 runs, $&ceiling MHz at most"
 end
 .endc
 

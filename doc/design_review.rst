@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R4
      - A 0.95 V rail ceiling cannot hold the rail that the regulator equation asks for at the slow corner, so the regulator drops out and frequency follows the supply.
      - serious
-     - Pass device dropout at most 80 mV at ss_hot, the DAC on vdd, a ring starved so that the rail spans 0.75 to 1.0 V, and a rail table per corner before R1, R2 and Intat are sized.
-     - Regulator bench at tt. The supply and temperature drift rows and the rail table are not built yet.
+     - Pass device dropout at most 80 mV at ss_hot and the DAC on vdd. The rail table came first and the regulator was fitted to it (R17). The 400 MHz rail now spans 0.64 to 0.95 V.
+     - Rail bench (row rail_table) and regulator bench at every process corner at -40, 27 and 125 C; supply and tempco benches at the three corners.
    * - R5
      - Lock detection never compared the ring with N times the reference, so a ratio change or a ring beating outside the lock range stayed locked.
      - serious
@@ -118,17 +118,57 @@ The first closed loop on transistors was reviewed by reading its netlists, bench
      - Fixed. One start run holds the ring, the latches and the DAC lines and may step gmin and sources. Every later run takes its node voltages as nodesets and must converge by Newton within counted iterations, and the transient operating point is off. Every deck integrates with trtol 7 whether or not the logic is in it. The bench's device count, time points and minutes are printed and given in the README.
      - Loop bench at tt, ss_hot and ff_cold, with its printed counts and minutes.
    * - R14
-     - At ss, -40 C and 1.14 V the regulator's amplifier tails keep about 0.11 V, and the rail it asks for is 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.
+     - At ss, -40 C and 1.14 V the regulator's amplifier tails kept about 0.11 V, and the rail it asked for was 29 mV from dropout, with 6.1 mV of line and 14.5 mV of load regulation.
      - serious
-     - Open. A redesign (two low input pairs at about 0.3 V through replica halves, a PMOS output mirror, a 100 um pass device) kept its tails at 0.29 V and the rail at 0.990 V there, but the transistor loop on it held no cycle in lock at tt, with or without the threshold-referenced DAC current: after the start point its rail swings from 0.926 to 0.886 V and settles only after about 150 ns, after the bench's free runs have measured the ring. It was set aside (failure note on the set-aside regulator). The regulator bench now judges every process corner at -40, 27 and 125 C: the committed regulator reads 1.111 V at ss, -40 C.
-     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_rail, regulator_line, regulator_load, regulator_ready); tempco bench at the ss corner.
+     - Fixed. The amplifier's input is the replica mean scaled by 0.44, about 0.31 V at ss and -40 C, so its tail keeps 0.25 V at 1.14 V, and the rail it asks for there is 0.93 V. Line regulation is 1.7 mV at that point.
+     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_line, regulator_load, regulator_ready, regulator_settle); tempco bench at the ss corner.
    * - R15
-     - When hot or fast the regulator's output cannot rise above its tail node and the pass device still conducts, so vreg follows the supply and the load (line 53 to 198 mV).
+     - When hot or fast the regulator's output could not rise above its tail node and the pass device still conducted, so vreg followed the supply and the load (line 53 to 198 mV).
      - serious
-     - Open. The committed regulator reads 85 mV of line and 65 mV of load regulation at tt, 125 C and 198 and 250 mV at ff, 125 C in the regulator bench (rows regulator_line and regulator_load, open). The set-aside redesign regulated at every corner except load and line at a few points.
-     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_line, regulator_load); supply and tempco benches.
+     - Fixed for line regulation, open for load. A symmetrical OTA with a PMOS output mirror drives the pass gate to within about 0.1 V of vdd, and the pass device is 100 um. Line regulation is at most 1.7 mV at the nine points. Load regulation over 0.4 to 2 mA is 3.1 to 3.6 mV at 125 C at every process corner against the project's own 3 mV.
+     - Regulator bench at each process corner at -40, 27 and 125 C (rows regulator_line, regulator_load, open); supply and tempco benches.
    * - R16
      - At ss and -40 C some DAC codes read about 200 units high, a worst step of 13.1% against 2%, and the cascode bias resistor runs past its model's voltage range.
      - serious
      - Fixed. The idac bench now loads the DAC with the ring's own bias diode, which sits about 0.27 V below the earlier stand-in at full scale, and fails a run that needs the transient fallback. The cascode bias now comes from a copy of the unit current (eight source units into an NMOS mirror that sinks 1.33 uA from the weak PMOS diode), with no resistor, so it has one operating point that follows the unit current at every corner. On it the DAC meets dac_corners at every process corner at -40, 27 and 125 C (worst step 0.098 to 0.110%, full scale 681.6 to 682.1 uA with the bench's ideal 10 uA), and the transistor loop at tt held 42 cycles in lock, as with the resistor bias.
      - idac bench at each process corner at -40, 27 and 125 C (row dac_corners); tuning bench (row dac_step).
+
+Review of the repaired loop at three corners
+--------------------------------------------
+
+The release with the repaired loop was reviewed by reading its netlists and benches, by short runs of the ring core at a fixed rail and current, by a probe of the rail that holds 400 MHz at a fixed current at the nine process and temperature points, by the regulator bench at tt over temperature, by the loop bench at tt, and by the injection bench at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - At 250 uA and a 0.91 V rail the tails fell into triode during the fall and the period was read near the bottom of a starved ramp, so the ring ran 331, 402 and 541 MHz at -40, 27 and 125 C at tt with the rail and current held, and the rail moved it by only 0.032%/mV. temperature_drift read 34.56%.
+     - serious
+     - Fixed. The ring keeps its devices and runs at 330.6 uA (code 1587 at tt) on a 0.80 V rail, where the rail moves it by 0.11 to 0.37%/mV. The DAC's unit current was raised by a quarter (853 uA at code 4095), because the ring's frequency rises only slowly with current above this point. The regulator was redesigned and fitted to the rail table (regulator page). TEMPCO_FIGURES
+     - Rail bench at every process corner at -40, 27 and 125 C (rows rail_table and rail_sensitivity); tempco and supply benches at tt, ss_hot and ff_cold (rows temperature_drift, supply_drift); tuning bench (rows range_low, range_high, dac_step).
+   * - R18
+     - Stages 0 and 2 carried the live samplers and stages 1 and 3 PMOS gates as stand-ins, which gave adjacent spacings alternating 293.5 and 328.5 ps with no mismatch. phase_spacing read 43.8 ps.
+     - serious
+     - Fixed for the systematic part. Every stage carries the same sampler cell on ``sclk``, and a nominal ring bench run at tt gives at most 0.21 ps of phase error. The random part is open: 30 samples give SPACING_FIGURE, and the crossing-sensing buffers that were tried matched worse than the committed one (failure notes on the output buffer).
+     - Ring bench without mismatch and with 30 samples (row phase_spacing, open).
+   * - R19
+     - The sampling instant is placed open-loop by a replica against a detector gain of a few picoseconds a code, so the replica's skew becomes a code offset of several LSB.
+     - serious
+     - Open, for the next repair of the timing detector. The sampler clock was moved to the new operating point and the four sampler loads (injection page), and the injection bench now interpolates between codes 8 apart and prints the gain in ps a code. SKEW_FIGURES
+     - Injection bench (rows injection_skew, sampler_load_step); loop bench (rows code_offset, lock_corners, reference_spur).
+   * - R20
+     - The set-aside regulator settled over about 150 ns after the ring started, because a 0.6 pF capacitor across R1 made a pole-zero doublet near 2 MHz, and the loop bench's free runs measured the ring on a moving rail.
+     - serious
+     - Fixed. The regulator has no capacitor across R1, a divider of 95 kOhm, and a 2.4 kOhm bleed that keeps the pass device conducting at the lowest codes. A 0.2 mA load step settles within 1 mV in 9 to 20 ns at the nine points (row regulator_settle), and every free run now fails if ``vreg`` moves more than 0.2 mV over its window.
+     - Regulator bench at every process corner at -40, 27 and 125 C (row regulator_settle); the free runs of the tuning, tempco, supply, injection and loop benches.
+   * - R21
+     - The loop bench finds its target only at N = 8 and sits at its time limit.
+     - serious
+     - Open, for the next repair of the timing detector and the loop bench. LOOP_FIGURES
+     - Loop bench minutes at three corners in CI.
