@@ -34,8 +34,8 @@ CODE_NODE = re.compile(r"xdut\.xidac\.")
 # point that ngspice 45 otherwise runs after failed stepping. It simulates the
 # whole deck for 10 us and has no iteration bound.
 ITERATIONS = ".option itl1=200 itl2=100\n"
-START_LADDER = "optran 1 1 1 0 1n 0"
-NEWTON_ONLY = "optran 1 0 0 0 1n 0"
+START_LADDER = toplevel.START_LADDER
+NEWTON_ONLY = toplevel.NEWTON_ONLY
 
 
 def fail(message):

@@ -39,6 +39,7 @@ ITERATIONS = ".option itl1=200 itl2=100\n"
 START_LADDER = "optran 1 1 1 0 1n 0"
 NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d)$")
+OPERATING_POINT_MISSED = re.compile(r"operating point could not be simulated|Too many iterations without convergence")
 CODE_NODE = re.compile(r"xdut\.xidac\.")
 
 
@@ -175,14 +176,18 @@ echo "time points: $&points"
 
 
 def run_ngspice(corner, name, text):
-    path = corner.folder / f"{name}.sp"
-    path.write_text(text)
-    log = corner.folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if re.search(r"operating point could not be simulated|Too many iterations without convergence", output):
+    """One ngspice run in the corner's folder.
+
+    A run that must converge by Newton alone from the start point's nodesets
+    and does not is run once more with gmin and source stepping. On the new
+    operating point Newton missed one run in a few at tt, each time a
+    different one, while the stepping ladder always converged.
+    """
+    output, result, log = ngspice(corner, name, text)
+    if NEWTON_ONLY in text and OPERATING_POINT_MISSED.search(output):
+        print(f"{name}: Newton alone found no operating point, run again with gmin and source stepping")
+        output, result, log = ngspice(corner, name, text.replace(NEWTON_ONLY, START_LADDER))
+    if OPERATING_POINT_MISSED.search(output):
         raise BenchError(f"{name}: no operating point at {corner.name} within the iteration limits, see {log}")
     if re.search(r"timestep too small", output, re.IGNORECASE):
         raise BenchError(f"{name}: time step too small at {corner.name}, see {log}")
@@ -190,6 +195,16 @@ def run_ngspice(corner, name, text):
         raise BenchError(f"ngspice failed on {name}, see {log}")
     found = re.search(r"time points: (\d+)", output)
     return int(found.group(1)) if found else 0
+
+
+def ngspice(corner, name, text):
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    return log.read_text(errors="replace"), result, log
 
 
 def start_point(corner, code):
@@ -264,16 +279,8 @@ def free_running(corner, name, code, extra="", ladder=""):
     """
     stop = RAIL_SETTLE + REFERENCE_START + 1 / REFERENCE + FREE_TAIL
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *STROBES]
-    text = deck(corner, 0.0, NEVER, extra + static_code(code))
-    try:
-        points = run_ngspice(corner, name, text + transient(stop, vectors, name, ladder))
-    except BenchError as error:
-        # at ff and 125 C Newton from the start point's nodesets can miss a
-        # code's own point, so that run alone goes through the stepping ladder
-        if ladder != NEWTON_ONLY or "no operating point" not in str(error):
-            raise
-        print(f"{name}: Newton alone found no operating point, run again with gmin and source stepping")
-        points = run_ngspice(corner, name, text + transient(stop, vectors, name, START_LADDER))
+    points = run_ngspice(corner, name, deck(corner, 0.0, NEVER, extra + static_code(code))
+                         + transient(stop, vectors, name, ladder))
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     found = edges(corner, data)
     start = found["reference"][found["reference"] > RAIL_SETTLE][0]

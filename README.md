@@ -2,7 +2,9 @@
 
 This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on IHP SG13G2. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45° apart, 400 MHz at N = 8, from a 1.2 V supply over -40 to 125 °C on the low-voltage devices.
 
-The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, run from a PT-counteracting regulator and tuned by a 12-bit segmented PMOS current DAC. Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
+The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
+
+STATUS_PARAGRAPH
 
 ## Block diagram
 
@@ -36,6 +38,38 @@ The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 
 | tracking logic | `rtl/tracker.sv`, `rtl/dac_decode.sv`, `rtl/loop_logic.sv` | integrator and DAC decode, run in the loop deck through d_cosim |
 
 Each block has a design page under `doc/`, and each design failure met on the way has a note under `doc/failures/`.
+
+## Pins of ring_multiplier
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| vdd, vss | supply | | 1.2 V (1.14 to 1.26 V) and ground |
+| en | input | vdd logic | enables the bandgap and the regulator |
+| trim3 to trim0 | input | vdd logic, static | NTAT trim, set at test, 1000 typical |
+| ref | input | 50 MHz, vdd | reference clock, injected once a cycle |
+| inj_en | input | ref | injection enable |
+| ratio3 to ratio0 | input | static | divide ratio N, 5 to 9 |
+| load | input | ref | restarts the divider count at a reference edge |
+| therm_n0 to therm_n62 | input | ref, active low | DAC thermometer lines, 64 units each |
+| bin_n0 to bin_n5 | input | ref, active low | DAC binary lines, 1 to 32 units |
+| clk_out0 to clk_out7 | output | ring, vdd | eight phases 45° apart, 50 fF each |
+| div | output | ring, vdd | clk_out0 divided by N |
+| early | output | ref, vdd | stage 0 crossed before the sampling instant |
+| crossing | output | ref, vdd | which crossing of stage 0 injection holds |
+| bg_ready | output | vdd logic | bandgap current is up |
+| reg_ready | output | vdd logic | vreg within 5% of its target |
+
+## Views
+
+| view | state |
+|---|---|
+| schematic | every analog block, hand-written SPICE in `analog/` |
+| tracking logic | integrator and DAC decode in `rtl/`, run in the loop deck through d_cosim |
+| registers, sequencer, search, lock detector | not built |
+| real-number model, jitter budget | not built |
+| layout of the ring | not drawn |
+| OpenROAD flow of the logic | not built |
+| bring-up code, datasheet | not built |
 
 ## Results
 
@@ -92,16 +126,28 @@ The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilo
 
 ## Use
 
-The closed loop on transistors at the typical corner (about 16 minutes on one thread), which first installs the Python packages of `requirements.txt`:
+The quick check, the unit tests of the measurements, the tracking logic's testbench and the behavioural loop (about 3 minutes), which first installs the Python packages of `requirements.txt`:
+
+```
+make unit
+```
+
+One bench at one corner, while designing (`-j 1` keeps it on one core; the bench names are those of `signoff/ring_multiplier.toml`):
+
+```
+signoff sim -j 1 signoff/ring_multiplier.toml tempco --corner tt
+```
+
+The closed loop on transistors at the typical corner (about 25 minutes on one thread):
 
 ```
 make loop
 ```
 
-The tests and the whole sign-off, which install the same packages first:
+The tests and the whole sign-off, which `.ci/run` calls after installing the Debian packages:
 
 ```
 make test
 ```
 
-`.ci/run` installs the Debian packages as well and then calls `make test`. `make test` took 44 minutes on eight cores in a clean clone of this release's netlists, most of it in the loop, injection and tuning benches and the 30 mismatch samples of the ring bench.
+`make plots` draws the tuning curves and the lock transient from the recorded data in `doc/plots/`, and `make plots RECORD=1` first records them from the last sign-off run in `build/signoff`.
