@@ -8,7 +8,7 @@
 * input diode and cascode bias
 xdiode dsrc ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=48 $ 48 units, so 10 uA gives a 0.2083 uA unit and 853 uA at code 4095, above the ring's rail-limited knee
 xdcas ibias pcas dsrc vdd sg13_lv_pmos w=1u l=1u m=48 $ same density as the cell cascodes, so the diode sees the cells' vsd
-xcopy nmirror ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=8 $ 8 source units, 1.67 uA for the cascode bias, so the bias tracks the unit current
+xcopy nmirror ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=6 $ 6 source units, 1.25 uA for the cascode bias, so the bias tracks the unit current
 xndiode nmirror nmirror vss vss sg13_lv_nmos w=1u l=4u $ long, so the copy keeps 0.4 V or more at 1.14 V
 xnsink pcas nmirror vss vss sg13_lv_nmos w=1u l=4u $ same as its diode
 xpcas pcas pcas vdd vdd sg13_lv_pmos w=0.75u l=2u $ weak diode, one cascode vsg plus 0.18 to 0.25 V for the sources

@@ -2,6 +2,8 @@ idac transfer, worst step and supply sensitivity by operating points
 
 * options
 .option method=trap
+* every node a 1 GOhm path to ground, so a cascode node behind an off switch never floats; it adds under 1 nA to iosc
+.option rshunt=1e9
 
 * sources
 vsup vdd vss {vdd}
