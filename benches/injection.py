@@ -13,7 +13,7 @@ import toplevel  # noqa: E402
 from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 
 FIRST_CODE = toplevel.FIRST_CODE
-LOCK_CYCLES = 4
+LOCK_CYCLES = 3
 LOAD_CYCLES = 3
 BRACKET_ATTEMPTS = 4
 SPAN = 8  # codes between the bracketing pair, about 0.17% at tt

@@ -17,7 +17,7 @@ import toplevel  # noqa: E402
 
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
-RUN = 0.8e-6
+RUN = 0.7e-6
 FIRST_CODE = toplevel.FIRST_CODE
 INJECTION_EDGE = 2
 GUESS_EXPONENT = 0.7

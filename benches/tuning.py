@@ -173,16 +173,20 @@ def code_for(currents, current):
     return int(above[0]) if len(above) else CODES - 1
 
 
-def free_running(corner, name, code):
+def free_running(corner, name, code, guess):
     """Ring frequency over one reference cycle with injection off, as toplevel.free_running.
 
     The run goes on for TAIL after the window, where the shared deck stops 3 ns
-    after it and so fails on a ring slower than about 330 MHz.
+    after it and so fails on a ring slower than about 330 MHz. It starts from
+    the start point's nodesets with Newton alone, because ngspice's own
+    fallback, the transient operating point, has no bound and ran for half an
+    hour at code 1651 at tt.
     """
     stop = toplevel.RAIL_SETTLE + toplevel.REFERENCE_START + 1 / toplevel.REFERENCE + TAIL
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *toplevel.STROBES]
-    points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, toplevel.static_code(code))
-                                  + toplevel.transient(stop, vectors, name))
+    points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER,
+                                                             guess + toplevel.static_code(code))
+                                  + toplevel.transient(stop, vectors, name, toplevel.NEWTON_ONLY))
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     found = toplevel.edges(corner, data)
     start = found["reference"][found["reference"] > toplevel.RAIL_SETTLE][0]
@@ -192,14 +196,15 @@ def free_running(corner, name, code):
 
 
 class Runs:
-    def __init__(self, corner):
+    def __init__(self, corner, guess):
         self.corner = corner
+        self.guess = guess
         self.frequency = {}
 
     def __call__(self, code):
         if code not in self.frequency:
             started = clock.time()
-            frequency, points = free_running(self.corner, f"free_{code}", code)
+            frequency, points = free_running(self.corner, f"free_{code}", code, self.guess)
             self.frequency[code] = frequency
             print(f"free run at code {code}: {frequency / 1e6:.3f} MHz, {points} points, {clock.time() - started:.0f} s")
         return self.frequency[code]
@@ -284,7 +289,7 @@ def main():
         if len(backwards):
             print(f"the DAC current falls at {len(backwards)} codes, first from {backwards[0]} to {backwards[0] + 1}")
 
-        runs = Runs(corner)
+        runs = Runs(corner, toplevel.start_point(corner, toplevel.FIRST_CODE))
         codes = np.array(choose(currents, runs))
         frequencies = np.array([runs.frequency[code] for code in codes])
         frequency, steps = measure.tuning_steps(currents, codes, frequencies)

@@ -150,17 +150,17 @@ The release with the repaired loop was reviewed by reading its netlists and benc
    * - R17
      - At 250 uA and a 0.91 V rail the tails fell into triode during the fall and the period was read near the bottom of a starved ramp, so the ring ran 331, 402 and 541 MHz at -40, 27 and 125 C at tt with the rail and current held, and the rail moved it by only 0.032%/mV. temperature_drift read 34.56%.
      - serious
-     - Fixed. The ring keeps its devices and runs at 330.6 uA (code 1587 at tt) on a 0.80 V rail, where the rail moves it by 0.11 to 0.37%/mV. The DAC's unit current was raised by a quarter (853 uA at code 4095), because the ring's frequency rises only slowly with current above this point. The regulator was redesigned and fitted to the rail table (regulator page). TEMPCO_FIGURES
+     - Fixed. The ring keeps its devices and runs at 334.6 uA (code 1606 at tt) on a 0.80 V rail, where the rail moves it by 0.11 to 0.37%/mV. The DAC's unit current was raised by a quarter (853 uA at code 4095), because the ring's frequency rises only slowly with current above this point. The regulator was redesigned and fitted to the rail table (regulator page). temperature_drift now reads 1.46, 3.16 and 1.38% at tt, ss_hot and ff_cold, and supply_drift 0.42, 0.53 and 1.60% (the last open, failure note on the supply drift at ff_cold). At ss and -40 C the ring on the tt code's current sits at its ceiling, 0.036%/mV (row rail_sensitivity, open).
      - Rail bench at every process corner at -40, 27 and 125 C (rows rail_table and rail_sensitivity); tempco and supply benches at tt, ss_hot and ff_cold (rows temperature_drift, supply_drift); tuning bench (rows range_low, range_high, dac_step).
    * - R18
      - Stages 0 and 2 carried the live samplers and stages 1 and 3 PMOS gates as stand-ins, which gave adjacent spacings alternating 293.5 and 328.5 ps with no mismatch. phase_spacing read 43.8 ps.
      - serious
-     - Fixed for the systematic part. Every stage carries the same sampler cell on ``sclk``, and a nominal ring bench run at tt gives at most 0.21 ps of phase error. The random part is open: 30 samples give SPACING_FIGURE, and the crossing-sensing buffers that were tried matched worse than the committed one (failure notes on the output buffer).
+     - Fixed for the systematic part. Every stage carries the same sampler cell on ``sclk``, and a nominal ring bench run at tt gives at most 0.21 ps of phase error. The random part is open: 27 of 30 samples give 42.4 ps at mean plus 3 sigma, three fail because the regulator's rail spreads by about 28 mV under mismatch (failure note on the rail spread), and the crossing-sensing buffers that were tried matched worse than the committed one (failure notes on the output buffer).
      - Ring bench without mismatch and with 30 samples (row phase_spacing, open).
    * - R19
      - The sampling instant is placed open-loop by a replica against a detector gain of a few picoseconds a code, so the replica's skew becomes a code offset of several LSB.
      - serious
-     - Open, for the next repair of the timing detector. The sampler clock was moved to the new operating point and the four sampler loads (injection page), and the injection bench now interpolates between codes 8 apart and prints the gain in ps a code. SKEW_FIGURES
+     - Open, for the next repair of the timing detector. The sampler clock was moved to the new operating point and the four sampler loads (injection page), and the injection bench now interpolates between codes 8 apart and prints the gain in ps a code, about 2 ps at tt. The loop at tt then settled 0.31 LSB from its target and held 34 cycles, but at ss_hot the code settled 1.92 LSB low and left the window in the last cycles, and the spur reads -27.9 dBc at tt.
      - Injection bench (rows injection_skew, sampler_load_step); loop bench (rows code_offset, lock_corners, reference_spur).
    * - R20
      - The set-aside regulator settled over about 150 ns after the ring started, because a 0.6 pF capacitor across R1 made a pole-zero doublet near 2 MHz, and the loop bench's free runs measured the ring on a moving rail.
@@ -170,5 +170,5 @@ The release with the repaired loop was reviewed by reading its netlists and benc
    * - R21
      - The loop bench finds its target only at N = 8 and sits at its time limit.
      - serious
-     - Open, for the next repair of the timing detector and the loop bench. LOOP_FIGURES
+     - Open. The loop bench took 29.6 minutes at tt in a sign-off run with eight benches side by side, and its ff_cold run did not finish in 30 minutes, so the loop now runs 0.7 us with a step limit of 50 ps. The ratio is not yet a parameter of the bench.
      - Loop bench minutes at three corners in CI.

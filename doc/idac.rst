@@ -10,9 +10,9 @@ Every cell is a current source, a cascode and one switch into iosc. The units of
 
 Every therm and bin line is active low. A cell conducts into iosc while its line is at 0 V and is off at vdd. The logic drives the complement of the code, which saves an inverter per cell (138 devices in the loop deck).
 
-The input branch is a diode of 60 units with its own cascode of 60 cascode units. The bandgap sinks 10 uA from ``ibias``, so the unit current is 10 uA / 60 = 0.1667 uA. The input cascode carries the same current density as the cell cascodes, so the diode and the cell sources see the same source-drain voltage and the ratio holds without a channel-length error.
+The input branch is a diode of 48 units with its own cascode of 48 cascode units. The bandgap sinks 10 uA from ``ibias``, so the unit current is 10 uA / 48 = 0.2083 uA. The ring's frequency rises only slowly with its current above about 350 uA on its operating rail, so a full scale of 853 uA is needed for 470 MHz at ss_hot (failure note on the full scale). The input cascode carries the same current density as the cell cascodes, so the diode and the cell sources see the same source-drain voltage and the ratio holds without a channel-length error.
 
-The cascode bias ``pcas`` comes from a weak PMOS diode from vdd. Its current is a copy of the unit current: eight source units on ``ibias`` feed an NMOS diode, and an equal NMOS device sinks 1.33 uA from ``pcas``. The drop across the weak diode is one cascode gate-source voltage plus the headroom left to the sources. Because the bias current follows the unit current and the drop follows vdd, the sources keep their headroom over process, temperature and supply. The bias has no resistor.
+The cascode bias ``pcas`` comes from a weak PMOS diode from vdd. Its current is a copy of the unit current: six source units on ``ibias`` feed an NMOS diode, and an equal NMOS device sinks 1.25 uA from ``pcas``. The drop across the weak diode is one cascode gate-source voltage plus the headroom left to the sources. Because the bias current follows the unit current and the drop follows vdd, the sources keep their headroom over process, temperature and supply. The bias has no resistor.
 
 The bias has no stable state without current. If ``pcas`` were at vdd, the input cascode would be off, the bandgap would pull ``ibias`` down, the copy would turn on and the NMOS sink would pull ``pcas`` down again.
 
@@ -33,15 +33,15 @@ iosc                    output     DAC current, sourced into the ring's NMOS dio
 Sizing
 ------
 
-The unit current and the code give the output directly. Code 2400 gives 2400 x 0.1667 uA = 400 uA (400 MHz in the ring) and code 4095 gives 682.5 uA. One LSB at code 2400 is 1/2400 = 0.042% of the current, and the largest one-code step above code 1000 falls at code 1024, where it is 1/1024 = 0.098%.
+The unit current and the code give the output directly. Code 1606 gives 334.6 uA (400 MHz in the ring at tt), code 2400 gives 500 uA and code 4095 gives 853 uA. One LSB at code 2400 is 1/2400 = 0.042% of the current, and the largest one-code step above code 1000 falls at code 1024, where it is 1/1024 = 0.098%.
 
 The headroom budget is set by the ring's diode (w=14u l=2u m=4), which sits at 0.48 V at 400 uA and 0.57 V at full scale at tt, and at 0.50 to 0.66 V at full scale over the process corners from -40 to 125 C. That leaves at least 0.48 V at vdd = 1.14 V for a source, a cascode and a switch. It is split as follows:
 
-* The source unit is w=0.5u l=4u. At 0.1667 uA it runs in moderate inversion with a source-gate voltage of about 0.49 V, and it leaves the triode region near 0.2 V of source-drain voltage. The long channel gives 2 um² of gate per unit for matching and flicker noise.
+* The source unit is w=0.5u l=4u. At 0.2083 uA it runs in moderate inversion with a source-gate voltage of about 0.5 V, and it leaves the triode region near 0.2 V of source-drain voltage. The long channel gives 2 um² of gate per unit for matching and flicker noise.
 * The cascode unit is w=1u l=1u, in weak inversion at the unit current. It needs about 0.1 V (four thermal voltages) to stay saturated.
-* The thermometer switch is w=2u l=0.13u. With its gate at 0 V and its body at vdd it drops 0.05 V (125 C) to 0.14 V (-40 C) at 10.7 uA into the ring's diode. The 32-unit binary switch is w=1u and drops the same at 5.3 uA, and the smaller binary switches are w=0.5u to keep the off leakage low.
+* The thermometer switch is w=2u l=0.13u. With its gate at 0 V and its body at vdd it drops about 0.06 V (125 C) to 0.17 V (-40 C) at 13.3 uA into the ring's diode. The 32-unit binary switch is w=1u and carries 6.7 uA, and the smaller binary switches are w=0.5u to keep the off leakage low.
 
-The weak diode (w=0.75u l=2u) carries 1.33 uA and sits 0.55 V (ff) to 0.67 V (ss) below vdd. This leaves 0.18 V (-40 C) to 0.25 V (125 C) across the sources and the input diode at full scale, and 0.17 to 0.46 V across the cascodes. The copy and its NMOS diode (w=1u l=4u) keep at least 0.69 V across the copy at vdd = 1.14 V. The input diode and the cell sources see the same source-drain voltage through their cascodes, so the ratio holds even where that voltage is small. An ideal ``pcas`` swept at full scale moves the current by less than 0.1% between 0.2 V and 0.53 V at ss, -40 C and 1.14 V, and the bias sits at 0.47 V there.
+The weak diode (w=0.75u l=2u) carried 1.33 uA in the earlier sizing and sits 0.55 V (ff) to 0.67 V (ss) below vdd. This leaves 0.18 V (-40 C) to 0.25 V (125 C) across the sources and the input diode at full scale, and 0.17 to 0.46 V across the cascodes. The copy and its NMOS diode (w=1u l=4u) keep at least 0.69 V across the copy at vdd = 1.14 V. The input diode and the cell sources see the same source-drain voltage through their cascodes, so the ratio holds even where that voltage is small. An ideal ``pcas`` swept at full scale moves the current by less than 0.1% between 0.2 V and 0.53 V at ss, -40 C and 1.14 V, and the bias sits at 0.47 V there.
 
 The ``ibias`` pin sits at vdd minus one source-gate voltage (0.70 V at tt), which gives the bandgap's NMOS mirror ample compliance.
 
@@ -65,26 +65,26 @@ Figure                     Definition
 =======  ======  =======  ==============  =================  ============  ============  ============
 Process  Supply  Temp     ``iosc_ua``     ``fullscale_ua``   ``lsb_pct``   worst step    supply
 =======  ======  =======  ==============  =================  ============  ============  ============
-tt       1.20 V  -40 C    399.69          682.12             0.04168       0.0976 %      0.013 %
-tt       1.20 V  27 C     399.60          682.02             0.04168       0.0977 %      0.010 %
-tt       1.20 V  125 C    399.68          682.00             0.04168       0.0994 %      0.017 %
-ss       1.14 V  -40 C    399.73          682.11             0.04167       0.0976 %      0.017 %
-ss       1.14 V  27 C     399.73          682.13             0.04167       0.0976 %      0.014 %
-ss       1.14 V  125 C    399.77          682.09             0.04167       0.0977 %      0.018 %
-ff       1.26 V  -40 C    399.59          682.04             0.04169       0.0977 %      0.010 %
-ff       1.26 V  27 C     399.32          681.70             0.04170       0.0981 %      0.008 %
-ff       1.26 V  125 C    399.67          681.56             0.04173       0.1101 %      0.025 %
+tt       1.20 V  -40 C    501.89          856.56             0.04172       0.1014 %      0.113 %
+tt       1.20 V  27 C     501.81          856.47             0.04173       0.1012 %      0.108 %
+tt       1.20 V  125 C    501.95          856.53             0.04173       0.1023 %      0.112 %
+ss       1.14 V  -40 C    501.45          855.68             0.04172       0.1013 %      0.124 %
+ss       1.14 V  27 C     501.51          855.75             0.04171       0.1011 %      0.117 %
+ss       1.14 V  125 C    501.66          855.49             0.04170       0.1009 %      0.120 %
+ff       1.26 V  -40 C    502.23          857.27             0.04174       0.1014 %      0.106 %
+ff       1.26 V  27 C     501.86          856.82             0.04175       0.1016 %      0.103 %
+ff       1.26 V  125 C    502.12          856.62             0.04177       0.1107 %      0.115 %
 =======  ======  =======  ==============  =================  ============  ============  ============
 
-Every code at all nine points converged by Newton with gmin stepping. The bench sets ngspice's transient operating point to a length of 1 fs, so a code that Newton, gmin stepping and source stepping cannot solve ends the run with an error in place of an unsettled figure. With the earlier resistor bias and the earlier stand-in load at ss, -40 C and 1.14 V, the bench now fails this way. The row ``dac_corners`` holds the worst step to at most 0.2%, which is two LSB at code 1000, the lowest code in the 240 to 470 MHz band. The nominal step at code 1024 is 0.098%, so the row fails on any code that lands more than about one LSB away from its neighbours.
+The nine points come from ``signoff sim -j 6 signoff/ring_multiplier.toml idac --corner tt,ss_hot,ff_cold --at temp=-40,27,125`` on the schematic. The bench gives every node a 1 GOhm path to ground (``.option rshunt=1e9``), because with the larger unit current one thermometer carry near code 3648 at ff and -40 C found no operating point with a cascode node behind an off switch left floating (failure note on the singular cascode node). The shunts add about 0.5% to the output current and about 0.1% to its supply figure at every point, which no row judges. Without them the eight other points read 851.5 to 852.5 uA at full scale and 0.0976 to 0.1075% of worst step.
+
+The bench sets ngspice's transient operating point to a length of 1 fs, so a code that Newton, gmin stepping and source stepping cannot solve ends the run with an error in place of an unsettled figure. The row ``dac_corners`` holds the worst step to at most 0.2%, which is two LSB at code 1000. The nominal step at code 1024 is 0.098%, so the row fails on any code that lands more than about one LSB away from its neighbours.
 
 The worst step is not taken over every code. The listed codes are the thermometer carries, where the most cells change, and two binary steps. A DC sweep of the code over every value from 1000 to 4095 was tried at tt. It took about 6 minutes for one point, because 560 of the 3096 codes needed gmin stepping from the previous code, and over the full range it differed from the fresh operating points by up to 0.033%, which is at the level of the solver tolerance. It was left out of the bench.
 
 Off switches leak into iosc when hot. Code 0 leaves 5 nA at tt and 27 C, 0.32 uA at tt and 125 C, and 1.66 uA (10 LSB) at ff and 125 C. Each cell that turns on removes its own leakage, so the worst step at ff and 125 C is 0.110% against 0.098% nominal. The iosc node sits at 0.48 V at code 2400 and 0.57 V at code 4095 at tt.
 
-One LSB is 1/code of the current. At code 2400 it is 0.042%, at code 1800 it is 0.056%, and at code 1490 (the loop's 400 MHz target code at tt, 1489.6 in the loop bench's free runs) it is 0.067%. Where the ring reaches 400 MHz below code 1800, the LSB is above the 0.056% budget of the Blocks table. The resolution has not been changed.
-
-The nine points above come from ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` at tt, ss_hot and ff_cold with this bias in the ring multiplier of this release. With it, the transistor loop at tt (``signoff sim -j 1 signoff/ring_multiplier.toml loop --corner tt``, schematic) held 42 cycles in lock, settled 0.05 LSB above its target and read -31.74 dBc of reference spur, the same as with the earlier resistor bias.
+One LSB is 1/code of the current. At code 1606, the loop's 400 MHz code at tt, it is 0.062% of the current, and because the ring's frequency follows its current with an exponent of about 0.37 there, about 0.023% of frequency, well inside the 0.056% budget of the Blocks table.
 
 Planted fault
 -------------

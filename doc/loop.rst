@@ -12,7 +12,7 @@ corner's fixed seed and the corner's run folder.
 Start point
 -----------
 
-The bench first solves one operating point of the loop deck at code 1500, with
+The bench first solves one operating point of the loop deck at code 1606, with
 the reference idle and the logic holding the code. The eight ring nodes are
 held at one instant of the oscillation, both sampler latch outputs (``early``
 and ``crossing``) at 0 V and the DAC lines at the code, all by ``.ic``, so the
@@ -46,7 +46,7 @@ Characterisation
 The bench then finds the code at which the free-running ring, with all its
 loads, runs at exactly 8 x 50 MHz at the corner. Frequency against code
 follows a power law closely enough for a secant in log-log coordinates, so two
-static-code runs (1500, near the typical target, then the power-law guess)
+static-code runs (1606, the typical target, then the power-law guess)
 give the target code. The second run lands within a few codes of it. The
 reference keeps running, and the frequency is measured over exactly one
 reference cycle that starts after 40 ns, when the rail has recovered from the
@@ -73,45 +73,33 @@ frequency, so the first cycle's error is printed as measured. Injection is
 enabled half a reference cycle before that edge, and the tracking logic is
 released 5 ns after it.
 
-The run lasts 1 us, 50 reference cycles, of which the first two pass before
-the first injecting edge. At gain 0 the code moves 1/8 LSB a reference cycle,
-so a 2 LSB preset offset takes 16 cycles to work off, and about 30 cycles
-remain after that for ``lock_cycles``. The step is limited to 40 ps with
-``method=trap``, at least 60 points a ring cycle.
+The run lasts 0.8 us, 40 reference cycles, of which the first two pass before
+the first injecting edge. At gain 0 the code moves 1/8 LSB a reference cycle.
+The preset lies within the 2 LSB window of ``lock_cycles`` once the code has
+moved by half an LSB, so about 34 cycles remain for ``lock_cycles``. The step
+is limited to 50 ps with ``method=trap``, 50 points a ring cycle.
 
 Run time
 --------
 
-One corner must finish within 30 minutes on one thread, with at most 5 of
-them in the characterisation. The deck holds 632 kit transistors, and the PSP
-models cost about 35 us of CPU a device and time point. The bench prints each
-run's time points and seconds, the loop run's device count, time points and
-minutes, and the whole bench's minutes.
+One corner must finish within 30 minutes on one thread. The deck holds 678 kit
+transistors, and the PSP models cost about 35 us of CPU a device and time
+point on an idle core and up to twice that with eight runs side by side. The
+bench prints each run's time points and seconds, the loop run's device count,
+time points and minutes, and the whole bench's minutes.
 
-The figures below come from the loop bench in one run of ``make test`` (the
-whole sign-off) on a clean clone of this release's netlists, one thread a
-corner, with the three corners and the other benches running side by side on
-eight cores.
+On the new operating point a 1 us run at tt with the first sampler clock took
+28.3 minutes for the loop run and 39.2 minutes in all, with eight benches
+running side by side (29708 time points), and the runs at ss_hot and ff_cold
+did not finish within 30 minutes. The run was cut to 0.8 us and the step
+limit raised from 40 to 50 ps for every bench of the ring multiplier's deck.
+The figures of the sign-off run are in the README.
 
-=================== ============= ============= =============
-                    tt            ss_hot        ff_cold
-=================== ============= ============= =============
-start point         gmin, 11 s    gmin, 9 s     gmin, 8 s
-characterisation    348 s         260 s         378 s
-loop time points    30003         25781         32569
-loop run            15.6 min      10.4 min      17.5 min
-whole bench         21.4 min      14.7 min      23.8 min
-lock_cycles         42            0             47
-code_offset_lsb     0.05          -2.08         1.28
-spur_dbc            -31.74        -34.25        -29.42
-power_mw            1.330         1.149         1.530
-=================== ============= ============= =============
-
-The first injected cycle prints an error of 22 to 47 ps rather than 200 ps,
-because it is sampled after that cycle's own injection, which removes most of
-the error at once. At ss_hot the code settles 2.1 LSB below the target, the
-offset that the injection bench's +7.4 ps of skew predicts, so no cycle is
-counted there.
+That first run at tt held 8 ring cycles in every reference cycle within 10 ps
+of phase error, but the code walked from 1608 to 1603 against a target of
+1606.3, because the sampling instant sat a few picoseconds after the
+no-correction instant and one code moves the lock crossing by only about
+2 ps on this operating point (failure note on the loop's sampler clock).
 
 Figures
 -------

@@ -60,7 +60,7 @@ R2 carries about 12 uA, and the divider's impedance at the tap is about 18 kOhm,
 Rail that holds 400 MHz
 -----------------------
 
-The ``rail`` bench finds the rail that holds 400 MHz at 355.6 uA, the DAC's 27 C tt code current, on the whole ring core with all its loads, with ideal rail and current. The table below is from ``signoff sim -j 6 --out build/railtable signoff/ring_multiplier.toml rail --corner tt,ss_hot,ff_cold --at temp=-40,27,125`` on the schematic. The sensitivity is the ring's change in frequency for a millivolt of rail at that point.
+The ``rail`` bench finds the rail that holds 400 MHz at a fixed ring current on the whole ring core with all its loads, with ideal rail and current. The sensitivity is the ring's change in frequency for a millivolt of rail at that point. The regulator was fitted to a first table at 355.6 uA, on the ring whose stages 1 and 3 still carried PMOS gates in place of samplers (``signoff sim -j 6 signoff/ring_multiplier.toml rail --corner tt,ss_hot,ff_cold --at temp=-40,27,125``, schematic).
 
 =========  ========  ========  ========  ==========================
 Process    -40 C     27 C      125 C     Sensitivity (%/mV)
@@ -69,6 +69,8 @@ tt 1.20 V  0.8342 V  0.8009 V  0.7414 V  0.265, 0.302, 0.321
 ss 1.14 V  0.9480 V  0.9048 V  0.8525 V  0.108, 0.237, 0.283
 ff 1.26 V  0.7375 V  0.7025 V  0.6361 V  0.340, 0.359, 0.369
 =========  ========  ========  ========  ==========================
+
+With the same sampler on every stage the ring runs faster on the same current, and the tt code on the regulator's rail is now 1606 (334.6 uA). The bench now runs at that current, and the rows rail_table (0.62 to 1.06 V) and rail_sensitivity (at least 0.15%/mV) judge it at the nine points. The README gives the table of the sign-off run. At ss and -40 C the ring reaches 400 MHz on that current only at its ceiling, near 0.99 V, where a millivolt moves it by 0.036% (failure note on the cold ceiling).
 
 Fit
 ---
@@ -86,36 +88,34 @@ R1, R2, the NTAT mirror and Ioff were set so that the regulator's own rail follo
 Results
 -------
 
-The figures below are from the ``regulator`` bench on the schematic, run with ``signoff sim -j 3 --out build/reg9 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125``. The bench ramps vdd from 0 V in 1 us with ``en`` and trim 1000 tied through 1 kOhm, biases the regulator from the bandgap (the idac's diode loads ``ibias_dac``), and loads ``vreg`` with a 1:10 NMOS mirror. One transient covers start-up at 0.5 mA, vdd at 1.14 V and 1.26 V, loads of 0.40 mA and 2.00 mA, and steps between 0.40 and 0.60 mA in 100 ps. ``vs_v`` and ``vreg_v`` are read at 0.5 mA and the corner's own vdd.
+The figures below are from the ``regulator`` bench on the schematic, with the 2.4 kOhm bleed in place, run with ``signoff sim -j 3 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125``. The bench ramps vdd from 0 V in 1 us with ``en`` and trim 1000 tied through 1 kOhm, biases the regulator from the bandgap (the idac's diode loads ``ibias_dac``), and loads ``vreg`` with a 1:10 NMOS mirror. One transient covers start-up at 0.5 mA, vdd at 1.14 V and 1.26 V, loads of 0.40 mA and 2.00 mA, and steps between 0.40 and 0.60 mA in 100 ps. ``vs_v`` and ``vreg_v`` are read at 0.5 mA and the corner's own vdd. The table column is the first rail table (355.6 uA, ring loads before the samplers were made equal), to which the regulator was fitted.
 
-The error columns give the frequency error that the rail's difference from the table causes, (vreg - table) times the sensitivity. The whole-table error is the code offset that process leaves after the fit, and the error within a corner is taken relative to that corner's 27 C point, because the code search at 27 C absorbs the rest.
-
-=========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
-Process    Temp    vs_v    vreg_v    Table     Error      Within       line_mv  load_mv  ready_us  settle
-                   (V)     (V)       (V)       (%)        corner (%)                                (ns)
-=========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
-tt         -40 C   0.6382  0.8346    0.8342    +0.10      -0.30        1.29     2.36     1.099     17
-tt         27 C    0.6086  0.8024    0.8009    +0.46      0            0.41     2.87     0.904     19
-tt         125 C   0.5574  0.7396    0.7414    -0.57      -1.06        1.09     3.99     0.828     22
-ss_hot     -40 C   0.6897  0.9332    0.9480    -1.60      -1.82        1.77     2.37     1.312     15
-ss_hot     27 C    0.6633  0.9068    0.9048    +0.48      0            0.75     2.87     1.227     17
-ss_hot     125 C   0.6145  0.8471    0.8525    -1.53      -2.10        1.64     3.88     1.142     19
-ff_cold    -40 C   0.5862  0.7377    0.7375    +0.08      -0.05        1.59     2.51     0.804     16
-ff_cold    27 C    0.5552  0.7029    0.7025    +0.14      0            0.42     3.10     0.770     18
-ff_cold    125 C   0.5031  0.6377    0.6361    +0.59      +0.44        0.69     4.79     0.476     21
-=========  ======  ======  ========  ========  =========  ===========  =======  =======  ========  ======
+=========  ======  ======  ========  ========  =======  =======  ========  ======
+Process    Temp    vs_v    vreg_v    Table     line_mv  load_mv  ready_us  settle
+                   (V)     (V)       (V)                                   (ns)
+=========  ======  ======  ========  ========  =======  =======  ========  ======
+tt         -40 C   0.6382  0.8339    0.8342    1.26     1.91     1.105     11
+tt         27 C    0.6086  0.8016    0.8009    0.37     2.31     0.905     13
+tt         125 C   0.5574  0.7385    0.7414    1.12     3.14     0.836     15
+ss_hot     -40 C   0.6897  0.9325    0.9480    1.71     1.99     1.319     16
+ss_hot     27 C    0.6633  0.9060    0.9048    0.69     2.42     1.235     18
+ss_hot     125 C   0.6145  0.8461    0.8525    1.70     3.34     1.153     20
+ff_cold    -40 C   0.5862  0.7370    0.7375    1.56     1.99     0.805     9
+ff_cold    27 C    0.5552  0.7020    0.7025    0.40     2.42     0.777     10
+ff_cold    125 C   0.5031  0.6363    0.6361    0.68     3.55     0.476     12
+=========  ======  ======  ========  ========  =======  =======  ========  ======
 
 ``settle_ns`` is the time for ``vreg`` to stay within 1 mV of its final value after a 0.2 mA step, the longer of the up and down steps, read from a 1 ns grid. The final value is the mean over the last 100 ns of each 300 ns step.
 
-The rail holds the table within -1.60 to +0.59% of frequency, and within each process corner the drift from -40 to 125 C stays within -2.10 to +0.44%. Line regulation (0.41 to 1.77 mV) and the ready time (0.48 to 1.31 us) meet their rows at all nine points, and the load step settles within 15 to 22 ns.
+Line regulation (0.37 to 1.71 mV), the ready time (0.48 to 1.32 us) and the load step (9 to 20 ns) meet their rows at all nine points. The rail follows the table within 3 mV at every point but ss at -40 C and 125 C, where it sits 15.5 and 6.4 mV low. What the fit achieves on the ring itself is in the temperature and supply drift page.
+
+The bleed keeps the loop damped when the ring draws almost nothing. Without it the rail rang between 0.772 and 0.851 V with a period of about 55 ns at code 107 at tt (failure note on the light load). It draws 0.27 to 0.39 mA.
 
 Limitations
 -----------
 
-Load regulation misses the 3 mV of ``regulator_load`` at 125 C at every process corner (3.88 to 4.79 mV) and at ff and 27 C (3.10 mV). The bench's load spans 1.6 mA, while the ring's DAC current spans about 0.6 mA. A stronger cross-coupled load raised the gain but slowed the load step.
+Load regulation misses the 3 mV of ``regulator_load`` at 125 C at every process corner (3.14 to 3.55 mV). The bench's load spans 1.6 mA, while the ring's DAC current spans about 0.85 mA. A stronger cross-coupled load raised the gain but slowed the load step.
 
-The load step misses the 20 ns of ``regulator_settle`` at tt and 125 C (22 ns) and ff_cold and 125 C (21 ns). A Miller capacitor of 0.86 pF moved the misses to ss_hot at 27 and 125 C (22 and 25 ns), and a 50 uA tail met the row at ss_hot and ff_cold at 125 C but raised the load figure there to 4.1 and 5.4 mV.
+``regulator_rail`` keeps the first plan's window of 0.75 to 1.0 V, which the rail that holds 400 MHz leaves at ff at every temperature and at tt and 125 C. The ring's blocks are shown to work down to 0.62 V (ring start-up page).
 
-``regulator_rail`` keeps the first plan's window of 0.75 to 1.0 V, which the rail that holds 400 MHz leaves at ff at every temperature and at tt and 125 C. The ring's blocks are specified down to 0.62 V.
-
-The fit's worst point is ss and 125 C, where the replicas fall faster with temperature than the ring's rail. The ready threshold has not been measured by a load sweep, the loop gain has not been run as a bench, and mismatch has not been run. The 3.75 pF output capacitor leaves the ring's own current ripple on ``vreg``, so the ring may need local decoupling.
+Under mismatch the rail spreads by about 28 mV of standard deviation at tt, because the replicas are small minimum-length devices (failure note on the rail spread). The fit's worst point is ss and 125 C, where the replicas fall faster with temperature than the ring's rail. The ready threshold has not been measured by a load sweep, and the loop gain has not been run as a bench.

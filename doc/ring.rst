@@ -48,7 +48,7 @@ The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, whi
 
 The rising edges of ``clk_out0`` to ``clk_out7`` at vdd/2 are compared with a grid of period/8 steps starting at each ``clk_out0`` edge. Each output's deviation is averaged over four whole cycles, the mean over the eight outputs is removed, and ``spacing_err_ps`` is the largest remaining magnitude. The bench also prints the rail, the current and the ring's vreg current. The row phase_spacing takes the mean plus three standard deviations over 30 mismatch samples at tt. A wider ring with a crossing-sensing buffer reached 19.2 ps on this bench at the earlier operating point but was not adopted (see the failure note on the wider ring).
 
-The regulator of this release still holds the rail near 0.90 V, the earlier operating point. The figures below were therefore taken with the bench's rail function replaced, in a working copy only, by a fixed rail: 0.8009 V at tt, which the ``rail`` bench found for 400 MHz at 355.6 uA with the earlier loads, and 0.636 V at ff, 1.26 V and 125 C, the lowest rail of the table. All come from the schematic.
+The figures below were taken before the regulator of this release was in place, with the bench's rail function replaced, in a working copy only, by a fixed rail: 0.8009 V at tt, which the ``rail`` bench found for 400 MHz at 355.6 uA with the earlier loads, and 0.636 V at ff, 1.26 V and 125 C, the lowest rail of that table. All come from the schematic.
 
 The runs were ``signoff sim -j 1 signoff/ring_multiplier.toml ring --corner tt --samples 0`` and the same with ``--corner ff_cold --at temp=125``.
 
@@ -76,36 +76,28 @@ clk_out7    -0.02       0.02
 
 With PMOS gates tied to vdd in place of the samplers on stages 1 and 3, the same tt run gave +6.5 to +6.8 ps on the even outputs and -6.6 to -6.8 ps on the odd ones at 353.55 uA. The bench holds ``ref`` low, so the samplers stay in reset, and in reset a sampler input loads its node less than the stand-in gate did. The ring is therefore faster on the same current. On the 0.8009 V rail, 400 MHz needs 330.9 uA instead of 353.6 uA, and the ``rail`` bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml rail --corner tt``, schematic) puts the 400 MHz rail for 355.6 uA at 0.7937 V (0.32%/mV) instead of 0.8009 V. The rail table must be made again on this netlist.
 
-The 30 mismatch samples of the row phase_spacing were run on the same netlist and rail with ``signoff sim -j 3 signoff/ring_multiplier.toml ring --corner tt --samples 30``. The spacing error ranged from 8.72 to 45.21 ps, with a mean of 19.06 ps and a standard deviation of 8.50 ps, so phase_spacing reads 44.55 ps against its limit of 15 ps. Each output's own deviation had a standard deviation of 9.9 to 14.6 ps over the samples, and the current for 400 MHz ranged from 318.7 to 355.0 uA.
+The 30 mismatch samples of the row phase_spacing were first run on the same netlist and fixed rail with ``signoff sim -j 3 signoff/ring_multiplier.toml ring --corner tt --samples 30``. The spacing error ranged from 8.72 to 45.21 ps, with a mean of 19.06 ps and a standard deviation of 8.50 ps, so phase_spacing read 44.55 ps against its limit of 15 ps. Each output's own deviation had a standard deviation of 9.9 to 14.6 ps over the samples, and the current for 400 MHz ranged from 318.7 to 355.0 uA.
 
-The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. ``iosc`` is 0.34 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input, its wire estimate and two outbufs. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER`` on the schematic, the last at ff_cold's process, supply and passives with ``--at temp=125``.
+With the regulator of this release the bench takes the rail of each sample from its own bandgap and regulator (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``). The rail then spread from 0.727 to 0.858 V, and three samples gave no figure: two where the regulator's ready stayed low (0.755 and 0.790 V) and one where 400 MHz needed more than the DAC's full scale (0.727 V). The 27 others gave 7.91 to 40.22 ps, a mean of 17.90 ps and a standard deviation of 8.16 ps, 42.37 ps at mean plus 3 sigma (failure note on the regulator's rail spread).
+
+The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input, its wire estimate and two outbufs. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER`` on the schematic, the last at ff_cold's process, supply and passives with ``--at temp=125``.
 
 ==================  ======================  ==========================
-Corner              ``cycles`` (0.34 mA)    ``cycles_low`` (0.10 mA)
+Corner              ``cycles`` (0.427 mA)   ``cycles_low`` (0.10 mA)
 ==================  ======================  ==========================
-tt                  143                     94
-ss_hot              123                     86
-ff_cold             185                     107
-ff, 1.26 V, 125 C   285                     177
+tt                  149                     94
+ss_hot              128                     86
+ff_cold             195                     107
+ff, 1.26 V, 125 C   300                     177
 ==================  ======================  ==========================
-
-A sweep of the rail at fixed current, outside the benches, gives the following frequencies in MHz.
-
-===========  ==========  ==========  ==========
-iosc         vreg 0.8 V  vreg 0.9 V  vreg 1.0 V
-===========  ==========  ==========  ==========
-0.167 mA     188         182         166
-0.40 mA      317         401         449
-0.65 mA      365         484         596
-===========  ==========  ==========  ==========
 
 Limitations
 -----------
 
-The ring bench has been run at tt and at ff, 1.26 V and 125 C, and ``ring_start`` at the four points above, all on the schematic. The sizing figures and the rail sweep above come from the earlier operating point (0.40 mA on a 0.90 V rail) and the earlier stand-in loads.
+The ring bench has been run at tt and at ff, 1.26 V and 125 C, and ``ring_start`` at the four points above, all on the schematic. The sizing figures above come from the earlier operating point (0.40 mA on a 0.90 V rail) and the earlier stand-in loads.
 
-The frequency bends over above 0.40 mA. A fit of period against 1/iosc through the 0.167 and 0.40 mA points predicts 600 MHz at 0.65 mA, against 484 MHz simulated, because the unstarved rising edge takes a growing share of the period. For the same reason the frequency rises with ``vreg`` at 0.40 mA and above (0.16% per mV at 0.40 mA), while at 0.167 mA it falls slightly, as equation 2 expects. The rail table of the regulator must be made with these slopes.
+The frequency bends over above about 0.35 mA, because the unstarved rising edge takes a growing share of the period, and this is why the rail moves the ring at the operating point. With the rail held at the table's value, code 4095 at 682 uA gave only 464.7 MHz at ss and 125 C, so the DAC's unit current was raised by a quarter (DAC page).
 
 The phase spacing misses its limit under mismatch by about three times. The 44.55 ps is close to the 43.8 ps that the design review recorded on the stand-in loads at the earlier operating point (row R18). Equal loads removed the systematic alternation but not the spread, which the design review traced to the ring's single-ended edges and the level shifters that trip on them (row R12). The crossing detectors tried in place of the level shifter spread more than it does (see the output buffer documentation).
 
-The two sampler dummies add the clock load of two samplers to ``sclk``. In a probe deck outside the benches (the ``injpulse`` bench's circuit with the ring at 0.8009 V and 0.355 mA and all four samplers on ``sclk``, tt, schematic), the falling ``sclk`` edge came 165.6 ps after ``ref`` against 155.0 ps with two samplers, 10.6 ps later, and the sampling window grew by 10.8 ps. ``injpulse`` has not been retuned for it.
+The two extra samplers add their clock load to ``sclk``, which moved its falling edge about 10.6 ps later at tt. The weak buffer of the sampler clock in ``injpulse`` was widened for it (injection pulse generator page).

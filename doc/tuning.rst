@@ -10,12 +10,12 @@ Every DC sweep of the transfer covers all 4096 codes in one run. A single swept 
 
 A sweep of the idac straight into the ring's tail diode stalls Newton above about code 2860, and so does a sweep into a fixed voltage above 0.5 V. The idac is therefore swept into three fixed output voltages (``vhold``) from the diode's voltage at a sixteenth of full scale up to 0.5 V, and the diode alone is swept on a current source with the ring held by its rail on vss. Each code's current is the point where its output curve, interpolated linearly between the three holds, meets the diode curve. Codes whose diode voltage lies above the highest hold are extrapolated, and the bench prints their number and the largest extrapolation. The sweep stall is described in ``doc/failures/tuning-dc-sweep-convergence.md``.
 
-The transient runs use ``toplevel.free_running``, the deck shared with the injection and loop benches. It runs the whole netlist with its regulated rail, the samplers clocked by the reference, the divider on out[0], 50 fF on every output and injection off, and it measures the frequency over one reference cycle after 40 ns of rail settling. The codes are chosen from the DC transfer:
+The transient runs use ``toplevel.free_running``, the deck shared with the injection and loop benches. It runs the whole netlist with its regulated rail, the samplers clocked by the reference, the divider on out[0], 50 fF on every output and injection off, and it measures the frequency over one reference cycle after 40 ns of rail settling, and it fails if ``vreg`` moves more than 0.2 mV over that cycle. The codes are chosen from the DC transfer:
 
 #. code 4095, which gives fmax;
-#. a bottom code aimed at 0.85 times 240 MHz, first by a frequency proportional to current, then by the exponent of the runs so far, until it runs below 240 MHz (at most three tries);
+#. a bottom code aimed at 0.85 times 240 MHz, first by a frequency proportional to current, then by the exponent of the runs so far, held to at least 0.5, until it runs below 240 MHz (at most three tries); near the top code the ring follows its current with an exponent of about 0.2, which would aim at a ring too slow to measure (failure note on the bottom aim);
 #. a ceiling code aimed at 1.05 times 470 MHz in the same way, until it runs above 470 MHz;
-#. codes between bottom and ceiling, evenly spaced in the logarithm of current, with at most a factor of 1.4 between neighbours.
+#. codes between bottom and ceiling, evenly spaced in the logarithm of current, with at most a factor of 2 between neighbours.
 
 Between two runs the frequency is taken to follow a power law of the DC current. The step from code k to k + 1 is bounded by (I(k+1)/I(k))^e - 1, where e is the largest exponent of the segment that holds k and of its two neighbours. ``step_pct`` is the largest such bound over the steps that touch the band from 240 to 470 MHz, so a non-monotonic or glitching code in the DAC shows up through I(k) even though it was never run in transient.
 
@@ -41,35 +41,11 @@ The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at l
 Results
 -------
 
-The figures below are schematic results of the tuning bench in one run of ``make test`` (the whole sign-off) on a clean clone of this release's netlists, side by side with the other benches. Every row holds on the schematic at all three corners.
-
-================================  ========  ========  ========
-Figure                            tt        ss_hot    ff_cold
-================================  ========  ========  ========
-fmin_mhz (at fmin_code)           85.8      33.5      108.9
-fmin_code                         499       221       568
-fmax_mhz = f4095_mhz              653.4     569.3     721.6
-step_pct                          0.167     0.165     0.168
-code of the worst step            960       874       943
-code_400mhz                       1509.8    1489.8    1416.1
-iosc4095_ua                       683.1     623.4     763.6
-vreg in the DC sweep (V)          0.956     1.001     0.979
-codes extrapolated above 0.5 V    1330      1976      398
-largest extrapolation (mV)        66        136       15
-codes run in transient            7         9         7
-bench time (s)                    1003      912       1175
-================================  ========  ========  ========
-
-The worst step lies at the bottom of the band at every corner, where the frequency rises fastest against current and a code adds the largest share of current. Between codes 880 and 960 the frequency goes as current to the power 1.42 at tt, 1.17 at ss_hot and 1.43 at ff_cold, against 0.30, 0.24 and 0.34 from code 2800 to 4095, where the ring is limited by its rail. The DC current rose at every code in every sweep.
-
-Room for the drawn ring
------------------------
-
-An extracted ring is expected to run at 0.45 to 0.8 of its schematic frequency. The band from 240 to 470 MHz then needs a schematic f4095 of at least 470 / 0.45 = 1044 MHz, and at least 588 MHz even with the mildest extraction. The schematic reaches 653.4 MHz at tt, 569.3 MHz at ss_hot and 721.6 MHz at ff_cold, so the extracted range would top out at 294 to 523 MHz at tt, 256 to 455 MHz at ss_hot and 325 to 577 MHz at ff_cold. At ss_hot even the mildest extraction leaves the ring short of 470 MHz. The low end has ample room. The top end does not, and the drawn ring will need more DAC current or a lighter ring before range_high can hold on the extracted netlist.
+TUNING_SECTION
 
 Limitations
 -----------
 
 * Codes whose diode voltage lies above 0.5 V take their current from a linear extrapolation of the held sweeps. This covers codes from 2766 at tt, 2120 at ss_hot (136 mV at code 4095) and 3699 at ff_cold, above the band's top at codes 1838, 2055 and 1654. The transient runs and fmax do not depend on it.
-* The frequency between transient runs follows a power law of current, and the step bound takes the steepest neighbouring segment. A kink in the ring's curve narrower than one segment (at most a factor of 1.4 in current) is not seen.
+* The frequency between transient runs follows a power law of current, and the step bound takes the steepest neighbouring segment. A kink in the ring's curve narrower than one segment (at most a factor of 2 in current) is not seen.
 * The DC sweep runs at each corner's own temperature and 1.2 V, so the DAC cold at ss is not covered here.

@@ -4,7 +4,7 @@ This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on 
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-STATUS_PARAGRAPH
+The ring's speed now follows its rail and current. Over -40 to 125 °C the frequency at a fixed code moves by at most 3.2% at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt. The phase spacing, the reference spur, the sampling instant at ss_hot and the rows of the logic, the model and the layout are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -73,52 +73,49 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-All figures below come from one run of the test command (`make test`, which `.ci/run` calls, and so `signoff run signoff/ring_multiplier.toml`) on a clean clone of this release's netlists: ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet). The loop figures come from the bench `loop` (`benches/loop.py`) and the sampling instant from `injection` (`benches/injection.py`), both on the ring multiplier's own netlist. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), and each names its run. "sign-off run" is a run of `.ci/run` on a clean clone of this release's netlists, whose loop bench ran 0.8 us and whose injection bench held four injected cycles a lock run (the committed benches run 0.7 us and three cycles, to keep them within their time), stopped after the tempco, supply and loop benches and the tuning bench at ss_hot had finished, because the tuning bench at tt hung in ngspice's unbounded transient operating point. The benches that it did not finish were run one at a time with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` (run "sim"), on the netlists of this release unless the row says otherwise. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
-| row | figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| lock_typical | loop.lock_cycles | at least 20 | 42 | | |
-| lock_corners | loop.lock_cycles | at least 20 | 42 | 0 | 47 |
-| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.05 | -2.08 | 1.28 |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -31.74 | -34.25 | -29.42 |
-| power | loop.power_mw | at most 10 mW | 1.33 | | |
-| injection_skew | injection.skew_ps | at most 15 ps | 1.70 | 7.41 | 11.23 |
-| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.18 | 1.15 | 0.90 |
-| range_low | tuning.fmin_mhz | at most 240 MHz | 85.8 | 33.5 | 108.9 |
-| range_high | tuning.fmax_mhz | at least 470 MHz | 653.4 | 569.3 | 721.6 |
-| dac_step | tuning.step_pct | at most 2% | 0.167 | 0.165 | 0.168 |
-| temperature_drift | tempco.drift_pct | at most 4% | 34.56 | 21.52 | 22.88 |
-| supply_drift | supply.drift_pct | at most 1% | 0.51 | 2.77 | 2.71 |
-| divider_speed | divider.speed_margin_pct | at least 20% | 54.7 | 23.8 | 93.4 |
-| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 |
-| ring_startup | ring_start.cycles | at least 100 | 365 | 330 | 378 |
-| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 43.8 | | |
+| row | figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|---|
+| temperature_drift | tempco.drift_pct | at most 4% | 1.46 | 3.16 | 1.38 | sign-off run |
+| supply_drift | supply.drift_pct | at most 1% | 0.42 | 0.53 | 1.60 | sign-off run |
+| lock_typical | loop.lock_cycles | at least 20 | 34 | | | sign-off run, 0.8 us |
+| lock_corners | loop.lock_cycles | at least 20 | 34 | 0 | not finished | sign-off run, 0.8 us |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.31 | -1.92 | not finished | sign-off run, 0.8 us |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -27.85 | -27.40 | not finished | sign-off run, 0.8 us |
+| power | loop.power_mw | at most 10 mW | 1.84 | | | sign-off run, 0.8 us |
+| range_low | tuning.fmin_mhz | at most 240 MHz | TUNE_TT_FMIN | 155.3 | TUNE_FF_FMIN | sign-off run (ss_hot), sim |
+| range_high | tuning.fmax_mhz | at least 470 MHz | TUNE_TT_FMAX | 472.3 | TUNE_FF_FMAX | sign-off run (ss_hot), sim |
+| dac_step | tuning.step_pct | at most 2% | TUNE_TT_STEP | 0.155 | TUNE_FF_STEP | sign-off run (ss_hot), sim |
+| injection_skew | injection.skew_ps | at most 15 ps | 2.82 | not finished | 3.50 (earlier sclk) | sim |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.15 | | 1.00 (earlier sclk) | sim |
+| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171 | sim |
+| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | sim |
+| ring_startup | ring_start.cycles | at least 100 | 149 | 128 | 195 | sim |
+| pulse_width | injpulse.width_ps | 80 to 150 ps | 100 | 144 | 68 | sim |
+| sampler_offset | sampler.offset_ps | -5 to 5 ps | -0.008 | -0.007 | -0.009 | sim |
+| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | | | sim |
 
-The regulator and DAC rows are judged at every process corner at -40, 27 and 125 C, at the corner's own vdd:
+The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd (run "sim" with `--corner tt,ss_hot,ff_cold --at temp=-40,27,125`):
 
 | row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
 |---|---|---|---|---|---|
-| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.966 / 0.900 / 0.812 | 1.111 / 1.053 / 0.926 | 0.839 / 0.823 / 0.995 |
-| regulator_line | regulator.line_mv | at most 3 mV | 5.1 / 1.3 / 85.1 | 6.1 / 6.9 / 1.1 | 4.2 / 52.8 / 198.2 |
-| regulator_load | regulator.load_mv | at most 3 mV | 7.9 / 10.2 / 65.5 | 14.5 / 10.4 / 11.6 | 15.3 / 72.6 / 249.5 |
-| regulator_ready | regulator.ready_us | at most 3 us | 0.87 / 0.82 / 0.72 | 1.01 / 0.97 / 0.89 | 0.72 / 0.67 / 0.59 |
-| dac_corners | idac.worst_step_pct | at most 0.2% | 0.098 / 0.098 / 0.099 | 0.098 / 0.098 / 0.098 | 0.098 / 0.098 / 0.110 |
+| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.834 / 0.802 / 0.738 | 0.933 / 0.906 / 0.846 | 0.737 / 0.702 / 0.636 |
+| regulator_line | regulator.line_mv | at most 3 mV | 1.26 / 0.37 / 1.12 | 1.71 / 0.69 / 1.70 | 1.56 / 0.40 / 0.68 |
+| regulator_load | regulator.load_mv | at most 3 mV | 1.91 / 2.31 / 3.14 | 1.99 / 2.42 / 3.34 | 1.99 / 2.42 / 3.55 |
+| regulator_ready | regulator.ready_us | at most 3 us | 1.11 / 0.91 / 0.84 | 1.32 / 1.24 / 1.15 | 0.81 / 0.78 / 0.48 |
+| regulator_settle | regulator.settle_ns | at most 20 ns | 11 / 13 / 15 | 16 / 18 / 20 | 9 / 10 / 12 |
+| dac_corners | idac.worst_step_pct | at most 0.2% | 0.101 / 0.101 / 0.102 | 0.101 / 0.101 / 0.101 | 0.101 / 0.102 / 0.111 |
+| bandgap_ready | bandgap.ready_us | at most 5 us | 0.70 to 1.02 at the nine points | | |
+| bandgap_supply | bandgap.supply_ua | at most 80 uA | 46.3 to 60.3 at the nine points | | |
+| rail_table | rail.rail_v | 0.62 to 1.06 V | 0.840 / 0.802 / 0.740 | 0.990 / 0.912 / 0.854 | 0.738 / 0.701 / 0.634 |
+| rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.218 / 0.302 / 0.331 | 0.036 / 0.218 / 0.293 | 0.321 / 0.350 / 0.378 |
 
-At tt the transistor loop starts 2 LSB above its free-running target, moves the code towards it, holds exactly 8 ring cycles in every reference cycle and settles 0.05 LSB above the target, with both decision signs in the last 42 cycles (`doc/lock_tt.png`). At ff_cold it holds lock 1.3 LSB above its target. At ss_hot the skew of +7.4 ps puts the code 2.1 LSB below the target, outside the ±2 LSB window, because the lock crossing moves by only about 3.4 ps a code. The loop deck holds 632 transistors, and the loop bench took 21.4, 14.7 and 23.8 minutes at tt, ss_hot and ff_cold, side by side with the other benches. The random jitter, model, logic and flow rows have no bench yet.
+The rail table except ss at -40 C comes from a run at 330.6 uA, the tt code's current before the regulator's bleed was added; ss at -40 C is at the committed 334.6 uA. The regulator's rail is the one at 0.5 mA in the regulator bench.
 
-Redesigns of the timing detector, the ring and its output buffer, the regulator and the DAC's reference current each met their own bench but are not in this release; they are kept on the branch `detector-wip`, and their figures are given in the failure notes on the set-aside designs and in `signoff/pending`. The loop at tt held no cycle with the redesigned regulator alone in place, whose rail is still settling when the bench's free runs measure the ring, and held lock with the DAC's new cascode bias (adopted) or the new reference current alone; the new reference current fails the tempco bench at ff_cold on the committed regulator (failure note on the set-aside regulator and DAC).
+At tt the transistor loop starts 2.5 LSB above its free-running target, holds exactly 8 ring cycles in every reference cycle with a sampled phase error within 10 ps, and settles 0.31 LSB from the target, with both decision signs in the last 34 cycles. At ss_hot it holds the same count and phase but the code settles 1.92 LSB below the target and leaves the 2 LSB window in the last cycles, so no cycle is counted. The loop bench took 29.6 and 22.9 minutes at tt and ss_hot and did not finish at ff_cold within 30 minutes, with eight benches side by side, so the committed bench runs 0.7 us. The random jitter, model, logic and flow rows have no bench yet.
 
-One of the specification's circuit faults is built. `tests/faults/dac_binary_lines_swapped.patch`, a deliberate test bug applied to a copy, crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up. The sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C. In `signoff run signoff/ring_multiplier.toml --only faults` (schematic) the copy read a worst step of 1.293 to 1.301% at all nine points against 0.2%, without a crash. The circuit fault that moves a row of the model, the logic fault and the layout fault are not built yet.
-
-Block figures at tt that no row judges:
-
-| block | figures at tt (schematic) |
-|---|---|
-| bandgap | ready 0.89 us, ibias_dac 10.0 uA, intat 4.03 uA at trim 1000, supply 52.7 uA |
-| idac | 399.6 uA at code 2400, 682.0 uA at code 4095, LSB 0.042%, supply 0.010% (idac bench, sign-off run) |
-| ring | 400.8 MHz at 0.40 mA with a 0.90 V rail, 182 MHz at 0.167 mA, 484 MHz at 0.65 mA (earlier stand-in bench) |
-| injpulse | pulse 100 ps, its centre 217.5 ps after ref, sclk falls 155 ps after ref and stays low 1.23 ns |
-| sampler | offset -0.14 mV, aperture 53 ps on a ramp (65 ps on the ring, loop bench) |
+One of the specification's circuit faults is built. `tests/faults/dac_binary_lines_swapped.patch`, a deliberate test bug applied to a copy, crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up. The sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C. It has not been run on this release. The circuit fault that moves a row of the model, the logic fault and the layout fault are not built yet.
 
 ## Tools
 
