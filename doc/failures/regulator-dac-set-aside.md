@@ -1,4 +1,4 @@
-# regulator, DAC bias and DAC current: the redesigns were set aside
+# regulator, DAC bias and DAC current: the first redesigns
 
 Three block redesigns met their own benches: the regulator with two low input pairs and a PMOS
 output mirror (rail 0.775 to 0.990 V at every process corner from -40 to 125 C, line and load
@@ -44,5 +44,6 @@ worst corner of temperature_drift would go from 34.56% to 55.8%.
 
 So the DAC cascode bias was adopted (see the idac page); the DAC current and the regulator stay set
 aside together, until the regulator settles within the first reference cycle after the ring
-starts, or the bench's free runs start from a settled rail. Both are kept on the branch
-detector-wip.
+starts, or the bench's free runs start from a settled rail. Neither is in the project any more.
+
+The DAC bias from a copy of the unit current was adopted (DAC page). The regulator of this release is a later design, fitted to the rail table of the ring's new operating point, with no capacitor across R1 and a load step that settles within 20 ns (regulator page). The threshold-referenced DAC current was dropped, because the DAC's reference stays PVT-insensitive.

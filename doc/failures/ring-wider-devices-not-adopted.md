@@ -10,5 +10,4 @@ The ring needed 0.40 mA for 400 MHz instead of about 0.25 mA. With the threshold
 current, 400 MHz then lay at code 3647 at ss_hot and code 4095 reached only 456 MHz there (row
 range_high), the whole netlist's operating point fell to the transient fallback at some codes at
 tt, and the injection switch of 2 um lost lock at ss_hot. The ring and buffer of the earlier
-release were kept, and phase_spacing stays open. The netlists are kept on the branch
-detector-wip.
+release were kept, and phase_spacing stays open. The netlists are not kept in the project.

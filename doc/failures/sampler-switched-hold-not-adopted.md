@@ -16,4 +16,4 @@ cycles.
 Cause: the sampling instant follows the middle of the injection pulse through gate delays, but
 part of the offset between them is set by the ring and the hold node's lag, which do not scale
 with the gates, and the strong injection switch leaves the detector only a few picoseconds a
-code. The netlists, benches and figures of the attempt are kept on the branch detector-wip.
+code. The netlists are not kept in the project.
