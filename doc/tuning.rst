@@ -41,7 +41,28 @@ The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at l
 Results
 -------
 
-TUNING_SECTION
+The figures below are schematic results of the tuning bench. The ss_hot column comes from a sign-off run of this release's netlists (``.ci/run`` on a clean clone), whose free runs still started from nothing; its tt run hung there in ngspice's transient operating point (failure note on the transient operating point). The tt and ff_cold columns come from ``signoff sim -j 1 signoff/ring_multiplier.toml tuning --corner CORNER`` with the committed bench, whose free runs start from the shared start point, run side by side with four other benches.
+
+================================  ========  ========  ========
+Figure                            tt        ss_hot    ff_cold
+================================  ========  ========  ========
+fmin_mhz (at fmin_code)           217.9     155.3     223.3
+fmin_code                         665       481       633
+fmax_mhz = f4095_mhz              506.4     472.3     519.3
+step_pct                          0.109     0.155     0.117
+code_400mhz                       1615.0    1919.3    1467.8
+iosc4095_ua                       853.6     778.2     954.3
+vreg in the DC sweep (V)          0.803     0.848     0.738
+codes run in transient            6         8         6
+bench time (s)                    1382      1612      1498
+================================  ========  ========  ========
+
+The DAC current at code 4095 reads 778 uA at ss_hot and 954 uA at ff_cold here, against 852 to 857 uA in the idac bench, because above 0.5 V the ring's diode voltage is extrapolated from the held sweeps (2398 codes at ss_hot, by up to 192 mV). The frequency at code 4095 is a transient run on the whole netlist and does not depend on it.
+
+Room for the drawn ring
+-----------------------
+
+An extracted ring is expected to run at 0.45 to 0.8 of its schematic frequency. On the new operating point the ring is limited by its rail at the top of the range, and at ss_hot code 4095 reaches only 472.3 MHz, 0.5% above the 470 MHz of range_high, so an extracted ring will need a rail table and a DAC range of its own.
 
 Limitations
 -----------

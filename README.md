@@ -84,9 +84,9 @@ Every figure below comes from ngspice on the schematic netlists (kit devices, es
 | code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.31 | -1.92 | not finished | sign-off run, 0.8 us |
 | reference_spur | loop.spur_dbc | at most -35 dBc | -27.85 | -27.40 | not finished | sign-off run, 0.8 us |
 | power | loop.power_mw | at most 10 mW | 1.84 | | | sign-off run, 0.8 us |
-| range_low | tuning.fmin_mhz | at most 240 MHz | TUNE_TT_FMIN | 155.3 | TUNE_FF_FMIN | sign-off run (ss_hot), sim |
-| range_high | tuning.fmax_mhz | at least 470 MHz | TUNE_TT_FMAX | 472.3 | TUNE_FF_FMAX | sign-off run (ss_hot), sim |
-| dac_step | tuning.step_pct | at most 2% | TUNE_TT_STEP | 0.155 | TUNE_FF_STEP | sign-off run (ss_hot), sim |
+| range_low | tuning.fmin_mhz | at most 240 MHz | 217.9 | 155.3 | 223.3 | sign-off run (ss_hot), sim |
+| range_high | tuning.fmax_mhz | at least 470 MHz | 506.4 | 472.3 | 519.3 | sign-off run (ss_hot), sim |
+| dac_step | tuning.step_pct | at most 2% | 0.109 | 0.155 | 0.117 | sign-off run (ss_hot), sim |
 | injection_skew | injection.skew_ps | at most 15 ps | 2.82 | not finished | 3.50 (earlier sclk) | sim |
 | sampler_load_step | injection.load_step_pct | at most 0.12% | 1.15 | | 1.00 (earlier sclk) | sim |
 | divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171 | sim |
