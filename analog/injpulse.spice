@@ -40,7 +40,7 @@ xm32 e e2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ sharp end of the sampling window
 * sclk is the replica nand output itself and falls with g. the samplers fire on this falling edge,
 * so no inverter sits between the replica and the sense amplifier tails.
 * the replica has its own buffer, and xm43 and xm44 keep r loaded as before, so the pulse is unchanged.
-* the weak buffer places sclk about 26 ps later than r would at tt, where the loop's own loads and
+* the weak buffer places sclk a gate delay later than r would, where the loop's own loads and
 * rail put the no-correction instant
 xm39 rd rb vss vss sg13_lv_nmos w=0.9u l=0.13u $ weak, sets the sampling instant
 xm40 rd rb vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ weak, sets the sampling instant
