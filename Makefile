@@ -35,7 +35,7 @@ loop: all deps
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
-	$(PYTHON) doc/plots/lock.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/loop/tt/run.log --source "$(SOURCE)")
+	$(PYTHON) doc/plots/lock.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/loop/tt/command.log --source "$(SOURCE)")
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ vvdd vdd 0 {vdd}
 * with alterparam and reset after its one run, because its devices would otherwise
 * multiply the cost of every divider run.
 .include ../analog/ring_multiplier.spice
-.option rshunt=1e9
+.option rshunt=1e9 itl1=200 itl2=100
 
 .if (tuning == 1)
 
@@ -131,7 +131,7 @@ cpad7 clk_out7 0 50f
 + v(xdut.xcore.p1)=0.6621 v(xdut.xcore.n1)=0.2379
 + v(xdut.xcore.p2)=0.4500 v(xdut.xcore.n2)=0.4500
 + v(xdut.xcore.p3)=0.2379 v(xdut.xcore.n3)=0.6621
-.ic v(early)=0 v(crossing)=0
+.ic v(early)=0 v(crossing)=0 v(xdut.xcore.spare1)=0 v(xdut.xcore.spare3)=0
 
 .else
 
@@ -181,6 +181,9 @@ cwire_div div 0 {3f*wire_scale}
 
 .control
 set num_threads=1
+* gmin and source stepping within bounded iterations, and no transient operating point, which
+* has no bound in ngspice 45
+optran 1 1 1 0 1n 0
 
 * ring at code 4095
 * The window is the reference cycle from 42 ns, after the rail has recovered from the ring's start.

@@ -14,15 +14,22 @@ from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 
 FIRST_CODE = toplevel.FIRST_CODE
 LOCK_CYCLES = 3
-LOAD_CYCLES = 3
+LOAD_CYCLES = 2
 BRACKET_ATTEMPTS = 4
 SPAN = 8  # codes between the bracketing pair, about 0.17% at tt
+APERTURE_STEPS = 6  # the flip within 4 ps, the aperture within 2 ps
 
 
 def lock(corner, code, free, sampling, direction, guess):
     """Injection on from the first reference edge after RAIL_SETTLE, with the sampling
     instant placed on a crossing of stage 0 (direction 1 rising, -1 falling).
-    Returns the skew (sampling instant minus crossing) of each injected cycle."""
+    Returns the skew (sampling instant minus crossing) of each injected cycle.
+
+    Injection from the first reference edge, placed from the free run's
+    crossings there while the rail still settled, was tried: the first cycle
+    then started 50 to 80 ps off at ss_hot and the skew still moved by 10 ps in
+    the third cycle.
+    """
     strobe = free["strobe"][free["strobe"] > RAIL_SETTLE][0]
     crossings = free["rising"] if direction > 0 else free["falling"]
     crossing = crossings[np.argmin(np.abs(crossings - strobe - sampling))]
@@ -72,6 +79,11 @@ def bracket(corner, estimate, exponent, guess):
     by chance. Each step measures the pair around the estimate and moves it by
     the power-law slope of the search. If no pair brackets the target, the pair
     nearest to it is returned, with the fraction clamped.
+
+    Taking the second search run as one code of the first pair was tried to save
+    a run: it put 400 MHz near one end of the pair at tt (1606 and 1614 for a
+    target of 1606.6), where the far code held the ring 30 ps from its lock
+    crossing and had not settled in three cycles.
     """
     runs = {}
     nearest = None
@@ -107,7 +119,7 @@ def main():
             print(f"no pair {SPAN} codes apart brackets 400 MHz; "
                   f"codes {low_code} and {low_code + SPAN} are taken, fraction clamped to {fraction:.2f}")
         target = low_code + SPAN * fraction
-        sampling = toplevel.aperture(corner, low_code, low, extra=guess, ladder=toplevel.NEWTON_ONLY)
+        sampling = toplevel.aperture(corner, low_code, low, APERTURE_STEPS, extra=guess, ladder=toplevel.NEWTON_ONLY)
         evaluate, reset = load_step(corner, low_code, low, sampling, guess)
 
         skew = {}

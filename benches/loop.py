@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner, run by signoff as the bench `loop`."""
+"""The closed loop at one corner in the specification's two runs, run by signoff as the bench `loop`.
+
+Ten reference cycles of the whole loop on transistors, started at the preset
+code with a phase error, show the ring's count and the sign of each correction,
+and give the spur and the power. A settling run with a behavioural oscillator
+fitted to this bench's transistor runs (benches/settling.py) carries the same
+start on for SETTLE_CYCLES and gives the lock cycles and the code offset.
+"""
 
 import re
 import sys
@@ -10,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import settling  # noqa: E402
 
 from toplevel import (HELD, LATCHES, MAX_STEP, NEVER, RATIO, REFERENCE, REFERENCE_START, STROBES,  # noqa: E402
                       ROOT, TARGET_HZ, BenchError)
@@ -17,9 +25,11 @@ import toplevel  # noqa: E402
 
 PRESET_OFFSET = 2
 PHASE_ERROR = 200e-12
-RUN = 0.7e-6
+RUN_CYCLES = 10  # reference cycles on transistors from the first injecting edge
+SPUR_CYCLES = 8  # the last ones, for the spur and the power
+SETTLE_CYCLES = 40  # reference cycles of the settling run
 FIRST_CODE = toplevel.FIRST_CODE
-INJECTION_EDGE = 2
+INJECTION_EDGE = 1  # the reference edge at 22 ns, after RAIL_SETTLE
 GUESS_EXPONENT = 0.7
 APERTURE_STEPS = 5
 APERTURE_RANGE = (-20e-12, 236e-12)
@@ -171,7 +181,7 @@ def characterise(corner, start):
     seconds = start["seconds"] + clock.time() - started
     print(f"characterisation: exponent {exponent:.3f}, target code {target:.2f}, preset {preset}, "
           f"aperture {sampling * 1e12:.1f} ps, {seconds:.0f} s")
-    return {"target": target, "preset": preset, "free": free, "aperture": sampling}
+    return {"target": target, "exponent": exponent, "preset": preset, "free": free, "aperture": sampling}
 
 
 def preset_run(corner, preset, start):
@@ -208,10 +218,12 @@ def reference_shift(character):
 def closed_loop(corner, character, start):
     shift = reference_shift(character)
     injecting = REFERENCE_START + shift + INJECTION_EDGE / REFERENCE
+    stop = injecting + RUN_CYCLES / REFERENCE + 2e-9
     saved = ["v(ref)", *STROBES, "v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(clk_out0)", "v(early)",
-             "v(crossing)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
+             "v(crossing)", "v(xdut.xcore.inj)"] + [f"v(code{bit})" for bit in range(12)] + ["i(vsup)"]
+    load_end = injecting + 5e-9
     deck = toplevel.deck(corner, shift, injecting - 0.5 / REFERENCE,
-                         start["logic"] + logic(character["preset"], injecting + 5e-9))
+                         start["logic"] + logic(character["preset"], load_end))
     deck += f""".control
 set num_threads=1
 set xtrtol=7
@@ -219,7 +231,7 @@ set wr_singlescale
 set wr_vecnames
 {NEWTON_ONLY}
 save {' '.join(saved)}
-tran 5p {RUN} 0 {MAX_STEP}
+tran 5p {stop:.6e} 0 {MAX_STEP}
 wrdata loop.txt {' '.join(saved)}
 let points = length(time)
 echo "time points: $&points"
@@ -227,7 +239,7 @@ echo "time points: $&points"
 .end
 """
     _, points, seconds = run(corner, "loop", deck)
-    return {"first_edge": injecting, "points": points, "seconds": seconds}
+    return {"first_edge": injecting, "points": points, "seconds": seconds, "load_end": load_end}
 
 
 def device_count(corner):
@@ -257,50 +269,101 @@ def device_count(corner):
 
 
 def evaluate(corner, character, run):
+    """Per-cycle figures of the transistor run, its checks, spur and power, and
+    what the settling run is fitted to."""
     data = measure.read_wrdata(corner.folder / "loop.txt")
     time = data["time"]
     half = corner.vdd / 2
     reference = measure.crossings(time, data["v(ref)"], half, 1)
     reference = reference[reference > run["first_edge"] - 0.1 / REFERENCE]
-    if len(reference) < 3:
-        fail(f"only {len(reference)} reference edges in the loop run")
+    if len(reference) < RUN_CYCLES + 1:
+        fail(f"only {len(reference)} reference edges in the transistor run")
+    reference = reference[:RUN_CYCLES + 1]
     stage = data["v(xdut.xcore.p0)"] - data["v(xdut.xcore.n0)"]
     ring_rising = measure.crossings(time, stage, 0.0, 1)
     stage_crossings = measure.crossings(time, stage, 0.0, 0)
     strobes = toplevel.strobes(data, corner.vdd)
 
-    cycles = len(reference) - 1
+    cycles = RUN_CYCLES
     counts = measure.counts_per_cycle(reference, ring_rising)
     strobe_in_cycle = [strobes[(strobes >= reference[k]) & (strobes < reference[k + 1])] for k in range(cycles)]
     if any(len(found) != 1 for found in strobe_in_cycle):
         fail("each reference cycle must hold exactly one sampling edge")
     strobe_times = np.array([found[0] for found in strobe_in_cycle])
-    errors = measure.nearest_offsets(strobe_times + character["aperture"], stage_crossings)
+    instants = strobe_times + character["aperture"]
+    errors = measure.nearest_offsets(instants, stage_crossings)
     middle = reference[:-1] + 0.5 / REFERENCE
     codes = measure.codes_from_bits([measure.sample(time, data[f"v(code{bit})"], middle) for bit in range(12)], half)
     early = measure.sample(time, data["v(early)"], middle) > half
     crossing = measure.sample(time, data["v(crossing)"], middle) > half
     decisions = (early ^ crossing).astype(int)
 
-    held, reason = measure.lock_cycles(counts, errors, codes, decisions, RATIO,
-                                       character["target"], character["preset"])
-    offset = measure.code_offset(codes, character["target"], held)
-    window = held if held >= 10 else min(20, cycles)
-    start = reference[cycles - window]
-    stop = reference[cycles]
-    spur = measure.spur_dbc(time, data["v(clk_out0)"], start, window, REFERENCE, RATIO)
-    power = measure.mean_power(time, data["i(vsup)"], corner.vdd, start, stop)
+    # the switch pulse of the first injecting edge
+    pulse_rise = measure.crossings(time, data["v(xdut.xcore.inj)"], half, 1)
+    pulse_fall = measure.crossings(time, data["v(xdut.xcore.inj)"], half, -1)
+    pulse_rise = pulse_rise[pulse_rise > reference[0] - 0.5e-9]
+    if len(pulse_rise) == 0:
+        fail("no switch pulse after the first injecting edge")
+    pulse_fall = pulse_fall[pulse_fall > pulse_rise[0]]
+    if len(pulse_fall) == 0:
+        fail("the first switch pulse does not end")
 
     for k in range(cycles):
-        print(f"cycle {k:2d}: ring cycles {counts[k]}, phase error {errors[k] * 1e12:7.1f} ps, "
+        print(f"transistor cycle {k:2d}: ring cycles {counts[k]}, phase error {errors[k] * 1e12:7.1f} ps, "
               f"code {codes[k]}, early {int(early[k])}, crossing {int(crossing[k])}")
+
+    problems = []
+    if np.any(counts != RATIO):
+        problems.append(f"ring cycles {counts.tolist()} against {RATIO}")
+    moved = np.nonzero(codes != character["preset"])[0]
+    if len(moved) == 0:
+        problems.append("the code never moved")
+    elif abs(codes[moved[0]] - character["target"]) >= abs(character["preset"] - character["target"]):
+        problems.append(f"the code first moved away from the target ({character['preset']} to {codes[moved[0]]})")
+    if abs(np.mean(errors[-settling.FIT_CYCLES:])) >= PHASE_ERROR:
+        problems.append("the phase error was not corrected")
+
+    start = reference[cycles - SPUR_CYCLES]
+    stop = reference[cycles]
+    spur = measure.spur_dbc(time, data["v(clk_out0)"], start, SPUR_CYCLES, REFERENCE, RATIO)
+    power = measure.mean_power(time, data["i(vsup)"], corner.vdd, start, stop)
+    return {"errors": errors, "codes": codes, "counts": counts, "problems": problems,
+            "spur": spur, "power": power * 1e3,
+            "sampling": float(np.mean(instants - reference[:-1])),
+            "injection": float(pulse_rise[0] - reference[0]),
+            "width": float(pulse_fall[0] - pulse_rise[0]),
+            "first_edge": float(reference[0]),
+            "reference": float(reference[0] - INJECTION_EDGE / REFERENCE)}
+
+
+def settle(corner, character, run, transistor):
+    """The settling run, fitted to the transistor runs, and its lock and code figures."""
+    def runner(name, text):
+        toplevel.run_ngspice(corner, name, text)
+
+    inputs = {"target": character["target"], "exponent": character["exponent"], "preset": character["preset"],
+              "first_edge": transistor["first_edge"], "reference": transistor["reference"],
+              "sampling": transistor["sampling"], "injection": transistor["injection"],
+              "width": transistor["width"], "free_error": PHASE_ERROR, "errors": transistor["errors"],
+              "codes": transistor["codes"],
+              "load_end": run["load_end"]}
+    started = clock.time()
+    parameters, residual, held_code = settling.fit(corner, runner, inputs)
+    found = settling.settle(corner, runner, parameters, inputs, SETTLE_CYCLES)
+    held, reason = measure.lock_cycles(found["counts"], found["errors"], found["codes"], found["decisions"],
+                                       RATIO, character["target"], character["preset"])
+    offset = measure.code_offset(found["codes"], character["target"], held)
+    for k in range(len(found["counts"])):
+        print(f"settling cycle {k:2d}: ring cycles {found['counts'][k]}, phase error "
+              f"{found['errors'][k] * 1e12:7.1f} ps, code {found['codes'][k]}, early {found['early'][k]}, "
+              f"crossing {found['crossing'][k]}")
     if reason:
-        print(f"no lock counted: {reason}")
-    if held < 10:
-        print(f"spur and power taken over the last {window} cycles, as fewer than 10 were held")
-    if held == 0:
-        print(f"code offset taken over the last {measure.OFFSET_CYCLES} cycles, as none was held")
-    return held, offset, spur, power * 1e3
+        print(f"no lock counted in the settling run: {reason}")
+    print(f"settling run: capacitance {parameters['capacitance'] * 1e15:.2f} fF, conductance "
+          f"{parameters['conductance'] * 1e3:.3f} mS, injection {parameters['injection'] * 1e12:.1f} ps and "
+          f"sampling {parameters['sampling'] * 1e12:.1f} ps after the reference edge, fitted at code {held_code} "
+          f"with an rms difference of {residual * 1e12:.2f} ps over {RUN_CYCLES} cycles, {clock.time() - started:.0f} s")
+    return held, offset, residual
 
 
 def main():
@@ -314,18 +377,27 @@ def main():
             print(f"characterisation only, {clock.time() - started:.0f} s")
             return
         run = closed_loop(corner, character, start)
-        held, offset, spur, power = evaluate(corner, character, run)
+        transistor = evaluate(corner, character, run)
+        held, offset, residual = settle(corner, character, run, transistor)
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
+    if transistor["problems"]:
+        print("the transistor run does not show the loop's count and correction: "
+              + "; ".join(transistor["problems"]) + ", so no lock is counted")
+        held = 0
     devices = device_count(corner)
     total = clock.time() - started
-    print(f"loop run: {devices} devices, {run['points']} time points, {run['seconds']:.0f} s; "
+    print(f"transistor run: {devices} devices, {run['points']} time points, {run['seconds']:.0f} s; "
           f"whole bench {total:.0f} s; preset code {character['preset']}, "
           f"first injecting edge {run['first_edge'] * 1e9:.3f} ns")
+    print("lock_cycles and code_offset_lsb from the settling run (behavioural ring fitted at this corner); "
+          "spur_dbc and power_mw from the transistor run")
     print(f"lock_cycles = {held}")
     print(f"code_offset_lsb = {offset:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
+    print(f"spur_dbc = {transistor['spur']:.2f}")
+    print(f"power_mw = {transistor['power']:.3f}")
+    print(f"transistor_checks = {0 if transistor['problems'] else 1}")
+    print(f"settling_fit_rms_ps = {residual * 1e12:.2f}")
     print(f"devices = {devices}")
     print(f"time_points = {run['points']}")
     print(f"loop_minutes = {run['seconds'] / 60:.1f}")

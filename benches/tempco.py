@@ -20,6 +20,7 @@ GUESS_EXPONENT = 0.7
 SEARCH_RUNS = 5
 TAIL = 10e-9
 TEMP_STEP = 25
+SPLITS = 2  # halvings of a walk step whose operating point is not found
 VDD_STEP = 0.03
 RING_NODES = {f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"}
 HELD_NODE = re.compile(r"(therm_n\d+|bin_n\d|xdut\.xidac\..*)$")
@@ -120,9 +121,27 @@ def walk(start, code, temp=None, vdd=None):
     corner = start
     for step in range(1, steps + 1):
         fraction = step / steps
-        corner = settle(Condition(start.temp + fraction * (temp - start.temp),
-                                  start.vdd + fraction * (vdd - start.vdd)), code, corner)
+        corner = reach(corner, code, start.temp + fraction * (temp - start.temp),
+                       start.vdd + fraction * (vdd - start.vdd), SPLITS)
     return corner
+
+
+def reach(corner, code, temp, vdd, splits):
+    """One step of the walk, split in halves when its operating point is not found.
+
+    At ss and 1.14 V the step from 52 to 76 C at code 1823 failed Newton, gmin
+    and source stepping alike, with the last iterates agreeing to six digits,
+    where the same step at code 1825 had converged.
+    """
+    try:
+        return settle(Condition(temp, vdd), code, corner)
+    except toplevel.BenchError:
+        if splits == 0:
+            raise
+    print(f"no operating point at {temp:.0f} C and {vdd:.2f} V from {corner.temp} C and {corner.vdd:.2f} V, "
+          "stepping in halves")
+    middle = reach(corner, code, (corner.temp + temp) / 2, (corner.vdd + vdd) / 2, splits - 1)
+    return reach(middle, code, temp, vdd, splits - 1)
 
 
 def point(corner, name, code):

@@ -63,11 +63,36 @@ xregulator vdd 0 en ibias_reg intat vreg reg_ready regulator
 """
 
 
+# codes whose whole DC solution is compared with the sum of their two segments:
+# every 65th, which steps both segments at once and ends at 4095
+CHECK_STEP = 65
+# the sum may differ from the whole solution by a smooth gain error, 0.14 of a
+# code at code 4095 at tt, but its steps must agree; at reltol 1e-5 they did
+# within 0.044 of a code, at 1e-4 the solver's own scatter gave 0.37
+SUPERPOSITION_STEP_LIMIT = 0.1  # of one code's current, over each 65 codes
+TRANSFER_RELTOL = 1e-5  # 0.04 of a code at code 4095; the sweep has 193 points
+SUPERPOSITION_LIMIT = 1.0  # of one code's current, at any checked code
+RAIL_SPREAD = 1e-3  # vreg over every held sweep; the bias's other solution sat 6.3 mV higher
+
+
 def transfer_deck(corner, name, hold):
-    """DC sweep of every code through the idac, biased by the bandgap, with its output held at hold."""
-    return bias(corner, "idac transfer") + f"""
+    """One DC sweep of the idac, biased by the bandgap, with its output held at
+    hold, through the 64 binary codes with no thermometer cell on, the 64
+    thermometer levels with no binary cell on, and every CHECK_STEP-th code whole.
+
+    The swept source counts the points and a behavioural source turns each into
+    its code, so that every point starts from the previous one's solution. The
+    first point repeats code 0 and is dropped: the operating point that starts a
+    sweep is solved afresh and has landed on another solution of the bias
+    (0.47 uA at code 0 where the next point gave 3.6 nA), and three separate
+    sweeps in one run moved the bias from one solution to another between them
+    (vreg 0.8029 V in one, 0.8093 V in the next, with 5% more DAC current).
+    """
+    return bias(corner, "idac transfer") + f""".option reltol={TRANSFER_RELTOL:g}
+
 * code lines
-vcode code 0 0
+vstep step 0 0
+bcode code 0 v = (v(step) < 63.5) ? max(v(step), 0) : ((v(step) < 127.5) ? 64*(v(step) - 64) : {CHECK_STEP}*(v(step) - 128))
 {code_lines()}
 * dac
 xidac vdd 0 ibias_dac
@@ -80,8 +105,8 @@ vhold iosc 0 {hold:.6f}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 {CODES - 1} 1
-wrdata {name}.txt i(vsense) v(vreg) v(bg_ready) v(reg_ready)
+dc vstep -1 191 1
+wrdata {name}.txt v(code) i(vsense) v(vreg) v(bg_ready) v(reg_ready)
 .endc
 .end
 """
@@ -116,17 +141,51 @@ def sweep(corner, name, text, columns):
 
 
 def held_sweep(corner, hold):
-    columns = ["i(vsense)", "v(vreg)", "v(bg_ready)", "v(reg_ready)"]
+    """Output current of every code at a held output voltage, as the sum of its
+    thermometer and binary segments.
+
+    The cells share only their gate lines, which carry no DC current, and the
+    held output, so at DC each cell's current does not depend on the others.
+    The sum is checked against the whole solution at every CHECK_STEP-th code,
+    and the bench fails if they differ by more than SUPERPOSITION_LIMIT of a
+    code's current, or their steps between checked codes by more than
+    SUPERPOSITION_STEP_LIMIT. Returns the currents, the rail over the sweeps and
+    both largest differences.
+    """
+    columns = ["v(code)", "i(vsense)", "v(vreg)", "v(bg_ready)", "v(reg_ready)"]
     name = f"transfer_{hold * 1e3:.0f}mv"
-    scale, data = sweep(corner, name, transfer_deck(corner, name, hold), columns)
-    codes = np.rint(scale).astype(int)
-    if len(codes) != CODES or np.any(codes != np.arange(CODES)):
-        raise toplevel.BenchError(f"the DC sweep covers {len(codes)} of {CODES} codes")
-    for name in ("v(bg_ready)", "v(reg_ready)"):
-        if data[name].min() < corner.vdd / 2:
-            raise toplevel.BenchError(f"{name} is low in the DC sweep")
+    toplevel.run_ngspice(corner, name, transfer_deck(corner, name, hold))
+    data = measure.read_sweep(corner.folder / f"{name}.txt")
+    missing = [column for column in columns if column not in data]
+    if missing:
+        raise toplevel.BenchError(f"{name}: no {', '.join(missing)} in the sweep")
+    if len(data["v(code)"]) != 193:
+        raise toplevel.BenchError(f"{name}: {len(data['v(code)'])} of 193 sweep points")
+    for column in ("v(bg_ready)", "v(reg_ready)"):
+        if data[column][1:].min() < corner.vdd / 2:
+            raise toplevel.BenchError(f"{name}: {column} is low in the sweep")
+    segments = {}
+    for index, (part, step) in enumerate((("binary", 1), ("thermometer", 64), ("check", CHECK_STEP))):
+        rows = slice(1 + 64 * index, 65 + 64 * index)
+        codes = np.rint(data["v(code)"][rows]).astype(int)
+        if np.any(codes != step * np.arange(64)):  # 63 * 65 = 4095
+            raise toplevel.BenchError(f"{name}: the {part} part of the sweep does not hold its 64 codes")
+        segments[part] = {column: data[column][rows] for column in columns}
     # ngspice gives the branch current flowing into the positive node, here out of the DAC
-    return data["i(vsense)"], data["v(vreg)"]
+    binary = segments["binary"]["i(vsense)"]
+    thermometer = segments["thermometer"]["i(vsense)"]
+    code = np.arange(CODES)
+    currents = thermometer[code >> 6] + binary[code & 63] - binary[0]
+    unit = (currents[-1] - currents[0]) / (CODES - 1)
+    checked = np.rint(segments["check"]["v(code)"]).astype(int)
+    difference = (segments["check"]["i(vsense)"] - currents[checked]) / unit
+    worst = float(np.max(np.abs(difference)))
+    worst_step = float(np.max(np.abs(np.diff(difference))))
+    if worst > SUPERPOSITION_LIMIT or worst_step > SUPERPOSITION_STEP_LIMIT:
+        raise toplevel.BenchError(f"{name}: the segment sum differs from the whole solution by up to {worst:.4f} "
+                                  f"of a code, and its step over {CHECK_STEP} codes by up to {worst_step:.4f}")
+    rail = data["v(vreg)"][1:]
+    return currents, rail, (worst, worst_step)
 
 
 def transfer(corner):
@@ -140,7 +199,7 @@ def transfer(corner):
     full scale up to at most CEILING_HOLD, and each code's current is the point where
     its output curve, interpolated and extrapolated linearly, meets the diode's.
     """
-    guess, rail = held_sweep(corner, FIRST_HOLD)
+    guess, rail, worst = held_sweep(corner, FIRST_HOLD)
     if guess[-1] <= 0:
         raise toplevel.BenchError(f"the idac gives {guess[-1] * 1e6:.2f} uA at code {CODES - 1}")
     level, diode = sweep(corner, "diode", diode_deck(corner, "diode", 1.3 * guess[-1]), ["v(iosc)"])
@@ -148,7 +207,22 @@ def transfer(corner):
 
     span = np.interp([guess[-1] / 16, guess[-1]], level, voltage)
     holds = np.linspace(span[0], min(span[1] + 0.01, CEILING_HOLD), HOLDS)
-    curves = np.array([guess if abs(hold - FIRST_HOLD) < 1e-6 else held_sweep(corner, hold)[0] for hold in holds])
+    curves = []
+    rails = [rail]
+    for hold in holds:
+        if abs(hold - FIRST_HOLD) < 1e-6:
+            curves.append(guess)
+        else:
+            currents, other, difference = held_sweep(corner, hold)
+            curves.append(currents)
+            rails.append(other)
+            worst = tuple(max(pair) for pair in zip(worst, difference))
+    curves = np.array(curves)
+    # every sweep must hold the bias on one solution, or their curves would not meet
+    spread = max(values.max() for values in rails) - min(values.min() for values in rails)
+    if spread > RAIL_SPREAD:
+        raise toplevel.BenchError(f"vreg moves by {spread * 1e3:.2f} mV over the held sweeps, "
+                                  "so the bias is not on one solution in all of them")
 
     currents = guess.copy()
     for iteration in range(20):
@@ -164,7 +238,7 @@ def transfer(corner):
     else:
         raise toplevel.BenchError(f"the idac and diode curves do not meet ({change * 1e9:.3f} nA apart)")
     above = np.interp(currents, level, voltage) - holds[-1]
-    return currents, rail, holds, int(np.sum(above > 0)), float(max(above.max(), 0.0))
+    return currents, rail, holds, int(np.sum(above > 0)), float(max(above.max(), 0.0)), worst
 
 
 def code_for(currents, current):
@@ -280,11 +354,13 @@ def main():
     started = clock.time()
     try:
         corner = toplevel.Corner()
-        currents, rail, holds, extrapolated, beyond = transfer(corner)
+        currents, rail, holds, extrapolated, beyond, superposition = transfer(corner)
         print(f"DC transfer of {CODES} codes: {currents[0] * 1e9:.2f} nA at code 0, "
               f"{currents[-1] * 1e6:.2f} uA at code {CODES - 1}, vreg {rail.min():.4f} to {rail.max():.4f} V, "
               f"output held at {', '.join(f'{hold:.3f}' for hold in holds)} V, {extrapolated} codes extrapolated "
-              f"by up to {beyond * 1e3:.0f} mV, {clock.time() - started:.0f} s")
+              f"by up to {beyond * 1e3:.0f} mV, segment sums within {superposition[0]:.4f} of a code of the "
+              f"whole solution at every {CHECK_STEP}th code and their {CHECK_STEP}-code steps within "
+              f"{superposition[1]:.4f}, {clock.time() - started:.0f} s")
         backwards = np.nonzero(np.diff(currents) <= 0)[0]
         if len(backwards):
             print(f"the DAC current falls at {len(backwards)} codes, first from {backwards[0]} to {backwards[0] + 1}")

@@ -13,8 +13,8 @@ ring with its samplers, output buffers, divider and loads, the reference
 running, injection off, the NTAT trim strapped to 1000 and the ratio to 8.
 
 A run holds one code and measures the free-running frequency of ``p0 - n0``
-over the first whole reference cycle after 40 ns, once the rail has recovered
-from the ring's start. ``vreg`` is averaged over the same cycle and printed
+over the reference cycle from 22 ns, the first reference edge after 20 ns, once
+the rail has recovered from the ring's start. ``vreg`` is averaged over the same cycle and printed
 beside every frequency, so that a drift can be told apart from a rail that has
 left regulation.
 
@@ -52,43 +52,51 @@ steps of at most 25 K and 30 mV. Each step starts from the node voltages of
 the step before it, given as ``.nodeset``. The ring nodes and both latches keep
 their ``.ic`` preset, and the DAC lines and cells are left out because they
 follow the code. Every run has itl1 = 200 and itl2 = 100, and ngspice's
-transient operating point Results
+transient operating point is turned off. A step whose point is not found is
+split in halves, at most twice: at ss and 1.14 V the step from 52 to 76 C
+failed Newton, gmin and source stepping alike at code 1823, where it had
+converged at code 1825.
+
+Results
 -------
 
 The figures below come from the schematic netlists, from the tempco and
-supply benches of a sign-off run of this release's netlists (``.ci/run`` on a
-clean clone, which calls ``make test``). The specification allows a drift of 4% over temperature and 1% over
-supply.
+supply benches of this release run one corner at a time with
+``signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`` (run
+"sim"), with seven other benches side by side. Every frequency is taken over
+the reference cycle from 22 ns. The specification allows a drift of 4% over
+temperature and 1% over supply.
 
 ===========  ==========  ==========  ==========  ========================================
 Figure       tt          ss_hot      ff_cold     Run
 ===========  ==========  ==========  ==========  ========================================
-code         1606        1825        1431        tempco, search at 27 C
-f at -40 C   394.11 MHz  387.16 MHz  397.75 MHz  tempco
-f at 27 C    399.95 MHz  399.78 MHz  400.42 MHz  tempco
-f at 125 C   399.58 MHz  395.10 MHz  405.95 MHz  tempco
+code         1606        1823        1423        tempco, search at 27 C
+f at -40 C   393.89 MHz  386.47 MHz  396.92 MHz  tempco
+f at 27 C    399.95 MHz  399.58 MHz  399.70 MHz  tempco
+f at 125 C   399.60 MHz  395.25 MHz  405.74 MHz  tempco
 vreg -40 C   0.8332 V    0.9313 V    0.7369 V    tempco
-vreg 27 C    0.8014 V    0.9052 V    0.7023 V    tempco
-vreg 125 C   0.7391 V    0.8461 V    0.6378 V    tempco
-drift        1.46%       3.16%       1.38%       ``tempco.drift_pct``
-code         1606        1892        1442        supply, search at 1.20 V
-f at 1.14 V  401.17 MHz  399.27 MHz  405.60 MHz  supply
-f at 1.20 V  399.95 MHz  400.23 MHz  400.48 MHz  supply
-f at 1.26 V  399.51 MHz  401.39 MHz  399.21 MHz  supply
+vreg 27 C    0.8014 V    0.9053 V    0.7023 V    tempco
+vreg 125 C   0.7391 V    0.8461 V    0.6379 V    tempco
+drift        1.52%       3.28%       1.51%       ``tempco.drift_pct``
+code         1606        1894        1436        supply, search at 1.20 V
+f at 1.14 V  401.18 MHz  399.42 MHz  404.96 MHz  supply
+f at 1.20 V  399.95 MHz  400.36 MHz  399.90 MHz  supply
+f at 1.26 V  399.52 MHz  401.50 MHz  398.56 MHz  supply
 vreg 1.14 V  0.8019 V    0.8461 V    0.7385 V    supply
 vreg 1.20 V  0.8014 V    0.8468 V    0.7371 V    supply
 vreg 1.26 V  0.8014 V    0.8475 V    0.7369 V    supply
-spread       0.42%       0.53%       1.60%       ``supply.drift_pct``
+spread       0.42%       0.52%       1.60%       ``supply.drift_pct``
 ===========  ==========  ==========  ==========  ========================================
 
-The sign-off run was stopped before its end, after the tempco and supply
-benches had finished at the three corners. Each bench took 8 to 12 minutes a
-corner with eight benches side by side.
+The tempco bench took 3.4, 5.4 and 5.4 minutes and the supply bench 3.5, 4.5
+and 6.7 minutes at tt, ss_hot and ff_cold. The sign-off run of the release
+before, whose windows started at 42 ns, read 1.46%, 3.16% and 1.38% over
+temperature and 0.42%, 0.53% and 1.60% over supply.
 
 The ring now runs where both its rail and its current set its speed, and the
 regulator moves the rail with temperature as the ring needs (regulator page).
 At tt the rail falls from about 0.834 V at -40 C to 0.738 V at 125 C, and the
-frequency at the 27 C code stays within 1.5% over that range, against 34.6% on
+frequency at the 27 C code stays within 1.6% over that range, against 34.6% on
 the earlier operating point with its rail near 0.91 V.
 
 Supply drift meets its limit at tt and ss_hot but not at ff_cold. There the

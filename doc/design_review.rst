@@ -170,5 +170,5 @@ The release with the repaired loop was reviewed by reading its netlists and benc
    * - R21
      - The loop bench finds its target only at N = 8 and sits at its time limit.
      - serious
-     - Open. The loop bench took 29.6 minutes at tt in a sign-off run with eight benches side by side, and its ff_cold run did not finish in 30 minutes, so the loop now runs 0.7 us with a step limit of 50 ps. The ratio is not yet a parameter of the bench.
+     - Partly fixed. The whole loop on transistors did not finish within 30 minutes at tt and ff_cold in a sign-off run, even at 0.7 us, so the bench now has the specification's two runs: ten reference cycles on transistors from the preset, which give the count, the sign of the corrections, the spur and the power, and a settling run with a behavioural ring fitted at the same corner to the bench's own transistor runs, which gives the lock and the code offset (loop page, failure note on the loop bench's time). The characterisation still takes one power-law secant and does not close on the measured frequency, and the ratio is not yet a parameter of the bench.
      - Loop bench minutes at three corners in CI.

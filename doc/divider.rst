@@ -61,7 +61,7 @@ Results
 
 The testbench ``divider`` holds two circuits, selected by the parameter ``tuning``. The control section runs the first, then drops it with ``alterparam`` and ``reset``, so that the divider runs do not carry the whole ring multiplier.
 
-The first circuit is the ring multiplier's own netlist at code 4095 with its bandgap, regulator and idac, so the ring runs from its regulated rail on the DAC's full-scale current. All 69 code lines are at 0 V through 1 kOhm, the trim is at its typical setting, N is 8 and ``load`` is held low. The reference runs through 200 Ohm and clocks the samplers, injection is off, and each of the eight outputs drives 50 fF. All eight ring nodes start at one instant of the oscillation. f4095 is taken from the rising crossings of ``p0`` over ``n0`` in the reference cycle from 42 ns to 62 ns, after the rail has recovered from the ring's start, which is the window of the tuning bench. The mean of ``vreg`` over the same window is kept as ``rail``.
+The first circuit is the ring multiplier's own netlist at code 4095 with its bandgap, regulator and idac, so the ring runs from its regulated rail on the DAC's full-scale current. All 69 code lines are at 0 V through 1 kOhm, the trim is at its typical setting, N is 8 and ``load`` is held low. The reference runs through 200 Ohm and clocks the samplers, injection is off, and each of the eight outputs drives 50 fF. All eight ring nodes start at one instant of the oscillation. f4095 is taken from the rising crossings of ``p0`` over ``n0`` in the reference cycle from 42 ns to 62 ns, after the rail has recovered from the ring's start, the window the tuning bench used before its free runs moved to the cycle from 22 ns. The operating point holds all eight ring nodes and the four sampler latches (``early``, ``crossing`` and the two on stages 1 and 3) and may use gmin and source stepping within bounded iterations, with ngspice's unbounded transient operating point turned off; with the two latches on stages 1 and 3 left free it found no point at tt and fell into that transient operating point for over 30 minutes in a sign-off run (failure note on the divider's free latches). The mean of ``vreg`` over the same window is kept as ``rail``.
 
 The second circuit drives an outbuf with complementary phases from 0 V to ``rail``, made by kit inverters on a ``rail`` supply from pulse sources through 1 kOhm. The deck keeps ``.option rshunt=1e9`` for the top level's operating point, which puts 1 GOhm on every node of the divider runs as well. The outbuf drives the divider's ``clk`` and 45 fF, and ``div`` drives a kit inverter and 3 fF of wire. For N = 5 and N = 9 the clock starts at 1.2 times f4095. It rises in steps of 25% until ``div`` misses its period, or falls in steps of 20% until it passes, and three halvings then narrow the gap between the highest pass and the lowest failure. A frequency passes when exactly four ``div`` edges follow the release of ``load`` and every interval is N periods within a quarter period. The lower result of the two ratios is fmax. At N = 8 and f4095, the release of ``load`` is then swept over one period in eight steps, starting on a sampling edge. A run counts as a load error when the first ``div`` edge comes at the wrong time or the first interval is not eight periods.
 

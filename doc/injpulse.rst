@@ -64,30 +64,34 @@ The skew is the effective sampling instant of the early/late sampler minus the s
 
 The bench runs in four steps:
 
-1. Two free runs with injection off (code 1606, then a power-law guess) estimate the code of 400 MHz. Two codes eight apart are then run until they bracket 400 MHz, and the target code is interpolated between them. One code moves the ring by only about 0.02%, no more than the noise of a one-cycle free run, so adjacent codes bracket the target only by chance. Each frequency is taken over one whole reference cycle that starts after 40 ns, once the rail has settled from the ring's start, with the samplers clocked.
-2. On the free run of the lower code, the reference is moved by 8 steps of bisection until the early sampler's decision flips on a rising crossing of stage 0 (p0 - n0 = 0). The crossing is taken from each run. The aperture is the crossing minus the ``sclk`` edge at the flip.
-3. Injection is enabled at each of the two codes, with the reference placed so that the first sampling instant lands on the rising crossing, or in the second run on the falling one. Each run injects three reference cycles after 40 ns (four in the runs below).
+1. Two free runs with injection off (code 1606, then a power-law guess) estimate the code of 400 MHz. Two codes eight apart are then run until they bracket 400 MHz, and the target code is interpolated between them. Taking the second free run as one code of the first pair was tried to save a run; at tt it put 400 MHz near one end of the pair, where the far code had not settled in three injected cycles. One code moves the ring by only about 0.02%, no more than the noise of a one-cycle free run, so adjacent codes bracket the target only by chance. Each frequency is taken over the reference cycle from 22 ns, the first reference edge after the rail has settled from the ring's start (20 ns), with the samplers clocked.
+2. On the free run of the lower code, the reference is moved by 6 steps of bisection (the flip within 4 ps) until the early sampler's decision flips on a rising crossing of stage 0 (p0 - n0 = 0). The crossing is taken from each run. The aperture is the crossing minus the ``sclk`` edge at the flip.
+3. Injection is enabled at each of the two codes, with the reference placed so that the first sampling instant lands on the rising crossing, or in the second run on the falling one. Each run injects three reference cycles from the first reference edge after the rail has settled (22 ns). Injection from the first edge, at 2 ns, was tried to save time: with the rail still settling there, the first cycle started 50 to 80 ps off at ss_hot and the skew still moved by 10 ps in the third cycle.
 4. The skew of the last cycle at each code is interpolated to the target code, where the ring runs at exactly 400 MHz and the lock crossing is the no-correction instant. The change of the skew between the two codes, divided by eight, is the detector's gain in ps a code (``gain_rise_ps_per_lsb``, ``gain_fall_ps_per_lsb``).
 
-A further free run at the lower code, with the reference placed so that each sampling instant falls on a rising crossing of stage 0 as in lock, gives ``load_step_pct``: the period of each ring cycle that holds a sampling edge against the mean of the cycles just before and after it, so that a slow drift of the rail cancels. It is the samplers' load on the ring in their two phases (row sampler_load_step, at most 0.12%, from the spur budget), printed with ``period_swap_ps`` and ``period_other_ps``. The bench is run with ``signoff sim signoff/ring_multiplier.toml injection --corner CORNER`` and takes 11 to 14 minutes a corner on one thread.
+A further free run at the lower code over two reference cycles after the rail has settled, with the reference placed so that each sampling instant falls on a rising crossing of stage 0 as in lock, gives ``load_step_pct``: the period of each ring cycle that holds a sampling edge against the mean of the cycles just before and after it, so that a slow drift of the rail cancels. It is the samplers' load on the ring in their two phases (row sampler_load_step, at most 0.12%, from the spur budget), printed with ``period_swap_ps`` and ``period_other_ps``. The bench is run with ``signoff sim signoff/ring_multiplier.toml injection --corner CORNER`` and its run time a corner stands under Results.
 
-The figures below come from single runs of the injection bench (``signoff sim -j 1 signoff/ring_multiplier.toml injection --corner CORNER``, schematic) on this release's netlists, with four injected cycles a lock run. The ff_cold run was made on the weak buffer of 0.8u and 1.6u, before it was widened, and the tt run on the committed 0.9u and 1.8u. The run at ss_hot in the sign-off run was stopped before it ended. Its lock runs on the committed buffer read 0.03 ps at code 1901 and 12.42 ps at code 1909 on the rising crossing, with 400 MHz between the two codes.
+The figures below come from runs of this release's injection bench at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml injection --corner CORNER``, schematic, run "sim"), with up to seven other benches side by side; they took 11.7, 10.0 and 15.1 minutes.
 
-==========================  ========  =========  ==========================================================
-Figure                      tt        ff_cold    Definition
-==========================  ========  =========  ==========================================================
-``target_code``             1606.8    1447.7     code at which the free-running ring runs at 400 MHz
-``aperture_ps``             58.47     34.54      falling ``sclk`` to the crossing at which the early sampler flips
-``skew_rise_ps``            -2.82     2.64       sampling instant minus the lock crossing, rising crossing of p0
-``skew_fall_ps``            -2.71     3.50       the same, falling crossing of p0
-``skew_ps``                 2.82      3.50       larger magnitude of the two (limit 15 ps)
-``gain_rise_ps_per_lsb``    2.016     3.412      change of the skew a code on the rising crossing
-``settle_rise_ps``          1.24      0.83       largest change of the skew over the last cycle, either code
-``crossing_rise``           0         0          decision of the p2/n2 sampler on the rising crossing
-``crossing_fall``           1         1          decision of the p2/n2 sampler on the falling crossing
-``period_swap_ps``          2501.8    2499.8     period of the ring cycles that hold a sampling edge
-``period_other_ps``         2530.9    2525.2     mean period of the cycles just before and after them
-``load_step_pct``           1.15      1.00       difference of the two (limit 0.12%)
-==========================  ========  =========  ==========================================================
+==========================  ========  ========  =========  ==========================================================
+Figure                      tt        ss_hot    ff_cold    Definition
+==========================  ========  ========  =========  ==========================================================
+``target_code``             1606.6    1903.9    1450.1     code at which the free-running ring runs at 400 MHz
+``aperture_ps``             58.71     96.19     36.91      falling ``sclk`` to the crossing at which the early sampler flips
+``skew_rise_ps``            0.52      2.69      6.08       sampling instant minus the lock crossing, rising crossing of p0
+``skew_fall_ps``            0.83      2.84      2.66       the same, falling crossing of p0
+``skew_ps``                 0.83      2.84      6.08       larger magnitude of the two (limit 15 ps)
+``gain_rise_ps_per_lsb``    2.765     1.469     3.786      change of the skew a code on the rising crossing
+``gain_fall_ps_per_lsb``    2.915     1.409     2.939      the same on the falling crossing
+``settle_rise_ps``          1.19      0.10      8.30       largest change of the skew over the last cycle, either code
+``settle_fall_ps``          3.02      1.79      2.67       the same on the falling crossing
+``crossing_rise``           0         0         0          decision of the p2/n2 sampler on the rising crossing
+``crossing_fall``           1         1         1          decision of the p2/n2 sampler on the falling crossing
+``period_swap_ps``          2498.2    2493.1    2501.6     period of the ring cycles that hold a sampling edge
+``period_other_ps``         2533.0    2535.7    2525.5     mean period of the cycles just before and after them
+``load_step_pct``           1.37      1.68      0.94       difference of the two (limit 0.12%)
+==========================  ========  ========  =========  ==========================================================
 
-One code moves the ring by about 0.02% on this operating point, and the lock crossing by 2 to 3.4 ps, so the skew of a few picoseconds that the replica leaves is worth one to two codes in the loop. The samplers still change the ring's period by about 1% in the cycle that holds the sampling edge, which is the open part of the reference spur.
+At ff_cold the rising lock at the upper code had not settled in three cycles (8.3 ps in the last), so its skew carries a few picoseconds of doubt. The loop bench, with its own aperture and lock runs, finds larger offsets at ss_hot and ff_cold than this bench's skew (loop page): its transistor run locks 15.9 ps early at ss_hot and 10 to 11 ps late at ff_cold with the code 1 to 2 LSB off the target, where this bench interpolates to the target itself.
+
+One code moves the ring by about 0.02% on this operating point, and the lock crossing by 1.4 to 3.8 ps, so a skew of a few picoseconds is worth one to four codes in the loop. The samplers still change the ring's period by 0.9 to 1.7% in the cycle that holds the sampling edge, which is the open part of the reference spur.

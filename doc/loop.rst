@@ -1,13 +1,24 @@
 Loop bench
 ==========
 
-The loop bench closes the whole loop on transistors at one corner. Every
-analog block is the kit-device netlist that sign-off supplies, wired by
-``analog/ring_multiplier.spice``, and the tracking integrator with the DAC
-decode runs inside ngspice through ``d_cosim`` (``benches/logic_cosim.inc``).
-It is one script, ``benches/loop.py``, which signoff runs as the command bench
-``loop`` with every block in its cell list. Every run has one thread, the
-corner's fixed seed and the corner's run folder.
+The loop bench closes the loop at one corner in the specification's two runs,
+because the whole loop on transistors ran 23 to over 30 minutes a corner with
+the benches side by side (failure note on the loop bench's time). Ten reference
+cycles of the whole loop on transistors, started at the preset code with a
+phase error, show the ring's count and the sign of each correction and give
+the spur and the power. A settling run with a behavioural oscillator, fitted
+to this bench's own transistor runs at the same corner, carries the same start
+on for 40 reference cycles and gives the lock cycles and the code offset. Each
+figure names its run in the log.
+
+In the transistor run every analog block is the kit-device netlist that
+sign-off supplies, wired by ``analog/ring_multiplier.spice``, and the tracking
+integrator with the DAC decode runs inside ngspice through ``d_cosim``
+(``benches/logic_cosim.inc``). The settling run keeps that logic and replaces
+the ring, the DAC and the samplers by behavioural models (``benches/settling.py``).
+The bench is one script, ``benches/loop.py``, which signoff runs as the
+command bench ``loop`` with every block in its cell list. Every run has one
+thread, the corner's fixed seed and the corner's run folder.
 
 Start point
 -----------
@@ -19,7 +30,7 @@ and ``crossing``) at 0 V and the DAC lines at the code, all by ``.ic``, so the
 ring, the latches and the code are fixed before the search starts. This run
 alone may use gmin and source stepping. The bench then checks the point and
 stops with a message if ``bg_ready`` or ``reg_ready`` is low, ``vreg`` lies
-outside 0.75 to 1.0 V, a latch is unresolved or a node voltage is not finite.
+outside 0.62 to 1.06 V (the rail table's range), a latch is unresolved or a node voltage is not finite.
 
 Its node voltages are written to ``start.nodeset`` (and the logic's own nodes
 to ``start_logic.nodeset``), and every later run of the full deck includes them
@@ -49,94 +60,167 @@ follows a power law closely enough for a secant in log-log coordinates, so two
 static-code runs (1606, the typical target, then the power-law guess)
 give the target code. The second run lands within a few codes of it. The
 reference keeps running, and the frequency is measured over exactly one
-reference cycle that starts after 40 ns, when the rail has recovered from the
-ring's start.
+reference cycle from 22 ns, the first reference edge after the rail has
+recovered from the ring's start (20 ns, within 0.1 mV at the three corners).
 
 The aperture is then found on the second run's free-running ring with the
-injection bench's search: the reference is moved by 6 steps of bisection over
+injection bench's search: the reference is moved by 5 steps of bisection over
 -20 to 236 ps until the early sampler's decision flips on a rising stage-0
-crossing (a resolution of 4 ps, ample against the 50 ps phase window). The
-characterisation takes about 5 minutes.
+crossing (the flip within 8 ps, the aperture within 4 ps). A third run, the
+loop deck itself at the preset code with injection off up to just past the
+first injecting edge, gives the ring's crossings there.
 
 ``python3 benches/loop.py --characterise``, run with the signoff environment of
 a corner, stops after the characterisation.
 
-Closed loop
------------
+Transistor run
+--------------
 
-The loop run starts from the preset code, 2 LSB above the target, at gain 0.
-The reference is shifted so that a rising stage-0 crossing comes 200 ps after
-the sampling instant (sclk plus aperture) of the first injecting edge, the
-third reference edge. The crossings there are those of the second
-characterisation run, with time scaled by the power law to the preset's
-frequency, so the first cycle's error is printed as measured. Injection is
-enabled half a reference cycle before that edge, and the tracking logic is
-released 5 ns after it.
+The transistor run starts from the preset code, 2 LSB above the target, at
+gain 0. The reference is shifted so that a rising stage-0 crossing of the
+preset run comes 200 ps after the sampling instant (sclk plus aperture) of the
+first injecting edge, the reference edge at 22 ns; the first cycle's error is
+printed as measured. Injection is enabled half a reference cycle before that
+edge, and the tracking logic is released 5 ns after it. The run holds ten
+reference cycles from that edge. The step is limited to 50 ps with
+``method=trap``, 50 points a ring cycle.
 
-The run lasts 0.8 us, 40 reference cycles, of which the first two pass before
-the first injecting edge. At gain 0 the code moves 1/8 LSB a reference cycle.
-The preset lies within the 2 LSB window of ``lock_cycles`` once the code has
-moved by half an LSB, so about 34 cycles remain for ``lock_cycles``. The step
-is limited to 50 ps with ``method=trap``, 50 points a ring cycle.
+It must show the loop's count and the sign of its corrections: exactly 8 ring
+cycles in every reference cycle, a first code change towards the target, and a
+mean phase error over the last five cycles smaller than the 200 ps it started
+from. If any of these fails, the log says which and ``lock_cycles`` is 0
+whatever the settling run gives. The spur and the power are taken over its
+last eight reference cycles.
+
+Settling run
+------------
+
+The settling run is a deck of its own (``benches/settling.py``) with the same
+reference, the same logic in ``d_cosim`` and the same preset and release
+instants:
+
+- the ring is four differential stages of behavioural current sources and
+  capacitors with tanh gain, whose drive follows the code as the transistor
+  ring's frequency does near the target, f = 400 MHz x (code / target) ^ e,
+  with the target and exponent e of the characterisation's free runs; the
+  code is read from the DAC lines that the logic drives;
+- the capacitance is set by one free run of the behavioural ring with the
+  code held at the preset, so that it runs at the power law's frequency there
+  (every time constant of the model scales with it), and the ring is released
+  so that its rising crossing lies 200 ps after the first sampling instant, as
+  in the transistor run;
+- the samplers are ideal latches that decide at the transistor run's sampling
+  instants (sclk plus aperture after each reference edge);
+- the injection switch is a conductance across stage 0 that conducts for the
+  width of the transistor run's switch pulse (``xcore.inj`` above half the
+  supply). Its strength and the instant of its pulse are fitted in five runs
+  of ten cycles with the code held at the transistor run's last code: the
+  pulse is moved by 0.7 of the difference between the mean phase errors of the
+  two runs over the transistor run's last five cycles that hold that code, and
+  the strength is scaled by the ratio of the error left one cycle after the
+  first injection, by at most 0.7 to 1.4 a run, because the strength also moves
+  the lock point when the code is off its target. The run nearest to the
+  transistor run in both is kept, and the log prints each fit and the rms
+  difference of the kept run's phase errors from the transistor run's.
+
+No divider is modelled: the tracking logic does not read it, and the ring's
+cycles in each reference cycle are counted on stage 0 itself. The settling
+run then holds 40 reference cycles from the first injecting edge, with the
+tracking logic released as in the transistor run, and ``lock_cycles`` and
+``code_offset_lsb`` are read from it with the same measurements as before.
+
+The behavioural deck takes a fixed step of 5 ps. At 10 ps its phase errors
+moved by up to 4 ps, and at 20 ps the behavioural ring lost the lock.
 
 Run time
 --------
 
-One corner must finish within 30 minutes on one thread. The deck holds 678 kit
-transistors, and the PSP models cost about 35 us of CPU a device and time
-point on an idle core and up to twice that with eight runs side by side. The
-bench prints each run's time points and seconds, the loop run's device count,
-time points and minutes, and the whole bench's minutes.
-
-On the new operating point a 1 us run at tt with the first sampler clock took
-28.3 minutes for the loop run and 39.2 minutes in all, with eight benches
-running side by side (29708 time points), and the runs at ss_hot and ff_cold
-did not finish within 30 minutes. The run was cut to 0.8 us and the step
-limit raised from 40 to 50 ps for every bench of the ring multiplier's deck.
-The figures of the sign-off run are in the README.
-
-That first run at tt held 8 ring cycles in every reference cycle within 10 ps
-of phase error, but the code walked from 1608 to 1603 against a target of
-1606.3, because the sampling instant sat a few picoseconds after the
-no-correction instant and one code moves the lock crossing by only about
-2 ps on this operating point (failure note on the loop's sampler clock).
+One corner must finish within 30 minutes on one thread, and should within 20
+with the benches side by side. The loop deck holds 697 kit transistors, and
+the PSP models cost most of each run's time: a free run of 68 ns at tt took
+122 s with 1811 time points, of which 100 s were spent loading the matrix.
+The bench prints each run's time points and seconds, the transistor run's
+device count, time points and minutes, the settling run's fit and time, and
+the whole bench's minutes.
 
 Figures
 -------
 
-=============== =====================================================================
-figure          definition
-=============== =====================================================================
-lock_cycles     reference cycles, counted back from the last, in which the ring makes
-                exactly N cycles (rising crossings of p0 - n0), the stage-0 crossing
-                nearest the sampling instant (sclk plus aperture) lies within 50 ps of
-                it, and the code lies within 2 LSB of the target. The count is zero
-                unless the code first moved towards the target and both decision signs
-                occur among the counted cycles.
-code_offset_lsb mean integer code over the counted cycles less the free-running target
-                code, or over the last 20 cycles when none is counted (the log says
-                so)
-spur_dbc        larger of the two reference spurs of clk_out0 against its carrier,
-                from the spectrum of the counted cycles (a whole number of reference
-                cycles, so no window is needed), or of the last 20 cycles when fewer
-                than 10 are counted
-power_mw        mean power from vdd over the same cycles, transistors only (the
-                logic runs in d_cosim and draws nothing)
-devices         kit transistors in the loop deck
-time_points     accepted time points of the loop run
-loop_minutes    wall-clock time of the loop run
-bench_minutes   wall-clock time of the whole bench, start point included
-=============== =====================================================================
+=================== =================================================================
+figure              definition
+=================== =================================================================
+lock_cycles         settling run: reference cycles, counted back from the last, in
+                    which the ring makes exactly N cycles (rising crossings of
+                    p0 - n0), the stage-0 crossing nearest the sampling instant lies
+                    within 50 ps of it, and the code lies within 2 LSB of the
+                    target. The count is zero unless the code first moved towards
+                    the target and both decision signs occur among the counted
+                    cycles, and it is zero if the transistor run fails its checks.
+code_offset_lsb     settling run: mean integer code over the counted cycles less the
+                    free-running target code, or over the last 20 cycles when none
+                    is counted (the log says so)
+spur_dbc            transistor run: larger of the two reference spurs of clk_out0
+                    against its carrier, over its last eight reference cycles (a
+                    whole number of reference cycles, so no window is needed)
+power_mw            transistor run: mean power from vdd over the same cycles,
+                    transistors only (the logic runs in d_cosim and draws nothing)
+transistor_checks   1 when the transistor run holds N ring cycles in every reference
+                    cycle, first moves the code towards the target and reduces the
+                    phase error, else 0
+settling_fit_rms_ps rms difference between the fitted settling model's phase errors
+                    and the transistor run's over its ten cycles
+devices             kit transistors in the loop deck
+time_points         accepted time points of the transistor run
+loop_minutes        wall-clock time of the transistor run
+bench_minutes       wall-clock time of the whole bench, start point included
+=================== =================================================================
 
-The bench prints a line a reference cycle with the ring's count, the sampled
-phase error, the code and both decisions, so a failed lock can be read from the
-log. The measurements are in ``benches/measure.py`` and are tested by
+The bench prints a line a reference cycle of each run with the ring's count,
+the sampled phase error, the code and both decisions, so a failed lock can be
+read from the log. The measurements are in ``benches/measure.py`` and are tested by
 ``tests/test_measure.py`` on signals with known answers.
+
+Results
+-------
+
+Runs of this release's bench at one corner each (``signoff sim -j 1
+signoff/ring_multiplier.toml loop --corner CORNER``, schematic), with up to
+seven other benches side by side:
+
+=====================  ========  ========  ========  ===================
+figure                 tt        ss_hot    ff_cold   run
+=====================  ========  ========  ========  ===================
+target code            1606.60   1909.28   1445.90   characterisation
+preset                 1609      1911      1448      characterisation
+aperture (ps)          60.2      98.0      34.0      characterisation
+transistor_checks      1         1         0         transistor run
+spur_dbc               -27.39    -26.10    -31.29    transistor run
+power_mw               1.837     1.685     2.031     transistor run
+settling_fit_rms_ps    15.14     5.34      18.17     settling fit
+lock_cycles            33        0         0         settling run
+code_offset_lsb        0.82      -2.18     3.60      settling run
+loop_minutes           3.8       2.4       3.6       transistor run
+bench_minutes          13.9      9.7       12.5      whole bench
+=====================  ========  ========  ========  ===================
+
+The transistor run's sampled phase errors over its last five cycles read
+-6.2 to -2.4 ps at tt, -16.2 to -15.7 ps at ss_hot and 6.5 to 10.9 ps at
+ff_cold. At tt the settling run holds the last 33 of its 40 cycles, the code
+alternating between 1607 and 1608 with both decision signs. At ss_hot the
+transistor run's lock point lies 15.9 ps early at code 1910, and the settling
+run walks the code down to 1906, 3.3 LSB below the target, where the sampled
+error is still 6 ps early. At ff_cold the transistor run sits 10 to 11 ps late
+at code 1448, 2.1 LSB above the target, so its first code change goes to 1449,
+away from the target, and no lock is counted (failure note on the detector's
+offset at ff_cold). The whole loop on transistors of the release before had
+given 34 cycles and +0.31 LSB at tt and 0 cycles and -1.92 LSB at ss_hot in
+0.8 us.
 
 Lock transient
 --------------
 
 ``doc/lock_tt.png`` shows the code, the sampled phase error and the early decision in each
-reference cycle of the loop bench at tt in the sign-off run, from the first injected cycle on. It is drawn
+reference cycle of the loop bench at tt, from the first injecting edge on, for the transistor run
+and the settling run; the file names the run it was recorded from. It is drawn
 by ``doc/plots/lock.py`` (``make plots``) from ``doc/plots/lock_tt.csv``, which the same script
 writes from a loop bench log with ``--record``. Both files are generated and are not edited by hand.

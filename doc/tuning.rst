@@ -6,11 +6,13 @@ Method
 
 The testbench ``tuning`` judges the ring's tuning range and the largest frequency step of one DAC code on the ring multiplier's own netlist at each corner. It is a Python script (``benches/tuning.py``) that signoff runs as a command bench with all eight cells. It combines a DC transfer of every code with transient runs of the free-running ring at a few codes.
 
-Every DC sweep of the transfer covers all 4096 codes in one run. A single swept source carries the code, and behavioural sources split it into the 63 thermometer and 6 binary lines, which drive the idac through 1 kOhm like the logic. The idac takes its bias from the bandgap, whose other outputs feed the regulator. Each point starts from the previous one's solution, so a sweep takes about two minutes at tt, and the transfer with its three sweeps and the diode about seven.
+The DC transfer is built from the DAC's two segments. One swept source carries the code, and behavioural sources split it into the 63 thermometer and 6 binary lines, which drive the idac through 1 kOhm like the logic. The idac takes its bias from the bandgap, whose other outputs feed the regulator. At each held output voltage one run sweeps the 64 binary codes with no thermometer cell on and the 64 thermometer levels with no binary cell on, and the current of code 64 t + b is the sum of the two, less the current of code 0. The cells share only their gate lines, which carry no DC current, and the held output, so at DC a cell's current does not depend on the others. The same run sweeps every 65th code whole (0, 65, ..., 4095, each stepping both segments). The transfer is solved with a relative tolerance of 1e-5, which leaves 0.04 of a code of scatter at code 4095 (1e-4, the tolerance of the earlier 4096-point sweeps, left 0.4). At tt the sum fell short of the whole solution by a smooth gain error that grows to 0.14 of a code at code 4095, with no 65-code step off by more than 0.044 of a code. The bench fails if the sum differs from a checked code by more than one code's current, or a 65-code step by more than 0.1 of it, and prints both largest differences. The transfer of 4096 codes thus takes 3 x 193 points in place of 3 x 4096, in one sweep a hold.
+
+All three parts are one DC sweep of a counter, which a behavioural source turns into the code of each point, so that every point starts from the previous one's solution; the first point repeats code 0 and is dropped. The operating point that starts a DC sweep is solved afresh, and it can land on another solution of the bias: one-point sweeps for the check gave 3.8% more current at code 4095 at tt, three separate sweeps in one run moved vreg from 0.8029 to 0.8093 V with 5% more DAC current between them, and the first point of a sweep read 0.47 uA at code 0 where the next read 3.6 nA (failure note on the bias's second solution). The bench therefore also fails if vreg moves by more than 1 mV over the three held sweeps. On one solution the segment sums agree with the earlier sweep of all 4096 codes (853.55 uA at code 4095 in both at tt).
 
 A sweep of the idac straight into the ring's tail diode stalls Newton above about code 2860, and so does a sweep into a fixed voltage above 0.5 V. The idac is therefore swept into three fixed output voltages (``vhold``) from the diode's voltage at a sixteenth of full scale up to 0.5 V, and the diode alone is swept on a current source with the ring held by its rail on vss. Each code's current is the point where its output curve, interpolated linearly between the three holds, meets the diode curve. Codes whose diode voltage lies above the highest hold are extrapolated, and the bench prints their number and the largest extrapolation. The sweep stall is described in ``doc/failures/tuning-dc-sweep-convergence.md``.
 
-The transient runs use ``toplevel.free_running``, the deck shared with the injection and loop benches. It runs the whole netlist with its regulated rail, the samplers clocked by the reference, the divider on out[0], 50 fF on every output and injection off, and it measures the frequency over one reference cycle after 40 ns of rail settling, and it fails if ``vreg`` moves more than 0.2 mV over that cycle. The codes are chosen from the DC transfer:
+The transient runs use ``toplevel.free_running``, the deck shared with the injection and loop benches. It runs the whole netlist with its regulated rail, the samplers clocked by the reference, the divider on out[0], 50 fF on every output and injection off, and it measures the frequency over the reference cycle from 22 ns, the first reference edge after 20 ns of rail settling, and it fails if ``vreg`` moves more than 0.2 mV over that cycle. The codes are chosen from the DC transfer:
 
 #. code 4095, which gives fmax;
 #. a bottom code aimed at 0.85 times 240 MHz, first by a frequency proportional to current, then by the exponent of the runs so far, held to at least 0.5, until it runs below 240 MHz (at most three tries); near the top code the ring follows its current with an exponent of about 0.2, which would aim at a ring too slow to measure (failure note on the bottom aim);
@@ -36,26 +38,30 @@ f4095_extracted_low_mhz   MHz    0.45 x f4095, the slowest extracted ring expect
 f4095_extracted_high_mhz  MHz    0.8 x f4095, the fastest extracted ring expected
 ========================  =====  ==============================================================
 
-The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at least 470 MHz) and dac_step (step at most 2%) hold these figures at every corner. The bench also writes ``tuning_curve.csv`` with the current, the frequency estimate and the step bound of every code. ``make plots`` draws ``doc/tuning.png`` from the copies of those files kept in ``doc/plots/`` (``make plots RECORD=1`` refreshes the copies from the last runs under ``build/signoff``). The copies in this release come from the tuning bench of the sign-off run given under Results.
+The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at least 470 MHz) and dac_step (step at most 2%) hold these figures at every corner. The bench also writes ``tuning_curve.csv`` with the current, the frequency estimate and the step bound of every code. ``make plots`` draws ``doc/tuning.png`` from the copies of those files kept in ``doc/plots/`` (``make plots RECORD=1`` refreshes the copies from the last runs under ``build/signoff``). The copies in this release come from the runs given under Results.
 
 Results
 -------
 
-The figures below are schematic results of the tuning bench. The ss_hot column comes from a sign-off run of this release's netlists (``.ci/run`` on a clean clone), whose free runs still started from nothing; its tt run hung there in ngspice's transient operating point (failure note on the transient operating point). The tt and ff_cold columns come from ``signoff sim -j 1 signoff/ring_multiplier.toml tuning --corner CORNER`` with the committed bench, whose free runs start from the shared start point, run side by side with four other benches.
+The figures below are schematic results of the tuning bench of this release, run one corner at a time with ``signoff sim -j 1 signoff/ring_multiplier.toml tuning --corner CORNER`` with up to seven other benches side by side (run "sim").
 
 ================================  ========  ========  ========
 Figure                            tt        ss_hot    ff_cold
 ================================  ========  ========  ========
-fmin_mhz (at fmin_code)           217.9     155.3     223.3
-fmin_code                         665       481       633
-fmax_mhz = f4095_mhz              506.4     472.3     519.3
-step_pct                          0.109     0.155     0.117
-code_400mhz                       1615.0    1919.3    1467.8
-iosc4095_ua                       853.6     778.2     954.3
+fmin_mhz (at fmin_code)           218.1     154.8     221.3
+fmin_code                         666       481       630
+fmax_mhz = f4095_mhz              506.3     472.7     520.4
+step_pct                          0.109     0.156     0.119
+code_400mhz                       1615.7    1919.1    1473.6
+iosc4095_ua                       853.4     778.2     954.3
 vreg in the DC sweep (V)          0.803     0.848     0.738
+segment sum against whole (code)  0.144     0.068     0.129
+largest 65-code step difference   0.065     0.004     0.011
 codes run in transient            6         8         6
-bench time (s)                    1382      1612      1498
+bench time (s)                    589       482       616
 ================================  ========  ========  ========
+
+The DC transfer took 104, 36 and 48 s, against 856, 705 and 926 s for the three sweeps of all 4096 codes in the sign-off run of the release before, whose figures agree within 0.6 MHz and 0.002% of step (217.9, 155.3 and 223.3 MHz; 506.4, 472.3 and 519.3 MHz; 0.109, 0.155 and 0.117%). At tt the transfer reports three codes, the first at 3775, where the current falls by less than a code: there the diode's voltage lies above the highest hold, and the extrapolation from the 392 and 500 mV sweeps, whose thermometer steps differ by 0.88 of a unit at that level, takes a thermometer step below the 62.9 units of the binary cells together. The transient runs and fmax do not depend on it. ``doc/tuning.png`` and the copies in ``doc/plots/`` come from these runs.
 
 The DAC current at code 4095 reads 778 uA at ss_hot and 954 uA at ff_cold here, against 852 to 857 uA in the idac bench, because above 0.5 V the ring's diode voltage is extrapolated from the held sweeps (2398 codes at ss_hot, by up to 192 mV). The frequency at code 4095 is a transient run on the whole netlist and does not depend on it.
 

@@ -4,7 +4,7 @@ This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on 
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring's speed now follows its rail and current. Over -40 to 125 °C the frequency at a fixed code moves by at most 3.2% at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt. The phase spacing, the reference spur, the sampling instant at ss_hot and the rows of the logic, the model and the layout are still open; `signoff/pending` lists every one with its best figure.
+The ring's speed now follows its rail and current. Over -40 to 125 °C the frequency at a fixed code moves by at most 3.3% at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt, in the loop bench's settling run fitted to ten reference cycles on transistors; at ss_hot and ff_cold the timing detector's offset walks the code off its target. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold and the rows of the logic, the model and the layout are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -65,6 +65,7 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 |---|---|
 | schematic | every analog block, hand-written SPICE in `analog/` |
 | tracking logic | integrator and DAC decode in `rtl/`, run in the loop deck through d_cosim |
+| behavioural ring of the loop's settling run | `benches/settling.py`, fitted at each corner to the loop bench's own transistor runs; not the real-number model |
 | registers, sequencer, search, lock detector | not built |
 | real-number model, jitter budget | not built |
 | layout of the ring | not drawn |
@@ -73,28 +74,30 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), and each names its run. "sign-off run" is a run of `.ci/run` on a clean clone of this release's netlists, whose loop bench ran 0.8 us and whose injection bench held four injected cycles a lock run (the committed benches run 0.7 us and three cycles, to keep them within their time), stopped after the tempco, supply and loop benches and the tuning bench at ss_hot had finished, because the tuning bench at tt hung in ngspice's unbounded transient operating point. The benches that it did not finish were run one at a time with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` (run "sim"), on the netlists of this release unless the row says otherwise. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), and each names its run. "sim" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`, with up to seven other benches side by side on eight cores. "sign-off run" is a run of `.ci/run` on a clean clone of the release before, whose netlists this release keeps unchanged (only its benches changed); it failed because the loop, injection, tuning and divider benches did not finish within 30 minutes at some corners. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| temperature_drift | tempco.drift_pct | at most 4% | 1.46 | 3.16 | 1.38 | sign-off run |
-| supply_drift | supply.drift_pct | at most 1% | 0.42 | 0.53 | 1.60 | sign-off run |
-| lock_typical | loop.lock_cycles | at least 20 | 34 | | | sign-off run, 0.8 us |
-| lock_corners | loop.lock_cycles | at least 20 | 34 | 0 | not finished | sign-off run, 0.8 us |
-| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.31 | -1.92 | not finished | sign-off run, 0.8 us |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -27.85 | -27.40 | not finished | sign-off run, 0.8 us |
-| power | loop.power_mw | at most 10 mW | 1.84 | | | sign-off run, 0.8 us |
-| range_low | tuning.fmin_mhz | at most 240 MHz | 217.9 | 155.3 | 223.3 | sign-off run (ss_hot), sim |
-| range_high | tuning.fmax_mhz | at least 470 MHz | 506.4 | 472.3 | 519.3 | sign-off run (ss_hot), sim |
-| dac_step | tuning.step_pct | at most 2% | 0.109 | 0.155 | 0.117 | sign-off run (ss_hot), sim |
-| injection_skew | injection.skew_ps | at most 15 ps | 2.82 | not finished | 3.50 (earlier sclk) | sim |
-| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.15 | | 1.00 (earlier sclk) | sim |
-| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171 | sim |
-| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | sim |
-| ring_startup | ring_start.cycles | at least 100 | 149 | 128 | 195 | sim |
-| pulse_width | injpulse.width_ps | 80 to 150 ps | 100 | 144 | 68 | sim |
-| sampler_offset | sampler.offset_ps | -5 to 5 ps | -0.008 | -0.007 | -0.009 | sim |
-| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | | | sim |
+| temperature_drift | tempco.drift_pct | at most 4% | 1.52 | 3.28 | 1.51 | sim |
+| supply_drift | supply.drift_pct | at most 1% | 0.42 | 0.52 | 1.60 | sim |
+| lock_typical | loop.lock_cycles | at least 20 | 33 | | | sim, settling run |
+| lock_corners | loop.lock_cycles | at least 20 | 33 | 0 | 0 | sim, settling run |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.82 | -2.18 | 3.60 | sim, settling run |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -27.39 | -26.10 | -31.29 | sim, transistor run |
+| power | loop.power_mw | at most 10 mW | 1.84 | | | sim, transistor run |
+| range_low | tuning.fmin_mhz | at most 240 MHz | 218.1 | 154.8 | 221.3 | sim |
+| range_high | tuning.fmax_mhz | at least 470 MHz | 506.3 | 472.7 | 520.4 | sim |
+| dac_step | tuning.step_pct | at most 2% | 0.109 | 0.156 | 0.119 | sim |
+| injection_skew | injection.skew_ps | at most 15 ps | 0.83 | 2.84 | 6.08 | sim |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.37 | 1.68 | 0.94 | sim |
+| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171.0 | sim (tt), sign-off run |
+| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | sim (tt), sign-off run |
+| ring_startup | ring_start.cycles | at least 100 | 149 | 128 | 195 | sign-off run |
+| pulse_width | injpulse.width_ps | 80 to 150 ps | 100 | 144 | 68 | sign-off run |
+| sampler_offset | sampler.offset_ps | -5 to 5 ps | -0.008 | -0.007 | -0.009 | sign-off run |
+| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | | | sign-off run |
+
+Bench minutes a corner in these runs, with up to seven other benches side by side: loop 13.9, 9.7 and 12.5; injection 11.7, 10.0 and 15.1; tuning 9.8, 8.0 and 10.3; tempco 3.4, 5.4 and 5.4; supply 3.5, 4.5 and 6.7 at tt, ss_hot and ff_cold; divider 7 at tt.
 
 The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd (run "sim" with `--corner tt,ss_hot,ff_cold --at temp=-40,27,125`):
 
@@ -113,9 +116,9 @@ The rows judged at every process corner at -40, 27 and 125 C, at the corner's ow
 
 The rail table except ss at -40 C comes from a run at 330.6 uA, the tt code's current before the regulator's bleed was added; ss at -40 C is at the committed 334.6 uA. The regulator's rail is the one at 0.5 mA in the regulator bench.
 
-At tt the transistor loop starts 2.5 LSB above its free-running target, holds exactly 8 ring cycles in every reference cycle with a sampled phase error within 10 ps, and settles 0.31 LSB from the target, with both decision signs in the last 34 cycles. At ss_hot it holds the same count and phase but the code settles 1.92 LSB below the target and leaves the 2 LSB window in the last cycles, so no cycle is counted. The loop bench took 29.6 and 22.9 minutes at tt and ss_hot and did not finish at ff_cold within 30 minutes, with eight benches side by side, so the committed bench runs 0.7 us. The random jitter, model, logic and flow rows have no bench yet.
+The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold exactly 8 ring cycles in every reference cycle, take the phase error from 32.9 ps in the first sampled cycle to within 8 ps, and move the code once towards the target; the settling run, whose behavioural ring was fitted to them with an rms difference of 15 ps, then holds the last 33 of 40 cycles in lock, 0.82 LSB above the target, with both decision signs. At ss_hot the transistor run holds the count and corrects the phase, but its lock point lies 15.9 ps early at 0.7 LSB above the target, and the settling run walks the code down to 3.3 LSB below it. At ff_cold the transistor run sits 10 to 11 ps late at 2 LSB above the target, so its first code change goes up, away from the target; the bench counts no lock whatever the settling run does, and that run ends 3.6 LSB above the target. The reference spur, which the transistor run gives over its last eight cycles, misses by 4 to 9 dB at every corner: the samplers still change the ring's period by 0.9 to 1.7% in the cycle that holds the sampling edge. The random jitter, model, logic and flow rows have no bench yet.
 
-One of the specification's circuit faults is built. `tests/faults/dac_binary_lines_swapped.patch`, a deliberate test bug applied to a copy, crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up. The sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C. It has not been run on this release. The circuit fault that moves a row of the model, the logic fault and the layout fault are not built yet.
+One of the specification's circuit faults is built. `tests/faults/dac_binary_lines_swapped.patch`, a deliberate test bug applied to a copy, crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up. The sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C; it passed in the sign-off run. The circuit fault that moves a row of the model, the logic fault and the layout fault are not built yet.
 
 ## Tools
 
@@ -135,7 +138,7 @@ One bench at one corner, while designing (`-j 1` keeps it on one core; the bench
 signoff sim -j 1 signoff/ring_multiplier.toml tempco --corner tt
 ```
 
-The closed loop on transistors at the typical corner (about 25 minutes on one thread):
+The loop bench at the typical corner, its ten reference cycles on transistors and its settling run with the behavioural ring fitted to them (about 15 minutes on one thread):
 
 ```
 make loop
