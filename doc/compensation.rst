@@ -89,7 +89,8 @@ spread       0.42%       0.52%       1.60%       ``supply.drift_pct``
 ===========  ==========  ==========  ==========  ========================================
 
 The tempco bench took 3.4, 5.4 and 5.4 minutes and the supply bench 3.5, 4.5
-and 6.7 minutes at tt, ss_hot and ff_cold. The sign-off run of the release
+and 6.7 minutes at tt, ss_hot and ff_cold. The sign-off run of this release
+(``.ci/run`` on a clean clone) gave the same figures value for value. The sign-off run of the release
 before, whose windows started at 42 ns, read 1.46%, 3.16% and 1.38% over
 temperature and 0.42%, 0.53% and 1.60% over supply.
 

@@ -71,7 +71,7 @@ The bench runs in four steps:
 
 A further free run at the lower code over two reference cycles after the rail has settled, with the reference placed so that each sampling instant falls on a rising crossing of stage 0 as in lock, gives ``load_step_pct``: the period of each ring cycle that holds a sampling edge against the mean of the cycles just before and after it, so that a slow drift of the rail cancels. It is the samplers' load on the ring in their two phases (row sampler_load_step, at most 0.12%, from the spur budget), printed with ``period_swap_ps`` and ``period_other_ps``. The bench is run with ``signoff sim signoff/ring_multiplier.toml injection --corner CORNER`` and its run time a corner stands under Results.
 
-The figures below come from runs of this release's injection bench at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml injection --corner CORNER``, schematic, run "sim"), with up to seven other benches side by side; they took 11.7, 10.0 and 15.1 minutes.
+The figures below come from runs of this release's injection bench at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml injection --corner CORNER``, schematic, run "sim"), with up to seven other benches side by side; they took 11.7, 10.0 and 15.1 minutes. The sign-off run of this release gave the same figures value for value, in 13.2, 11.4 and 17.9 minutes.
 
 ==========================  ========  ========  =========  ==========================================================
 Figure                      tt        ss_hot    ff_cold    Definition

@@ -74,32 +74,32 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), and each names its run. "sim" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`, with up to seven other benches side by side on eight cores. "sign-off run" is a run of `.ci/run` on a clean clone of the release before, whose netlists this release keeps unchanged (only its benches changed); it failed because the loop, injection, tuning and divider benches did not finish within 30 minutes at some corners. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet), and each names its run. "sign-off run" is a run of `.ci/run` on a clean clone of this release's benches and netlists, with an empty HOME: SIGNOFF OPEN, with every failure on the pending list, in 34 minutes on eight cores (the spec check 31 minutes, 233 bench-minutes in all). "sim" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`, with up to seven other benches side by side; every figure of the sim runs came out the same in the sign-off run. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| temperature_drift | tempco.drift_pct | at most 4% | 1.52 | 3.28 | 1.51 | sim |
-| supply_drift | supply.drift_pct | at most 1% | 0.42 | 0.52 | 1.60 | sim |
-| lock_typical | loop.lock_cycles | at least 20 | 33 | | | sim, settling run |
-| lock_corners | loop.lock_cycles | at least 20 | 33 | 0 | 0 | sim, settling run |
-| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.82 | -2.18 | 3.60 | sim, settling run |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -27.39 | -26.10 | -31.29 | sim, transistor run |
-| power | loop.power_mw | at most 10 mW | 1.84 | | | sim, transistor run |
-| range_low | tuning.fmin_mhz | at most 240 MHz | 218.1 | 154.8 | 221.3 | sim |
-| range_high | tuning.fmax_mhz | at least 470 MHz | 506.3 | 472.7 | 520.4 | sim |
-| dac_step | tuning.step_pct | at most 2% | 0.109 | 0.156 | 0.119 | sim |
-| injection_skew | injection.skew_ps | at most 15 ps | 0.83 | 2.84 | 6.08 | sim |
-| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.37 | 1.68 | 0.94 | sim |
-| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171.0 | sim (tt), sign-off run |
-| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | sim (tt), sign-off run |
+| temperature_drift | tempco.drift_pct | at most 4% | 1.52 | 3.28 | 1.51 | sign-off run, sim |
+| supply_drift | supply.drift_pct | at most 1% | 0.42 | 0.52 | 1.60 | sign-off run, sim |
+| lock_typical | loop.lock_cycles | at least 20 | 33 | | | sign-off run, sim; settling run |
+| lock_corners | loop.lock_cycles | at least 20 | 33 | 0 | 0 | sign-off run, sim; settling run |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.82 | -2.18 | 3.60 | sign-off run, sim; settling run |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -27.39 | -26.10 | -31.29 | sign-off run, sim; transistor run |
+| power | loop.power_mw | at most 10 mW | 1.84 | | | sign-off run, sim; transistor run |
+| range_low | tuning.fmin_mhz | at most 240 MHz | 218.1 | 154.8 | 221.3 | sign-off run, sim |
+| range_high | tuning.fmax_mhz | at least 470 MHz | 506.3 | 472.7 | 520.4 | sign-off run, sim |
+| dac_step | tuning.step_pct | at most 2% | 0.109 | 0.156 | 0.119 | sign-off run, sim |
+| injection_skew | injection.skew_ps | at most 15 ps | 0.83 | 2.84 | 6.08 | sign-off run, sim |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.37 | 1.68 | 0.94 | sign-off run, sim |
+| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171.0 | sign-off run |
+| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | sign-off run |
 | ring_startup | ring_start.cycles | at least 100 | 149 | 128 | 195 | sign-off run |
 | pulse_width | injpulse.width_ps | 80 to 150 ps | 100 | 144 | 68 | sign-off run |
 | sampler_offset | sampler.offset_ps | -5 to 5 ps | -0.008 | -0.007 | -0.009 | sign-off run |
 | phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | | | sign-off run |
 
-Bench minutes a corner in these runs, with up to seven other benches side by side: loop 13.9, 9.7 and 12.5; injection 11.7, 10.0 and 15.1; tuning 9.8, 8.0 and 10.3; tempco 3.4, 5.4 and 5.4; supply 3.5, 4.5 and 6.7 at tt, ss_hot and ff_cold; divider 7 at tt.
+Bench minutes a corner in the sign-off run, with eight benches side by side, at tt, ss_hot and ff_cold: loop 13.2, 11.4 and 15.2; injection 13.2, 11.4 and 17.9; tuning 7.6, 6.5 and 8.1; tempco 3.4, 5.6 and 5.6; supply 3.4, 4.5 and 5.6; every other bench at most 5 minutes a corner or point. In the sim runs: loop 13.9, 9.7 and 12.5; injection 11.7, 10.0 and 15.1; tuning 9.8, 8.0 and 10.3.
 
-The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd (run "sim" with `--corner tt,ss_hot,ff_cold --at temp=-40,27,125`):
+The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd, from the sign-off run (the same as runs "sim" with `--corner tt,ss_hot,ff_cold --at temp=-40,27,125`, except the rail table, which the sign-off run gives at the committed 334.6 uA):
 
 | row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
 |---|---|---|---|---|---|
@@ -111,10 +111,10 @@ The rows judged at every process corner at -40, 27 and 125 C, at the corner's ow
 | dac_corners | idac.worst_step_pct | at most 0.2% | 0.101 / 0.101 / 0.102 | 0.101 / 0.101 / 0.101 | 0.101 / 0.102 / 0.111 |
 | bandgap_ready | bandgap.ready_us | at most 5 us | 0.70 to 1.02 at the nine points | | |
 | bandgap_supply | bandgap.supply_ua | at most 80 uA | 46.3 to 60.3 at the nine points | | |
-| rail_table | rail.rail_v | 0.62 to 1.06 V | 0.840 / 0.802 / 0.740 | 0.990 / 0.912 / 0.854 | 0.738 / 0.701 / 0.634 |
-| rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.218 / 0.302 / 0.331 | 0.036 / 0.218 / 0.293 | 0.321 / 0.350 / 0.378 |
+| rail_table | rail.rail_v | 0.62 to 1.06 V | 0.838 / 0.801 / 0.739 | 0.990 / 0.909 / 0.852 | 0.737 / 0.701 / 0.633 |
+| rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.237 / 0.303 / 0.340 | 0.036 / 0.227 / 0.283 | 0.321 / 0.359 / 0.378 |
 
-The rail table except ss at -40 C comes from a run at 330.6 uA, the tt code's current before the regulator's bleed was added; ss at -40 C is at the committed 334.6 uA. The regulator's rail is the one at 0.5 mA in the regulator bench.
+The regulator's rail is the one at 0.5 mA in the regulator bench.
 
 The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold exactly 8 ring cycles in every reference cycle, take the phase error from 32.9 ps in the first sampled cycle to within 8 ps, and move the code once towards the target; the settling run, whose behavioural ring was fitted to them with an rms difference of 15 ps, then holds the last 33 of 40 cycles in lock, 0.82 LSB above the target, with both decision signs. At ss_hot the transistor run holds the count and corrects the phase, but its lock point lies 15.9 ps early at 0.7 LSB above the target, and the settling run walks the code down to 3.3 LSB below it. At ff_cold the transistor run sits 10 to 11 ps late at 2 LSB above the target, so its first code change goes up, away from the target; the bench counts no lock whatever the settling run does, and that run ends 3.6 LSB above the target. The reference spur, which the transistor run gives over its last eight cycles, misses by 4 to 9 dB at every corner: the samplers still change the ring's period by 0.9 to 1.7% in the cycle that holds the sampling edge. The random jitter, model, logic and flow rows have no bench yet.
 
