@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import tempco  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import RAIL_SETTLE, REFERENCE, TARGET_HZ  # noqa: E402
 
@@ -18,6 +19,7 @@ LOAD_CYCLES = 2
 BRACKET_ATTEMPTS = 4
 SPAN = 8  # codes between the bracketing pair, about 0.17% at tt
 APERTURE_STEPS = 6  # the flip within 4 ps, the aperture within 2 ps
+WALK_FROM = (27, 125)  # temperatures to walk the start point from when it is not found directly
 
 
 def lock(corner, code, free, sampling, direction, guess):
@@ -105,11 +107,38 @@ def bracket(corner, estimate, exponent, guess):
     return low_code, runs[low_code], runs[low_code + SPAN], False
 
 
+def start(corner):
+    """Nodesets of the deck's operating point at FIRST_CODE.
+
+    At ss, 1.14 V and -40 C the operating point is not found from nothing
+    within the iteration limits, as in the tempco bench, so there it is solved
+    at another temperature of the same corner and walked to this one in steps
+    of at most 25 K (tempco.walk).
+    """
+    try:
+        return toplevel.start_point(corner, FIRST_CODE)
+    except toplevel.BenchError as error:
+        print(f"start point: {error}; walking from another temperature")
+    own = int(round(float(toplevel.environment("SIGNOFF_TEMP"))))
+    for temp in WALK_FROM:
+        if temp == own:
+            continue
+        try:
+            first = tempco.settle(tempco.Condition(temp=temp), FIRST_CODE)
+        except toplevel.BenchError as error:
+            print(f"start point at {temp} C: {error}")
+            continue
+        walked = tempco.walk(first, FIRST_CODE, temp=own)
+        print(f"start point walked from {temp} C to {own} C")
+        return toplevel.ITERATIONS + f".include {walked.guess}\n"
+    raise toplevel.BenchError(f"no operating point at {corner.name}, directly or walked from {WALK_FROM} C")
+
+
 def main():
     started = clock.time()
     try:
         corner = toplevel.Corner()
-        guess = toplevel.start_point(corner, FIRST_CODE)
+        guess = start(corner)
         estimate, exponent, *trials = toplevel.target_code(corner, FIRST_CODE, extra=guess, ladder=toplevel.NEWTON_ONLY)
         low_code, low, high, bracketed = bracket(corner, estimate, exponent, guess)
         step = high["frequency"] - low["frequency"]

@@ -160,7 +160,7 @@ The release with the repaired loop was reviewed by reading its netlists and benc
    * - R19
      - The sampling instant is placed open-loop by a replica against a detector gain of a few picoseconds a code, so the replica's skew becomes a code offset of several LSB.
      - serious
-     - Open, for the next repair of the timing detector. The sampler clock was moved to the new operating point and the four sampler loads (injection page), and the injection bench now interpolates between codes 8 apart and prints the gain in ps a code, about 2 ps at tt. The loop at tt then settled 0.31 LSB from its target and held 34 cycles, but at ss_hot the code settled 1.92 LSB low and left the window in the last cycles, and the spur reads -27.9 dBc at tt.
+     - Open, for the next repair of the timing detector. The sampler clock was moved to the new operating point and the four sampler loads (injection page), and the injection bench now interpolates between codes 8 apart and prints the gain in ps a code, about 2 ps at tt. In the two-run loop bench of this release the code settles 0.82 LSB above its target at tt (33 cycles held), walks to 3.3 LSB below it at ss_hot and first moves away from it at ff_cold, and the injection bench reads 46.6 ps of skew at ss, -40 C and 14.3 ps at ff, 125 C (injection page, crossings); the spur reads -26.1 to -31.3 dBc.
      - Injection bench (rows injection_skew, sampler_load_step); loop bench (rows code_offset, lock_corners, reference_spur).
    * - R20
      - The set-aside regulator settled over about 150 ns after the ring started, because a 0.6 pF capacitor across R1 made a pole-zero doublet near 2 MHz, and the loop bench's free runs measured the ring on a moving rail.

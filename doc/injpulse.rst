@@ -95,3 +95,25 @@ Figure                      tt        ss_hot    ff_cold    Definition
 At ff_cold the rising lock at the upper code had not settled in three cycles (8.3 ps in the last), so its skew carries a few picoseconds of doubt. The loop bench, with its own aperture and lock runs, finds larger offsets at ss_hot and ff_cold than this bench's skew (loop page): its transistor run locks 15.9 ps early at ss_hot and 10 to 11 ps late at ff_cold with the code 1 to 2 LSB off the target, where this bench interpolates to the target itself.
 
 One code moves the ring by about 0.02% on this operating point, and the lock crossing by 1.4 to 3.8 ps, so a skew of a few picoseconds is worth one to four codes in the loop. The samplers still change the ring's period by 0.9 to 1.7% in the cycle that holds the sampling edge, which is the open part of the reference spur.
+
+Crossings
+~~~~~~~~~
+
+The bench was run once at each crossing that the sign-off corners leave out, ss at -40 C and 1.14 V and ff at 125 C and 1.26 V (``signoff sim -j 1 signoff/ring_multiplier.toml injection --corner ss_hot --at temp=-40``, and ``--corner ff_cold --at temp=125``, schematic). At ss and -40 C the operating point is not found from nothing within the iteration limits, nor at 27 C; the bench then solves it at 125 C and walks it to -40 C in steps of at most 25 K, as the tempco bench does, and starts there. Both crossings now start; in the release before, the bench found no operating point at ff and 125 C.
+
+==========================  ==============  ==============
+Figure                      ss, -40 C       ff, 125 C
+==========================  ==============  ==============
+``target_code``             1914.2          1328.6
+``aperture_ps``             128.87          27.69
+``skew_rise_ps``            46.63           -14.23
+``skew_fall_ps``            46.12           -14.31
+``skew_ps`` (limit 15 ps)   46.63 (missed)  14.31 (met)
+``gain_rise_ps_per_lsb``    10.914          0.592
+``settle_rise_ps``          8.11            0.42
+``load_step_pct``           1.16 (missed)   0.049 (met)
+bench time                  12.2 min        11.9 min
+==========================  ==============  ==============
+
+At ss and -40 C the ring needs 0.99 V for 400 MHz on the tt code's current and sits at its ceiling (regulator page), where a code moves the lock crossing by about 11 ps and the lock had not settled in three cycles; the sampling instant lies 47 ps after the no-correction instant. At ff and 125 C the skew is just inside its limit, with the opposite sign. Both are the timing detector's open offset (design review R19).
+
