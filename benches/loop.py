@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model  # noqa: E402
 import settling  # noqa: E402
 
 from toplevel import (HELD, LATCHES, MAX_STEP, NEVER, RATIO, REFERENCE, REFERENCE_START, STROBES,  # noqa: E402
@@ -33,6 +34,11 @@ INJECTION_EDGE = 1  # the reference edge at 22 ns, after RAIL_SETTLE
 GUESS_EXPONENT = 0.7
 APERTURE_STEPS = 5
 APERTURE_RANGE = (-20e-12, 236e-12)
+COMPARE_CYCLES = 8
+# the model run passes code 2048 before the preset is loaded, so the power law
+# through the two free runs is carried from half the lower code to 1.5 times the upper
+TABLE_REACH = (0.5, 1.5)
+DAC_UNIT = 0.2083e-6  # the DAC's design unit
 RING_NODES = [f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"]
 VREG_RANGE = (0.62, 1.06)
 LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
@@ -181,12 +187,14 @@ def characterise(corner, start):
     seconds = start["seconds"] + clock.time() - started
     print(f"characterisation: exponent {exponent:.3f}, target code {target:.2f}, preset {preset}, "
           f"aperture {sampling * 1e12:.1f} ps, {seconds:.0f} s")
-    return {"target": target, "exponent": exponent, "preset": preset, "free": free, "aperture": sampling}
+    return {"target": target, "exponent": exponent, "preset": preset, "free": free, "aperture": sampling,
+            "runs": [(trial["code"], trial["frequency"]) for trial in (first, second)]}
 
 
 def preset_run(corner, preset, start):
     """The loop deck with injection off, up to just past its first injecting edge."""
-    stop = REFERENCE_START + INJECTION_EDGE / REFERENCE + 3e-9
+    # long enough for the injection runs of the model comparison
+    stop = REFERENCE_START + INJECTION_EDGE / REFERENCE + 0.5 / TARGET_HZ + model.PULSE_TAIL + 0.5e-9
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", *STROBES]
     deck = (toplevel.deck(corner, 0.0, NEVER, start["logic"] + logic(preset, NEVER))
             + toplevel.transient(stop, vectors, "free_preset", NEWTON_ONLY))
@@ -366,6 +374,70 @@ def settle(corner, character, run, transistor):
     return held, offset, residual
 
 
+# model comparison
+
+def model_parameters(character, beta, skew):
+    """The model's ring from this bench's two free runs and the power law through
+    them, and its injection from the pulse runs at the preset. The other
+    parameters keep the model's tt defaults, which the phase step does not use.
+
+    The code maps to current at the DAC's design unit, in the DAC and the table
+    alike, so the model's frequency at each code is the free runs'.
+    """
+    (low, f_low), (high, f_high) = sorted(character["runs"])
+    exponent = character["exponent"]
+    reach = [int(min(low, character["preset"]) * TABLE_REACH[0]),
+             min(int(max(high, character["preset"]) * TABLE_REACH[1]), 4095)]
+    points = [(reach[0], f_low * (reach[0] / low) ** exponent), (low, f_low), (high, f_high),
+              (reach[1], f_high * (reach[1] / high) ** exponent)]
+    # the free runs were taken on the corner's settled rail, so the model's rail term is set to zero
+    parameters = {"dac_therm_cell_a": 64 * DAC_UNIT, "dac_binary_lsb_a": DAC_UNIT, "dac_offset_a": 0.0,
+                  "ring_rail_pct_per_mv": 0.0, "ring_points": len(points)}
+    for index, (code, frequency) in enumerate(points):
+        parameters[f"ring_current_a_{index}"] = code * DAC_UNIT
+        parameters[f"ring_frequency_hz_{index}"] = frequency
+    parameters.update({"inj_beta": beta, "skew_rising_s": skew, "skew_falling_s": skew, "sampler_offset_s": 0.0})
+    return parameters
+
+
+MODEL_CYCLE = re.compile(r"^cycle (\d+): phase_error_ps = (\S+) code = (\d+)", re.MULTILINE)
+
+
+def compare(corner, character, start, transistor):
+    """The model from the transistor run's preset and phase error, against that run."""
+    started = clock.time()
+    free = character["free"]
+    section = start["logic"] + logic(character["preset"], NEVER)
+    beta, skew, _ = model.injection(corner, section, free, character["aperture"], 1, "rising", reach=False)
+    parameters = model_parameters(character, beta, skew)
+    path = corner.folder / "model_parameters.txt"
+    model.write_parameters(path, parameters, corner)
+    _, output = model.model_run(corner, path, "phase_step", preset=character["preset"],
+                                phase_error_ps=f"{PHASE_ERROR * 1e12:g}", cycles=RUN_CYCLES, gain=0)
+    found = MODEL_CYCLE.findall(output)
+    if len(found) < COMPARE_CYCLES or [int(cycle) for cycle, _, _ in found[:COMPARE_CYCLES]] != list(range(COMPARE_CYCLES)):
+        raise BenchError(f"the model printed {len(found)} cycles, {COMPARE_CYCLES} are compared")
+    before = np.array([float(error) for _, error, _ in found]) * 1e-12
+    codes = np.array([int(code) for _, _, code in found])
+    # the model prints the error the pulse meets; the transistors' is read at the
+    # sampling instant, after the part of the pulse that comes before it
+    after = before - beta * (before - skew)
+    difference = np.abs(after[:COMPARE_CYCLES] - transistor["errors"][:COMPARE_CYCLES])
+    for k in range(COMPARE_CYCLES):
+        print(f"model cycle {k}: phase error {after[k] * 1e12:7.1f} ps against {transistor['errors'][k] * 1e12:7.1f} ps "
+              f"on transistors, code {codes[k]} against {transistor['codes'][k]}")
+
+    def first_move(values):
+        moved = np.nonzero(values != character["preset"])[0]
+        return int(moved[0]) if len(moved) else None
+
+    moves = (first_move(codes[:RUN_CYCLES]), first_move(transistor["codes"]))
+    print(f"model comparison: beta {beta:.3f}, no correction at {skew * 1e12:+.2f} ps, largest phase error "
+          f"difference {difference.max() * 1e12:.1f} ps over {COMPARE_CYCLES} cycles, first code change in cycle "
+          f"{moves[0]} (model) and {moves[1]} (transistors), {clock.time() - started:.0f} s")
+    return 100 * float(difference.max()) / PHASE_ERROR, moves
+
+
 def main():
     started = clock.time()
     try:
@@ -379,6 +451,7 @@ def main():
         run = closed_loop(corner, character, start)
         transistor = evaluate(corner, character, run)
         held, offset, residual = settle(corner, character, run, transistor)
+        agreement, moves = compare(corner, character, start, transistor)
     except (BenchError, measure.MeasureError) as error:
         fail(str(error))
     if transistor["problems"]:
@@ -398,6 +471,9 @@ def main():
     print(f"power_mw = {transistor['power']:.3f}")
     print(f"transistor_checks = {0 if transistor['problems'] else 1}")
     print(f"settling_fit_rms_ps = {residual * 1e12:.2f}")
+    print("agree_pct from the real-number model against the transistor run: the largest difference of the "
+          f"phase error over the first {COMPARE_CYCLES} cycles, relative to the {PHASE_ERROR * 1e12:.0f} ps step")
+    print(f"agree_pct = {agreement:.2f}")
     print(f"devices = {devices}")
     print(f"time_points = {run['points']}")
     print(f"loop_minutes = {run['seconds'] / 60:.1f}")

@@ -132,6 +132,32 @@ tracking logic released as in the transistor run, and ``lock_cycles`` and
 The behavioural deck takes a fixed step of 5 ps. At 10 ps its phase errors
 moved by up to 4 ps, and at 20 ps the behavioural ring lost the lock.
 
+Model comparison
+----------------
+
+After the settling run the bench runs the real-number model (``model/``) from
+the transistor run's preset and 200 ps phase error and compares the two
+responses to that step. The model takes its ring from the bench's two free
+runs (the power law through them, with the code as current at the DAC's design
+unit) and its injection from two more runs of the loop deck at the preset,
+each with one pulse placed 100 ps late or early against the sampling instant.
+A pulse moves the ring's phase by -beta (e - x), where e is the crossing's
+error against the sampling instant and x the error at which the pulse corrects
+nothing. The shift is read from the ring's crossings after the pulse against
+the preset run's, so the two runs give beta and x (0.913 and +0.93 ps at tt).
+The other parameters keep the model's tt defaults, which the phase step does
+not use, and the model's rail term is set to zero because the free runs were
+taken on the corner's settled rail.
+
+``agree_pct`` is the largest difference between the two phase-error
+trajectories over the first eight reference cycles, relative to the 200 ps
+step. The transistor run's error is the stage-0 crossing nearest the sampling
+instant, which lies inside the pulse, so the model's error is taken after its
+pulse, e - beta (e - x). The log also prints the cycle in which each run first
+changes the code. The comparison is of the step response: both runs start from
+the same code and error, and the eight cycles end before the code's dither
+sets in.
+
 Run time
 --------
 
@@ -169,6 +195,9 @@ transistor_checks   1 when the transistor run holds N ring cycles in every refer
                     phase error, else 0
 settling_fit_rms_ps rms difference between the fitted settling model's phase errors
                     and the transistor run's over its ten cycles
+agree_pct           largest difference between the real-number model's phase errors
+                    after each pulse and the transistor run's sampled errors over the
+                    first eight cycles, in percent of the 200 ps step
 devices             kit transistors in the loop deck
 time_points         accepted time points of the transistor run
 loop_minutes        wall-clock time of the transistor run
