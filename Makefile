@@ -2,9 +2,9 @@ PYTHON ?= python3
 SOURCE ?= loop bench, tt, schematic, sign-off run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl deps test unit signoff loop plots clean
+.PHONY: all rtl model deps test unit signoff loop plots clean
 
-all: rtl
+all: rtl model
 
 # python packages of the benches and tests, installed once a build folder
 deps: build/deps.stamp
@@ -16,6 +16,9 @@ build/deps.stamp: requirements.txt
 
 rtl:
 	$(MAKE) -C rtl
+
+model:
+	$(MAKE) -C model
 
 unit: all deps
 	$(PYTHON) -m pytest -q tests

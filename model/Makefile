@@ -1,0 +1,29 @@
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+BUILD := $(ROOT)/build/model
+PACKAGE := $(ROOT)/model/model_parameters.sv
+BLOCKS := $(addprefix $(ROOT)/model/,bandgap.sv regulator.sv idac.sv ring.sv injpulse.sv \
+	sampler.sv divider.sv outbuf.sv checks.sv ring_multiplier_model.sv)
+LOOP := $(addprefix $(ROOT)/rtl/,loop_logic.sv tracker.sv dac_decode.sv)
+LOGIC_TOP := $(ROOT)/rtl/ring_multiplier_logic.sv
+
+# the whole logic joins the bench once its top is in rtl/
+ifneq ($(wildcard $(LOGIC_TOP)),)
+LOGIC := $(filter-out $(LOOP),$(wildcard $(ROOT)/rtl/*.sv))
+DEFINES := +define+WITH_LOGIC
+endif
+
+VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	-Wno-UNUSEDPARAM -Wno-VARHIDDEN
+
+.PHONY: all test clean
+
+all: $(BUILD)/model_bench
+
+$(BUILD)/model_bench: $(PACKAGE) $(BLOCKS) $(ROOT)/model/model_bench.sv $(LOOP) $(LOGIC) $(ROOT)/model/Makefile
+	mkdir -p $(BUILD)
+	verilator $(VERILATOR_FLAGS) $(DEFINES) --top-module model_bench --Mdir $(BUILD)/bench_obj \
+		-o $@ $(PACKAGE) $(BLOCKS) $(LOOP) $(LOGIC) $(ROOT)/model/model_bench.sv > $(BUILD)/build.log 2>&1 \
+		|| { tail -30 $(BUILD)/build.log; exit 1; }
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,56 @@
+`timescale 1ns / 1fs
+
+module model_checks (
+  input logic        en,
+  input logic        reg_ready,
+  input logic        ref_clk,
+  input logic        inj_en,
+  input logic        load,
+  input logic [3:0]  ratio,
+  input logic [62:0] therm_n,
+  input logic [5:0]  bin_n,
+  input logic        code_valid,
+  input int          code
+);
+
+  import model_parameters::*;
+
+  // a second divider reload this soon means a search window
+  localparam int SEARCH_RELOAD_CYCLES = 40;
+
+  int cycles_since_load = 1 << 30;
+
+  always @(therm_n, bin_n) begin
+    if (loaded && $realtime > 0 && en) begin
+      if (!reg_ready)
+        fail("dac lines changed before reg_ready");
+      if (!code_valid)
+        fail($sformatf("dac lines not a thermometer code (therm_n = %h)", therm_n));
+      if (code < 0 || code > 4095)
+        fail($sformatf("dac code %0d out of range", code));
+    end
+  end
+
+  always @(posedge load) begin
+    if (loaded && $realtime > 0 && en) begin
+      if (!reg_ready)
+        fail("divider reloaded before reg_ready");
+      if (inj_en && cycles_since_load < SEARCH_RELOAD_CYCLES)
+        fail($sformatf("injection on during the search (reloads %0d reference cycles apart)",
+                       cycles_since_load));
+    end
+  end
+
+  always @(posedge ref_clk) begin
+    if (load)
+      cycles_since_load = 0;
+    else if (cycles_since_load < (1 << 30))
+      cycles_since_load++;
+  end
+
+  always @(en, ratio) begin
+    if (loaded && en && (ratio < 4'd5 || ratio > 4'd9))
+      fail($sformatf("ratio %0d outside 5 to 9", ratio));
+  end
+
+endmodule

@@ -1,0 +1,257 @@
+`timescale 1ns / 1fs
+
+package model_parameters;
+
+  localparam int MAX_POINTS = 12;
+
+  // bias start-up: bandgap bench and regulator bench, tt, 27 C, schematic
+  real bg_ready_s = 0.889e-6;
+  real reg_ready_s = 0.905e-6;
+  real reg_tau_s = 4.3e-9;
+
+  // rail: tuning bench's dc sweep and regulator bench, tt, 27 C
+  real vreg_v = 0.803;
+  real reg_vs_v = 0.2678;
+  real reg_gain = 4.064;
+  real reg_r1_ohm = 72.0e3;
+  real intat_a = 3.9615e-6;
+  real intat_step_a = 0.624e-6;
+
+  // dac transfer: tuning bench's dc transfer and idac bench, tt, 27 C
+  real dac_therm_cell_a = 13.3376e-6;
+  real dac_binary_lsb_a = 0.20840e-6;
+  real dac_offset_a = 5.0e-9;
+
+  // ring: tuning bench's free runs, tt, 27 C, on the regulated rail
+  int  ring_points = 12;
+  real ring_current_a[MAX_POINTS] = '{
+    100.0e-6, 138.79e-6, 187.56e-6, 250.08e-6, 296.76e-6, 343.86e-6,
+    395.96e-6, 450.15e-6, 541.84e-6, 646.04e-6, 811.93e-6, 853.5e-6};
+  real ring_frequency_hz[MAX_POINTS] = '{
+    167.05e6, 218.06e6, 278.56e6, 352.00e6, 378.87e6, 403.59e6,
+    421.57e6, 438.53e6, 457.51e6, 476.25e6, 501.72e6, 506.3e6};
+  real ring_min_current_a = 100.0e-6;
+  real ring_rail_pct_per_mv = 0.303;
+
+  // injection and timing detector: ring page, injection bench and sampler bench, tt
+  real inj_beta = 0.84;
+  real inj_lock_range = 0.007;
+  real inj_delay_s = 219.5e-12;
+  real skew_rising_s = -0.52e-12;
+  real skew_falling_s = -0.83e-12;
+  real sampler_offset_s = -0.008e-12;
+
+  // divider: divider bench through the out[0] path, tt
+  real divider_max_hz = 1.038e9;
+  real divider_delay_s = 0.2e-9;
+
+  // scenarios of the logic testbench, all off by default
+  int  ring_dead = 0;
+  real ring_frequency_scale = 1.0;
+  real ring_initial_phase = 0.0;
+  int  early_stuck = -1;
+  int  crossing_stuck = -1;
+  real bg_ready_glitch_s = 0.15e-6;
+
+  bit  loaded = 0;
+  string source = "built-in tt defaults";
+
+  // $realtime is copied first because verilator rounds it to the time unit inside a product
+  function automatic real now_s();
+    real t;
+    t = $realtime;
+    return t * 1e-9;
+  endfunction
+
+  function automatic void fail(input string message);
+    $display("result = fail %s", message);
+    $fatal(1, "model: %s", message);
+  endfunction
+
+  function automatic real to_real(input string name, input string text);
+    real value;
+    real extra;
+    string rest;
+    if ($sscanf(text, "%f", value) != 1)
+      fail($sformatf("parameter %s: '%s' is not a number", name, text));
+    if ($sscanf(text, "%f%s", extra, rest) == 2)
+      fail($sformatf("parameter %s: '%s' is not a number", name, text));
+    return value;
+  endfunction
+
+  function automatic int to_int(input string name, input string text);
+    real value = to_real(name, text);
+    if (value != $rtoi(value))
+      fail($sformatf("parameter %s: '%s' is not an integer", name, text));
+    return $rtoi(value);
+  endfunction
+
+  function automatic int point_index(input string name, input string prefix);
+    int index;
+    string tail;
+    if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix)
+      return -1;
+    tail = name.substr(prefix.len(), name.len() - 1);
+    for (int k = 0; k < tail.len(); k++)
+      if (tail[k] < "0" || tail[k] > "9")
+        return -1;
+    index = tail.atoi();
+    if (index >= MAX_POINTS)
+      fail($sformatf("parameter %s: point index above %0d", name, MAX_POINTS - 1));
+    return index;
+  endfunction
+
+  function automatic void assign_value(input string name, input string text,
+                                       inout bit given_points[2*MAX_POINTS],
+                                       inout bit given_count);
+    int index;
+    real value = to_real(name, text);
+    index = point_index(name, "ring_current_a_");
+    if (index >= 0) begin
+      ring_current_a[index] = value;
+      given_points[index] = 1;
+      return;
+    end
+    index = point_index(name, "ring_frequency_hz_");
+    if (index >= 0) begin
+      ring_frequency_hz[index] = value;
+      given_points[MAX_POINTS + index] = 1;
+      return;
+    end
+    case (name)
+      "bg_ready_s":           bg_ready_s = value;
+      "reg_ready_s":          reg_ready_s = value;
+      "reg_tau_s":            reg_tau_s = value;
+      "vreg_v":               vreg_v = value;
+      "reg_vs_v":             reg_vs_v = value;
+      "reg_gain":             reg_gain = value;
+      "reg_r1_ohm":           reg_r1_ohm = value;
+      "intat_a":              intat_a = value;
+      "intat_step_a":         intat_step_a = value;
+      "dac_therm_cell_a":     dac_therm_cell_a = value;
+      "dac_binary_lsb_a":     dac_binary_lsb_a = value;
+      "dac_offset_a":         dac_offset_a = value;
+      "ring_points": begin
+        ring_points = to_int(name, text);
+        given_count = 1;
+      end
+      "ring_min_current_a":   ring_min_current_a = value;
+      "ring_rail_pct_per_mv": ring_rail_pct_per_mv = value;
+      "inj_beta":             inj_beta = value;
+      "inj_lock_range":       inj_lock_range = value;
+      "inj_delay_s":          inj_delay_s = value;
+      "skew_rising_s":        skew_rising_s = value;
+      "skew_falling_s":       skew_falling_s = value;
+      "sampler_offset_s":     sampler_offset_s = value;
+      "divider_max_hz":       divider_max_hz = value;
+      "divider_delay_s":      divider_delay_s = value;
+      "ring_dead":            ring_dead = to_int(name, text);
+      "ring_frequency_scale": ring_frequency_scale = value;
+      "ring_initial_phase":   ring_initial_phase = value;
+      "early_stuck":          early_stuck = to_int(name, text);
+      "crossing_stuck":       crossing_stuck = to_int(name, text);
+      "bg_ready_glitch_s":    bg_ready_glitch_s = value;
+      default: fail($sformatf("unknown parameter '%s'", name));
+    endcase
+  endfunction
+
+  function automatic void read_file(input string path);
+    int file;
+    int line_number = 0;
+    string line;
+    string name;
+    string text;
+    string rest;
+    int fields;
+    int hash;
+    bit given_points[2*MAX_POINTS] = '{default: 0};
+    bit given_count = 0;
+    bit any_point = 0;
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      fail($sformatf("cannot open parameter file '%s'", path));
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      hash = -1;
+      for (int k = 0; k < line.len(); k++)
+        if (line[k] == "#") begin
+          hash = k;
+          break;
+        end
+      if (hash == 0)
+        continue;
+      if (hash > 0)
+        line = line.substr(0, hash - 1);
+      name = "";
+      text = "";
+      rest = "";
+      fields = $sscanf(line, "%s %s %s", name, text, rest);
+      if (fields <= 0 || name == "")
+        continue;
+      if (fields != 2)
+        fail($sformatf("%s line %0d: expected 'name value'", path, line_number));
+      assign_value(name, text, given_points, given_count);
+    end
+    $fclose(file);
+
+    // a table in the file replaces the default table whole
+    foreach (given_points[k])
+      any_point |= given_points[k];
+    if (any_point || given_count) begin
+      if (!given_count)
+        fail("ring points given without ring_points");
+      if (ring_points < 2 || ring_points > MAX_POINTS)
+        fail($sformatf("ring_points = %0d, must be 2 to %0d", ring_points, MAX_POINTS));
+      for (int k = 0; k < MAX_POINTS; k++) begin
+        bit wanted = k < ring_points;
+        if (wanted != given_points[k] || wanted != given_points[MAX_POINTS + k])
+          fail($sformatf("ring point %0d %s", k, wanted ? "missing" : "beyond ring_points"));
+      end
+    end
+  endfunction
+
+  function automatic void check_values();
+    if (bg_ready_s <= 0 || reg_ready_s <= 0 || reg_tau_s <= 0)
+      fail("start-up times must be positive");
+    if (vreg_v <= 0 || reg_vs_v <= 0 || reg_gain < 1 || reg_r1_ohm <= 0)
+      fail("regulator parameters out of range");
+    if (dac_therm_cell_a <= 0 || dac_binary_lsb_a <= 0 || dac_offset_a < 0)
+      fail("dac parameters out of range");
+    for (int k = 0; k < ring_points; k++) begin
+      if (ring_current_a[k] <= 0 || ring_frequency_hz[k] <= 0)
+        fail($sformatf("ring point %0d must be positive", k));
+      if (k > 0 && ring_current_a[k] <= ring_current_a[k-1])
+        fail($sformatf("ring point %0d: currents must rise", k));
+      if (k > 0 && ring_frequency_hz[k] <= ring_frequency_hz[k-1])
+        fail($sformatf("ring point %0d: frequencies must rise", k));
+    end
+    if (ring_min_current_a > ring_current_a[0])
+      fail("ring_min_current_a lies above the first ring point");
+    if (inj_beta < 0 || inj_beta > 1)
+      fail("inj_beta must lie in 0 to 1");
+    if (inj_lock_range <= 0 || inj_delay_s < 0)
+      fail("injection parameters out of range");
+    if (divider_max_hz <= 0 || divider_delay_s < 0)
+      fail("divider parameters out of range");
+    if (ring_frequency_scale <= 0)
+      fail("ring_frequency_scale must be positive");
+    if (early_stuck < -1 || early_stuck > 1 || crossing_stuck < -1 || crossing_stuck > 1)
+      fail("a stuck sampler takes -1 (not stuck), 0 or 1");
+    if (ring_dead < 0 || ring_dead > 1)
+      fail("ring_dead takes 0 or 1");
+  endfunction
+
+  function automatic void load();
+    string path;
+    if (loaded)
+      return;
+    if ($value$plusargs("params=%s", path)) begin
+      read_file(path);
+      source = path;
+    end
+    check_values();
+    loaded = 1;
+  endfunction
+
+endpackage
