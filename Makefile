@@ -23,6 +23,7 @@ model:
 unit: all deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
+	$(MAKE) -C model test
 	tests/run_behavioural_loop.sh
 
 signoff: all deps

@@ -15,6 +15,8 @@ endif
 VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-UNUSEDPARAM -Wno-VARHIDDEN
 
+UNIT := $(ROOT)/tests/model/model_unit_tb.sv
+
 .PHONY: all test clean
 
 all: $(BUILD)/model_bench
@@ -24,6 +26,16 @@ $(BUILD)/model_bench: $(PACKAGE) $(BLOCKS) $(ROOT)/model/model_bench.sv $(LOOP) 
 	verilator $(VERILATOR_FLAGS) $(DEFINES) --top-module model_bench --Mdir $(BUILD)/bench_obj \
 		-o $@ $(PACKAGE) $(BLOCKS) $(LOOP) $(LOGIC) $(ROOT)/model/model_bench.sv > $(BUILD)/build.log 2>&1 \
 		|| { tail -30 $(BUILD)/build.log; exit 1; }
+
+$(BUILD)/unit/model_unit_tb: $(PACKAGE) $(BLOCKS) $(UNIT) $(ROOT)/model/Makefile
+	mkdir -p $(BUILD)/unit
+	verilator $(VERILATOR_FLAGS) --top-module model_unit_tb --Mdir $(BUILD)/unit \
+		-o $@ $(PACKAGE) $(ROOT)/model/ring.sv $(ROOT)/model/idac.sv $(UNIT) > $(BUILD)/unit/build.log 2>&1 \
+		|| { tail -30 $(BUILD)/unit/build.log; exit 1; }
+
+test: $(BUILD)/model_bench $(BUILD)/unit/model_unit_tb
+	$(BUILD)/unit/model_unit_tb
+	$(ROOT)/tests/model/run_parameter_tests.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -68,15 +68,63 @@ package model_parameters;
     $fatal(1, "model: %s", message);
   endfunction
 
+  // decimal number with an optional exponent and nothing after it
+  function automatic bit is_number(input string text);
+    int k = 0;
+    int digits = 0;
+    if (k < text.len() && (text[k] == "+" || text[k] == "-"))
+      k++;
+    while (k < text.len() && text[k] >= "0" && text[k] <= "9") begin
+      k++;
+      digits++;
+    end
+    if (k < text.len() && text[k] == ".") begin
+      k++;
+      while (k < text.len() && text[k] >= "0" && text[k] <= "9") begin
+        k++;
+        digits++;
+      end
+    end
+    if (digits == 0)
+      return 0;
+    if (k < text.len() && (text[k] == "e" || text[k] == "E")) begin
+      k++;
+      digits = 0;
+      if (k < text.len() && (text[k] == "+" || text[k] == "-"))
+        k++;
+      while (k < text.len() && text[k] >= "0" && text[k] <= "9") begin
+        k++;
+        digits++;
+      end
+      if (digits == 0)
+        return 0;
+    end
+    return k == text.len();
+  endfunction
+
   function automatic real to_real(input string name, input string text);
     real value;
-    real extra;
-    string rest;
-    if ($sscanf(text, "%f", value) != 1)
-      fail($sformatf("parameter %s: '%s' is not a number", name, text));
-    if ($sscanf(text, "%f%s", extra, rest) == 2)
+    if (!is_number(text) || $sscanf(text, "%f", value) != 1)
       fail($sformatf("parameter %s: '%s' is not a number", name, text));
     return value;
+  endfunction
+
+  // split by hand, because $sscanf in Verilator returns -1 when a line has fewer fields than its format
+  function automatic void split(input string line, ref string fields[$]);
+    string word = "";
+    fields.delete();
+    for (int k = 0; k < line.len(); k++) begin
+      byte c = line[k];
+      if (c == " " || c == "\t" || c == "\n" || c == "\r") begin
+        if (word.len() > 0)
+          fields.push_back(word);
+        word = "";
+      end else begin
+        word = {word, string'(c)};
+      end
+    end
+    if (word.len() > 0)
+      fields.push_back(word);
   endfunction
 
   function automatic int to_int(input string name, input string text);
@@ -159,10 +207,7 @@ package model_parameters;
     int file;
     int line_number = 0;
     string line;
-    string name;
-    string text;
-    string rest;
-    int fields;
+    string fields[$];
     int hash;
     bit given_points[2*MAX_POINTS] = '{default: 0};
     bit given_count = 0;
@@ -183,15 +228,12 @@ package model_parameters;
         continue;
       if (hash > 0)
         line = line.substr(0, hash - 1);
-      name = "";
-      text = "";
-      rest = "";
-      fields = $sscanf(line, "%s %s %s", name, text, rest);
-      if (fields <= 0 || name == "")
+      split(line, fields);
+      if (fields.size() == 0)
         continue;
-      if (fields != 2)
+      if (fields.size() != 2)
         fail($sformatf("%s line %0d: expected 'name value'", path, line_number));
-      assign_value(name, text, given_points, given_count);
+      assign_value(fields[0], fields[1], given_points, given_count);
     end
     $fclose(file);
 
@@ -205,8 +247,10 @@ package model_parameters;
         fail($sformatf("ring_points = %0d, must be 2 to %0d", ring_points, MAX_POINTS));
       for (int k = 0; k < MAX_POINTS; k++) begin
         bit wanted = k < ring_points;
-        if (wanted != given_points[k] || wanted != given_points[MAX_POINTS + k])
-          fail($sformatf("ring point %0d %s", k, wanted ? "missing" : "beyond ring_points"));
+        if (wanted && !(given_points[k] && given_points[MAX_POINTS + k]))
+          fail($sformatf("ring point %0d missing", k));
+        if (!wanted && (given_points[k] || given_points[MAX_POINTS + k]))
+          fail($sformatf("ring point %0d beyond ring_points", k));
       end
     end
   endfunction
@@ -230,7 +274,7 @@ package model_parameters;
       fail("ring_min_current_a lies above the first ring point");
     if (inj_beta < 0 || inj_beta > 1)
       fail("inj_beta must lie in 0 to 1");
-    if (inj_lock_range <= 0 || inj_delay_s < 0)
+    if (inj_lock_range <= 0 || inj_delay_s < 20e-12)
       fail("injection parameters out of range");
     if (divider_max_hz <= 0 || divider_delay_s < 0)
       fail("divider parameters out of range");

@@ -1,0 +1,211 @@
+`timescale 1ns / 1fs
+
+module model_unit_tb;
+
+  import model_parameters::*;
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input string name, input real got, input real want, input real tolerance);
+    real difference = got > want ? got - want : want - got;
+    if (difference <= tolerance) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: got %.9g, want %.9g", name, got, want);
+    end
+  endtask
+
+  // ring alone
+  logic       ring_en = 0;
+  real        ring_vreg = 0.0;
+  real        ring_current = 0.0;
+  logic       inj = 0;
+  logic       sclk = 0;
+  logic [3:0] ratio = 4'd8;
+  logic       p0;
+  real        frequency_hz;
+  real        sample_phase;
+  real        phase_error_s;
+  logic       held_rising;
+  int         sample_count;
+
+  ring_model ring (
+    .en            (ring_en),
+    .vreg          (ring_vreg),
+    .current       (ring_current),
+    .inj           (inj),
+    .sclk          (sclk),
+    .ratio         (ratio),
+    .p0            (p0),
+    .frequency_hz  (frequency_hz),
+    .sample_phase  (sample_phase),
+    .phase_error_s (phase_error_s),
+    .held_rising   (held_rising),
+    .sample_count  (sample_count)
+  );
+
+  // dac alone
+  logic [62:0] therm_n = '1;
+  logic [5:0]  bin_n = '1;
+  real         dac_current;
+  int          dac_code;
+  logic        dac_valid;
+
+  idac_model idac (
+    .bias_ready (1'b1),
+    .therm_n    (therm_n),
+    .bin_n      (bin_n),
+    .current    (dac_current),
+    .code       (dac_code),
+    .valid      (dac_valid)
+  );
+
+  task automatic set_code(input int code);
+    for (int k = 0; k < 63; k++)
+      therm_n[k] = k >= code / 64;
+    bin_n = ~6'(code);
+    #1;
+  endtask
+
+  // mean period of p0 over whole cycles, from its rising edges
+  task automatic measure_period(input int count, output real period_s);
+    real first;
+    @(posedge p0);
+    first = now_s();
+    repeat (count) @(posedge p0);
+    period_s = (now_s() - first) / count;
+  endtask
+
+  // sampling strobes every 20 ns, injecting while inject is set
+  localparam real STROBE_PERIOD_S = 20e-9;
+  logic inject = 0;
+  real  next_strobe = 1e-6;
+
+  initial begin
+    #1000;
+    forever begin
+      inj = inject;
+      sclk = 1;
+      #0.01;
+      sclk = 0;
+      inj = 0;
+      next_strobe += STROBE_PERIOD_S;
+      #(STROBE_PERIOD_S * 1e9 - 0.01);
+    end
+  end
+
+  task automatic strobe(input logic with_injection);
+    inject = with_injection;
+    @(negedge sclk);
+    inject = 0;
+  endtask
+
+  function automatic real current_for(input real hz);
+    real low = ring_current_a[0];
+    real high = ring_current_a[ring_points - 1];
+    repeat (60) begin
+      real middle = 0.5 * (low + high);
+      if (ring.frequency_at(middle, vreg_v) < hz)
+        low = middle;
+      else
+        high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  initial begin
+    real period;
+    real expected;
+    real first_error;
+    real drift;
+
+    model_parameters::load();
+
+    // the ring at a table current runs at the table's frequency
+    ring_en = 1;
+    ring_vreg = vreg_v;
+    for (int k = 0; k < ring_points; k++) begin
+      ring_current = ring_current_a[k];
+      #1;
+      check($sformatf("frequency at point %0d", k), frequency_hz, ring_frequency_hz[k],
+            1e-9 * ring_frequency_hz[k]);
+    end
+    ring_current = ring_current_a[5];
+    #1;
+    measure_period(200, period);
+    check("period from the crossings", period, 1.0 / ring_frequency_hz[5], 1e-17);
+
+    // equation 2 between two points: f * C * 8 * V is the current
+    ring_current = 0.5 * (ring_current_a[4] + ring_current_a[5]);
+    #1;
+    check("frequency between points rises", real'(frequency_hz > ring_frequency_hz[4]
+          && frequency_hz < ring_frequency_hz[5]), 1.0, 0.0);
+
+    // one millivolt of rail
+    ring_current = ring_current_a[5];
+    ring_vreg = vreg_v + 1e-3;
+    #1;
+    check("rail sensitivity", frequency_hz,
+          ring_frequency_hz[5] * (1.0 + 0.01 * ring_rail_pct_per_mv), 1e-6 * ring_frequency_hz[5]);
+    ring_vreg = vreg_v;
+
+    // below the lowest current the ring stops
+    ring_current = 0.5 * ring_min_current_a;
+    #1;
+    check("stopped below the lowest current", frequency_hz, 0.0, 0.0);
+
+    // dac cells and binary lines
+    set_code(0);
+    check("dac at code 0", dac_current, dac_offset_a, 1e-15);
+    set_code(1606);
+    check("dac at code 1606", dac_current,
+          dac_offset_a + 25 * dac_therm_cell_a + 6 * dac_binary_lsb_a, 1e-15);
+    check("dac code 1606", dac_code, 1606, 0);
+    set_code(4095);
+    check("dac at code 4095", dac_current,
+          dac_offset_a + 63 * dac_therm_cell_a + 63 * dac_binary_lsb_a, 1e-15);
+    check("thermometer valid", dac_valid, 1, 0);
+    therm_n[3] = 1;
+    #1;
+    check("thermometer with a gap flagged", dac_valid, 0, 0);
+
+    // injection removes inj_beta of the error to the no-correction instant
+    ring_current = current_for(401e6);
+    ring_vreg = vreg_v;
+    strobe(0);
+    drift = (STROBE_PERIOD_S * frequency_hz - $floor(STROBE_PERIOD_S * frequency_hz + 0.5)) / frequency_hz;
+    ring.place_rising_crossing(next_strobe + 100e-12);
+    strobe(1);
+    first_error = phase_error_s;
+    check("placed error", first_error, 100e-12, 1e-15);
+    strobe(0);
+    expected = first_error - inj_beta * (first_error - skew_rising_s) - drift;
+    check("one pulse on the rising crossing", phase_error_s, expected, 1e-15);
+
+    // the same on the falling crossing
+    ring.place_rising_crossing(next_strobe + 0.5 / frequency_hz - 60e-12);
+    strobe(1);
+    first_error = phase_error_s;
+    check("falling crossing held", real'(held_rising), 0.0, 0.0);
+    check("placed error on the falling crossing", first_error, -60e-12, 1e-15);
+    strobe(0);
+    expected = first_error - inj_beta * (first_error - skew_falling_s) - drift;
+    check("one pulse on the falling crossing", phase_error_s, expected, 1e-15);
+
+    // outside the lock range nothing is corrected
+    check("lock range of the test", frequency_hz, 401e6, 1e3);
+    ratio = 4'd5;
+    ring.place_rising_crossing(next_strobe + 100e-12);
+    strobe(1);
+    strobe(0);
+    check("no correction outside the lock range", phase_error_s, 100e-12 - drift, 1e-15);
+
+    $display("passed = %0d, failed = %0d", passed, failed);
+    if (failed != 0)
+      $fatal(1, "model unit test failed");
+    $finish;
+  end
+
+endmodule
