@@ -26,10 +26,12 @@ module tracker #(
   logic             have_last;
   logic             last_fast;
 
-  // step size
+  // step size; after acquisition the step is held to 1/32 LSB or less,
+  // because a sign-only detector slews at its step and a larger one tracks
+  // a small frequency step faster than the loop's bandwidth allows
   logic [2:0]       effective_gain;
   logic [WIDTH-1:0] step;
-  assign effective_gain = acquiring ? 3'd0 : gain;
+  assign effective_gain = acquiring ? 3'd0 : (gain < 3'd2) ? 3'd2 : gain;
   assign step = WIDTH'(1) << (3'd7 - effective_gain);
 
   // saturating move

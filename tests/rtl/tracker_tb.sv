@@ -101,10 +101,10 @@ module tracker_tb;
       check($sformatf("sign change step, gain %0d", g), moved(previous), -128);
       previous = dut.value;
       cycle(1'b1, 1'b0);
-      check($sformatf("tracking step, gain %0d", g), moved(previous), -(128 >> g));
+      check($sformatf("tracking step, gain %0d", g), moved(previous), -(128 >> ((g < 2) ? 2 : g)));
       previous = dut.value;
       cycle(1'b0, 1'b0);
-      check($sformatf("tracking step up, gain %0d", g), moved(previous), 128 >> g);
+      check($sformatf("tracking step up, gain %0d", g), moved(previous), 128 >> ((g < 2) ? 2 : g));
     end
 
     // freeze and enable hold the code

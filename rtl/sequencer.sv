@@ -1,0 +1,147 @@
+module sequencer #(
+  parameter int READY_HOLD = 8,
+  parameter int BIAS_LIMIT = 1000,
+  parameter int INJECT_WAIT = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       manual,
+  input  logic       restart,
+  input  logic       bg_ready,
+  input  logic       reg_ready,
+  input  logic       search_done,
+  input  logic       search_fail,
+  output logic [2:0] state,
+  output logic       en,
+  output logic       search_start,
+  output logic       inj_en,
+  output logic       hold_divider,
+  output logic       tracking,
+  output logic       bias_timeout,
+  output logic       cal_fail
+);
+
+  localparam logic [2:0] OFF    = 3'd0;
+  localparam logic [2:0] BIAS   = 3'd1;
+  localparam logic [2:0] SEARCH = 3'd2;
+  localparam logic [2:0] INJECT = 3'd3;
+  localparam logic [2:0] TRACK  = 3'd4;
+  localparam logic [2:0] MANUAL = 3'd5;
+  localparam logic [2:0] FAIL   = 3'd6;
+
+  logic [3:0]  bg_held;
+  logic [3:0]  reg_held;
+  logic [10:0] timer;
+  logic        bg_good;
+  logic        reg_good;
+
+  // a ready only counts once it has stayed high for READY_HOLD cycles, so a
+  // pulse while the supply ramps does not start the search
+  assign bg_good = bg_held == 4'(READY_HOLD);
+  assign reg_good = reg_held == 4'(READY_HOLD);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bg_held  <= '0;
+      reg_held <= '0;
+    end else begin
+      if (state != BIAS || !bg_ready)
+        bg_held <= '0;
+      else if (!bg_good)
+        bg_held <= bg_held + 4'd1;
+
+      if (state != BIAS || !bg_ready || !bg_good || !reg_ready)
+        reg_held <= '0;
+      else if (!reg_good)
+        reg_held <= reg_held + 4'd1;
+    end
+  end
+
+  assign en = state != OFF;
+  assign inj_en = state == INJECT || state == TRACK;
+  assign tracking = state == TRACK;
+  assign hold_divider = state == OFF || state == BIAS || state == INJECT;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= OFF;
+      timer        <= '0;
+      search_start <= 1'b0;
+      bias_timeout <= 1'b0;
+      cal_fail     <= 1'b0;
+    end else begin
+      search_start <= 1'b0;
+
+      if (!enable) begin
+        state <= OFF;
+      end else if (restart) begin
+        state        <= BIAS;
+        timer        <= '0;
+        bias_timeout <= 1'b0;
+        cal_fail     <= 1'b0;
+      end else begin
+        case (state)
+          OFF: begin
+            state        <= BIAS;
+            timer        <= '0;
+            bias_timeout <= 1'b0;
+            cal_fail     <= 1'b0;
+          end
+
+          BIAS: begin
+            timer <= timer + 11'd1;
+            if (bg_good && reg_good) begin
+              if (manual) begin
+                state <= MANUAL;
+              end else begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+              end
+            end else if (timer == 11'(BIAS_LIMIT - 1)) begin
+              bias_timeout <= 1'b1;
+              state        <= FAIL;
+            end
+          end
+
+          SEARCH: begin
+            if (manual) begin
+              state <= MANUAL;
+            end else if (search_done) begin
+              if (search_fail) begin
+                cal_fail <= 1'b1;
+                state    <= FAIL;
+              end else begin
+                state <= INJECT;
+                timer <= '0;
+              end
+            end
+          end
+
+          INJECT: begin
+            timer <= timer + 11'd1;
+            if (manual)
+              state <= MANUAL;
+            else if (timer == 11'(INJECT_WAIT - 1))
+              state <= TRACK;
+          end
+
+          TRACK: begin
+            if (manual)
+              state <= MANUAL;
+          end
+
+          MANUAL: begin
+            if (!manual) begin
+              state        <= SEARCH;
+              search_start <= 1'b1;
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
