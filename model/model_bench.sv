@@ -141,6 +141,21 @@ module model_bench;
     .cal_fail  (cal_fail)
   );
 
+  // +trace prints the sequence as the model sees it
+  bit trace = 0;
+  initial trace = $test$plusargs("trace");
+
+  always @(logic_en, bg_ready, reg_ready, logic_inj_en, locked, lost_lock, cal_fail)
+    if (trace)
+      $display("trace %.3f us: en %0d bg_ready %0d reg_ready %0d inj_en %0d locked %0d lost_lock %0d cal_fail %0d code %0d",
+               $realtime * 1e-3, logic_en, bg_ready, reg_ready, logic_inj_en, locked, lost_lock, cal_fail,
+               model.code);
+
+  always @(posedge logic_load)
+    if (trace)
+      $display("trace %.3f us: load, code %0d, %.3f MHz", $realtime * 1e-3, model.code,
+               model.frequency_hz * 1e-6);
+
   task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
     int waits = 0;
     @(posedge pclk);
