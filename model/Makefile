@@ -16,6 +16,7 @@ VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-
 	-Wno-UNUSEDPARAM -Wno-VARHIDDEN
 
 UNIT := $(ROOT)/tests/model/model_unit_tb.sv
+CHECKS := $(ROOT)/tests/model/model_checks_tb.sv
 
 .PHONY: all test clean
 
@@ -33,9 +34,16 @@ $(BUILD)/unit/model_unit_tb: $(PACKAGE) $(BLOCKS) $(UNIT) $(ROOT)/model/Makefile
 		-o $@ $(PACKAGE) $(ROOT)/model/ring.sv $(ROOT)/model/idac.sv $(UNIT) > $(BUILD)/unit/build.log 2>&1 \
 		|| { tail -30 $(BUILD)/unit/build.log; exit 1; }
 
-test: $(BUILD)/model_bench $(BUILD)/unit/model_unit_tb
+$(BUILD)/checks/model_checks_tb: $(PACKAGE) $(BLOCKS) $(CHECKS) $(ROOT)/model/Makefile
+	mkdir -p $(BUILD)/checks
+	verilator $(VERILATOR_FLAGS) --top-module model_checks_tb --Mdir $(BUILD)/checks \
+		-o $@ $(PACKAGE) $(BLOCKS) $(CHECKS) > $(BUILD)/checks/build.log 2>&1 \
+		|| { tail -30 $(BUILD)/checks/build.log; exit 1; }
+
+test: $(BUILD)/model_bench $(BUILD)/unit/model_unit_tb $(BUILD)/checks/model_checks_tb
 	$(BUILD)/unit/model_unit_tb
 	$(ROOT)/tests/model/run_parameter_tests.sh
+	$(ROOT)/tests/model/run_check_tests.sh
 
 clean:
 	rm -rf $(BUILD)

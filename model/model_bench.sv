@@ -327,6 +327,40 @@ module model_bench;
     finish_ok();
   endtask
 
+  // the whole logic when it is built, else the tracker and decode alone
+  bit  whole_logic = 0;
+
+  function automatic real tracker_value();
+`ifdef WITH_LOGIC
+    if (whole_logic)
+      return real'(dut.integrator.value) / 1024.0;
+`endif
+    return loop_value();
+  endfunction
+
+  task automatic lock_whole_logic();
+`ifdef WITH_LOGIC
+    int waited = 0;
+    driver = DRIVE_LOGIC;
+    ramp_supply();
+    #200;
+    @(posedge pclk);
+    presetn = 1;
+    if (ratio_value != 8)
+      apb_write(8'h04, 32'(ratio_value));
+    apb_write(8'h0C, 32'(gain));
+    apb_write(8'h00, 32'h1);
+    while (!locked) begin
+      @(posedge ref_clk);
+      waited++;
+      if (cal_fail)
+        finish_fail("cal_fail");
+      if (waited > LOCK_CYCLES)
+        finish_fail($sformatf("no lock within %0d reference cycles", LOCK_CYCLES));
+    end
+`endif
+  endtask
+
   task automatic run_bandwidth();
     real target;
     real code_before;
@@ -343,26 +377,34 @@ module model_bench;
     real bandwidth;
 
     wait (loaded);
-    fork ramp_supply(); join_none
-    #(RAMP_NS);
-    bench_en = 1;
-    wait_bias();
-    wait_cycles(20);
-    target = target_code(real'(ratio_value) * 1e9 / REF_PERIOD_NS);
-    if (target < 0)
-      finish_fail("no code reaches the target frequency");
-    $display("target_code = %.2f", target);
-    start_loop($rtoi(target + 0.5), 0.0);
+`ifdef WITH_LOGIC
+    whole_logic = !$test$plusargs("tracker_only");
+`endif
+    $display("loop = %s", whole_logic ? "ring_multiplier_logic" : "tracker and decode");
+    if (whole_logic) begin
+      lock_whole_logic();
+    end else begin
+      fork ramp_supply(); join_none
+      #(RAMP_NS);
+      bench_en = 1;
+      wait_bias();
+      wait_cycles(20);
+      target = target_code(real'(ratio_value) * 1e9 / REF_PERIOD_NS);
+      if (target < 0)
+        finish_fail("no code reaches the target frequency");
+      $display("target_code = %.2f", target);
+      start_loop($rtoi(target + 0.5), 0.0);
+    end
 
-    // settle, then the mean code code_before the step
+    // settle, then the mean code before the step
     code_before = 0.0;
     for (int k = 0; k < SETTLE_CYCLES; k++) begin
       sample_after_edge();
       if (k >= SETTLE_CYCLES - MEAN_CYCLES)
-        code_before += loop_value() / MEAN_CYCLES;
+        code_before += tracker_value() / MEAN_CYCLES;
     end
     if (model.frequency_hz <= 0)
-      finish_fail("ring stopped code_before the step");
+      finish_fail("ring stopped before the step");
 
     // the free-running frequency change of step_lsb codes at the locked code
     locked_code = $rtoi(code_before + 0.5);
@@ -371,21 +413,26 @@ module model_bench;
     $display("locked_code = %.3f", code_before);
     $display("step_mhz = %.4f", step_hz * 1e-6);
 
-    step_size = 2.0 ** (-(gain + 3));
+    step_size = gain < 2 ? 1.0 / 32.0 : 2.0 ** (-(gain + 3));
     run_cycles = $rtoi(8.0 * step_lsb / step_size) + 4 * MEAN_CYCLES;
     history.push_back(code_before);
     for (int k = 0; k < run_cycles; k++) begin
       sample_after_edge();
-      history.push_back(loop_value());
+      history.push_back(tracker_value());
       if (model.frequency_hz <= 0)
-        finish_fail("ring stopped code_after the step");
+        finish_fail("ring stopped after the step");
+`ifdef WITH_LOGIC
+      if (whole_logic && (lost_lock || !locked))
+        finish_fail($sformatf("lock lost %0d reference cycles after the step", k + 1));
+`endif
     end
     code_after = 0.0;
     for (int k = history.size() - MEAN_CYCLES; k < history.size(); k++)
       code_after += history[k] / MEAN_CYCLES;
     $display("settled_code = %.3f", code_after);
     if ((code_before - code_after) < 0.5 * step_lsb)
-      finish_fail($sformatf("code moved by %.3f LSB code_after a %.2f LSB step", code_before - code_after, step_lsb));
+      finish_fail($sformatf("code moved by %.3f LSB after a %.2f LSB step",
+                            code_before - code_after, step_lsb));
 
     low_mark = code_before + 0.1 * (code_after - code_before);
     high_mark = code_before + 0.9 * (code_after - code_before);
@@ -434,6 +481,7 @@ module model_bench;
     $display("lock_us = %.3f", ($realtime - release_ns) * 1e-3);
     $display("lock_code = %0d", model.code);
     $display("lock_frequency_mhz = %.4f", model.frequency_hz * 1e-6);
+    $display("held_crossing = %s", model.held_rising ? "rising" : "falling");
     finish_ok();
 `else
     finish_fail("ring_multiplier_logic is not in rtl/");

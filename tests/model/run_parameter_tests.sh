@@ -19,7 +19,7 @@ run_case() {
   else
     rm -f "$file"
   fi
-  "$bench" +test=phase_step +cycles=12 +params="$file" > "$log" 2>&1
+  "$bench" +test=phase_step +cycles=40 +params="$file" > "$log" 2>&1
   status=$?
   if { [ "$expect" = ok ] && [ $status -eq 0 ]; } || { [ "$expect" = fail ] && [ $status -ne 0 ]; }; then
     if grep -q -- "$pattern" "$log"; then
@@ -41,7 +41,7 @@ run_case unknown_name fail "unknown parameter 'vreg_volts'" "vreg_volts 0.803\n"
 run_case partial_table fail "ring point 1 missing" "ring_points 2\nring_current_a_0 1e-4\nring_frequency_hz_0 1.6e8\nring_current_a_1 9e-4\n"
 run_case falling_table fail "frequencies must rise" "ring_points 2\nring_current_a_0 1e-4\nring_frequency_hz_0 5e8\nring_current_a_1 9e-4\nring_frequency_hz_1 4e8\n"
 run_case rail_mismatch fail "equation 5 gives" "vreg_v 0.70\n"
-run_case comments_only ok "cycle 11:" "# nothing but comments\n\n   # indented\n"
+run_case comments_only ok "cycle 39:" "# nothing but comments\n\n   # indented\n"
 run_case weaker_injection ok "cycle 1: phase_error_ps = 8" "inj_beta 0.5  # half of the error a pulse\n"
 
 echo "passed = $passed, failed = $failed"
