@@ -31,7 +31,8 @@ $(BUILD)/model_bench: $(PACKAGE) $(BLOCKS) $(ROOT)/model/model_bench.sv $(LOOP) 
 $(BUILD)/unit/model_unit_tb: $(PACKAGE) $(BLOCKS) $(UNIT) $(ROOT)/model/Makefile
 	mkdir -p $(BUILD)/unit
 	verilator $(VERILATOR_FLAGS) --top-module model_unit_tb --Mdir $(BUILD)/unit \
-		-o $@ $(PACKAGE) $(ROOT)/model/ring.sv $(ROOT)/model/idac.sv $(UNIT) > $(BUILD)/unit/build.log 2>&1 \
+		-o $@ $(PACKAGE) $(ROOT)/model/ring.sv $(ROOT)/model/idac.sv \
+		$(ROOT)/model/divider.sv $(ROOT)/model/regulator.sv $(UNIT) > $(BUILD)/unit/build.log 2>&1 \
 		|| { tail -30 $(BUILD)/unit/build.log; exit 1; }
 
 $(BUILD)/checks/model_checks_tb: $(PACKAGE) $(BLOCKS) $(CHECKS) $(ROOT)/model/Makefile

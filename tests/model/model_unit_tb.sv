@@ -62,6 +62,42 @@ module model_unit_tb;
     .valid      (dac_valid)
   );
 
+  // divider alone on its own clock
+  logic       divider_clk = 0;
+  logic       divider_load = 1;
+  logic       div;
+  real        clock_half_ns = 1.25;
+  bit         clock_on = 0;
+
+  divider_model divider (
+    .clk   (divider_clk),
+    .load  (divider_load),
+    .ratio (ratio),
+    .div   (div)
+  );
+
+  initial forever begin
+    wait (clock_on);
+    #(clock_half_ns) divider_clk = ~divider_clk;
+  end
+
+  // regulator alone
+  logic regulator_en = 0;
+  logic bias_ready = 0;
+  real  intat;
+  real  vreg;
+  real  vreg_target;
+  logic regulator_ready;
+
+  regulator_model regulator (
+    .en         (regulator_en),
+    .bias_ready (bias_ready),
+    .intat      (intat),
+    .vreg       (vreg),
+    .target     (vreg_target),
+    .ready      (regulator_ready)
+  );
+
   task automatic set_code(input int code);
     for (int k = 0; k < 63; k++)
       therm_n[k] = k >= code / 64;
@@ -201,6 +237,60 @@ module model_unit_tb;
     strobe(1);
     strobe(0);
     check("no correction outside the lock range", phase_error_s, 100e-12 - drift, 1e-15);
+
+    // divider: first edge after the retimed release, then one edge every N clocks
+    ratio = 4'd8;
+    clock_on = 1;
+    #20;
+    @(posedge divider_clk);
+    #0.3;
+    divider_load = 0;
+    begin
+      real release_time;
+      real edges[$];
+      release_time = now_s();
+      repeat (3) begin
+        @(posedge div);
+        edges.push_back(now_s());
+      end
+      // edge 0 is the next falling clock edge, div follows falling edge 3
+      check("first div edge", edges[0] - release_time,
+            0.95e-9 + 3 * 2.5e-9 + divider_delay_s, 1e-15);
+      check("div period at N = 8", edges[1] - edges[0], 8 * 2.5e-9, 1e-15);
+      check("div period again", edges[2] - edges[1], 8 * 2.5e-9, 1e-15);
+    end
+
+    // above the divider's highest clock every other edge is lost
+    clock_half_ns = 0.5e9 / (1.5 * divider_max_hz);
+    begin
+      real first;
+      @(posedge div);
+      @(posedge div);
+      first = now_s();
+      @(posedge div);
+      check("div period above the highest clock", now_s() - first,
+            16 * 2.0 * clock_half_ns * 1e-9, 32 * 1e-15);
+    end
+    clock_on = 0;
+
+    // regulator: equation 5, trim, first-order settling, ready after its time
+    intat = intat_a;
+    #1;
+    check("equation 5 at trim 1000", vreg_target, reg_gain * reg_vs_v - reg_r1_ohm * intat_a, 1e-12);
+    intat = intat_a + intat_step_a;
+    #1;
+    check("one trim step", vreg_target, reg_gain * reg_vs_v - reg_r1_ohm * (intat_a + intat_step_a),
+          1e-12);
+    intat = intat_a;
+    regulator_en = 1;
+    bias_ready = 1;
+    // the rail moves in steps of a tenth of the time constant, so it is read just after one
+    #(1.05 * reg_tau_s * 1e9);
+    check("settling after one time constant", vreg, vreg_target * (1.0 - $exp(-1.0)), 1e-9);
+    check("not ready before its time", real'(regulator_ready), 0.0, 0.0);
+    #(reg_ready_s * 1e9);
+    check("ready after its time", real'(regulator_ready), 1.0, 0.0);
+    check("settled rail", vreg, vreg_target, 1e-6);
 
     $display("passed = %0d, failed = %0d", passed, failed);
     if (failed != 0)
