@@ -29,7 +29,8 @@ module divider_model (
   always @(posedge clk)
     clear <= sync;
 
-  // an edge that comes sooner than the divider's highest clock allows is lost
+  // count falling edges, div high for one clock in N; an edge that comes
+  // sooner than the divider's highest clock allows is lost
   always @(negedge clk) begin
     real t;
     int n;
@@ -44,7 +45,7 @@ module divider_model (
       count = (count + 1) % n;
       if (count == 0)
         div <= #(divider_delay_s * 1e9) 1'b1;
-      else if (count == n / 2)
+      else if (count == 1)
         div <= #(divider_delay_s * 1e9) 1'b0;
     end
   end

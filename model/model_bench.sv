@@ -456,6 +456,7 @@ module model_bench;
 
   task automatic run_cold_start();
 `ifdef WITH_LOGIC
+    string held;
     real release_ns;
     int  waited = 0;
     driver = DRIVE_LOGIC;
@@ -481,7 +482,8 @@ module model_bench;
     $display("lock_us = %.3f", ($realtime - release_ns) * 1e-3);
     $display("lock_code = %0d", model.code);
     $display("lock_frequency_mhz = %.4f", model.frequency_hz * 1e-6);
-    $display("held_crossing = %s", model.held_rising ? "rising" : "falling");
+    held = model.held_rising ? "rising" : "falling";
+    $display("held_crossing = %s", held);
     finish_ok();
 `else
     finish_fail("ring_multiplier_logic is not in rtl/");

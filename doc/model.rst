@@ -1,0 +1,255 @@
+Real-number model (model)
+=========================
+
+Design
+------
+
+The model in ``model/`` describes every analog block of the ring multiplier in real-number SystemVerilog, one module a file, so that cold start, calibration and long tracking runs can be simulated in Verilator around the logic of ``rtl/``. The top level ``ring_multiplier_model`` has the pins of ``analog/ring_multiplier.spice``, with ``ref`` spelt ``ref_clk`` and the supply as a real in volts. Each block follows the equation of its design page, and its figures come from a parameter file that the block benches write at the corner, or else from the typed-in tt defaults below.
+
+The ring is kept as a phase in cycles of stage 0 and a frequency that is constant between events. A rising crossing of stage 0 lies at every whole cycle and a falling crossing at every half cycle, so every crossing time is computed from the phase and no quantity is taken from a time grid. The time precision is 1 fs and all times are reals, which keeps picosecond phase errors exact to a few femtoseconds.
+
+============== ====================== ===================================================
+file           module                 block
+============== ====================== ===================================================
+bandgap.sv     bandgap_model          ready and the NTAT trim current
+regulator.sv   regulator_model        rail after equation 5, first-order settling, ready
+idac.sv        idac_model             thermometer cells and binary cells from the lines
+ring.sv        ring_model             frequency after equation 2, phase, injection
+injpulse.sv    injpulse_model         injection window and sampling instant
+sampler.sv     sampler_model          decision at the sampling instant
+divider.sv     divider_model          retimed load, count of N, highest clock
+outbuf.sv      outbuf_model           stage 0 to ``clk_out0``
+checks.sv      model_checks           sequence and code checks
+============== ====================== ===================================================
+
+``model_parameters.sv`` holds the parameters, their defaults and the file reader. The reals ``frequency_hz`` (the ring's free-running frequency), ``vreg``, ``dac_current_a`` and ``phase_error_s`` (the stage-0 crossing nearest the sampling instant less that instant, positive late, taken at every rising reference edge) can be read by hierarchy from a testbench.
+
+Bandgap and regulator
+~~~~~~~~~~~~~~~~~~~~~
+
+``bg_ready`` rises ``bg_ready_s`` after ``en`` is high with vdd above 1.10 V, and falls at once when either goes away. While vdd ramps between 0.85 and 1.10 V with ``en`` high, ``bg_ready`` pulses high for ``bg_ready_glitch_s``, because the transistor core can pass through its state with both emitters off there (bandgap page). The NTAT current at trim t is ``intat_a + (t - 8) intat_step_a``.
+
+The regulator sets its target by equation 5 of Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.4:
+
+    vreg_target = reg_gain reg_vs_v - reg_r1_ohm Intat
+
+with ``reg_gain`` = 1 + R1/R2, ``reg_vs_v`` the voltage that the amplifier holds the divider tap at (``sense``, 0.44 of the replica mean in this regulator) and Intat the net current that the NTAT mirror sources into the tap (1.2 Intat less Ioff on the regulator page). Once ``en`` and ``bg_ready`` are high, ``vreg`` settles to the target with the time constant ``reg_tau_s``, updated at least every tenth of it. ``reg_ready`` rises ``reg_ready_s`` after ``bg_ready`` while ``vreg`` is within 5% of its target. Load regulation is not modelled. At time 0 the model stops if equation 5 at trim 1000 lies more than 5% from ``vreg_v``, which catches a parameter file with a wrong sign or unit.
+
+DAC
+~~~
+
+The current is ``dac_offset_a`` plus ``dac_therm_cell_a`` for every thermometer line that is low and 2^j ``dac_binary_lsb_a`` for every binary line j that is low. Without ``bg_ready`` the DAC has no bias and gives no current.
+
+Ring
+~~~~
+
+The free-running frequency follows equation 2 of the same paper (Section II.3), f = I / (2 N C V) with N = 4 stages. The effective capacitance of each characterised point k is C_k = I_k / (8 f_k vreg_v), and between two points log C is interpolated linearly in log I, which is exact where the ring follows a power law of its current between the points. A rail that departs from ``vreg_v`` scales the frequency by ``1 + ring_rail_pct_per_mv / 100 x (vreg - vreg_v) / 1 mV``, because the ring runs where its rail speeds it up, and equation 2's 1/V does not describe that. The ring stops below ``ring_min_current_a``, below a rail of 0.62 V (the lowest rail at which its start-up was shown), with ``en`` low, or when ``ring_dead`` is set.
+
+Injection and samplers
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every rising edge of ``ref_clk`` opens a sampling instant ``inj_delay_s`` later, which stands for the falling ``sclk`` edge plus the sampler's aperture. At that instant the ring:
+
+#. records the phase and ``phase_error_s`` of the nearer of the two stage-0 crossings, rising or falling, since the symmetric switch can hold either (design review R1);
+#. lets both samplers decide on that phase;
+#. if ``inj_en`` was high at the reference edge and the ring's frequency lies within ``inj_lock_range`` of N times the reference (the reference period is taken from the last two sampling instants), moves the crossing by ``inj_beta`` of its distance from the no-correction instant, which lies ``skew_rising_s`` or ``skew_falling_s`` after the sampling instant on the crossing held.
+
+The ``early`` sampler reads p0 against n0 at the sampling instant plus ``sampler_offset_s`` and gives 1 when p0 is the higher. The ``crossing`` sampler reads p2 against n2, a quarter cycle behind stage 0. On a rising crossing that came early ``early`` is 1 and ``crossing`` is 0, and on a falling crossing ``crossing`` is 1, so fast = ``early`` XOR ``crossing`` as the tracking page defines it. Because a decision is taken on the crossing before the pulse corrects it, the loop settles where the ring's drift a cycle is ``inj_beta`` times the skew. Both decisions hold until the next sampling instant, and ``early_stuck`` and ``crossing_stuck`` can hold either at 0 or 1.
+
+Divider
+~~~~~~~
+
+The divider counts falling edges of ``clk_out0``, as the TSPC flops do. ``load`` is sampled by a flop on the falling clock edge and retimed by a second on the rising edge, and while the retimed ``clear`` is high the count is held and ``div`` is low. After the first falling edge that sees ``load`` low, ``div`` rises after falling edge 3 and then every N edges, high for one clock, ``divider_delay_s`` after the edge. An edge that follows the last counted one by less than 1/``divider_max_hz`` is lost, so a ring above the divider's highest clock gives a wrong count. The output buffer has no delay of its own, because ``divider_delay_s`` is measured through the out[0] path.
+
+Checks
+------
+
+Each check stops the run with ``result = fail`` and the reason, and the executable exits non-zero.
+
+============================================= =====================================================
+check                                         rule
+============================================= =====================================================
+bias before the search                        with ``en`` high and ``reg_ready`` low, no DAC line
+                                              changes and ``load`` does not rise
+no injection during the search                ``load`` does not rise twice within 40 reference
+                                              cycles while ``inj_en`` is high, since every search
+                                              window starts with a reload
+valid code                                    the low thermometer lines are exactly therm_n0 up to
+                                              one below the code's segment, and the code lies in
+                                              0 to 4095
+ratio                                         5 to 9 while ``en`` is high
+ring current                                  with ``en`` high and the rail up, a current at or
+                                              above ``ring_min_current_a`` lies inside the
+                                              characterised points
+parameters                                    every name known, every value a number, the table
+                                              whole and rising, equation 5 within 5% of ``vreg_v``
+============================================= =====================================================
+
+Note that a manual code written while injection is on is not flagged, because it comes without a divider reload.
+
+Parameter file
+--------------
+
+The file given by ``+params=FILE`` is read at time 0. It holds one ``name value`` a line in SI units, and ``#`` starts a comment. A name that the model does not know, a value that is not a number, a line with more or fewer fields, or a file that cannot be opened stops the run. Names that the file leaves out keep their defaults. A file that gives any ring point must give ``ring_points`` and every point up to it, and the currents and frequencies must rise.
+
+The defaults are the tt corner at 27 C, typed in from the schematic runs named in each row. The column "block run" gives the bench run that measures the parameter at the corner for the file.
+
+===================== =============== ===================================================== ======================================
+name                  default         source of the default (schematic, tt)                 block run
+===================== =============== ===================================================== ======================================
+bg_ready_s            0.889 us        bandgap bench, ready_us (from the start of the ramp)  bandgap, ready
+reg_ready_s           0.905 us        regulator bench, ready_us, counted here after         regulator start-up
+                                      bg_ready, so start-up is overstated
+reg_tau_s             4.3 ns          a third of the regulator bench's settle_ns (13 ns)    regulator load step
+vreg_v                0.803 V         tuning bench, vreg in the DC sweep                    free run of the top level
+reg_vs_v              0.2678 V        0.44 x the regulator bench's vs_v (0.6086 V)          regulator, ``sense``
+reg_gain              4.064           1 + R1/R2 with 72 and 23.5 kOhm (regulator page)      netlist values at the corner
+reg_r1_ohm            72 kOhm         R1 (regulator page)                                   netlist values at the corner
+intat_a               3.9615 uA       equation 5 solved for vreg_v at trim 1000             regulator, tap current
+intat_step_a          0.624 uA        1.2 x the bandgap's 0.52 uA trim step                 bandgap, trim sweep
+dac_therm_cell_a      13.3376 uA      64 units of the tuning bench's DC transfer            idac, code 64
+                                      (853.4 uA at code 4095)
+dac_binary_lsb_a      0.20840 uA      one unit of the same transfer                         idac, code 1
+dac_offset_a          5 nA            idac page, code 0 at tt and 27 C                      idac, code 0
+ring_points           12              codes 480 to 4095                                     tuning, free runs
+ring_current_a_K,     see below       tuning bench's curve (run "sim"), current of the       tuning, free runs
+ring_frequency_hz_K                   code from the same DC transfer
+ring_min_current_a    100 uA          ring_start bench, the lower of its two currents        ring_start
+ring_rail_pct_per_mv  0.303 %/mV      rail bench, tt at 27 C (sign-off run)                 rail
+inj_beta              0.84            loop bench transistor run, 200 ps to 32.9 ps in the   injection, one pulse on a
+                                      first sampled cycle, drift neglected                  placed error
+inj_lock_range        0.007           ring page, largest correction of one pulse            injection, offset sweep
+inj_delay_s           219.5 ps        injpulse bench, delay_ps                              injpulse
+skew_rising_s         -0.52 ps        injection bench, less skew_rise_ps                    injection, rising lock
+skew_falling_s        -0.83 ps        injection bench, less skew_fall_ps                    injection, falling lock
+sampler_offset_s      -0.008 ps       sampler bench, offset_ps                              sampler
+divider_max_hz        1.038 GHz       divider_speed 105.1% (sign-off run) over the tuning   divider, speed search
+                                      bench's 506.3 MHz at code 4095
+divider_delay_s       0.2 ns          divider page, clock to div at tt                      divider, release
+===================== =============== ===================================================== ======================================
+
+======= ============== ==============
+point   current (uA)   frequency (MHz)
+======= ============== ==============
+0       100.00         167.05
+1       138.79         218.06
+2       187.56         278.56
+3       250.08         352.00
+4       296.76         378.87
+5       343.86         403.59
+6       395.96         421.57
+7       450.15         438.53
+8       541.84         457.51
+9       646.04         476.25
+10      811.93         501.72
+11      853.50         506.30
+======= ============== ==============
+
+The points lie at codes 480, 666, 900, 1200, 1424, 1650, 1900, 2160, 2600, 3100, 3896 and 4095 of the tuning bench's curve at tt. Point 0 lies below the bench's bottom run (code 666) on the power law of its lowest segment, and point 11 is rounded up so that the DAC's full scale with its offset stays inside the table.
+
+The scenarios of the logic testbench are parameters of the same file and are off by default:
+
+==================== ======= ==========================================================
+name                 default effect
+==================== ======= ==========================================================
+ring_dead            0       1 stops the ring at every current
+ring_frequency_scale 1       scales the free-running frequency (0.5 gives a ring too
+                             slow for any code)
+ring_initial_phase   0       phase of stage 0, in cycles, when the ring starts
+early_stuck          -1      0 or 1 holds ``early`` there
+crossing_stuck       -1      0 or 1 holds ``crossing`` there
+bg_ready_glitch_s    0.15 us width of the false ready during a ramp with ``en`` high, 0
+                             for none
+==================== ======= ==========================================================
+
+A delayed ``div`` is set with ``divider_delay_s`` itself.
+
+Model bench
+-----------
+
+``make -C model`` builds ``build/model/model_bench`` with Verilator (``--binary --timing``). It closes the logic of ``rtl/`` around the model with an APB driver (pclk 100 MHz, no wait states), a 50 MHz reference and vdd ramped from 0 to 1.2 V in 1 us. The test is chosen with ``+test=NAME``, and ``+params=FILE`` and ``+ratio=N`` (default 8) apply to every test. ``+trace`` prints the sequence as the model sees it.
+
+=========== ===================================== ==========================================================
+test        plusargs                              run
+=========== ===================================== ==========================================================
+cold_start  ``+ratio +seed``                      ring phase at start from the seed, supply ramp, presetn
+                                                  released 200 ns after it, RATIO written if N is not 8,
+                                                  CTRL.enable written; prints ``lock_us`` from the release
+                                                  to ``locked``, within 5000 reference cycles
+bandwidth   ``+step_lsb +gain``                   cold start with TRACK.gain written, 256 cycles in lock,
+                                                  then the free-running frequency is stepped up by
+                                                  step_lsb times the frequency of one code at the locked
+                                                  code; prints ``track_bw_mhz``
+phase_step  ``+preset +phase_error_ps +cycles``   tracker and decode alone as ``rtl/loop_logic.sv``, preset
+            ``+gain``                             loaded (default: the target rounded, plus 2), ring free-
+                                                  running with its rising crossing the given time after the
+                                                  sampling instant of the first injecting edge, injection on
+                                                  from that edge, tracker released 5 ns after it; prints
+                                                  ``target_code`` and one line a cycle
+=========== ===================================== ==========================================================
+
+``track_bw_mhz`` is 0.35 over the 10 to 90% time of the tracker's code with its fraction, between the mean over the 64 cycles before the step and the mean over the last 64 cycles of the run, with the crossings interpolated between cycles. The bandwidth test runs on ``ring_multiplier_logic`` when it is built, and fails if ``locked`` falls during the step. ``+tracker_only`` runs it on the tracker and decode alone. ``target_code`` is the real code at which the model's free-running ring runs at N x 50 MHz on its settled rail. The phase step fails unless the first code change goes towards the target and the mean phase error over the last five cycles is smaller than the first.
+
+Every test prints ``result = ok`` or ``result = fail`` with the reason, and the executable exits non-zero on a failed check, a time-out or a failed result.
+
+Tests
+-----
+
+``make -C model test`` runs three sets, and ``make unit`` includes it.
+
+* ``tests/model/model_unit_tb.sv`` (39 comparisons): the ring at every point's current gives the point's frequency, the crossings give its period, one millivolt of rail gives the sensitivity, the ring stops below its lowest current, the DAC at codes 0, 1606 and 4095, a thermometer with a gap is flagged, one pulse removes ``inj_beta`` of the error on the rising and the falling crossing, no correction outside the lock range, the divider's first edge and period after a release, lost edges above its highest clock, equation 5 and one trim step, the regulator's settling after one time constant and its ready time.
+* ``tests/model/run_parameter_tests.sh`` (10 cases): a missing file, a value that is not a number, a missing value, an extra field, an unknown name, an incomplete table, a falling table and a rail that contradicts equation 5 must fail; a file of comments only and one with a weaker injection must run.
+* ``tests/model/run_check_tests.sh`` (7 cases): a legal sequence runs, and DAC activity before ``reg_ready``, a reload before ``reg_ready``, a ratio of 4, a broken thermometer code, a search reload with injection on and a current above a shortened table must each stop the run with their message.
+
+Results
+-------
+
+The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 526433d. The model's free-running target at N = 8 is code 1614.70.
+
+Phase step from the preset 1617 (the target plus 2) with the crossing 200 ps late, at gain 0 (``+test=phase_step +preset=1617 +phase_error_ps=200 +cycles=120``):
+
+========== ================ ======= ======= ==========
+cycle      phase error (ps) code    early   crossing
+========== ================ ======= ======= ==========
+0          200.00           1617    0       0
+1          19.37            1617    0       0
+2          -9.53            1617    1       0
+3 to 7     -14.2 to -15.0   1617    1       0
+8          -14.98           1616    1       0
+9 to 39    -9.7 to -8.7     1616    1       0
+40 to 71   -8.7 to -2.4     1615    1       0
+72 on      -2.4 to 3.9      1614 to 1615, both decisions
+========== ================ ======= ======= ==========
+
+The first decision is late, which moves the code up by 1/8 LSB within 1617 and ends acquisition at once, so the code walks down at 1/32 LSB a cycle from then on. The error of 15 ps early at 1617 is the ring's drift of 2.3 LSB a cycle over ``inj_beta``. With the crossing 200 ps early in place of late the first change goes to 1616 in cycle 1, and the code reaches 1614 by cycle 39.
+
+Tracking bandwidth (``+test=bandwidth``), the same with the whole logic and with the tracker alone:
+
+======== ========= =========== =========== ==============
+gain     step      step (MHz)  10-90 %     track_bw_mhz
+======== ========= =========== =========== ==============
+0        1 LSB     0.1063      25.6 cycles 0.684
+0        2 LSB     0.2125      51.2 cycles 0.342
+3        1 LSB     0.1063      51.2 cycles 0.342
+3        2 LSB     0.2125      102.4 cycles 0.171
+======== ========= =========== =========== ==============
+
+Cold start (``+test=cold_start``), presetn release to ``locked``, at five seeds:
+
+======== ============================================ ================
+ratio    lock_us (seeds 1 to 5)                       crossing held
+======== ============================================ ================
+5        69.35, 69.53, 69.37, 68.75, 69.47            both
+8        68.71, 69.49, 70.29, 70.29, 69.49            both
+9        73.51, 73.51, 73.51, 73.51, 73.51            both
+======== ============================================ ================
+
+Every start locks, on the rising crossing at some seeds and on the falling one at others, but each misses the specification's 40 us. The search takes the time: after its first bit every bit lasts 292 reference cycles in place of about 40, because the search's timer is not cleared when a bit is decided, so its hold state waits for the 8-bit timer to wrap. A cold start runs in 1.3 to 4.8 s, a bandwidth run in 3.3 to 4.9 s and a phase step of 40 cycles in 0.02 s, each on one core.
+
+Limitations
+-----------
+
+* The defaults are typed in from the tt runs named above, and only the tt corner has them. The ring table comes from the tuning bench's curve, whose values between its transient runs follow a power law of the DC current.
+* Load regulation of the rail, the samplers' load step on the ring, the injection pulse's width and the DAC's switching glitches are not modelled, so the model gives no reference spur.
+* Injection acts at the sampling instant as a fraction of the error, with a hard lock range. Outside that range the ring beats freely, without the partial pull of the transistor ring.
+* The sampling instant and the injection are one instant, so the model does not describe a timing detector that sees part of the correction (design review R19).
