@@ -1,4 +1,6 @@
 `timescale 1ns / 1fs
+// verilator lint_off DECLFILENAME
+// verilator lint_off BLKSEQ
 
 module model_checks (
   input logic        en,
@@ -15,10 +17,12 @@ module model_checks (
 
   import model_parameters::*;
 
-  // a second divider reload this soon means a search window
+  // two reloads this close, both with injection on, mean a search window
   localparam int SEARCH_RELOAD_CYCLES = 40;
 
-  int cycles_since_load = 1 << 30;
+  int cycles_since_load;
+
+  initial cycles_since_load = 1 << 30;
 
   always @(therm_n, bin_n) begin
     if (loaded && $realtime > 0 && en) begin
@@ -39,11 +43,13 @@ module model_checks (
         fail($sformatf("injection on during the search (reloads %0d reference cycles apart)",
                        cycles_since_load));
     end
+    if (inj_en)
+      cycles_since_load = 0;
   end
 
   always @(posedge ref_clk) begin
-    if (load)
-      cycles_since_load = 0;
+    if (!inj_en)
+      cycles_since_load = 1 << 30;
     else if (cycles_since_load < (1 << 30))
       cycles_since_load++;
   end

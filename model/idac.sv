@@ -1,4 +1,5 @@
 `timescale 1ns / 1fs
+// verilator lint_off DECLFILENAME
 
 module idac_model (
   input  logic        bias_ready,

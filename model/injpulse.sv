@@ -1,4 +1,7 @@
 `timescale 1ns / 1fs
+// verilator lint_off DECLFILENAME
+// verilator lint_off ZERODLY
+// verilator lint_off BLKSEQ
 
 module injpulse_model (
   input  logic ref_clk,

@@ -1,4 +1,5 @@
 `timescale 1ns / 1fs
+// verilator lint_off UNUSEDSIGNAL
 
 package model_parameters;
 

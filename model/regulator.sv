@@ -1,4 +1,6 @@
 `timescale 1ns / 1fs
+// verilator lint_off DECLFILENAME
+// verilator lint_off ZERODLY
 
 module regulator_model (
   input  logic en,

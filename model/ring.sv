@@ -1,4 +1,7 @@
 `timescale 1ns / 1fs
+// verilator lint_off DECLFILENAME
+// verilator lint_off ZERODLY
+// verilator lint_off BLKSEQ
 
 module ring_model (
   input  logic       en,

@@ -1,4 +1,6 @@
 `timescale 1ns / 1fs
+// verilator lint_off UNUSEDSIGNAL
+// verilator lint_off SYNCASYNCNET
 
 module ring_multiplier_model (
   input  real         vdd,
