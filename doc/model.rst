@@ -221,7 +221,7 @@ cycle      phase error (ps) code    early   crossing
 72 on      -2.4 to 3.9      1614 to 1615, both decisions
 ========== ================ ======= ======= ==========
 
-The first decision is late, which moves the code up by 1/8 LSB within 1617 and ends acquisition at once, so the code walks down at 1/32 LSB a cycle from then on. The error of 15 ps early at 1617 is the drift of a ring 2.3 LSB fast, 12.6 ps a cycle, over ``inj_beta``. From cycle 72 the code alternates between 1614 and 1615 every three cycles. With the crossing 200 ps early in place of late the first change goes to 1616 in cycle 1, and the code reaches 1614 by cycle 39.
+The first decision is late, which moves the code up by 1/8 LSB within 1617 and ends acquisition at once, so the code walks down at 1/32 LSB a cycle from then on. The error of 15 ps early at 1617 is the drift of a ring 2.3 LSB fast, 12.2 ps a cycle, over ``inj_beta``. From cycle 72 the code alternates between 1614 and 1615 every three cycles. With the crossing 200 ps early in place of late the first change goes to 1616 in cycle 1, and the code reaches 1614 by cycle 39.
 
 Tracking bandwidth (``+test=bandwidth``), the same with the whole logic and with the tracker alone:
 

@@ -5,25 +5,21 @@ package model_parameters;
 
   localparam int MAX_POINTS = 12;
 
-  // bias start-up: bandgap bench and regulator bench, tt, 27 C, schematic
-  real bg_ready_s = 0.889e-6;
-  real reg_ready_s = 0.905e-6;
-  real reg_tau_s = 4.3e-9;
+  // tt defaults from the schematic runs of the design pages, at 27 C
+  real bg_ready_s = 0.889e-6;              // bandgap bench, ready_us
+  real reg_ready_s = 0.905e-6;             // regulator bench, ready_us
+  real reg_tau_s = 4.3e-9;                 // regulator bench, a third of settle_ns
+  real vreg_v = 0.803;                     // tuning bench, vreg in the dc sweep
+  real reg_vs_v = 0.2678;                  // regulator bench, 0.44 x vs_v
+  real reg_gain = 4.064;                   // regulator page, 1 + 72k / 23.5k
+  real reg_r1_ohm = 72.0e3;                // regulator page, R1
+  real intat_a = 3.9615e-6;                // equation 5 at vreg_v and trim 1000
+  real intat_step_a = 0.624e-6;            // bandgap page, 1.2 x the 0.52 uA trim step
+  real dac_therm_cell_a = 13.3376e-6;      // tuning bench, 64 units of the dc transfer
+  real dac_binary_lsb_a = 0.20840e-6;      // tuning bench, 853.4 uA / 4095
+  real dac_offset_a = 5.0e-9;              // idac page, code 0
 
-  // rail: tuning bench's dc sweep and regulator bench, tt, 27 C
-  real vreg_v = 0.803;
-  real reg_vs_v = 0.2678;
-  real reg_gain = 4.064;
-  real reg_r1_ohm = 72.0e3;
-  real intat_a = 3.9615e-6;
-  real intat_step_a = 0.624e-6;
-
-  // dac transfer: tuning bench's dc transfer and idac bench, tt, 27 C
-  real dac_therm_cell_a = 13.3376e-6;
-  real dac_binary_lsb_a = 0.20840e-6;
-  real dac_offset_a = 5.0e-9;
-
-  // ring: tuning bench's free runs, tt, 27 C, on the regulated rail
+  // tuning bench's curve, run "sim", at codes 480 to 4095
   int  ring_points = 12;
   real ring_current_a[MAX_POINTS] = '{
     100.0e-6, 138.79e-6, 187.56e-6, 250.08e-6, 296.76e-6, 343.86e-6,
@@ -31,28 +27,25 @@ package model_parameters;
   real ring_frequency_hz[MAX_POINTS] = '{
     167.05e6, 218.06e6, 278.56e6, 352.00e6, 378.87e6, 403.59e6,
     421.57e6, 438.53e6, 457.51e6, 476.25e6, 501.72e6, 506.3e6};
-  real ring_min_current_a = 100.0e-6;
-  real ring_rail_pct_per_mv = 0.303;
+  real ring_min_current_a = 100.0e-6;      // ring_start bench, lower current
+  real ring_rail_pct_per_mv = 0.303;       // rail bench, sign-off run
 
-  // injection and timing detector: ring page, injection bench and sampler bench, tt
-  real inj_beta = 0.84;
-  real inj_lock_range = 0.007;
-  real inj_delay_s = 219.5e-12;
-  real skew_rising_s = -0.52e-12;
-  real skew_falling_s = -0.83e-12;
-  real sampler_offset_s = -0.008e-12;
+  real inj_beta = 0.84;                    // loop bench transistor run, 200 to 32.9 ps
+  real inj_lock_range = 0.007;             // ring page, phase-response sweep
+  real inj_delay_s = 219.5e-12;            // injpulse bench, delay_ps
+  real skew_rising_s = -0.52e-12;          // injection bench, less skew_rise_ps
+  real skew_falling_s = -0.83e-12;         // injection bench, less skew_fall_ps
+  real sampler_offset_s = -0.008e-12;      // sampler bench, offset_ps
+  real divider_max_hz = 1.038e9;           // divider_speed 105.1% over 506.3 MHz
+  real divider_delay_s = 0.2e-9;           // divider page, clock to div
 
-  // divider: divider bench through the out[0] path, tt
-  real divider_max_hz = 1.038e9;
-  real divider_delay_s = 0.2e-9;
-
-  // scenarios of the logic testbench, all off by default
+  // scenarios of the logic testbench
   int  ring_dead = 0;
   real ring_frequency_scale = 1.0;
   real ring_initial_phase = 0.0;
   int  early_stuck = -1;
   int  crossing_stuck = -1;
-  real bg_ready_glitch_s = 0.15e-6;
+  real bg_ready_glitch_s = 0.15e-6;        // bandgap page, ready pulse during the ramp
 
   bit  loaded = 0;
   string source = "built-in tt defaults";

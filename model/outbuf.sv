@@ -1,12 +1,12 @@
 `timescale 1ns / 1fs
 // verilator lint_off DECLFILENAME
 
-// the level shifter's delay is part of the divider's measured clock-to-div delay
 module outbuf_model (
   input  logic inp,
   output logic out
 );
 
+  // no delay of its own, since divider_delay_s is measured through this path
   assign out = inp;
 
 endmodule

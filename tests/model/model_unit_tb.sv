@@ -173,7 +173,7 @@ module model_unit_tb;
     measure_period(200, period);
     check("period from the crossings", period, 1.0 / ring_frequency_hz[5], 1e-17);
 
-    // equation 2 between two points: f * C * 8 * V is the current
+    // between two points the frequency lies between theirs
     ring_current = 0.5 * (ring_current_a[4] + ring_current_a[5]);
     #1;
     check("frequency between points rises", real'(frequency_hz > ring_frequency_hz[4]
@@ -269,7 +269,7 @@ module model_unit_tb;
       first = now_s();
       @(posedge div);
       check("div period above the highest clock", now_s() - first,
-            16 * 2.0 * clock_half_ns * 1e-9, 32 * 1e-15);
+            16 * 2.0 * clock_half_ns * 1e-9, 32 * 1e-15);  // each half period rounded to 1 fs
     end
     clock_on = 0;
 
