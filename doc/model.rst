@@ -190,6 +190,8 @@ phase_step  ``+preset +phase_error_ps +cycles``   tracker and decode alone as ``
 
 ``track_bw_mhz`` is 0.35 over the 10 to 90% time of the tracker's code with its fraction, between the mean over the 64 cycles before the step and the mean over the last 64 cycles of the run, with the crossings interpolated between cycles. The bandwidth test runs on ``ring_multiplier_logic`` when it is built, and fails if ``locked`` falls during the step. ``+tracker_only`` runs it on the tracker and decode alone. ``target_code`` is the real code at which the model's free-running ring runs at N x 50 MHz on its settled rail. The phase step fails unless the first code change goes towards the target and the mean phase error over the last five cycles is smaller than the first.
 
+``+test=parameters +write=FILE`` writes the values in use as a parameter file, which serves as a template for the benches.
+
 Every test prints ``result = ok`` or ``result = fail`` with the reason, and the executable exits non-zero on a failed check, a time-out or a failed result.
 
 Tests
@@ -198,7 +200,7 @@ Tests
 ``make -C model test`` runs three sets, and ``make unit`` includes it.
 
 * ``tests/model/model_unit_tb.sv`` (39 comparisons): the ring at every point's current gives the point's frequency, the crossings give its period, one millivolt of rail gives the sensitivity, the ring stops below its lowest current, the DAC at codes 0, 1606 and 4095, a thermometer with a gap is flagged, one pulse removes ``inj_beta`` of the error on the rising and the falling crossing, no correction outside the lock range, the divider's first edge and period after a release, lost edges above its highest clock, equation 5 and one trim step, the regulator's settling after one time constant and its ready time.
-* ``tests/model/run_parameter_tests.sh`` (10 cases): a missing file, a value that is not a number, a missing value, an extra field, an unknown name, an incomplete table, a falling table and a rail that contradicts equation 5 must fail; a file of comments only and one with a weaker injection must run.
+* ``tests/model/run_parameter_tests.sh`` (11 cases): a missing file, a value that is not a number, a missing value, an extra field, an unknown name, an incomplete table, a falling table and a rail that contradicts equation 5 must fail; a file of comments only and one with a weaker injection must run; the defaults written out and read back must give the same phase step as the built-in ones.
 * ``tests/model/run_check_tests.sh`` (7 cases): a legal sequence runs, and DAC activity before ``reg_ready``, a reload before ``reg_ready``, a ratio of 4, a broken thermometer code, a search reload with injection on and a current above a shortened table must each stop the run with their message.
 
 Results

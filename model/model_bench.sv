@@ -511,6 +511,18 @@ module model_bench;
       "phase_step": run_phase_step();
       "bandwidth":  run_bandwidth();
       "cold_start": run_cold_start();
+      "parameters": begin
+        string path;
+        int file;
+        if (!$value$plusargs("write=%s", path))
+          finish_fail("+test=parameters needs +write=FILE");
+        file = $fopen(path, "w");
+        if (file == 0)
+          finish_fail($sformatf("cannot write '%s'", path));
+        write_file(file);
+        $fclose(file);
+        finish_ok();
+      end
       default:      finish_fail($sformatf("unknown test '%s'", test_name));
     endcase
   end

@@ -280,6 +280,43 @@ package model_parameters;
       fail("ring_dead takes 0 or 1");
   endfunction
 
+  // the parameter file of the values in use
+  function automatic void write_file(input int file);
+    $fdisplay(file, "bg_ready_s %.6e", bg_ready_s);
+    $fdisplay(file, "reg_ready_s %.6e", reg_ready_s);
+    $fdisplay(file, "reg_tau_s %.6e", reg_tau_s);
+    $fdisplay(file, "vreg_v %.6e", vreg_v);
+    $fdisplay(file, "reg_vs_v %.6e", reg_vs_v);
+    $fdisplay(file, "reg_gain %.6e", reg_gain);
+    $fdisplay(file, "reg_r1_ohm %.6e", reg_r1_ohm);
+    $fdisplay(file, "intat_a %.6e", intat_a);
+    $fdisplay(file, "intat_step_a %.6e", intat_step_a);
+    $fdisplay(file, "dac_therm_cell_a %.6e", dac_therm_cell_a);
+    $fdisplay(file, "dac_binary_lsb_a %.6e", dac_binary_lsb_a);
+    $fdisplay(file, "dac_offset_a %.6e", dac_offset_a);
+    $fdisplay(file, "ring_points %0d", ring_points);
+    for (int k = 0; k < ring_points; k++) begin
+      $fdisplay(file, "ring_current_a_%0d %.6e", k, ring_current_a[k]);
+      $fdisplay(file, "ring_frequency_hz_%0d %.6e", k, ring_frequency_hz[k]);
+    end
+    $fdisplay(file, "ring_min_current_a %.6e", ring_min_current_a);
+    $fdisplay(file, "ring_rail_pct_per_mv %.6e", ring_rail_pct_per_mv);
+    $fdisplay(file, "inj_beta %.6e", inj_beta);
+    $fdisplay(file, "inj_lock_range %.6e", inj_lock_range);
+    $fdisplay(file, "inj_delay_s %.6e", inj_delay_s);
+    $fdisplay(file, "skew_rising_s %.6e", skew_rising_s);
+    $fdisplay(file, "skew_falling_s %.6e", skew_falling_s);
+    $fdisplay(file, "sampler_offset_s %.6e", sampler_offset_s);
+    $fdisplay(file, "divider_max_hz %.6e", divider_max_hz);
+    $fdisplay(file, "divider_delay_s %.6e", divider_delay_s);
+    $fdisplay(file, "ring_dead %0d", ring_dead);
+    $fdisplay(file, "ring_frequency_scale %.6e", ring_frequency_scale);
+    $fdisplay(file, "ring_initial_phase %.6e", ring_initial_phase);
+    $fdisplay(file, "early_stuck %0d", early_stuck);
+    $fdisplay(file, "crossing_stuck %0d", crossing_stuck);
+    $fdisplay(file, "bg_ready_glitch_s %.6e", bg_ready_glitch_s);
+  endfunction
+
   function automatic void load();
     string path;
     if (loaded)

@@ -44,5 +44,18 @@ run_case rail_mismatch fail "equation 5 gives" "vreg_v 0.70\n"
 run_case comments_only ok "cycle 39:" "# nothing but comments\n\n   # indented\n"
 run_case weaker_injection ok "cycle 1: phase_error_ps = 8" "inj_beta 0.5  # half of the error a pulse\n"
 
+# the defaults written out and read back give the same run
+if "$bench" +test=parameters +write="$work/defaults.params" > "$work/write.log" 2>&1 \
+   && "$bench" +test=phase_step +cycles=40 > "$work/built_in.log" 2>&1 \
+   && "$bench" +test=phase_step +cycles=40 +params="$work/defaults.params" > "$work/read_back.log" 2>&1 \
+   && diff <(grep '^cycle\|^target' "$work/built_in.log") <(grep '^cycle\|^target' "$work/read_back.log") > /dev/null \
+   && [ "$(grep -c '^cycle' "$work/read_back.log")" -eq 40 ]; then
+  passed=$((passed + 1))
+  echo "pass defaults_read_back"
+else
+  failed=$((failed + 1))
+  echo "FAIL defaults_read_back"
+fi
+
 echo "passed = $passed, failed = $failed"
 [ $failed -eq 0 ]
