@@ -3,9 +3,32 @@ BUILD := $(ROOT)/build/rtl
 SOURCES := $(addprefix $(ROOT)/rtl/,loop_logic.sv tracker.sv dac_decode.sv)
 TESTBENCH := $(ROOT)/tests/rtl/tracker_tb.sv
 
-.PHONY: all test lint clean
+# the whole logic, its testbench around the model and its reset test
+LOGIC := $(addprefix $(ROOT)/rtl/,bit_sync.sv reset_sync.sv handshake_sync.sv apb_registers.sv \
+	sequencer.sv code_search.sv div_counter.sv lock_detector.sv ref_watchdog.sv tracker.sv \
+	dac_decode.sv ring_multiplier_logic.sv)
+MODEL := $(addprefix $(ROOT)/model/,model_parameters.sv bandgap.sv regulator.sv idac.sv ring.sv \
+	injpulse.sv sampler.sv divider.sv outbuf.sv checks.sv ring_multiplier_model.sv)
+LOGIC_TESTBENCH := $(ROOT)/tests/logic/logic_tb.sv
+RESET_TESTBENCH := $(ROOT)/tests/logic/logic_reset_tb.sv
+VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+	-Wno-UNUSEDPARAM -Wno-VARHIDDEN
 
-all: $(BUILD)/loop_logic.so
+.PHONY: all logic test lint clean
+
+all: $(BUILD)/loop_logic.so logic
+
+logic: $(BUILD)/logic_tb $(BUILD)/logic_reset.vvp
+
+$(BUILD)/logic_tb: $(LOGIC) $(MODEL) $(LOGIC_TESTBENCH)
+	mkdir -p $(BUILD)
+	verilator $(VERILATOR_FLAGS) --top-module logic_tb --Mdir $(BUILD)/logic_tb_obj -o $@ \
+		$(MODEL) $(LOGIC) $(LOGIC_TESTBENCH) > $(BUILD)/logic_tb.log 2>&1 \
+		|| { grep -v '^ ' $(BUILD)/logic_tb.log | tail -20; exit 1; }
+
+$(BUILD)/logic_reset.vvp: $(LOGIC) $(RESET_TESTBENCH)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ -s logic_reset_tb $(LOGIC) $(RESET_TESTBENCH)
 
 # vlnggen names the library after its first argument ending in .v, so the
 # top file is passed through a link of that name
@@ -20,6 +43,7 @@ $(BUILD)/loop_logic.so: $(SOURCES)
 
 lint:
 	verilator --lint-only -Wall --top-module loop_logic $(SOURCES)
+	verilator --lint-only -Wall --top-module ring_multiplier_logic $(LOGIC)
 
 $(BUILD)/tracker_tb.vvp: $(SOURCES) $(TESTBENCH)
 	mkdir -p $(BUILD)

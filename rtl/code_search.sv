@@ -119,6 +119,7 @@ module code_search #(
           end
 
           DECIDE: begin
+            timer <= '0;
             if (last_check) begin
               fail  <= fast;
               done  <= 1'b1;

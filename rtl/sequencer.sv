@@ -1,5 +1,5 @@
 module sequencer #(
-  parameter int READY_HOLD = 8,
+  parameter int READY_HOLD = 16,
   parameter int BIAS_LIMIT = 1000,
   parameter int INJECT_WAIT = 8
 ) (
@@ -30,16 +30,16 @@ module sequencer #(
   localparam logic [2:0] MANUAL = 3'd5;
   localparam logic [2:0] FAIL   = 3'd6;
 
-  logic [3:0]  bg_held;
-  logic [3:0]  reg_held;
+  logic [4:0]  bg_held;
+  logic [4:0]  reg_held;
   logic [10:0] timer;
   logic        bg_good;
   logic        reg_good;
 
   // a ready only counts once it has stayed high for READY_HOLD cycles, so a
   // pulse while the supply ramps does not start the search
-  assign bg_good = bg_held == 4'(READY_HOLD);
-  assign reg_good = reg_held == 4'(READY_HOLD);
+  assign bg_good = bg_held == 5'(READY_HOLD);
+  assign reg_good = reg_held == 5'(READY_HOLD);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -49,19 +49,21 @@ module sequencer #(
       if (state != BIAS || !bg_ready)
         bg_held <= '0;
       else if (!bg_good)
-        bg_held <= bg_held + 4'd1;
+        bg_held <= bg_held + 5'd1;
 
       if (state != BIAS || !bg_ready || !bg_good || !reg_ready)
         reg_held <= '0;
       else if (!reg_good)
-        reg_held <= reg_held + 4'd1;
+        reg_held <= reg_held + 5'd1;
     end
   end
 
   assign en = state != OFF;
   assign inj_en = state == INJECT || state == TRACK;
   assign tracking = state == TRACK;
-  assign hold_divider = state == OFF || state == BIAS || state == INJECT;
+  // the divider runs while injection settles and is then reloaded for one
+  // reference cycle, so its edges take their phase from the held ring
+  assign hold_divider = state == OFF || state == BIAS || (state == INJECT && timer == 11'(INJECT_WAIT));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -122,7 +124,7 @@ module sequencer #(
             timer <= timer + 11'd1;
             if (manual)
               state <= MANUAL;
-            else if (timer == 11'(INJECT_WAIT - 1))
+            else if (timer == 11'(INJECT_WAIT))
               state <= TRACK;
           end
 
