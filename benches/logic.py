@@ -20,8 +20,9 @@ WORKERS = 3
 # a hang guard only; every wait inside the testbench is bounded by cycles
 RUN_LIMIT_S = 1800
 
-# the C4 sweep: the bench's own delay on div, with 0.3 ns of jitter on every edge
-DELAYS_NS = [0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0]
+# the C4 sweep: the bench's own delay on div, with 0.3 ns of jitter on every
+# edge, at N = 8 and at N = 5, where the divider's latency is longest
+SWEEP = [(8, delay) for delay in (0.0, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)] + [(5, delay) for delay in (0.0, 2.0, 4.0)]
 JITTER_NS = 0.3
 
 CASES = [
@@ -45,8 +46,8 @@ CASES = [
     ("lost_lock_sticky", None, []),
     ("other_crossing", None, []),
 ] + [
-    (f"div_delay_{delay:.0f}ns", None, [f"+delay_ns={delay}", f"+jitter_ns={JITTER_NS}"])
-    for delay in DELAYS_NS
+    (f"div_delay_n{n}_{delay * 1000:.0f}ps", None, [f"+delay_ns={delay}", f"+jitter_ns={JITTER_NS}", f"+ratio={n}"])
+    for n, delay in SWEEP
 ]
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|fail)\b.*$", re.M)

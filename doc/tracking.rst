@@ -60,14 +60,19 @@ Priority is ``rst_n``, then ``load``, then ``enable``, then ``freeze``.
 Register gain
 -------------
 
-A step is 2^-(g+3) LSB, which is 2^(7-g) in fractional units. At 400 MHz one
-LSB is about 0.042% of the frequency (code 2400).
+After acquisition a step is 2^-(g+3) LSB for a register gain g of 2 or more,
+which is 2^(7-g) in fractional units. Gains 0 and 1 track at the step of
+gain 2, so no tracking step exceeds 1/32 LSB. A sign-only detector slews the
+code at its step size, so a small frequency step of 1 to 2 LSB is followed at
+that rate, and at 1/8 LSB a cycle the tracking bandwidth reached 1.4 MHz
+against the 1 MHz limit (design review, case C5). At 400 MHz one LSB is about
+0.042% of the frequency (code 2400).
 
 ===== ============ ================= ===============
 gain  step (LSB)   fractional units  cycles per LSB
 ===== ============ ================= ===============
-0     1/8          128               8
-1     1/16         64                16
+0     1/32         32                32
+1     1/32         32                32
 2     1/32         32                32
 3     1/64         16                64
 4     1/128        8                 128
@@ -76,11 +81,12 @@ gain  step (LSB)   fractional units  cycles per LSB
 7     1/1024       1                 1024
 ===== ============ ================= ===============
 
-Acquisition runs at gain 0 whatever the register holds. It ends on the first
-enabled cycle whose decision differs from the previous one, and from the next
-cycle on the register's gain applies. Reset, ``load`` and a low ``enable`` all
-restart acquisition, so a search result or a preset is always pulled in at the
-fastest rate.
+Acquisition steps 1/8 LSB (128 fractional units, eight cycles an LSB)
+whatever the register holds. It ends on the first enabled cycle whose
+decision differs from the previous one, and from the next cycle on the
+tracking step of the table applies. Reset, ``load`` and a low ``enable`` all
+restart acquisition, so a search result or a preset is always pulled in at
+the fastest rate.
 
 Timing
 ------
@@ -194,23 +200,31 @@ cycles, the final code is within 2 LSB of 2400, the sampled phase error stays
 within 50 ps over the last 10 cycles and the ring runs at 400 MHz within
 0.05% over them. Each run takes about 30 s.
 
-================================ ============== ==============
-result                           nominal        other crossing
-================================ ============== ==============
-crossing held                    1              0
-initial phase error              200 ps         201 ps
-first code change                2402 to 2401   2402 to 2401
-code first at 2400               cycle 13       cycle 13
-final code                       2400           2400
-frequency, last 10 cycles        400.013 MHz    400.012 MHz
-sampled phase error, last cycles -0.4 to 4.8 ps -0.4 to 4.8 ps
-================================ ============== ==============
+The table gives the two runs of ``tests/run_behavioural_loop.sh`` with the
+tracking step limited to 1/32 LSB, behavioural analog blocks and the logic in
+``d_cosim``.
 
-In lock the code dithers between 2399 and 2400 with a period of eight
-reference cycles. The behavioural injection holds a frequency error of only
-about 0.25%, because a run with ``FAST_XOR`` inverted lost lock once the code
-had walked from 2402 to 2406. It is therefore no model of the transistor
-ring's lock range.
+================================ ================ ================
+result                           nominal          other crossing
+================================ ================ ================
+crossing held                    1                0
+initial phase error              200 ps           201 ps
+first code change                2402 to 2401     2402 to 2401
+code first at 2400               cycle 40         cycle 40
+final code                       2400             2400
+frequency at the end             399.981 MHz      399.983 MHz
+sampled phase error, last cycles -7.3 to -0.4 ps  -7.3 to -0.4 ps
+================================ ================ ================
+
+Both runs fail the script's check that both decisions occur in the last 15
+cycles. Acquisition ends at the first sign change in cycle 2, and from then on
+the code moves 1/32 LSB a cycle, so the limit cycle around 2400 takes about 64
+reference cycles and the 49 cycles of the run hold only its first half. The
+check and the run length date from the 1/8 LSB tracking step, whose limit
+cycle between 2399 and 2400 had a period of eight reference cycles. The
+behavioural injection holds a frequency error of only about 0.25%, because a
+run with ``FAST_XOR`` inverted lost lock once the code had walked from 2402 to
+2406. It is therefore no model of the transistor ring's lock range.
 
 The ring capacitance puts 400 MHz at code 2400 with the deck's 5 ps step, and
 the sampler delay is the no-correction instant found with the code held at
@@ -224,7 +238,8 @@ Testbench
 87 self-checking comparisons and ends with a ``passed, failed`` line. It
 covers reset with no unknown output, load with a cleared fraction, the
 direction for both values of ``crossing``, the acquisition step of 1/8 LSB
-until the first sign change and the register's step after it at every gain,
+until the first sign change and the tracking step after it at every gain
+(1/32 LSB at gains 0 to 2),
 freeze and enable, saturation at both rails, the carry after eight steps,
 reload while tracking, and the decoded lines at codes 0, 63, 64, 2400, 4032
 and 4095.

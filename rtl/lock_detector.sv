@@ -16,17 +16,24 @@ module lock_detector #(
   output logic        lost_lock
 );
 
-  // div edges
+  // div edges, synchronised on the falling reference edge. The divider is
+  // reloaded on a falling edge and gives its first edge about four ring
+  // cycles later, which at N = 8 is within a nanosecond of the next rising
+  // edge, so the rising edge would sample div inside its jitter.
+  logic div_first;
   logic div_seen;
   logic div_last;
   logic one_edge;
 
-  bit_sync div_sync (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .in    (div_toggle),
-    .out   (div_seen)
-  );
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      div_first <= 1'b0;
+      div_seen  <= 1'b0;
+    end else begin
+      div_first <= div_toggle;
+      div_seen  <= div_first;
+    end
+  end
 
   // the toggle changes once a cycle for exactly one div edge; no edge and
   // two edges both leave it unchanged

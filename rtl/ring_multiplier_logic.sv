@@ -259,12 +259,19 @@ module ring_multiplier_logic (
       div_toggle <= ~div_toggle;
   end
 
+  // the watchdog sees the reference at a quarter of its rate, because in lock
+  // div samples near the rising reference edge, where a toggle at half the
+  // rate looks still whenever the jitter alternates its side
+  logic [1:0] ref_count;
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n)
-      ref_toggle <= 1'b0;
+      ref_count <= '0;
     else
-      ref_toggle <= ~ref_toggle;
+      ref_count <= ref_count + 2'd1;
   end
+
+  assign ref_toggle = ref_count[1];
 
   lock_detector detector (
     .clk        (ref_clk),

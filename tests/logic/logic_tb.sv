@@ -270,6 +270,18 @@ module logic_tb;
   int div_count = 0;
   always @(posedge div) div_count++;
 
+  // where div edges fall after the last rising reference edge
+  realtime last_ref_edge = 0;
+  real     div_phase_min_ns = 1e9;
+  real     div_phase_max_ns = -1e9;
+  bit      measure_phase = 0;
+  always @(posedge ref_clk) last_ref_edge = $realtime;
+  always @(posedge div)
+    if (measure_phase) begin
+      div_phase_min_ns = ($realtime - last_ref_edge) < div_phase_min_ns ? ($realtime - last_ref_edge) : div_phase_min_ns;
+      div_phase_max_ns = ($realtime - last_ref_edge) > div_phase_max_ns ? ($realtime - last_ref_edge) : div_phase_max_ns;
+    end
+
   // lock from cold at ratio n; returns the cycles taken or -1
   task automatic start_and_lock(input int n, output int waited);
     if (n != 8)
@@ -446,7 +458,7 @@ module logic_tb;
     expect_true(status[4] && !status[3], $sformatf("STATUS %h with the reference stopped", status));
   endtask
 
-  task automatic case_div_delay(input real delay_ns, input real jitter_ns);
+  task automatic case_div_delay(input real delay_ns, input real jitter_ns, input int n);
     int waited;
     int cycles;
     bit lost = 0;
@@ -454,12 +466,15 @@ module logic_tb;
     div_jitter_ns = jitter_ns;
     ramp_supply(1000);
     release_reset();
-    start_and_lock(8, waited);
+    start_and_lock(n, waited);
     expect_true(waited > 0, "no lock");
+    measure_phase = 1;
     for (cycles = 0; cycles < 2000; cycles++) begin
       @(posedge ref_clk);
       lost |= lost_lock;
     end
+    measure_phase = 0;
+    $display("div_phase_ns = %.3f to %.3f", div_phase_min_ns, div_phase_max_ns);
     expect_true(!lost, "lost_lock in 2000 cycles of lock");
     expect_true(locked, "locked low after 2000 cycles");
   endtask
@@ -727,8 +742,10 @@ module logic_tb;
         real jitter = 0.0;
         if (case_name.len() > 10 && case_name.substr(0, 9) == "div_delay_"
             && $value$plusargs("delay_ns=%f", delay)) begin
+          int n = 8;
           void'($value$plusargs("jitter_ns=%f", jitter));
-          case_div_delay(delay, jitter);
+          void'($value$plusargs("ratio=%d", n));
+          case_div_delay(delay, jitter, n);
         end else begin
           abort_case($sformatf("unknown case %s", case_name));
         end
