@@ -76,16 +76,20 @@ module logic_tb;
 
   assign early = force_early ? forced_early : model_early;
 
+  // each edge of the model's div reaches the logic after its own delay
   initial div = 0;
   always @(model_div) begin
-    logic value;
-    real delay;
-    value = model_div;
-    delay = div_delay_ns + div_jitter_ns * (real'($urandom % 2001) / 1000.0 - 1.0);
+    automatic logic value = model_div;
+    automatic real delay = div_delay_ns + div_jitter_ns * (real'($urandom % 2001) / 1000.0 - 1.0);
     if (delay <= 0.0)
       div = value;
     else
-      div <= #(delay) value;
+      fork
+        begin
+          #(delay);
+          div = value;
+        end
+      join_none
   end
 
   ring_multiplier_logic dut (
@@ -324,6 +328,9 @@ module logic_tb;
                  model.frequency_hz * 1e-6, div_count);
       end
   end
+  always @(posedge ref_clk)
+    if (trace && dut.search.state == 3'd4)
+      $display("%0.1f ns: trial %0d edges %0d", $realtime, dut.search.trial, dut.search.edges);
   always @(posedge locked or posedge lost_lock or posedge cal_fail)
     if (trace)
       $display("%0.1f ns: locked %b lost_lock %b cal_fail %b code %0d", $realtime, locked, lost_lock,
@@ -462,8 +469,15 @@ module logic_tb;
     int waited;
     int cycles;
     bit lost = 0;
-    div_delay_ns = delay_ns;
-    div_jitter_ns = jitter_ns;
+    // the delay starts with injection, so that the search sees the model's
+    // own divider and the reload after injection places the delayed edge
+    fork
+      begin
+        @(posedge inj_en);
+        div_delay_ns = delay_ns;
+        div_jitter_ns = jitter_ns;
+      end
+    join_none
     ramp_supply(1000);
     release_reset();
     start_and_lock(n, waited);
