@@ -483,14 +483,14 @@ module logic_tb;
     start_and_lock(n, waited);
     expect_true(waited > 0, "no lock");
     measure_phase = 1;
-    for (cycles = 0; cycles < 2000; cycles++) begin
+    for (cycles = 0; cycles < 10000; cycles++) begin
       @(posedge ref_clk);
       lost |= lost_lock;
     end
     measure_phase = 0;
     $display("div_phase_ns = %.3f to %.3f", div_phase_min_ns, div_phase_max_ns);
-    expect_true(!lost, "lost_lock in 2000 cycles of lock");
-    expect_true(locked, "locked low after 2000 cycles");
+    expect_true(!lost, "lost_lock in 10000 cycles of lock");
+    expect_true(locked, "locked low after 10000 cycles");
   endtask
 
   task automatic case_stuck_decisions(input int gain);
