@@ -15,7 +15,162 @@ reference watchdog. ``presetn`` is the only reset. It clears every flop
 asynchronously and is released in each domain through its own two-flop
 reset synchroniser.
 
-================== ===============================================================
+======================== ===================== ============================================
+file                     module                content
+======================== ===================== ============================================
+apb_registers.sv         apb_registers         APB slave, the seven registers
+sequencer.sv             sequencer             start-up, bias timeout, state
+code_search.sv           code_search           binary search over 12 bits
+div_counter.sv           div_counter           div-domain edge counter and its handshake
+tracker.sv               tracker               tracking integrator (tracking page)
+dac_decode.sv            dac_decode            code into the DAC lines (tracking page)
+lock_detector.sv         lock_detector         locked and lost_lock in the reference domain
+ref_watchdog.sv          ref_watchdog          stopped reference, clocked by div
+bit_sync.sv              bit_sync              two-flop synchroniser
+reset_sync.sv            reset_sync            reset release synchroniser
+handshake_sync.sv        handshake_sync        toggle handshake for multi-bit values
+ring_multiplier_logic.sv ring_multiplier_logic top level, domain crossings, divider reload
+======================== ===================== ============================================
+
+Registers
+---------
+
+The APB slave answers every access without wait states (``pready`` is tied
+high). An access to an address that is not in the table answers ``pslverr``
+and reads 0.
+
+====== ======== ======= ====== ===================================================
+offset register bits    reset  description
+====== ======== ======= ====== ===================================================
+0x00   CTRL     0       0      enable, starts the sequence when written 1
+0x00   CTRL     1       0      restart, writing 1 restarts the sequence, reads 0
+0x00   CTRL     2       0      manual_code, the DAC takes CODE and the loop is off
+0x04   RATIO    3:0     8      n, 5 to 9
+0x08   TRIM     3:0     1000   ntat_trim of the bandgap
+0x0C   TRACK    2:0     0      gain
+0x0C   TRACK    4       0      freeze, holds the tracked code
+0x10   CODE     11:0    0      reads the DAC code now, a write sets the manual code
+0x14   STATUS   2:0     0      state (table below), read only
+0x14   STATUS   3       0      locked, read only
+0x14   STATUS   4       0      lost_lock, sticky, cleared by writing 1
+0x14   STATUS   5       0      cal_fail, read only
+0x14   STATUS   6       0      bias_timeout, read only
+0x18   ID       31:0    -      0x524D0100
+====== ======== ======= ====== ===================================================
+
+A RATIO write whose whole word lies outside 5 to 9 answers ``pslverr`` and
+changes nothing. An accepted RATIO write clears ``locked`` and restarts the
+sequence, even when it writes the value already held, so that software can
+rely on a fresh search after every write.
+
+===== ======== ===============================================
+state name     meaning
+===== ======== ===============================================
+0     OFF      enable low, ``en`` low, divider held
+1     BIAS     ``en`` high, waiting for the two readies
+2     SEARCH   code search, injection off
+3     INJECT   injection on, settling, then the divider reload
+4     TRACK    tracking integrator running, lock detector on
+5     MANUAL   DAC at the CODE register, injection off
+6     FAIL     cal_fail or bias_timeout, injection off
+===== ======== ===============================================
+
+Sequence
+--------
+
+Writing CTRL.enable = 1 takes the sequencer from OFF to BIAS, which raises
+``en`` for the bandgap, the regulator, the DAC and the ring. The sequencer
+waits for ``bg_ready`` and then for ``reg_ready``. Each ready is synchronised
+into the reference domain and counts only after it has stayed high for 16
+reference cycles (320 ns), and ``reg_ready`` is counted only while the
+bandgap's ready still holds. The bandgap's ready pulses high for about
+0.15 us while the supply ramps through its empty state (bandgap page), so
+such a pulse cannot start the search. If both readies have not held within
+1000 reference cycles (20 us) of entering BIAS, bias_timeout is set and the
+sequencer stops in FAIL.
+
+Once both readies hold, the search runs (SEARCH). A search that ends without
+cal_fail leads to INJECT, where ``inj_en`` rises and the divider runs freely
+for 8 reference cycles while injection pulls the ring's phase in. The
+divider is then reloaded for one reference cycle, from one falling reference
+edge to the next, and tracking starts (TRACK). ``load`` is driven by a flop
+on the falling reference edge in every state, and it is high in OFF and BIAS,
+so the divider is held until the search.
+
+Clearing CTRL.enable returns the sequencer to OFF from any state. CTRL.restart
+and an accepted RATIO write return it to BIAS, which clears cal_fail and
+bias_timeout, and with the readies still high the search starts again 16
+cycles later. Setting CTRL.manual_code moves it to MANUAL after BIAS or from
+SEARCH, INJECT and TRACK. Clearing it starts a new search.
+
+Code search
+-----------
+
+The search decides the 12 code bits from the most significant one, each over
+a window of W = 32 reference cycles with injection off. For each bit the
+trial code is the result so far with that bit set. The divider is held for 2
+reference cycles while the ring settles at the trial code and is released on
+the following falling reference edge. The count of ``div`` edges starts at the
+release and closes at the rising reference edge W + 1/2 cycles later. The
+trial is fast when that count is at least W + 1, and the bit is kept only
+when the trial is slow.
+
+The divider gives its first edge about four ring cycles after the release and
+then one every N cycles (divider page), so at exactly N times the reference
+the 33rd edge comes about 32 + 4/N reference cycles after the release. The
+window of 32.5 cycles therefore places the decision about (4/N - 1/2)/32 from
+the target. In the testbench runs below the search ended at 251.67, 399.39
+and 448.94 MHz for N = 5, 8 and 9, that is +0.67%, -0.15% and -0.24%. The
+window's granularity of half a reference cycle cannot remove the offset at
+N = 5, which lies close to the model's injection lock range of 0.7%. A delay
+of ``div`` that the search sees moves its decision by about 0.16% a
+nanosecond. With the testbench's own delay applied from the start, lock was
+lost at 8 ns for N = 8 and at 4 ns for N = 5, while 3 ns at N = 8 held.
+
+The count is kept in the ``div`` domain and crosses to the reference domain
+through a request and acknowledge handshake. A request toggles a flop in the
+reference domain. The ``div`` domain sees it through two flops, answers with
+the edges since the previous answer and clears its counter, and its
+acknowledge returns through two flops. One request leaves on the edge that
+ends the hold, so that its answer marks the start of the window, and the
+second leaves at the window's end. The reference domain waits for the
+answer for 4 cycles beyond its own synchroniser and count register (7 cycles
+in all). A count that has not arrived by then, or whose first request was
+never answered, reads 0. A dead ring therefore reads slow on every trial and
+runs the search to code 4095, and a ring that answers this late is far below
+the target anyway.
+
+A search that ends on code 4095 with the last trial still slow sets cal_fail.
+A search that ends on code 0 runs one more window at code 0 and sets cal_fail
+if that is still fast. In both cases the sequencer stops in FAIL with
+injection off. A search takes 12 trials of at most 44 reference cycles, about
+10 us.
+
+Tracking
+--------
+
+In TRACK the tracker of the tracking page integrates the samplers' decisions
+at the reference rate and drives the DAC. It starts from the search result in
+acquisition at 1/8 LSB a cycle, and after the first sign change it steps
+2^-(g+3) LSB but never more than 1/32 LSB, so register gains 0 and 1 track as
+gain 2 (design review, case C5). TRACK.freeze holds the code. In MANUAL the
+tracker is held loaded with the CODE register, which reaches the DAC directly.
+
+Lock detection
+--------------
+
+The lock detector runs in the reference domain while the sequencer is in
+TRACK. A flop in the ``div`` domain toggles on every ``div`` edge, and its
+value is synchronised on the falling reference edge. Exactly one ``div`` edge
+in a reference cycle changes the synchronised toggle once, and no edge or two
+edges leave it unchanged. The divider is reloaded on a falling reference edge
+(design review, case C4), but its latency of about four ring cycles puts the
+``div`` edge close to the next rising edge (0.5 to 0.8 ns before it at N = 8
+in the model), so the toggle is sampled on the falling edge. In the model the
+``div`` edge then lies 7.3 to 7.9 ns from the nearest falling edge at N = 5
+and 9.2 to 9.5 ns at N = 8.
+
+=========== ===============================================================
 event       rule
 =========== ===============================================================
 locked      64 consecutive cycles with exactly one div edge each, at least
