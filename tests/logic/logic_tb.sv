@@ -363,8 +363,14 @@ module logic_tb;
     ramp_supply(1000);
     release_reset();
     start_and_lock(8, waited);
-    if (waited <= 0)
-      abort_case("no lock before the writes");
+    if (waited <= 0) begin
+      foreach (values[k]) begin
+        expect_true(0, "no lock before the write");
+        report_case($sformatf("ratio_%0d", values[k]));
+      end
+      reported = 1;
+      finish_case();
+    end
     foreach (values[k]) begin
       read_register(RATIO, ratio_old);
       apb_access(1, RATIO, values[k], unused, error);
