@@ -206,7 +206,7 @@ Tests
 Results
 -------
 
-The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 526433d. The model's free-running target at N = 8 is code 1614.70.
+The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 7d02b87. The model's free-running target at N = 8 is code 1614.70.
 
 Phase step from the preset 1617 (the target plus 2) with the crossing 200 ps late, at gain 0 (``+test=phase_step +preset=1617 +phase_error_ps=200 +cycles=120``):
 
@@ -236,17 +236,19 @@ gain     step      step (MHz)  10-90 %     track_bw_mhz
 3        2 LSB     0.2125      102.4 cycles 0.171
 ======== ========= =========== =========== ==============
 
+The code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2, so the figure falls as the step grows. At gain 0 and a 1 LSB step N = 5 and N = 9 give 0.684 MHz as well.
+
 Cold start (``+test=cold_start``), presetn release to ``locked``, at five seeds:
 
-======== ============================================ ================
-ratio    lock_us (seeds 1 to 5)                       crossing held
-======== ============================================ ================
-5        69.35, 69.53, 69.37, 68.75, 69.47            both
-8        68.71, 69.49, 70.29, 70.29, 69.49            both
-9        73.51, 73.51, 73.51, 73.51, 73.51            both
-======== ============================================ ================
+======== ============================================ ================ ===========
+ratio    lock_us (seeds 1 to 5)                       crossing held    lock code
+======== ============================================ ================ ===========
+5        14.69, 14.71, 14.71, 14.71, 14.69            both             787
+8        14.69, 14.67, 14.67, 14.67, 14.71            both             1614
+9        19.51, 17.89, 17.07, 20.27, 18.67            both             2414, 2415
+======== ============================================ ================ ===========
 
-Every start locks, on the rising crossing at some seeds and on the falling one at others, but each misses the specification's 40 us. The search takes the time: after its first bit every bit lasts 292 reference cycles in place of about 40, because the search's timer is not cleared when a bit is decided, so its hold state waits for the 8-bit timer to wrap. A cold start runs in 1.3 to 4.8 s, a bandwidth run in 3.3 to 4.9 s and a phase step of 40 cycles in 0.02 s, each on one core.
+Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
 
 Limitations
 -----------
