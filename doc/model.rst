@@ -175,7 +175,9 @@ test        plusargs                              run
 cold_start  ``+ratio +seed``                      ring phase at start from the seed, supply ramp, presetn
                                                   released 200 ns after it, RATIO written if N is not 8,
                                                   CTRL.enable written; prints ``lock_us`` from the release
-                                                  to ``locked``, within 5000 reference cycles
+                                                  to ``locked``, within 5000 reference cycles, and
+                                                  ``div_after_ref_ns``, where ``div`` rises in the
+                                                  reference cycle once locked
 bandwidth   ``+step_lsb +gain``                   cold start with TRACK.gain written, 256 cycles in lock,
                                                   then the free-running frequency is stepped up by
                                                   step_lsb times the frequency of one code at the locked
@@ -248,7 +250,7 @@ ratio    lock_us (seeds 1 to 5)                       crossing held    lock code
 9        19.51, 17.89, 17.07, 20.27, 18.67            both             2414, 2415
 ======== ============================================ ================ ===========
 
-Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
+Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. In lock, after the reload on the falling reference edge, ``div`` rises 4.42, 2.09, 0.42, 19.17 and 17.09 ns after the rising reference edge at N = 5, 6, 7, 8 and 9 (``div_after_ref_ns``, seed 1). The divider's first edge comes three clock periods after the first falling clock edge that sees the release, plus its delay, which is about half a reference cycle at these ratios, so at N = 7 and 8 ``div`` lies within 1 ns of the capturing edge and not half a cycle from it (design review C4). A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
 
 Limitations
 -----------

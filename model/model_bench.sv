@@ -454,9 +454,21 @@ module model_bench;
     finish_ok();
   endtask
 
+  // where div rises in the reference cycle, the lock detector's margin
+  real last_ref_rise = 0.0;
+
+  always @(posedge ref_clk)
+    last_ref_rise = $realtime;
+
+  task automatic div_after_ref(output real offset_ns);
+    @(posedge div);
+    offset_ns = $realtime - last_ref_rise;
+  endtask
+
   task automatic run_cold_start();
 `ifdef WITH_LOGIC
     string held;
+    real div_offset;
     real release_ns;
     int  waited = 0;
     driver = DRIVE_LOGIC;
@@ -484,6 +496,8 @@ module model_bench;
     $display("lock_frequency_mhz = %.4f", model.frequency_hz * 1e-6);
     held = model.held_rising ? "rising" : "falling";
     $display("held_crossing = %s", held);
+    div_after_ref(div_offset);
+    $display("div_after_ref_ns = %.3f", div_offset);
     finish_ok();
 `else
     finish_fail("ring_multiplier_logic is not in rtl/");
