@@ -212,31 +212,31 @@ The figures below are model results with the tt defaults, from runs of ``build/m
 
 Phase step from the preset 1617 (the target plus 2) with the crossing 200 ps late, at gain 0 (``+test=phase_step +preset=1617 +phase_error_ps=200 +cycles=120``):
 
-========== ================ ======= ======= ==========
-cycle      phase error (ps) code    early   crossing
-========== ================ ======= ======= ==========
-0          200.00           1617    0       0
-1          19.37            1617    0       0
-2          -9.53            1617    1       0
-3 to 7     -14.2 to -15.0   1617    1       0
-8          -14.98           1616    1       0
-9 to 39    -9.7 to -8.7     1616    1       0
-40 to 71   -8.7 to -2.4     1615    1       0
-72 on      -2.4 to 3.9      1614 to 1615, both decisions
-========== ================ ======= ======= ==========
+========== ================ ============ ======= ==========
+cycle      phase error (ps) code         early   crossing
+========== ================ ============ ======= ==========
+0          200.00           1617         0       0
+1          19.37            1617         0       0
+2          -9.53            1617         1       0
+3 to 7     -14.2 to -15.0   1617         1       0
+8          -14.98           1616         1       0
+9 to 39    -9.7 to -8.7     1616         1       0
+40 to 71   -8.7 to -2.4     1615         1       0
+72 on      -2.4 to 3.9      1614, 1615   0 and 1 0
+========== ================ ============ ======= ==========
 
 The first decision is late, which moves the code up by 1/8 LSB within 1617 and ends acquisition at once, so the code walks down at 1/32 LSB a cycle from then on. The error of 15 ps early at 1617 is the drift of a ring 2.3 LSB fast, 12.2 ps a cycle, over ``inj_beta``. From cycle 72 the code alternates between 1614 and 1615 every three cycles. With the crossing 200 ps early in place of late the first change goes to 1616 in cycle 1, and the code reaches 1614 by cycle 39.
 
 Tracking bandwidth (``+test=bandwidth``), the same with the whole logic and with the tracker alone:
 
-======== ========= =========== =========== ==============
-gain     step      step (MHz)  10-90 %     track_bw_mhz
-======== ========= =========== =========== ==============
-0        1 LSB     0.1063      25.6 cycles 0.684
-0        2 LSB     0.2125      51.2 cycles 0.342
-3        1 LSB     0.1063      51.2 cycles 0.342
+======== ========= =========== ============ ==============
+gain     step      step (MHz)  10-90 %      track_bw_mhz
+======== ========= =========== ============ ==============
+0        1 LSB     0.1063      25.6 cycles  0.684
+0        2 LSB     0.2125      51.2 cycles  0.342
+3        1 LSB     0.1063      51.2 cycles  0.342
 3        2 LSB     0.2125      102.4 cycles 0.171
-======== ========= =========== =========== ==============
+======== ========= =========== ============ ==============
 
 The code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2, so the figure falls as the step grows. At gain 0 and a 1 LSB step N = 5 and N = 9 give 0.684 MHz as well.
 
