@@ -208,7 +208,7 @@ Tests
 Results
 -------
 
-The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 7d02b87. The model's free-running target at N = 8 is code 1614.70.
+The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 950968c. The model's free-running target at N = 8 is code 1614.70.
 
 Phase step from the preset 1617 (the target plus 2) with the crossing 200 ps late, at gain 0 (``+test=phase_step +preset=1617 +phase_error_ps=200 +cycles=120``):
 
@@ -246,11 +246,13 @@ Cold start (``+test=cold_start``), presetn release to ``locked``, at five seeds:
 ratio    lock_us (seeds 1 to 5)                       crossing held    lock code
 ======== ============================================ ================ ===========
 5        14.69, 14.71, 14.71, 14.71, 14.69            both             787
+6        13.91, 13.95, 14.73, 13.93, 13.91            both
+7        13.89, 13.91, 13.91, 13.91, 13.89            both
 8        14.69, 14.67, 14.67, 14.67, 14.71            both             1614
 9        19.51, 17.89, 17.07, 20.27, 18.67            both             2414, 2415
 ======== ============================================ ================ ===========
 
-Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. In lock, after the reload on the falling reference edge, ``div`` rises 4.42, 2.09, 0.42, 19.17 and 17.09 ns after the rising reference edge at N = 5, 6, 7, 8 and 9 (``div_after_ref_ns``, seed 1). The divider's first edge comes three clock periods after the first falling clock edge that sees the release, plus its delay, which is about half a reference cycle at these ratios, so at N = 7 and 8 ``div`` lies within 1 ns of the capturing edge and not half a cycle from it (design review C4). A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
+Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. In lock, after the reload on the falling reference edge, ``div`` rises 2.4 to 4.4, 0.4 to 2.1, 0.4 or 19.0, 17.9 to 19.2 and 17.1 to 18.2 ns after the rising reference edge at N = 5, 6, 7, 8 and 9 (``div_after_ref_ns`` over the five seeds, 1.25 ns apart with the crossing held). The divider's first edge comes three clock periods after the first falling clock edge that sees the release, plus its delay, which is about half a reference cycle at these ratios. At N = 7 and 8 ``div`` therefore lies within 1 ns of the rising reference edge, and the lock detector, which samples it on the falling edge, sees it 9 ns or more away (design review C4). A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
 
 Limitations
 -----------
