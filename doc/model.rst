@@ -246,8 +246,8 @@ Cold start (``+test=cold_start``), presetn release to ``locked``, at five seeds:
 ratio    lock_us (seeds 1 to 5)                       crossing held    lock code
 ======== ============================================ ================ ===========
 5        14.69, 14.71, 14.71, 14.71, 14.69            both             787
-6        13.91, 13.95, 14.73, 13.93, 13.91            both
-7        13.89, 13.91, 13.91, 13.91, 13.89            both
+6        13.91, 13.95, 14.73, 13.93, 13.91            both             985, 986
+7        13.89, 13.91, 13.91, 13.91, 13.89            both             1191, 1192
 8        14.69, 14.67, 14.67, 14.67, 14.71            both             1614
 9        19.51, 17.89, 17.07, 20.27, 18.67            both             2414, 2415
 ======== ============================================ ================ ===========
