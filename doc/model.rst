@@ -175,7 +175,9 @@ test        plusargs                              run
 cold_start  ``+ratio +seed``                      ring phase at start from the seed, supply ramp, presetn
                                                   released 200 ns after it, RATIO written if N is not 8,
                                                   CTRL.enable written; prints ``lock_us`` from the release
-                                                  to ``locked``, within 5000 reference cycles
+                                                  to ``locked``, within 5000 reference cycles, and
+                                                  ``div_after_ref_ns``, where ``div`` rises in the
+                                                  reference cycle once locked
 bandwidth   ``+step_lsb +gain``                   cold start with TRACK.gain written, 256 cycles in lock,
                                                   then the free-running frequency is stepped up by
                                                   step_lsb times the frequency of one code at the locked
@@ -206,47 +208,51 @@ Tests
 Results
 -------
 
-The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 526433d. The model's free-running target at N = 8 is code 1614.70.
+The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 950968c. The model's free-running target at N = 8 is code 1614.70.
 
 Phase step from the preset 1617 (the target plus 2) with the crossing 200 ps late, at gain 0 (``+test=phase_step +preset=1617 +phase_error_ps=200 +cycles=120``):
 
-========== ================ ======= ======= ==========
-cycle      phase error (ps) code    early   crossing
-========== ================ ======= ======= ==========
-0          200.00           1617    0       0
-1          19.37            1617    0       0
-2          -9.53            1617    1       0
-3 to 7     -14.2 to -15.0   1617    1       0
-8          -14.98           1616    1       0
-9 to 39    -9.7 to -8.7     1616    1       0
-40 to 71   -8.7 to -2.4     1615    1       0
-72 on      -2.4 to 3.9      1614 to 1615, both decisions
-========== ================ ======= ======= ==========
+========== ================ ============ ======= ==========
+cycle      phase error (ps) code         early   crossing
+========== ================ ============ ======= ==========
+0          200.00           1617         0       0
+1          19.37            1617         0       0
+2          -9.53            1617         1       0
+3 to 7     -14.2 to -15.0   1617         1       0
+8          -14.98           1616         1       0
+9 to 39    -9.7 to -8.7     1616         1       0
+40 to 71   -8.7 to -2.4     1615         1       0
+72 on      -2.4 to 3.9      1614, 1615   0 and 1 0
+========== ================ ============ ======= ==========
 
 The first decision is late, which moves the code up by 1/8 LSB within 1617 and ends acquisition at once, so the code walks down at 1/32 LSB a cycle from then on. The error of 15 ps early at 1617 is the drift of a ring 2.3 LSB fast, 12.2 ps a cycle, over ``inj_beta``. From cycle 72 the code alternates between 1614 and 1615 every three cycles. With the crossing 200 ps early in place of late the first change goes to 1616 in cycle 1, and the code reaches 1614 by cycle 39.
 
 Tracking bandwidth (``+test=bandwidth``), the same with the whole logic and with the tracker alone:
 
-======== ========= =========== =========== ==============
-gain     step      step (MHz)  10-90 %     track_bw_mhz
-======== ========= =========== =========== ==============
-0        1 LSB     0.1063      25.6 cycles 0.684
-0        2 LSB     0.2125      51.2 cycles 0.342
-3        1 LSB     0.1063      51.2 cycles 0.342
+======== ========= =========== ============ ==============
+gain     step      step (MHz)  10-90 %      track_bw_mhz
+======== ========= =========== ============ ==============
+0        1 LSB     0.1063      25.6 cycles  0.684
+0        2 LSB     0.2125      51.2 cycles  0.342
+3        1 LSB     0.1063      51.2 cycles  0.342
 3        2 LSB     0.2125      102.4 cycles 0.171
-======== ========= =========== =========== ==============
+======== ========= =========== ============ ==============
+
+The code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2, so the figure falls as the step grows. At gain 0 and a 1 LSB step N = 5 and N = 9 give 0.684 MHz as well.
 
 Cold start (``+test=cold_start``), presetn release to ``locked``, at five seeds:
 
-======== ============================================ ================
-ratio    lock_us (seeds 1 to 5)                       crossing held
-======== ============================================ ================
-5        69.35, 69.53, 69.37, 68.75, 69.47            both
-8        68.71, 69.49, 70.29, 70.29, 69.49            both
-9        73.51, 73.51, 73.51, 73.51, 73.51            both
-======== ============================================ ================
+======== ============================================ ================ ===========
+ratio    lock_us (seeds 1 to 5)                       crossing held    lock code
+======== ============================================ ================ ===========
+5        14.69, 14.71, 14.71, 14.71, 14.69            both             787
+6        13.91, 13.95, 14.73, 13.93, 13.91            both             985, 986
+7        13.89, 13.91, 13.91, 13.91, 13.89            both             1191, 1192
+8        14.69, 14.67, 14.67, 14.67, 14.71            both             1614
+9        19.51, 17.89, 17.07, 20.27, 18.67            both             2414, 2415
+======== ============================================ ================ ===========
 
-Every start locks, on the rising crossing at some seeds and on the falling one at others, but each misses the specification's 40 us. The search takes the time: after its first bit every bit lasts 292 reference cycles in place of about 40, because the search's timer is not cleared when a bit is decided, so its hold state waits for the 8-bit timer to wrap. A cold start runs in 1.3 to 4.8 s, a bandwidth run in 3.3 to 4.9 s and a phase step of 40 cycles in 0.02 s, each on one core.
+Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. In lock, after the reload on the falling reference edge, ``div`` rises 2.4 to 4.4, 0.4 to 2.1, 0.4 or 19.0, 17.9 to 19.2 and 17.1 to 18.2 ns after the rising reference edge at N = 5, 6, 7, 8 and 9 (``div_after_ref_ns`` over the five seeds, 1.25 ns apart with the crossing held). The divider's first edge comes three clock periods after the first falling clock edge that sees the release, plus its delay, which is about half a reference cycle at these ratios. At N = 7 and 8 ``div`` therefore lies within 1 ns of the rising reference edge, and the lock detector, which samples it on the falling edge, sees it 9 ns or more away (design review C4). A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
 
 Limitations
 -----------
