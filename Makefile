@@ -36,6 +36,7 @@ plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
 	$(PYTHON) doc/plots/lock.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/loop/tt/command.log --source "$(SOURCE)")
+	$(PYTHON) doc/plots/phase_noise.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/jitter/tt/jitter_inputs.json --source "jitter bench, tt, schematic, sign-off run")
 
 clean:
 	rm -rf build
