@@ -111,9 +111,9 @@ def impulse_sensitivity(corner, code, guess, period):
     the samplers stay in reset and the ring runs exactly periodic between kicks,
     then the ring's frequency against its current and its rail from two steps.
 
-    Every rising crossing of stage 0 over the kicks is fitted at once as a grid
-    of one period with a slow quadratic drift, shifted by one step at each kick,
-    leaving out the first crossing after a kick while the swing recovers.
+    The kicks are timed from period, the ring's period with the reference held
+    as far as it is known ahead of the run, and their phases are taken from the
+    run itself.
     """
     times, charges = kick_times(period)
     quiet = times[-1] + (KICK_SPACING + 1) * period
@@ -412,6 +412,8 @@ def main():
         }
         (corner.folder / "jitter_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
         result = jitter_budget.budget(inputs)
+        if not all(np.isfinite([result["rj_ps"], *result["parts_ps"].values()])):
+            raise BenchError("the budget gave a figure that is not finite")
     except (BenchError, measure.MeasureError, jitter_budget.BudgetError) as error:
         fail(str(error))
     print(f"injection strength {beta:.3f}: the first pulse moved the ring by {corrections[0] * 1e12:.2f} ps, "
