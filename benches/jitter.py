@@ -30,7 +30,7 @@ CHECK_KICKS = 4  # negative kicks for the linearity check
 KICK_START = RAIL_SETTLE + 9e-9
 SKIPPED_CROSSINGS = 1  # crossings after a kick left out of the fit
 # largest departure of a negative kick from its positive partner, of the ISF's peak;
-# two positive kicks at the same phase differ by up to 10% of the peak at tt
+# two positive kicks at nearly the same phase differ by up to 10% of the peak at tt
 LINEARITY = 0.15
 
 # bias points and noise

@@ -27,7 +27,7 @@ The kick run is one transient at the rounded 400 MHz code, with the reference he
 
 Every crossing of stage 0 over the kicks, rising and falling, is fitted at once by least squares, as a grid of half periods with an offset on the falling ones and a quadratic drift, plus one step at each kick. The first crossing after a kick is left out of the fit while the swing recovers. With the rising crossings alone only one crossing would remain between kicks, and the period would trade against a common part of every step. The ISF is minus the step over the charge (seconds a coulomb), against the kick's phase from the last rising crossing, so a positive value is a phase advance.
 
-The bench checks that the charge stays linear: every negative kick must give its partner's sensitivity within 15% of the ISF's peak, or the bench fails. Note that two positive kicks at the same phase, early and late in the run, already differ by up to 10% of the peak at tt (0.5 fC gave the same spread in ps/fC, so it is not the crossings' numerical noise), and the limit is set above that spread. The fit's residual and the largest departure are printed.
+The bench checks that the charge stays linear: every negative kick must give its partner's sensitivity within 15% of the ISF's peak, or the bench fails. Note that two positive kicks at nearly the same phase, early and late in the run, already differ by up to 10% of the peak at tt (3.12 and 4.50 ps/fC at 0.065 and 0.055 of a cycle), and the limit is set above that spread. A trial at 0.5 fC gave the same spread in ps/fC, so it is not the crossings' numerical noise, which would double there. The fit's residual and the largest departure are printed.
 
 Device noise
 ~~~~~~~~~~~~
