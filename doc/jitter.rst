@@ -84,7 +84,7 @@ The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make
 Results
 -------
 
-The figures below are model estimates from the schematic netlists, from one run of this release's bench at tt with ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, with up to two other runs side by side on the machine (run "sim"). The bench took 10.2 minutes on one thread. ``doc/phase_noise.png`` is drawn from the same run.
+The figures below are model estimates from the schematic netlists, from one run of this release's bench at tt with ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, with up to two other runs side by side on the machine (run "sim"). The bench took 10.2 minutes on one thread, and 8.6 minutes in a second run of the same bench on a quieter machine, which gave the same figures to the last printed digit. ``doc/phase_noise.png`` is drawn from the same run.
 
 =====================  ==========  =====================
 Source                 rms (ps)    architecture budget
