@@ -151,7 +151,7 @@ Tracking
 
 In TRACK the tracker of the tracking page integrates the samplers' decisions
 at the reference rate and drives the DAC. It starts from the search result in
-acquisition at 1/8 LSB a cycle, and after the first sign change it steps
+acquisition at 1/8 LSB a cycle, and after the second sign change it steps
 2^-(g+3) LSB but never more than 1/32 LSB, so register gains 0 and 1 track as
 gain 2 (design review, case C5). TRACK.freeze holds the code. In MANUAL the
 tracker is held loaded with the CODE register, which reaches the DAC directly.

@@ -82,9 +82,14 @@ gain  step (LSB)   fractional units  cycles per LSB
 ===== ============ ================= ===============
 
 Acquisition steps 1/8 LSB (128 fractional units, eight cycles an LSB)
-whatever the register holds. It ends on the first enabled cycle whose
+whatever the register holds. It ends on the second enabled cycle whose
 decision differs from the previous one, and from the next cycle on the
-tracking step of the table applies. Reset, ``load`` and a low ``enable`` all
+tracking step of the table applies. The phase error that injection starts
+from can flip the decision once before the frequency error shows: in the loop
+bench's settling run at tt the decision was late for three cycles after the
+200 ps step and early from then on, and with acquisition ending at that first
+change the code walked the last 1.4 LSB to its target at 1/32 LSB a cycle and
+did not reach it within the run's 40 cycles. Reset, ``load`` and a low ``enable`` all
 restart acquisition, so a search result or a preset is always pulled in at
 the fastest rate.
 
@@ -210,21 +215,20 @@ result                           nominal          other crossing
 crossing held                    1                0
 initial phase error              200 ps           201 ps
 first code change                2402 to 2401     2402 to 2401
-code first at 2400               cycle 40         cycle 40
-final code                       2400             2400
-frequency at the end             399.981 MHz      399.983 MHz
-sampled phase error, last cycles -7.3 to -0.4 ps  -7.3 to -0.4 ps
+code first at 2400               cycle 13         cycle 13
+end of acquisition               cycle 22         cycle 22
+final code                       2399             2399
+frequency at the end             399.986 MHz      399.987 MHz
+sampled phase error, last cycles -0.4 to 4.8 ps   -0.4 to 4.8 ps
 ================================ ================ ================
 
-Both runs fail the script's check that both decisions occur in the last 15
-cycles. Acquisition ends at the first sign change in cycle 2, and from then on
-the code moves 1/32 LSB a cycle, so the limit cycle around 2400 takes about 64
-reference cycles and the 49 cycles of the run hold only its first half. The
-check and the run length date from the 1/8 LSB tracking step, whose limit
-cycle between 2399 and 2400 had a period of eight reference cycles. The
-behavioural injection holds a frequency error of only about 0.25%, because a
-run with ``FAST_XOR`` inverted lost lock once the code had walked from 2402 to
-2406. It is therefore no model of the transistor ring's lock range.
+Both runs pass the script's checks. After acquisition the code alternates
+between 2399 and 2400 in a limit cycle of eight reference cycles, because the
+sampled error takes one to two cycles to follow each change of the integer
+code. The behavioural injection holds a frequency error of only about 0.25%,
+because a run with ``FAST_XOR`` inverted lost lock once the code had walked
+from 2402 to 2406. It is therefore no model of the transistor ring's lock
+range.
 
 The ring capacitance puts 400 MHz at code 2400 with the deck's 5 ps step, and
 the sampler delay is the no-correction instant found with the code held at
@@ -235,10 +239,10 @@ Testbench
 ---------
 
 ``tests/rtl/tracker_tb.sv`` checks the tracker and the decode in Icarus with
-87 self-checking comparisons and ends with a ``passed, failed`` line. It
+105 self-checking comparisons and ends with a ``passed, failed`` line. It
 covers reset with no unknown output, load with a cleared fraction, the
 direction for both values of ``crossing``, the acquisition step of 1/8 LSB
-until the first sign change and the tracking step after it at every gain
+until the second sign change and the tracking step after it at every gain
 (1/32 LSB at gains 0 to 2),
 freeze and enable, saturation at both rails, the carry after eight steps,
 reload while tracking, and the decoded lines at codes 0, 63, 64, 2400, 4032

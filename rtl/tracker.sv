@@ -25,6 +25,7 @@ module tracker #(
   logic             acquiring;
   logic             have_last;
   logic             last_fast;
+  logic             changed_once;
 
   // step size; after acquisition the step is held to 1/32 LSB or less,
   // because a sign-only detector slews at its step and a larger one tracks
@@ -45,23 +46,31 @@ module tracker #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      value     <= '0;
-      acquiring <= 1'b1;
-      have_last <= 1'b0;
-      last_fast <= 1'b0;
+      value        <= '0;
+      acquiring    <= 1'b1;
+      have_last    <= 1'b0;
+      last_fast    <= 1'b0;
+      changed_once <= 1'b0;
     end else if (load) begin
-      value     <= {load_code, {FRACTION{1'b0}}};
-      acquiring <= 1'b1;
-      have_last <= 1'b0;
+      value        <= {load_code, {FRACTION{1'b0}}};
+      acquiring    <= 1'b1;
+      have_last    <= 1'b0;
+      changed_once <= 1'b0;
     end else if (!enable) begin
-      acquiring <= 1'b1;
-      have_last <= 1'b0;
+      acquiring    <= 1'b1;
+      have_last    <= 1'b0;
+      changed_once <= 1'b0;
     end else if (!freeze) begin
       value     <= next_value;
       have_last <= 1'b1;
       last_fast <= fast;
-      if (have_last && fast != last_fast)
-        acquiring <= 1'b0;
+      // the phase error that injection starts from can flip the decision once
+      // before the frequency error shows, so acquisition ends at the second change
+      if (have_last && fast != last_fast) begin
+        changed_once <= 1'b1;
+        if (changed_once)
+          acquiring <= 1'b0;
+      end
     end
   end
 

@@ -85,9 +85,15 @@ module tracker_tb;
     check("early, crossing 0, moves down at gain 0", moved(previous), -128);
     previous = dut.value;
     cycle(1'b0, 1'b1);
-    check("late, crossing 1, moves down at register gain", moved(previous), -4);
+    check("late, crossing 1, moves down, gain 0 after one change", moved(previous), -128);
+    previous = dut.value;
+    cycle(1'b0, 1'b0);
+    check("late, crossing 0, second change, gain 0", moved(previous), 128);
+    previous = dut.value;
+    cycle(1'b0, 1'b0);
+    check("late, crossing 0, moves up at register gain", moved(previous), 4);
 
-    // acquisition holds gain 0 until the first sign change
+    // acquisition holds gain 0 until the second sign change
     for (int g = 0; g < 8; g++) begin
       gain = 3'(g);
       preset(12'd1000);
@@ -98,13 +104,19 @@ module tracker_tb;
       end
       previous = dut.value;
       cycle(1'b1, 1'b0);
-      check($sformatf("sign change step, gain %0d", g), moved(previous), -128);
+      check($sformatf("first sign change step, gain %0d", g), moved(previous), -128);
       previous = dut.value;
       cycle(1'b1, 1'b0);
-      check($sformatf("tracking step, gain %0d", g), moved(previous), -(128 >> ((g < 2) ? 2 : g)));
+      check($sformatf("acquisition step after one change, gain %0d", g), moved(previous), -128);
+      previous = dut.value;
+      cycle(1'b0, 1'b0);
+      check($sformatf("second sign change step, gain %0d", g), moved(previous), 128);
       previous = dut.value;
       cycle(1'b0, 1'b0);
       check($sformatf("tracking step up, gain %0d", g), moved(previous), 128 >> ((g < 2) ? 2 : g));
+      previous = dut.value;
+      cycle(1'b1, 1'b0);
+      check($sformatf("tracking step, gain %0d", g), moved(previous), -(128 >> ((g < 2) ? 2 : g)));
     end
 
     // freeze and enable hold the code
