@@ -20,6 +20,7 @@ MODEL = ROOT / "build" / "model" / "model_bench"
 FIRST_CODE = toplevel.FIRST_CODE
 TABLE_CODES = (480, FIRST_CODE, 4095)  # with the run at the 400 MHz code, 155 to 520 MHz over the corners
 TABLE_STOP = 22e-9
+LONG_STOP = 42e-9
 TABLE_WINDOW = (10e-9, 22e-9)  # the rail is within about 1 mV of its level from 10 ns
 DAC_HOLD = tuning.FIRST_HOLD
 DAC_CODES = (0, 0, 63, 4032, 4095)
@@ -87,8 +88,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1n {BIAS_STOP} 0 1n
-linearize v(bg_ready) v(reg_ready) v(vreg) v(xregulator.vsn) v(xregulator.vsp) i(vntat) i(vload)
-wrdata bias.txt v(bg_ready) v(reg_ready) v(vreg) v(xregulator.vsn) v(xregulator.vsp) i(vntat) i(vload)
+linearize v(bg_ready) v(reg_ready) v(vreg) v(xregulator.sense) i(vntat) i(vload)
+wrdata bias.txt v(bg_ready) v(reg_ready) v(vreg) v(xregulator.sense) i(vntat) i(vload)
 .endc
 .end
 """
@@ -112,7 +113,12 @@ def window_mean(time, value, start, stop):
 
 
 def bias(corner):
-    """Ready times, rail, replica sense and NTAT current, the trim's effect and the rail's settling."""
+    """Ready times, rail, sense voltage and NTAT current, the trim's effect and the rail's settling.
+
+    Equation 5 is fitted as vreg = gain Vs - R1 Intat: R1 from the trim step,
+    which moves Intat alone, and the gain from the rail at trim 1000, so that it
+    also holds the tap's fixed current.
+    """
     toplevel.run_ngspice(corner, "bias", bias_deck(corner))
     data = measure.read_wrdata(corner.folder / "bias.txt")
     time = data["time"]
@@ -120,7 +126,8 @@ def bias(corner):
     bandgap = last_rise(time, data["v(bg_ready)"], half, TRIM_STEP)
     regulator = last_rise(time, data["v(reg_ready)"], half, TRIM_STEP)
     vreg = window_mean(time, data["v(vreg)"], TRIM_STEP - 0.5e-6, TRIM_STEP)
-    sense = window_mean(time, (data["v(xregulator.vsn)"] + data["v(xregulator.vsp)"]) / 2, TRIM_STEP - 0.5e-6, TRIM_STEP)
+    # the amplifier holds the tap at the sense node, 0.44 of the replicas' mean
+    sense = window_mean(time, data["v(xregulator.sense)"], TRIM_STEP - 0.5e-6, TRIM_STEP)
     # ngspice gives the current into vntat's positive node, the regulator's side
     intat = window_mean(time, data["i(vntat)"], TRIM_STEP - 0.5e-6, TRIM_STEP)
     trimmed = window_mean(time, data["v(vreg)"], LOAD_STEP - 0.5e-6, LOAD_STEP)
@@ -202,18 +209,26 @@ def dac_current(cells, code):
 # ring
 
 def table_run(corner, code, start):
-    """Ring frequency at a static code over TABLE_WINDOW, the samplers running."""
+    """Ring frequency at a static code over TABLE_WINDOW, the samplers running.
+
+    A ring too slow for two rising crossings there is run again to LONG_STOP.
+    """
     name = f"table_{code}"
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *STROBES]
-    toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, NEVER, start + toplevel.static_code(code))
-                         + toplevel.transient(TABLE_STOP, vectors, name, NEWTON_ONLY))
-    found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
-    return window_frequency(found["rising"], name)
+    for stop in (TABLE_STOP, LONG_STOP):
+        toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, NEVER, start + toplevel.static_code(code))
+                             + toplevel.transient(stop, vectors, name, NEWTON_ONLY))
+        found = toplevel.edges(corner, measure.read_wrdata(corner.folder / f"{name}.txt"))
+        rising = found["rising"]
+        if len(rising[(rising >= TABLE_WINDOW[0]) & (rising <= stop)]) >= 2:
+            return window_frequency(rising, name, (TABLE_WINDOW[0], stop))
+    raise BenchError(f"{name}: fewer than two rising crossings from {TABLE_WINDOW[0] * 1e9:.0f} to "
+                     f"{LONG_STOP * 1e9:.0f} ns")
 
 
-def window_frequency(rising, name):
-    """Whole periods between the first and last rising crossing inside TABLE_WINDOW."""
-    inside = rising[(rising >= TABLE_WINDOW[0]) & (rising <= TABLE_WINDOW[1])]
+def window_frequency(rising, name, window=TABLE_WINDOW):
+    """Whole periods between the first and last rising crossing inside the window."""
+    inside = rising[(rising >= window[0]) & (rising <= window[1])]
     if len(inside) < 2:
         raise BenchError(f"{name}: fewer than two rising crossings in the window")
     return (len(inside) - 1) / (inside[-1] - inside[0])
@@ -233,7 +248,7 @@ def free_at(corner, name, code, start):
     # the divider counts the falling edges of clk_out0
     out = measure.crossings(data["time"], data["v(clk_out0)"], corner.vdd / 2, -1)
     div = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2, 1)
-    div = div[div > TABLE_WINDOW[0]]
+    div = div[div > REFERENCE_START]
     if len(div) == 0 or len(out) == 0:
         raise BenchError(f"{name}: no div or clk_out0 edge")
     before = out[out < div[0]]
@@ -398,6 +413,8 @@ def characterise(corner):
     scale = 1 - free["kick"] * REFERENCE
     order = np.argsort(codes)
     parameters["ring_points"] = len(codes)
+    # the lowest current that the table shows running
+    parameters["ring_min_current_a"] = float(dac_current(cells, min(codes)))
     for index, position in enumerate(order):
         parameters[f"ring_current_a_{index}"] = float(dac_current(cells, codes[position]))
         parameters[f"ring_frequency_hz_{index}"] = float(frequencies[position] * scale)
@@ -426,9 +443,10 @@ def write_parameters(path, parameters, corner):
 # model runs
 
 FIGURE = re.compile(r"^(\w+) = (\S+)", re.MULTILINE)
+NO_LOCK = re.compile(r"fail (cal_fail|no lock within \d+ reference cycles)$")
 
 
-def model_run(corner, parameters, test, **arguments):
+def model_run(corner, parameters, test, allowed=None, **arguments):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing, run make first")
     command = [str(MODEL), f"+params={parameters}", f"+test={test}"] + [f"+{key}={value}"
@@ -444,6 +462,9 @@ def model_run(corner, parameters, test, **arguments):
     outcome = figures.get("result")
     if result.returncode != 0 or outcome != "ok":
         found = re.search(r"^result = (.*)$", result.stdout, re.MULTILINE)
+        if allowed and found and allowed.match(found.group(1)):
+            figures["outcome"] = found.group(1)
+            return figures, result.stdout
         raise BenchError(f"the model's {tag} run failed ({found.group(1) if found else 'no result line'}), "
                          f"see {log}")
     return figures, result.stdout
@@ -468,8 +489,14 @@ def main():
         for ratio in RATIOS:
             times = []
             for seed in SEEDS:
-                figures, _ = model_run(corner, path, "cold_start", ratio=ratio, seed=seed)
-                times.append(number(figures, "lock_us", f"cold start at N = {ratio}"))
+                figures, _ = model_run(corner, path, "cold_start", allowed=NO_LOCK, ratio=ratio, seed=seed)
+                if "outcome" in figures:
+                    # a run that ends without lock counts at the model run's bound, which fails the row
+                    times.append(number(figures, "lock_bound_us", f"cold start at N = {ratio}"))
+                    print(f"model cold start at N = {ratio}, seed {seed}: no lock ({figures['outcome']}), "
+                          f"counted at the run's bound of {times[-1]:.0f} us")
+                else:
+                    times.append(number(figures, "lock_us", f"cold start at N = {ratio}"))
             print(f"model cold start at N = {ratio}: " + ", ".join(f"{value:.2f}" for value in times)
                   + f" us over seeds {', '.join(str(seed) for seed in SEEDS)}")
             worst_lock = max(worst_lock, max(times))

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The symmetric injection switch holds either crossing of stage 0, and the early/late sign is opposite on the two. From a random injection phase half of all starts track the wrong way and slip a half period after lock is declared.
      - serious
      - A second sampler on p2/n2 tells the crossings apart, and the integrator signs the early decision with it.
-     - Injection bench on both crossings (row injection_skew). Model cold start from random phases and the logic bench case on the other crossing are not built yet.
+     - Injection bench on both crossings (row injection_skew), the model bench's cold starts from four fixed-seed ring phases at N = 5, 8 and 9 (row lock_time), and the logic bench's case on the other crossing.
    * - R2
      - A sampler fired at the leading edge of the injection pulse sees a correction in every cycle, because the no-correction instant lies between the pulse centre and its trailing edge. The spur reaches -24 to -34 dBc.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Lock detection never compared the ring with N times the reference, so a ratio change or a ring beating outside the lock range stayed locked.
      - serious
      - The divider runs in lock, and locked requires exactly one div edge per reference cycle. A ratio write clears locked and restarts the search.
-     - Logic bench cases (not built yet). The loop bench counts exactly N ring cycles per held cycle.
+     - Logic bench cases: a ratio change in lock, and a ring stepped 2% off its frequency in lock, which sets lost_lock. The loop bench counts exactly N ring cycles per held cycle.
    * - R6
      - The search waited for ever when div stopped, because the count handshake had no timeout.
      - serious
      - The window is timed in the ref domain and a missing count reads as zero, so a dead ring runs the search to code 4095 and sets cal_fail.
-     - Logic bench case where calibration cannot succeed (not built yet).
+     - Logic bench cases with a dead ring and with a ring too slow for any code, both of which end in cal_fail at code 4095.
    * - R7
      - No gain setting both tracked quietly and acquired in time.
      - serious
-     - Gain g adds 2^-(g+3) LSB a cycle, acquisition runs at gain 0 until the first sign change, locked needs a sign change.
-     - Integrator testbench (step per gain, switch at the first sign change). Rows tracking_bandwidth and lock_time need the model (not built yet).
+     - Gain g adds 2^-(g+3) LSB a cycle, at most 1/32 LSB (C5), acquisition runs at gain 0 until the second sign change, locked needs a sign change.
+     - Integrator testbench (step per gain, switch at the second sign change) and the model bench (rows tracking_bandwidth and lock_time).
    * - R8
      - The loop bench could not finish a corner within 30 minutes.
      - serious
@@ -76,12 +76,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - When the div edge drifts across the capturing reference edge with temperature, the lock detector sees 0 and 2 edges in a cycle and reports lost lock.
      - serious
      - Once injection has settled, the divider is reloaded on the falling reference edge, so div edges sit half a reference cycle from the capture edge.
-     - Logic bench with a swept div delay (not built yet).
+     - Logic bench, whose lock detector samples div on the falling reference edge, with the div delay swept from 0 to 8 ns at N = 8 and 0, 2 and 4 ns at N = 5: no false lost_lock.
    * - C5
      - A sign-only detector slews the code at a fixed rate, so the bandwidth measured with a 0.4% step reads low while a 2 LSB step gives 1.4 MHz.
      - serious
-     - The model bench must measure the bandwidth with a step of 1 to 2 LSB at the highest tracking gain. Where that exceeds 1 MHz, tracking steps are limited to 1/32 LSB a cycle or less and 1/8 LSB is kept for acquisition. The integrator still follows 2^-(g+3) LSB until that bench exists.
-     - Model bench (row tracking_bandwidth, not built yet).
+     - The model bench measures the bandwidth with steps of 1 and 2 LSB at the highest tracking gain. At 1/8 LSB a cycle a 1 LSB step is followed in 6.4 cycles from 10 to 90%, which is 2.7 MHz, so tracking steps are limited to 1/32 LSB a cycle (register gains 0 and 1 track as gain 2) and 1/8 LSB is kept for acquisition, which ends at the second sign change.
+     - Model bench (row tracking_bandwidth) at the three corners.
 
 Review of the first transistor loop
 -----------------------------------

@@ -475,6 +475,7 @@ module model_bench;
     #1;
     model.ring.phase = real'($urandom(seed) % 1000000) / 1000000.0;
     $display("initial_phase = %.6f", model.ring.phase);
+    $display("lock_bound_us = %.3f", real'(LOCK_CYCLES) * REF_PERIOD_NS * 1e-3);
     ramp_supply();
     #200;
     @(posedge pclk);

@@ -105,19 +105,32 @@ module ring_model (
   end
 
   // stage-0 output from the crossings, each computed from the phase
+  // A correction that moves the phase back across the crossing just passed
+  // must not pass it a second time, because the divider would count the
+  // extra edge. So the output only steps at the next crossing ahead of the
+  // last one given, and a phase that has left that crossing by more than
+  // half a cycle (a placed phase, a stopped ring) starts the count afresh.
   initial begin
+    real now_phase;
+    real next_crossing;
     wait (loaded);
+    now_phase = phase_at(now_s());
+    next_crossing = ($floor(2.0 * now_phase) + 1.0) / 2.0;
+    p0 = (now_phase - $floor(now_phase)) < 0.5;
     forever begin
-      real ahead;
-      real next_crossing;
-      ahead = phase_at(now_s()) + CROSSING_TOLERANCE;
-      p0 = (ahead - $floor(ahead)) < 0.5;
-      if (frequency_hz <= 0.0) begin
+      now_phase = phase_at(now_s());
+      if (next_crossing > now_phase + 1.0 || next_crossing < now_phase - 0.5) begin
+        next_crossing = ($floor(2.0 * now_phase) + 1.0) / 2.0;
+        p0 = (now_phase - $floor(now_phase)) < 0.5;
+      end
+      if (now_phase + CROSSING_TOLERANCE >= next_crossing) begin
+        p0 = next_crossing == $floor(next_crossing);
+        next_crossing += 0.5;
+      end else if (frequency_hz <= 0.0) begin
         @(update);
       end else begin
-        next_crossing = ($floor(2.0 * ahead) + 1.0) / 2.0;
         fork
-          #((next_crossing - phase_at(now_s())) / frequency_hz * 1e9);
+          #((next_crossing - now_phase) / frequency_hz * 1e9);
           @(update);
         join_any
         disable fork;
