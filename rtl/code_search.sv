@@ -31,6 +31,7 @@ module code_search #(
   logic [7:0]  timer;
   logic        started;
   logic        last_check;
+  logic        primed;
   logic [7:0]  edges;
   logic        fast;
 
@@ -63,6 +64,7 @@ module code_search #(
       timer      <= '0;
       started    <= 1'b0;
       last_check <= 1'b0;
+      primed     <= 1'b0;
       edges      <= '0;
       done       <= 1'b0;
       fail       <= 1'b0;
@@ -78,6 +80,7 @@ module code_search #(
         timer      <= '0;
         started    <= 1'b0;
         last_check <= 1'b0;
+        primed     <= 1'b0;
         fail       <= 1'b0;
       end else begin
         case (state)
@@ -118,9 +121,15 @@ module code_search #(
             end
           end
 
+          // the first window only brings the div domain out of reset, which
+          // takes two div edges from its count, so its result is dropped
           DECIDE: begin
             timer <= '0;
-            if (last_check) begin
+            if (!primed) begin
+              primed  <= 1'b1;
+              state   <= HOLD;
+              started <= 1'b0;
+            end else if (last_check) begin
               fail  <= fast;
               done  <= 1'b1;
               state <= IDLE;
