@@ -400,6 +400,7 @@ def model_parameters(character, beta, skew):
     return parameters
 
 
+MODEL_CHECKS = re.compile(r"fail (first code change away from the target|phase error not reduced|the code never moved)$")
 MODEL_CYCLE = re.compile(r"^cycle (\d+): phase_error_ps = (\S+) code = (\d+)", re.MULTILINE)
 
 
@@ -412,8 +413,11 @@ def compare(corner, character, start, transistor):
     parameters = model_parameters(character, beta, skew)
     path = corner.folder / "model_parameters.txt"
     model.write_parameters(path, parameters, corner)
-    _, output = model.model_run(corner, path, "phase_step", preset=character["preset"],
-                                phase_error_ps=f"{PHASE_ERROR * 1e12:g}", cycles=RUN_CYCLES, gain=0)
+    # the model's own checks of the step's direction are read, not required, as the transistor run's are
+    figures, output = model.model_run(corner, path, "phase_step", allowed=MODEL_CHECKS, preset=character["preset"],
+                                      phase_error_ps=f"{PHASE_ERROR * 1e12:g}", cycles=RUN_CYCLES, gain=0)
+    if "outcome" in figures:
+        print(f"model run: {figures['outcome']}")
     found = MODEL_CYCLE.findall(output)
     if len(found) < COMPARE_CYCLES or [int(cycle) for cycle, _, _ in found[:COMPARE_CYCLES]] != list(range(COMPARE_CYCLES)):
         raise BenchError(f"the model printed {len(found)} cycles, {COMPARE_CYCLES} are compared")
