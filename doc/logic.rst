@@ -119,7 +119,7 @@ The divider gives its first edge about four ring cycles after the release and
 then one every N cycles (divider page), so at exactly N times the reference
 the 33rd edge comes about 32 + 4/N reference cycles after the release. The
 window of 32.5 cycles therefore places the decision about (4/N - 1/2)/32 from
-the target. In the testbench runs below the search ended at 251.67, 399.39
+the target. In the testbench runs before the first window was repeated, the search ended at 251.67, 399.39
 and 448.94 MHz for N = 5, 8 and 9, that is +0.67%, -0.15% and -0.24%. The
 window's granularity of half a reference cycle cannot remove the offset at
 N = 5, which lies close to the model's injection lock range of 0.7%. A delay
@@ -143,8 +143,12 @@ the target anyway.
 A search that ends on code 4095 with the last trial still slow sets cal_fail.
 A search that ends on code 0 runs one more window at code 0 and sets cal_fail
 if that is still fast. In both cases the sequencer stops in FAIL with
-injection off. A search takes 12 trials of at most 44 reference cycles, about
-10 us.
+injection off. A search takes 13 windows of at most 44 reference cycles,
+about 11 us. The first window runs twice at code 2048 and its first result is
+dropped, because the ``div`` domain's reset synchroniser is released in it and
+takes two ``div`` edges from its count. At ss_hot that count kept the top bit
+with the ring 1.9% fast, and the model never locked (failure note on the first
+search window).
 
 Tracking
 --------
@@ -298,8 +302,9 @@ div_delay_n5_0ps to  the same at N = 5 for 0, 2 and 4 ns                        
 div_delay_n5_4000ps
 ==================== ============================================================ ======
 
-The run gave ``failures = 0`` over 34 cases and ``unknown_outputs = 0``, and
-takes about 7 s with three runs at a time. In it the search took 506
+The bench of this release gave ``failures = 0`` over 34 cases and
+``unknown_outputs = 0`` (sim run), in about 7 s with three runs at a time. In a
+run of the same logic before the search's first window was repeated, the search took 506
 reference cycles, lock came 732 reference cycles after CTRL.enable at N = 8
 (733 at N = 5, 892 at N = 9), the one-sided rule tripped after 258 and 8194
 cycles at gains 0 and 7, the rail case reached 4095 132 cycles after the step

@@ -144,7 +144,7 @@ each with one pulse placed 100 ps late or early against the sampling instant.
 A pulse moves the ring's phase by -beta (e - x), where e is the crossing's
 error against the sampling instant and x the error at which the pulse corrects
 nothing. The shift is read from the ring's crossings after the pulse against
-the preset run's, so the two runs give beta and x (0.913 and +0.93 ps at tt).
+the preset run's, so the two runs give beta and x (0.913 and +0.93 ps at tt, Results).
 The other parameters keep the model's tt defaults, which the phase step does
 not use, and the model's rail term is set to zero because the free runs were
 taken on the corner's settled rail.
@@ -214,8 +214,7 @@ Results
 
 Runs of this release's bench at one corner each (``signoff sim -j 1
 signoff/ring_multiplier.toml loop --corner CORNER``, schematic), with up to
-seven other benches side by side; the sign-off run of this release gave the
-same figures value for value, in 13.2, 11.4 and 15.2 minutes:
+six other benches side by side:
 
 =====================  ========  ========  ========  ===================
 figure                 tt        ss_hot    ff_cold   run
@@ -228,23 +227,31 @@ spur_dbc               -27.39    -26.10    -31.29    transistor run
 power_mw               1.837     1.685     2.031     transistor run
 settling_fit_rms_ps    15.14     5.34      18.17     settling fit
 lock_cycles            33        0         0         settling run
-code_offset_lsb        0.82      -2.18     3.60      settling run
-loop_minutes           3.8       2.4       3.6       transistor run
-bench_minutes          13.9      9.7       12.5      whole bench
+code_offset_lsb        0.73      -2.18     3.50      settling run
+beta                   0.913     0.865     0.973     model pulse runs
+no correction (ps)     +0.93     +1.83     +16.93    model pulse runs
+agree_pct              7.32      9.67      3.16      model comparison
+loop_minutes           3.5       3.0       4.2       transistor run
+bench_minutes          13.5      12.8      16.0      whole bench
 =====================  ========  ========  ========  ===================
 
-The transistor run's sampled phase errors over its last five cycles read
--6.2 to -2.4 ps at tt, -16.2 to -15.7 ps at ss_hot and 6.5 to 10.9 ps at
-ff_cold. At tt the settling run holds the last 33 of its 40 cycles, the code
-alternating between 1607 and 1608 with both decision signs. At ss_hot the
-transistor run's lock point lies 15.9 ps early at code 1910, and the settling
-run walks the code down to 1906, 3.3 LSB below the target, where the sampled
-error is still 6 ps early. At ff_cold the transistor run sits 10 to 11 ps late
-at code 1448, 2.1 LSB above the target, so its first code change goes to 1449,
-away from the target, and no lock is counted (failure note on the detector's
-offset at ff_cold). The whole loop on transistors of the release before had
-given 34 cycles and +0.31 LSB at tt and 0 cycles and -1.92 LSB at ss_hot in
-0.8 us.
+The tt run compared the transistors with the model as built before its
+tracker took acquisition to the second sign change. The model of this
+release, run offline on that run's parameter file, gives 7.30 at tt and 9.69
+at ss_hot, and it changes the code first in cycle 5 at both corners, against
+cycle 3 on transistors; at ff_cold both change it in cycle 8, and both move
+it away from the target. The transistor run's sampled phase errors over its
+last five cycles read -6.2 to -2.4 ps at tt, -16.2 to -15.7 ps at ss_hot and
+6.5 to 10.9 ps at ff_cold. At tt the settling run holds the last 33 of its 40
+cycles, the code alternating between 1607 and 1608 with both decision signs.
+At ss_hot the transistor run's lock point lies 15.9 ps early at code 1910, and
+the settling run walks the code down to 1906, 3.3 LSB below the target, where
+the sampled error is still 6 ps early. At ff_cold the transistor run sits 10
+to 11 ps late at code 1448, 2.1 LSB above the target, so its first code
+change goes to 1449, away from the target, and no lock is counted (failure
+note on the detector's offset at ff_cold). The model's pulse runs place the
+no-correction point 16.9 ps after the sampling instant there, which is the
+same offset seen from the injection side.
 
 Lock transient
 --------------

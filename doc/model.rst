@@ -92,41 +92,36 @@ Parameter file
 
 The file given by ``+params=FILE`` is read at time 0. It holds one ``name value`` a line in SI units, and ``#`` starts a comment. A name that the model does not know, a value that is not a number, a line with more or fewer fields, or a file that cannot be opened stops the run. Names that the file leaves out keep their defaults. A file that gives any ring point must give ``ring_points`` and every point up to it, and the currents and frequencies must rise.
 
-The defaults are the tt corner at 27 C, typed in from the schematic runs named in each row. The column "block run" gives the bench run that measures the parameter at the corner for the file.
+The defaults are the tt corner at 27 C, typed in from the schematic runs named in each row. The model bench (``benches/model.py``, command bench ``model``) measures most of them at each corner from transistor runs of its own and writes the file that the model runs read; the last column gives its run. The bias run is the bandgap and the regulator from a supply ramp with a 0.4 mA load, the trim stepped from 1000 to 1001 at 6 us and a 0.2 mA load step at 8 us. The loop bench writes a file of its own with the ring from its two free runs and the injection from two pulse runs at its preset (loop page), and leaves the rest at the defaults.
 
-===================== =============== ===================================================== ======================================
-name                  default         source of the default (schematic, tt)                 block run
-===================== =============== ===================================================== ======================================
-bg_ready_s            0.889 us        bandgap bench, ready_us (from the start of the ramp)  bandgap, ready
-reg_ready_s           0.905 us        regulator bench, ready_us, counted here after         regulator start-up
-                                      bg_ready, so start-up is overstated
-reg_tau_s             4.3 ns          a third of the regulator bench's settle_ns (13 ns)    regulator load step
-vreg_v                0.803 V         tuning bench, vreg in the DC sweep                    free run of the top level
-reg_vs_v              0.2678 V        0.44 x the regulator bench's vs_v (0.6086 V)          regulator, ``sense``
-reg_gain              4.064           1 + R1/R2 with 72 and 23.5 kOhm (regulator page)      netlist values at the corner
-reg_r1_ohm            72 kOhm         R1 (regulator page)                                   netlist values at the corner
-intat_a               3.9615 uA       equation 5 solved for vreg_v at trim 1000             regulator, tap current
-intat_step_a          0.624 uA        1.2 x the bandgap's 0.52 uA trim step                 bandgap, trim sweep
-dac_therm_cell_a      13.3376 uA      64 units of the tuning bench's DC transfer            idac, code 64
-                                      (853.4 uA at code 4095)
-dac_binary_lsb_a      0.20840 uA      one unit of the same transfer                         idac, code 1
-dac_offset_a          5 nA            idac page, code 0 at tt and 27 C                      idac, code 0
-ring_points           12              codes 480 to 4095                                     tuning, free runs
-ring_current_a_K,     see below       tuning bench's curve (run "sim"), current of the       tuning, free runs
-ring_frequency_hz_K                   code from the same DC transfer
-ring_min_current_a    100 uA          ring_start bench, the lower of its two currents        ring_start
-ring_rail_pct_per_mv  0.303 %/mV      rail bench, tt at 27 C (sign-off run)                 rail
-inj_beta              0.84            loop bench transistor run, 200 ps to 32.9 ps in the   injection, one pulse on a
-                                      first sampled cycle, drift neglected                  placed error
-inj_lock_range        0.007           ring page, largest correction of one pulse            injection, offset sweep
-inj_delay_s           219.5 ps        injpulse bench, delay_ps                              injpulse
-skew_rising_s         -0.52 ps        injection bench, less skew_rise_ps                    injection, rising lock
-skew_falling_s        -0.83 ps        injection bench, less skew_fall_ps                    injection, falling lock
-sampler_offset_s      -0.008 ps       sampler bench, offset_ps                              sampler
-divider_max_hz        1.038 GHz       divider_speed 105.1% (sign-off run) over the tuning   divider, speed search
-                                      bench's 506.3 MHz at code 4095
-divider_delay_s       0.2 ns          divider page, clock to div at tt                      divider, release
-===================== =============== ===================================================== ======================================
+===================================== ========== ======================================================================================== ===========================================================================================================================================================
+name                                  default    source of the default (schematic, tt)                                                    model bench at the corner
+===================================== ========== ======================================================================================== ===========================================================================================================================================================
+bg_ready_s                            0.889 us   bandgap bench, ready_us (from the start of the ramp)                                     bias run: last rise of bg_ready after the 1 us supply ramp
+reg_ready_s                           0.905 us   regulator bench, ready_us, counted here after bg_ready, so start-up is overstated        bias run: last rise of reg_ready, less bg_ready's
+reg_tau_s                             4.3 ns     a third of the regulator bench's settle_ns (13 ns)                                       bias run: time to 1/e of the largest deviation after a 0.2 mA load step
+vreg_v                                0.803 V    tuning bench, vreg in the DC sweep                                                       bias run: vreg at 0.4 mA and trim 1000
+reg_vs_v                              0.2678 V   0.44 x the regulator bench's vs_v (0.6086 V)                                             bias run: the ``sense`` node
+reg_gain                              4.064      1 + R1/R2 with 72 and 23.5 kOhm (regulator page)                                         bias run: (vreg + R1 Intat) / Vs at trim 1000, which holds the tap's fixed current too
+reg_r1_ohm                            72 kOhm    R1 (regulator page)                                                                      bias run: the change of vreg over that of Intat for one trim step
+intat_a                               3.9615 uA  equation 5 solved for vreg_v at trim 1000                                                bias run: current into the bandgap's intat pin
+intat_step_a                          0.624 uA   1.2 x the bandgap's 0.52 uA trim step                                                    bias run: the same current at trim 1001 less that at 1000
+dac_therm_cell_a                      13.3376 uA 64 units of the tuning bench's DC transfer (853.4 uA at code 4095)                       DAC sweep into 0.5 V: codes 4032 and 0, over 63
+dac_binary_lsb_a                      0.20840 uA one unit of the same transfer                                                            DAC sweep: codes 63 and 0, over 63
+dac_offset_a                          5 nA       idac page, code 0 at tt and 27 C                                                         DAC sweep: code 0
+ring_points                           12         codes 480 to 4095                                                                        4
+ring_current_a_K, ring_frequency_hz_K see below  tuning bench's curve (run "sim"), current of the code from the same DC transfer          free runs of the top level at codes 480, 1606 and 4095 and at the 400 MHz estimate, 10 to 22 ns, scaled for the samplers' kick; currents from the DAC cells
+ring_min_current_a                    100 uA     ring_start bench, the lower of its two currents                                          the table's lowest current
+ring_rail_pct_per_mv                  0.303 %/mV rail bench, tt at 27 C (sign-off run)                                                    not measured, default
+inj_beta                              0.84       loop bench transistor run, 200 ps to 32.9 ps in the first sampled cycle, drift neglected two pulse runs at +-100 ps on the rising crossing at the 400 MHz estimate
+inj_lock_range                        0.007      ring page, largest correction of one pulse                                               two pulse runs at +-300 ps: the smaller correction over the reference period
+inj_delay_s                           219.5 ps   injpulse bench, delay_ps                                                                 not measured, default
+skew_rising_s                         -0.52 ps   injection bench, less skew_rise_ps                                                       the same two pulse runs: the error at which a pulse corrects nothing, against sclk plus the aperture (four bisection runs)
+skew_falling_s                        -0.83 ps   injection bench, less skew_fall_ps                                                       taken equal to skew_rising_s (failure note on the falling crossing)
+sampler_offset_s                      -0.008 ps  sampler bench, offset_ps                                                                 0, because the aperture on the top level holds it
+divider_max_hz                        1.038 GHz  divider_speed 105.1% (sign-off run) over the tuning bench's 506.3 MHz at code 4095       not measured, default
+divider_delay_s                       0.2 ns     divider page, clock to div at tt                                                         free run at the 400 MHz estimate: div's rise after the falling clk_out0 edge
+===================================== ========== ======================================================================================== ===========================================================================================================================================================
 
 ======= ============== ==============
 point   current (uA)   frequency (MHz)
@@ -208,56 +203,36 @@ Tests
 Results
 -------
 
-The figures below are model results with the tt defaults, from runs of ``build/model/model_bench`` built from this release with the logic of ``rtl/`` as merged at its commit 950968c. The model's free-running target at N = 8 is code 1614.70.
+Runs of the model bench of this release at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``), with the parameters measured on the schematic netlists at the corner and the model runs of ``build/model/model_bench``. The figures are model results.
 
-Phase step from the preset 1617 (the target plus 2) with the crossing 200 ps late, at gain 0 (``+test=phase_step +preset=1617 +phase_error_ps=200 +cycles=120``):
+=============================== ================ ================ ================
+quantity                        tt               ss_hot           ff_cold
+=============================== ================ ================ ================
+bandgap ready                   0.89 us          0.97 us          0.79 us
+regulator ready after it        0.02 us          0.18 us          0.02 us
+vreg                            0.8018 V         0.8463 V         0.7372 V
+thermometer cell                13.341 uA        12.163 uA        14.915 uA
+400 MHz estimate (table run)    code 1597        code 1937        code 1528
+inj_beta                        0.900            0.846            0.957
+no-correction point             +0.55 ps         +8.03 ps         +5.22 ps
+inj_lock_range                  0.71%            0.67%            0.62%
+samplers' kick                  87.1 ps          89.8 ps          65.3 ps
+lock_us, N = 5 (seeds 1 to 4)   14.12 to 14.96   15.03 to 15.04   14.06 to 14.87
+lock_us, N = 8                  14.14 to 15.72   14.24 to 15.82   14.09 to 14.87
+lock_us, N = 9                  17.34 to 20.57   22.25 to 22.27   18.84 to 20.48
+lock_us (worst)                 20.57            22.27            20.49
+track_bw_mhz, 1 and 2 LSB       0.684, 0.342     0.684, 0.342     0.684, 0.342
+whole bench                     5.8 min          4.3 min          6.1 min
+=============================== ================ ================ ================
 
-========== ================ ============ ======= ==========
-cycle      phase error (ps) code         early   crossing
-========== ================ ============ ======= ==========
-0          200.00           1617         0       0
-1          19.37            1617         0       0
-2          -9.53            1617         1       0
-3 to 7     -14.2 to -15.0   1617         1       0
-8          -14.98           1616         1       0
-9 to 39    -9.7 to -8.7     1616         1       0
-40 to 71   -8.7 to -2.4     1615         1       0
-72 on      -2.4 to 3.9      1614, 1615   0 and 1 0
-========== ================ ============ ======= ==========
+Every cold start locks within the specification's 40 us. The bench prints the worse of the two bandwidths, 0.684 MHz at every corner, because the code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2 whatever the corner (0.35 over 25.6 cycles). The no-correction point comes from a four-step bisection of the sampling instant, so it is known to within about 8 ps; the loop bench measures it with five steps and the injection bench locks on it. The bench took 4.3 to 6.1 minutes with three other benches side by side, over the 5 minutes that the plan set for the characterisation, most of it in the top level's ten transient runs.
 
-The first decision is late, which moves the code up by 1/8 LSB within 1617 and ends acquisition at once, so the code walks down at 1/32 LSB a cycle from then on. The error of 15 ps early at 1617 is the drift of a ring 2.3 LSB fast, 12.2 ps a cycle, over ``inj_beta``. From cycle 72 the code alternates between 1614 and 1615 every three cycles. With the crossing 200 ps early in place of late the first change goes to 1616 in cycle 1, and the code reaches 1614 by cycle 39.
-
-Tracking bandwidth (``+test=bandwidth``), the same with the whole logic and with the tracker alone:
-
-======== ========= =========== ============ ==============
-gain     step      step (MHz)  10-90 %      track_bw_mhz
-======== ========= =========== ============ ==============
-0        1 LSB     0.1063      25.6 cycles  0.684
-0        2 LSB     0.2125      51.2 cycles  0.342
-3        1 LSB     0.1063      51.2 cycles  0.342
-3        2 LSB     0.2125      102.4 cycles 0.171
-======== ========= =========== ============ ==============
-
-The code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2, so the figure falls as the step grows. At gain 0 and a 1 LSB step N = 5 and N = 9 give 0.684 MHz as well.
-
-Cold start (``+test=cold_start``), presetn release to ``locked``, at five seeds:
-
-======== ============================================ ================ ===========
-ratio    lock_us (seeds 1 to 5)                       crossing held    lock code
-======== ============================================ ================ ===========
-5        14.69, 14.71, 14.71, 14.71, 14.69            both             787
-6        13.91, 13.95, 14.73, 13.93, 13.91            both             985, 986
-7        13.89, 13.91, 13.91, 13.91, 13.89            both             1191, 1192
-8        14.69, 14.67, 14.67, 14.67, 14.71            both             1614
-9        19.51, 17.89, 17.07, 20.27, 18.67            both             2414, 2415
-======== ============================================ ================ ===========
-
-Every start locks within the specification's 40 us, on the rising crossing at some seeds and on the falling one at others. At N = 8 the bias takes 1.8 us from the enable, the search 10.5 us and injection with the lock count 2.3 us. At N = 9 the search ends about 0.4% below 450 MHz (code 2373 at seed 4), where the ring gains only about 0.01% a code, so the tracker pulls in 42 LSB at 1/8 LSB a cycle, against the 13 LSB of the architecture's lock-time budget. In lock, after the reload on the falling reference edge, ``div`` rises 2.4 to 4.4, 0.4 to 2.1, 0.4 or 19.0, 17.9 to 19.2 and 17.1 to 18.2 ns after the rising reference edge at N = 5, 6, 7, 8 and 9 (``div_after_ref_ns`` over the five seeds, 1.25 ns apart with the crossing held). The divider's first edge comes three clock periods after the first falling clock edge that sees the release, plus its delay, which is about half a reference cycle at these ratios. At N = 7 and 8 ``div`` therefore lies within 1 ns of the rising reference edge, and the lock detector, which samples it on the falling edge, sees it 9 ns or more away (design review C4). A cold start runs in 0.1 to 0.2 s, a bandwidth run in 0.2 to 0.3 s and a phase step of 40 cycles in 0.03 s, each on one core.
+With the fault ``tests/faults/dac_bias_mirror_short.patch`` applied to a copy, the bench at ss_hot (run of the same kind on that copy, with this release's logic before the search fix of the failure note on the first search window) measured a thermometer cell of 8.274 uA and 441.6 MHz at code 4095, and every cold start at N = 9 ended in cal_fail, so lock_us printed the model run's bound of 100 us and the row fails.
 
 Limitations
 -----------
 
-* The defaults are typed in from the tt runs named above, and only the tt corner has them. The ring table comes from the tuning bench's curve, whose values between its transient runs follow a power law of the DC current.
+* The defaults are typed in from the tt runs named above. The model bench's table has four points, so between them the model follows a power law of the current, and its windows of 10 to 22 ns leave the samplers' kick to one scale factor measured at the 400 MHz estimate.
 * Load regulation of the rail, the samplers' load step on the ring, the injection pulse's width and the DAC's switching glitches are not modelled, so the model gives no reference spur.
 * Injection acts at the sampling instant as a fraction of the error, with a hard lock range. Outside that range the ring beats freely, without the partial pull of the transistor ring.
 * The sampling instant and the injection are one instant, so the model does not describe a timing detector that sees part of the correction (design review R19).
