@@ -338,17 +338,19 @@ module model_bench;
     return loop_value();
   endfunction
 
-  task automatic lock_whole_logic();
 `ifdef WITH_LOGIC
+  // supply ramp, reset release, registers, enable, then wait for locked
+  task automatic start_and_lock(input bit write_gain, output real release_ns);
     int waited = 0;
-    driver = DRIVE_LOGIC;
     ramp_supply();
     #200;
     @(posedge pclk);
     presetn = 1;
+    release_ns = $realtime;
     if (ratio_value != 8)
       apb_write(8'h04, 32'(ratio_value));
-    apb_write(8'h0C, 32'(gain));
+    if (write_gain)
+      apb_write(8'h0C, 32'(gain));
     apb_write(8'h00, 32'h1);
     while (!locked) begin
       @(posedge ref_clk);
@@ -358,6 +360,14 @@ module model_bench;
       if (waited > LOCK_CYCLES)
         finish_fail($sformatf("no lock within %0d reference cycles", LOCK_CYCLES));
     end
+  endtask
+`endif
+
+  task automatic lock_whole_logic();
+`ifdef WITH_LOGIC
+    real release_ns;
+    driver = DRIVE_LOGIC;
+    start_and_lock(1'b1, release_ns);
 `endif
   endtask
 
@@ -470,28 +480,12 @@ module model_bench;
     string held;
     real div_offset;
     real release_ns;
-    int  waited = 0;
     driver = DRIVE_LOGIC;
     #1;
     model.ring.phase = real'($urandom(seed) % 1000000) / 1000000.0;
     $display("initial_phase = %.6f", model.ring.phase);
     $display("lock_bound_us = %.3f", real'(LOCK_CYCLES) * REF_PERIOD_NS * 1e-3);
-    ramp_supply();
-    #200;
-    @(posedge pclk);
-    presetn = 1;
-    release_ns = $realtime;
-    if (ratio_value != 8)
-      apb_write(8'h04, 32'(ratio_value));
-    apb_write(8'h00, 32'h1);
-    while (!locked) begin
-      @(posedge ref_clk);
-      waited++;
-      if (cal_fail)
-        finish_fail("cal_fail");
-      if (waited > LOCK_CYCLES)
-        finish_fail($sformatf("no lock within %0d reference cycles", LOCK_CYCLES));
-    end
+    start_and_lock(1'b0, release_ns);
     $display("lock_us = %.3f", ($realtime - release_ns) * 1e-3);
     $display("lock_code = %0d", model.code);
     $display("lock_frequency_mhz = %.4f", model.frequency_hz * 1e-6);
