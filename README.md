@@ -78,7 +78,7 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet) or from the real-number model with its parameters from those netlists, and each names its run. "sim" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`, with up to seven other benches side by side. "sign-off run" is the run of `.ci/run` on a clean clone of the release before (457cacb), with an empty HOME: SIGNOFF OPEN, with every failure on the pending list, in 37 minutes on eight cores. It gives the rows whose benches and netlists this release leaves unchanged; the loop bench's rows come from sim runs, because the tracking step changed. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet) or from the real-number model with its parameters from those netlists, and each names its run. "sim" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`, with up to seven other benches side by side. "sign-off run" is the run of `.ci/run` on a clean clone of the release before (457cacb), with an empty HOME: SIGNOFF OPEN, with every failure on the pending list, in 37 minutes on eight cores. It gives the rows whose benches and netlists this release leaves unchanged; the loop bench's rows come from sim runs, because the tracking step changed. The sign-off run of this release (`.ci/run` on a clean clone of e5518a4, whose benches and netlists are those of this release, with an empty HOME) ended SIGNOFF OPEN, with every failure on the pending list and the three faults caught, in 56 minutes (the spec check 41 minutes, the faults 12), and gave every figure below value for value. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
