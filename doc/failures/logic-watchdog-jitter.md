@@ -1,11 +1,11 @@
 # logic: reference watchdog tripped by jitter
 
-The watchdog that tells a stopped reference from a running one counted ``div``
-cycles between reference edges seen through a synchroniser. With the logic
-testbench's 0.3 ns of jitter on ``div``, a running reference now and then
-looked stopped and set lost_lock.
+The watchdog counts ``div`` cycles in which a synchronised toggle of the
+reference does not change. With the toggle changing at the reference's own
+rate, ``div`` sampled it close to its edges, and with the logic testbench's
+0.3 ns of jitter on ``div`` a running reference now and then looked stopped
+and set lost_lock.
 
-Fix: the watchdog watches a toggle of the reference at a quarter of its rate,
-so a reference edge is seen within a few ``div`` cycles whatever the jitter,
-and a stopped reference still sets lost_lock within 13 ``div`` cycles in the
-logic testbench.
+Fix: the toggle changes at a quarter of the reference's rate, so every change
+lies well clear of the ``div`` edges that sample it. A stopped reference still
+sets lost_lock within 13 ``div`` cycles in the logic testbench.
