@@ -2,7 +2,7 @@ PYTHON ?= python3
 SOURCE ?= loop bench, tt, schematic, sign-off run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model deps test unit signoff loop plots clean
+.PHONY: all rtl model deps test unit signoff loop plots layout layout-plot clean
 
 all: rtl model
 
@@ -20,13 +20,21 @@ rtl:
 model:
 	$(MAKE) -C model
 
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	klayout -zz -r layout/ring.py
+
 unit: all deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
 	tests/run_behavioural_loop.sh
 
-signoff: all deps
+signoff: all deps layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
