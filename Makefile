@@ -28,6 +28,9 @@ layout: build/gds/ring.gds
 build/gds/ring.gds: layout/ring.py
 	klayout -zz -r layout/ring.py
 
+layout-plot: layout
+	klayout -zz -r doc/plots/layout.py
+
 unit: all deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -C rtl test

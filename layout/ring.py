@@ -5,9 +5,7 @@ import pya
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
-library = pya.Library.library_by_name("SG13_dev")
 
-ACTIV = ly.layer(1, 0)
 POLY = ly.layer(5, 0)
 CONT = ly.layer(6, 0)
 METAL1 = ly.layer(8, 0)
@@ -36,13 +34,12 @@ def device(cell, pcell, x, y, **params):
     cell.insert(pya.CellInstArray(variant.cell_index(), pya.Trans(nm(x), nm(y))))
 
 
-def place(parent, child, x, y, mirror=False):
-    rotation = pya.Trans.M90 if mirror else pya.Trans.R0
+def place(parent, child, x, y, rotation=pya.Trans.R0):
     parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(rotation, nm(x), nm(y))))
 
 
 def poly_contact(cell, x, y, dx=0.0, dy=0.0):
-    # the pad grows by dx or dy on one side to reach the Metal1 minimum area
+    # a 0.29 um pad is under the Metal1 minimum area, so it grows by dx or dy on one side
     square(cell, POLY, x, y, 0.30)
     square(cell, CONT, x, y, 0.16)
     box(cell, METAL1, x - 0.145 + min(dx, 0), y - 0.145 + min(dy, 0), x + 0.145 + max(dx, 0), y + 0.145 + max(dy, 0))
@@ -60,50 +57,52 @@ def via2(cell, x, y):
     square(cell, VIA2, x, y, 0.19)
 
 
+def strip(cell, x, y1, y2):
+    box(cell, METAL1, x - 0.08, y1, x + 0.08, y2)
+
+
 def label(cell, layer, text, x, y):
     cell.shapes(LABEL[layer]).insert(pya.Text(text, pya.Trans(nm(x), nm(y))))
 
 
-# rows, bottom to top (um)
+# rows, bottom to top, in um
 RAIL_LOW = (0.0, 1.0)
-IOSC = (1.30, 1.56)
-TAIL_Y = 1.80
-TAIL_W = 8.6
-DIODE_W = 7.0
-RAIL_MID = (10.9, 11.9)
-TAIL_STRAP = (12.2, 12.5)
-SWITCH_GATE_Y = 12.25
-NMOS_TOP = 14.7
-NMOS_GATE_Y = 15.04
-TRACK_Y0 = 15.5
-TRACK_PITCH = 0.46
+GAP_Y = 10.7  # iosc runs along the gap between the two tail rows
+GAP = 0.6  # room in the gap for both rows' gate contacts
+TAIL_W = 8.6  # xtail as one finger, the narrowest unit
+DIODE_W = 7.0  # each xdiode unit as two fingers of the tail's pitch, one in each row
+RAIL_MID = (20.4, 21.4)
+JOG = (20.0, 20.2)  # tail drains turn outwards here, under the middle rail
+TAIL_STRAP = (21.7, 22.0)
+SWITCH_GATE_Y = 21.75
+NMOS_TOP = 24.2
+NMOS_GATE_Y = 24.54
+TRACK_Y0 = 25.0
+TRACK_PITCH = 0.46  # near the Metal3 minimum, so the stubs across the channel stay short
 TRACK_WIDTH = 0.22
-TRACKS = 17
+TRACKS = 17  # eight node tracks, each between two vss shields
 CHANNEL_TOP = TRACK_Y0 + (TRACKS - 1) * TRACK_PITCH + TRACK_WIDTH
 PMOS_GATE_Y = CHANNEL_TOP + 0.42
 PMOS_Y = PMOS_GATE_Y + 0.345
-RAIL_TOP = (PMOS_Y + 3.0 + 0.35, PMOS_Y + 3.0 + 2.15)
+RAIL_TOP = (PMOS_Y + 3.35, PMOS_Y + 5.15)  # ntap1 draws nBuLay, kept 0.5 um off the pmos diffusion
 STUB_LOW = NMOS_GATE_Y - 0.145
 STUB_HIGH = PMOS_GATE_Y + 0.145
 
-# half-stage, x across the p side (the n side is its mirror image)
-MAIN_X = 0.0
-LATCH_X = 1.06
-MAIN_GATE = MAIN_X + 0.405
+# half-stage, x across the p side; the n side is its mirror image
+LATCH_X = 1.06  # latch drain faces the main drain across the output stub
+MAIN_GATE = 0.405
 LATCH_GATE = LATCH_X + 0.47
 OUT_STUB = 0.88
+MAIN_SOURCE = 0.15
 LATCH_SOURCE = LATCH_X + 0.79
-MAIN_SOURCE = MAIN_X + 0.15
+STRAP_VIA = 0.53
 
 # stage, x from its left edge
-STAGE_PITCH = 11.62
-TAIL_LENGTH_X = 2.68
-DIODE_X = 3.08
-TAIL_N_X = 8.54
-CENTRE = 5.61
-HALF_X = 2.0
+STAGE_PITCH = 6.16  # two tail units wide, more than a stage's inverters need
+UNIT_PITCH = 3.08
+CENTRE = 2.88
+HALF_X = 0.2  # as close to the switch as the stubs allow
 SWITCH_X = CENTRE - 0.405
-SWITCH_STUBS = (SWITCH_X + 0.15, SWITCH_X + 0.66)
 TAIL_DRAIN = 2.53
 
 
@@ -111,23 +110,24 @@ def draw_half():
     half = ly.create_cell("ring_half")
 
     # main and latch devices, drains facing the output stub between them
-    device(half, "pmos", MAIN_X, PMOS_Y, w="3u", l="0.13u", ng=1)
+    device(half, "pmos", 0, PMOS_Y, w="3u", l="0.13u", ng=1)
     device(half, "pmos", LATCH_X, PMOS_Y, w="0.5u", l="0.26u", ng=1)
-    device(half, "nmos", MAIN_X, NMOS_TOP - 2.0, w="2u", l="0.13u", ng=1)
+    device(half, "nmos", 0, NMOS_TOP - 2.0, w="2u", l="0.13u", ng=1)
     device(half, "nmos", LATCH_X, NMOS_TOP - 0.3, w="0.3u", l="0.26u", ng=1)
 
     # drain straps
-    box(half, METAL1, MAIN_X + 0.58, PMOS_Y + 0.12, LATCH_X + 0.23, PMOS_Y + 0.38)
-    box(half, METAL1, MAIN_X + 0.58, NMOS_TOP - 0.28, LATCH_X + 0.23, NMOS_TOP - 0.02)
+    box(half, METAL1, 0.58, PMOS_Y + 0.12, LATCH_X + 0.23, PMOS_Y + 0.38)
+    box(half, METAL1, 0.58, NMOS_TOP - 0.28, LATCH_X + 0.23, NMOS_TOP - 0.02)
 
     # sources up to vreg
-    box(half, METAL1, MAIN_SOURCE - 0.08, PMOS_Y + 3.0, MAIN_SOURCE + 0.08, RAIL_TOP[0])
-    box(half, METAL1, LATCH_SOURCE - 0.08, PMOS_Y + 0.5, LATCH_SOURCE + 0.08, RAIL_TOP[0])
+    strip(half, MAIN_SOURCE, PMOS_Y + 3.0, RAIL_TOP[0])
+    strip(half, LATCH_SOURCE, PMOS_Y + 0.5, RAIL_TOP[0])
 
     # sources down to the tail strap
-    box(half, METAL1, MAIN_SOURCE - 0.08, TAIL_STRAP[0], MAIN_SOURCE + 0.08, NMOS_TOP - 2.0)
-    box(half, METAL1, LATCH_SOURCE - 0.08, TAIL_STRAP[0], LATCH_SOURCE + 0.08, NMOS_TOP - 0.3)
+    strip(half, MAIN_SOURCE, TAIL_STRAP[0], NMOS_TOP - 2.0)
+    strip(half, LATCH_SOURCE, TAIL_STRAP[0], NMOS_TOP - 0.3)
     box(half, METAL1, MAIN_SOURCE - 0.08, TAIL_STRAP[0], LATCH_SOURCE + 0.08, TAIL_STRAP[1])
+    via1(half, STRAP_VIA, sum(TAIL_STRAP) / 2)
 
     # gates, contacted on the channel side
     for x, length in ((MAIN_GATE, 0.13), (LATCH_GATE, 0.26)):
@@ -138,12 +138,11 @@ def draw_half():
         poly_contact(half, x, NMOS_GATE_Y, dy=0.04)
         via1(half, x, NMOS_GATE_Y)
 
-    # stubs across the whole channel, so that every track sees the same crossings
+    # stubs cross the whole channel, so that every node track sees the same crossings
     for x in (MAIN_GATE, LATCH_GATE):
         box(half, METAL2, x - 0.1, STUB_LOW, x + 0.1, STUB_HIGH)
     via1(half, OUT_STUB, PMOS_Y + 0.25, pad1=False, pad2=False)
     via1(half, OUT_STUB, NMOS_TOP - 0.15, pad1=False, pad2=False)
-    via1(half, TAIL_DRAIN - HALF_X, sum(TAIL_STRAP) / 2)
     box(half, METAL2, OUT_STUB - 0.1, NMOS_TOP - 0.3, OUT_STUB + 0.1, PMOS_Y + 0.4)
     return half
 
@@ -163,111 +162,120 @@ def draw_switch():
     return switch
 
 
-def tail_gate(cell, x, fingers, tied_to_iosc=True):
-    # contacts along the whole gate, so that the iosc line reaches it from below
-    left = x + 0.34
-    right = x + 0.34 + fingers * 2.0 + (fingers - 1) * 0.38
-    box(cell, POLY, left, IOSC[0] - 0.02, right, TAIL_Y - 0.17)
-    box(cell, METAL1, left + 0.1, IOSC[0], right - 0.1, IOSC[1])
-    count = int((right - left - 0.36) / 0.36)
-    for index in range(count):
-        square(cell, CONT, left + 0.26 + index * 0.36, sum(IOSC) / 2, 0.16)
-    if tied_to_iosc:
-        for position in (left + 0.5, right - 0.5):
-            square(cell, VIA1, position, sum(IOSC) / 2, 0.19)
+def tail_unit(cell, x, width, role):
+    # one 2 um finger with its gate contacted in the gap between the two tail rows
+    device(cell, "nmos", x, GAP, w=f"{width}u", l="2u", ng=1)
+    box(cell, POLY, x + 0.34, 0.10, x + 2.34, GAP - 0.17)
+    left = x + (0.07 if role == "dummy" else 0.44)
+    right = x + (2.61 if role == "diode" else 2.24)
+    # the dummies' gate strips meet across the gap and join the two vss rails
+    box(cell, METAL1, left, 0.0 if role == "dummy" else 0.12, right, 0.38)
+    for index in range(4):
+        square(cell, CONT, x + 0.6 + index * 0.36, 0.25, 0.16)
 
+    # source up to the rail
+    strip(cell, x + 0.15, 0.12 if role == "dummy" else GAP, RAIL_MID[0] - GAP_Y)
 
-def strip(cell, x, y1, y2):
-    box(cell, METAL1, x - 0.08, y1, x + 0.08, y2)
-
-
-def draw_tail(tied_to_iosc=True):
-    # one finger of 8.6 um, source left, drain right
-    tail = ly.create_cell("ring_tail" if tied_to_iosc else "ring_tail_dummy")
-    device(tail, "nmos", 0, TAIL_Y, w="8.6u", l="2u", ng=1)
-    tail_gate(tail, 0, 1, tied_to_iosc)
-    strip(tail, 0.15, RAIL_LOW[1], RAIL_MID[0])
-    if tied_to_iosc:
-        via1(tail, 2.53, TAIL_Y + TAIL_W - 0.2)
-        box(tail, METAL2, 2.43, TAIL_Y + TAIL_W - 0.3, 2.63, TAIL_STRAP[1])
+    if role == "tail":
+        via1(cell, x + TAIL_DRAIN, GAP + 0.2)
+    elif role == "diode":
+        strip(cell, x + TAIL_DRAIN, 0.12, GAP)
     else:
-        strip(tail, 2.53, TAIL_Y + TAIL_W, RAIL_MID[0])
-        box(tail, METAL1, 0.07, IOSC[0], 0.5, IOSC[1])
-    return tail
+        strip(cell, x + TAIL_DRAIN, GAP, RAIL_MID[0] - GAP_Y)
+
+    # iosc pad, met by the same pad of the unit rotated below
+    if role != "dummy":
+        for offset in (0.84, 1.84):
+            via1(cell, x + offset, 0.25, pad1=False, pad2=False)
+            box(cell, METAL2, x + offset - 0.145, 0, x + offset + 0.145, 0.395)
+            via2(cell, x + offset, 0)
 
 
-def draw_diode():
-    # one unit of xdiode, two 7 um fingers with the drain in the middle
-    diode = ly.create_cell("ring_diode")
-    device(diode, "nmos", 0, TAIL_Y, w="14u", l="2u", ng=2)
-    tail_gate(diode, 0, 2)
-    strip(diode, 2.53, IOSC[1], TAIL_Y)
-    for x in (0.15, 4.91):
-        strip(diode, x, RAIL_LOW[1], RAIL_MID[0])
-    return diode
+def draw_tails():
+    # a tail and one 7 um finger of xdiode, drawn for the upper row
+    pair = ly.create_cell("ring_tail_pair")
+    tail_unit(pair, 0, TAIL_W, "tail")
+    tail_unit(pair, UNIT_PITCH, DIODE_W, "diode")
+
+    # unit of the other size for each row end
+    end_tail = ly.create_cell("ring_end_tail")
+    tail_unit(end_tail, 0, TAIL_W, "dummy")
+    end_diode = ly.create_cell("ring_end_diode")
+    tail_unit(end_diode, 0, DIODE_W, "dummy")
+    return pair, end_tail, end_diode
 
 
-def draw_stage(half, tail, diode):
+def draw_stage(half, pair):
     stage = ly.create_cell("ring_stage")
     place(stage, half, HALF_X, 0)
-    place(stage, half, 2 * CENTRE - HALF_X, 0, mirror=True)
+    place(stage, half, 2 * CENTRE - HALF_X, 0, pya.Trans.M90)
 
-    # tails either side of the diode unit, so that the tail and diode centroids coincide
-    place(stage, tail, 0, 0)
-    place(stage, diode, DIODE_X, 0)
-    place(stage, tail, TAIL_N_X + TAIL_LENGTH_X, 0, mirror=True)
+    # the lower pair is the upper one turned by 180 degrees, so the stage's two tails and
+    # its two diode fingers sit on the diagonals of a common-centroid quad
+    place(stage, pair, 0, GAP_Y)
+    place(stage, pair, 2 * CENTRE, GAP_Y, pya.Trans.R180)
+
+    # tail drains up to the straps, the two risers mirror images of each other
+    for mirrored in (False, True):
+        def at(value):
+            return 2 * CENTRE - value if mirrored else value
+        start = GAP_Y - GAP - 0.345 if mirrored else GAP_Y + GAP + 0.055
+        box(stage, METAL2, at(TAIL_DRAIN - 0.1), start, at(TAIL_DRAIN + 0.1), JOG[1])
+        box(stage, METAL2, at(HALF_X + STRAP_VIA - 0.1), JOG[0], at(TAIL_DRAIN + 0.1), JOG[1])
+        box(stage, METAL2, at(HALF_X + STRAP_VIA - 0.1), JOG[0], at(HALF_X + STRAP_VIA + 0.1), TAIL_STRAP[1])
     return stage
 
 
 half = draw_half()
 switch = draw_switch()
-tail = draw_tail()
-dummy_tail = draw_tail(tied_to_iosc=False)
-diode = draw_diode()
-stage = draw_stage(half, tail, diode)
+pair, end_tail, end_diode = draw_tails()
+stage = draw_stage(half, pair)
 
 top = ly.create_cell("ring")
-ORIGIN = 3.5
-END_LEFT = 0.0
-END_RIGHT = ORIGIN + 4 * STAGE_PITCH - 0.4 + 3.5
+ORIGIN = 3.4
 stages = [ORIGIN + k * STAGE_PITCH for k in range(4)]
+END_LEFT = 0.0
+END_RIGHT = stages[-1] + STAGE_PITCH + 2.68 + 0.3
+TRACK_LEFT = stages[0] + HALF_X + MAIN_GATE - 0.4
+TRACK_RIGHT = stages[-1] + 2 * CENTRE - HALF_X - MAIN_GATE + 0.4
 
-# stages and switches
-for k, x in enumerate(stages):
+# stages, each with its switch or dummy switch at the same place
+for x in stages:
     place(top, stage, x, 0)
     place(top, switch, x + SWITCH_X, 0)
 
-# dummy tails at the row ends, so that every tail has a tail beside it
-place(top, dummy_tail, ORIGIN - 0.4, 0, mirror=True)
-place(top, dummy_tail, stages[-1] + STAGE_PITCH, 0)
+# row ends: each outer unit gets a neighbour of the size it has inside the row
+place(top, end_diode, ORIGIN - UNIT_PITCH, GAP_Y)
+place(top, end_tail, ORIGIN - 0.4, GAP_Y, pya.Trans.R180)
+place(top, end_tail, stages[-1] + STAGE_PITCH, GAP_Y)
+place(top, end_diode, stages[-1] + STAGE_PITCH + 2.68, GAP_Y, pya.Trans.R180)
 
 # rails and taps
 for low, high in (RAIL_LOW, RAIL_MID, RAIL_TOP):
     box(top, METAL1, END_LEFT, low, END_RIGHT, high)
-device(top, "ptap1", END_LEFT + 0.3, RAIL_LOW[0] + 0.2, w=f"{END_RIGHT - END_LEFT - 0.6:.2f}u", l="0.6u")
-device(top, "ptap1", END_LEFT + 0.3, RAIL_MID[0] + 0.2, w=f"{END_RIGHT - END_LEFT - 0.6:.2f}u", l="0.6u")
-device(top, "ntap1", END_LEFT + 0.3, RAIL_TOP[0] + 0.4, w=f"{END_RIGHT - END_LEFT - 0.6:.2f}u", l="1u")
+tap_length = f"{END_RIGHT - END_LEFT - 0.6:.2f}u"
+device(top, "ptap1", END_LEFT + 0.3, RAIL_LOW[0] + 0.2, w=tap_length, l="0.6u")
+device(top, "ptap1", END_LEFT + 0.3, RAIL_MID[0] + 0.2, w=tap_length, l="0.6u")
+device(top, "ntap1", END_LEFT + 0.3, RAIL_TOP[0] + 0.4, w=tap_length, l="1u")
 box(top, NWELL, END_LEFT, PMOS_Y - 0.35, END_RIGHT, RAIL_TOP[1] + 0.2)
 
-# iosc line under the tail gates
-box(top, METAL2, END_LEFT, IOSC[0], END_RIGHT, IOSC[1])
+# iosc line along the gap between the tail rows
+box(top, METAL3, END_LEFT, GAP_Y - 0.15, END_RIGHT, GAP_Y + 0.15)
 
-# node channel
+# node channel: every node track runs the full width between two vss shields
 nodes = ["p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3"]
 track = {}
 for index in range(TRACKS):
     y = TRACK_Y0 + index * TRACK_PITCH
     if index % 2:
-        node = nodes[index // 2]
-        track[node] = y + TRACK_WIDTH / 2
-        box(top, METAL3, END_LEFT + 1.0, y, END_RIGHT - 1.0, y + TRACK_WIDTH)
+        track[nodes[index // 2]] = y + TRACK_WIDTH / 2
+        box(top, METAL3, TRACK_LEFT, y, TRACK_RIGHT, y + TRACK_WIDTH)
     else:
-        box(top, METAL3, END_LEFT + 0.3, y, END_RIGHT - 0.3, y + TRACK_WIDTH)
+        box(top, METAL3, TRACK_LEFT - 0.7, y, TRACK_RIGHT + 0.7, y + TRACK_WIDTH)
 
 # shield combs at both ends, tied down to the middle rail
-for x in (END_LEFT + 0.3, END_RIGHT - 0.7):
-    box(top, METAL3, x, TRACK_Y0, x + 0.4, CHANNEL_TOP)
-    box(top, METAL3, x, TRACK_Y0 - 2.0, x + 0.4, TRACK_Y0)
+for x in (TRACK_LEFT - 0.7, TRACK_RIGHT + 0.3):
+    box(top, METAL3, x, TRACK_Y0 - 2.0, x + 0.4, CHANNEL_TOP)
     box(top, METAL2, x, RAIL_MID[0], x + 0.4, TRACK_Y0 - 1.6)
     via2(top, x + 0.2, TRACK_Y0 - 1.8)
     via1(top, x + 0.2, RAIL_MID[1] - 0.3)
@@ -282,25 +290,32 @@ for k, x in enumerate(stages):
         via2(top, origin + side * MAIN_GATE, track[source])
         via2(top, origin + side * LATCH_GATE, track[other])
         via2(top, origin + side * OUT_STUB, track[node])
-    via2(top, x + SWITCH_STUBS[0], track[p])
-    via2(top, x + SWITCH_STUBS[1], track[n])
+    via2(top, x + SWITCH_X + 0.15, track[p])
+    via2(top, x + SWITCH_X + 0.66, track[n])
+
+# vss stubs between stages and at both ends, so that the outer stubs of the end stages
+# see the same neighbour as the others
+for x in stages + [stages[-1] + STAGE_PITCH]:
+    box(top, METAL2, x - 0.3, STUB_LOW, x - 0.1, STUB_HIGH)
+    for index in range(0, TRACKS, 2):
+        via2(top, x - 0.2, TRACK_Y0 + index * TRACK_PITCH + TRACK_WIDTH / 2)
 
 # switch gates: inj on stage 0, vss on the dummies
-inj_x = stages[0] + SWITCH_X + 0.405
+inj_x = stages[0] + CENTRE
 via1(top, inj_x, SWITCH_GATE_Y, pad1=False)
 via2(top, inj_x, SWITCH_GATE_Y)
 box(top, METAL2, inj_x - 0.145, SWITCH_GATE_Y - 0.3, inj_x + 0.145, SWITCH_GATE_Y + 0.3)
 box(top, METAL3, END_LEFT, SWITCH_GATE_Y - 0.15, inj_x + 0.15, SWITCH_GATE_Y + 0.15)
 for x in stages[1:]:
-    box(top, METAL1, x + SWITCH_X + 0.325, RAIL_MID[1] - 0.1, x + SWITCH_X + 0.485, SWITCH_GATE_Y)
+    box(top, METAL1, x + CENTRE - 0.08, RAIL_MID[1] - 0.1, x + CENTRE + 0.08, SWITCH_GATE_Y)
 
 # ports
 label(top, METAL1, "vss", END_LEFT + 0.5, sum(RAIL_LOW) / 2)
 label(top, METAL1, "vreg", END_LEFT + 0.5, sum(RAIL_TOP) / 2)
-label(top, METAL2, "iosc", END_LEFT + 0.5, sum(IOSC) / 2)
+label(top, METAL3, "iosc", END_LEFT + 0.5, GAP_Y)
 label(top, METAL3, "inj", END_LEFT + 0.5, SWITCH_GATE_Y)
 for node, y in track.items():
-    label(top, METAL3, node, END_LEFT + 1.5, y)
+    label(top, METAL3, node, TRACK_LEFT + 0.3, y)
 
 os.makedirs("build/gds", exist_ok=True)
 ly.write("build/gds/ring.gds")
