@@ -111,9 +111,9 @@ The layout is drawn by ``layout/ring.py``, a KLayout script that places the kit'
 
 From the bottom up, the block holds a vss rail, two rows of tail and diode devices with ``iosc`` on Metal3 in the gap between them, a second vss rail, the NMOS row with the switches, the node channel, the PMOS row and the ``vreg`` rail. Both vss rails lie over ptap1 strips and are joined in metal through the end dummies, and the ``vreg`` rail lies over a 1 um ntap1 strip in the NWell of the PMOS row.
 
-The four stages are one cell placed at a 6.16 um pitch. In each stage the ``n`` half is the mirror image of the ``p`` half, and the switch cell sits between them at the same place in every stage. Its gate goes to ``inj`` in stage 0 and to the middle vss rail in stages 1 to 3. Every main and latch gate is contacted on the channel side, and the drains of the main and latch devices meet at the output stub between them.
+The four stages are one cell placed at a 6.16 um pitch. In each stage the ``n`` half is the mirror image of the ``p`` half, and the switch cell sits between them at the same place in every stage. Its gate goes to ``inj`` in stage 0 and to the middle vss rail in stages 1 to 3. Every main and latch gate is contacted on the channel side, and the drains of the main and latch devices meet at the output stub between them. The latch gate is contacted 0.39 um beside its poly, away from the output stub, which lowers the coupling between the two nodes of a stage.
 
-The eight ring nodes are routed alike. The channel holds 17 Metal3 tracks, eight node tracks of the same length with a vss shield on either side of each, and the shields are tied together at both ends and down to the middle rail. Each node has four Metal2 stubs (its drains, the main gates of the next half-stage, the latch gates of the other half of its stage and its switch), and every stub crosses the whole channel, so each node track crosses the same set of stubs. A vss stub between stages and at both ends gives the outer stubs of stages 0 and 3 the same neighbour as the inner ones.
+The eight ring nodes are routed alike. The channel holds 17 Metal3 tracks, eight node tracks of the same length with a vss shield on either side of each, and the shields are tied together at both ends and down to the middle rail. Each node has three Metal2 stubs (its drains, the main gates of the half-stage it drives and the latch gates of the other half of its stage), and every stub crosses the whole channel, so each node track crosses the same set of stubs. Each side of the switch joins the latch gate stub of its own node just below the channel. A vss stub between stages and at both ends gives the outer stubs of stages 0 and 3 the same neighbour as the inner ones.
 
 Each stage's two tails and its two diode fingers form a common-centroid quad: the lower row is the upper row turned by 180 degrees, so the tails sit on one diagonal and the diode fingers on the other. The diode is drawn as eight single fingers of w=7u l=2u, which LVS merges into the schematic's four units of w=14u. Every row end carries a dummy of the size that the outer device has as its neighbour inside the row, with its gate, drain and source on vss.
 
@@ -130,21 +130,21 @@ p0..p3      Metal3   node tracks in the channel
 n0..n3      Metal3   node tracks in the channel
 ==========  =======  ===========================================
 
-The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), and LVS matched 45 devices and 12 ports. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout and is caught by LVS (``signoff run signoff/ring.toml --only lvs,faults``).
+The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 185.4 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
 
 The wiring capacitance of each node below comes from the extracted layout, written by ``signoff extract signoff/ring.toml ring`` (capacitance only, no wire resistance). It is the sum of every capacitor on the node, and the last column is the part to vss.
 
 ==========  ==============  ============
 Node        Total           To vss
 ==========  ==============  ============
-p0          20.81 fF        11.24 fF
-p1          20.77 fF        11.21 fF
-p2          20.78 fF        11.25 fF
-p3          20.80 fF        11.26 fF
-n0          20.78 fF        11.20 fF
-n1          20.76 fF        11.21 fF
-n2          20.77 fF        11.21 fF
-n3          20.80 fF        11.25 fF
+p0          18.04 fF        11.24 fF
+p1          18.00 fF        11.22 fF
+p2          18.02 fF        11.26 fF
+p3          18.03 fF        11.27 fF
+n0          18.02 fF        11.21 fF
+n1          18.00 fF        11.21 fF
+n2          18.00 fF        11.21 fF
+n3          18.03 fF        11.26 fF
 ==========  ==============  ============
 
-The eight totals lie within 0.05 fF (0.24%) of each other, and p0, p3 and n3, which have a track or a stub at an edge of the channel, are the highest. Of each total, 4.43 fF couples the node to the other node of its stage, 1.63 to 1.66 fF to each of the two nodes that drive it and that it drives, 0.78 to 0.79 fF to ``vreg`` and 0.55 fF to the tails. At about 21 fF, the wiring loads every node about four times as much as the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.
+The eight totals lie within 0.05 fF (0.27%) of each other, and p0, p3 and n3, which have a track or a stub at an edge of the channel, are the highest. Of each total, 1.67 fF couples the node to the other node of its stage, 1.61 to 1.64 fF to each of the two nodes that drive it and that it drives, 0.83 to 0.84 fF to ``vreg`` and 0.6 fF to the tails. At 18 fF, the wiring loads every node more than three times as much as the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.

@@ -92,6 +92,7 @@ STUB_HIGH = PMOS_GATE_Y + 0.145
 LATCH_X = 1.06  # latch drain faces the main drain across the output stub
 MAIN_GATE = 0.405
 LATCH_GATE = LATCH_X + 0.47
+LATCH_STUB = LATCH_GATE + 0.39  # contacted beside the gate, away from the output stub
 OUT_STUB = 0.88
 MAIN_SOURCE = 0.15
 LATCH_SOURCE = LATCH_X + 0.79
@@ -130,16 +131,15 @@ def draw_half():
     via1(half, STRAP_VIA, sum(TAIL_STRAP) / 2)
 
     # gates, contacted on the channel side
-    for x, length in ((MAIN_GATE, 0.13), (LATCH_GATE, 0.26)):
-        box(half, POLY, x - length / 2, PMOS_GATE_Y, x + length / 2, PMOS_Y)
-        poly_contact(half, x, PMOS_GATE_Y, dy=-0.04)
-        via1(half, x, PMOS_GATE_Y)
-        box(half, POLY, x - length / 2, NMOS_TOP, x + length / 2, NMOS_GATE_Y)
-        poly_contact(half, x, NMOS_GATE_Y, dy=0.04)
-        via1(half, x, NMOS_GATE_Y)
+    for x, length, contact in ((MAIN_GATE, 0.13, MAIN_GATE), (LATCH_GATE, 0.26, LATCH_STUB)):
+        for gate_y, device_y, grow in ((PMOS_GATE_Y, PMOS_Y, -0.04), (NMOS_GATE_Y, NMOS_TOP, 0.04)):
+            box(half, POLY, x - length / 2, gate_y, x + length / 2, device_y)
+            box(half, POLY, x - length / 2, gate_y - 0.15, contact, gate_y + 0.15)
+            poly_contact(half, contact, gate_y, dy=grow)
+            via1(half, contact, gate_y)
 
     # stubs cross the whole channel, so that every node track sees the same crossings
-    for x in (MAIN_GATE, LATCH_GATE):
+    for x in (MAIN_GATE, LATCH_STUB):
         box(half, METAL2, x - 0.1, STUB_LOW, x + 0.1, STUB_HIGH)
     via1(half, OUT_STUB, PMOS_Y + 0.25, pad1=False, pad2=False)
     via1(half, OUT_STUB, NMOS_TOP - 0.15, pad1=False, pad2=False)
@@ -151,10 +151,13 @@ def draw_switch():
     switch = ly.create_cell("ring_switch")
     device(switch, "nmos", 0, NMOS_TOP - 2.0, w="2u", l="0.13u", ng=1)
 
-    # one stub to each node, as long as the channel
-    for x in (0.15, 0.66):
-        via1(switch, x, NMOS_TOP - 0.15, pad2=False)
-        box(switch, METAL2, x - 0.1, NMOS_TOP - 0.3, x + 0.1, CHANNEL_TOP + 0.1)
+    # each side turns outwards onto the latch gate stub of the same node, which saves the
+    # switch two stubs of its own and keeps p and n stubs apart
+    latch_stub = HALF_X + LATCH_STUB - SWITCH_X
+    for x, stub in ((0.15, latch_stub), (0.66, 0.81 - latch_stub)):
+        via1(switch, x, NMOS_TOP - 0.15)
+        box(switch, METAL2, min(x, stub) - 0.1, NMOS_TOP - 0.25, max(x, stub) + 0.1, NMOS_TOP - 0.05)
+        box(switch, METAL2, stub - 0.1, NMOS_TOP - 0.25, stub + 0.1, STUB_LOW + 0.05)
 
     # gate on the rail side, away from the nodes
     box(switch, POLY, 0.34, SWITCH_GATE_Y, 0.47, NMOS_TOP - 2.0)
@@ -288,10 +291,8 @@ for k, x in enumerate(stages):
     for side, node, other, source in ((1, p, n, p_input), (-1, n, p, n_input)):
         origin = x + (HALF_X if side > 0 else 2 * CENTRE - HALF_X)
         via2(top, origin + side * MAIN_GATE, track[source])
-        via2(top, origin + side * LATCH_GATE, track[other])
+        via2(top, origin + side * LATCH_STUB, track[other])
         via2(top, origin + side * OUT_STUB, track[node])
-    via2(top, x + SWITCH_X + 0.15, track[p])
-    via2(top, x + SWITCH_X + 0.66, track[n])
 
 # vss stubs between stages and at both ends, so that the outer stubs of the end stages
 # see the same neighbour as the others
