@@ -105,7 +105,7 @@ The two extra samplers add their clock load to ``sclk``, which moved its falling
 Layout
 ------
 
-The layout is drawn by ``layout/ring.py``, a KLayout script that places the kit's device PCells and draws the wiring, and ``make layout`` writes it to ``build/gds/ring.gds`` with the top cell ``ring``. The block is 31.02 um wide and 38.70 um high (1200.3 um²).
+The layout is drawn by ``layout/ring.py``, a KLayout script that places the kit's device PCells and draws the wiring, and ``make layout`` writes it to ``build/gds/ring.gds`` with the top cell ``ring``. The block is 31.02 um wide and 40.30 um high (1250.0 um²).
 
 .. image:: ring_layout.png
 
@@ -130,21 +130,21 @@ p0..p3      Metal3   node tracks in the channel
 n0..n3      Metal3   node tracks in the channel
 ==========  =======  ===========================================
 
-The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 185.4 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
+The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 166.6 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
 
 The wiring capacitance of each node below comes from the extracted layout, written by ``signoff extract signoff/ring.toml ring`` (capacitance only, no wire resistance). It is the sum of every capacitor on the node, and the last column is the part to vss.
 
 ==========  ==============  ============
 Node        Total           To vss
 ==========  ==============  ============
-p0          18.04 fF        11.24 fF
-p1          18.00 fF        11.22 fF
-p2          18.02 fF        11.26 fF
-p3          18.03 fF        11.27 fF
-n0          18.02 fF        11.21 fF
-n1          18.00 fF        11.21 fF
-n2          18.00 fF        11.21 fF
-n3          18.03 fF        11.26 fF
+p0          16.10 fF        8.49 fF
+p1          16.06 fF        8.46 fF
+p2          16.07 fF        8.52 fF
+p3          16.09 fF        8.53 fF
+n0          16.08 fF        8.45 fF
+n1          16.05 fF        8.46 fF
+n2          16.05 fF        8.46 fF
+n3          16.09 fF        8.51 fF
 ==========  ==============  ============
 
-The eight totals lie within 0.05 fF (0.27%) of each other, and p0, p3 and n3, which have a track or a stub at an edge of the channel, are the highest. Of each total, 1.67 fF couples the node to the other node of its stage, 1.61 to 1.64 fF to each of the two nodes that drive it and that it drives, 0.83 to 0.84 fF to ``vreg`` and 0.6 fF to the tails. At 18 fF, the wiring loads every node more than three times as much as the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.
+The eight totals lie within 0.05 fF (0.33%) of each other, and p0, p3 and n3, which have a track or a stub at an edge of the channel, are the highest. Of each total, 1.89 fF couples the node to the other node of its stage, 1.89 to 1.92 fF to each of the two nodes that drive it and that it drives, 0.83 to 0.84 fF to ``vreg`` and 0.6 fF to the tails. At 16 fF, the wiring loads every node about three times as much as the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.

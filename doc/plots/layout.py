@@ -19,7 +19,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 
-# device internals and fill markers only clutter a small picture
+# marker layers and cuts only clutter a small picture
 hidden = {(51, 0), (63, 0), (40, 0), (32, 0), (6, 0), (19, 0), (29, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
