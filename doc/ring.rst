@@ -130,7 +130,7 @@ p0..p3      Metal3   node tracks in the channel
 n0..n3      Metal3   node tracks in the channel
 ==========  =======  ===========================================
 
-The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 166.6 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
+The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 167.5 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
 
 The wiring capacitance of each node below comes from the extracted layout, written by ``signoff extract signoff/ring.toml ring`` (capacitance only, no wire resistance). It is the sum of every capacitor on the node, and the last column is the part to vss.
 
@@ -148,3 +148,5 @@ n3          16.09 fF        8.51 fF
 ==========  ==============  ============
 
 The eight totals lie within 0.05 fF (0.33%) of each other, and p0, p3 and n3, which have a track or a stub at an edge of the channel, are the highest. Of each total, 1.89 fF couples the node to the other node of its stage, 1.89 to 1.92 fF to each of the two nodes that drive it and that it drives, 0.83 to 0.84 fF to ``vreg`` and 0.6 fF to the tails. At 16 fF, the wiring loads every node about three times as much as the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.
+
+The riser from each upper tail reaches across the gap between the tail rows as the lower tail's riser must, so the tail nodes carry similar wiring: 3.95 to 4.09 fF on the ``p`` side and 4.04 to 4.11 fF on the ``n`` side. ``tail_p0`` and ``tail_n3``, at the two ends of the block, are the highest on their sides.

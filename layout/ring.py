@@ -218,12 +218,12 @@ def draw_stage(half, pair):
     place(stage, pair, 0, GAP_Y)
     place(stage, pair, 2 * CENTRE, GAP_Y, pya.Trans.R180)
 
-    # tail drains up to the straps, the two risers mirror images of each other
+    # tail drains up to the straps; the upper tail's riser also reaches across the gap, as
+    # the lower tail's must, which brings the two tail nodes' wiring within about 2%
     for mirrored in (False, True):
         def at(value):
             return 2 * CENTRE - value if mirrored else value
-        start = GAP_Y - GAP - 0.345 if mirrored else GAP_Y + GAP + 0.055
-        box(stage, METAL2, at(TAIL_DRAIN - 0.1), start, at(TAIL_DRAIN + 0.1), JOG[1])
+        box(stage, METAL2, at(TAIL_DRAIN - 0.1), GAP_Y - GAP - 0.345, at(TAIL_DRAIN + 0.1), JOG[1])
         box(stage, METAL2, at(HALF_X + STRAP_VIA - 0.1), JOG[0], at(TAIL_DRAIN + 0.1), JOG[1])
         box(stage, METAL2, at(HALF_X + STRAP_VIA - 0.1), JOG[0], at(HALF_X + STRAP_VIA + 0.1), TAIL_STRAP[1])
     return stage
