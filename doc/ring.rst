@@ -105,48 +105,84 @@ The two extra samplers add their clock load to ``sclk``, which moved its falling
 Layout
 ------
 
-The layout is drawn by ``layout/ring.py``, a KLayout script that places the kit's device PCells and draws the wiring, and ``make layout`` writes it to ``build/gds/ring.gds`` with the top cell ``ring``. The block is 31.02 um wide and 40.30 um high (1250.0 um²).
+The layout is drawn by ``layout/ring.py``, a KLayout script that places the kit's device PCells and draws the wiring, and ``make layout`` writes it to ``build/gds/ring.gds`` with the top cell ``ring``. The block is 31.02 um wide and 30.45 um high (944.6 um²).
 
 .. image:: ring_layout.png
 
-From the bottom up, the block holds a vss rail, two rows of tail and diode devices with ``iosc`` on Metal3 in the gap between them, a second vss rail, the NMOS row with the switches, the node channel, the PMOS row and the ``vreg`` rail. Both vss rails lie over ptap1 strips and are joined in metal through the end dummies, and the ``vreg`` rail lies over a 1 um ntap1 strip in the NWell of the PMOS row.
+From the bottom up, the block holds a vss rail, two rows of tail and diode devices with ``iosc`` on Metal3 in the gap between them, a second vss rail with ``inj`` on Metal3 above it, the NMOS row with the switches, the PMOS row and the ``vreg`` rail. Both vss rails lie over ptap1 strips and are joined in metal through the end dummies, and the ``vreg`` rail lies over a 1 um ntap1 strip in the NWell of the PMOS row. The node tracks run over the two device rows, and the block has no routing channel.
 
-The four stages are one cell placed at a 6.16 um pitch. In each stage the ``n`` half is the mirror image of the ``p`` half, and the switch cell sits between them at the same place in every stage. Its gate goes to ``inj`` in stage 0 and to the middle vss rail in stages 1 to 3. Every main and latch gate is contacted on the channel side, and the drains of the main and latch devices meet at the output stub between them. The latch gate is contacted 0.39 um beside its poly, away from the output stub, which lowers the coupling between the two nodes of a stage.
+Stages
+~~~~~~
 
-The eight ring nodes are routed alike. The channel holds 17 Metal3 tracks, eight node tracks of the same length with a vss shield on either side of each, and the shields are tied together at both ends and down to the middle rail. Each node has three Metal2 stubs (its drains, the main gates of the half-stage it drives and the latch gates of the other half of its stage), and every stub crosses the whole channel, so each node track crosses the same set of stubs. Each side of the switch joins the latch gate stub of its own node just below the channel. A vss stub between stages and at both ends gives the outer stubs of stages 0 and 3 the same neighbour as the inner ones.
+The four stages are one cell placed at a 6.16 um pitch, which the tail rows set. The stages are folded: from the left the cells hold stages 0, 3, 1 and 2, so that stages 0 and 1 and stages 2 and 3 are neighbours, and the links from stage 1 to stage 2 and from stage 3 back to stage 0 pass over one stage. In each stage the right half is the mirror image of the left half, and the switch cell sits between them at the same place in every stage. Stages 0 and 2 drive ``p`` from their left half and stages 1 and 3 from their right half, which gives both wires of a link the same distance from drain to driven gate, except in the twisted link.
 
-Each stage's two tails and its two diode fingers form a common-centroid quad: the lower row is the upper row turned by 180 degrees, so the tails sit on one diagonal and the diode fingers on the other. The diode is drawn as eight single fingers of w=7u l=2u, which LVS merges into the schematic's four units of w=14u. Every row end carries a dummy of the size that the outer device has as its neighbour inside the row, with its gate, drain and source on vss.
+In each half the main and latch PMOS devices sit straight above their NMOS partners, with 0.9 um between the diffusions. Each gate pair is one poly column, contacted between the rows on its source side, and the main and latch drains of both rows meet in a Metal1 drain column between the two gate columns. Each side of the switch joins the latch gate contact beside it, which belongs to the same node. The switch gate goes to ``inj`` in stage 0 and to the middle vss rail in stages 1 to 3.
+
+Node routing
+~~~~~~~~~~~~
+
+Each node has one track of 16.15 um, the longest span of a node's connections plus the via margins. The tracks lie on eight rows at a 0.7 um pitch: three over the NMOS row, one over the gate contacts and four over the PMOS row. Metal3 and Metal4 alternate from row to row, so that tracks on the same metal are at least 1.4 um apart, and no shield runs beside a node track. The drain column of a node is tapped straight up to its track. The main gates that the node drives in the next stage and the latch gates of the other half of its own stage are reached by Metal2 stubs from the gate contacts, and every stub is 2.95 um long whichever row it meets. Stubs run up to the rows over the PMOS row and down to the others.
+
+The rows take the nodes in steps of three along the ring's phase order (p0, n1, p2, n3, n0, p1, n2, p3, each node driving the next):
+
+==========  ======  =======  ======
+Row         Node    Metal    y (um)
+==========  ======  =======  ======
+1 (lowest)  n0      Metal3   22.55
+2           p3      Metal4   23.25
+3           p2      Metal3   23.95
+4           p1      Metal4   24.65
+5           p0      Metal3   25.35
+6           n3      Metal4   26.05
+7           n2      Metal3   26.75
+8           n1      Metal4   27.45
+==========  ======  =======  ======
+
+Neighbouring rows thus hold nodes three phases apart, and tracks on the same metal 1.4 um apart hold nodes two phases apart. The two nodes of a stage are four rows (2.8 um) apart on the same metal, and the coupling between them, which counts twice, is 0.65 to 0.80 fF. Each track starts centred on its connections, and five of them (p1, p3, n1, n2 and n3) are moved along their rows by 0.4 to 4 um within their free length. This brought the extracted totals of the eight nodes within 2% of each other, against 2.35% with every track centred.
+
+Tails
+~~~~~
+
+Each stage's two tails and its two diode fingers form a common-centroid quad: the lower row is the upper row turned by 180 degrees, so the tails sit on one diagonal and the diode fingers on the other. The diode is drawn as eight single fingers of w=7u l=2u, which LVS merges into the schematic's four units of w=14u. Every row end carries a dummy of the size that the outer device has as its neighbour inside the row, with its gate, drain and source on vss. The tail drains rise on Metal2 to a Metal1 strap under the sources of their half.
+
+Ports
+~~~~~
 
 Ports are labelled on their metal in the top cell.
 
-==========  =======  ===========================================
+==========  =======  ==================================================================
 Port        Metal    Place
-==========  =======  ===========================================
+==========  =======  ==================================================================
 vss         Metal1   bottom rail, joined to the middle rail
 vreg        Metal1   top rail
 iosc        Metal3   line in the gap between the tail rows
-inj         Metal3   line from the left edge to the stage 0 switch
-p0..p3      Metal3   node tracks in the channel
-n0..n3      Metal3   node tracks in the channel
-==========  =======  ===========================================
+inj         Metal3   line over the middle rail from the left edge to the stage 0 switch
+p0, p2      Metal3   node tracks
+n0, n2      Metal3   node tracks
+p1, p3      Metal4   node tracks
+n1, n3      Metal4   node tracks
+==========  =======  ==================================================================
 
-The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 167.5 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
+Checks
+~~~~~~
 
-The wiring capacitance of each node below comes from the extracted layout, written by ``signoff extract signoff/ring.toml ring`` (capacitance only, no wire resistance). It is the sum of every capacitor on the node, and the last column is the part to vss.
+The checks were run with ``signoff run signoff/ring.toml --only drc,lvs,pex``. DRC found no violation in the kit's KLayout deck (density and antenna rules were not run), LVS matched 45 devices and 12 ports, and the extraction held 93.4 fF of wiring in all. The fault ``ring_dummy_left_out`` leaves the dummy switch of stage 2 out of the layout. DRC passes on that copy, and LVS catches it (``signoff run signoff/ring.toml --only lvs,faults``).
 
-==========  ==============  ============
-Node        Total           To vss
-==========  ==============  ============
-p0          16.10 fF        8.49 fF
-p1          16.06 fF        8.46 fF
-p2          16.07 fF        8.52 fF
-p3          16.09 fF        8.53 fF
-n0          16.08 fF        8.45 fF
-n1          16.05 fF        8.46 fF
-n2          16.05 fF        8.46 fF
-n3          16.09 fF        8.51 fF
-==========  ==============  ============
+The wiring capacitance of each node below comes from the extracted layout, written by ``signoff extract signoff/ring.toml ring`` (capacitance only, no wire resistance). The total is the sum of every capacitor on the node, coupling to other nodes included, and the last column is the coupling to the other node of the same stage.
 
-The eight totals lie within 0.05 fF (0.33%) of each other, and p0, p3 and n3, which have a track or a stub at an edge of the channel, are the highest. Of each total, 1.89 fF couples the node to the other node of its stage, 1.89 to 1.92 fF to each of the two nodes that drive it and that it drives, 0.83 to 0.84 fF to ``vreg`` and 0.6 fF to the tails. At 16 fF, the wiring loads every node about three times as much as the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.
+==========  ========  ========  ========  ==============
+Node        Total     To vss    To vreg   To other half
+==========  ========  ========  ========  ==============
+p0          5.02 fF   0.57 fF   1.31 fF   0.65 fF
+p1          5.02 fF   1.06 fF   0.97 fF   0.76 fF
+p2          5.11 fF   0.68 fF   0.87 fF   0.70 fF
+p3          5.01 fF   1.05 fF   0.84 fF   0.80 fF
+n0          5.04 fF   0.95 fF   0.81 fF   0.65 fF
+n1          5.05 fF   0.74 fF   1.43 fF   0.76 fF
+n2          5.07 fF   0.71 fF   1.48 fF   0.70 fF
+n3          5.11 fF   0.52 fF   1.28 fF   0.80 fF
+==========  ========  ========  ========  ==============
 
-The riser from each upper tail reaches across the gap between the tail rows as the lower tail's riser must, so the tail nodes carry similar wiring: 3.95 to 4.09 fF on the ``p`` side and 4.04 to 4.11 fF on the ``n`` side. ``tail_p0`` and ``tail_n3``, at the two ends of the block, are the highest on their sides.
+The eight totals lie within 0.10 fF (2.0%) of each other, from 5.01 fF on ``p3`` to 5.11 fF on ``p2`` and ``n3``. Nodes on the rows over the PMOS row couple more to ``vreg``, and those on the lower rows more to vss and to the tails (0.8 to 1.0 fF against 0.6 fF). Each node couples 0.16 to 0.29 fF to each of the two nodes next to it in the phase order. How a total divides among vss, ``vreg`` and the other nodes differs more from node to node than the totals do. With each coupling weighted by the voltage across it for phases 45 degrees apart (twice for the other half of the stage, 1.7 times for the node that drives it and the node that it drives), the same extraction gives loads within 5.1% of each other. At 5 fF the wiring matches the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.
+
+The tail nodes carry 3.93 to 4.14 fF of wiring each, most of it in the Metal2 risers from the tail rows.

@@ -98,9 +98,9 @@ GATE_Y = NMOS_TOP + 0.45  # both gates of a column are contacted between the row
 PMOS_Y = NMOS_TOP + 0.9  # gate contacts 0.3 um from the device metal on either side
 RAIL_TOP = (PMOS_Y + 3.35, PMOS_Y + 5.15)  # ntap1 draws nBuLay, kept 0.5 um off the pmos diffusion
 
-# node tracks, three over the nmos row, one over the gate contacts and four over the pmos
-# row, where the drain columns can be tapped straight up; metal3 and metal4 alternate, so
-# that tracks on one metal are 1.4 um apart
+# node tracks in three rows over the nmos row, one over the gate contacts and four over
+# the pmos row, where the drain columns can be tapped straight up. metal3 and metal4
+# alternate, so that tracks on one metal are at least 1.4 um apart.
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.2
 ROWS = [GATE_Y + TRACK_PITCH * index for index in range(-3, 5)]
@@ -110,7 +110,7 @@ ROW_METAL = [METAL3, METAL4] * 4
 # each node carries the same length of metal2
 STUB = ROWS[-1] + 0.15 - GATE_Y
 
-# half-stage, x across the p side; the n side is its mirror image
+# half-stage, x from its outer edge; the other half of the stage is its mirror image
 LATCH_X = 1.06  # latch drain faces the main drain across the drain column
 MAIN_SOURCE = 0.15
 LATCH_SOURCE = LATCH_X + 0.79
@@ -305,8 +305,8 @@ for k in range(4):
             "gates": [tap(other, k, LATCH_PAD), tap(*driven, MAIN_STUB)],
         }
 
-# rows in steps of three along the ring's phase order p0 n1 p2 n3 n0 p1 n2 p3: neighbouring
-# rows are three phases apart, and the two nodes of a stage are four rows apart
+# rows in steps of three along the phase order p0 n1 p2 n3 n0 p1 n2 p3, so that neighbouring
+# rows are three phases apart and the two nodes of a stage four rows apart
 ROW = {"n0": 0, "p3": 1, "p2": 2, "p1": 3, "p0": 4, "n3": 5, "n2": 6, "n1": 7}
 
 # every track has the length of the longest node's span plus via margins, and sits on its
@@ -340,8 +340,8 @@ for node in nodes:
         box(top, METAL2, x - 0.1, GATE_Y - sign * 0.15, x + 0.1, GATE_Y + sign * STUB)
         riser(top, x, y, metal)
 
-# switch gates: inj on stage 0, vss on the dummies; inj runs over the middle rail, clear
-# of the lowest node track
+# switch gates: inj on stage 0, vss on the dummies. inj runs over the middle rail, clear
+# of the lowest node track.
 INJ_Y = sum(RAIL_MID) / 2
 inj_x = stages[0] + CENTRE
 via1(top, inj_x, SWITCH_GATE_Y, pad1=False)
