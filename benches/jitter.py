@@ -41,8 +41,6 @@ CURRENT_STEP = 3e-6  # extra current into the ring's mirror, about 1% of the DAC
 QUIET_CYCLES = 4
 STEP_SETTLE = 12e-9
 STEP_WINDOW = 6e-9
-DAC_DEVICES = re.compile(r"xdut\.(xidac|xbandgap|xcore\.xring\.xdiode)\.")
-RING_DEVICES = re.compile(r"xdut\.xcore\.xring\.(?!xdiode\.)")
 REGULATOR_DEVICES = re.compile(r"xdut\.(xregulator|xbandgap)\.")
 DEVICE_TOTAL = re.compile(r"^onoise_(n\..*\.(nsg13_lv_[np]mos|nr1))$")
 
@@ -254,6 +252,27 @@ def read_raw(path):
     return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 
+def device_groups(netlist):
+    """Patterns for the DAC's devices, the ring's mirror diode among them, and the ring's own.
+
+    The diode is found by its gate and one channel terminal on iosc, because a drawn ring's
+    devices are renumbered by the extraction.
+    """
+    text = netlist.read_text(errors="replace")
+    body = re.search(r"^\s*\.subckt\s+ring\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    if not body:
+        raise BenchError(f"{netlist} holds no ring")
+    diodes = [fields[0].lower() for fields in (line.split() for line in body.group(0).splitlines()[1:])
+              if len(fields) > 3 and fields[0][0].lower() in "xm" and fields[2] == "iosc"
+              and "iosc" in (fields[1], fields[3])]
+    if not diodes:
+        raise BenchError("no diode on iosc in the ring")
+    names = "|".join(re.escape(name) for name in diodes)
+    dac = re.compile(rf"xdut\.(xidac|xbandgap|xcore\.xring\.({names}))\.")
+    ring = re.compile(rf"xdut\.xcore\.xring\.(?!({names})\.)")
+    return dac, ring, len(diodes)
+
+
 def group_density(vectors, pattern):
     """Sum of the output noise power of the devices whose instance matches pattern, V^2/Hz."""
     total = None
@@ -320,16 +339,17 @@ def noise(corner, code, guess, bias):
     text = deck + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
     toplevel.run_ngspice(corner, "noise", text)
 
+    dac_devices_pattern, ring_devices, _ = device_groups(Path(toplevel.environment("SIGNOFF_NETLIST")))
     ring = []
     for point in range(BIAS_POINTS):
         path = corner.folder / f"ring_{point}.raw"
         vectors = checked(path)
-        density, devices = group_density(vectors, RING_DEVICES)
+        density, devices = group_density(vectors, ring_devices)
         ring.append(density)
         frequency = vectors["frequency"]
         path.unlink()
     mirror = checked(corner.folder / "mirror.raw")
-    dac_voltage, dac_devices = group_density(mirror, DAC_DEVICES)
+    dac_voltage, dac_devices = group_density(mirror, dac_devices_pattern)
     # the probe is a current source into the mirror gate, so onoise over inoise
     # is the gate's impedance
     impedance = (mirror["onoise_spectrum"] / mirror["inoise_spectrum"]) ** 2

@@ -12,10 +12,12 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import ROOT, TARGET_HZ  # noqa: E402
 
-FIRST_CURRENT = 0.355e-3
-FIRST_LOAD = 0.152e-3
+FIRST_CURRENT = 0.325e-3  # 400 MHz on FIRST_RAIL at tt
+FIRST_RAIL = 0.745
+RAIL_SLOPE = 6.2  # ln(current) against the rail over mismatch samples, 1/V
+FIRST_LOAD = 0.09e-3
 EXPONENT_GUESS = 0.35
-TOLERANCE = 1e-3
+TOLERANCE = 5e-3  # 2 MHz moves a 15 ps spacing error by under 0.1 ps
 RAIL_TOLERANCE = 0.3e-3
 SEARCH_RUNS = 5
 SETTLE = 8e-9
@@ -169,6 +171,7 @@ def search(corner, current, exponent=EXPONENT_GUESS):
     """
     runs = []
     vreg = rail(corner, FIRST_LOAD)
+    current = current * np.exp(-RAIL_SLOPE * (vreg - FIRST_RAIL))
     for attempt in range(SEARCH_RUNS):
         found = oscillate(corner, vreg, current)
         found["rail"] = vreg

@@ -5,7 +5,7 @@ ring start-up from a rising rail
 
 * sources
 vvdd vdd 0 {vdd}
-vvreg vreg_source 0 pwl(0 0 1u 0.62)
+vvreg vreg_source 0 pwl(0 0 1u 0.59)
 rvreg vreg_source vreg 2
 idac vdd iosc dc 0.427m
 rdac vdd iosc 1meg
@@ -24,14 +24,6 @@ csample_n0 n0 0 10f
 csample_n1 n1 0 10f
 csample_n2 n2 0 10f
 csample_n3 n3 0 10f
-cwire_p0 p0 0 {5f*wire_scale}
-cwire_p1 p1 0 {5f*wire_scale}
-cwire_p2 p2 0 {5f*wire_scale}
-cwire_p3 p3 0 {5f*wire_scale}
-cwire_n0 n0 0 {5f*wire_scale}
-cwire_n1 n1 0 {5f*wire_scale}
-cwire_n2 n2 0 {5f*wire_scale}
-cwire_n3 n3 0 {5f*wire_scale}
 
 * output buffers
 xbuf0 vdd vreg 0 p0 n0 out0 outbuf
@@ -58,7 +50,7 @@ cload7 out7 0 50f
 set num_threads=1
 
 * search start code
-tran 50p 2u 0 50p uic
+tran 100p 2u 0 100p uic
 let high = (v(out0) gt v(half)) * (time gt 1u)
 let points = length(high)
 let rises = (high[1,points-1] - high[0,points-2]) gt 0.5
@@ -67,7 +59,7 @@ echo "cycles = $&cycles"
 
 * lowest current tried
 alter idac dc=0.1m
-tran 50p 2u 0 50p uic
+tran 100p 2u 0 100p uic
 let high = (v(out0) gt v(half)) * (time gt 1u)
 let points = length(high)
 let rises = (high[1,points-1] - high[0,points-2]) gt 0.5

@@ -1,5 +1,6 @@
 """Decks of the ring multiplier's own netlist, shared by the command benches."""
 
+import copy
 import os
 import re
 import subprocess
@@ -25,6 +26,9 @@ KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
 NEVER = 1.0
 LATCHES = ["early", "crossing"]
+RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
+WIRE_ESTIMATE = "5f"  # each ring node's wire before the ring was drawn
+BLOCKS = ["bandgap", "regulator", "idac", "ring", "injpulse", "sampler", "divider", "outbuf"]
 STROBES = ["v(xdut.xcore.sclk)"]
 
 # sampler latches, each preset to one state because a free latch settles at its
@@ -69,10 +73,43 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        self.netlist = blocks(self.netlist, self.folder)
         kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         models = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
         lines = [f"osdi '{kit / name}'" for name in models]
         (self.folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(lines) + "\n")
+
+
+def blocks(netlist, folder):
+    """The netlist that signoff gives, with the schematics of the top level's blocks that it lacks.
+
+    A configuration of one drawn block lists that block alone, and its benches still hold it
+    on the schematic loads of the level above.
+    """
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(errors="replace"), re.I | re.M))
+    missing = [name for name in BLOCKS if name not in {item.lower() for item in defined}]
+    if not missing:
+        return netlist
+    path = folder / f"{netlist.stem}_blocks.spice"
+    path.write_text(f".include {netlist}\n" + "".join(f".include {ROOT}/analog/{name}.spice\n" for name in missing))
+    return path
+
+
+def schematic_ring(corner):
+    """The corner with the ring's schematic and its estimated wire loads in place of the netlist's ring,
+    for comparing a drawn ring with the schematic that it was designed on."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace")
+    drawn = re.compile(r"^\s*\.subckt\s+ring\s.*?^\s*\.ends\b[^\n]*\n", re.I | re.M | re.S)
+    if not drawn.search(text):
+        raise BenchError("the netlist holds no ring")
+    schematic = (ROOT / "analog" / "ring.spice").read_text()
+    wires = "".join(f"cw_{node} {node} vss {{{WIRE_ESTIMATE}*wire_scale}}\n" for node in RING_NODES)
+    schematic = re.sub(r"^\.ends", wires + ".ends", schematic, flags=re.M)
+    path = corner.folder / "schematic_ring.spice"
+    path.write_text(drawn.sub(lambda found: schematic, text))
+    variant = copy.copy(corner)
+    variant.netlist = blocks(path, corner.folder)
+    return variant
 
 
 # deck pieces

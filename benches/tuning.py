@@ -20,7 +20,6 @@ CEILING = 1.05
 GAP = 2.0
 AIM_ATTEMPTS = 3
 MIN_EXPONENT = 0.5
-EXTRACTED = (0.45, 0.8)
 FIRST_HOLD = 0.5
 CEILING_HOLD = FIRST_HOLD
 HOLDS = 3
@@ -371,6 +370,14 @@ def main():
         frequency, steps = measure.tuning_steps(currents, codes, frequencies)
         worst, worst_code = measure.worst_step(frequency, steps, RANGE_LOW, RANGE_HIGH)
         target = measure.code_at(frequency, toplevel.TARGET_HZ)
+
+        # the schematic ring with its wire estimates, at the run nearest the loop's current
+        near = min(runs.frequency, key=lambda code: abs(runs.frequency[code] - toplevel.TARGET_HZ))
+        started_schematic = clock.time()
+        schematic, points = free_running(toplevel.schematic_ring(corner), f"schematic_{near}", near, runs.guess)
+        ratio = runs.frequency[near] / schematic
+        print(f"schematic ring at code {near}: {schematic / 1e6:.3f} MHz against {runs.frequency[near] / 1e6:.3f} MHz, "
+              f"{points} points, {clock.time() - started_schematic:.0f} s")
         record(corner.folder / "tuning_curve.csv", currents, frequency, steps)
     except (toplevel.BenchError, measure.MeasureError) as error:
         toplevel.fail("tuning", error)
@@ -384,9 +391,7 @@ def main():
     print(f"step_pct = {worst:.4f}")
     print(f"code_400mhz = {target:.1f}")
     print(f"iosc4095_ua = {currents[-1] * 1e6:.2f}")
-    # an extracted ring keeps 0.45 to 0.8 of its schematic frequency
-    print(f"f4095_extracted_low_mhz = {EXTRACTED[0] * top / 1e6:.1f}")
-    print(f"f4095_extracted_high_mhz = {EXTRACTED[1] * top / 1e6:.1f}")
+    print(f"extracted_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ and ``crossing``) at 0 V and the DAC lines at the code, all by ``.ic``, so the
 ring, the latches and the code are fixed before the search starts. This run
 alone may use gmin and source stepping. The bench then checks the point and
 stops with a message if ``bg_ready`` or ``reg_ready`` is low, ``vreg`` lies
-outside 0.62 to 1.06 V (the rail table's range), a latch is unresolved or a node voltage is not finite.
+outside 0.59 to 1.06 V (the lowest rail at which ring start-up was shown and the pass device's reach), a latch is unresolved or a node voltage is not finite.
 
 Its node voltages are written to ``start.nodeset`` (and the logic's own nodes
 to ``start_logic.nodeset``), and every later run of the full deck includes them

@@ -12,7 +12,7 @@ Stage k takes its ``p`` input from ``n(k-1)`` and its ``n`` input from ``p(k-1)`
 
 A diode-connected NMOS (``xdiode``) takes the DAC current on ``iosc`` and biases the eight tails, each of which carries 0.154 of ``iosc``. The injection switch ``xswitch0`` is an NMOS across ``p0`` and ``n0`` with its gate on ``inj``. While ``inj`` is high it shorts the two nodes of stage 0 and pulls its crossing onto the pulse. Stages 1 to 3 carry the same device with its gate on ``vss`` (``xdummy1`` to ``xdummy3``).
 
-In the top level (``ring_core``) every ring node carries the same load: one switch or its dummy, one input of a sampler clocked by ``sclk``, the ``inp`` of one outbuf and the ``inn`` of another, and a 5 fF wire estimate scaled by ``wire_scale``. The samplers on stages 0 and 2 (``xearly``, ``xcrossing``) drive the logic. Stages 1 and 3 carry the same sampler cell (``xspare1``, ``xspare3``) with its output left open, because a sampler input loads a node differently while it resets and while it evaluates, and only the same cell on the same clock follows both states.
+In the top level (``ring_core``) every ring node carries the same load: one switch or its dummy, one input of a sampler clocked by ``sclk``, the ``inp`` of one outbuf and the ``inn`` of another. The ring's wiring comes from its extracted layout (see Layout below). Before the ring was drawn, each node carried a 5 fF wire estimate scaled by ``wire_scale``. The samplers on stages 0 and 2 (``xearly``, ``xcrossing``) drive the logic. Stages 1 and 3 carry the same sampler cell (``xspare1``, ``xspare3``) with its output left open, because a sampler input loads a node differently while it resets and while it evaluates, and only the same cell on the same clock follows both states.
 
 At power-up every node starts at 0 V while ``vreg`` rises, so ``p`` and ``n`` are equal in every stage. The common-mode loop of four inverting stages is bistable and can hold a state in which alternate stages sit high and low with only the latches opposing it. The ``ring_start`` bench covers this case. With the sizes below the ring leaves the symmetric state and oscillates at both currents tried, so no start-up device is fitted.
 
@@ -44,7 +44,7 @@ The ring has 45 devices: eight tails, 32 inverter devices, the diode and four sw
 Ring bench
 ----------
 
-The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, which holds the ring with every load that it has in the loop: the injection pulse generator and switch, the four samplers, the eight outbufs, the divider and its input dummies, and the wire capacitors. Each ``clk_out`` pin carries 50 fF. The reference is held low, ``inj_en`` is low and the ratio is 8. ``vreg`` is an ideal source at the value that the bandgap and regulator give at their operating point in the same sample, loaded by the ring's own mean current. ``iosc`` is fed from an ideal current, and a secant on log current against log frequency sets it until ``clk_out0`` runs within 0.1% of 400 MHz. The spacing error is taken on the last of these transients.
+The ``ring`` bench (``benches/ring.py``) runs the top level's ``ring_core``, which holds the ring with every load that it has in the loop: the injection pulse generator and switch, the four samplers, the eight outbufs, the divider and its input dummies. Each ``clk_out`` pin carries 50 fF. The reference is held low, ``inj_en`` is low and the ratio is 8. ``vreg`` is an ideal source at the value that the bandgap and regulator give at their operating point in the same sample, loaded by the ring's own mean current. ``iosc`` is fed from an ideal current, and a secant on log current against log frequency sets it until ``clk_out0`` runs within 0.5% of 400 MHz, where 2 MHz moves a 15 ps spacing error by less than 0.1 ps. The same bench judges phase_spacing_drawn in the configuration of the drawn ring (``signoff/ring.toml``), which lists the ring alone. There the bench takes the schematics of the other blocks of ``ring_core`` and of the bias and regulator from ``analog/``, so the extracted ring sees the same loads as in the models configuration. The spacing error is taken on the last of these transients.
 
 The rising edges of ``clk_out0`` to ``clk_out7`` at vdd/2 are compared with a grid of period/8 steps starting at each ``clk_out0`` edge. Each output's deviation is averaged over four whole cycles, the mean over the eight outputs is removed, and ``spacing_err_ps`` is the largest remaining magnitude. The bench also prints the rail, the current and the ring's vreg current. The row phase_spacing takes the mean plus three standard deviations over 30 mismatch samples at tt. A wider ring with a crossing-sensing buffer reached 19.2 ps on this bench at the earlier operating point but was not adopted (see the failure note on the wider ring).
 
@@ -80,7 +80,7 @@ The 30 mismatch samples of the row phase_spacing were first run on the same netl
 
 With the regulator of this release the bench takes the rail of each sample from its own bandgap and regulator (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``). The rail then spread from 0.727 to 0.858 V, and three samples gave no figure: two where the regulator's ready stayed low (0.755 and 0.790 V) and one where 400 MHz needed more than the DAC's full scale (0.727 V). The 27 others gave 7.91 to 40.22 ps, a mean of 17.90 ps and a standard deviation of 8.16 ps, 42.37 ps at mean plus 3 sigma (failure note on the regulator's rail spread).
 
-The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input, its wire estimate and two outbufs. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER`` on the schematic, the last at ff_cold's process, supply and passives with ``--at temp=125``.
+The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us, with time steps of at most 100 ps. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input and two outbufs, and the ring's own wiring comes from its layout. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER`` on the schematic, the last at ff_cold's process, supply and passives with ``--at temp=125``.
 
 ==================  ======================  ==========================
 Corner              ``cycles`` (0.427 mA)   ``cycles_low`` (0.10 mA)
