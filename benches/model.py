@@ -25,6 +25,9 @@ TABLE_WINDOW = (10e-9, 22e-9)  # the rail is within about 1 mV of its level from
 DAC_HOLD = tuning.FIRST_HOLD
 DAC_CODES = (0, 0, 63, 4032, 4095)
 DAC_CHECK = 1.0  # of a binary LSB
+# each point of the five-code sweep jumps by up to 3969 codes, and at the transfer's 1e-5
+# Newton stopped 0.4 uA short at codes 4032 and 4095 at tt
+DAC_RELTOL = 1e-7
 INJECTION_EDGE = 1  # the reference edge at 22 ns
 INJECTION_ERROR = 100e-12
 REACH_ERROR = 300e-12
@@ -161,7 +164,7 @@ def dac(corner):
     """
     steps = " : ".join(f"(v(step) < {index + 0.5}) ? {code}" for index, code in enumerate(DAC_CODES[:-1]))
     name = "dac"
-    text = tuning.bias(corner, "idac cells") + f""".option reltol={tuning.TRANSFER_RELTOL:g}
+    text = tuning.bias(corner, "idac cells") + f""".option reltol={DAC_RELTOL:g}
 
 * code lines
 vstep step 0 0

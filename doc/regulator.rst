@@ -6,7 +6,7 @@ Design
 
 The regulator is the PT-counteracting regulator of Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.4. It supplies the ring's rail ``vreg`` from vdd through a PMOS pass device and sets it to
 
-    vreg = (1 + R1/R2) k Vs - R1 (1.2 Intat - Ioff)
+    vreg = (1 + R1/R2) k Vs - R1 (1.04 Intat - Ioff)
 
 which is equation 5 of that paper with two additions. Vs is the mean of the two replica voltages, k is the ratio of the divider that scales it down to the amplifier's input, and Ioff is a small fixed current drawn from the tap. Vs falls by about 0.5 mV/K and Intat falls with temperature too, so the NTAT term lifts the rail as it warms and the rail falls only as fast as the ring needs. At a slow corner Vs rises and so does the rail, which speeds the ring up.
 
@@ -16,7 +16,7 @@ Three rhigh resistors form the scaled replica mean ``sense`` = 0.44 (vsn + vsp)/
 
 The error amplifier is a single-stage symmetrical OTA. A PMOS input pair on a 40 uA tail compares the tap with ``sense``. Its NMOS diode loads are each paralleled by a cross-coupled device of half their size, which doubles the load's differential resistance and so the gain. The tap-side load drives a cascoded NMOS sink onto the pass gate, and the other side drives a PMOS mirror whose output device sources into the pass gate. The pass gate therefore swings from a few hundred millivolts to within about 0.1 V of vdd, so the pass device turns off at ff and 125 C and conducts 2 mA at ss and -40 C. A 0.73 pF MIM capacitor from the pass gate to ``vreg`` is the Miller compensation. No capacitor is placed across R1, because any value that sped up the loop left a slow tail on the load step. A 3.75 pF MIM capacitor decouples ``vreg``.
 
-The bandgap sinks Intat from the ``intat`` pin. The pin is the source of an NMOS cascode whose gate follows half the supply change, and a PMOS mirror of 5:6 sources 1.2 Intat into the tap. The cascode cancels the bandgap's supply dependence of Intat, which would otherwise move vreg by several millivolts over the supply range. Sourcing the current into the tap gives equation 5 its minus sign.
+The bandgap sinks Intat from the ``intat`` pin. The pin is the source of an NMOS cascode whose gate follows half the supply change, and a PMOS mirror of 5:5.2 sources 1.04 Intat into the tap. The cascode cancels the bandgap's supply dependence of Intat, which would otherwise move vreg by several millivolts over the supply range. Sourcing the current into the tap gives equation 5 its minus sign.
 
 ``ready`` comes from a separate comparator. R1 is split so that a node ``mark`` sits about 11 mV above the tap at the target, which corresponds to 5% of ``vreg``. A PMOS pair compares ``mark`` with ``sense``, a common-source stage and an inverter restore the swing, and a NAND with ``en`` and an inverter drive ``ready``. ``ready`` is therefore high while ``vreg`` is above about 95% of its target. With ``en`` low a PMOS holds the pass gate at vdd and ``ready`` is low.
 
@@ -48,14 +48,14 @@ sense divider      rhigh 260u, 260u, 104u     k = 0.44, inputs low enough for 0.
 tail               40 uA                      sets the loop's speed with the 0.73 pF Miller capacitor
 input pair         w=8u l=0.5u                small gate capacitance on the tap and on ``sense``
 R1                 rppd 140.35u (72 kOhm)     sets the NTAT term, split 137.35u and 3u for ``mark``
-R2                 rppd 45.83u (23.5 kOhm)    1 + R1/R2 = 4.06, so (1 + R1/R2) k sets b
-NTAT mirror        5:6 (w=2u l=4u)            1.2 Intat into the tap, sets c with R1
-offset             about 0.37 uA from ibias   R1 Ioff lifts the rail by about 27 mV, the fit's offset
+R2                 rppd 55.3u (28.4 kOhm)     1 + R1/R2 = 3.54, so (1 + R1/R2) k sets b
+NTAT mirror        5 x 2u : 5 x 2.08u, l=4u   1.04 Intat into the tap, sets c with R1
+offset             about 0.92 uA from ibias   R1 Ioff lifts the rail by about 66 mV, the fit's offset
 pass device        w=10u l=0.13u, 10 fingers  sized for the 80 mV dropout at 2 mA at ss_hot
 output capacitor   3.75 pF                    6 pF and larger lowered the output pole and slowed the step
 =================  =========================  ==================================================================
 
-R2 carries about 12 uA, and the divider's impedance at the tap is about 18 kOhm, so the pole that the tap's gate load forms with it lies well above the crossover.
+R2 carries about 10 uA, and the divider's impedance at the tap is about 20 kOhm, so the pole that the tap's gate load forms with it lies well above the crossover.
 
 Rail that holds 400 MHz
 -----------------------
