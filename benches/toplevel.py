@@ -45,6 +45,12 @@ NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d)$")
 OPERATING_POINT_MISSED = re.compile(r"operating point could not be simulated|Too many iterations without convergence")
 CODE_NODE = re.compile(r"xdut\.xidac\.")
+# a transient that stalls at one instant is run once more on another time grid; at ff_cold
+# a falling-crossing lock run of the injection bench stalled 150 ps after a reference edge
+# with a 50 ps largest step and ran through with 40 ps
+TIME_STEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
+TRANSIENT_LINE = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\d\S*)\s*$", re.MULTILINE)
+RETRY_STEP = 0.8
 
 
 class BenchError(Exception):
@@ -226,12 +232,19 @@ def run_ngspice(corner, name, text):
         output, result, log = ngspice(corner, name, text.replace(NEWTON_ONLY, START_LADDER))
     if OPERATING_POINT_MISSED.search(output):
         raise BenchError(f"{name}: no operating point at {corner.name} within the iteration limits, see {log}")
-    if re.search(r"timestep too small", output, re.IGNORECASE):
+    if TIME_STEP_TOO_SMALL.search(output) and TRANSIENT_LINE.search(text):
+        print(f"{name}: time step too small, run again with {RETRY_STEP:g} of the largest time step")
+        output, result, log = ngspice(corner, name, TRANSIENT_LINE.sub(shorter_step, text))
+    if TIME_STEP_TOO_SMALL.search(output):
         raise BenchError(f"{name}: time step too small at {corner.name}, see {log}")
     if result.returncode != 0 or re.search(r"^\s*error|d_cosim failed", output, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {name}, see {log}")
     found = re.search(r"time points: (\d+)", output)
     return int(found.group(1)) if found else 0
+
+
+def shorter_step(found):
+    return f"{found.group(1)}{float(found.group(2)) * RETRY_STEP:.6g}"
 
 
 def ngspice(corner, name, text):

@@ -69,7 +69,7 @@ CHECK_STEP = 65
 # code at code 4095 at tt, but its steps must agree; at reltol 1e-5 they did
 # within 0.044 of a code, at 1e-4 the solver's own scatter gave 0.37
 SUPERPOSITION_STEP_LIMIT = 0.1  # of one code's current, over each 65 codes
-TRANSFER_RELTOL = 1e-5  # 0.04 of a code at code 4095; the sweep has 193 points
+TRANSFER_RELTOL = 1e-7  # 1e-5 left up to 0.8 of a code of scatter in the 65-code steps at tt; 193 points a sweep
 SUPERPOSITION_LIMIT = 1.0  # of one code's current, at any checked code
 RAIL_SPREAD = 1e-3  # vreg over every held sweep; the bias's other solution sat 6.3 mV higher
 
