@@ -21,7 +21,9 @@ RING_NODES = [f"{side}{stage}" for stage in range(4) for side in "pn"]
 KICK_NODE = "p0"
 
 # charge kicks
-KICK_CHARGE = 1e-15
+# 1 fC moved the extracted ring's phase by up to 14 ps, where a negative kick departed
+# 15.2% from its partner at tt
+KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 10e-12
 KICK_EDGE = 5e-12
 KICK_SPACING = 2  # whole ring cycles from one kick to the next

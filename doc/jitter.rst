@@ -23,7 +23,7 @@ injected             the injection strength beta
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-The kick run is one transient at the rounded 400 MHz code, with the reference held low so that the samplers stay in reset and the ring runs exactly periodic between kicks. A current source puts 24 trapezoidal kicks of 1 fC (15 ps wide) into ``p0``, each two whole cycles and a twentieth of a cycle after the last, so that 20 positive kicks spread over one cycle. After every fifth positive kick a negative kick follows two whole cycles later, at the same phase. The kicks are timed from the free run's period in the cycles that hold no sampling edge, scaled to the code.
+The kick run is one transient at the rounded 400 MHz code, with the reference held low so that the samplers stay in reset and the ring runs exactly periodic between kicks. A current source puts 24 trapezoidal kicks of 0.5 fC (15 ps wide) into ``p0``, each two whole cycles and a twentieth of a cycle after the last, so that 20 positive kicks spread over one cycle. After every fifth positive kick a negative kick follows two whole cycles later, at the same phase. The kicks are timed from the free run's period in the cycles that hold no sampling edge, scaled to the code.
 
 Every crossing of stage 0 over the kicks, rising and falling, is fitted at once by least squares, as a grid of half periods with an offset on the falling ones and a quadratic drift, plus one step at each kick. The first crossing after a kick is left out of the fit while the swing recovers. With the rising crossings alone only one crossing would remain between kicks, and the period would trade against a common part of every step. The ISF is minus the step over the charge (seconds a coulomb), against the kick's phase from the last rising crossing, so a positive value is a phase advance.
 
