@@ -21,8 +21,12 @@ TOLERANCE = 5e-3  # 2 MHz moves a 15 ps spacing error by under 0.1 ps
 RAIL_TOLERANCE = 0.3e-3
 SEARCH_RUNS = 5
 SETTLE = 8e-9
-CYCLES = 4
-MAX_STEP = 10e-12
+# the search reads only the frequency, on short runs with a coarse grid; the spacing comes
+# from one last run at the found current
+SEARCH_CYCLES = 3
+SEARCH_STEP = 25e-12
+CYCLES = 3
+MAX_STEP = 15e-12
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
 
@@ -76,7 +80,7 @@ def run(corner, name, text):
     return (corner.folder / f"{name}.log").read_text(errors="replace")
 
 
-def deck(corner, vreg, current):
+def deck(corner, vreg, current, cycles, step):
     loads = "".join(f"cload{index} clk_out{index} 0 50f\n" for index in range(8))
     outputs = " ".join(f"clk_out{index}" for index in range(8))
     kick = []
@@ -84,7 +88,7 @@ def deck(corner, vreg, current):
         swing = KICK_SWING * np.sin(np.radians(90 - 45 * stage))
         kick.append(f"v(xcore.p{stage})={KICK_MIDDLE + swing:.4f} v(xcore.n{stage})={KICK_MIDDLE - swing:.4f}")
     preset = "\n+ ".join(kick)
-    stop = SETTLE + (CYCLES + 1.5) / TARGET_HZ
+    stop = SETTLE + (cycles + 1.5) / TARGET_HZ
     vectors = [f"v(clk_out{index})" for index in range(8)] + ["i(vreg)"]
     return f"""* ring on its loads at {corner.name}
 .include {corner.header}
@@ -118,16 +122,16 @@ xcore vdd 0 vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop} 0 {MAX_STEP}
+tran 5p {stop} 0 {step}
 wrdata ring.txt {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def oscillate(corner, vreg, current):
+def oscillate(corner, vreg, current, cycles=SEARCH_CYCLES, step=SEARCH_STEP):
     """Rising edges of the eight outputs and the mean vreg current after SETTLE."""
-    toplevel.run_ngspice(corner, "ring", deck(corner, vreg, current))
+    toplevel.run_ngspice(corner, "ring", deck(corner, vreg, current, cycles, step))
     data = measure.read_wrdata(corner.folder / "ring.txt")
     time = data["time"]
     edges = [measure.crossings(time, data[f"v(clk_out{index})"], corner.vdd / 2, 1) for index in range(8)]
@@ -200,12 +204,14 @@ def main():
     try:
         corner = toplevel.Corner()
         current, found, runs, vreg = search(corner, FIRST_CURRENT)
+        found = oscillate(corner, vreg, current, CYCLES, MAX_STEP)
+        print(f"last run: {current * 1e3:.5f} mA on {vreg:.5f} V, {found['frequency'] / 1e6:.3f} MHz")
         deviation = spacing(found["edges"], found["period"])
     except (toplevel.BenchError, measure.MeasureError) as error:
         toplevel.fail("ring", error)
 
     print("edge deviations in ps: " + " ".join(f"{value * 1e12:.2f}" for value in deviation))
-    print(f"{len(runs)} ring runs, whole bench {clock.time() - started:.0f} s")
+    print(f"{len(runs)} search runs and the last run, whole bench {clock.time() - started:.0f} s")
     print(f"vreg_v = {vreg:.5f}")
     print(f"iosc_ma = {current * 1e3:.5f}")
     print(f"freq_mhz = {found['frequency'] / 1e6:.3f}")
