@@ -42,7 +42,7 @@ RAIL_LOAD = 2e-3  # extra load on vreg, about 3 mV at tt
 CURRENT_STEP = 3e-6  # extra current into the ring's mirror, about 1% of the DAC's
 QUIET_CYCLES = 4
 STEP_SETTLE = 12e-9
-STEP_WINDOW = 6e-9
+STEP_WINDOW = 8e-9  # three rising crossings at least; 6 ns held only two at 2.48 ns a cycle
 REGULATOR_DEVICES = re.compile(r"xdut\.(xregulator|xbandgap)\.")
 DEVICE_TOTAL = re.compile(r"^onoise_(n\..*\.(nsg13_lv_[np]mos|nr1))$")
 

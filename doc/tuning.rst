@@ -12,6 +12,8 @@ All three parts are one DC sweep of a counter, which a behavioural source turns 
 
 A sweep of the idac straight into the ring's tail diode stalls Newton above about code 2860, and so does a sweep into a fixed voltage above 0.5 V. The idac is therefore swept into three fixed output voltages (``vhold``) from the diode's voltage at a sixteenth of full scale up to 0.5 V, and the diode alone is swept on a current source with the ring held by its rail on vss. Each code's current is the point where its output curve, interpolated linearly between the three holds, meets the diode curve. Codes whose diode voltage lies above the highest hold are extrapolated, and the bench prints their number and the largest extrapolation. The sweep stall is described in ``doc/failures/tuning-dc-sweep-convergence.md``.
 
+Once the codes are run, one more free run takes the code nearest 400 MHz with the ring's schematic and its former 5 fF wire estimate on each node in place of the extracted ring, and ``extracted_ratio`` is the extracted ring's frequency over that run's. Both runs have the same DAC current and the same regulated rail.
+
 The transient runs use ``toplevel.free_running``, the deck shared with the injection and loop benches. It runs the whole netlist with its regulated rail, the samplers clocked by the reference, the divider on out[0], 50 fF on every output and injection off, and it measures the frequency over the reference cycle from 22 ns, the first reference edge after 20 ns of rail settling, and it fails if ``vreg`` moves more than 0.2 mV over that cycle. The codes are chosen from the DC transfer:
 
 #. code 4095, which gives fmax;
@@ -34,8 +36,7 @@ f4095_mhz                 MHz    frequency at code 4095
 step_pct                  %      largest one-code step bound between 240 and 470 MHz
 code_400mhz                      code of 400 MHz from the power law, fractional
 iosc4095_ua               uA     DC current at code 4095
-f4095_extracted_low_mhz   MHz    0.45 x f4095, the slowest extracted ring expected
-f4095_extracted_high_mhz  MHz    0.8 x f4095, the fastest extracted ring expected
+extracted_ratio                  free run of the drawn ring over the schematic ring at the same code
 ========================  =====  ==============================================================
 
 The specification's rows range_low (fmin at most 240 MHz), range_high (fmax at least 470 MHz) and dac_step (step at most 2%) hold these figures at every corner. The bench also writes ``tuning_curve.csv`` with the current, the frequency estimate and the step bound of every code. ``make plots`` draws ``doc/tuning.png`` from the copies of those files kept in ``doc/plots/`` (``make plots RECORD=1`` refreshes the copies from the last runs under ``build/signoff``). The copies in this release come from the runs given under Results.
