@@ -329,6 +329,9 @@ def choose(currents, runs):
     below = max(code for code, frequency in runs.frequency.items() if frequency < RANGE_HIGH)
     ceiling = aim(currents, runs, below, top, CEILING * RANGE_HIGH)
     for attempt in range(AIM_ATTEMPTS):
+        # an aim past the next code to the top takes the top, which has run already
+        if ceiling >= CODES - 2:
+            ceiling = top
         if runs(ceiling) > RANGE_HIGH or ceiling == top:
             break
         ceiling = aim(currents, runs, ceiling, top, CEILING * RANGE_HIGH)

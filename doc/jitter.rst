@@ -39,7 +39,7 @@ At the first bias point two more ``.noise`` runs give the noise voltage on the m
 Sensitivities and injection strength
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the kicks and four quiet cycles, the kick run adds 3 uA to the mirror current for 18 ns, then removes it and draws 2 mA from ``vreg``. The frequency over the last 6 ns of each step, against the quiet cycles, gives the sensitivity to the mirror current (Hz/A) and, with the rail's mean over the same window, to the rail (Hz/V). The rail has not settled 12 ns after the load step (it is 7.2 mV down there at tt, 3.2 mV in a DC free run), but the frequency and the rail are read over the same window, and the sensitivity came out 0.284%/mV at tt, against 0.303%/mV from a trial of this bench with two DC free runs, with and without the load.
+After the kicks and four quiet cycles, the kick run adds 3 uA to the mirror current for 20 ns, then removes it and draws 2 mA from ``vreg``. The frequency over the last 8 ns of each step, against the quiet cycles, gives the sensitivity to the mirror current (Hz/A) and, with the rail's mean over the same window, to the rail (Hz/V). The rail has not settled 12 ns after the load step (it is 7.2 mV down there at tt, 3.2 mV in a DC free run), but the frequency and the rail are read over the same window, and the sensitivity came out 0.284%/mV at tt, against 0.303%/mV from a trial of this bench with two DC free runs, with and without the load.
 
 The injected run is the free run at the code nearest the target with injection on from the reference edge at 22 ns, the free-running crossing of stage 0 placed 320 ps after that edge (about 100 ps late of the lock point at tt). The error is read on the crossing one ring cycle ahead of each of the next pulses, after a free reference cycle, so the lock point and the samplers' load, which repeat every cycle, drop out of the differences. Beta is one less the ratio of the second correction to the first. The bench fails if the first pulse moves the ring by less than 20 ps, or if beta lies outside 0 to 2.
 
