@@ -1,6 +1,9 @@
 PYTHON ?= python3
 SOURCE ?= loop bench, tt, schematic, sign-off run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn blocks' configurations are small and run beside the models configuration on two cores
+MODELS := signoff/ring_multiplier.toml
+DRAWN := $(filter-out $(MODELS),$(CONFIGS))
 
 .PHONY: all rtl model deps test unit signoff loop plots layout layout-plot clean
 
@@ -38,7 +41,13 @@ unit: all deps
 	tests/run_behavioural_loop.sh
 
 signoff: all deps layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(DRAWN); do \
+	  signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MODELS) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit signoff

@@ -43,6 +43,10 @@ CURRENT_STEP = 3e-6  # extra current into the ring's mirror, about 1% of the DAC
 QUIET_CYCLES = 4
 STEP_SETTLE = 12e-9
 STEP_WINDOW = 8e-9  # three rising crossings at least; 6 ns held only two at 2.48 ns a cycle
+# the rail load ramps in and the rail is read once its ringing has settled; a 50 ps step
+# pulled vreg 180 mV down, and 12 ns later it still rang 1 mV above its level
+RAIL_RAMP = 10e-9
+RAIL_STEP_SETTLE = 30e-9
 REGULATOR_DEVICES = re.compile(r"xdut\.(xregulator|xbandgap)\.")
 DEVICE_TOTAL = re.compile(r"^onoise_(n\..*\.(nsg13_lv_[np]mos|nr1))$")
 
@@ -102,7 +106,7 @@ def step_sources(current_on, rail_on):
     """A small step of the mirror current, then in its place a load step on the rail."""
     edge = 50e-12
     current = [(0, 0), (current_on, 0), (current_on + edge, CURRENT_STEP), (rail_on, CURRENT_STEP), (rail_on + edge, 0)]
-    rail = [(0, 0), (rail_on, 0), (rail_on + edge, RAIL_LOAD)]
+    rail = [(0, 0), (rail_on, 0), (rail_on + RAIL_RAMP, RAIL_LOAD)]
     return f"icurrentup 0 xdut.iosc {pwl(current)}\nirailload xdut.vreg 0 {pwl(rail)}\n"
 
 
@@ -119,7 +123,7 @@ def impulse_sensitivity(corner, code, guess, period):
     quiet = times[-1] + (KICK_SPACING + 1) * period
     current_on = quiet + QUIET_CYCLES * period
     rail_on = current_on + STEP_SETTLE + STEP_WINDOW
-    stop = rail_on + STEP_SETTLE + STEP_WINDOW
+    stop = rail_on + RAIL_STEP_SETTLE + STEP_WINDOW
     vectors = [f"v(xdut.xcore.{node})" for node in RING_NODES] + ["v(xdut.vreg)"]
     name = "kicks"
     points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, NEVER, NEVER, guess + toplevel.static_code(code)
@@ -130,7 +134,7 @@ def impulse_sensitivity(corner, code, guess, period):
     found = fit_kicks(data, times, charges, quiet)
     found["points"] = points
     found.update(steps(data, (quiet, current_on), (current_on + STEP_SETTLE, rail_on),
-                       (rail_on + STEP_SETTLE, stop)))
+                       (rail_on + RAIL_STEP_SETTLE, stop)))
     return found
 
 

@@ -27,6 +27,9 @@ SEARCH_CYCLES = 3
 SEARCH_STEP = 25e-12
 CYCLES = 3
 MAX_STEP = 15e-12
+# the drawn ring's configuration holds no bias or regulator, so its rail is the regulator
+# bench's vreg at 0.5 mA at the corner; mismatch then reaches the ring and its loads alone
+FIXED_RAIL = {"tt": 0.7446, "ss_hot": 0.7812, "ff_cold": 0.6915}
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
 
@@ -174,7 +177,7 @@ def search(corner, current, exponent=EXPONENT_GUESS):
     only counts if the rail moved by less than RAIL_TOLERANCE.
     """
     runs = []
-    vreg = rail(corner, FIRST_LOAD)
+    vreg = FIXED_RAIL[corner.name] if corner.drawn_only else rail(corner, FIRST_LOAD)
     current = current * np.exp(-RAIL_SLOPE * (vreg - FIRST_RAIL))
     for attempt in range(SEARCH_RUNS):
         found = oscillate(corner, vreg, current)
@@ -182,7 +185,7 @@ def search(corner, current, exponent=EXPONENT_GUESS):
         runs.append((current, found))
         moved = False
         print(f"run {attempt + 1}: {current * 1e3:.5f} mA on {vreg:.5f} V, {found['frequency'] / 1e6:.3f} MHz")
-        if attempt == 0:
+        if attempt == 0 and not corner.drawn_only:
             loaded = rail(corner, found["supply"])
             moved = abs(loaded - vreg) > RAIL_TOLERANCE
             vreg = loaded

@@ -79,11 +79,17 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        self.drawn_only = "regulator" in missing_blocks(self.netlist)
         self.netlist = blocks(self.netlist, self.folder)
         kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
         models = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
         lines = [f"osdi '{kit / name}'" for name in models]
         (self.folder / ".spiceinit").write_text("set num_threads=1\n" + "\n".join(lines) + "\n")
+
+
+def missing_blocks(netlist):
+    defined = re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(errors="replace"), re.I | re.M)
+    return [name for name in BLOCKS if name not in {item.lower() for item in defined}]
 
 
 def blocks(netlist, folder):
@@ -92,8 +98,7 @@ def blocks(netlist, folder):
     A configuration of one drawn block lists that block alone, and its benches still hold it
     on the schematic loads of the level above.
     """
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist.read_text(errors="replace"), re.I | re.M))
-    missing = [name for name in BLOCKS if name not in {item.lower() for item in defined}]
+    missing = missing_blocks(netlist)
     if not missing:
         return netlist
     path = folder / f"{netlist.stem}_blocks.spice"
