@@ -39,7 +39,7 @@ At the first bias point two more ``.noise`` runs give the noise voltage on the m
 Sensitivities and injection strength
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the kicks and four quiet cycles, the kick run adds 3 uA to the mirror current for 20 ns, then removes it and draws 2 mA from ``vreg``. The frequency over the last 8 ns of each step, against the quiet cycles, gives the sensitivity to the mirror current (Hz/A) and, with the rail's mean over the same window, to the rail (Hz/V). The rail has not settled 12 ns after the load step (it is 7.2 mV down there at tt, 3.2 mV in a DC free run), but the frequency and the rail are read over the same window, and the sensitivity came out 0.284%/mV at tt, against 0.303%/mV from a trial of this bench with two DC free runs, with and without the load.
+After the kicks and four quiet cycles, the kick run adds 3 uA to the mirror current for 20 ns, then removes it and draws 2 mA from ``vreg``. The frequency over the last 8 ns of each step, against the quiet cycles, gives the sensitivity to the mirror current (Hz/A) and, with the rail's mean over the same window, to the rail (Hz/V). The load ramps in over 10 ns and the rail window starts 30 ns after the ramp begins, because a 50 ps step pulled the rail of the regulator of this release 180 mV down and 12 ns later it still rang 1 mV above its level. With the ramp the rail settles 3.0 mV down at tt, close to its DC load regulation.
 
 The injected run is the free run at the code nearest the target with injection on from the reference edge at 22 ns, the free-running crossing of stage 0 placed 320 ps after that edge (about 100 ps late of the lock point at tt). The error is read on the crossing one ring cycle ahead of each of the next pulses, after a free reference cycle, so the lock point and the samplers' load, which repeat every cycle, drop out of the differences. Beta is one less the ratio of the second correction to the first. The bench fails if the first pulse moves the ring by less than 20 ps, or if beta lies outside 0 to 2.
 
@@ -84,38 +84,37 @@ The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make
 Results
 -------
 
-The figures below are model estimates from the schematic netlists, from one run of this release's bench at tt with ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, with up to two other runs side by side on the machine (run "sim"). The bench took 10.2 minutes on one thread, and 8.6 minutes in a second run of the same bench on a quieter machine, which gave the same figures to the last printed digit. ``doc/phase_noise.png`` is drawn from the same run.
+The figures below are model estimates from the extracted ring with the schematics of the other blocks, from one run of this release's bench at tt with ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, with up to nine other runs side by side on the machine. The bench took 10.4 minutes on one thread. ``doc/phase_noise.png`` still shows the schematic run of the release before (47.75 ps), whose figures are given beside.
 
-=====================  ==========  =====================
-Source                 rms (ps)    architecture budget
-=====================  ==========  =====================
-ring thermal           3.73        2
-ring flicker           2.08        1
-DAC and mirror         6.59        1 with the regulator
-regulator rail         47.10
-total (rj_ps)          47.75       2.6
-=====================  ==========  =====================
+=====================  ==============  ==============  =====================
+Source                 extracted (ps)  schematic (ps)  architecture budget
+=====================  ==============  ==============  =====================
+ring thermal           4.20            3.73            2
+ring flicker           2.54            2.08            1
+DAC and mirror         5.00            6.59            1 with the regulator
+regulator rail         67.56           47.10
+total (rj_ps)          67.92           47.75           2.6
+=====================  ==============  ==============  =====================
 
-The specification's row random_jitter (at most 8 ps) is missed by a factor of six, and so is the stretch row (6 ps). The rail's noise sets the figure.
+The specification's row random_jitter (at most 8 ps) is missed by a factor of eight, and so is the stretch row (6 ps). The rail's noise sets the figure.
 
-=======================================  =============
-Quantity                                 tt
-=======================================  =============
-400 MHz code (secant), code run          1606.60, 1607
-ring period, reference held              2483.17 ps
-ISF rms, mean                            6.33, -1.58 ps/fC
-largest negative-kick departure          9.1% of the peak
-kick fit residual                        0.127 ps rms
-frequency against the rail               0.284 %/mV
-frequency against the mirror current     0.1063 %/uA
-beta (first and second correction)       1.016 (-93.65, 1.49 ps)
-high-pass corner                         5.82 MHz
-rail noise, 10 kHz to 25 MHz             0.90 mV rms (0.79 mV above 1 MHz)
-mirror current noise, 10 kHz to 25 MHz   0.32 uA rms
-free-running jitter in the band          5149 ps
-=======================================  =============
+=======================================  =================  ================
+Quantity                                 extracted          schematic
+=======================================  =================  ================
+400 MHz code (secant), code run          1613.63, 1614      1606.60, 1607
+ring period, reference held              2481.99 ps         2483.17 ps
+ISF rms, mean                            6.72, -1.06 ps/fC  6.33, -1.58 ps/fC
+largest negative-kick departure          3.7% of the peak   9.1% of the peak
+kick charge                              0.5 fC             1 fC
+kick fit residual                        0.103 ps rms       0.127 ps rms
+frequency against the rail               0.400 %/mV         0.284 %/mV
+frequency against the mirror current     0.0688 %/uA        0.1063 %/uA
+beta (first and second correction)       0.868              1.016
+high-pass corner                         5.14 MHz           5.82 MHz
+free-running jitter in the band          6394 ps            5149 ps
+=======================================  =================  ================
 
-With beta near 1 every pulse removes the whole error, so the locked ring carries the error that one reference cycle of 20 ns accumulates, and the injection passes the noise of the ring's frequency above about 6 MHz unchanged. A rail noise of v rms then gives about 0.284%/mV times v times 20 ns of jitter, so 0.90 mV gives about 50 ps, which the transfer's shape lowers to 47 ps. Above 1 MHz the rail carries about 170 nV/sqrt(Hz) at 10 MHz from the regulator's error amplifier, its ntat mirror and its divider. For 8 ps the rail's noise in the band has to come down to about 0.15 mV rms at the same sensitivity. Each source comes from one run, and the parts are added as independent.
+Every pulse removes most of the error, so the locked ring carries about the error that one reference cycle of 20 ns accumulates, and the injection passes the noise of the ring's frequency above about 5 MHz unchanged. A rail noise of v rms then gives about the rail sensitivity times v times 20 ns of jitter. The extracted ring follows its rail more closely and its current less closely than the schematic did, so the rail's share grew and the DAC's fell. For 8 ps the rail's noise in the band has to come down by about eight times at the same sensitivity. Each source comes from one run, and the parts are added as independent.
 
 What is estimated and what is not
 ---------------------------------

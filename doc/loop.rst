@@ -212,6 +212,27 @@ read from the log. The measurements are in ``benches/measure.py`` and are tested
 Results
 -------
 
+On the extracted ring, with the regulator fitted to it, the same bench (``signoff sim -j 1 signoff/ring_multiplier.toml loop --corner CORNER``, with up to nine other benches side by side) gave the figures below. The table after it is the schematic run of the release before.
+
+=====================  ========  ========  ========  ===================
+figure                 tt        ss_hot    ff_cold   run
+=====================  ========  ========  ========  ===================
+target code            1613.64   1987.04   1399.66   characterisation
+exponent               0.234     0.209     0.228     characterisation
+aperture (ps)          51.0      96.3      39.5      characterisation
+lock_cycles            29        39        0         settling run
+code_offset_lsb        +0.88     +0.03     +2.79     settling run
+spur_dbc               -26.88    -25.70    -30.06    transistor run
+power_mw               1.794     1.658     1.980     transistor run
+agree_pct              27.18     10.26     6.89      model against transistors
+bench minutes          21.2      16.6      23.0
+=====================  ========  ========  ========  ===================
+
+At tt the transistor run's code change from 1616 to 1615 in cycle 5 crosses a binary carry, and the phase error of the next cycle reads -37.5 ps against +10.6 and +12.0 ps around it, which sets agree_pct (failure note on the DAC's carry). At ss_hot the loop locks for the first time. At ff_cold the transistor cycles settle 3 to 4.6 ps late and the code moves up, away from the target.
+
+Schematic ring, release before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 Runs of this release's bench at one corner each (``signoff sim -j 1
 signoff/ring_multiplier.toml loop --corner CORNER``, schematic), with up to
 six other benches side by side:

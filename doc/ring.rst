@@ -22,7 +22,7 @@ Ports
 ==========  =========  ===================================================================
 Port        Direction  Description
 ==========  =========  ===================================================================
-vreg        supply     ring rail, 0.62 to 1.06 V
+vreg        supply     ring rail, 0.59 to 1.06 V
 vss         supply     0 V
 iosc        input      DAC current into the NMOS diode, 0.48 V at 0.40 mA
 inj         input      injection pulse, vdd logic, active high
@@ -78,23 +78,25 @@ With PMOS gates tied to vdd in place of the samplers on stages 1 and 3, the same
 
 The 30 mismatch samples of the row phase_spacing were first run on the same netlist and fixed rail with ``signoff sim -j 3 signoff/ring_multiplier.toml ring --corner tt --samples 30``. The spacing error ranged from 8.72 to 45.21 ps, with a mean of 19.06 ps and a standard deviation of 8.50 ps, so phase_spacing read 44.55 ps against its limit of 15 ps. Each output's own deviation had a standard deviation of 9.9 to 14.6 ps over the samples, and the current for 400 MHz ranged from 318.7 to 355.0 uA.
 
-With the regulator of this release the bench takes the rail of each sample from its own bandgap and regulator (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``). The rail then spread from 0.727 to 0.858 V, and three samples gave no figure: two where the regulator's ready stayed low (0.755 and 0.790 V) and one where 400 MHz needed more than the DAC's full scale (0.727 V). The 27 others gave 7.91 to 40.22 ps, a mean of 17.90 ps and a standard deviation of 8.16 ps, 42.37 ps at mean plus 3 sigma (failure note on the regulator's rail spread).
+On the schematic ring, with the regulator of the release before, the bench takes the rail of each sample from its own bandgap and regulator (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``). The rail then spread from 0.727 to 0.858 V, and three samples gave no figure: two where the regulator's ready stayed low (0.755 and 0.790 V) and one where 400 MHz needed more than the DAC's full scale (0.727 V). The 27 others gave 7.91 to 40.22 ps, a mean of 17.90 ps and a standard deviation of 8.16 ps, 42.37 ps at mean plus 3 sigma (failure note on the regulator's rail spread).
 
-The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us, with time steps of at most 100 ps. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input and two outbufs, and the ring's own wiring comes from its layout. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER`` on the schematic, the last at ff_cold's process, supply and passives with ``--at temp=125``.
+On the extracted ring, with the regulator fitted to it (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``), 27 of the 30 samples gave 9.49 to 52.27 ps, a mean of 22.69 ps and a standard deviation of 9.81 ps, 52.1 ps at mean plus 3 sigma. Two samples had the regulator's ready low (rail 0.704 and 0.735 V), and one left the DAC's range. In the drawn ring's own configuration the bench holds no bias or regulator and runs the ring from 0.7446 V, the regulator bench's rail at tt (``signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30``): all 30 samples gave a figure, from 8.90 to 49.93 ps, a mean of 23.83 ps and a standard deviation of 9.42 ps, 52.58 ps at mean plus 3 sigma against 15 ps (row phase_spacing_drawn).
 
-==================  ======================  ==========================
-Corner              ``cycles`` (0.427 mA)   ``cycles_low`` (0.10 mA)
-==================  ======================  ==========================
-tt                  149                     94
-ss_hot              128                     86
-ff_cold             195                     107
-ff, 1.26 V, 125 C   300                     177
-==================  ======================  ==========================
+The ``ring_start`` bench ramps ``vreg`` from 0 to 0.59 V, just below the lowest rail of the extracted ring's table (0.592 V at ff and 125 C), in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us, with time steps of at most 100 ps. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input and two outbufs, and the ring's own wiring comes from its layout. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER``, on the extracted ring with the 0.59 V ramp, and in the release before on the schematic with a 0.62 V ramp and 5 fF of wire estimate on each node, the last at ff_cold's process, supply and passives with ``--at temp=125``.
+
+==================  ======================  ==========================  ======================  ==========================
+Corner              ``cycles``, extracted   ``cycles_low``, extracted   ``cycles``, schematic   ``cycles_low``, schematic
+==================  ======================  ==========================  ======================  ==========================
+tt                  137                     99                          149                     94
+ss_hot              120                     88                          128                     86
+ff_cold             181                     124                         195                     107
+ff, 1.26 V, 125 C                                                       300                     177
+==================  ======================  ==========================  ======================  ==========================
 
 Limitations
 -----------
 
-The ring bench has been run at tt and at ff, 1.26 V and 125 C, and ``ring_start`` at the four points above, all on the schematic. The sizing figures above come from the earlier operating point (0.40 mA on a 0.90 V rail) and the earlier stand-in loads.
+The ring bench has been run at tt and at ff, 1.26 V and 125 C on the schematic, and at tt on the extracted ring. ``ring_start`` has been run at the four points above on the schematic and at tt, ss_hot and ff_cold on the extracted ring. The sizing figures above come from the earlier operating point (0.40 mA on a 0.90 V rail) and the earlier stand-in loads.
 
 The frequency bends over above about 0.35 mA, because the unstarved rising edge takes a growing share of the period, and this is why the rail moves the ring at the operating point. With the rail held at the table's value, code 4095 at 682 uA gave only 464.7 MHz at ss and 125 C, so the DAC's unit current was raised by a quarter (DAC page).
 
@@ -183,6 +185,10 @@ n2          5.07 fF   0.71 fF   1.48 fF   0.70 fF
 n3          5.11 fF   0.52 fF   1.28 fF   0.80 fF
 ==========  ========  ========  ========  ==============
 
-The eight totals lie within 0.10 fF (2.0%) of each other, from 5.01 fF on ``p3`` to 5.11 fF on ``p2`` and ``n3``. Nodes on the rows over the PMOS row couple more to ``vreg``, and those on the lower rows more to vss and to the tails (0.8 to 1.0 fF against 0.6 fF). Each node couples 0.16 to 0.29 fF to each of the two nodes next to it in the phase order. How a total divides among vss, ``vreg`` and the other nodes differs more from node to node than the totals do. With each coupling weighted by the voltage across it for phases 45 degrees apart (twice for the other half of the stage, 1.7 times for the node that drives it and the node that it drives), the same extraction gives loads within 5.1% of each other. At 5 fF the wiring matches the 5 fF wire estimate that ``ring_core`` carries. The ring bench has not yet been run on the extracted netlist.
+The eight totals lie within 0.10 fF (2.0%) of each other, from 5.01 fF on ``p3`` to 5.11 fF on ``p2`` and ``n3``. Nodes on the rows over the PMOS row couple more to ``vreg``, and those on the lower rows more to vss and to the tails (0.8 to 1.0 fF against 0.6 fF). Each node couples 0.16 to 0.29 fF to each of the two nodes next to it in the phase order. How a total divides among vss, ``vreg`` and the other nodes differs more from node to node than the totals do. With each coupling weighted by the voltage across it for phases 45 degrees apart (twice for the other half of the stage, 1.7 times for the node that drives it and the node that it drives), the same extraction gives loads within 5.1% of each other. At 5 fF the wiring matches the 5 fF wire estimate that ``ring_core`` carried before the ring was drawn.
+
+The extracted ring runs faster than the schematic on the same current and rail, by a factor of 1.20 to 1.22 at the code nearest 400 MHz (``extracted_ratio`` of the tuning bench: 1.202, 1.217 and 1.204 at tt, ss_hot and ff_cold), because its devices are simulated with the kit's post-layout setting, which drops the gate overlap and fringe allowance of the schematic's devices, while its wiring only replaces the 5 fF estimate. The regulator was therefore fitted again to the extracted ring's rail table (regulator page).
+
+With no mismatch the drawn ring bench (``signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0``, extracted layout) gives edge deviations of -1.81, -1.92, +2.20, -1.52, -0.08, +0.11, +3.16 and -0.15 ps at 399.6 MHz, so the layout adds 3.2 ps of systematic spacing error against 0.21 ps on the schematic. The totals of the eight nodes agree within 2%, but the coupling between pairs of nodes does not repeat with the phase order (each node couples 0.01 to 0.52 fF to the nodes one, two and three phases away, and 0.81 to 1.48 fF to ``vreg``), and a coupling counts according to the phase difference across it. Making the couplings repeat with the phase order, not only the totals, is the next step for the drawing.
 
 The tail nodes carry 3.93 to 4.14 fF of wiring each, most of it in the Metal2 risers from the tail rows.

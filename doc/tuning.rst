@@ -66,10 +66,27 @@ The DC transfer took 104, 36 and 48 s, against 856, 705 and 926 s for the three 
 
 The DAC current at code 4095 reads 778 uA at ss_hot and 954 uA at ff_cold here, against 852 to 857 uA in the idac bench, because above 0.5 V the ring's diode voltage is extrapolated from the held sweeps (2398 codes at ss_hot, by up to 192 mV). The frequency at code 4095 is a transient run on the whole netlist and does not depend on it.
 
-Room for the drawn ring
------------------------
+Drawn ring
+----------
 
-An extracted ring is expected to run at 0.45 to 0.8 of its schematic frequency. On the new operating point the ring is limited by its rail at the top of the range, and at ss_hot code 4095 reaches only 472.3 MHz, 0.5% above the 470 MHz of range_high, so an extracted ring will need a rail table and a DAC range of its own.
+The figures above are those of the schematic ring. With the drawn ring extracted and the regulator fitted again to it, the same bench gave the figures below (``signoff sim -j 1 signoff/ring_multiplier.toml tuning --corner CORNER``, extracted layout, with up to nine other benches side by side).
+
+================================  ========  ========  ========
+Figure                            tt        ss_hot    ff_cold
+================================  ========  ========  ========
+fmin_mhz (at fmin_code)           215.2     179.4     214.4
+fmin_code                         440       347       407
+fmax_mhz = f4095_mhz              476.1     452.2     487.9
+step_pct                          0.132     0.050     0.146
+code_400mhz                       1622.7    2952.0    1413.6
+iosc4095_ua                       853.6     778.2     954.3
+extracted_ratio                   1.202     1.217     1.204
+vreg in the DC sweep (V)          0.746     0.783     0.693
+codes run in transient            7         2         7
+bench time (s)                    809       424       824
+================================  ========  ========  ========
+
+The extracted ring runs about 20% faster than the schematic ring at the same code and rail. The regulator's rail, fitted again so that 400 MHz still takes 334.6 uA at tt, is 63 mV lower at ss_hot, and there code 4095 reaches only 452.2 MHz, so range_high misses at ss_hot. With fmax below 470 MHz the bench runs only the bottom and top codes, so ``code_400mhz`` and ``step_pct`` at ss_hot come from those two runs; the loop bench's own free runs put 400 MHz at code 1987. The DAC's full scale at ss_hot is 778 uA, flat in its output voltage to well above the ring diode's, so more rail or a stronger ring at the top of its current, not the DAC, would lift fmax there. Neither has been made, because both move the operating point that the regulator was just fitted to.
 
 Limitations
 -----------

@@ -2,9 +2,9 @@
 
 This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on IHP SG13G2. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45° apart, 400 MHz at N = 8, from a 1.2 V supply over -40 to 125 °C on the low-voltage devices.
 
-The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
+The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.745 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring's speed now follows its rail and current. Over -40 to 125 °C the frequency at a fixed code moves by at most 3.3% at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt, in the loop bench's settling run fitted to ten reference cycles on transistors; at ss_hot and ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by six times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the layout are still open; `signoff/pending` lists every one with its best figure.
+The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS, and is extracted and simulated in every bench that holds it; the regulator was fitted again to the extracted ring, which runs about 20% faster than its schematic. Over -40 to 125 °C the frequency at a fixed code moves by at most 2.8% at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.3 to 0.7% at tt and ss_hot but 1.9% at ff_cold, against 1%. The loop holds lock at tt and ss_hot, in the loop bench's settling run fitted to ten reference cycles on transistors; at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by eight times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ff_cold, the jitter, the top of the tuning range at ss_hot and the model's agreement at tt are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -72,69 +72,85 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 | real-number model | SystemVerilog in `model/`, parameters from the model and loop benches' transistor runs at each corner (`doc/model.rst`) |
 | jitter budget | `model/jitter_budget.py` with the jitter bench (`doc/jitter.rst`), an estimate at tt |
 | behavioural ring of the loop's settling run | `benches/settling.py`, fitted at each corner to the loop bench's own transistor runs; not the real-number model |
-| layout of the ring | not drawn |
+| layout of the ring with its injection switch | `layout/ring.py`, drawn from the kit's PCells, DRC and LVS clean, extracted and simulated in every bench that holds the ring (`doc/ring.rst`) |
 | OpenROAD flow of the logic | not built |
 | bring-up code, datasheet | not built |
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists (kit devices, estimated wire loads, no layout yet) or from the real-number model with its parameters from those netlists, and each names its run. "sim" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER`, with up to seven other benches side by side. "sign-off run" is the run of `.ci/run` on a clean clone of the release before (457cacb), with an empty HOME: SIGNOFF OPEN, with every failure on the pending list, in 37 minutes on eight cores. It gives the rows whose benches and netlists this release leaves unchanged; the loop bench's rows come from sim runs, because the tracking step changed. The sign-off run of this release (`.ci/run` on a clean clone of e5518a4, whose benches and netlists are those of this release, with an empty HOME) ended SIGNOFF OPEN, with every failure on the pending list and the three faults caught, in 56 minutes (the spec check 41 minutes, the faults 12), and gave every figure below value for value. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice or from the real-number model, and each names its run. Since this release the ring is the drawn one: its layout is extracted (capacitance only) and simulated in every bench that holds the ring, while the other blocks are their schematics with estimated wire loads. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. "extracted" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the extracted ring, with up to nine benches side by side. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
-| row | figure | limit | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|---|
-| temperature_drift | tempco.drift_pct | at most 4% | 1.52 | 3.28 | 1.51 | sign-off run |
-| supply_drift | supply.drift_pct | at most 1% | 0.42 | 0.52 | 1.60 | sign-off run |
-| lock_typical | loop.lock_cycles | at least 20 | 33 | | | sim; settling run |
-| lock_corners | loop.lock_cycles | at least 20 | 33 | 0 | 0 | sim; settling run |
-| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.73 | -2.18 | 3.50 | sim; settling run |
-| reference_spur | loop.spur_dbc | at most -35 dBc | -27.39 | -26.10 | -31.29 | sim; transistor run |
-| power | loop.power_mw | at most 10 mW | 1.84 | | | sim; transistor run |
-| model_agreement | loop.agree_pct | at most 20% | 7.3 | 9.7 | 3.2 | sim; model against the transistor run |
-| lock_time | model.lock_us | at most 40 us | 20.57 | 22.27 | 20.49 | sim; model |
-| tracking_bandwidth | model.track_bw_mhz | at most 1 MHz | 0.684 | 0.684 | 0.684 | sim; model |
-| random_jitter | jitter.rj_ps | at most 8 ps | 47.75 | | | sim; model estimate |
-| logic_bench | logic.failures | 0 | 0 | | | sim; Verilator around the model |
-| logic_reset | logic.unknown_outputs | 0 | 0 | | | sim; Icarus |
-| range_low | tuning.fmin_mhz | at most 240 MHz | 218.1 | 154.8 | 221.3 | sign-off run |
-| range_high | tuning.fmax_mhz | at least 470 MHz | 506.3 | 472.7 | 520.4 | sign-off run |
-| dac_step | tuning.step_pct | at most 2% | 0.109 | 0.156 | 0.119 | sign-off run |
-| injection_skew | injection.skew_ps | at most 15 ps | 0.83 | 2.84 | 6.08 | sign-off run |
-| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.37 | 1.68 | 0.94 | sign-off run |
-| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 | 50.0 | 171.0 | sign-off run |
-| divider_load_release | divider.load_errors | 0 | 0 | 0 | 0 | sign-off run |
-| ring_startup | ring_start.cycles | at least 100 | 149 | 128 | 195 | sign-off run |
-| pulse_width | injpulse.width_ps | 80 to 150 ps | 100 | 144 | 68 | sign-off run |
-| sampler_offset | sampler.offset_ps | -5 to 5 ps | -0.008 | -0.007 | -0.009 | sign-off run |
-| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | | | sign-off run |
+| row | figure | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | run of the extracted figure |
+|---|---|---|---|---|---|
+| range_low | tuning.fmin_mhz | at most 240 MHz | 218.1 / 154.8 / 221.3 | 215.2 / 179.4 / 214.4 | tuning |
+| range_high | tuning.fmax_mhz | at least 470 MHz | 506.3 / 472.7 / 520.4 | 476.1 / **452.2** / 487.9 | tuning |
+| dac_step | tuning.step_pct | at most 2% | 0.109 / 0.156 / 0.119 | 0.132 / 0.050 / 0.146 | tuning |
+| (400 MHz code) | tuning.code_400mhz | | 1615.7 / 1919.1 / 1473.6 | 1622.7 / 2952.0 / 1413.6 | tuning, interpolated between runs |
+| (extracted over schematic) | tuning.extracted_ratio | | | 1.202 / 1.217 / 1.204 | tuning |
+| temperature_drift | tempco.drift_pct | at most 4% | 1.52 / 3.28 / 1.51 | 0.61 / 2.34 / 2.80 | tempco |
+| supply_drift | supply.drift_pct | at most 1% | 0.42 / 0.52 / 1.60 | 0.29 / 0.74 / **1.93** | supply |
+| injection_skew | injection.skew_ps | at most 15 ps | 0.83 / 2.84 / 6.08 | 8.85 / 2.41 / 5.28 | injection |
+| sampler_load_step | injection.load_step_pct | at most 0.12% | 1.37 / 1.68 / 0.94 | **1.45 / 1.90 / 1.20** | injection |
+| ring_startup | ring_start.cycles | at least 100 | 149 / 128 / 195 (0.62 V rail) | 137 / 120 / 181 (0.59 V rail) | ring_start |
+| divider_speed | divider.speed_margin_pct | at least 20% | 105.1 / 50.0 / 171.0 | 116.8 / 54.7 / 149.0 | divider |
+| divider_load_release | divider.load_errors | 0 | 0 / 0 / 0 | 0 / 0 / 0 | divider |
+| lock_typical | loop.lock_cycles | at least 20 | 33 | 29 | loop, settling run |
+| lock_corners | loop.lock_cycles | at least 20 | 33 / 0 / 0 | 29 / 39 / **0** | loop, settling run |
+| code_offset | loop.code_offset_lsb | -1 to 1 LSB | 0.73 / -2.18 / 3.50 | 0.88 / 0.03 / **2.79** | loop, settling run |
+| reference_spur | loop.spur_dbc | at most -35 dBc | -27.39 / -26.10 / -31.29 | **-26.88 / -25.70 / -30.06** | loop, transistor run |
+| power | loop.power_mw | at most 10 mW | 1.84 | 1.79 | loop, transistor run |
+| model_agreement | loop.agree_pct | at most 20% | 7.3 / 9.7 / 3.2 | **27.2** / 10.3 / 6.9 | loop, model against the transistor run |
+| lock_time | model.lock_us | at most 40 us | 20.57 / 22.27 / 20.49 | 25.41 / 29.43 / 22.85 | model |
+| tracking_bandwidth | model.track_bw_mhz | at most 1 MHz | 0.684 / 0.684 / 0.684 | 0.684 / 0.684 / 0.684 | model |
+| random_jitter | jitter.rj_ps | at most 8 ps | 47.75 | **67.92** | jitter, model estimate |
+| phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | **52.1** (27 of 30) | ring, `--samples 30` |
+| phase_spacing_drawn | the same, in `signoff/ring.toml` | at most 15 ps | | **52.58 (30 of 30)** | `signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30` |
 
-Bench minutes a corner in the sign-off run of the release before, with eight benches side by side, at tt, ss_hot and ff_cold: injection 13.2, 11.4 and 17.9; tuning 7.6, 6.5 and 8.1; tempco 3.4, 5.6 and 5.6; supply 3.4, 4.5 and 5.6; every other bench at most 5 minutes a corner or point. In the sim runs of this release, with up to six benches side by side: loop 13.5, 12.8 and 16.0; model 5.8, 4.3 and 6.1; jitter 8.6 and 10.2 in two runs at tt; the logic bench under a minute.
+Figures in bold miss their limit and stand in `signoff/pending`. The tuning bench's 400 MHz code at ss_hot is interpolated between codes 1848 and 4095, because with fmax under 470 MHz the bench runs only the bottom and top codes besides; the loop bench's own free runs put it at 1987.
 
-The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd, from the sign-off run (the same as runs "sim" with `--corner tt,ss_hot,ff_cold --at temp=-40,27,125`, except the rail table, which the sign-off run gives at the committed 334.6 uA):
+Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 100 / 144 / 68 ps (80 to 150 ps, injpulse bench), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), and the bandgap and DAC rows below.
+
+The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd. The regulator rows come from `signoff sim -j 6 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125` on the regulator of this release, the rail rows from the rail bench on the extracted ring at 334.6 uA (`--at temp=-40,27,125` at each corner), and the bandgap and DAC rows from the sign-off run of the release before, whose blocks are unchanged:
 
 | row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
 |---|---|---|---|---|---|
-| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.834 / 0.802 / 0.738 | 0.933 / 0.906 / 0.846 | 0.737 / 0.702 / 0.636 |
-| regulator_line | regulator.line_mv | at most 3 mV | 1.26 / 0.37 / 1.12 | 1.71 / 0.69 / 1.70 | 1.56 / 0.40 / 0.68 |
-| regulator_load | regulator.load_mv | at most 3 mV | 1.91 / 2.31 / 3.14 | 1.99 / 2.42 / 3.34 | 1.99 / 2.42 / 3.55 |
-| regulator_ready | regulator.ready_us | at most 3 us | 1.11 / 0.91 / 0.84 | 1.32 / 1.24 / 1.15 | 0.81 / 0.78 / 0.48 |
-| regulator_settle | regulator.settle_ns | at most 20 ns | 11 / 13 / 15 | 16 / 18 / 20 | 9 / 10 / 12 |
+| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.773 / **0.745 / 0.688** | 0.857 / 0.834 / 0.781 | **0.691 / 0.660 / 0.599** |
+| regulator_line | regulator.line_mv | at most 3 mV | 1.56 / 0.28 / 1.36 | 1.67 / 0.44 / 2.02 | 2.21 / 0.45 / 0.87 |
+| regulator_load | regulator.load_mv | at most 3 mV | 1.67 / 2.02 / 2.79 | 1.64 / 2.01 / 2.80 | 1.76 / 2.15 / **3.22** |
+| regulator_ready | regulator.ready_us | at most 3 us | 1.10 / 0.91 / 0.83 | 1.32 / 1.24 / 1.17 | 0.80 / 0.78 / 0.48 |
+| regulator_settle | regulator.settle_ns | at most 20 ns | 15 / 16 / 19 | 12 / 13 / 16 | 14 / 16 / 18 |
+| rail_table | rail.rail_v | 0.62 to 1.06 V | 0.770 / 0.744 / 0.687 | 0.849 / 0.831 / 0.786 | 0.689 / 0.657 / **0.592** |
+| rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.407 / 0.407 / 0.398 | 0.368 / 0.369 / 0.368 | 0.455 / 0.455 / 0.436 |
 | dac_corners | idac.worst_step_pct | at most 0.2% | 0.101 / 0.101 / 0.102 | 0.101 / 0.101 / 0.101 | 0.101 / 0.102 / 0.111 |
 | bandgap_ready | bandgap.ready_us | at most 5 us | 0.70 to 1.02 at the nine points | | |
 | bandgap_supply | bandgap.supply_ua | at most 80 uA | 46.3 to 60.3 at the nine points | | |
-| rail_table | rail.rail_v | 0.62 to 1.06 V | 0.838 / 0.801 / 0.739 | 0.990 / 0.909 / 0.852 | 0.737 / 0.701 / 0.633 |
-| rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.237 / 0.303 / 0.340 | 0.036 / 0.227 / 0.283 | 0.321 / 0.359 / 0.378 |
 
-The regulator's rail is the one at 0.5 mA in the regulator bench.
+The regulator's rail is the one at 0.5 mA in the regulator bench. On the schematic ring the rail table read 0.838 / 0.801 / 0.739, 0.990 / 0.909 / 0.852 and 0.737 / 0.701 / 0.633 V, and the sensitivity at ss and -40 C was only 0.036%/mV, at the cold ring's ceiling.
 
-The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold exactly 8 ring cycles in every reference cycle, take the phase error from 32.9 ps in the first sampled cycle to within 8 ps, and move the code once towards the target; the settling run, whose behavioural ring was fitted to them with an rms difference of 15 ps, then holds the last 33 of 40 cycles in lock, 0.73 LSB above the target, with both decision signs. At ss_hot the transistor run holds the count and corrects the phase, but its lock point lies 15.9 ps early at 0.7 LSB above the target, and the settling run walks the code down to 3.3 LSB below it. At ff_cold the transistor run sits 10 to 11 ps late at 2 LSB above the target, so its first code change goes up, away from the target, and the bench counts no lock. The reference spur, which the transistor run gives over its last eight cycles, misses by 4 to 9 dB at every corner: the samplers still change the ring's period by 0.9 to 1.7% in the cycle that holds the sampling edge. The real-number model, run from the same preset and error with its ring from the bench's free runs and its injection from two pulse runs at the preset, follows the transistor run within 7.3, 9.7 and 3.2% of the 200 ps step over eight cycles, and at ff_cold it too moves the code away from the target first, in the same cycle.
+## Drawn ring
 
-The model bench (model page) runs the model's cold start from reset, with bias start-up, search, injection and tracking, at N = 5, 8 and 9 from four fixed-seed ring phases, and locks in 14.1 to 22.3 us at the three corners. A frequency step of 1 or 2 LSB in lock gives a tracking bandwidth of 0.684 and 0.342 MHz, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimates 47.75 ps of random jitter at tt against 8 ps: the regulator's rail noise, 0.90 mV rms from 10 kHz to 25 MHz at 0.284%/mV, gives 47.10 ps of it, because each injection pulse removes the whole phase error and leaves the error that one reference cycle gathers. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
+`layout/ring.py` draws the ring with its injection switch from the kit's PCells (`make layout` writes `build/gds/ring.gds`); the ring page has its floorplan. `signoff/ring.toml` judges it alone: DRC with the kit's KLayout deck, LVS, extraction, and the row phase_spacing_drawn on the extracted ring with the schematic loads of the level above.
 
-Three of the specification's four faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up; the sign-off's faults check runs the dac_corners row on that copy at every process corner at -40, 27 and 125 C, and it passed in the sign-off run of the release before. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap two fingers where its reference has three, which drops the DAC's full scale to two thirds; at ss_hot the model bench then measures 441.6 MHz at code 4095, every cold start at N = 9 ends in cal_fail, and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. The layout fault is not built yet.
+| figure | value | run |
+|---|---|---|
+| area | 31.02 x 30.45 um (944.6 um2) | `signoff run signoff/ring.toml --only drc,lvs,pex` |
+| DRC, LVS | no violation; 45 devices and 12 ports match | the same |
+| wiring capacitance a node | 5.01 to 5.11 fF (93.4 fF in all) | `signoff extract signoff/ring.toml ring` |
+| systematic spacing error, no mismatch | 3.16 ps at 399.6 MHz (0.21 ps on the schematic) | `signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0` |
+
+The extracted ring runs about 20% faster than its schematic on the same code and rail, because the kit simulates extracted devices without the overlap and fringe allowance that its schematic devices carry, and the regulator was fitted again to the extracted ring's rail table, so that 400 MHz still needs 334.6 uA at tt (regulator page and failure note on the extracted ring's rail table).
+
+The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold 8 ring cycles in every reference cycle and bring the phase error from 40.4 ps to about 8 to 12 ps. The settling run then holds the last 29 of 40 cycles in lock, 0.88 LSB above the target. At ss_hot the transistor run settles 5 ps early and the settling run locks for 39 cycles 0.03 LSB from the target, the first lock at that corner. At ff_cold the code settles 2.79 LSB above the target and no lock is counted (design review R19). The reference spur misses by 5 to 9 dB at every corner, because the samplers still change the ring's period by 1.2 to 1.9% in the cycle that holds the sampling edge. The real-number model follows the transistor run within 10.3% at ss_hot and 6.9% at ff_cold, but at tt the transistor run's first code change (1616 to 1615) turns four binary cells on and one off, and the charge that the turning-on cells' internal nodes hold advances the ring by 48 ps in the next cycle, which the model does not have (failure note on the DAC's carry). 
+
+The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases and locks in 13.6 to 29.4 us at the three corners. The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimates 67.92 ps of random jitter at tt against 8 ps, an estimate from the extracted ring's impulse sensitivity and `.noise`: the regulator's rail noise gives 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.28% on the schematic) and each injection pulse leaves the error that one reference cycle gathers. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
+
+All four of the specification's faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up, and the dac_corners row fails at every process corner. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap two fingers where its reference has three, which drops the DAC's full scale to two thirds, so the model's cold start at N = 9 ends in cal_fail at ss_hot and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. `tests/faults/ring_dummy_left_out.patch` leaves the dummy switch of stage 2 out of the drawing, so node p2 and n2 lose a source and drain, and LVS of the drawn ring fails while DRC still passes.
+
+Bench minutes a corner in the extracted sim runs, with eight to ten benches side by side, at tt, ss_hot and ff_cold: loop 21.2, 16.6 and 23.0; injection 21.3, 13.1 and 23.5; tuning 13.6, 7.1 and 13.8; model 9.6, 7.7 and 10.1; tempco 5.0, 7.5 and 9.8; supply 5.5, 7.9 and 9.5; divider 7.7, 6.8 and 7.6; rail 8.9, 6.5 and 10.1 for its three temperatures; jitter 10.4 at tt; the ring bench 0.8 to 1.2 minutes a mismatch sample.
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
+The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, KLayout with the kit's PCells, Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold, and the drawn ring in `signoff/ring.toml` (DRC, LVS, extraction and the row phase_spacing_drawn); the test command runs the second beside the first on two cores. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
 
 ## Use
 
@@ -160,6 +176,13 @@ The tests and the whole sign-off, which `.ci/run` calls after installing the Deb
 
 ```
 make test
+```
+
+The layout of the ring, and its picture in `doc/ring_layout.png`:
+
+```
+make layout
+make layout-plot
 ```
 
 `make plots` draws the tuning curves and the lock transient from the recorded data in `doc/plots/`, and `make plots RECORD=1` first records them from the last sign-off run in `build/signoff`.

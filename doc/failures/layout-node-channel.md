@@ -3,13 +3,12 @@
 The first drawing of the ring routed the eight nodes on a channel of 17 Metal3
 tracks between the NMOS and PMOS rows, a vss shield beside every node track and
 three Metal2 stubs a node that crossed the whole channel. Every node was alike,
-but each carried 16.1 fF of wiring (21 fF before the track pitch was tightened)
+but each carried 20.8 fF of wiring (16.1 fF once the track pitch was tightened)
 against the 5 fF estimate that the ring was designed on. On the drawn ring bench
-at tt (``signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0``,
-extracted layout) the ring ran at 256.5 MHz on the 0.355 mA that gives 428 MHz
-on the schematic, a ratio of 0.60, and 400 MHz would have needed more than the
-DAC's full scale. A schematic run with 15 fF a node in place of 5 fF already
-lost 400 MHz at tt in the tuning bench.
+at tt (``signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0`` on
+the drawing of 92f279e, extracted layout) the ring ran at 256.5 MHz on the
+0.355 mA that gives 428 MHz on the schematic, a ratio of 0.60, and the bench's
+search for 400 MHz left the DAC's range at 1.26 mA.
 
 Fix: the channel and its shields were dropped. The stages are folded (0, 3, 1, 2),
 each half stacks its PMOS straight above its NMOS with a shared drain column, and
