@@ -36,10 +36,10 @@ xgb gbias gfoot vss rhigh w=0.5u l=200u $ same as xgt
 xgd gfoot gfoot vss vss sg13_lv_nmos w=1u l=0.5u $ offsets gbias by the cascode's vgs
 xci ntat gbias intat vss sg13_lv_nmos w=4u l=0.5u $ pin cascode, cancels the bandgap's supply dependence of intat
 xpi ntat ntat vdd vdd sg13_lv_pmos w=2u l=4u m=5 $ ntat mirror diode
-xpt tap ntat vdd vdd sg13_lv_pmos w=2.08u l=4u m=5 $ 1.04 times intat into the tap, so vreg rises as intat falls
+xpt tap ntat vdd vdd sg13_lv_pmos w=2u l=4u m=6 $ 1.2 times intat into the tap, so vreg rises as intat falls
 
 * fixed current from the tap
-xpk offset ibias vdd vdd sg13_lv_pmos w=0.5u l=2.87u $ about 0.92 uA, sets the fit's offset
+xpk offset ibias vdd vdd sg13_lv_pmos w=0.5u l=6.7u $ about 0.4 uA, sets the fit's offset
 xnk offset offset vss vss sg13_lv_nmos w=0.5u l=4u $ mirror diode
 xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg rises by r1 times it
 
@@ -48,7 +48,7 @@ xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, for the 80 mv 
 xcc gate vreg cap_cmim w=22u l=22u $ 0.73 pf miller capacitor
 xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
 xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, about 5% of vreg
-xr2 tap vss vss rppd w=0.5u l=55.3u $ r2 28.4 kohm, gain 1 + r1/r2 = 3.54
+xr2 tap vss vss rppd w=0.5u l=45.83u $ r2 23.5 kohm, gain 1 + r1/r2 = 4.06
 xcout vreg vss cap_cmim w=50u l=50u $ 3.75 pf, larger slows the load step
 xbleed vreg vss vss rppd w=2u l=18.5u $ 2.4 kOhm keeps at least 0.27 mA in the pass device, so the loop stays damped at the lowest codes
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled

@@ -75,4 +75,13 @@ xclockn_6 vss clk_out6 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the di
 xclockp_7 vdd clk_out7 vdd vdd sg13_lv_pmos w=3u l=0.13u $ same gate as the divider clock input
 xclockn_7 vss clk_out7 vss vss sg13_lv_nmos w=1.5u l=0.13u $ same gate as the divider clock input
 
+* ring wiring
+cw_p0 p0 vss {5f*wire_scale}
+cw_p1 p1 vss {5f*wire_scale}
+cw_p2 p2 vss {5f*wire_scale}
+cw_p3 p3 vss {5f*wire_scale}
+cw_n0 n0 vss {5f*wire_scale}
+cw_n1 n1 vss {5f*wire_scale}
+cw_n2 n2 vss {5f*wire_scale}
+cw_n3 n3 vss {5f*wire_scale}
 .ends

@@ -12,8 +12,8 @@ import measure  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import ROOT, TARGET_HZ  # noqa: E402
 
-FIRST_CURRENT = 0.325e-3  # 400 MHz on FIRST_RAIL at tt
-FIRST_RAIL = 0.745
+FIRST_CURRENT = 0.30e-3  # 400 MHz on FIRST_RAIL at tt, schematic ring
+FIRST_RAIL = 0.80
 RAIL_SLOPE = 6.2  # ln(current) against the rail over mismatch samples, 1/V
 FIRST_LOAD = 0.09e-3
 EXPONENT_GUESS = 0.35
@@ -29,7 +29,7 @@ CYCLES = 3
 MAX_STEP = 15e-12
 # the drawn ring's configuration holds no bias or regulator, so its rail is the regulator
 # bench's vreg at 0.5 mA at the corner; mismatch then reaches the ring and its loads alone
-FIXED_RAIL = {"tt": 0.7446, "ss_hot": 0.7812, "ff_cold": 0.6915}
+FIXED_RAIL = {"tt": 0.8016, "ss_hot": 0.8461, "ff_cold": 0.7370}
 KICK_MIDDLE = 0.45
 KICK_SWING = 0.3
 

@@ -5,7 +5,7 @@ ring start-up from a rising rail
 
 * sources
 vvdd vdd 0 {vdd}
-vvreg vreg_source 0 pwl(0 0 1u 0.59)
+vvreg vreg_source 0 pwl(0 0 1u 0.62)
 rvreg vreg_source vreg 2
 idac vdd iosc dc 0.427m
 rdac vdd iosc 1meg
@@ -24,6 +24,14 @@ csample_n0 n0 0 10f
 csample_n1 n1 0 10f
 csample_n2 n2 0 10f
 csample_n3 n3 0 10f
+cwire_p0 p0 0 {5f*wire_scale}
+cwire_p1 p1 0 {5f*wire_scale}
+cwire_p2 p2 0 {5f*wire_scale}
+cwire_p3 p3 0 {5f*wire_scale}
+cwire_n0 n0 0 {5f*wire_scale}
+cwire_n1 n1 0 {5f*wire_scale}
+cwire_n2 n2 0 {5f*wire_scale}
+cwire_n3 n3 0 {5f*wire_scale}
 
 * output buffers
 xbuf0 vdd vreg 0 p0 n0 out0 outbuf

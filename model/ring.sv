@@ -21,7 +21,7 @@ module ring_model (
   import model_parameters::*;
 
   // the lowest rail at which ring start-up was shown
-  localparam real RAIL_MIN_V = 0.59;
+  localparam real RAIL_MIN_V = 0.62;
   localparam real CROSSING_TOLERANCE = 1e-6;
 
   // phase in cycles of stage 0, rising crossing at whole cycles, held at phase_time
