@@ -106,6 +106,13 @@ def blocks(netlist, folder):
     return path
 
 
+def ring_is_drawn():
+    """Whether the netlist's ring is an extracted layout, whose devices carry pre_layout=0."""
+    text = Path(environment("SIGNOFF_NETLIST")).read_text(errors="replace")
+    found = re.search(r"^\s*\.subckt\s+ring\s.*?^\s*\.ends", text, re.I | re.M | re.S)
+    return bool(found) and "pre_layout=0" in found.group(0)
+
+
 def schematic_ring(corner):
     """The corner with the ring's schematic and its estimated wire loads in place of the netlist's ring,
     for comparing a drawn ring with the schematic that it was designed on."""

@@ -374,13 +374,15 @@ def main():
         worst, worst_code = measure.worst_step(frequency, steps, RANGE_LOW, RANGE_HIGH)
         target = measure.code_at(frequency, toplevel.TARGET_HZ)
 
-        # the schematic ring with its wire estimates, at the run nearest the loop's current
-        near = min(runs.frequency, key=lambda code: abs(runs.frequency[code] - toplevel.TARGET_HZ))
-        started_schematic = clock.time()
-        schematic, points = free_running(toplevel.schematic_ring(corner), f"schematic_{near}", near, runs.guess)
-        ratio = runs.frequency[near] / schematic
-        print(f"schematic ring at code {near}: {schematic / 1e6:.3f} MHz against {runs.frequency[near] / 1e6:.3f} MHz, "
-              f"{points} points, {clock.time() - started_schematic:.0f} s")
+        # a drawn ring against the schematic ring with its wire estimates, at the run nearest the loop's current
+        ratio = None
+        if toplevel.ring_is_drawn():
+            near = min(runs.frequency, key=lambda code: abs(runs.frequency[code] - toplevel.TARGET_HZ))
+            started_schematic = clock.time()
+            schematic, points = free_running(toplevel.schematic_ring(corner), f"schematic_{near}", near, runs.guess)
+            ratio = runs.frequency[near] / schematic
+            print(f"schematic ring at code {near}: {schematic / 1e6:.3f} MHz against {runs.frequency[near] / 1e6:.3f} MHz, "
+                  f"{points} points, {clock.time() - started_schematic:.0f} s")
         record(corner.folder / "tuning_curve.csv", currents, frequency, steps)
     except (toplevel.BenchError, measure.MeasureError) as error:
         toplevel.fail("tuning", error)
@@ -394,7 +396,8 @@ def main():
     print(f"step_pct = {worst:.4f}")
     print(f"code_400mhz = {target:.1f}")
     print(f"iosc4095_ua = {currents[-1] * 1e6:.2f}")
-    print(f"extracted_ratio = {ratio:.4f}")
+    if ratio is not None:
+        print(f"extracted_ratio = {ratio:.4f}")
 
 
 if __name__ == "__main__":

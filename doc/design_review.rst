@@ -150,12 +150,12 @@ The release with the repaired loop was reviewed by reading its netlists and benc
    * - R17
      - At 250 uA and a 0.91 V rail the tails fell into triode during the fall and the period was read near the bottom of a starved ramp, so the ring ran 331, 402 and 541 MHz at -40, 27 and 125 C at tt with the rail and current held, and the rail moved it by only 0.032%/mV. temperature_drift read 34.56%.
      - serious
-     - Fixed. The ring keeps its devices and runs at 334.6 uA (code 1606 at tt) on a 0.80 V rail, where the rail moves it by 0.11 to 0.37%/mV. The DAC's unit current was raised by a quarter (853 uA at code 4095), because the ring's frequency rises only slowly with current above this point. The regulator was redesigned and fitted to the rail table (regulator page). temperature_drift now reads 1.46, 3.16 and 1.38% at tt, ss_hot and ff_cold, and supply_drift 0.42, 0.53 and 1.60% (the last open, failure note on the supply drift at ff_cold). At ss and -40 C the ring on the tt code's current sits at its ceiling, 0.036%/mV (row rail_sensitivity, open). With the ring drawn, the extracted ring runs about 20% faster on the same rail and current, and the regulator was fitted again to its rail table, so 400 MHz still takes 334.6 uA at tt, now on a 0.745 V rail (failure note on the extracted ring's rail table). temperature_drift then reads 0.61, 2.34 and 2.80% at tt, ss_hot and ff_cold; the rail table's floor of 0.62 V is missed at ff and 125 C (0.592 V).
+     - Fixed. The ring keeps its devices and runs at 334.6 uA (code 1606 at tt) on a 0.80 V rail, where the rail moves it by 0.11 to 0.37%/mV. The DAC's unit current was raised by a quarter (853 uA at code 4095), because the ring's frequency rises only slowly with current above this point. The regulator was redesigned and fitted to the rail table (regulator page). temperature_drift now reads 1.46, 3.16 and 1.38% at tt, ss_hot and ff_cold, and supply_drift 0.42, 0.53 and 1.60% (the last open, failure note on the supply drift at ff_cold). At ss and -40 C the ring on the tt code's current sits at its ceiling, 0.036%/mV (row rail_sensitivity, open). The drawn ring runs about 20% faster than its schematic on the same rail and current. A regulator fitted again to its rail table (netlists of 558ca68) kept 400 MHz at 334.6 uA at tt on a 0.745 V rail, and temperature_drift read 0.61, 2.34 and 2.80%, but range_high fell to 452.2 MHz at ss_hot and the rail table's floor of 0.62 V was missed at ff and 125 C (0.592 V), so the models configuration keeps the schematic ring until the drawn ring gets an operating point of its own (failure note on the extracted ring's rail table).
      - Rail bench at every process corner at -40, 27 and 125 C (rows rail_table and rail_sensitivity); tempco and supply benches at tt, ss_hot and ff_cold (rows temperature_drift, supply_drift); tuning bench (rows range_low, range_high, dac_step).
    * - R18
      - Stages 0 and 2 carried the live samplers and stages 1 and 3 PMOS gates as stand-ins, which gave adjacent spacings alternating 293.5 and 328.5 ps with no mismatch. phase_spacing read 43.8 ps.
      - serious
-     - Fixed for the systematic part. Every stage carries the same sampler cell on ``sclk``, and a nominal ring bench run at tt gives at most 0.21 ps of phase error. The random part is open: 27 of 30 samples give 42.4 ps at mean plus 3 sigma, three fail because the regulator's rail spreads by about 28 mV under mismatch (failure note on the rail spread), and the crossing-sensing buffers that were tried matched worse than the committed one (failure notes on the output buffer). On the extracted ring the layout adds 3.2 ps of systematic error with no mismatch, from couplings between node pairs that do not repeat with the phase order, and 30 samples give 52.6 ps (row phase_spacing_drawn, open).
+     - Fixed for the systematic part. Every stage carries the same sampler cell on ``sclk``, and a nominal ring bench run at tt gives at most 0.21 ps of phase error. The random part is open: 27 of 30 samples give 42.4 ps at mean plus 3 sigma, three fail because the regulator's rail spreads by about 28 mV under mismatch (failure note on the rail spread), and the crossing-sensing buffers that were tried matched worse than the committed one (failure notes on the output buffer). On the extracted ring the layout adds 3.2 ps of systematic error with no mismatch, from couplings between node pairs that do not repeat with the phase order, and 30 samples give 44.7 ps in the drawn ring's configuration (row phase_spacing_drawn, open).
      - Ring bench without mismatch and with 30 samples (row phase_spacing, open).
    * - R19
      - The sampling instant is placed open-loop by a replica against a detector gain of a few picoseconds a code, so the replica's skew becomes a code offset of several LSB.

@@ -84,7 +84,7 @@ The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make
 Results
 -------
 
-The figures below are model estimates from the extracted ring with the schematics of the other blocks, from one run of this release's bench at tt with ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, with up to nine other runs side by side on the machine. The bench took 10.4 minutes on one thread. ``doc/phase_noise.png`` still shows the schematic run of the release before (47.75 ps), whose figures are given beside.
+The figures below are model estimates from this release's bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``). The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it; the schematic column from the release before's bench (kicks of 1 fC, a 50 ps load step) on the netlists that this release keeps. This release's bench on those netlists gave 50.64 ps (rail 50.04, DAC 6.61, ring thermal 3.62 and flicker 1.96 ps, beta 1.016, 0.301%/mV). ``doc/phase_noise.png`` shows the release before's schematic run (47.75 ps).
 
 =====================  ==============  ==============  =====================
 Source                 extracted (ps)  schematic (ps)  architecture budget

@@ -212,7 +212,7 @@ read from the log. The measurements are in ``benches/measure.py`` and are tested
 Results
 -------
 
-On the extracted ring, with the regulator fitted to it, the same bench (``signoff sim -j 1 signoff/ring_multiplier.toml loop --corner CORNER``, with up to nine other benches side by side) gave the figures below. The table after it is the schematic run of the release before.
+On the extracted ring, with a regulator fitted to it, the same bench gave the figures below on the netlists of 558ca68 (``signoff sim -j 1 signoff/ring_multiplier.toml loop --corner CORNER`` there, with up to nine other benches side by side). This release keeps the schematic ring and its regulator in the models configuration; the table after it is the schematic run of the release before, whose netlists this release keeps.
 
 =====================  ========  ========  ========  ===================
 figure                 tt        ss_hot    ff_cold   run

@@ -203,7 +203,7 @@ Tests
 Results
 -------
 
-On the extracted ring, with the regulator fitted to it, the bench (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``, with up to nine other benches side by side) measured a thermometer cell of 13.340, 12.163 and 14.915 uA at tt, ss_hot and ff_cold. The model's cold starts locked in 14.03 to 25.41 us at tt, 14.96 to 29.43 us at ss_hot and 13.64 to 22.84 us at ff_cold over N = 5, 8 and 9 and four seeds, so lock_us reads 25.41, 29.43 and 22.85 us against 40 us, and the tracking bandwidth is 0.684 MHz at every corner. The tables below are the schematic runs of the release before.
+On the extracted ring, with a regulator fitted to it (netlists of 558ca68, ``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER`` there, with up to nine other benches side by side), the bench measured a thermometer cell of 13.340, 12.163 and 14.915 uA at tt, ss_hot and ff_cold. The model's cold starts locked in 14.03 to 25.41 us at tt, 14.96 to 29.43 us at ss_hot and 13.64 to 22.84 us at ff_cold over N = 5, 8 and 9 and four seeds, so lock_us reads 25.41, 29.43 and 22.85 us against 40 us, and the tracking bandwidth is 0.684 MHz at every corner. The tables below are the schematic runs of the release before, whose netlists this release keeps; this release's bench reads the DAC's cells at a relative tolerance of 1e-7 and gave 22.27 us at ss_hot on the schematic (sim run).
 
 Runs of the model bench of this release at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``), with the parameters measured on the schematic netlists at the corner and the model runs of ``build/model/model_bench``. The figures are model results.
 

@@ -12,7 +12,7 @@ Stage k takes its ``p`` input from ``n(k-1)`` and its ``n`` input from ``p(k-1)`
 
 A diode-connected NMOS (``xdiode``) takes the DAC current on ``iosc`` and biases the eight tails, each of which carries 0.154 of ``iosc``. The injection switch ``xswitch0`` is an NMOS across ``p0`` and ``n0`` with its gate on ``inj``. While ``inj`` is high it shorts the two nodes of stage 0 and pulls its crossing onto the pulse. Stages 1 to 3 carry the same device with its gate on ``vss`` (``xdummy1`` to ``xdummy3``).
 
-In the top level (``ring_core``) every ring node carries the same load: one switch or its dummy, one input of a sampler clocked by ``sclk``, the ``inp`` of one outbuf and the ``inn`` of another. The ring's wiring comes from its extracted layout (see Layout below). Before the ring was drawn, each node carried a 5 fF wire estimate scaled by ``wire_scale``. The samplers on stages 0 and 2 (``xearly``, ``xcrossing``) drive the logic. Stages 1 and 3 carry the same sampler cell (``xspare1``, ``xspare3``) with its output left open, because a sampler input loads a node differently while it resets and while it evaluates, and only the same cell on the same clock follows both states.
+In the top level (``ring_core``) every ring node carries the same load: one switch or its dummy, one input of a sampler clocked by ``sclk``, the ``inp`` of one outbuf and the ``inn`` of another, and a 5 fF wire estimate scaled by ``wire_scale``. The models configuration still simulates the ring's schematic (see Layout below). The samplers on stages 0 and 2 (``xearly``, ``xcrossing``) drive the logic. Stages 1 and 3 carry the same sampler cell (``xspare1``, ``xspare3``) with its output left open, because a sampler input loads a node differently while it resets and while it evaluates, and only the same cell on the same clock follows both states.
 
 At power-up every node starts at 0 V while ``vreg`` rises, so ``p`` and ``n`` are equal in every stage. The common-mode loop of four inverting stages is bistable and can hold a state in which alternate stages sit high and low with only the latches opposing it. The ``ring_start`` bench covers this case. With the sizes below the ring leaves the symmetric state and oscillates at both currents tried, so no start-up device is fitted.
 
@@ -22,7 +22,7 @@ Ports
 ==========  =========  ===================================================================
 Port        Direction  Description
 ==========  =========  ===================================================================
-vreg        supply     ring rail, 0.59 to 1.06 V
+vreg        supply     ring rail, 0.62 to 1.06 V
 vss         supply     0 V
 iosc        input      DAC current into the NMOS diode, 0.48 V at 0.40 mA
 inj         input      injection pulse, vdd logic, active high
@@ -80,9 +80,9 @@ The 30 mismatch samples of the row phase_spacing were first run on the same netl
 
 On the schematic ring, with the regulator of the release before, the bench takes the rail of each sample from its own bandgap and regulator (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``). The rail then spread from 0.727 to 0.858 V, and three samples gave no figure: two where the regulator's ready stayed low (0.755 and 0.790 V) and one where 400 MHz needed more than the DAC's full scale (0.727 V). The 27 others gave 7.91 to 40.22 ps, a mean of 17.90 ps and a standard deviation of 8.16 ps, 42.37 ps at mean plus 3 sigma (failure note on the regulator's rail spread).
 
-On the extracted ring, with the regulator fitted to it (``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30``), 27 of the 30 samples gave 9.49 to 52.27 ps, a mean of 22.69 ps and a standard deviation of 9.81 ps, 52.1 ps at mean plus 3 sigma. Two samples had the regulator's ready low (rail 0.704 and 0.735 V), and one left the DAC's range. In the drawn ring's own configuration the bench holds no bias or regulator and runs the ring from 0.7446 V, the regulator bench's rail at tt (``signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30``): all 30 samples gave a figure, from 8.90 to 49.93 ps, a mean of 23.83 ps and a standard deviation of 9.42 ps, 52.58 ps at mean plus 3 sigma against 15 ps (row phase_spacing_drawn).
+On the extracted ring, with the regulator fitted to it and without the wire estimates (netlists of 558ca68, ``signoff sim -j 2 signoff/ring_multiplier.toml ring --corner tt --samples 30`` there), 27 of the 30 samples gave 9.49 to 52.27 ps, a mean of 22.69 ps and a standard deviation of 9.81 ps, 52.1 ps at mean plus 3 sigma. Two samples had the regulator's ready low (rail 0.704 and 0.735 V), and one left the DAC's range. In the drawn ring's own configuration the bench holds no bias or regulator and runs the extracted ring from the regulator bench's rail at tt, on ``ring_core`` with its 5 fF wire estimates. With this release's regulator (0.8016 V, ``signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30``) all 30 samples gave a figure, from 7.35 to 41.51 ps with a standard deviation of 8.15 ps, 44.73 ps at mean plus 3 sigma against 15 ps (row phase_spacing_drawn). On the netlists of 558ca68 (0.7446 V, no estimates) the same row read 52.58 ps.
 
-The ``ring_start`` bench ramps ``vreg`` from 0 to 0.59 V, just below the lowest rail of the extracted ring's table (0.592 V at ff and 125 C), in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us, with time steps of at most 100 ps. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input and two outbufs, and the ring's own wiring comes from its layout. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER``, on the extracted ring with the 0.59 V ramp, and in the release before on the schematic with a 0.62 V ramp and 5 fF of wire estimate on each node, the last at ff_cold's process, supply and passives with ``--at temp=125``.
+The ``ring_start`` bench ramps ``vreg`` from 0 to 0.62 V, the lowest rail of the table, in 1 us with every ring node at 0 V and 1 mV on ``p0``, and counts out0 cycles in the following 1 us, with time steps of at most 100 ps. ``iosc`` is 0.427 mA, the DAC current at code 2048, where the search starts, and a second run uses 0.10 mA. Each node carries a 10 fF stand-in for the sampler input and two outbufs and its 5 fF wire estimate. The runs were made with ``signoff sim -j 1 signoff/ring_multiplier.toml ring_start --corner CORNER``, on the extracted ring with a 0.59 V ramp and no wire estimate (netlists of 558ca68), and on the schematic with the 0.62 V ramp (this release gave 149, 128 and 195 cycles, as the release before), the last at ff_cold's process, supply and passives with ``--at temp=125``.
 
 ==================  ======================  ==========================  ======================  ==========================
 Corner              ``cycles``, extracted   ``cycles_low``, extracted   ``cycles``, schematic   ``cycles_low``, schematic
@@ -187,7 +187,7 @@ n3          5.11 fF   0.52 fF   1.28 fF   0.80 fF
 
 The eight totals lie within 0.10 fF (2.0%) of each other, from 5.01 fF on ``p3`` to 5.11 fF on ``p2`` and ``n3``. Nodes on the rows over the PMOS row couple more to ``vreg``, and those on the lower rows more to vss and to the tails (0.8 to 1.0 fF against 0.6 fF). Each node couples 0.16 to 0.29 fF to each of the two nodes next to it in the phase order. How a total divides among vss, ``vreg`` and the other nodes differs more from node to node than the totals do. With each coupling weighted by the voltage across it for phases 45 degrees apart (twice for the other half of the stage, 1.7 times for the node that drives it and the node that it drives), the same extraction gives loads within 5.1% of each other. At 5 fF the wiring matches the 5 fF wire estimate that ``ring_core`` carried before the ring was drawn.
 
-The extracted ring runs faster than the schematic on the same current and rail, by a factor of 1.20 to 1.22 at the code nearest 400 MHz (``extracted_ratio`` of the tuning bench: 1.202, 1.217 and 1.204 at tt, ss_hot and ff_cold), because its devices are simulated with the kit's post-layout setting, which drops the gate overlap and fringe allowance of the schematic's devices, while its wiring only replaces the 5 fF estimate. The regulator was therefore fitted again to the extracted ring's rail table (regulator page).
+The extracted ring runs faster than the schematic on the same current and rail, by a factor of 1.20 to 1.22 at the code nearest 400 MHz (``extracted_ratio`` of the tuning bench: 1.202, 1.217 and 1.204 at tt, ss_hot and ff_cold), because its devices are simulated with the kit's post-layout setting, which drops the gate overlap and fringe allowance of the schematic's devices, while its wiring only replaces the 5 fF estimate. A regulator fitted again to the extracted ring's rail table was tried (regulator page), and the drawn ring in the loop then missed rows that the schematic meets, so the models configuration keeps the schematic ring and the first regulator in this release.
 
 With no mismatch the drawn ring bench (``signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0``, extracted layout) gives edge deviations of -1.81, -1.92, +2.20, -1.52, -0.08, +0.11, +3.16 and -0.15 ps at 399.6 MHz, so the layout adds 3.2 ps of systematic spacing error against 0.21 ps on the schematic. The totals of the eight nodes agree within 2%, but the coupling between pairs of nodes does not repeat with the phase order (each node couples 0.01 to 0.52 fF to the nodes one, two and three phases away, and 0.81 to 1.48 fF to ``vreg``), and a coupling counts according to the phase difference across it. Making the couplings repeat with the phase order, not only the totals, is the next step for the drawing.
 

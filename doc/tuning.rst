@@ -12,7 +12,7 @@ All three parts are one DC sweep of a counter, which a behavioural source turns 
 
 A sweep of the idac straight into the ring's tail diode stalls Newton above about code 2860, and so does a sweep into a fixed voltage above 0.5 V. The idac is therefore swept into three fixed output voltages (``vhold``) from the diode's voltage at a sixteenth of full scale up to 0.5 V, and the diode alone is swept on a current source with the ring held by its rail on vss. Each code's current is the point where its output curve, interpolated linearly between the three holds, meets the diode curve. Codes whose diode voltage lies above the highest hold are extrapolated, and the bench prints their number and the largest extrapolation. The sweep stall is described in ``doc/failures/tuning-dc-sweep-convergence.md``.
 
-Once the codes are run, one more free run takes the code nearest 400 MHz with the ring's schematic and its former 5 fF wire estimate on each node in place of the extracted ring, and ``extracted_ratio`` is the extracted ring's frequency over that run's. Both runs have the same DAC current and the same regulated rail.
+Once the codes are run on a drawn ring (one whose extracted devices carry ``pre_layout=0``), one more free run takes the code nearest 400 MHz with the ring's schematic and its former 5 fF wire estimate on each node in place of the extracted ring, and ``extracted_ratio`` is the extracted ring's frequency over that run's. Both runs have the same DAC current and the same regulated rail.
 
 The transient runs use ``toplevel.free_running``, the deck shared with the injection and loop benches. It runs the whole netlist with its regulated rail, the samplers clocked by the reference, the divider on out[0], 50 fF on every output and injection off, and it measures the frequency over the reference cycle from 22 ns, the first reference edge after 20 ns of rail settling, and it fails if ``vreg`` moves more than 0.2 mV over that cycle. The codes are chosen from the DC transfer:
 
@@ -69,7 +69,7 @@ The DAC current at code 4095 reads 778 uA at ss_hot and 954 uA at ff_cold here, 
 Drawn ring
 ----------
 
-The figures above are those of the schematic ring. With the drawn ring extracted and the regulator fitted again to it, the same bench gave the figures below (``signoff sim -j 1 signoff/ring_multiplier.toml tuning --corner CORNER``, extracted layout, with up to nine other benches side by side).
+The figures above are those of the schematic ring. With the drawn ring extracted and a regulator fitted again to it, the same bench gave the figures below on the netlists of 558ca68, where the models configuration held the ring's layout (``signoff sim -j 1 signoff/ring_multiplier.toml tuning --corner CORNER`` there, with up to nine other benches side by side). This release keeps the schematic ring in the models configuration, for the misses below.
 
 ================================  ========  ========  ========
 Figure                            tt        ss_hot    ff_cold
@@ -86,7 +86,7 @@ codes run in transient            7         2         7
 bench time (s)                    809       424       824
 ================================  ========  ========  ========
 
-The extracted ring runs about 20% faster than the schematic ring at the same code and rail. The regulator's rail, fitted again so that 400 MHz still takes 334.6 uA at tt, is 63 mV lower at ss_hot, and there code 4095 reaches only 452.2 MHz, so range_high misses at ss_hot. With fmax below 470 MHz the bench runs only the bottom and top codes, so ``code_400mhz`` and ``step_pct`` at ss_hot come from those two runs; the loop bench's own free runs put 400 MHz at code 1987. The DAC's full scale at ss_hot is 778 uA, flat in its output voltage to well above the ring diode's, so more rail or a stronger ring at the top of its current, not the DAC, would lift fmax there. Neither has been made, because both move the operating point that the regulator was just fitted to.
+The extracted ring runs about 20% faster than the schematic ring at the same code and rail. That regulator's rail, fitted again so that 400 MHz still takes 334.6 uA at tt, is 63 mV lower at ss_hot, and there code 4095 reaches only 452.2 MHz, so range_high misses at ss_hot. With fmax below 470 MHz the bench runs only the bottom and top codes, so ``code_400mhz`` and ``step_pct`` at ss_hot come from those two runs; the loop bench's own free runs put 400 MHz at code 1987. The DAC's full scale at ss_hot is 778 uA, flat in its output voltage to well above the ring diode's, so more rail or a stronger ring at the top of its current, not the DAC, would lift fmax there. Neither has been made yet.
 
 Limitations
 -----------

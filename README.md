@@ -2,9 +2,9 @@
 
 This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on IHP SG13G2. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45° apart, 400 MHz at N = 8, from a 1.2 V supply over -40 to 125 °C on the low-voltage devices.
 
-The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.745 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
+The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS, and is extracted and simulated in every bench that holds it; the regulator was fitted again to the extracted ring, which runs about 20% faster than its schematic. Over -40 to 125 °C the frequency at a fixed code moves by at most 2.8% at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.3 to 0.7% at tt and ss_hot but 1.9% at ff_cold, against 1%. The loop holds lock at tt and ss_hot, in the loop bench's settling run fitted to ten reference cycles on transistors; at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by eight times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ff_cold, the jitter, the top of the tuning range at ss_hot and the model's agreement at tt are still open; `signoff/pending` lists every one with its best figure.
+The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by six times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -72,13 +72,13 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 | real-number model | SystemVerilog in `model/`, parameters from the model and loop benches' transistor runs at each corner (`doc/model.rst`) |
 | jitter budget | `model/jitter_budget.py` with the jitter bench (`doc/jitter.rst`), an estimate at tt |
 | behavioural ring of the loop's settling run | `benches/settling.py`, fitted at each corner to the loop bench's own transistor runs; not the real-number model |
-| layout of the ring with its injection switch | `layout/ring.py`, drawn from the kit's PCells, DRC and LVS clean, extracted and simulated in every bench that holds the ring (`doc/ring.rst`) |
+| layout of the ring with its injection switch | `layout/ring.py`, drawn from the kit's PCells, DRC and LVS clean and extracted in `signoff/ring.toml` (`doc/ring.rst`); the models configuration still simulates the schematic |
 | OpenROAD flow of the logic | not built |
 | bring-up code, datasheet | not built |
 
 ## Results
 
-Every figure below comes from ngspice or from the real-number model, and each names its run. Since this release the ring is the drawn one: its layout is extracted (capacitance only) and simulated in every bench that holds the ring, while the other blocks are their schematics with estimated wire loads. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. "extracted" is a run of this release's bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the extracted ring, with up to nine benches side by side. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice or from the real-number model, and each names its run. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. This release keeps those netlists in the models configuration, and its changed benches (tuning, model, jitter, ring, ring_start) are named where their figures differ. "extracted" is a run of the bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the netlists of 558ca68, where the models configuration held the ring's layout (capacitance only, no wire estimates on the ring nodes) and a regulator fitted to the extracted ring, with up to nine benches side by side; `git checkout 558ca68` repeats them. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | run of the extracted figure |
 |---|---|---|---|---|---|
@@ -102,15 +102,15 @@ Every figure below comes from ngspice or from the real-number model, and each na
 | model_agreement | loop.agree_pct | at most 20% | 7.3 / 9.7 / 3.2 | **27.2** / 10.3 / 6.9 | loop, model against the transistor run |
 | lock_time | model.lock_us | at most 40 us | 20.57 / 22.27 / 20.49 | 25.41 / 29.43 / 22.85 | model |
 | tracking_bandwidth | model.track_bw_mhz | at most 1 MHz | 0.684 / 0.684 / 0.684 | 0.684 / 0.684 / 0.684 | model |
-| random_jitter | jitter.rj_ps | at most 8 ps | 47.75 | **67.92** | jitter, model estimate |
+| random_jitter | jitter.rj_ps | at most 8 ps | 47.75 (50.64 with this release's bench) | **67.92** | jitter, model estimate |
 | phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | **52.1** (27 of 30) | ring, `--samples 30` |
-| phase_spacing_drawn | the same, in `signoff/ring.toml` | at most 15 ps | | **52.58 (30 of 30)** | `signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30` |
+| phase_spacing_drawn | the same, in `signoff/ring.toml` | at most 15 ps | **44.73 (30 of 30)**, extracted ring on this release's 0.8016 V rail with ring_core's wire estimates | **52.58 (30 of 30)** | `signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30` |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The tuning bench's 400 MHz code at ss_hot is interpolated between codes 1848 and 4095, because with fmax under 470 MHz the bench runs only the bottom and top codes besides; the loop bench's own free runs put it at 1987.
+Figures in bold miss their limit. The schematic column's misses stand in `signoff/pending`; the extracted column's misses of range_high, rail_table and model_agreement keep the drawn ring out of the loop (pending row drawn_ring). The tuning bench's 400 MHz code at ss_hot is interpolated between codes 1848 and 4095, because with fmax under 470 MHz the bench runs only the bottom and top codes besides; the loop bench's own free runs put it at 1987.
 
 Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 100 / 144 / 68 ps (80 to 150 ps, injpulse bench), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), and the bandgap and DAC rows below.
 
-The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd. The regulator rows come from `signoff sim -j 6 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125` on the regulator of this release, the rail rows from the rail bench on the extracted ring at 334.6 uA (`--at temp=-40,27,125` at each corner), and the bandgap and DAC rows from the sign-off run of the release before, whose blocks are unchanged:
+The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd, on the netlists of 558ca68: the regulator rows from `signoff sim -j 6 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125` on the regulator fitted to the extracted ring, the rail rows from the rail bench on the extracted ring at 334.6 uA, and the bandgap and DAC rows from the sign-off run of the release before, whose blocks are unchanged. This release keeps the first regulator; its figures and the schematic ring's rail table are those of the release before, in the regulator page:
 
 | row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
 |---|---|---|---|---|---|
@@ -136,9 +136,9 @@ The regulator's rail is the one at 0.5 mA in the regulator bench. On the schemat
 | area | 31.02 x 30.45 um (944.6 um2) | `signoff run signoff/ring.toml --only drc,lvs,pex` |
 | DRC, LVS | no violation; 45 devices and 12 ports match | the same |
 | wiring capacitance a node | 5.01 to 5.11 fF (93.4 fF in all) | `signoff extract signoff/ring.toml ring` |
-| systematic spacing error, no mismatch | 3.16 ps at 399.6 MHz (0.21 ps on the schematic) | `signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0` |
+| systematic spacing error, no mismatch | 3.16 ps at 399.6 MHz (0.21 ps on the schematic) | `signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0` on the netlists of 558ca68 |
 
-The extracted ring runs about 20% faster than its schematic on the same code and rail, because the kit simulates extracted devices without the overlap and fringe allowance that its schematic devices carry, and the regulator was fitted again to the extracted ring's rail table, so that 400 MHz still needs 334.6 uA at tt (regulator page and failure note on the extracted ring's rail table).
+The extracted ring runs about 20% faster than its schematic on the same code and rail, because the kit simulates extracted devices without the overlap and fringe allowance that its schematic devices carry. A regulator fitted again to the extracted ring's rail table kept 400 MHz at 334.6 uA at tt, but left the rows named above missed, so this release keeps the schematic ring and the first regulator in the models configuration (regulator page and failure note on the extracted ring's rail table). The paragraphs below describe the extracted runs.
 
 The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold 8 ring cycles in every reference cycle and bring the phase error from 40.4 ps to about 8 to 12 ps. The settling run then holds the last 29 of 40 cycles in lock, 0.88 LSB above the target. At ss_hot the transistor run settles 5 ps early and the settling run locks for 39 cycles 0.03 LSB from the target, the first lock at that corner. At ff_cold the code settles 2.79 LSB above the target and no lock is counted (design review R19). The reference spur misses by 5 to 9 dB at every corner, because the samplers still change the ring's period by 1.2 to 1.9% in the cycle that holds the sampling edge. The real-number model follows the transistor run within 10.3% at ss_hot and 6.9% at ff_cold, but at tt the transistor run's first code change (1616 to 1615) turns four binary cells on and one off, and the charge that the turning-on cells' internal nodes hold advances the ring by 48 ps in the next cycle, which the model does not have (failure note on the DAC's carry). 
 

@@ -14,7 +14,7 @@ ceiling. On the first regulator the tt code would have fallen far below 1606,
 and the ring at ss and -40 C would have run fast by some 30% at the tt code,
 so the temperature drift at ss would have grown.
 
-Fix: the regulator was fitted again to the extracted ring's table. The fit
+Tried: the regulator was fitted again to the extracted ring's table (netlists of 558ca68). The fit
 a + b Vs + c (T - 27 C) of that table gives a = -0.2559 V, b = 1.640 and
 c = +0.292 mV/K, against a = -0.3454 V, b = 1.885 and c = +0.340 mV/K for the
 first regulator. R2 went from 45.83 to 55.3 um (gain 4.06 to 3.54), the NTAT
@@ -27,5 +27,8 @@ The extracted ring needs only 0.592 V at ff and 125 C on this current, below
 the 0.62 V floor of the row rail_table, and a lower current hardly lifts it
 (0.600 V at 270 uA and 0.609 V at 220 uA, rail bench with
 ``--at iosc_ma=0.27`` and ``--at iosc_ma=0.22`` at ff_cold and 125 C). The row stays open at that point. The regulator's rail there is
-0.599 V, and the ring_start bench now ramps the rail to 0.59 V; the ring still
-starts at every corner.
+0.599 V. On the same netlists range_high fell to 452.2 MHz at ss_hot and the
+loop bench's model_agreement to 27.18% at tt (failure note on the DAC's carry),
+rows that the schematic meets, so this release keeps the first regulator and
+the schematic ring in the models configuration until the drawn ring gets an
+operating point of its own.
