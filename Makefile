@@ -1,11 +1,12 @@
 PYTHON ?= python3
 SOURCE ?= loop bench, tt, schematic, sign-off run
+NOISE_SOURCE ?= jitter bench, tt, schematic, sign-off run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the drawn blocks' configurations are small and run beside the models configuration on two cores
 MODELS := signoff/ring_multiplier.toml
 DRAWN := $(filter-out $(MODELS),$(CONFIGS))
 
-.PHONY: all rtl model deps test unit signoff loop plots layout layout-plot clean
+.PHONY: all rtl model deps test unit sw-test signoff loop flow plots layout layout-plot clean
 
 all: rtl model
 
@@ -39,6 +40,11 @@ unit: all deps
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
 	tests/run_behavioural_loop.sh
+	$(MAKE) sw-test
+
+# the bring-up code against the logic and the model through DPI, and the register header's check
+sw-test:
+	$(MAKE) -C sw test
 
 signoff: all deps layout
 	@mkdir -p build/logs; status=0; pids=""; \
@@ -55,12 +61,16 @@ test: unit signoff
 loop: all deps
 	signoff sim signoff/ring_multiplier.toml loop --corner tt
 
+# the logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
+
 # plots from the recorded runs; RECORD=1 first copies them from the last sign-off run in build/signoff
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
 	$(PYTHON) doc/plots/lock.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/loop/tt/command.log --source "$(SOURCE)")
-	$(PYTHON) doc/plots/phase_noise.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/jitter/tt/jitter_inputs.json --source "jitter bench, tt, schematic, sign-off run")
+	$(PYTHON) doc/plots/phase_noise.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/jitter/tt/jitter_inputs.json --source "$(NOISE_SOURCE)")
 
 clean:
 	rm -rf build
