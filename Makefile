@@ -71,6 +71,7 @@ plots:
 	$(PYTHON) doc/plots/tuning.py $(if $(RECORD),--record)
 	$(PYTHON) doc/plots/lock.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/loop/tt/command.log --source "$(SOURCE)")
 	$(PYTHON) doc/plots/phase_noise.py $(if $(RECORD),--record build/signoff/ring_multiplier/spec/jitter/tt/jitter_inputs.json --source "$(NOISE_SOURCE)")
+	$(PYTHON) doc/plots/datasheet.py
 
 clean:
 	rm -rf build

@@ -84,7 +84,7 @@ The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make
 Results
 -------
 
-The figures below are model estimates from this release's bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``). The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it; the schematic column from the release before's bench (kicks of 1 fC, a 50 ps load step) on the netlists that this release keeps. This release's bench on those netlists gave 50.64 ps (rail 50.04, DAC 6.61, ring thermal 3.62 and flicker 1.96 ps, beta 1.016, 0.301%/mV). ``doc/phase_noise.png`` shows the release before's schematic run (47.75 ps).
+The figures below are model estimates from this release's bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``). The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it; the schematic column from the release before's bench (kicks of 1 fC, a 50 ps load step) on the netlists that this release keeps. This release's bench on those netlists gave 50.64 ps (rail 50.04, DAC 6.61, ring thermal 3.62 and flicker 1.96 ps, beta 1.016, 0.301%/mV). ``doc/phase_noise.png`` shows this release's bench on the schematic, recorded from the spec run of 1fc8706 (``signoff run -j 5 --only spec signoff/ring_multiplier.toml`` on a clean clone), which gave the same 50.64 ps.
 
 =====================  ==============  ==============  =====================
 Source                 extracted (ps)  schematic (ps)  architecture budget

@@ -62,7 +62,7 @@ codes run in transient            6         8         6
 bench time (s)                    589       482       616
 ================================  ========  ========  ========
 
-The DC transfer took 104, 36 and 48 s, against 856, 705 and 926 s for the three sweeps of all 4096 codes in the sign-off run of the release before, whose figures agree within 0.6 MHz and 0.002% of step (217.9, 155.3 and 223.3 MHz; 506.4, 472.3 and 519.3 MHz; 0.109, 0.155 and 0.117%). At tt the transfer reports three codes, the first at 3775, where the current falls by less than a code: there the diode's voltage lies above the highest hold, and the extrapolation from the 392 and 500 mV sweeps, whose thermometer steps differ by 0.88 of a unit at that level, takes a thermometer step below the 62.9 units of the binary cells together. The transient runs and fmax do not depend on it. ``doc/tuning.png`` and the copies in ``doc/plots/`` come from these runs; the sign-off run of this release (``.ci/run`` on a clean clone) gave the same curves and figures value for value, with bench times of 457, 391 and 485 s.
+The DC transfer took 104, 36 and 48 s, against 856, 705 and 926 s for the three sweeps of all 4096 codes in the sign-off run of the release before, whose figures agree within 0.6 MHz and 0.002% of step (217.9, 155.3 and 223.3 MHz; 506.4, 472.3 and 519.3 MHz; 0.109, 0.155 and 0.117%). At tt the transfer reports three codes, the first at 3775, where the current falls by less than a code: there the diode's voltage lies above the highest hold, and the extrapolation from the 392 and 500 mV sweeps, whose thermometer steps differ by 0.88 of a unit at that level, takes a thermometer step below the 62.9 units of the binary cells together. The transient runs and fmax do not depend on it. The sign-off run of that release (``.ci/run`` on a clean clone) gave the same figures value for value, with bench times of 457, 391 and 485 s. ``doc/tuning.png`` and the copies in ``doc/plots/`` come from the spec run of 1fc8706 (``signoff run -j 5 --only spec signoff/ring_multiplier.toml`` on a clean clone), whose tuning bench gave fmin, fmax and step at each corner as in the table above.
 
 The DAC current at code 4095 reads 778 uA at ss_hot and 954 uA at ff_cold here, against 852 to 857 uA in the idac bench, because above 0.5 V the ring's diode voltage is extrapolated from the held sweeps (2398 codes at ss_hot, by up to 192 mV). The frequency at code 4095 is a transient run on the whole netlist and does not depend on it.
 

@@ -1,10 +1,10 @@
 # Eight-phase injection-locked ring multiplier on IHP SG13G2
 
-This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on IHP SG13G2. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45° apart, 400 MHz at N = 8, from a 1.2 V supply over -40 to 125 °C on the low-voltage devices.
+This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on IHP SG13G2 (datasheet: `doc/datasheet.rst`). It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45° apart, 400 MHz at N = 8, from a 1.2 V supply over -40 to 125 °C on the low-voltage devices.
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by six times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
+The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by six times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -39,6 +39,8 @@ The ring with its injection switch is drawn by a KLayout script from the kit's P
 | loop logic | `rtl/loop_logic.sv` | the tracking integrator and DAC decode alone, run in the loop deck through d_cosim |
 | model | `model/` | real-number SystemVerilog model of every analog block, with assertions, and its bench executable |
 | jitter budget | `model/jitter_budget.py` | random jitter from the ring's impulse sensitivity and `.noise`, with injection's high-pass |
+| flow | `flow/run.sh` | the logic through the kit's stock OpenROAD flow |
+| bring-up code | `sw/ring_multiplier.c` | power-up, search and lock with bounded waits, status and error handling |
 
 Each block has a design page under `doc/`, and each design failure met on the way has a note under `doc/failures/`.
 
@@ -73,12 +75,13 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 | jitter budget | `model/jitter_budget.py` with the jitter bench (`doc/jitter.rst`), an estimate at tt |
 | behavioural ring of the loop's settling run | `benches/settling.py`, fitted at each corner to the loop bench's own transistor runs; not the real-number model |
 | layout of the ring with its injection switch | `layout/ring.py`, drawn from the kit's PCells, DRC and LVS clean and extracted in `signoff/ring.toml` (`doc/ring.rst`); the models configuration still simulates the schematic |
-| OpenROAD flow of the logic | not built |
-| bring-up code, datasheet | not built |
+| OpenROAD flow of the logic | `flow/`, the logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast Liberty corners (`doc/flow.rst`) |
+| bring-up code | C99 in `sw/` with a register header generated from `sw/ring_multiplier_regs.toml`, run against the logic and the model through DPI (`doc/bringup.rst`) |
+| datasheet | `doc/datasheet.rst`, its parameter tables written by `doc/plots/datasheet.py` from recorded sign-off runs |
 
 ## Results
 
-Every figure below comes from ngspice or from the real-number model, and each names its run. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. This release keeps those netlists in the models configuration, and its changed benches (tuning, model, jitter, ring, ring_start) are named where their figures differ. "extracted" is a run of the bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the netlists of 558ca68, where the models configuration held the ring's layout (capacitance only, no wire estimates on the ring nodes) and a regulator fitted to the extracted ring, with up to nine benches side by side; `git checkout 558ca68` repeats them. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice or from the real-number model, and each names its run. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. The spec check on a clean clone of 1fc8706 (`signoff run -j 5 --only spec signoff/ring_multiplier.toml`, run A of the datasheet) gave every schematic figure of the table again, with random_jitter at 50.64 ps from that release's jitter bench and phase_spacing again without a figure for three of its 30 samples. This release keeps those netlists in the models configuration, and its changed benches (tuning, model, jitter, ring, ring_start) are named where their figures differ. "extracted" is a run of the bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the netlists of 558ca68, where the models configuration held the ring's layout (capacitance only, no wire estimates on the ring nodes) and a regulator fitted to the extracted ring, with up to nine benches side by side; `git checkout 558ca68` repeats them. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | run of the extracted figure |
 |---|---|---|---|---|---|
@@ -150,11 +153,11 @@ Bench minutes a corner in the extracted sim runs, with eight to ten benches side
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, KLayout with the kit's PCells, Python 3 with numpy, scipy and pytest (matplotlib for `make plots`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold, and the drawn ring in `signoff/ring.toml` (DRC, LVS, extraction and the row phase_spacing_drawn); the test command runs the second beside the first on two cores. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
+The project needs ngspice 45 with XSPICE and `d_cosim`, Verilator, Icarus Verilog, KLayout with the kit's PCells, Python 3 (3.11 or later) with numpy, scipy and pytest (matplotlib for `make plots`), a C compiler for the bring-up code, Yosys with its built-in `read_slang` and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of `signoff/ring_multiplier.toml` at the corners tt, ss_hot and ff_cold, and the drawn ring in `signoff/ring.toml` (DRC, LVS, extraction and the row phase_spacing_drawn); the test command runs the second beside the first on two cores. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
 
 ## Use
 
-The quick check, the unit tests of the measurements and the jitter budget, the tracking logic's testbench, the model's tests and the behavioural loop (about 4 minutes), which first installs the Python packages of `requirements.txt`:
+The quick check, the unit tests of the measurements, the flow's reports, the datasheet's tables and the jitter budget, the tracking logic's testbench, the model's tests, the behavioural loop and the bring-up code's test on the model (about 5 minutes), which first installs the Python packages of `requirements.txt`:
 
 ```
 make unit
@@ -178,6 +181,18 @@ The tests and the whole sign-off, which `.ci/run` calls after installing the Deb
 make test
 ```
 
+The bring-up code against the logic and the model through DPI, with the check of its generated register header (about half a minute):
+
+```
+make sw-test
+```
+
+The logic through the kit's stock OpenROAD flow into `build/flow` (about 8 minutes on two threads); the sign-off bench `flow` runs the same script and reads its reports:
+
+```
+make flow
+```
+
 The layout of the ring, and its picture in `doc/ring_layout.png`:
 
 ```
@@ -185,4 +200,4 @@ make layout
 make layout-plot
 ```
 
-`make plots` draws the tuning curves and the lock transient from the recorded data in `doc/plots/`, and `make plots RECORD=1` first records them from the last sign-off run in `build/signoff`.
+`make plots` draws the tuning curves, the lock transient and the phase noise from the recorded data in `doc/plots/` and writes the datasheet's tables from the recorded sign-off runs `doc/plots/signoff_*.json`; `make plots RECORD=1` first records the plots' data from the last sign-off run in `build/signoff`. `python3 doc/plots/datasheet.py --record NAME=FOLDER --source NAME=TEXT` records a sign-off run for the datasheet.
