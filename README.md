@@ -81,7 +81,7 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 
 ## Results
 
-Every figure below comes from ngspice or from the real-number model, and each names its run. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. The spec check on a clean clone of 1fc8706 (`signoff run -j 5 --only spec signoff/ring_multiplier.toml`, run A of the datasheet) gave every schematic figure of the table again, with random_jitter at 50.64 ps from that release's jitter bench and phase_spacing again without a figure for three of its 30 samples. This release keeps those netlists in the models configuration, and its changed benches (tuning, model, jitter, ring, ring_start) are named where their figures differ. "extracted" is a run of the bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the netlists of 558ca68, where the models configuration held the ring's layout (capacitance only, no wire estimates on the ring nodes) and a regulator fitted to the extracted ring, with up to nine benches side by side; `git checkout 558ca68` repeats them. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
+Every figure below comes from ngspice or from the real-number model, and each names its run. "schematic" is the sign-off run of the release before (`.ci/run` on a clean clone of 98c83c6, ring on its schematic with 5 fF of estimated wire on each node): SIGNOFF OPEN in 58 minutes. The spec check on a clean clone of 1fc8706 (`signoff run -j 5 --only spec signoff/ring_multiplier.toml`) and `.ci/run` on a clean clone of 502f12e (run A of the datasheet, SIGNOFF OPEN in 49 minutes) gave every schematic figure of the table again, value for value between the two, with random_jitter at 50.64 ps from that release's jitter bench and phase_spacing again without a figure for three of its 30 samples. This release keeps those netlists in the models configuration, and its changed benches (tuning, model, jitter, ring, ring_start) are named where their figures differ. "extracted" is a run of the bench at one corner with `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` on the netlists of 558ca68, where the models configuration held the ring's layout (capacitance only, no wire estimates on the ring nodes) and a regulator fitted to the extracted ring, with up to nine benches side by side; `git checkout 558ca68` repeats them. Rows that are not met, or not built yet, are listed with their best figure and their attempts in `signoff/pending`.
 
 | row | figure | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | run of the extracted figure |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ Every figure below comes from ngspice or from the real-number model, and each na
 
 Figures in bold miss their limit. The schematic column's misses stand in `signoff/pending`; the extracted column's misses of range_high, rail_table and model_agreement keep the drawn ring out of the loop (pending row drawn_ring). The tuning bench's 400 MHz code at ss_hot is interpolated between codes 1848 and 4095, because with fmax under 470 MHz the bench runs only the bottom and top codes besides; the loop bench's own free runs put it at 1987.
 
-Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 100 / 144 / 68 ps (80 to 150 ps, injpulse bench), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), and the bandgap and DAC rows below.
+Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 100 / 144 / 68 ps (80 to 150 ps, injpulse bench), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), flow_setup 1.323 ns, flow_hold 0.096 ns and flow_violations 0 (flow bench, routed logic with its OpenRCX extraction, `.ci/run` of 502f12e), and the bandgap and DAC rows below.
 
 The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd, on the netlists of 558ca68: the regulator rows from `signoff sim -j 6 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125` on the regulator fitted to the extracted ring, the rail rows from the rail bench on the extracted ring at 334.6 uA, and the bandgap and DAC rows from the sign-off run of the release before, whose blocks are unchanged. This release keeps the first regulator; its figures and the schematic ring's rail table are those of the release before, in the regulator page:
 
