@@ -1,8 +1,8 @@
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD := $(ROOT)/build/model
+include $(ROOT)/model/sources.mk
 PACKAGE := $(ROOT)/model/model_parameters.sv
-BLOCKS := $(addprefix $(ROOT)/model/,bandgap.sv regulator.sv idac.sv ring.sv injpulse.sv \
-	sampler.sv divider.sv outbuf.sv checks.sv ring_multiplier_model.sv)
+BLOCKS := $(addprefix $(ROOT)/model/,$(filter-out model_parameters.sv,$(MODEL_FILES)))
 LOOP := $(addprefix $(ROOT)/rtl/,loop_logic.sv tracker.sv dac_decode.sv)
 LOGIC_TOP := $(ROOT)/rtl/ring_multiplier_logic.sv
 

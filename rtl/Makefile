@@ -4,11 +4,9 @@ SOURCES := $(addprefix $(ROOT)/rtl/,loop_logic.sv tracker.sv dac_decode.sv)
 TESTBENCH := $(ROOT)/tests/rtl/tracker_tb.sv
 
 # the whole logic, its testbench around the model and its reset test
-LOGIC := $(addprefix $(ROOT)/rtl/,bit_sync.sv reset_sync.sv handshake_sync.sv apb_registers.sv \
-	sequencer.sv code_search.sv div_counter.sv lock_detector.sv ref_watchdog.sv tracker.sv \
-	dac_decode.sv ring_multiplier_logic.sv)
-MODEL := $(addprefix $(ROOT)/model/,model_parameters.sv bandgap.sv regulator.sv idac.sv ring.sv \
-	injpulse.sv sampler.sv divider.sv outbuf.sv checks.sv ring_multiplier_model.sv)
+include $(ROOT)/rtl/sources.mk $(ROOT)/model/sources.mk
+LOGIC := $(addprefix $(ROOT)/rtl/,$(LOGIC_FILES))
+MODEL := $(addprefix $(ROOT)/model/,$(MODEL_FILES))
 LOGIC_TESTBENCH := $(ROOT)/tests/logic/logic_tb.sv
 RESET_TESTBENCH := $(ROOT)/tests/logic/logic_reset_tb.sv
 VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \

@@ -2,11 +2,9 @@ ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 BUILD := $(ROOT)/build/sw
 PYTHON ?= python3
 
-LOGIC := $(addprefix $(ROOT)/rtl/,bit_sync.sv reset_sync.sv handshake_sync.sv apb_registers.sv \
-	sequencer.sv code_search.sv div_counter.sv lock_detector.sv ref_watchdog.sv tracker.sv \
-	dac_decode.sv ring_multiplier_logic.sv)
-MODEL := $(addprefix $(ROOT)/model/,model_parameters.sv bandgap.sv regulator.sv idac.sv ring.sv \
-	injpulse.sv sampler.sv divider.sv outbuf.sv checks.sv ring_multiplier_model.sv)
+include $(ROOT)/rtl/sources.mk $(ROOT)/model/sources.mk
+LOGIC := $(addprefix $(ROOT)/rtl/,$(LOGIC_FILES))
+MODEL := $(addprefix $(ROOT)/model/,$(MODEL_FILES))
 TESTBENCH := $(ROOT)/tests/sw/sw_tb.sv
 HEADERS := $(addprefix $(ROOT)/sw/,ring_multiplier.h ring_multiplier_hal.h ring_multiplier_regs.h)
 TEST_HEADERS := $(HEADERS) $(ROOT)/tests/sw/sw_test.h
