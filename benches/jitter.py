@@ -55,6 +55,9 @@ INJECTED_CYCLES = 2
 INJECTION_OFFSET = 320e-12
 LEAST_CORRECTION = 20e-12
 
+# tracker step in lock, a cycle, at the reset gain (register gains 0 to 2 all step 1/32 LSB)
+TRACKING_STEP = 2 ** -5
+
 
 def fail(message):
     toplevel.fail("jitter", message)
@@ -435,21 +438,28 @@ def main():
             "dac": {"frequency": spectra["frequency"], "density": spectra["dac"], "hz_per_unit": per_amp},
             "regulator": {"frequency": spectra["frequency"], "density": spectra["regulator"], "hz_per_unit": per_volt},
             "beta": beta,
+            "tracking": {"step_codes": TRACKING_STEP, "fraction_per_code": exponent / code},
         }
         (corner.folder / "jitter_inputs.json").write_text(json.dumps(inputs, indent=1) + "\n")
         result = jitter_budget.budget(inputs)
-        if not all(np.isfinite([result["rj_ps"], *result["parts_ps"].values()])):
+        if not all(np.isfinite([result["rj_ps"], result["peak_ps"], result["rail_mv"], *result["parts_ps"].values()])):
             raise BenchError("the budget gave a figure that is not finite")
     except (BenchError, measure.MeasureError, jitter_budget.BudgetError) as error:
         fail(str(error))
     print(f"injection strength {beta:.3f}: the first pulse moved the ring by {corrections[0] * 1e12:.2f} ps, "
           f"the second by {corrections[1] * 1e12:.2f} ps; kick linearity {isf['linearity'] * 100:.1f}%; "
           f"whole bench {clock.time() - started:.0f} s")
-    print("rj_ps is a model estimate from the impulse sensitivity and .noise at the cycle's bias points, "
-          "reference taken as ideal")
+    print("rj_ps is a model estimate of the output's phase noise over 10 kHz to 25 MHz, from the impulse "
+          "sensitivity and .noise at the cycle's bias points, reference taken as ideal; peak_ps is the error "
+          "just before each pulse over the same band")
     print(f"rj_ps = {result['rj_ps']:.3f}")
     for name, value in result["parts_ps"].items():
         print(f"{name}_ps = {value:.3f}")
+    print(f"peak_ps = {result['peak_ps']:.3f}")
+    for name, value in result["peak_parts_ps"].items():
+        print(f"{name}_peak_ps = {value:.3f}")
+    print(f"rail_mv = {result['rail_mv']:.4f}")
+    print(f"tracking_khz = {result['tracking_hz'] / 1e3:.2f}")
     print(f"free_rj_ps = {result['free_rj_ps']:.3f}")
     print(f"beta = {beta:.4f}")
     print(f"corner_mhz = {result['corner_hz'] / 1e6:.3f}")
