@@ -154,6 +154,8 @@ def aliased(rate, frequency, reference):
     Past ALIASES harmonics S_y is held at its last value and the sum of
     1 / (n fref -+ f)^2 is the trigamma function."""
     frequency = np.asarray(frequency, dtype=float)
+    if np.any(frequency <= 0) or np.any(frequency > reference / 2):
+        raise BudgetError(f"the locked spectrum is folded into 0 to {reference / 2:g} Hz")
     total = np.zeros_like(frequency)
     for harmonic in range(1, ALIASES + 1):
         for offset in (harmonic * reference - frequency, harmonic * reference + frequency):
@@ -190,7 +192,9 @@ def log_interp(frequency, known, density):
 
 
 def band_grid(low, high):
-    return np.logspace(np.log10(low), np.log10(high), GRID_POINTS)
+    grid = np.logspace(np.log10(low), np.log10(high), GRID_POINTS)
+    grid[[0, -1]] = low, high
+    return grid
 
 
 # the budget

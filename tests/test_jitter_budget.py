@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -18,7 +19,7 @@ REFERENCE = 50e6
 FREQUENCY = np.logspace(3, 9, 31)
 
 
-def inputs(isf=None, white=1e-24, flicker=0.0, nodes=8, beta=0.5, dac=0.0, regulator=0.0):
+def inputs(isf=None, white=1e-24, flicker=0.0, nodes=8, beta=0.5, dac=0.0, regulator=0.0, step=2 ** -5):
     phase = np.arange(24) / 24
     if isf is None:
         isf = np.full(24, 2e3)
@@ -31,6 +32,7 @@ def inputs(isf=None, white=1e-24, flicker=0.0, nodes=8, beta=0.5, dac=0.0, regul
         "regulator": {"frequency": FREQUENCY.tolist(), "density": np.full(31, regulator).tolist(),
                       "hz_per_unit": 1e9},
         "beta": beta,
+        "tracking": {"step_codes": step, "fraction_per_code": 2.5e-5},
     }
 
 
@@ -71,11 +73,12 @@ def test_sinusoidal_isf_gives_the_hajimiri_lee_level():
     omega0 = 2 * np.pi * CARRIER
     phase = np.arange(24) / 24
     isf = gamma_peak * np.cos(2 * np.pi * phase) / (q_max * omega0)
-    free, *_ = jitter_budget.phase_noise(inputs(isf=isf, white=current, nodes=1), FREQUENCY)
+    band = FREQUENCY[FREQUENCY <= REFERENCE / 2]
+    free, *_ = jitter_budget.phase_noise(inputs(isf=isf, white=current, nodes=1), band)
     offset = 1e6
     expected = 10 * math.log10((gamma_peak ** 2 / 2) / q_max ** 2 * current / (8 * np.pi ** 2 * offset ** 2))
     # the linear interpolation of 24 samples lowers the mean square of a cosine by 0.2%
-    assert np.interp(6, np.log10(FREQUENCY), free["ring_thermal"]) == pytest.approx(expected, abs=0.05)
+    assert np.interp(6, np.log10(band), free["ring_thermal"]) == pytest.approx(expected, abs=0.05)
 
 
 def test_flicker_part_from_isf_dc():
@@ -123,20 +126,134 @@ def test_stronger_injection_gives_less_jitter():
     assert strong < weak
 
 
-def test_locked_random_walk_of_full_correction():
-    # with beta = 1 each reference cycle starts afresh, so the error is one cycle's walk;
-    # below 25 MHz the band holds the part of it that 4 sin^2 passes
-    result = jitter_budget.budget(inputs(beta=1.0, white=1e-24))
+def white_closed_form(frequency, beta):
+    """Locked in-band density per unit white frequency noise, all aliases summed."""
+    angle = 2 * np.pi * frequency / REFERENCE
+    keep = 1 - beta
+    restart = beta ** 2 * (1 - 2 * np.sin(angle) / angle) / (1 + keep ** 2 - 2 * keep * np.cos(angle))
+    return (1 + restart) / (2 * np.pi * frequency) ** 2
+
+
+@pytest.mark.parametrize("beta", [0.2, 0.5, 1.0, 1.5])
+def test_white_frequency_noise_in_band(beta):
+    result = jitter_budget.budget(inputs(beta=beta, white=1e-24, step=0))
     rate = 8 * 2e3 ** 2 * 1e-24
-    frequency = np.linspace(1e4, 25e6, 200001)
-    expected = math.sqrt(np.trapezoid(rate / (2 * np.pi * frequency) ** 2 * 4 * np.sin(np.pi * frequency / REFERENCE) ** 2,
-                                      frequency))
-    assert result["parts_ps"]["ring_thermal"] == pytest.approx(expected * 1e12, rel=1e-3)
+    power, _ = quad(lambda log: white_closed_form(math.exp(log), beta) * math.exp(log),
+                    math.log(jitter_budget.BAND[0]), math.log(jitter_budget.BAND[1]), limit=500, epsrel=1e-10)
+    assert result["parts_ps"]["ring_thermal"] == pytest.approx(math.sqrt(rate * power) * 1e12, rel=1e-4)
+
+
+def test_white_frequency_noise_peak_of_full_correction():
+    # every pulse restarts the error, so the error before it is one cycle's walk, white in the band
+    result = jitter_budget.budget(inputs(beta=1.0, white=1e-24, step=0))
+    rate = 8 * 2e3 ** 2 * 1e-24
+    expected = math.sqrt(rate * (jitter_budget.BAND[1] - jitter_budget.BAND[0])) / REFERENCE
+    assert result["peak_parts_ps"]["ring_thermal"] == pytest.approx(expected * 1e12, rel=1e-4)
+    assert result["parts_ps"]["ring_thermal"] / result["peak_parts_ps"]["ring_thermal"] == pytest.approx(0.534, abs=1e-3)
+
+
+def slow_rail(level, corner=50e3):
+    """A rail noise flat up to corner and falling as f^-6 above, so the ring's
+    frequency holds over each reference cycle."""
+    frequency = np.logspace(3, 9, 1201)
+    density = level * np.minimum(1.0, (corner / frequency) ** 6)
+    return frequency, density
+
+
+@pytest.mark.parametrize("beta", [0.3, 0.7, 1.0, 1.4])
+def test_frequency_held_over_each_cycle(beta):
+    # the error ramps from (1 - beta) e to e = y T / beta within each cycle, so the
+    # output follows the cycle's mean y T (1 / beta - 1 / 2)
+    frequency, density = slow_rail(1e-12)
+    case = inputs(beta=beta, step=0)
+    case["regulator"] = {"frequency": frequency.tolist(), "density": density.tolist(), "hz_per_unit": 1e9}
+    result = jitter_budget.budget(case)
+    deviation = 1e9 / CARRIER * math.sqrt(1e-12 * (50e3 - jitter_budget.BAND[0] + 50e3 / 5))
+    period = 1 / REFERENCE
+    assert result["parts_ps"]["regulator"] == pytest.approx(deviation * period * (1 / beta - 0.5) * 1e12, rel=1e-3)
+    assert result["peak_parts_ps"]["regulator"] == pytest.approx(deviation * period / beta * 1e12, rel=1e-3)
+
+
+def unequal(dac, regulator, step):
+    case = inputs(beta=0.9, step=step)
+    for name, (frequency, density) in (("dac", dac), ("regulator", regulator)):
+        case[name] = {"frequency": frequency.tolist(), "density": density.tolist(), "hz_per_unit": 1e12}
+    return jitter_budget.budget(case)
+
+
+SLOW = (slow_rail(1.0)[0], 1e-22 * slow_rail(1.0)[1])
+FLAT = (FREQUENCY, np.full(31, 3e-24))
+NONE = (FREQUENCY, np.zeros(31))
+
+
+@pytest.mark.parametrize("step", [0, 2 ** -5])
+def test_two_sources_in_either_order(step):
+    one = unequal(SLOW, FLAT, step)
+    other = unequal(FLAT, SLOW, step)
+    assert one["rj_ps"] == pytest.approx(other["rj_ps"], rel=1e-9)
+    assert one["peak_ps"] == pytest.approx(other["peak_ps"], rel=1e-9)
+    assert one["tracking_gain"] == pytest.approx(other["tracking_gain"], rel=1e-9)
+
+
+def test_two_sources_add_as_powers():
+    both = unequal(SLOW, FLAT, 0)["rj_ps"]
+    alone = [unequal(SLOW, NONE, 0)["rj_ps"], unequal(NONE, FLAT, 0)["rj_ps"]]
+    ring = jitter_budget.budget(inputs(beta=0.9, step=0))["rj_ps"]
+    assert both ** 2 == pytest.approx(alone[0] ** 2 + alone[1] ** 2 - ring ** 2, rel=1e-9)
+
+
+def simulated_phase(rate, beta, tracking, cycles, steps, seed):
+    """Time error of the locked ring, averaged over each time step: a white frequency
+    noise of one-sided density rate, each pulse keeping 1 - beta of the error and the
+    tracker moving the next cycle's frequency by tracking times the error over T."""
+    period = 1 / REFERENCE
+    step = period / steps
+    generator = np.random.default_rng(seed)
+    frequency = generator.standard_normal((cycles, steps)) * math.sqrt(rate / 2 / step)
+    walk = np.cumsum(frequency, axis=1) * step
+    errors = np.zeros(cycles)
+    corrections = np.zeros(cycles)
+    error = correction = 0.0
+    for cycle in range(cycles):
+        errors[cycle], corrections[cycle] = error, correction
+        error = (1 - beta) * error + walk[cycle, -1] - correction * period
+        correction += tracking * errors[cycle] / period
+    start = np.concatenate([np.zeros((cycles, 1)), walk[:, :-1]], axis=1)
+    within = np.arange(steps) * step
+    phase = (1 - beta) * errors[:, None] + start - corrections[:, None] * within
+    phase += (frequency - corrections[:, None]) * step / 2
+    return phase.ravel(), errors, step
+
+
+def band_rms(values, step):
+    spectrum = 2 * np.abs(np.fft.rfft(values)) ** 2 / values.size ** 2
+    frequency = np.fft.rfftfreq(values.size, step)
+    chosen = (frequency >= jitter_budget.BAND[0]) & (frequency <= jitter_budget.BAND[1])
+    return math.sqrt(spectrum[chosen].sum())
+
+
+def test_simulated_phase_matches_the_budget():
+    # 2^15 cycles of 32 steps give 16000 periodogram bins in the band, so the
+    # seeded estimate scatters by about 1% between seeds
+    case = inputs(beta=0.8, white=1e-24)
+    result = jitter_budget.budget(case)
+    assert result["tracking_hz"] > 2 * jitter_budget.BAND[0]
+    phase, errors, step = simulated_phase(8 * 2e3 ** 2 * 1e-24, 0.8, result["tracking_gain"], 2 ** 15, 32, 20261223)
+    assert band_rms(phase, step) * 1e12 == pytest.approx(result["parts_ps"]["ring_thermal"], rel=0.03)
+    assert band_rms(errors, 1 / REFERENCE) * 1e12 == pytest.approx(result["peak_parts_ps"]["ring_thermal"], rel=0.03)
+
+
+def test_tracker_takes_off_slow_noise():
+    free = jitter_budget.budget(inputs(beta=0.8, white=1e-24, flicker=1e-17, step=0))
+    tracked = jitter_budget.budget(inputs(beta=0.8, white=1e-24, flicker=1e-17))
+    assert tracked["tracking_gain"] > 0
+    assert tracked["parts_ps"]["ring_flicker"] < free["parts_ps"]["ring_flicker"]
 
 
 # garbled or missing inputs
 
-@pytest.mark.parametrize("path", [("beta",), ("isf",), ("dac", "hz_per_unit"), ("ring_noise", "density")])
+@pytest.mark.parametrize("path", [("beta",), ("isf",), ("dac", "hz_per_unit"), ("ring_noise", "density"),
+                                  ("tracking", "step_codes"), ("tracking", "fraction_per_code")])
 def test_missing_input_fails(path):
     broken = inputs()
     target = broken

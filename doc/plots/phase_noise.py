@@ -33,11 +33,13 @@ def plot(target):
     if "source" not in inputs:
         sys.exit(f"{RECORD} does not name its run")
     frequency = np.logspace(np.log10(jitter_budget.BAND[0]), np.log10(jitter_budget.BAND[1]), 400)
-    free, locked, _, parts, _ = jitter_budget.phase_noise(inputs, frequency)
-    result = jitter_budget.budget(inputs)
+    try:
+        free, locked, densities, _, _ = jitter_budget.phase_noise(inputs, frequency)
+        result = jitter_budget.budget(inputs)
+    except jitter_budget.BudgetError as error:
+        sys.exit(f"{RECORD}: {error}")
     scale = (2 * np.pi * inputs["ratio"] * inputs["reference_hz"]) ** 2 / 2
-    transfer = jitter_budget.injection_transfer(frequency, inputs["beta"], inputs["reference_hz"])
-    total = 10 * np.log10(scale * transfer * sum(parts.values()))
+    total = 10 * np.log10(scale * sum(densities.values()))
 
     figure, axes = plt.subplots(figsize=(6, 4))
     for index, (name, label) in enumerate(LABELS.items()):
@@ -45,7 +47,8 @@ def plot(target):
         axes.semilogx(frequency, free[name], "--", color=color, linewidth=0.8)
         axes.semilogx(frequency, locked[name], color=color,
                       label=f"{label}, {result['parts_ps'][name]:.2f} ps")
-    axes.semilogx(frequency, total, color="black", linewidth=1.5, label=f"locked total, {result['rj_ps']:.2f} ps rms")
+    axes.semilogx(frequency, total, color="black", linewidth=1.5,
+                  label=f"locked total, {result['rj_ps']:.2f} ps rms (peak {result['peak_ps']:.2f} ps)")
     axes.set_xlabel("offset from 400 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(bottom=max(axes.get_ylim()[0], -200))
