@@ -3,7 +3,7 @@ Random jitter estimate (jitter)
 
 The ring's random jitter in lock is estimated from two kinds of simulation that ngspice can make: the ring's response to small charge kicks, which gives its impulse sensitivity function (ISF), and ``.noise`` at fixed bias points, which gives the device noise. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and the jitter of a noiseless run is never read as random jitter. Every figure on this page is a model estimate built from simulated sensitivities and densities on the schematic netlists.
 
-The ring's own noise and the noise on its current and rail modulate its phase, which accumulates without bound in the free-running ring. Each reference edge removes a fraction beta of the accumulated error, so in lock that noise is high-pass filtered, at a corner that grows with beta (5.8 MHz at tt, where beta is near 1). The reference is taken as ideal.
+The ring's own noise and the noise on its current and rail modulate its frequency, so the free-running phase wanders without bound. Each reference edge removes a fraction beta of the error, and through the next 20 ns the error grows again from what the pulse left. The output therefore carries an error that restarts every reference cycle. The specification's figure, the output's phase noise integrated from 10 kHz to 25 MHz, follows that error's course through the cycle, not the error just before the next pulse, which is the largest of the cycle. The tracking loop takes off the slowest part through the DAC. The reference is taken as ideal.
 
 Method
 ------
@@ -46,82 +46,154 @@ The injected run is the free run at the code nearest the target with injection o
 Budget
 ~~~~~~
 
-``model/jitter_budget.py`` works on the one-sided density of the free-running ring's time error, S_x(f) in s^2/Hz, with w = 2 pi f:
+``model/jitter_budget.py`` works on the one-sided density of the free-running ring's fractional frequency, S_y(f) in 1/Hz, by source:
 
-- ring thermal: 8 nodes times the cycle mean of h(t)^2 S_w(t), over w^2, where h is the ISF and S_w the white part of the density into ``p0`` at the instant t, both interpolated periodically between their samples;
-- ring flicker: 8 nodes times the square of the cycle mean of h(t) sqrt(K(t)), over f w^2, where K/f is the flicker part;
-- DAC and regulator: (k / f0)^2 S(f) / w^2, with k the sensitivity to the mirror current or the rail and S its density.
+- ring thermal: 8 nodes times the cycle mean of h(t)^2 S_w(t), where h is the ISF and S_w the white part of the density into ``p0`` at the instant t, both interpolated periodically between their samples;
+- ring flicker: 8 nodes times the square of the cycle mean of h(t) sqrt(K(t)), over f, where K/f is the flicker part;
+- DAC and regulator: (k / f0)^2 S(f), with k the sensitivity to the mirror current or the rail and S its density, held at its last value above the sweep's 1 GHz.
 
-The white and flicker parts are a non-negative least-squares fit of S_w + K/f to each bias point's density up to the carrier. The eight ring nodes are taken to carry the same ISF and noise, shifted in phase, and their devices to be independent. The injection is a first-order sampled correction, ``e[k+1] = (1 - beta) e[k] + n[k]``, where n[k] is the error that the free-running ring adds in reference cycle k. Its squared transfer to the locked ring, with fref = 50 MHz, is::
+The white and flicker parts are a non-negative least-squares fit of S_w + K/f to each bias point's density up to the carrier. The eight ring nodes are taken to carry the same ISF and noise, shifted in phase, and their devices to be independent. The free-running time error has the density S_x = S_y / w^2, with w = 2 pi f.
 
-  H2(f) = 4 sin^2(pi f / fref) / (1 + (1 - beta)^2 - 2 (1 - beta) cos(2 pi f / fref))
+Transfer in lock
+~~~~~~~~~~~~~~~~
 
-The rms jitter of each source is the square root of the integral of S_x H2 from 10 kHz to 25 MHz, and ``rj_ps`` is their root sum of squares. L(f) for the plot is (2 pi 400 MHz)^2 S_x / 2.
+With T = 20 ns and e[k] the error just before pulse k, the error in cycle k is::
+
+  x(kT + t) = (1 - beta) e[k] + (integral of y from kT to kT + t) - u[k] t,   0 <= t < T
+  u[k+1]    = u[k] + a e[k] / T
+
+where u is the tracker's frequency correction, held by the DAC over the cycle, and a its gain. A frequency noise at f therefore reaches the output at f and, through the restart, at every f + n fref. The Fourier series of one cycle gives, with s = j 2 pi f / fref and z = exp(s)::
+
+  Q(f)     = (z - 1)^2 (beta z s + a) / (z s^2 ((z - 1 + beta)(z - 1) + a))
+  S_out(f) = S_x(f) |1 - Q(f)|^2 + |Q(f)|^2 (sum over n != 0 of S_x(|f - n fref|))
+  S_e(f)   = |z - 1|^4 / |(z - 1 + beta)(z - 1) + a|^2 (sum over all n of S_x(|f - n fref|))
+
+S_out is the output's phase noise as a time density, and S_e that of the error before each pulse, folded into 0 to fref/2. With a = 0 the factor of S_e is the transfer 4 sin^2(pi f / fref) / (1 + (1 - beta)^2 - 2 (1 - beta) cos(2 pi f / fref)) of the previous budget, which left out the aliases. The alias sums run over 200 harmonics and the rest is summed in closed form with the trigamma function.
+
+``rj_ps`` is the root sum of squares of the parts, each the root of the integral of its S_out over exactly 10 kHz to 25 MHz. ``peak_ps`` is the same for S_e. L(f) for the plot is (2 pi 400 MHz)^2 S_out / 2.
+
+The tracker moves the code by g = 1/32 LSB a cycle in lock, on the sign of the error before the pulse (register gains 0 to 2 all give this step). The sign of a Gaussian error of rms sigma passes sqrt(2/pi)/sigma of it, so::
+
+  a = sqrt(2/pi) g kappa T / sigma
+
+where kappa is the fractional frequency of one LSB (the search's power-law exponent over the code) and sigma the rms of e[k] from 1 kHz to fref/2 with the same a in the loop. The budget solves this for a. The tracker's bandwidth on noise, a fref / (2 pi beta), is printed as ``tracking_khz``. It lies far below the 0.7 MHz that the model gives for a frequency step, where the tracker slews at its step.
+
+Closed forms
+~~~~~~~~~~~~
+
+With the tracker left out (a = 0), a white frequency noise of density h0 gives, with theta = 2 pi f / fref::
+
+  S_out(f) = h0 / w^2 (1 + beta^2 (1 - 2 sin(theta) / theta) / (1 + (1 - beta)^2 - 2 (1 - beta) cos(theta)))
+
+At beta = 1 the error before the pulse is white at h0 T^2, and over the band the output's figure is 0.534 of it. The cycle's mean alone would give 0.577, but part of its spectrum lies above 25 MHz.
+
+A frequency error y of rms sigma_y whose spectrum lies far below fref holds over each cycle. The error then ramps from (1 - beta) e to e = y T / beta, and the output follows the cycle's mean::
+
+  in band   sigma_y T (1/beta - 1/2)
+  peak      sigma_y T / beta
+
+so the ratio is 1 - beta/2, 0.5 at beta = 1, with corrections of order (2 pi f T)^2.
+
+The unit tests in ``tests/test_jitter_budget.py`` hold the budget to these forms:
+
+=========================================  ==================================================================  ==========
+Test                                       Known answer                                                        Tolerance
+=========================================  ==================================================================  ==========
+white frequency noise, beta 0.2 to 1.5     S_out above, integrated by quadrature                               1e-4
+white frequency noise, peak at beta 1      sqrt(h0 (25 MHz - 10 kHz)) T, and 0.534 in band                     1e-4
+frequency held over each cycle             sigma_y T (1/beta - 1/2) and sigma_y T / beta, beta 0.3 to 1.4      1e-3
+two unequal sources in either order        the same total, peak and tracker gain, with and without tracker     1e-9
+two sources alone and together             powers add                                                          1e-9
+simulated phase                            seeded walk of 2^15 cycles at 32 steps, tracker in the loop         3%
+=========================================  ==================================================================  ==========
+
+The simulated phase is a white frequency noise integrated step by step through the pulses and the tracker, averaged over each step, and its periodogram over the band. It gives 1.0035 of the budget in band and 1.0026 before the pulse with its fixed seed, and other seeds scatter by about 1%.
+
+Budget allocation
+~~~~~~~~~~~~~~~~~
+
+=====================  ===============
+Source                 in band, at most
+=====================  ===============
+regulator rail         5 ps
+DAC and its bias       3 ps
+ring, both parts       3 ps
+total                  6.6 ps
+=====================  ===============
 
 Figures
 -------
 
-=====================  =======  ==================================================================
+=====================  =======  ===================================================================
 Figure                 Unit     Definition
-=====================  =======  ==================================================================
-rj_ps                  ps       random jitter in lock, 10 kHz to 25 MHz, all sources, model estimate
-ring_thermal_ps        ps       part of the ring's own devices through the ISF's rms
-ring_flicker_ps        ps       part of the ring's own devices through the ISF's mean
-dac_ps                 ps       part of the DAC, its bias and the mirror diode through the current
-regulator_ps           ps       part of the regulator and its bias through the rail
+=====================  =======  ===================================================================
+rj_ps                  ps       output's random jitter in lock, 10 kHz to 25 MHz, all sources
+ring_thermal_ps        ps       in-band part of the ring's own devices through the ISF's rms
+ring_flicker_ps        ps       in-band part of the ring's own devices through the ISF's mean
+dac_ps                 ps       in-band part of the DAC, its bias and the mirror diode
+regulator_ps           ps       in-band part of the regulator and its bias through the rail
+peak_ps                ps       error just before each pulse over the same band, all sources
+NAME_peak_ps           ps       each source's part of peak_ps
+rail_mv                mV       rms of the rail's noise from 10 kHz to 25 MHz
+tracking_khz           kHz      tracker's bandwidth on noise
 free_rj_ps             ps       the same band without injection, for comparison
 beta                            fraction of a phase error that one pulse removes
-corner_mhz             MHz      offset at which the injection's high-pass passes half the power
+corner_mhz             MHz      offset at which the previous budget's high-pass passes half the power
 isf_rms_ps_per_fc      ps/fC    rms of the ISF over the cycle
 isf_dc_ps_per_fc       ps/fC    mean of the ISF over the cycle
 rail_pct_per_mv        %/mV     frequency change with the rail
 current_pct_per_ua     %/uA     frequency change with the mirror current
 bench_minutes          min      the bench's wall time
-=====================  =======  ==================================================================
+=====================  =======  ===================================================================
 
-The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``.
+Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now predates the tracker's entry, so the plot fails until the copy is refreshed, and ``doc/phase_noise.png`` still shows the previous budget.
 
 Results
 -------
 
-The figures below are model estimates from this release's bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``). The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it; the schematic column from the release before's bench (kicks of 1 fC, a 50 ps load step) on the netlists that this release keeps. This release's bench on those netlists gave 50.64 ps (rail 50.04, DAC 6.61, ring thermal 3.62 and flicker 1.96 ps, beta 1.016, 0.301%/mV). ``doc/phase_noise.png`` shows this release's bench on the schematic, recorded from the spec run of 1fc8706 (``signoff run -j 5 --only spec signoff/ring_multiplier.toml`` on a clean clone), which gave the same 50.64 ps.
+The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` at commit 5a235ca (5.1 minutes). The budget on the same inputs with the tracker left out gives 26.09 ps in band and 51.83 ps before the pulse, and the previous budget gives 50.64 ps, as the release's spec run of 1fc8706 did.
 
-=====================  ==============  ==============  =====================
-Source                 extracted (ps)  schematic (ps)  architecture budget
-=====================  ==============  ==============  =====================
-ring thermal           4.20            3.73            2
-ring flicker           2.54            2.08            1
-DAC and mirror         5.00            6.59            1 with the regulator
-regulator rail         67.56           47.10
-total (rj_ps)          67.92           47.75           2.6
-=====================  ==============  ==============  =====================
+=====================  ==============  ===================  ============
+Source                 in band (ps)    before pulse (ps)    allocation
+=====================  ==============  ===================  ============
+ring thermal           2.19            4.13                 3 (ring)
+ring flicker           0.94            1.90
+DAC and mirror         3.05            6.18                 3
+regulator rail         25.56           50.76                5
+total                  25.85           51.34                6.6
+=====================  ==============  ===================  ============
 
-The specification's row random_jitter (at most 8 ps) is missed by a factor of eight, and so is the stretch row (6 ps). The rail's noise sets the figure.
+The specification's row random_jitter (at most 8 ps) is missed by a factor of 3.2, and the stretch row (6 ps) by 4.3. The rail's noise, 0.896 mV rms over the band, sets the figure. Its share has to come down about five times for the allocation at the same sensitivity, and the DAC's part sits just above its 3 ps. The ring's two parts together give 2.39 ps.
 
 =======================================  =================  ================
 Quantity                                 extracted          schematic
 =======================================  =================  ================
 400 MHz code (secant), code run          1613.63, 1614      1606.60, 1607
+power-law exponent                                          0.352
 ring period, reference held              2481.99 ps         2483.17 ps
-ISF rms, mean                            6.72, -1.06 ps/fC  6.33, -1.58 ps/fC
-largest negative-kick departure          3.7% of the peak   9.1% of the peak
-kick charge                              0.5 fC             1 fC
-kick fit residual                        0.103 ps rms       0.127 ps rms
-frequency against the rail               0.400 %/mV         0.284 %/mV
-frequency against the mirror current     0.0688 %/uA        0.1063 %/uA
+ISF rms, mean                            6.72, -1.06 ps/fC  6.14, -1.47 ps/fC
+largest negative-kick departure          3.7% of the peak   7.2% of the peak
+kick charge                              0.5 fC             0.5 fC
+kick fit residual                        0.103 ps rms       0.061 ps rms
+frequency against the rail               0.400 %/mV         0.301 %/mV
+frequency against the mirror current     0.0688 %/uA        0.1065 %/uA
 beta (first and second correction)       0.868              1.016
-high-pass corner                         5.14 MHz           5.82 MHz
-free-running jitter in the band          6394 ps            5149 ps
+tracker's bandwidth on noise                                16.6 kHz
+free-running jitter in the band          6394 ps            5434 ps
 =======================================  =================  ================
 
-Every pulse removes most of the error, so the locked ring carries about the error that one reference cycle of 20 ns accumulates, and the injection passes the noise of the ring's frequency above about 5 MHz unchanged. A rail noise of v rms then gives about the rail sensitivity times v times 20 ns of jitter. The extracted ring follows its rail more closely and its current less closely than the schematic did, so the rail's share grew and the DAC's fell. For 8 ps the rail's noise in the band has to come down by about eight times at the same sensitivity. Each source comes from one run, and the parts are added as independent.
+The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it, and was estimated with the previous budget only, which gave 67.92 ps before the pulse without aliases (rail 67.56, DAC 5.00, ring thermal 4.20 and flicker 2.54 ps). It has not been run with this budget.
+
+Every pulse removes nearly all of the error, so the output carries about the error that one reference cycle of 20 ns accumulates, and about half of it in band, because the error restarts from near zero at each pulse. A rail noise of v rms then gives about the rail sensitivity times v times 10 ns in band. Each source comes from one run, and the parts are added as independent.
 
 What is estimated and what is not
 ---------------------------------
 
 - The device noise is taken at bias points with the ring nodes held. The density at each instant of the cycle is the one of a held circuit at that instant's voltages, interpolated between 12 points, which is the usual cyclostationary approximation and not a periodic noise analysis.
 - The ISF is measured on ``p0`` only, and the other seven nodes are taken to be the same, shifted. The noise into ``p0`` includes the switch of stage 0, and the samplers and buffers on the node are left out of the ring's part.
-- Noise above 25 MHz that aliases into the band at the reference rate is left out, and the jitter is the error just ahead of a pulse, the largest of the cycle.
+- The tracker is taken as linear, with the gain of its sign on a Gaussian error. Only the integer part of its code reaches the DAC, and the dither between integer codes that this gives is not estimated, nor is the sampler's noise in its decisions.
+- The error before the pulse that sets the tracker's gain is taken from 1 kHz up, where the noise sweep begins.
+- The output's phase is taken as a continuous process. Sampling it at the eight edges of each 400 MHz cycle adds aliases from 400 MHz up, which are left out.
 - The injection pulse generator's own timing noise, which the locked ring follows below the corner, is not estimated. The reference is ideal.
 - The bandgap's share in the DAC and in the regulator is counted twice as independent.
 - The estimate is made at tt only, because the specification's row is at tt.

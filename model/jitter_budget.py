@@ -271,8 +271,11 @@ def tracker_gain(inputs, rates, reference, beta):
     the sign of a Gaussian error of rms sigma passes sqrt(2/pi) / sigma of it, so
     the gain is sqrt(2/pi) step_codes fraction_per_code T / sigma, where sigma is
     the error before the pulse with that same gain in the loop."""
-    step = float(field(inputs, "tracking", "step_codes"))
-    per_code = float(field(inputs, "tracking", "fraction_per_code"))
+    try:
+        step = float(field(inputs, "tracking", "step_codes"))
+        per_code = float(field(inputs, "tracking", "fraction_per_code"))
+    except (TypeError, ValueError):
+        raise BudgetError("tracking holds a value that is not a number") from None
     if not (math.isfinite(step) and step >= 0 and math.isfinite(per_code) and per_code > 0):
         raise BudgetError("tracking needs step_codes of zero or more and a positive fraction_per_code")
     if step == 0:
