@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODELS := signoff/ring_multiplier.toml
 DRAWN := $(filter-out $(MODELS),$(CONFIGS))
 
-.PHONY: all rtl model deps test unit sw-test signoff loop flow plots layout layout-plot clean
+.PHONY: all rtl model deps test unit sw-test signoff loop ring-mismatch flow plots layout layout-plot clean
 
 all: rtl model
 
@@ -60,6 +60,10 @@ test: unit signoff
 
 loop: all deps
 	signoff sim signoff/ring_multiplier.toml loop --corner tt
+
+# ring core at tt with mismatch on one device group at a time, two ngspice runs at once, into build/ring_mismatch
+ring-mismatch: deps
+	$(PYTHON) benches/ring_mismatch.py
 
 # the logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -93,6 +93,40 @@ ff_cold             181                     124                         195     
 ff, 1.26 V, 125 C                                                       300                     177
 ==================  ======================  ==========================  ======================  ==========================
 
+Mismatch by device group
+------------------------
+
+``make ring-mismatch`` (``benches/ring_mismatch.py``) splits the spread of the row phase_spacing among the devices of ``ring_core``. It runs the ring bench's deck at tt (1.20 V, 27 C) on a fixed 0.8016 V rail with 334.6 uA into ``iosc``, 50 fF on each ``clk_out``, ``ref`` held low and ``inj_en`` low. There is no search for 400 MHz, because each sample's spacing is taken on its own period. The kit's MOS mismatch section (``mos_tt_mismatch``) is loaded for the whole deck, and the kit scales every draw of a device by its ``mm_ok`` parameter. The target therefore writes copies of the netlists of ``analog/`` into ``build/ring_mismatch`` with ``mm_ok`` on every kit MOS device set from its group's parameter, or to 0 for devices outside the groups, and switches on one group a run. The netlists of ``analog/`` are left as they are.
+
+==========  =======  ================================================================================================
+Group       Devices  Instances
+==========  =======  ================================================================================================
+ring        41       the ring's tails, main and latch inverters and the tail diode
+outbuf      12 x 8   every device of the eight outbufs
+sampler     17 x 4   every device of the two samplers and the two sampler dummies
+switch      4        ``xswitch0`` and ``xdummy1`` to ``xdummy3``
+dummy       16       the divider's clock input inverter and the seven dummy inverters on ``clk_out1`` to ``clk_out7``
+==========  =======  ================================================================================================
+
+The rest of the divider and the injection pulse generator stay nominal in every run, because with ``ref`` low the pulse generator is static and the divider's counter sits behind its clock inverter. Each group is run with seeds 1 to 12, then all five groups together with the same seeds, and once with no mismatch. A device's draw depends on which devices are switched on, so the run with every group does not repeat the draws of the single-group runs. The edge sigma is the standard deviation of one output's deviation over the 12 samples, pooled over the eight outputs as the root of the mean variance. The worst phase is the ring bench's ``spacing_err_ps`` of each sample, and its mean plus three sample standard deviations is the statistic of phase_spacing.
+
+The table comes from one run of ``make ring-mismatch`` (schematic, tt). Its 73 ngspice runs took 8 to 12 s each and 5.8 minutes in all on two processes.
+
+==========  ==============  ===================  ====================  ===================  ===============
+Group       Edge sigma      Worst, mean          Worst, sigma          Worst, mean + 3σ     Frequency
+==========  ==============  ===================  ====================  ===================  ===============
+ring        10.23 ps        16.48 ps             5.92 ps               34.24 ps             392.9-408.5 MHz
+outbuf      5.01 ps         8.91 ps              2.91 ps               17.65 ps             401.6-403.0 MHz
+sampler     0.08 ps         0.21 ps              0.05 ps               0.36 ps              402.3-402.5 MHz
+switch      0.02 ps         0.18 ps              0.02 ps               0.24 ps              402.3-402.4 MHz
+dummy       0.05 ps         0.18 ps              0.04 ps               0.29 ps              402.35 MHz
+all five    11.73 ps        19.75 ps             8.30 ps               44.65 ps             392.7-408.7 MHz
+==========  ==============  ===================  ====================  ===================  ===============
+
+With no mismatch the same deck runs at 402.35 MHz with a worst edge of 0.18 ps, so the sampler, switch and dummy groups add nothing that this run can tell from the systematic error. The ring's own devices carry 81% of the variance and the outbufs 19%, and the root of the summed group variances (11.39 ps) is close to the 11.73 ps of all five together. The 44.65 ps agrees with the 44.55 ps that the 30 samples of the ring bench gave on the fixed 0.8009 V rail above. The design review found 9.62 ps for the ring and 5.07 ps for the outbufs at this operating point with 12 seeds a group (row R24), in line with this run.
+
+In this run the worst phase at mean plus 3 sigma is 3.81 times the edge sigma, so 15 ps needs about 3.94 ps of edge sigma, 2.98 times less than the 11.73 ps of the shipped ring core. The outbufs alone give 17.65 ps, so the row cannot be met by resizing the ring alone, and both groups must fall, by about three times if they fall alike. The kit draws a 2 nm sigma of L and a 4 nm sigma of W on every device whatever its area, so the devices that set the edges must get longer first (failure note on mismatch by device group).
+
 Limitations
 -----------
 
