@@ -447,6 +447,18 @@ def write_parameters(path, parameters, corner):
 
 FIGURE = re.compile(r"^(\w+) = (\S+)", re.MULTILINE)
 NO_LOCK = re.compile(r"fail (cal_fail|no lock within \d+ reference cycles)$")
+# verilator prints one of these for every failed assertion, $error and $fatal
+STOPPED = re.compile(r"^(?:\[\d+\] )?%(?:Error|Fatal)[^:]*: (.*)$", re.MULTILINE)
+# the bench's own end on a failed result, and the line that follows every stop
+BENCH_END = re.compile(r"in model_bench\.finish_fail: model_bench: |Verilog \$stop$")
+
+
+def assertion_failure(output):
+    """The message of the first failed assertion in a model run's output, or None."""
+    for message in STOPPED.findall(output):
+        if not BENCH_END.search(message):
+            return message
+    return None
 
 
 def model_run(corner, parameters, test, allowed=None, **arguments):
@@ -461,6 +473,10 @@ def model_run(corner, parameters, test, allowed=None, **arguments):
     except subprocess.TimeoutExpired:
         raise BenchError(f"the model's {tag} run did not end in {MODEL_TIMEOUT} s") from None
     log.write_text(result.stdout + result.stderr)
+    # a failed check counts even where the run's result line would be accepted
+    failed = assertion_failure(result.stdout + result.stderr)
+    if failed:
+        raise BenchError(f"the model's {tag} run stopped on an assertion ({failed}), see {log}")
     figures = dict(FIGURE.findall(result.stdout))
     outcome = figures.get("result")
     if result.returncode != 0 or outcome != "ok":

@@ -64,7 +64,9 @@ The divider counts falling edges of ``clk_out0``, as the TSPC flops do. ``load``
 Checks
 ------
 
-Each check stops the run with ``result = fail`` and the reason, and the executable exits non-zero.
+The sequence and code checks are immediate SystemVerilog assertions in ``model_checks``, and every Verilator build of ``model/``, ``rtl/`` and ``sw/`` passes ``--assert``. A failed assertion prints ``result = fail`` with the reason and then calls ``$fatal``, so Verilator prints a ``%Fatal`` line ("Assertion failed") and the executable exits non-zero. The ring current and the parameter checks sit in the ring and the file reader and stop the run the same way. At time 0 ``model_checks`` asserts a constant, and a build with assertions compiled out (``--no-assert``) stops there with "model checks built without assertions" rather than running unchecked.
+
+The model bench reads every ``%Error`` or ``%Fatal`` line of a model run as a failed check, except the bench's own end on a failed result, so a failed assertion ends the bench with the check's message even in a run whose result it would otherwise accept, such as a cold start without lock.
 
 ============================================= =====================================================
 check                                         rule
@@ -82,7 +84,8 @@ ring current                                  with ``en`` high and the rail up, 
                                               above ``ring_min_current_a`` lies inside the
                                               characterised points
 parameters                                    every name known, every value a number, the table
-                                              whole and rising, equation 5 within 5% of ``vreg_v``
+                                              whole and rising, equation 5 within 5% of ``vreg_v``,
+                                              ``inj_beta`` above 0 and below 2
 ============================================= =====================================================
 
 Note that a manual code written while injection is on is not flagged, because it comes without a divider reload.
@@ -91,6 +94,8 @@ Parameter file
 --------------
 
 The file given by ``+params=FILE`` is read at time 0. It holds one ``name value`` a line in SI units, and ``#`` starts a comment. A name that the model does not know, a value that is not a number, a line with more or fewer fields, or a file that cannot be opened stops the run. Names that the file leaves out keep their defaults. A file that gives any ring point must give ``ring_points`` and every point up to it, and the currents and frequencies must rise.
+
+``inj_beta`` is accepted above 0 and below 2. A pulse leaves 1 - ``inj_beta`` of the error, so the error still shrinks every cycle when a pulse overcorrects. The loop bench's pulse runs have measured a strength slightly above 1 at ff_cold (failure note on the injection strength's range).
 
 The defaults are the tt corner at 27 C, typed in from the schematic runs named in each row. The model bench (``benches/model.py``, command bench ``model``) measures most of them at each corner from transistor runs of its own and writes the file that the model runs read; the last column gives its run. The bias run is the bandgap and the regulator from a supply ramp with a 0.4 mA load, the trim stepped from 1000 to 1001 at 6 us and a 0.2 mA load step at 8 us. The loop bench writes a file of its own with the ring from its two free runs and the injection from two pulse runs at its preset (loop page), and leaves the rest at the defaults.
 
@@ -197,8 +202,10 @@ Tests
 ``make -C model test`` runs three sets, and ``make unit`` includes it.
 
 * ``tests/model/model_unit_tb.sv`` (39 comparisons): the ring at every point's current gives the point's frequency, the crossings give its period, one millivolt of rail gives the sensitivity, the ring stops below its lowest current, the DAC at codes 0, 1606 and 4095, a thermometer with a gap is flagged, one pulse removes ``inj_beta`` of the error on the rising and the falling crossing, no correction outside the lock range, the divider's first edge and period after a release, lost edges above its highest clock, equation 5 and one trim step, the regulator's settling after one time constant and its ready time.
-* ``tests/model/run_parameter_tests.sh`` (11 cases): a missing file, a value that is not a number, a missing value, an extra field, an unknown name, an incomplete table, a falling table and a rail that contradicts equation 5 must fail; a file of comments only and one with a weaker injection must run; the defaults written out and read back must give the same phase step as the built-in ones.
-* ``tests/model/run_check_tests.sh`` (7 cases): a legal sequence runs, and DAC activity before ``reg_ready``, a reload before ``reg_ready``, a ratio of 4, a broken thermometer code, a search reload with injection on and a current above a shortened table must each stop the run with their message.
+* ``tests/model/run_parameter_tests.sh`` (14 cases): a missing file, a value that is not a number, a missing value, an extra field, an unknown name, an incomplete table, a falling table, a rail that contradicts equation 5 and an ``inj_beta`` of 0 or 2 must fail; a file of comments only and files with an ``inj_beta`` of 0.5 and of 1.011 must run; the defaults written out and read back must give the same phase step as the built-in ones.
+* ``tests/model/run_check_tests.sh`` (9 cases): a legal sequence runs, and DAC activity before ``reg_ready``, a reload before ``reg_ready``, a ratio of 4, a broken thermometer code, a code of 4096 (forced, because legal lines cannot give it), a search reload with injection on and a current above a shortened table must each stop the run with their message and a ``%Fatal`` line. The same testbench built with ``--no-assert`` must stop at time 0. A passing case must print no ``%Error`` or ``%Fatal`` line.
+
+``tests/model/test_model_runs.py``, run by ``python3 -m pytest -q tests``, feeds the model bench's run reader the output of a failed check, of the bench's own end without lock and of a clean run, and requires a failed check to stop the bench also where the result line is ``result = ok`` or an accepted one.
 
 Results
 -------
@@ -226,6 +233,8 @@ lock_us (worst)                 20.57            22.27            20.49
 track_bw_mhz, 1 and 2 LSB       0.684, 0.342     0.684, 0.342     0.684, 0.342
 whole bench                     5.8 min          4.3 min          6.1 min
 =============================== ================ ================ ================
+
+With the checks as assertions, the bench at tt (same command, schematic) gave the same lock_us of 20.565 us and track_bw_mhz of 0.6843 MHz in 3.0 minutes.
 
 Every cold start locks within the specification's 40 us. The bench prints the worse of the two bandwidths, 0.684 MHz at every corner, because the code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2 whatever the corner (0.35 over 25.6 cycles). The no-correction point comes from a four-step bisection of the sampling instant, so it is known to within about 8 ps; the loop bench measures it with five steps and the injection bench locks on it. The bench took 4.3 to 6.1 minutes with three other benches side by side, over the 5 minutes that the plan set for the characterisation, most of it in the top level's ten transient runs.
 

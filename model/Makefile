@@ -12,7 +12,7 @@ LOGIC := $(filter-out $(LOOP),$(wildcard $(ROOT)/rtl/*.sv))
 DEFINES := +define+WITH_LOGIC
 endif
 
-VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+VERILATOR_FLAGS := --binary --timing --assert -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-UNUSEDPARAM -Wno-VARHIDDEN
 
 UNIT := $(ROOT)/tests/model/model_unit_tb.sv
@@ -41,7 +41,15 @@ $(BUILD)/checks/model_checks_tb: $(PACKAGE) $(BLOCKS) $(CHECKS) $(ROOT)/model/Ma
 		-o $@ $(PACKAGE) $(BLOCKS) $(CHECKS) > $(BUILD)/checks/build.log 2>&1 \
 		|| { tail -30 $(BUILD)/checks/build.log; exit 1; }
 
-test: $(BUILD)/model_bench $(BUILD)/unit/model_unit_tb $(BUILD)/checks/model_checks_tb
+# the same testbench with assertions compiled out, which the checks must refuse to run
+$(BUILD)/checks_off/model_checks_tb: $(PACKAGE) $(BLOCKS) $(CHECKS) $(ROOT)/model/Makefile
+	mkdir -p $(BUILD)/checks_off
+	verilator $(VERILATOR_FLAGS) --no-assert --top-module model_checks_tb --Mdir $(BUILD)/checks_off \
+		-o $@ $(PACKAGE) $(BLOCKS) $(CHECKS) > $(BUILD)/checks_off/build.log 2>&1 \
+		|| { tail -30 $(BUILD)/checks_off/build.log; exit 1; }
+
+test: $(BUILD)/model_bench $(BUILD)/unit/model_unit_tb $(BUILD)/checks/model_checks_tb \
+		$(BUILD)/checks_off/model_checks_tb
 	$(BUILD)/unit/model_unit_tb
 	$(ROOT)/tests/model/run_parameter_tests.sh
 	$(ROOT)/tests/model/run_check_tests.sh

@@ -24,24 +24,32 @@ module model_checks (
 
   initial cycles_since_load = 1 << 30;
 
+  // a build with assertions turned off must stop rather than pass unchecked
+  initial begin
+    automatic bit armed = 0;
+    assert (1) armed = 1;
+    if (!armed)
+      fail("model checks built without assertions");
+  end
+
   always @(therm_n, bin_n) begin
     if (loaded && $realtime > 0 && en) begin
-      if (!reg_ready)
-        fail("dac lines changed before reg_ready");
-      if (!code_valid)
-        fail($sformatf("dac lines not a thermometer code (therm_n = %h)", therm_n));
-      if (code < 0 || code > 4095)
-        fail($sformatf("dac code %0d out of range", code));
+      assert (reg_ready)
+        else fail("dac lines changed before reg_ready");
+      assert (code_valid)
+        else fail($sformatf("dac lines not a thermometer code (therm_n = %h)", therm_n));
+      assert (code >= 0 && code <= 4095)
+        else fail($sformatf("dac code %0d out of range", code));
     end
   end
 
   always @(posedge load) begin
     if (loaded && $realtime > 0 && en) begin
-      if (!reg_ready)
-        fail("divider reloaded before reg_ready");
-      if (inj_en && cycles_since_load < SEARCH_RELOAD_CYCLES)
-        fail($sformatf("injection on during the search (reloads %0d reference cycles apart)",
-                       cycles_since_load));
+      assert (reg_ready)
+        else fail("divider reloaded before reg_ready");
+      assert (!inj_en || cycles_since_load >= SEARCH_RELOAD_CYCLES)
+        else fail($sformatf("injection on during the search (reloads %0d reference cycles apart)",
+                            cycles_since_load));
     end
     if (inj_en)
       cycles_since_load = 0;
@@ -55,8 +63,9 @@ module model_checks (
   end
 
   always @(en, ratio) begin
-    if (loaded && en && (ratio < 4'd5 || ratio > 4'd9))
-      fail($sformatf("ratio %0d outside 5 to 9", ratio));
+    if (loaded && en)
+      assert (ratio >= 4'd5 && ratio <= 4'd9)
+        else fail($sformatf("ratio %0d outside 5 to 9", ratio));
   end
 
 endmodule

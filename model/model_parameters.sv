@@ -266,8 +266,9 @@ package model_parameters;
     end
     if (ring_min_current_a > ring_current_a[0])
       fail("ring_min_current_a lies above the first ring point");
-    if (inj_beta < 0 || inj_beta > 1)
-      fail("inj_beta must lie in 0 to 1");
+    // a pulse leaves 1 - inj_beta of the error, so the error shrinks for any strength below 2
+    if (inj_beta <= 0 || inj_beta >= 2)
+      fail("inj_beta must lie between 0 and 2");
     if (inj_lock_range <= 0 || inj_delay_s < 20e-12)
       fail("injection parameters out of range");
     if (divider_max_hz <= 0 || divider_delay_s < 0)

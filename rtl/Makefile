@@ -9,7 +9,7 @@ LOGIC := $(addprefix $(ROOT)/rtl/,$(LOGIC_FILES))
 MODEL := $(addprefix $(ROOT)/model/,$(MODEL_FILES))
 LOGIC_TESTBENCH := $(ROOT)/tests/logic/logic_tb.sv
 RESET_TESTBENCH := $(ROOT)/tests/logic/logic_reset_tb.sv
-VERILATOR_FLAGS := --binary --timing -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+VERILATOR_FLAGS := --binary --timing --assert -j 3 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-UNUSEDPARAM -Wno-VARHIDDEN
 
 .PHONY: all logic test lint clean
@@ -18,7 +18,7 @@ all: $(BUILD)/loop_logic.so logic
 
 logic: $(BUILD)/logic_tb $(BUILD)/logic_reset.vvp
 
-$(BUILD)/logic_tb: $(LOGIC) $(MODEL) $(LOGIC_TESTBENCH)
+$(BUILD)/logic_tb: $(LOGIC) $(MODEL) $(LOGIC_TESTBENCH) $(ROOT)/rtl/Makefile
 	mkdir -p $(BUILD)
 	verilator $(VERILATOR_FLAGS) --top-module logic_tb --Mdir $(BUILD)/logic_tb_obj -o $@ \
 		$(MODEL) $(LOGIC) $(LOGIC_TESTBENCH) > $(BUILD)/logic_tb.log 2>&1 \

@@ -12,7 +12,7 @@ TEST_HEADERS := $(HEADERS) $(ROOT)/tests/sw/sw_test.h
 # the product code is built as plain C99 without libc, as an SoC would build it
 PRODUCT_FLAGS := -std=c99 -pedantic -Wall -Wextra -Wconversion -Wshadow -Werror -ffreestanding -O2
 TEST_FLAGS := -std=c11 -D_POSIX_C_SOURCE=200809L -Wall -Wextra -Werror -Wno-format-truncation -O2 -pthread -I$(ROOT)/sw
-VERILATOR_FLAGS := --binary --timing -j 2 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+VERILATOR_FLAGS := --binary --timing --assert -j 2 -O2 -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
 	-Wno-UNUSEDPARAM -Wno-VARHIDDEN -Wno-INITIALDLY -Wno-ZERODLY
 
 OBJECTS := $(BUILD)/ring_multiplier.o $(BUILD)/sw_dpi.o $(BUILD)/sw_cases.o

@@ -97,6 +97,11 @@ module model_checks_tb;
         repeat (20) @(posedge ref_clk);
         reload();
       end
+      // the decoder cannot give a code above 4095 from legal lines, so the check's input is forced
+      "code_range": begin
+        force model.code = 4096;
+        set_code(1607);
+      end
       "current_range":
         set_code(4095);
       default: ;

@@ -21,7 +21,8 @@ run_case() {
   fi
   "$bench" +test=phase_step +cycles=40 +params="$file" > "$log" 2>&1
   status=$?
-  if { [ "$expect" = ok ] && [ $status -eq 0 ]; } || { [ "$expect" = fail ] && [ $status -ne 0 ]; }; then
+  if { [ "$expect" = ok ] && [ $status -eq 0 ] && ! grep -q '%Error\|%Fatal' "$log"; } \
+     || { [ "$expect" = fail ] && [ $status -ne 0 ] && grep -q '%Fatal' "$log"; }; then
     if grep -q -- "$pattern" "$log"; then
       passed=$((passed + 1))
       echo "pass $name"
@@ -43,6 +44,9 @@ run_case falling_table fail "frequencies must rise" "ring_points 2\nring_current
 run_case rail_mismatch fail "equation 5 gives" "vreg_v 0.70\n"
 run_case comments_only ok "cycle 39:" "# nothing but comments\n\n   # indented\n"
 run_case weaker_injection ok "cycle 1: phase_error_ps = 8" "inj_beta 0.5  # half of the error a pulse\n"
+run_case overcorrecting_injection ok "result = ok" "inj_beta 1.011\n"
+run_case no_injection fail "inj_beta must lie between 0 and 2" "inj_beta 0\n"
+run_case unstable_injection fail "inj_beta must lie between 0 and 2" "inj_beta 2.0\n"
 
 # the defaults written out and read back give the same run
 if "$bench" +test=parameters +write="$work/defaults.params" > "$work/write.log" 2>&1 \
