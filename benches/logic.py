@@ -52,6 +52,8 @@ CASES = [
 
 CASE_LINE = re.compile(r"^case (\S+): (pass|fail)\b.*$", re.M)
 MODEL_FAIL = re.compile(r"^result = fail (.*)$", re.M)
+# a failed assertion of the logic or the model, whatever else the run printed
+STOPPED = re.compile(r"^(?:\[\d+\] )?%(?:Error|Fatal)[^:]*: (.*)$", re.M)
 COUNT_LINE = re.compile(r"^failures = (\d+)$", re.M)
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 
@@ -71,6 +73,9 @@ def run_case(case):
     model = MODEL_FAIL.search(output)
     if model:
         return name, lines + [f"case {name}: fail (model assertion: {model.group(1)})"], 1, True
+    stopped = STOPPED.search(output)
+    if stopped:
+        return name, lines + [f"case {name}: fail (stopped: {stopped.group(1)})"], 1, True
     if not lines or not counts:
         tail = " | ".join(output.strip().splitlines()[-3:])
         return name, [f"case {name}: fail (no result, exit {done.returncode}: {tail})"], 1, False

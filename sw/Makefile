@@ -46,7 +46,7 @@ $(BUILD)/%.o: $(ROOT)/tests/sw/%.c $(TEST_HEADERS)
 	$(CC) $(TEST_FLAGS) -c $< -o $@
 
 # verilator does not relink on a changed object of its own accord
-$(BUILD)/sw_tb: $(LOGIC) $(MODEL) $(TESTBENCH) $(OBJECTS)
+$(BUILD)/sw_tb: $(LOGIC) $(MODEL) $(TESTBENCH) $(OBJECTS) Makefile
 	rm -f $@
 	verilator $(VERILATOR_FLAGS) --top-module sw_tb --Mdir $(BUILD)/sw_tb_obj -o $@ \
 		$(MODEL) $(LOGIC) $(TESTBENCH) $(OBJECTS) -LDFLAGS -pthread > $(BUILD)/sw_tb.log 2>&1 \

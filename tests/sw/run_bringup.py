@@ -35,6 +35,8 @@ RUNS = [
 CASE_LINE = re.compile(r"^case (\S+): (pass|fail)\b.*$", re.M)
 VALUE_LINE = re.compile(r"^\w+ = \S+$", re.M)
 MODEL_FAIL = re.compile(r"^result = fail (.*)$", re.M)
+# a failed assertion of the logic or the model, whatever else the run printed
+STOPPED = re.compile(r"^(?:\[\d+\] )?%(?:Error|Fatal)[^:]*: (.*)$", re.M)
 
 
 def run(entry):
@@ -50,6 +52,7 @@ def run(entry):
     values = [f"{name}: {line}" for line in VALUE_LINE.findall(done.stdout)]
     results = {match.group(1): match.group(0) for match in CASE_LINE.finditer(done.stdout)}
     model = MODEL_FAIL.search(output)
+    stopped = STOPPED.search(output)
     tail = " | ".join(output.strip().splitlines()[-3:])
 
     lines = {}
@@ -57,6 +60,8 @@ def run(entry):
         line = results.pop(case, None)
         if model:
             line = f"case {case}: fail (model assertion: {model.group(1)})"
+        elif stopped:
+            line = f"case {case}: fail (run {name} stopped: {stopped.group(1)})"
         elif done.returncode != 0:
             line = f"case {case}: fail (run {name} exited {done.returncode}: {tail})"
         elif line is None:
