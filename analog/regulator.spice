@@ -47,7 +47,7 @@ xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg
 * pass device and divider
 xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, for the 80 mv dropout at 2 ma at ss_hot
 xcc gate vreg cap_cmim w=40.8u l=40.8u $ 2.5 pf miller capacitor, keeps the margin with xff's lead
-xr1 vreg tap vss rppd w=0.5u l=140.35u $ r1 72 kohm
+xr1 vreg tap vss rppd w=0.5u l=140.62u $ r1 72 kohm, 0.27u for the contact pair of the former mark tap
 xr2 tap vss vss rppd w=0.5u l=45.83u $ r2 23.5 kohm, gain 1 + r1/r2 = 4.06
 xff vreg tap cap_cmim w=81.6u l=81.6u $ 10 pf across r1, zero near 220 khz, shorts the noise of r1 and the ntat current into the tap
 xcout vreg vss cap_cmim w=50u l=50u $ 3.75 pf, larger slows the load step
@@ -55,8 +55,8 @@ xbleed vreg vss vss rppd w=2u l=18.5u $ 2.4 kOhm keeps at least 0.27 mA in the p
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
 
 * ready
-* the divider is copied at ten times its resistance without xff, whose charge lags the tap by
-* r1 xff (0.7 us); a mark on the main divider rose with the tap while vreg was at 42% of its target
+* mark sits on a copy of the divider at ten times its resistance and without xff, because the
+* main tap follows vreg at once while xff still charges through r1 (0.7 us)
 xr1r vreg mark vss rppd w=0.5u l=1373.5u $ ten times r1's upper part
 xr1br mark tapr vss rppd w=0.5u l=30u $ puts mark 11 mv above tapr, about 5% of vreg
 xr2r tapr vss vss rppd w=0.5u l=458.3u $ ten times r2
@@ -75,10 +75,11 @@ xn1p readyb ok vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand with en
 xn2p readyb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ nand with en
 xn1n readyb ok stack vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
 xn2n stack en vss vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
-* start-up boost: until mark passes sense, 5 uA from the tap charges xff at 0.5 v/us, where
-* r1 alone would take 2 to 3 us; it stops at 95% of the target and r1 settles the rest
-xbc boost cascode vss vss sg13_lv_nmos w=1u l=4u $ copies xcbd's 5 uA
-xbs tap okb boost vss sg13_lv_nmos w=0.5u l=0.13u $ on while okb is high
 xip ready readyb vdd vdd sg13_lv_pmos w=1u l=0.13u $ output inverter, drives logic
 xin ready readyb vss vss sg13_lv_nmos w=0.5u l=0.13u $ output inverter, drives logic
+
+* start-up boost
+* until ready rises, 10 uA drawn from the tap charges xff at 1 v/us, where r1 alone takes 2 to 3 us
+xbc boost cascode vss vss sg13_lv_nmos w=2u l=4u $ twice xcbd, 10 uA
+xbs tap readyb boost vss sg13_lv_nmos w=0.5u l=0.13u $ full-swing gate, okb's low level let it lift vreg 3 mV at ff and 125 c
 .ends regulator
