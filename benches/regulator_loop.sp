@@ -52,6 +52,8 @@ alter rload r = 1e12
 * loop gain, T = (Tv Ti - 1)/(Tv + Ti + 2) (Middlebrook), with
 * Tv = -v(tap)/v(loop) under voltage injection and
 * Ti = -i(vloop)/(i(vloop) + 1) under current injection
+* the margin takes the phase at crossover from its real and imaginary parts, because cph put it a
+* turn off where the regulator without xff led by about 190 degrees near 150 khz (tt, -40 c)
 op
 let ready_v = v(ready)
 echo "ready at 0.5 mA: $&ready_v V"
@@ -65,10 +67,13 @@ ac dec 50 10 10g
 let ti = -i(v.xregulator.vloop)/(i(v.xregulator.vloop) + 1)
 let gain = (ti*{$voltage_plot}.tv - 1)/(ti + {$voltage_plot}.tv + 2)
 let gain_db = db(gain)
-let phase = cph(gain)*180/pi
+let gain_re = real(gain)
+let gain_im = imag(gain)
 meas ac unity_hz when gain_db=0 fall=1
-meas ac unity_phase find phase at=unity_hz
-let margin = 180 + unity_phase
+meas ac unity_re find gain_re at=unity_hz
+meas ac unity_im find gain_im at=unity_hz
+let lag = ph(unity_re + j(unity_im))*180/pi
+let margin = 180 + lag - 360*(lag gt 0)
 let gain_dc = gain_db[0]
 set light_plot = $curplot
 
@@ -87,10 +92,13 @@ ac dec 50 10 10g
 let ti = -i(v.xregulator.vloop)/(i(v.xregulator.vloop) + 1)
 let gain = (ti*{$voltage_plot}.tv - 1)/(ti + {$voltage_plot}.tv + 2)
 let gain_db = db(gain)
-let phase = cph(gain)*180/pi
+let gain_re = real(gain)
+let gain_im = imag(gain)
 meas ac unity_hz when gain_db=0 fall=1
-meas ac unity_phase find phase at=unity_hz
-let margin = 180 + unity_phase
+meas ac unity_re find gain_re at=unity_hz
+meas ac unity_im find gain_im at=unity_hz
+let lag = ph(unity_re + j(unity_im))*180/pi
+let margin = 180 + lag - 360*(lag gt 0)
 let gain_dc = gain_db[0]
 set heavy_plot = $curplot
 
