@@ -16,7 +16,7 @@ xsc sense vss cap_cmim w=32u l=32u $ 1.5 pf, holds sense against the tail's kick
 * error amplifier
 vloop tap loop 0 $ break for the loop-gain bench, which has no node of the loop outside the cell
 xtail tail ibias vdd vdd sg13_lv_pmos w=2u l=2u m=8 $ 40 uA, keeps 0.25 v at ss, -40 c and 1.14 v
-xinf da loop tail tail sg13_lv_pmos w=16u l=1u $ twice the area of the first pair, for its flicker noise on the rail
+xinf da loop tail tail sg13_lv_pmos w=16u l=1u $ four times the area of the first pair, for its flicker noise on the rail
 xinr db sense tail tail sg13_lv_pmos w=16u l=1u $ same as xinf
 xla da da vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ load diode
 xlb db db vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ same as xla
