@@ -37,6 +37,9 @@ set num_threads=1
 * each band is its own sweep, so that onoise_total spans exactly it
 alter iload dc = 0
 alter rload r = 2.4k
+op
+let ready_v = v(ready)
+set noise_op = $curplot
 noise v(vreg) iinject dec 100 10k 25meg
 let rail_noise_uv = onoise_total*1e6
 set wide_plot = $curplot
@@ -56,7 +59,7 @@ alter rload r = 1e12
 * turn off where the regulator without xff led by about 190 degrees near 150 khz (tt, -40 c)
 op
 let ready_v = v(ready)
-echo "ready at 0.5 mA: $&ready_v V"
+set light_op = $curplot
 alter @v.xregulator.vloop[acmag] = 1
 ac dec 50 10 10g
 let tv = -v(xregulator.tap)/v(xregulator.loop)
@@ -80,7 +83,7 @@ set light_plot = $curplot
 alter iload dc = 2m
 op
 let ready_v = v(ready)
-echo "ready at 2 mA: $&ready_v V"
+set heavy_op = $curplot
 alter @iinject[acmag] = 0
 alter @v.xregulator.vloop[acmag] = 1
 ac dec 50 10 10g
@@ -102,7 +105,12 @@ let margin = 180 + lag - 360*(lag gt 0)
 let gain_dc = gain_db[0]
 set heavy_plot = $curplot
 
-* figures
+* figures, printed only if every operating point has the regulator ready, since the bias
+* has a second dc solution
+let ready_noise = {$noise_op}.ready_v
+let ready_light = {$light_op}.ready_v
+let ready_heavy = {$heavy_op}.ready_v
+let ready_all = (ready_noise gt 0.6)*(ready_light gt 0.6)*(ready_heavy gt 0.6)
 let light_pm = {$light_plot}.margin
 let heavy_pm = {$heavy_plot}.margin
 let phase_margin_deg = (light_pm + heavy_pm - abs(light_pm - heavy_pm))/2
@@ -113,14 +121,19 @@ let heavy_dc = {$heavy_plot}.gain_dc
 let rail_noise_uv = {$wide_plot}.rail_noise_uv
 let rail_low_uv = {$low_plot}.rail_low_uv
 let rail_high_uv = {$high_plot}.rail_high_uv
-echo "loop gain at dc: $&light_dc dB at 0.5 mA, $&heavy_dc dB at 2 mA"
-echo "phase margin: $&light_pm deg at 0.5 mA, $&heavy_pm deg at 2 mA"
-echo "unity_heavy_mhz = $&unity_heavy_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "unity_mhz = $&unity_mhz"
-echo "rail_noise_uv = $&rail_noise_uv"
-echo "rail_low_uv = $&rail_low_uv"
-echo "rail_high_uv = $&rail_high_uv"
+echo "ready: $&ready_noise V for the noise, $&ready_light V at 0.5 mA, $&ready_heavy V at 2 mA"
+if ready_all
+  echo "loop gain at dc: $&light_dc dB at 0.5 mA, $&heavy_dc dB at 2 mA"
+  echo "phase margin: $&light_pm deg at 0.5 mA, $&heavy_pm deg at 2 mA"
+  echo "unity_heavy_mhz = $&unity_heavy_mhz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "unity_mhz = $&unity_mhz"
+  echo "rail_noise_uv = $&rail_noise_uv"
+  echo "rail_low_uv = $&rail_low_uv"
+  echo "rail_high_uv = $&rail_high_uv"
+else
+  echo "the regulator is not ready at an operating point, no figures"
+end
 .endc
 
 .end

@@ -127,7 +127,7 @@ Loop gain and rail noise
 
 The ``regulator_loop`` bench measures the loop gain by Middlebrook's double injection at one break point. The loop has no node outside the cell, so the cell holds a 0 V source ``vloop`` between the divider tap and the gate of the tap-side input device. An AC run with ``vloop`` as the voltage source gives Tv = -v(tap)/v(loop), a second with a 1 A AC current injected into the gate's side gives Ti = -i(vloop)/(i(vloop) + 1), and T = (Tv Ti - 1)/(Tv + Ti + 2) holds for any impedances on either side. The runs are made at 0.5 mA and 2 mA of ideal load current, with the bandgap biasing the regulator at trim 1000, from 10 Hz to 10 GHz at 50 points a decade. The unity-gain frequency is the first falling crossing of 0 dB, and the phase margin is read from the gain's real and imaginary parts there. ``phase_margin_deg`` is the smaller of the two loads' margins, judged by the row ``regulator_phase_margin`` (at least 45 degrees). ``unity_mhz`` and ``unity_heavy_mhz`` are the crossovers at 0.5 and 2 mA.
 
-A ``.noise`` run of ``vreg`` into a noiseless 2.4 kOhm load (the cell's own 2.4 kOhm bleed besides) gives ``rail_noise_uv``, integrated by ngspice over exactly 10 kHz to 25 MHz, and ``rail_low_uv`` and ``rail_high_uv``, its parts below and above 1 MHz, each from its own sweep at 100 points a decade. The noise run comes first, because its operating point failed to converge after the AC runs at tt and 27 C.
+A ``.noise`` run of ``vreg`` into a noiseless 2.4 kOhm load (the cell's own 2.4 kOhm bleed besides) gives ``rail_noise_uv``, integrated by ngspice over exactly 10 kHz to 25 MHz, and ``rail_low_uv`` and ``rail_high_uv``, its parts below and above 1 MHz, each from its own sweep at 100 points a decade. The noise run comes first, because its operating point failed to converge after the AC runs at tt and 27 C. Every figure is printed only if ``ready`` is high at all three operating points, because the bias has a second DC solution (failure note on the bias's second solution).
 
 The figures below are from ``signoff sim -j 1 signoff/ring_multiplier.toml regulator_loop --corner tt,ss_hot,ff_cold`` on the schematic. The columns under "no xff" come from the same bench on the regulator of the release before with ``vloop`` added to a scratch copy (0.73 pF Miller capacitor, 8/0.5 um pair, no capacitor across R1).
 
