@@ -132,7 +132,7 @@ code_offset_lsb        -0.11        0.73          settling run (within 1)
 agree_pct              16.42        7.32          model comparison (at most 20)
 =====================  ===========  ============  =======================
 
-lock_typical, lock_corners and code_offset hold at tt, and the settling run ends on code 1606 with the sampled error at 0.3 ps. The power rose by the copy's 26 uA from vdd. reference_spur is still missed by the same margin as before, since the samplers' load step is unchanged. The transistor run's sampled errors read 33.4 ps in its first cycle, 6.5 to -4.6 ps in cycles 1 to 5 and -0.4 to 0.6 ps in cycles 7 to 9, but -28.4 ps in cycle 6, a single cycle whose cause was not found. That cycle sets the model comparison's largest difference (32.8 ps) and most of the settling fit's rms. The model still carries the four-inverter line's pulse delay (219.5 ps at tt), against 225.5 ps now.
+lock_typical, lock_corners and code_offset hold at tt, and the settling run ends on code 1606 with the sampled error at 0.3 ps. The power rose by the copy's 26 uA from vdd. reference_spur is still missed by the same margin as before, since the samplers' load step is unchanged. The transistor run's sampled errors read 33.4 ps in its first cycle, 6.5 to -4.6 ps in cycles 1 to 5 and -0.4 to 0.6 ps in cycles 7 to 9, but -28.4 ps in cycle 6. The code stepped from 1608 to 1607 at 121.310 ns, 65 ps after the reference edge of cycle 5, which is a carry across the four lowest binary cells of the DAC. The ring cycle that follows that pulse lasted 2560 ps, against 2582 to 2611 ps after the pulses of cycles 4, 6 and 7 (the run's saved waveforms), so cycle 6 was sampled about 30 ps early. That carry is the likely cause, but it was not checked. That cycle sets the model comparison's largest difference (32.8 ps) and most of the settling fit's rms. The model still carries the four-inverter line's pulse delay (219.5 ps at tt), against 225.5 ps now.
 
 Crossings
 ~~~~~~~~~
