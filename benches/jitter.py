@@ -31,8 +31,13 @@ KICK_PHASES = 20  # positive kicks spread over one cycle
 CHECK_KICKS = 4  # negative kicks for the linearity check
 KICK_START = RAIL_SETTLE + 9e-9
 SKIPPED_CROSSINGS = 1  # crossings after a kick left out of the fit
+# largest time step of the kick run, about 250 a cycle; the shared 50 ps left six points a
+# cycle on the rail's ripple at eight times the ring frequency, and the kicks' breakpoints
+# moved that grid, so a negative kick read -0.03 ps/fC against its partner's -4.52 at tt
+KICK_STEP = 10e-12
 # largest departure of a negative kick from its positive partner, of the ISF's peak;
-# two positive kicks at nearly the same phase differ by up to 10% of the peak at tt
+# two positive kicks at nearly the same phase differed by up to 10% of the peak at tt
+# with the 50 ps step
 LINEARITY = 0.15
 
 # bias points and noise
@@ -129,10 +134,14 @@ def impulse_sensitivity(corner, code, guess, period):
     stop = rail_on + RAIL_STEP_SETTLE + STEP_WINDOW
     vectors = [f"v(xdut.xcore.{node})" for node in RING_NODES] + ["v(xdut.vreg)"]
     name = "kicks"
+    control, found = toplevel.TRANSIENT_LINE.subn(lambda line: f"{line.group(1)}{KICK_STEP:g}",
+                                                  toplevel.transient(stop, vectors, name, NEWTON_ONLY))
+    if found != 1:
+        raise BenchError(f"{found} transient lines where the kick run sets its time step on one")
     points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, NEVER, NEVER, guess + toplevel.static_code(code)
                                                               + kick_source(times, charges)
                                                               + step_sources(current_on, rail_on))
-                                  + toplevel.transient(stop, vectors, name, NEWTON_ONLY))
+                                  + control)
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     found = fit_kicks(data, times, charges, quiet)
     found["points"] = points
