@@ -23,11 +23,11 @@ injected             the injection strength beta
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-The kick run is one transient at the rounded 400 MHz code, with the reference held low so that the samplers stay in reset and the ring runs exactly periodic between kicks. A current source puts 24 trapezoidal kicks of 0.5 fC (15 ps wide) into ``p0``, each two whole cycles and a twentieth of a cycle after the last, so that 20 positive kicks spread over one cycle. After every fifth positive kick a negative kick follows two whole cycles later, at the same phase. The kicks are timed from the free run's period in the cycles that hold no sampling edge, scaled to the code.
+The kick run is one transient at the rounded 400 MHz code, with the reference held low so that the samplers stay in reset and the ring runs exactly periodic between kicks. A current source puts 24 trapezoidal kicks of 0.5 fC (15 ps wide) into ``p0``, each two whole cycles and a twentieth of a cycle after the last, so that 20 positive kicks spread over one cycle. After every fifth positive kick a negative kick follows two whole cycles later, at the same phase. The kicks are timed from the free run's period in the cycles that hold no sampling edge, scaled to the code. The kick run takes a largest time step of 10 ps, about 250 steps a cycle, where every other run of the deck takes 50 ps. The ring's current puts a ripple of about 0.3 mV peak to peak on ``vreg`` at eight times its frequency, and at 50 ps that ripple got six points a cycle. The breakpoints of each kick then moved the time grid against the ripple, and the rail's numerical error moved the crossings enough that a negative kick read -0.03 ps/fC against its partner's -4.52 at tt. With an ideal source on ``vreg`` the same 50 ps step gave a clean fit.
 
 Every crossing of stage 0 over the kicks, rising and falling, is fitted at once by least squares, as a grid of half periods with an offset on the falling ones and a quadratic drift, plus one step at each kick. The first crossing after a kick is left out of the fit while the swing recovers. With the rising crossings alone only one crossing would remain between kicks, and the period would trade against a common part of every step. The ISF is minus the step over the charge (seconds a coulomb), against the kick's phase from the last rising crossing, so a positive value is a phase advance.
 
-The bench checks that the charge stays linear: every negative kick must give its partner's sensitivity within 15% of the ISF's peak, or the bench fails. Note that two positive kicks at nearly the same phase, early and late in the run, already differ by up to 10% of the peak at tt (3.12 and 4.50 ps/fC at 0.065 and 0.055 of a cycle), and the limit is set above that spread. A trial at 0.5 fC gave the same spread in ps/fC, so it is not the crossings' numerical noise, which would double there. The fit's residual and the largest departure are printed.
+The bench checks that the charge stays linear: every negative kick must give its partner's sensitivity within 15% of the ISF's peak, or the bench fails. The limit was set above the spread of two positive kicks at nearly the same phase, early and late in the run, which reached 10% of the peak at tt with the 50 ps step (3.12 and 4.50 ps/fC at 0.065 and 0.055 of a cycle). The fit's residual and the largest departure are printed. At the 10 ps step the negative kicks stay within 2.0% of the peak at tt and the residual is 0.051 ps rms (Results).
 
 Device noise
 ~~~~~~~~~~~~
@@ -39,7 +39,7 @@ At the first bias point two more ``.noise`` runs give the noise voltage on the m
 Sensitivities and injection strength
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the kicks and four quiet cycles, the kick run adds 3 uA to the mirror current for 20 ns, then removes it and draws 2 mA from ``vreg``. The frequency over the last 8 ns of each step, against the quiet cycles, gives the sensitivity to the mirror current (Hz/A) and, with the rail's mean over the same window, to the rail (Hz/V). The load ramps in over 10 ns and the rail window starts 30 ns after the ramp begins, because a 50 ps step pulled the rail of the regulator of this release 180 mV down and 12 ns later it still rang 1 mV above its level. With the ramp the rail settles 3.0 mV down at tt, close to its DC load regulation.
+After the kicks and four quiet cycles, the kick run adds 3 uA to the mirror current for 20 ns, then removes it and draws 2 mA from ``vreg``. The frequency over the last 8 ns of each step, against the quiet cycles, gives the sensitivity to the mirror current (Hz/A) and, with the rail's mean over the same window, to the rail (Hz/V). The load ramps in over 10 ns and the rail window starts 30 ns after the ramp begins, because a 50 ps step pulled the rail of the regulator of this release 180 mV down and 12 ns later it still rang 1 mV above its level. With the ramp the rail settles 4.5 mV down at tt.
 
 The injected run is the free run at the code nearest the target with injection on from the reference edge at 22 ns, the free-running crossing of stage 0 placed 320 ps after that edge (about 100 ps late of the lock point at tt). The error is read on the crossing one ring cycle ahead of each of the next pulses, after a free reference cycle, so the lock point and the samplers' load, which repeat every cycle, drop out of the differences. Beta is one less the ratio of the second correction to the first. The bench fails if the first pulse moves the ring by less than 20 ps, or if beta lies outside 0 to 2.
 
@@ -151,38 +151,38 @@ Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with e
 Results
 -------
 
-The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` at commit 5a235ca (5.1 minutes). The budget on the same inputs with the tracker left out gives 26.09 ps in band and 51.83 ps before the pulse, and the previous budget gives 50.64 ps, as the release's spec run of 1fc8706 did.
+The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` at commit 62ed25e (9.7 minutes), with the regulator's feed-forward capacitor, ready copy divider and start-up boost. The budget on the same inputs with the tracker left out gives 8.32 ps in band and 18.36 ps before the pulse.
 
 =====================  ==============  ===================  ============
 Source                 in band (ps)    before pulse (ps)    allocation
 =====================  ==============  ===================  ============
-ring thermal           2.19            4.13                 3 (ring)
-ring flicker           0.94            1.90
-DAC and mirror         3.05            6.18                 3
-regulator rail         25.56           50.76                5
-total                  25.85           51.34                6.6
+ring thermal           2.19            4.27                 3 (ring)
+ring flicker           0.83            1.81
+DAC and mirror         2.20            4.91                 3
+regulator rail         6.19            13.70                5
+total                  6.97            15.27                6.6
 =====================  ==============  ===================  ============
 
-The specification's row random_jitter (at most 8 ps) is missed by a factor of 3.2, and the stretch row (6 ps) by 4.3. The rail's noise, 0.896 mV rms over the band, sets the figure. Its share has to come down about five times for the allocation at the same sensitivity, and the DAC's part sits just above its 3 ps. The ring's two parts together give 2.39 ps.
+The specification's row random_jitter (at most 8 ps) is met, and the stretch row (6 ps) is missed by 16%. The rail's noise, 0.305 mV rms over the band, still sets the figure and is 1.2 ps above its allocation at the same sensitivity. The DAC's part and the ring's two parts together (2.34 ps) lie within theirs.
 
 =======================================  =================  ================
 Quantity                                 extracted          schematic
 =======================================  =================  ================
-400 MHz code (secant), code run          1613.63, 1614      1606.60, 1607
-power-law exponent                                          0.352
-ring period, reference held              2481.99 ps         2483.17 ps
-ISF rms, mean                            6.72, -1.06 ps/fC  6.14, -1.47 ps/fC
-largest negative-kick departure          3.7% of the peak   7.2% of the peak
+400 MHz code (secant), code run          1613.63, 1614      1608.97, 1609
+power-law exponent                                          0.340
+ring period, reference held              2481.99 ps         2482.43 ps
+ISF rms, mean                            6.72, -1.06 ps/fC  6.19, -1.33 ps/fC
+largest negative-kick departure          3.7% of the peak   2.0% of the peak
 kick charge                              0.5 fC             0.5 fC
-kick fit residual                        0.103 ps rms       0.061 ps rms
-frequency against the rail               0.400 %/mV         0.301 %/mV
-frequency against the mirror current     0.0688 %/uA        0.1065 %/uA
-beta (first and second correction)       0.868              1.016
-tracker's bandwidth on noise                                16.6 kHz
-free-running jitter in the band          6394 ps            5434 ps
+kick fit residual                        0.103 ps rms       0.051 ps rms
+frequency against the rail               0.400 %/mV         0.303 %/mV
+frequency against the mirror current     0.0688 %/uA        0.1062 %/uA
+beta                                     0.868              1.112
+tracker's bandwidth on noise                                49.3 kHz
+free-running jitter in the band          6394 ps            4951 ps
 =======================================  =================  ================
 
-The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it, and was estimated with the previous budget only, which gave 67.92 ps before the pulse without aliases (rail 67.56, DAC 5.00, ring thermal 4.20 and flicker 2.54 ps). It has not been run with this budget.
+The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it, and was estimated with the previous budget only, which gave 67.92 ps before the pulse without aliases (rail 67.56, DAC 5.00, ring thermal 4.20 and flicker 2.54 ps). It has not been run with this budget, nor with the 10 ps step of the kick run.
 
 Every pulse removes nearly all of the error, so the output carries about the error that one reference cycle of 20 ns accumulates, and about half of it in band, because the error restarts from near zero at each pulse. A rail noise of v rms then gives about the rail sensitivity times v times 10 ns in band. Each source comes from one run, and the parts are added as independent.
 

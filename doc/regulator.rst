@@ -149,7 +149,7 @@ ff_cold    125 C   63.1    32.4       33.1       356.9     321.7     154.6     6
 
 The margin is 63.0 to 70.1 degrees at the nine points, and the lighter load sets it at every point (66.4 to 75.5 degrees at 2 mA). The rail's noise in band falls from 0.86 to 1.02 mV without ``xff`` to 0.27 to 0.36 mV, three times less. Without ``xff`` most of it lay above 1 MHz (0.84 mV of 0.94 mV at tt and 27 C). With it the part above 1 MHz falls to 0.125 mV, and the flicker noise below 1 MHz (0.28 mV) now sets the total. At tt and -40 C the loop's phase stays between -67 and -114 degrees from 100 kHz to the crossover. The regulator without ``xff`` has a phase lead of about 190 degrees near 150 kHz at that point, and its margin there is read at the crossover all the same.
 
-The jitter bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, model estimate on the schematic) reads the rail's density on ``vreg`` with the ring as its load. On this regulator as first built (``xff``, Miller capacitor and pair as above, with the ready copy and a 5 uA boost switched from the comparator's common-source output) it gave 21.30 ps of random jitter, 19.63 ps of it from the rail, against 50.64 ps before. Its density integrates to 0.305 mV from 10 kHz to 25 MHz (0.279 mV below 1 MHz), against 0.90 mV before, and the ring moved 0.306%/mV. On the regulator as it stands the same bench stops at its check of the kicks' linearity, because a negative kick departs from its positive partner by 34.6% of the ISF's peak against 15%. With the boost switch held off in a scratch copy it departs by 16.0%. The switch stays off through the kick run (``readyb`` at 0 V), so the two runs differ only numerically and the check sits near its limit at this bias point. No jitter figure is therefore given for the regulator as it stands.
+The jitter bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, model estimate on the schematic) reads the rail's density on ``vreg`` with the ring as its load. On the regulator as it stands it gives 6.97 ps of random jitter in band, 6.19 ps of it from the rail, in a run at commit 62ed25e. The rail's density integrates to 0.305 mV from 10 kHz to 25 MHz, against 0.90 mV before, and the ring moves 0.303%/mV. The first build (``xff``, Miller capacitor and pair as above, with the ready copy and a 5 uA boost switched from the comparator's common-source output) gave 21.30 ps, 19.63 ps of it from the rail, on the jitter budget before its transfer in lock was added, which gave 50.64 ps on the regulator before. Its density integrated to 0.305 mV as well (0.279 mV below 1 MHz). On the regulator as it stands the bench's kick run first stopped at its linearity check, with a negative kick 34.6% of the ISF's peak off its positive partner. The cause was the kick run's 50 ps time step and not the regulator (failure note on the kick run's time step).
 
 Limitations
 -----------
@@ -160,7 +160,7 @@ Load regulation misses the 3 mV of ``regulator_load`` at 125 C at every process 
 
 Under mismatch the rail spreads by about 28 mV of standard deviation at tt, because the replicas are small minimum-length devices (failure note on the rail spread). The fit's worst point is ss and 125 C, where the replicas fall faster with temperature than the ring's rail. The ready threshold has not been measured by a load sweep.
 
-The rail still carries about 0.3 mV rms in band, which the jitter bench turned into 19.6 ps at tt on the first build against the rail's share of 5 ps in the jitter budget. Below 1 MHz the flicker noise of the PMOS replica (20% of the power from 10 kHz to 1 MHz in a probe of the noise run at tt and 27 C), the ``sense`` divider (16%), the amplifier's loads (20%) and the NMOS replica (5%) remains. The replicas' size is set by the fit, so a quieter rail needs larger amplifier loads and a filter on ``sense``. A 15 pF capacitor on ``sense`` in place of 1.5 pF gave 274 uV at tt and 27 C in a probe of the noise run, and was not adopted because it slows the rail's start by the sense node's time constant of about 2.4 us.
+The rail still carries about 0.3 mV rms in band, which the jitter bench turns into 6.19 ps at tt against the rail's share of 5 ps in the jitter budget. Below 1 MHz the flicker noise of the PMOS replica (20% of the power from 10 kHz to 1 MHz in a probe of the noise run at tt and 27 C), the ``sense`` divider (16%), the amplifier's loads (20%) and the NMOS replica (5%) remains. The replicas' size is set by the fit, so a quieter rail needs larger amplifier loads and a filter on ``sense``. A 15 pF capacitor on ``sense`` in place of 1.5 pF gave 274 uV at tt and 27 C in a probe of the noise run, and was not adopted because it slows the rail's start by the sense node's time constant of about 2.4 us.
 
 Fit to the drawn ring
 ---------------------
