@@ -12,7 +12,7 @@ The kick deck of that run was rerun in a scratch folder with one change at a tim
 | largest time step 10 ps instead of 50 ps | 2.0% | 0.051 ps |
 | `reltol=1e-4`, largest step 50 ps | 2.3% | 0.051 ps |
 
-The rail was flat to 0.03 mV from 20 ns on and `readyb` stayed at 0 V, so neither a settling tail after the ring's start nor the boost switch was the cause, and the kicks were linear once the time grid was fine. The ring's current puts a ripple of about 0.3 mV peak to peak on `vreg` at eight times its frequency (3.2 GHz). The shared 50 ps step gave it about six points a cycle, and the breakpoints of every kick moved that grid against the ripple, so the rail's numerical error moved the crossings after some kicks. The 16.0% with the boost switch held off and the 19.0% of an earlier build were not rerun at the finer step.
+The rail stayed within 0.04 mV of 801.19 mV from 20 ns on and `readyb` stayed at 0 V, so neither a settling tail after the ring's start nor the boost switch was the cause, and the kicks were linear once the time grid was fine. The ring's current puts a ripple of about 0.3 mV peak to peak on `vreg` at eight times its frequency (3.2 GHz). The shared 50 ps step gave it about six points a cycle, and the breakpoints of every kick moved that grid against the ripple, so the rail's numerical error moved the crossings after some kicks. The 16.0% with the boost switch held off and the 19.0% of an earlier build were not rerun at the finer step.
 
 The two finer runs give every kick's sensitivity within 0.33 ps/fC of each other (2.5% of the peak), while the ideal rail moves some kicks by up to 1.36 ps/fC, so the rail's part in the ISF is real and the deck keeps the regulator.
 
