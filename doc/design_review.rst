@@ -172,3 +172,48 @@ The release with the repaired loop was reviewed by reading its netlists and benc
      - serious
      - Partly fixed. The whole loop on transistors did not finish within 30 minutes at tt and ff_cold in a sign-off run, even at 0.7 us, so the bench now has the specification's two runs: ten reference cycles on transistors from the preset, which give the count, the sign of the corrections, the spur and the power, and a settling run with a behavioural ring fitted at the same corner to the bench's own transistor runs, which gives the lock and the code offset (loop page, failure note on the loop bench's time). The characterisation still takes one power-law secant and does not close on the measured frequency, and the ratio is not yet a parameter of the bench.
      - Loop bench minutes at three corners in CI.
+
+Review of the logic, the model and the drawn ring
+-------------------------------------------------
+
+The releases that built the logic, the model and the jitter budget and drew the ring were reviewed by reading the jitter budget and bench, the regulator, ring, outbuf and injpulse netlists and the loop bench, by a ``.noise`` run of the bandgap and regulator at tt, by mismatch runs of the ring core at tt with one device group varied at a time, by the drawn ring's own sign-off run, and by the loop bench at tt. Rows R22 to R25 were worked on in this release. R26 belongs to the timing detector and R27 to the drawn ring, and both stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The rail carried 0.93 mV rms from 10 kHz to 25 MHz, 0.84 mV of it above 1 MHz, from the NTAT current into the divider tap through R1, the divider and the amplifier's input pair. A capacitor on the rail alone changed nothing.
+     - serious
+     - Fixed. A 10 pF MIM capacitor across R1 shorts R1 and the NTAT current above 221 kHz, the Miller capacitor is 2.5 pF and the input pair 16/1 um. ``ready`` comes from a comparator on a copy of the divider without the capacitor, and a 10 uA switch charges the capacitor until ``ready`` rises (regulator page, failure note on ready with the feed-forward capacitor). The new ``regulator_loop`` bench gives 273 to 357 uV in band and a phase margin of 63.0 to 70.1 degrees at the nine points (row regulator_phase_margin). Line, ready and settling hold at the nine points, and load regulation improved by only 0.03 to 0.07 mV and still misses 3 mV at 125 C (row regulator_load, open). With this rail the jitter bench at tt gives 6.97 ps in band (jitter page).
+     - regulator and regulator_loop benches at every process corner at -40, 27 and 125 C; jitter bench at tt (rows random_jitter, random_jitter_stretch).
+   * - R23
+     - The jitter budget gave the error gathered just before each pulse (47.75 ps), not the output's phase noise in the specification's band.
+     - serious
+     - Fixed. The budget restarts the error each reference cycle from (1 - beta) of its value before the pulse, follows its ramp through the cycle with the tracker's correction, and integrates the output's phase noise with its aliases over exactly 10 kHz to 25 MHz. It prints the peak before the pulse and each source's part beside it. Known-answer tests (white frequency noise at four strengths, a frequency held over each cycle, two sources in both orders, a seeded time-domain phase) run in ``make unit``, and each group of them failed on at least one deliberately broken copy of the budget. On the regulator before R22 the bench gave 25.85 ps in band against 51.34 ps before the pulse. The kick run of the jitter bench now takes a 10 ps largest step, because the rail's ripple at eight times the ring frequency made the 50 ps grid move crossings after some kicks (failure note on the kick run's time step).
+     - Unit tests of the budget; jitter bench at tt.
+   * - R24
+     - The ring's and the buffers' minimum-length devices set the phase spacing, because the kit draws 2 nm of length sigma on every device whatever its area.
+     - serious
+     - Open. ``make ring-mismatch`` (ring page) gives 10.23 ps of edge sigma from the ring's own devices, 5.01 ps from the outbufs, 0.08, 0.02 and 0.05 ps from the samplers, switches and dummies, and 11.73 ps (44.65 ps at mean plus 3 sigma of the worst phase) with every group, at tt on a fixed 0.8016 V rail. Even the outbufs alone miss 15 ps. The ring is not resized in this release, because its drawing must be redrawn with the same sizes before its LVS passes again, which the drawn ring's next release does. The output buffers are unchanged. Six buffer variants tried on the outbuf bench with four seeds spread 3.5 to 6.6 ps against 4.21 ps for the committed one, and a buffer with a guard device between the ring node's pull-down and the shifter gave 39.76 ps on 27 of 30 samples of the ring bench but lost the operating point of the supply and tuning benches at tt and ss_hot (failure notes on the outbuf guard devices and its matching floor). supply_drift at ff_cold comes from the bandgap's DAC bias and not from the buffers (failure note on the supply drift at ff_cold), so it stays open at 1.60%.
+     - Ring bench with 30 samples (row phase_spacing, open); ``make ring-mismatch``.
+   * - R25
+     - An inverter chain spread 2.12 times in width over the corners against a window of 1.875 (68 ps at ff_cold).
+     - moderate
+     - Fixed at the three corners, open at one crossing. The pulse now ends with the later of the inverter path and a path whose capacitor charges from a copy of half a ring tail, so its width follows the ring at the fast corners: 108, 138 and 88 ps at tt, ss_hot and ff_cold, 148 ps at ss and -40 C, and 78 ps at ff and 125 C (injpulse page, failure note on the width over corners). injection_skew at ss_hot rose from 2.84 to 14.56 ps, and the loop at tt held 39 cycles 0.11 LSB below its target.
+     - injpulse bench at the three corners and both crossings (row pulse_width); injection and loop benches.
+   * - R26
+     - The two-run loop bench counts no lock when its preset lies close to the target, and the detector's offset reaches the lock point at the slow, cold crossing.
+     - serious
+     - Open, for the timing detector's repair (rows lock_corners and code_offset, open).
+     - Loop bench at the three corners and at the slow, cold crossing.
+   * - R27
+     - The drawn ring is judged on the wire estimate in its own configuration and without it in the loop, and its drawing adds 3.16 ps of spacing error with no mismatch.
+     - moderate
+     - Open, for the drawn ring's next release (row phase_spacing_drawn and key drawn_ring, open).
+     - Drawn ring's configuration; a nominal run of the extracted ring in the ring page.
