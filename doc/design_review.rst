@@ -195,7 +195,7 @@ The releases that built the logic, the model and the jitter budget and drew the 
    * - R23
      - The jitter budget gave the error gathered just before each pulse (47.75 ps), not the output's phase noise in the specification's band.
      - serious
-     - Fixed. The budget restarts the error each reference cycle from (1 - beta) of its value before the pulse, follows its ramp through the cycle with the tracker's correction, and integrates the output's phase noise with its aliases over exactly 10 kHz to 25 MHz. It prints the peak before the pulse and each source's part beside it. Known-answer tests (white frequency noise at four strengths, a frequency held over each cycle, two sources in both orders, a seeded time-domain phase) run in ``make unit``, and each group of them failed on at least one deliberately broken copy of the budget. On the regulator before R22 the bench gave 25.85 ps in band against 51.34 ps before the pulse. The kick run of the jitter bench now takes a 10 ps largest step, because the rail's ripple at eight times the ring frequency made the 50 ps grid move crossings after some kicks (failure note on the kick run's time step).
+     - Fixed. The budget restarts the error each reference cycle from (1 - beta) of its value before the pulse, follows its ramp through the cycle with the tracker's correction, and integrates the output's phase noise with its aliases over exactly 10 kHz to 25 MHz. It prints the peak before the pulse and each source's part beside it. Known-answer tests (white frequency noise at four strengths, a frequency held over each cycle, two sources in both orders, a seeded time-domain phase) run in ``make unit``, and each group of them failed on at least one deliberately broken copy of the budget. On the regulator before R22 the bench gave 25.85 ps in band against 51.34 ps before the pulse. On the quieted rail the DAC and its bias give 2.20 ps in band, inside their 3 ps, so the DAC keeps its unfiltered gate line (failure note on the DAC gate-line filter, which was tried). The kick run of the jitter bench now takes a 10 ps largest step, because the rail's ripple at eight times the ring frequency made the 50 ps grid move crossings after some kicks (failure note on the kick run's time step).
      - Unit tests of the budget; jitter bench at tt.
    * - R24
      - The ring's and the buffers' minimum-length devices set the phase spacing, because the kit draws 2 nm of length sigma on every device whatever its area.
