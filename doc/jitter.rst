@@ -146,7 +146,7 @@ current_pct_per_ua     %/uA     frequency change with the mirror current
 bench_minutes          min      the bench's wall time
 =====================  =======  ===================================================================
 
-Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now predates the tracker's entry, so the plot fails until the copy is refreshed, and ``doc/phase_noise.png`` still shows the previous budget.
+Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now is the one of the run in the results below.
 
 Results
 -------

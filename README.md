@@ -4,7 +4,7 @@ This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on 
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate misses the specification by six times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
+The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate, the locked output's phase noise integrated over the specification's band, misses the specification by three times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -38,7 +38,7 @@ The ring with its injection switch is drawn by a KLayout script from the kit's P
 | logic | `rtl/ring_multiplier_logic.sv` and one file a block in `rtl/` | APB registers, start-up sequencer, code search, tracking integrator, DAC decode, lock detector, reference watchdog, synchronisers |
 | loop logic | `rtl/loop_logic.sv` | the tracking integrator and DAC decode alone, run in the loop deck through d_cosim |
 | model | `model/` | real-number SystemVerilog model of every analog block, with assertions, and its bench executable |
-| jitter budget | `model/jitter_budget.py` | random jitter from the ring's impulse sensitivity and `.noise`, with injection's high-pass |
+| jitter budget | `model/jitter_budget.py` | the locked output's phase noise by source from the ring's impulse sensitivity and `.noise`, restarted by each injection pulse and followed by the tracker, integrated over 10 kHz to 25 MHz |
 | flow | `flow/run.sh` | the logic through the kit's stock OpenROAD flow |
 | bring-up code | `sw/ring_multiplier.c` | power-up, search and lock with bounded waits, status and error handling |
 
@@ -105,7 +105,7 @@ Every figure below comes from ngspice or from the real-number model, and each na
 | model_agreement | loop.agree_pct | at most 20% | 7.3 / 9.7 / 3.2 | **27.2** / 10.3 / 6.9 | loop, model against the transistor run |
 | lock_time | model.lock_us | at most 40 us | 20.57 / 22.27 / 20.49 | 25.41 / 29.43 / 22.85 | model |
 | tracking_bandwidth | model.track_bw_mhz | at most 1 MHz | 0.684 / 0.684 / 0.684 | 0.684 / 0.684 / 0.684 | model |
-| random_jitter | jitter.rj_ps | at most 8 ps | 47.75 (50.64 with this release's bench) | **67.92** | jitter, model estimate |
+| random_jitter | jitter.rj_ps | at most 8 ps | **25.71** in band (51.07 before the pulse) with this release's budget and bench, sim run at tt | **67.92** before the pulse, previous budget | jitter, model estimate |
 | phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | **52.1** (27 of 30) | ring, `--samples 30` |
 | phase_spacing_drawn | the same, in `signoff/ring.toml` | at most 15 ps | **44.73 (30 of 30)**, extracted ring on this release's 0.8016 V rail with ring_core's wire estimates | **52.58 (30 of 30)** | `signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30` |
 
@@ -145,7 +145,7 @@ The extracted ring runs about 20% faster than its schematic on the same code and
 
 The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold 8 ring cycles in every reference cycle and bring the phase error from 40.4 ps to about 8 to 12 ps. The settling run then holds the last 29 of 40 cycles in lock, 0.88 LSB above the target. At ss_hot the transistor run settles 5 ps early and the settling run locks for 39 cycles 0.03 LSB from the target, the first lock at that corner. At ff_cold the code settles 2.79 LSB above the target and no lock is counted (design review R19). The reference spur misses by 5 to 9 dB at every corner, because the samplers still change the ring's period by 1.2 to 1.9% in the cycle that holds the sampling edge. The real-number model follows the transistor run within 10.3% at ss_hot and 6.9% at ff_cold, but at tt the transistor run's first code change (1616 to 1615) turns four binary cells on and one off, and the charge that the turning-on cells' internal nodes hold advances the ring by 48 ps in the next cycle, which the model does not have (failure note on the DAC's carry). 
 
-The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases and locks in 13.6 to 29.4 us at the three corners. The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimates 67.92 ps of random jitter at tt against 8 ps, an estimate from the extracted ring's impulse sensitivity and `.noise`: the regulator's rail noise gives 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.28% on the schematic) and each injection pulse leaves the error that one reference cycle gathers. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
+The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases and locks in 13.6 to 29.4 us at the three corners. The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimated 67.92 ps of random jitter at tt on the extracted ring with the previous budget, which took the error just before each pulse: the regulator's rail noise gave 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.30% on the schematic). The budget of this release integrates the locked output's phase noise over 10 kHz to 25 MHz, and on the schematic it gives 25.71 ps in band, 25.41 ps of it from the rail. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
 
 All four of the specification's faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up, and the dac_corners row fails at every process corner. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap two fingers where its reference has three, which drops the DAC's full scale to two thirds, so the model's cold start at N = 9 ends in cal_fail at ss_hot and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. `tests/faults/ring_dummy_left_out.patch` leaves the dummy switch of stage 2 out of the drawing, so node p2 and n2 lose a source and drain, and LVS of the drawn ring fails while DRC still passes.
 
@@ -191,6 +191,12 @@ The logic through the kit's stock OpenROAD flow into `build/flow` (about 8 minut
 
 ```
 make flow
+```
+
+The ring core at tt with mismatch on one device group at a time (ring, outbufs, samplers, switches, dummies), 12 seeds a group, two ngspice runs at a time (about 6 minutes; ring page):
+
+```
+make ring-mismatch
 ```
 
 The layout of the ring, and its picture in `doc/ring_layout.png`:
