@@ -14,9 +14,10 @@ xab sense vss vss rhigh w=0.5u l=104u $ sense at 0.44 of the replica mean, 0.31 
 xsc sense vss cap_cmim w=32u l=32u $ 1.5 pf, holds sense against the tail's kick through the input gate
 
 * error amplifier
+vloop tap loop 0 $ break for the loop-gain bench, which has no node of the loop outside the cell
 xtail tail ibias vdd vdd sg13_lv_pmos w=2u l=2u m=8 $ 40 uA, keeps 0.25 v at ss, -40 c and 1.14 v
-xinf da tap tail tail sg13_lv_pmos w=8u l=0.5u $ short and small, so the input gates load the tap little
-xinr db sense tail tail sg13_lv_pmos w=8u l=0.5u $ same as xinf
+xinf da loop tail tail sg13_lv_pmos w=16u l=1u $ four times the area of the first pair, for its flicker noise on the rail
+xinr db sense tail tail sg13_lv_pmos w=16u l=1u $ same as xinf
 xla da da vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ load diode
 xlb db db vss vss sg13_lv_nmos w=2u l=0.5u m=2 $ same as xla
 xxa da db vss vss sg13_lv_nmos w=2u l=0.5u $ half the diode, doubles the load's differential resistance
@@ -45,15 +46,22 @@ xnt tap offset vss vss sg13_lv_nmos w=0.5u l=4u $ draws it from the tap, so vreg
 
 * pass device and divider
 xpass vreg gate vdd vdd sg13_lv_pmos w=10u l=0.13u m=10 $ 100 um, for the 80 mv dropout at 2 ma at ss_hot
-xcc gate vreg cap_cmim w=22u l=22u $ 0.73 pf miller capacitor
-xr1 vreg mark vss rppd w=0.5u l=137.35u $ r1 upper part, r1 72 kohm in all
-xr1b mark tap vss rppd w=0.5u l=3u $ puts mark 11 mv above the tap, about 5% of vreg
+xcc gate vreg cap_cmim w=40.8u l=40.8u $ 2.5 pf miller capacitor, keeps the margin with xff's lead
+xr1 vreg tap vss rppd w=0.5u l=140.62u $ r1 72 kohm, 0.27u for the contact pair of the former mark tap
 xr2 tap vss vss rppd w=0.5u l=45.83u $ r2 23.5 kohm, gain 1 + r1/r2 = 4.06
+xff vreg tap cap_cmim w=81.6u l=81.6u $ 10 pf across r1, zero near 220 khz, shorts the noise of r1 and the ntat current into the tap
 xcout vreg vss cap_cmim w=50u l=50u $ 3.75 pf, larger slows the load step
 xbleed vreg vss vss rppd w=2u l=18.5u $ 2.4 kOhm keeps at least 0.27 mA in the pass device, so the loop stays damped at the lowest codes
 xoff gate en vdd vdd sg13_lv_pmos w=1u l=0.13u $ turns the pass device off while disabled
 
 * ready
+* mark sits on a copy of the divider at ten times its resistance and without xff, because the
+* main tap follows vreg at once while xff still charges through r1 (0.7 us)
+xr1r vreg mark vss rppd w=0.5u l=1373.5u $ ten times r1's upper part
+xr1br mark tapr vss rppd w=0.5u l=30u $ puts mark 11 mv above tapr, about 5% of vreg
+xr2r tapr vss vss rppd w=0.5u l=458.3u $ ten times r2
+xptr tapr ntat vdd vdd sg13_lv_pmos w=1.2u l=4u $ a tenth of xpt
+xntr tapr offset vss vss sg13_lv_nmos w=0.5u l=40u $ a tenth of xnt
 xct ctail ibias vdd vdd sg13_lv_pmos w=2u l=2u $ 5 uA
 xc1 cd mark ctail ctail sg13_lv_pmos w=2u l=1u $ mark against the scaled replica mean
 xc2 compare sense ctail ctail sg13_lv_pmos w=2u l=1u $ same as xc1
@@ -69,4 +77,9 @@ xn1n readyb ok stack vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
 xn2n stack en vss vss sg13_lv_nmos w=0.5u l=0.13u $ nand with en
 xip ready readyb vdd vdd sg13_lv_pmos w=1u l=0.13u $ output inverter, drives logic
 xin ready readyb vss vss sg13_lv_nmos w=0.5u l=0.13u $ output inverter, drives logic
+
+* start-up boost
+* until ready rises, 10 uA drawn from the tap charges xff at 1 v/us, where r1 alone takes 2 to 3 us
+xbc boost cascode vss vss sg13_lv_nmos w=2u l=4u $ twice xcbd, 10 uA
+xbs tap readyb boost vss sg13_lv_nmos w=0.5u l=0.13u $ full-swing gate, okb's low level let it lift vreg 3 mV at ff and 125 c
 .ends regulator

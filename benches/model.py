@@ -43,10 +43,11 @@ STEPS_LSB = (1, 2)
 TRACKING_GAIN = 0  # the highest
 MODEL_TIMEOUT = 600  # seconds for one model run, far above the few it takes
 
-# bias start-up: ramp to 1 us, trim 1000 to 6 us then 1001, a 0.2 mA load step at 8 us
-BIAS_STOP = 8.5e-6
-TRIM_STEP = 6e-6
-LOAD_STEP = 8e-6
+# bias start-up: ramp to 1 us, trim 1000 to 12 us then 1001, a 0.2 mA load step at 18 us;
+# the rail settles through r1 and the 10 pF across it (0.7 us), so it is read 6 us after each change
+BIAS_STOP = 24e-6
+TRIM_STEP = 12e-6
+LOAD_STEP = 18e-6
 LIGHT_LOAD = 36e-6  # mirror reference, 10 times this on vreg
 HEAVY_LOAD = 56e-6
 

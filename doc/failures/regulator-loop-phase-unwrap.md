@@ -5,5 +5,3 @@ The first loop-gain bench read the phase at crossover from ngspice's `cph`, the 
 The bench now interpolates the gain's real and imaginary parts at the crossover and takes the angle of that one complex value, brought into -360 to 0 degrees. The same runs then read 65.2 and 62.1 degrees.
 
 The bench's `.noise` run also failed to find its operating point ("Too many iterations without convergence") when it followed the AC runs at tt and 27 C, so the noise runs come first.
-
-This design was taken back out after the sign-off run of 81bb2d0, where the whole netlist found no operating point at tt (note on the operating point at tt with the new cells); it stays in the history at that commit.
