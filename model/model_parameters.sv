@@ -7,8 +7,8 @@ package model_parameters;
 
   // tt defaults from the schematic runs of the design pages, at 27 C
   real bg_ready_s = 0.889e-6;              // bandgap bench, ready_us
-  real reg_ready_s = 0.905e-6;             // regulator bench, ready_us
-  real reg_tau_s = 4.3e-9;                 // regulator bench, a third of settle_ns
+  real reg_ready_s = 1.699e-6;             // regulator bench, ready_us
+  real reg_tau_s = 3.3e-9;                 // regulator bench, a third of settle_ns
   real vreg_v = 0.803;                     // tuning bench, vreg in the dc sweep
   real reg_vs_v = 0.2678;                  // regulator bench, 0.44 x vs_v
   real reg_gain = 4.064;                   // regulator page, 1 + 72k / 23.5k
