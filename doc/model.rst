@@ -120,7 +120,7 @@ ring_min_current_a                    100 uA     ring_start bench, the lower of 
 ring_rail_pct_per_mv                  0.303 %/mV rail bench, tt at 27 C (sign-off run)                                                    not measured, default
 inj_beta                              0.84       loop bench transistor run, 200 ps to 32.9 ps in the first sampled cycle, drift neglected two pulse runs at +-100 ps on the rising crossing at the 400 MHz estimate
 inj_lock_range                        0.007      ring page, largest correction of one pulse                                               two pulse runs at +-300 ps: the smaller correction over the reference period
-inj_delay_s                           219.5 ps   injpulse bench, delay_ps                                                                 not measured, default
+inj_delay_s                           225.5 ps   injpulse bench, delay_ps                                                                 not measured, default
 skew_rising_s                         -0.52 ps   injection bench, less skew_rise_ps                                                       the same two pulse runs: the error at which a pulse corrects nothing, against sclk plus the aperture (four bisection runs)
 skew_falling_s                        -0.83 ps   injection bench, less skew_fall_ps                                                       taken equal to skew_rising_s (failure note on the falling crossing)
 sampler_offset_s                      -0.008 ps  sampler bench, offset_ps                                                                 0, because the aperture on the top level holds it

@@ -32,7 +32,7 @@ package model_parameters;
 
   real inj_beta = 0.84;                    // loop bench transistor run, 200 to 32.9 ps
   real inj_lock_range = 0.007;             // ring page, phase-response sweep
-  real inj_delay_s = 219.5e-12;            // injpulse bench, delay_ps
+  real inj_delay_s = 225.5e-12;            // injpulse bench, delay_ps
   real skew_rising_s = -0.52e-12;          // injection bench, less skew_rise_ps
   real skew_falling_s = -0.83e-12;         // injection bench, less skew_fall_ps
   real sampler_offset_s = -0.008e-12;      // sampler bench, offset_ps
