@@ -1,4 +1,4 @@
-.subckt injpulse vdd vss ref inj_en inj sclk
+.subckt injpulse vdd vss iosc ref inj_en inj sclk
 
 * input buffer
 xm1 rb ref vss vss sg13_lv_nmos w=1u l=0.13u $ drives the delay line and the wide r buffer
@@ -6,15 +6,29 @@ xm2 rb ref vdd vdd sg13_lv_pmos w=2u l=0.13u $ balanced edges
 xm3 r rb vss vss sg13_lv_nmos w=2u l=0.13u $ drives the gate and its 4x replica
 xm4 r rb vdd vdd sg13_lv_pmos w=4u l=0.13u $ balanced edges
 
-* width delay line
-xm5 d1 rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
-xm6 d1 rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, four gate delays set the width
-xm7 d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
-xm8 d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, four gate delays set the width
-xm9 d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, four gate delays set the width
-xm10 d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, four gate delays set the width
-xm11 d d3 vss vss sg13_lv_nmos w=0.5u l=0.13u $ sharp edge ends the pulse
-xm12 d d3 vdd vdd sg13_lv_pmos w=1u l=0.13u $ sharp edge ends the pulse
+* gate path, the longer one at the slow corners
+xm5 d1 rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, gate delays set the width
+xm6 d1 rb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, gate delays set the width
+xm7 d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, gate delays set the width
+xm8 d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, gate delays set the width
+xm9 d3 d2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum size, gate delays set the width
+xm10 d3 d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum size, gate delays set the width
+
+* starved path, the longer one at the fast corners
+* its current is copied from the ring's tail bias, which the loop sets for 400 MHz, so its delay
+* moves about half as much over the corners as a gate delay
+xm33 bp iosc vss vss sg13_lv_nmos w=4.3u l=2u $ half a ring tail, 26 uA at tt
+xm34 bp bp vdd vdd sg13_lv_pmos w=1u l=0.13u $ mirror input
+xm42 vdd bp vdd vdd sg13_lv_pmos w=4u l=4u $ holds bp against the kick from sp at each edge
+xm35 sp bp vdd vdd sg13_lv_pmos w=1.8u l=0.13u $ 1.8 times the copy, s trips xm36 about 76 ps after rb at tt
+xm38 s rb sp vdd sg13_lv_pmos w=0.6u l=0.13u $ switch, small load on rb
+xm41 s rb vss vss sg13_lv_nmos w=0.3u l=0.13u $ resets s between pulses, small load on rb
+
+* end of the pulse, once both paths have arrived
+xm11 d d3 x vss sg13_lv_nmos w=1.2u l=0.13u $ sharp edge ends the pulse
+xm36 x s vss vss sg13_lv_nmos w=1.2u l=0.13u $ sharp edge ends the pulse
+xm12 d d3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ restores d between pulses, light load on d3
+xm37 d s vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ restores d between pulses, light load on s
 
 * injection gate
 xm13 g r s1 vss sg13_lv_nmos w=1.5u l=0.13u $ ref on top of the stack for the fastest start

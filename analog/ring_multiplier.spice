@@ -34,7 +34,7 @@ xcore vdd vss vreg iosc ref inj_en ratio3 ratio2 ratio1 ratio0 load
 
 * oscillator
 xring vreg vss iosc inj p0 p1 p2 p3 n0 n1 n2 n3 ring
-xinjpulse vdd vss ref inj_en inj sclk injpulse
+xinjpulse vdd vss iosc ref inj_en inj sclk injpulse
 
 * timing detector
 xearly vdd vss sclk p0 n0 early sampler

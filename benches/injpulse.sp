@@ -15,9 +15,10 @@ xme1 inj_en vss vss vss sg13_lv_nmos w=0.5u l=0.13u
 xme2 inj_en vss vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * dut
-xdut vdd vss ref inj_en inj sclk injpulse
+xdut vdd vss iosc ref inj_en inj sclk injpulse
 
 * ring as the injection load
+* iosc near the tt code's current at every corner, as it also biases the starved path
 vreg_source vreg_source 0 0.8
 rreg vreg_source vreg 2
 iosc vdd iosc dc 0.33m
