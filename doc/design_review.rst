@@ -176,7 +176,7 @@ The release with the repaired loop was reviewed by reading its netlists and benc
 Review of the logic, the model and the drawn ring
 -------------------------------------------------
 
-The releases that built the logic, the model and the jitter budget and drew the ring were reviewed by reading the jitter budget and bench, the regulator, ring, outbuf and injpulse netlists and the loop bench, by a ``.noise`` run of the bandgap and regulator at tt, by mismatch runs of the ring core at tt with one device group varied at a time, by the drawn ring's own sign-off run, and by the loop bench at tt. Rows R22 to R25 were worked on in this release, and R23 is fixed. R26 belongs to the timing detector and R27 to the drawn ring, and both stay open.
+The releases that built the logic, the model and the jitter budget and drew the ring were reviewed by reading the jitter budget and bench, the regulator, ring, outbuf and injpulse netlists and the loop bench, by a ``.noise`` run of the bandgap and regulator at tt, by mismatch runs of the ring core at tt with one device group varied at a time, by the drawn ring's own sign-off run, and by the loop bench at tt. Rows R22 to R25 were worked on in this release. R26 belongs to the timing detector and R27 to the drawn ring, and both stay open.
 
 .. list-table::
    :header-rows: 1
@@ -190,12 +190,12 @@ The releases that built the logic, the model and the jitter budget and drew the 
    * - R22
      - The rail carried 0.93 mV rms from 10 kHz to 25 MHz, 0.84 mV of it above 1 MHz, from the NTAT current into the divider tap through R1, the divider and the amplifier's input pair. A capacitor on the rail alone changed nothing.
      - serious
-     - Open. A quieted regulator was built and measured at 81bb2d0: a 10 pF MIM capacitor across R1, a 2.5 pF Miller capacitor, a 16/1 um input pair, ``ready`` from a comparator on a copy of the divider and a 10 uA switch that charges the capacitor until ``ready`` rises (failure note on ready with the feed-forward capacitor). Its loop-gain bench gave a phase margin of 63.0 to 70.1 degrees and 273 to 357 uV of rail noise in band at the nine points, line, ready and settling held, load regulation still missed 3 mV at 125 C by 0.10 to 0.50 mV, and the jitter bench at tt gave 6.97 ps in band, which meets random_jitter. In the sign-off run of that commit the whole netlist found no operating point at tt, so the regulator was taken back out (failure note on the operating point at tt with the new cells). The rail keeps its 0.90 mV, and random_jitter stays open.
-     - regulator bench at every process corner at -40, 27 and 125 C and a loop-gain bench; jitter bench at tt (rows random_jitter, random_jitter_stretch).
+     - Fixed. A 10 pF MIM capacitor across R1 shorts R1 and the NTAT current above 221 kHz, the Miller capacitor is 2.5 pF and the input pair 16/1 um. ``ready`` comes from a comparator on a copy of the divider without the capacitor, and a 10 uA switch charges the capacitor until ``ready`` rises (regulator page, failure note on ready with the feed-forward capacitor). The new ``regulator_loop`` bench gives 273 to 357 uV in band and a phase margin of 63.0 to 70.1 degrees at the nine points (row regulator_phase_margin). Line, ready and settling hold at the nine points, and load regulation improved by only 0.03 to 0.07 mV and still misses 3 mV at 125 C (row regulator_load, open). With this rail the jitter bench at tt gives 6.97 ps in band (jitter page).
+     - regulator and regulator_loop benches at every process corner at -40, 27 and 125 C; jitter bench at tt (rows random_jitter, random_jitter_stretch).
    * - R23
      - The jitter budget gave the error gathered just before each pulse (47.75 ps), not the output's phase noise in the specification's band.
      - serious
-     - Fixed. The budget restarts the error each reference cycle from (1 - beta) of its value before the pulse, follows its ramp through the cycle with the tracker's correction, and integrates the output's phase noise with its aliases over exactly 10 kHz to 25 MHz. It prints the peak before the pulse and each source's part beside it. Known-answer tests (white frequency noise at four strengths, a frequency held over each cycle, two sources in both orders, a seeded time-domain phase) run in ``make unit``, and each group of them failed on at least one deliberately broken copy of the budget. The jitter bench at tt gives 25.71 ps in band against 51.07 ps before the pulse, the rail 25.41 ps of it and the DAC and its bias 3.04 ps, just over their 3 ps. A filter on the DAC's gate line was tried and not adopted (failure note on the DAC gate-line filter). The kick run of the jitter bench now takes a 10 ps largest step, because the rail's ripple at eight times the ring frequency made the 50 ps grid move crossings after some kicks (failure note on the kick run's time step).
+     - Fixed. The budget restarts the error each reference cycle from (1 - beta) of its value before the pulse, follows its ramp through the cycle with the tracker's correction, and integrates the output's phase noise with its aliases over exactly 10 kHz to 25 MHz. It prints the peak before the pulse and each source's part beside it. Known-answer tests (white frequency noise at four strengths, a frequency held over each cycle, two sources in both orders, a seeded time-domain phase) run in ``make unit``, and each group of them failed on at least one deliberately broken copy of the budget. On the regulator before R22 the bench gave 25.85 ps in band against 51.34 ps before the pulse. On the quieted rail the DAC and its bias give 2.20 ps in band, inside their 3 ps, so the DAC keeps its unfiltered gate line (failure note on the DAC gate-line filter, which was tried). The kick run of the jitter bench now takes a 10 ps largest step, because the rail's ripple at eight times the ring frequency made the 50 ps grid move crossings after some kicks (failure note on the kick run's time step).
      - Unit tests of the budget; jitter bench at tt.
    * - R24
      - The ring's and the buffers' minimum-length devices set the phase spacing, because the kit draws 2 nm of length sigma on every device whatever its area.
@@ -205,7 +205,7 @@ The releases that built the logic, the model and the jitter budget and drew the 
    * - R25
      - An inverter chain spread 2.12 times in width over the corners against a window of 1.875 (68 ps at ff_cold).
      - moderate
-     - Open. A pulse that ends with the later of the inverter path and a path whose capacitor charges from a copy of half a ring tail was built at 81bb2d0: 108, 138 and 88 ps at tt, ss_hot and ff_cold, 148 ps at ss and -40 C and 78 ps at ff and 125 C, with injection_skew 14.56 ps at ss_hot and 39 cycles of lock at tt 0.11 LSB below the target (failure note on the width over corners). It was taken back out with the regulator, because the whole netlist found no operating point at tt (failure note on the operating point at tt with the new cells).
+     - Fixed at the three corners, open at one crossing. The pulse now ends with the later of the inverter path and a path whose capacitor charges from a copy of half a ring tail, so its width follows the ring at the fast corners: 108, 138 and 88 ps at tt, ss_hot and ff_cold, 148 ps at ss and -40 C, and 78 ps at ff and 125 C (injpulse page, failure note on the width over corners). injection_skew at ss_hot rose from 2.84 to 14.56 ps, and the loop at tt held 39 cycles 0.11 LSB below its target.
      - injpulse bench at the three corners and both crossings (row pulse_width); injection and loop benches.
    * - R26
      - The two-run loop bench counts no lock when its preset lies close to the target, and the detector's offset reaches the lock point at the slow, cold crossing.

@@ -146,40 +146,40 @@ current_pct_per_ua     %/uA     frequency change with the mirror current
 bench_minutes          min      the bench's wall time
 =====================  =======  ===================================================================
 
-Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now is the one of the run in the results below.
+Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now predates the tracker's entry, so the plot fails until the copy is refreshed, and ``doc/phase_noise.png`` still shows the previous budget.
 
 Results
 -------
 
-The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` on the netlists of d89ba26 with this bench (9.3 minutes).
+The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` at commit 62ed25e (9.7 minutes), with the regulator's feed-forward capacitor, ready copy divider and start-up boost. The budget on the same inputs with the tracker left out gives 8.32 ps in band and 18.36 ps before the pulse.
 
 =====================  ==============  ===================  ============
 Source                 in band (ps)    before pulse (ps)    allocation
 =====================  ==============  ===================  ============
-ring thermal           2.26            4.26                 3 (ring)
-ring flicker           1.04            2.09
-DAC and mirror         3.04            6.17                 3
-regulator rail         25.41           50.48                5
-total                  25.71           51.07                6.6
+ring thermal           2.19            4.27                 3 (ring)
+ring flicker           0.83            1.81
+DAC and mirror         2.20            4.91                 3
+regulator rail         6.19            13.70                5
+total                  6.97            15.27                6.6
 =====================  ==============  ===================  ============
 
-The specification's row random_jitter (at most 8 ps) is missed by 3.2 times. The rail's noise, 0.896 mV rms over the band, sets the figure and needs to be about five times lower. The DAC's part is just over its allocation and the ring's two parts together (2.49 ps) lie within theirs. A quieted regulator at 81bb2d0 (design review R22) gave 6.97 ps in band with the same bench, the rail at 0.305 mV and the DAC at 2.20 ps, but it was taken back out (failure note on the operating point at tt with the new cells).
+The specification's row random_jitter (at most 8 ps) is met, and the stretch row (6 ps) is missed by 16%. The rail's noise, 0.305 mV rms over the band, still sets the figure and is 1.2 ps above its allocation at the same sensitivity. The DAC's part and the ring's two parts together (2.34 ps) lie within theirs.
 
 =======================================  =================  ================
 Quantity                                 extracted          schematic
 =======================================  =================  ================
-400 MHz code (secant), code run          1613.63, 1614      1606.60, 1607
-power-law exponent                                          0.352
-ring period, reference held              2481.99 ps         2482.22 ps
-ISF rms, mean                            6.72, -1.06 ps/fC  6.22, -1.35 ps/fC
-largest negative-kick departure          3.7% of the peak   3.9% of the peak
+400 MHz code (secant), code run          1613.63, 1614      1608.97, 1609
+power-law exponent                                          0.340
+ring period, reference held              2481.99 ps         2482.43 ps
+ISF rms, mean                            6.72, -1.06 ps/fC  6.19, -1.33 ps/fC
+largest negative-kick departure          3.7% of the peak   2.0% of the peak
 kick charge                              0.5 fC             0.5 fC
-kick fit residual                        0.103 ps rms       0.049 ps rms
-frequency against the rail               0.400 %/mV         0.300 %/mV
-frequency against the mirror current     0.0688 %/uA        0.1063 %/uA
-beta                                     0.868              1.016
-tracker's bandwidth on noise                                16.7 kHz
-free-running jitter in the band          6394 ps            5410 ps
+kick fit residual                        0.103 ps rms       0.051 ps rms
+frequency against the rail               0.400 %/mV         0.303 %/mV
+frequency against the mirror current     0.0688 %/uA        0.1062 %/uA
+beta                                     0.868              1.112
+tracker's bandwidth on noise                                49.3 kHz
+free-running jitter in the band          6394 ps            4951 ps
 =======================================  =================  ================
 
 The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it, and was estimated with the previous budget only, which gave 67.92 ps before the pulse without aliases (rail 67.56, DAC 5.00, ring thermal 4.20 and flicker 2.54 ps). It has not been run with this budget, nor with the 10 ps step of the kick run.

@@ -6,6 +6,6 @@ It was not adopted, for three reasons found in those runs:
 
 - The line's only DC path is the resistor, and gmin stepping drove it far from its operating point. With 40 or 50 kOhm, or with the cascode copy on the filtered line, the DAC sweeps of the model and tuning benches fell back to ngspice's transient operating point and stopped. Only the 13 kOhm value with the copy on the diode converged in every deck that was run, and every deck that places the DAC would have to show it again after any change.
 - After power-up only the bandgap's 10 uA pulls the line down, so at tt the DAC current came within 1% of its final value 23.1 us after the supply ramp, against 10.4 us without the filter, while the code search runs from about 1.2 to 9 us. A switch across the resistor while injection is off would need a new pin on the DAC.
-- The jitter budget now integrates the locked output's phase noise over the specification's band, and on the unfiltered DAC it gives the DAC and its bias 3.04 ps in band (jitter bench at tt, jitter page) against the 3 ps allocated to them, and 2.20 ps with the quieted regulator of 81bb2d0, whose rail moved the bias point. The rail's 25.4 ps is the part to remove first.
+- The jitter budget now integrates the locked output's phase noise over the specification's band, and on the unfiltered DAC it gives the DAC and its bias 2.20 ps in band (jitter bench at tt, jitter page), inside the 3 ps allocated to them.
 
 The gate line keeps no filter. The start of the DAC current after power-up, 10.4 us to 1% without the filter, is later than the search's first decisions and is not modelled.

@@ -1,4 +1,4 @@
-# jitter: kick run too coarse for the rail's ripple
+# jitter: kick run too coarse for the quieted regulator's rail
 
 With the regulator of the feed-forward capacitor, ready copy divider and start-up boost, the jitter bench at tt (`signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`) stopped at its linearity check. The negative kick at phase 0.653 read -0.027 ps/fC against its partner's -4.517 at 0.647, a departure of 34.6% of the ISF's peak, and the fit's residual was 0.117 ps rms.
 
@@ -16,4 +16,4 @@ The rail stayed within 0.04 mV of 801.19 mV from 20 ns on and `readyb` stayed at
 
 The two finer runs give every kick's sensitivity within 0.33 ps/fC of each other (2.5% of the peak), while the ideal rail moves some kicks by up to 1.36 ps/fC, so the rail's part in the ISF is real and the deck keeps the regulator.
 
-Fixed in the bench. The kick run takes a largest step of 10 ps, about 250 steps a cycle. The bench then gave a departure of 2.0% and a residual of 0.051 ps rms at tt, and its wall time rose from 3.8 to 9.7 minutes. On the netlists of d89ba26 the same bench gives 3.9% and 0.049 ps rms in 9.3 minutes.
+Fixed in the bench. The kick run takes a largest step of 10 ps, about 250 steps a cycle. The bench then gave a departure of 2.0% and a residual of 0.051 ps rms at tt, and its wall time rose from 3.8 to 9.7 minutes.
