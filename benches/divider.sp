@@ -133,6 +133,11 @@ cpad7 clk_out7 0 50f
 + v(xdut.xcore.p3)=0.2379 v(xdut.xcore.n3)=0.6621
 .ic v(early)=0 v(crossing)=0 v(xdut.xcore.spare1)=0 v(xdut.xcore.spare3)=0
 
+* regulator ready, held in its settled state for the operating point only
+* Its loop through the start-up boost has a high gain, round which gmin and source stepping
+* failed at tt. The free value is 0.2 uV, and the node is released when the transient starts.
+.ic v(xdut.xregulator.readyb)=0
+
 .else
 
 * divider path rail, set to the top level's vreg

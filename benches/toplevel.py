@@ -44,7 +44,13 @@ START_LADDER = "optran 1 1 1 0 1n 0"
 NEWTON_ONLY = "optran 1 0 0 0 1n 0"
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d)$")
 OPERATING_POINT_MISSED = re.compile(r"operating point could not be simulated|Too many iterations without convergence")
-CODE_NODE = re.compile(r"xdut\.xidac\.")
+# only the DAC's cell nodes follow the code. Its bias nodes stay in the nodesets, because
+# Newton from the nodesets of a converged point failed at tt whenever they were left free
+CODE_NODE = re.compile(r"xdut\.xidac\.[tb](src|cas)\d+$")
+# the regulator's ready output is held low in a rescue operating point. It closes a loop of
+# high gain through the start-up boost, round which Newton and gmin stepping cycled at tt
+READY_HOLD = ".ic v(xdut.xregulator.readyb)=0\n"
+NODESET_FILE = re.compile(r"^\.include (\S+)\.nodeset\n", re.MULTILINE)
 # a transient that stalls at one instant is run once more on another time grid; at ff_cold
 # a falling-crossing lock run of the injection bench stalled 150 ps after a reference edge
 # with a 50 ps largest step and ran through with 40 ps
@@ -243,6 +249,8 @@ def run_ngspice(corner, name, text):
         print(f"{name}: Newton alone found no operating point, run again with gmin and source stepping")
         output, result, log = ngspice(corner, name, text.replace(NEWTON_ONLY, START_LADDER))
     if OPERATING_POINT_MISSED.search(output):
+        output, result, log = rescue(corner, name, text, output, result, log)
+    if OPERATING_POINT_MISSED.search(output):
         raise BenchError(f"{name}: no operating point at {corner.name} within the iteration limits, see {log}")
     if TIME_STEP_TOO_SMALL.search(output) and TRANSIENT_LINE.search(text):
         print(f"{name}: time step too small, run again with {RETRY_STEP:g} of the largest time step")
@@ -253,6 +261,74 @@ def run_ngspice(corner, name, text):
         raise BenchError(f"ngspice failed on {name}, see {log}")
     found = re.search(r"time points: (\d+)", output)
     return int(found.group(1)) if found else 0
+
+
+def rescue(corner, name, text, output, result, log):
+    """A run whose stepping failed, run again by Newton from a point solved with
+    the ready output held.
+
+    The held point starts from the nodesets of the run with the DAC's bias
+    nodes added from the rawfile next to them. Its nodesets take every node,
+    and the run is tried first free and then held, since the held point differs
+    from the free one only by the 0.2 uV of readyb.
+    """
+    print(f"{name}: stepping found no operating point, solved again with readyb held and run from that point")
+    head = text[:text.index(".control")]
+    held = f"{name}_held"
+    raw = corner.folder / f"{held}.raw"
+    raw.unlink(missing_ok=True)
+    try:
+        ngspice(corner, held, head + bias_nodesets(head) + READY_HOLD + f""".control
+set num_threads=1
+set xtrtol=7
+{START_LADDER}
+set filetype=ascii
+tran 1p 2p
+write {held}.raw
+.endc
+.end
+""")
+        voltages = measure.read_operating_point(raw)
+    except (OSError, measure.MeasureError):
+        return output, result, log
+    preset = preset_nodes(text)
+    lines = [f".nodeset v({node})={value:.9g}\n" for node, value in voltages.items() if node not in preset]
+    path = corner.folder / f"{held}.nodeset"
+    path.write_text("".join(lines))
+
+    free = NODESET_FILE.sub("", text).replace(START_LADDER, NEWTON_ONLY)
+    free = free.replace(".control", f".include {path}\n.control", 1)
+    for attempt in (free, free.replace(".control", READY_HOLD + ".control", 1)):
+        output, result, log = ngspice(corner, name, attempt)
+        if not OPERATING_POINT_MISSED.search(output):
+            break
+    return output, result, log
+
+
+def bias_nodesets(text):
+    lines = []
+    for found in NODESET_FILE.finditer(text):
+        raw = Path(f"{found.group(1)}.raw")
+        if not raw.is_file():
+            continue
+        voltages = measure.read_operating_point(raw)
+        lines += [f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()
+                  if node.startswith("xdut.xidac.") and not CODE_NODE.match(node)]
+    return "".join(lines)
+
+
+def preset_nodes(text):
+    """Nodes given by .ic in a deck, which a nodeset must not contradict."""
+    nodes = set()
+    statement = False
+    for line in text.splitlines():
+        if line.lower().startswith(".ic"):
+            statement = True
+        elif not line.startswith("+"):
+            statement = False
+        if statement:
+            nodes.update(name.lower() for name in re.findall(r"v\(([^)]+)\)", line))
+    return nodes
 
 
 def shorter_step(found):
