@@ -21,3 +21,16 @@ The first cause is the regulator's ready chain. `readyb` gates the boost, which 
 Fix, in `benches/toplevel.py`: the nodesets of the start point keep the DAC's bias nodes and leave out only the nodes of its cells, which follow the code. A run whose stepping fails is rescued once. Its operating point is solved with `readyb` held at 0 V and the DAC's bias nodes added from the rawfile next to its nodeset file, and the run is then repeated by Newton from every node of that point, first free and then, if Newton fails, with `readyb` held. The free run gives exactly the free operating point, and a held run differs from it by the 0.2 uV on `readyb`. `benches/divider.sp` holds `readyb` at 0 V in its operating point.
 
 The NaN itself is the end of a diverged Newton run, not a fault of one device. The resistors' models warn of a voltage out of range on the way.
+
+With the fix, `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORNER` gave:
+
+| bench | corner | rescued runs | result |
+|---|---|---|---|
+| supply | tt | `op_27c_1p20v`, `vdd_1p14` | drift 0.423% (1.14, 1.20, 1.26 V: 401.00, 399.75, 399.31 MHz), 215 s |
+| supply | ss_hot | none | drift 0.530%, 170 s |
+| divider | tt | (held in the deck) | speed margin 105.08%, no load errors, 179 s |
+| tuning | tt | `start` | 218.47 to 505.97 MHz, step 0.1085%, 320 s |
+| model | tt | `start` | lock 20.225 us, tracking bandwidth 0.6836 MHz, 285 s |
+| injection | tt | none reported | skew 0.54 ps, load step 1.2288% (open row sampler_load_step), 482 s |
+
+No run at ss_hot needed the rescue, so its decks are those of the unchanged benches.
