@@ -31,6 +31,6 @@ With the fix, `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORN
 | divider | tt | (held in the deck) | speed margin 105.08%, no load errors, 179 s |
 | tuning | tt | `start` | 218.47 to 505.97 MHz, step 0.1085%, 320 s |
 | model | tt | `start` | lock 20.225 us, tracking bandwidth 0.6836 MHz, 285 s |
-| injection | tt | none reported | skew 0.54 ps, load step 1.2288% (open row sampler_load_step), 482 s |
+| injection | tt | `start` | skew 0.54 ps, load step 1.2288% (open row sampler_load_step), 482 s |
 
 No run at ss_hot needed the rescue, so its decks are those of the unchanged benches.
