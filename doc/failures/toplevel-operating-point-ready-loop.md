@@ -29,8 +29,10 @@ With the fix, `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORN
 | supply | tt | `op_27c_1p20v`, `vdd_1p14` | drift 0.423% (1.14, 1.20, 1.26 V: 401.00, 399.75, 399.31 MHz), 215 s |
 | supply | ss_hot | none | drift 0.530%, 170 s |
 | divider | tt | (held in the deck) | speed margin 105.08%, no load errors, 179 s |
+| divider | ss_hot | (held in the deck) | speed margin 50%, no load errors, 176 s |
+| divider | ff_cold | (held in the deck) | speed margin 171%, no load errors, 269 s |
 | tuning | tt | `start` | 218.47 to 505.97 MHz, step 0.1085%, 320 s |
 | model | tt | `start` | lock 20.225 us, tracking bandwidth 0.6836 MHz, 285 s |
 | injection | tt | `start` | skew 0.54 ps, load step 1.2288% (open row sampler_load_step), 482 s |
 
-No run at ss_hot needed the rescue, so its decks are those of the unchanged benches.
+No run of the supply bench at ss_hot needed the rescue, so its decks are those of the unchanged bench. The divider's margins at ss_hot and ff_cold are those of the datasheet (50 and 171%).
