@@ -34,7 +34,7 @@ With the fix, `signoff sim -j 1 signoff/ring_multiplier.toml BENCH --corner CORN
 | tuning | tt | `start` | 218.47 to 505.97 MHz, step 0.1085%, 320 s |
 | model | tt | `start` | lock 20.225 us, tracking bandwidth 0.6836 MHz, 285 s |
 | injection | tt | `start` | skew 0.54 ps, load step 1.2288% (open row sampler_load_step), 482 s |
-| loop | tt | `free_second`, `aperture` (three trials) | lock 35 cycles, code offset 0.61 LSB, power 1.865 mW, spur -27.34 dBc (open row reference_spur), 17.4 minutes |
+| loop | tt | `free_second`, `aperture` (five trials) | lock 35 cycles, code offset 0.61 LSB, power 1.865 mW, spur -27.34 dBc (open row reference_spur), 17.4 minutes |
 
 No run of the supply bench at ss_hot needed the rescue, so its decks are those of the unchanged bench. The divider's margins at ss_hot and ff_cold are those of the datasheet (50 and 171%).
 
