@@ -43,7 +43,8 @@ RING_NODES = [f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"
 VREG_RANGE = (0.62, 1.06)
 LOGIC_NODE = re.compile(r"(logic_\w+|code\d+|load_code\d+|gain\d)$")
 DRIVEN_NODE = re.compile(r"(therm_n\d+|bin_n\d|load_code\d+)$")
-CODE_NODE = re.compile(r"xdut\.xidac\.")
+# the DAC's bias nodes stay in the nodesets, as in the other top-level benches
+CODE_NODE = re.compile(r"xdut\.xidac\.[tb](src|cas)\d+$")
 
 # operating point limits
 # The optran lines set the step to 0, which turns off the transient operating

@@ -23,7 +23,7 @@ TEMP_STEP = 25
 SPLITS = 2  # halvings of a walk step whose operating point is not found
 VDD_STEP = 0.03
 RING_NODES = {f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"}
-HELD_NODE = re.compile(r"(therm_n\d+|bin_n\d|xdut\.xidac\..*)$")
+HELD_NODE = re.compile(r"(therm_n\d+|bin_n\d|xdut\.xidac\.[tb](src|cas)\d+)$")
 
 # operating point limits
 # The optran line sets the step to 0, which turns off the transient operating
