@@ -190,7 +190,7 @@ The releases that built the logic, the model and the jitter budget and drew the 
    * - R22
      - The rail carried 0.93 mV rms from 10 kHz to 25 MHz, 0.84 mV of it above 1 MHz, from the NTAT current into the divider tap through R1, the divider and the amplifier's input pair. A capacitor on the rail alone changed nothing.
      - serious
-     - Fixed. A 10 pF MIM capacitor across R1 shorts R1 and the NTAT current above 221 kHz, the Miller capacitor is 2.5 pF and the input pair 16/1 um. ``ready`` comes from a comparator on a copy of the divider without the capacitor, and a 10 uA switch charges the capacitor until ``ready`` rises (regulator page, failure note on ready with the feed-forward capacitor). The new ``regulator_loop`` bench gives 273 to 357 uV in band and a phase margin of 63.0 to 70.1 degrees at the nine points (row regulator_phase_margin). Line, ready and settling hold at the nine points, and load regulation improved by only 0.03 to 0.07 mV and still misses 3 mV at 125 C (row regulator_load, open). With this rail the jitter bench at tt gives 6.97 ps in band (jitter page).
+     - Partly fixed. A 10 pF MIM capacitor across R1 shorts R1 and the NTAT current above 221 kHz, the Miller capacitor is 2.5 pF and the input pair 16/1 um. ``ready`` comes from a comparator on a copy of the divider without the capacitor, and a 10 uA switch charges the capacitor until ``ready`` rises (regulator page, failure note on ready with the feed-forward capacitor). The new ``regulator_loop`` bench gives 273 to 357 uV in band and a phase margin of 63.0 to 70.1 degrees at the nine points (row regulator_phase_margin). Line, ready and settling hold at the nine points, and load regulation improved by only 0.03 to 0.07 mV and still misses 3 mV at 125 C (row regulator_load, open). With this rail and the earlier pulse the jitter bench at tt gave 6.97 ps in band (run at 62ed25e), and with the ring-following pulse of R25, which injects with a strength of 1.00 against 1.11, it gives 8.27 ps, 7.42 ps of it from the rail (jitter page), so random_jitter stays open by 0.27 ps.
      - regulator and regulator_loop benches at every process corner at -40, 27 and 125 C; jitter bench at tt (rows random_jitter, random_jitter_stretch).
    * - R23
      - The jitter budget gave the error gathered just before each pulse (47.75 ps), not the output's phase noise in the specification's band.

@@ -146,40 +146,40 @@ current_pct_per_ua     %/uA     frequency change with the mirror current
 bench_minutes          min      the bench's wall time
 =====================  =======  ===================================================================
 
-Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now predates the tracker's entry, so the plot fails until the copy is refreshed, and ``doc/phase_noise.png`` still shows the previous budget.
+Every figure is a model estimate. The bench writes ``jitter_inputs.json`` with everything the budget takes. ``make plots`` draws ``doc/phase_noise.png`` from the copy kept in ``doc/plots/phase_noise_tt.json``, and ``make plots RECORD=1`` first refreshes that copy from the last sign-off run under ``build/signoff``. The copy kept now is the one of the run in the results below.
 
 Results
 -------
 
-The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` at commit 62ed25e (9.7 minutes), with the regulator's feed-forward capacitor, ready copy divider and start-up boost. The budget on the same inputs with the tracker left out gives 8.32 ps in band and 18.36 ps before the pulse.
+The figures below come from one run of this bench on the schematic netlists at tt, ``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt`` on the netlists of this release (10.8 minutes), with the regulator's feed-forward capacitor, ready copy divider and start-up switch and the ring-following injection pulse.
 
 =====================  ==============  ===================  ============
 Source                 in band (ps)    before pulse (ps)    allocation
 =====================  ==============  ===================  ============
-ring thermal           2.19            4.27                 3 (ring)
-ring flicker           0.83            1.81
-DAC and mirror         2.20            4.91                 3
-regulator rail         6.19            13.70                5
-total                  6.97            15.27                6.6
+ring thermal           2.27            4.25                 3 (ring)
+ring flicker           0.98            1.95
+DAC and mirror         2.68            5.35                 3
+regulator rail         7.42            14.76                5
+total                  8.27            16.38                6.6
 =====================  ==============  ===================  ============
 
-The specification's row random_jitter (at most 8 ps) is met, and the stretch row (6 ps) is missed by 16%. The rail's noise, 0.305 mV rms over the band, still sets the figure and is 1.2 ps above its allocation at the same sensitivity. The DAC's part and the ring's two parts together (2.34 ps) lie within theirs.
+The specification's row random_jitter (at most 8 ps) is missed by 0.27 ps, and the stretch row (6 ps) by 38%. The rail's noise, 0.305 mV rms over the band, sets the figure and is 2.4 ps above its allocation. The DAC's part and the ring's two parts together (2.47 ps) lie within theirs. With the earlier injection pulse, whose strength was 1.11 against 1.00 now, the same bench gave 6.97 ps (rail 6.19, DAC 2.20 ps; run at 62ed25e), because a stronger pulse leaves less of the cycle's error.
 
 =======================================  =================  ================
 Quantity                                 extracted          schematic
 =======================================  =================  ================
-400 MHz code (secant), code run          1613.63, 1614      1608.97, 1609
-power-law exponent                                          0.340
-ring period, reference held              2481.99 ps         2482.43 ps
+400 MHz code (secant), code run          1613.63, 1614      1608.79, 1609
+power-law exponent                                          0.356
+ring period, reference held              2481.99 ps         2482.44 ps
 ISF rms, mean                            6.72, -1.06 ps/fC  6.19, -1.33 ps/fC
-largest negative-kick departure          3.7% of the peak   2.0% of the peak
+largest negative-kick departure          3.7% of the peak   2.1% of the peak
 kick charge                              0.5 fC             0.5 fC
 kick fit residual                        0.103 ps rms       0.051 ps rms
 frequency against the rail               0.400 %/mV         0.303 %/mV
 frequency against the mirror current     0.0688 %/uA        0.1062 %/uA
-beta                                     0.868              1.112
-tracker's bandwidth on noise                                49.3 kHz
-free-running jitter in the band          6394 ps            4951 ps
+beta                                     0.868              1.000
+tracker's bandwidth on noise                                53.5 kHz
+free-running jitter in the band          6394 ps            4954 ps
 =======================================  =================  ================
 
 The extracted column comes from the netlists of 558ca68, with the drawn ring and a regulator fitted to it, and was estimated with the previous budget only, which gave 67.92 ps before the pulse without aliases (rail 67.56, DAC 5.00, ring thermal 4.20 and flicker 2.54 ps). It has not been run with this budget, nor with the 10 ps step of the kick run.

@@ -149,7 +149,7 @@ ff_cold    125 C   63.1    32.4       33.1       356.9     321.7     154.6     6
 
 The margin is 63.0 to 70.1 degrees at the nine points, and the lighter load sets it at every point (66.4 to 75.5 degrees at 2 mA). The rail's noise in band falls from 0.86 to 1.02 mV without ``xff`` to 0.27 to 0.36 mV, three times less. Without ``xff`` most of it lay above 1 MHz (0.84 mV of 0.94 mV at tt and 27 C). With it the part above 1 MHz falls to 0.125 mV, and the flicker noise below 1 MHz (0.28 mV) now sets the total. At tt and -40 C the loop's phase stays between -67 and -114 degrees from 100 kHz to the crossover. The regulator without ``xff`` has a phase lead of about 190 degrees near 150 kHz at that point, and its margin there is read at the crossover all the same.
 
-The jitter bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, model estimate on the schematic) reads the rail's density on ``vreg`` with the ring as its load. On the regulator as it stands it gives 6.97 ps of random jitter in band, 6.19 ps of it from the rail, in a run at commit 62ed25e. The rail's density integrates to 0.305 mV from 10 kHz to 25 MHz, against 0.90 mV before, and the ring moves 0.303%/mV. The first build (``xff``, Miller capacitor and pair as above, with the ready copy and a 5 uA boost switched from the comparator's common-source output) gave 21.30 ps, 19.63 ps of it from the rail, on the jitter budget before its transfer in lock was added, which gave 50.64 ps on the regulator before. Its density integrated to 0.305 mV as well (0.279 mV below 1 MHz). On the regulator as it stands the bench's kick run first stopped at its linearity check, with a negative kick 34.6% of the ISF's peak off its positive partner. The cause was the kick run's 50 ps time step and not the regulator (failure note on the kick run's time step).
+The jitter bench at tt (``signoff sim -j 1 signoff/ring_multiplier.toml jitter --corner tt``, model estimate on the schematic) reads the rail's density on ``vreg`` with the ring as its load. On the regulator as it stands it gave 6.97 ps of random jitter in band, 6.19 ps of it from the rail, in a run at commit 62ed25e with the earlier injection pulse, and it gives 8.27 ps, 7.42 ps of it from the rail, with the pulse of this release (jitter page). The rail's density integrates to 0.305 mV from 10 kHz to 25 MHz, against 0.90 mV before, and the ring moves 0.303%/mV. The first build (``xff``, Miller capacitor and pair as above, with the ready copy and a 5 uA boost switched from the comparator's common-source output) gave 21.30 ps, 19.63 ps of it from the rail, on the jitter budget before its transfer in lock was added, which gave 50.64 ps on the regulator before. Its density integrated to 0.305 mV as well (0.279 mV below 1 MHz). On the regulator as it stands the bench's kick run first stopped at its linearity check, with a negative kick 34.6% of the ISF's peak off its positive partner. The cause was the kick run's 50 ps time step and not the regulator (failure note on the kick run's time step).
 
 Limitations
 -----------

@@ -4,7 +4,7 @@ This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on 
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate, the locked output's phase noise integrated over the specification's band, misses the specification by three times, because of the regulator's rail noise. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
+The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate, the locked output's phase noise integrated over the specification's band, comes within 0.3 ps of the specification's 8 ps at tt with a regulator whose upper divider resistor is bypassed by 10 pF, and the injection pulse's width follows a copy of the ring's tail current, so that it holds its window at the three corners. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -27,10 +27,10 @@ The ring with its injection switch is drawn by a KLayout script from the kit's P
 | block | file | function |
 |---|---|---|
 | bandgap | `analog/bandgap.spice` | current-mode bandgap, DAC and regulator bias, NTAT trim current, ready |
-| regulator | `analog/regulator.spice` | PT-counteracting ring rail after Kavala et al., equation 5 |
+| regulator | `analog/regulator.spice` | PT-counteracting ring rail after Kavala et al., equation 5, with 10 pF across its upper divider resistor for a quiet rail |
 | idac | `analog/idac.spice` | 63 thermometer cells of 64 units and six binary cells, active-low lines |
 | ring | `analog/ring.spice` | four differential starved stages, injection switch on stage 0 |
-| injpulse | `analog/injpulse.spice` | injection pulse and the sampler clock sclk |
+| injpulse | `analog/injpulse.spice` | injection pulse, whose width follows a copy of the ring's tail current at the fast corners, and the sampler clock sclk |
 | sampler | `analog/sampler.spice` | StrongARM sense amplifier with a latch |
 | divider | `analog/divider.spice` | loadable TSPC divide-by-N with retimed load |
 | outbuf | `analog/outbuf.spice` | level shifter from the vreg swing to vdd and driver |
@@ -105,23 +105,25 @@ Every figure below comes from ngspice or from the real-number model, and each na
 | model_agreement | loop.agree_pct | at most 20% | 7.3 / 9.7 / 3.2 | **27.2** / 10.3 / 6.9 | loop, model against the transistor run |
 | lock_time | model.lock_us | at most 40 us | 20.57 / 22.27 / 20.49 | 25.41 / 29.43 / 22.85 | model |
 | tracking_bandwidth | model.track_bw_mhz | at most 1 MHz | 0.684 / 0.684 / 0.684 | 0.684 / 0.684 / 0.684 | model |
-| random_jitter | jitter.rj_ps | at most 8 ps | **25.71** in band (51.07 before the pulse) with this release's budget and bench, sim run at tt | **67.92** before the pulse, previous budget | jitter, model estimate |
+| random_jitter | jitter.rj_ps | at most 8 ps | **8.27** in band (16.38 before the pulse) with this release's budget and bench, sim run at tt | **67.92** before the pulse, previous budget | jitter, model estimate |
 | phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | **52.1** (27 of 30) | ring, `--samples 30` |
 | phase_spacing_drawn | the same, in `signoff/ring.toml` | at most 15 ps | **44.73 (30 of 30)**, extracted ring on this release's 0.8016 V rail with ring_core's wire estimates | **52.58 (30 of 30)** | `signoff sim -j 3 signoff/ring.toml ring --corner tt --samples 30` |
 
 Figures in bold miss their limit. The schematic column's misses stand in `signoff/pending`; the extracted column's misses of range_high, rail_table and model_agreement keep the drawn ring out of the loop (pending row drawn_ring). The tuning bench's 400 MHz code at ss_hot is interpolated between codes 1848 and 4095, because with fmax under 470 MHz the bench runs only the bottom and top codes besides; the loop bench's own free runs put it at 1987.
 
-Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 100 / 144 / 68 ps (80 to 150 ps, injpulse bench), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), flow_setup 1.323 ns, flow_hold 0.096 ns and flow_violations 0 (flow bench, routed logic with its OpenRCX extraction, `.ci/run` of 502f12e), and the bandgap and DAC rows below.
+Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 108 / 138 / 88 ps (80 to 150 ps, injpulse bench, sign-off run of 81bb2d0), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), flow_setup 1.323 ns, flow_hold 0.096 ns and flow_violations 0 (flow bench, routed logic with its OpenRCX extraction, `.ci/run` of 502f12e), and the bandgap and DAC rows below.
 
-The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd, on the netlists of 558ca68: the regulator rows from `signoff sim -j 6 signoff/ring_multiplier.toml regulator --corner tt,ss_hot,ff_cold --at temp=-40,27,125` on the regulator fitted to the extracted ring, the rail rows from the rail bench on the extracted ring at 334.6 uA, and the bandgap and DAC rows from the sign-off run of the release before, whose blocks are unchanged. This release keeps the first regulator; its figures and the schematic ring's rail table are those of the release before, in the regulator page:
+The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd: the regulator rows from the sign-off run of 81bb2d0 (`.ci/run` on a clean clone, whose regulator is the one of this release), the rail rows from the rail bench on the extracted ring at 334.6 uA on the netlists of 558ca68, and the bandgap and DAC rows from the sign-off run of the release before, whose blocks are unchanged:
 
 | row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
 |---|---|---|---|---|---|
-| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.773 / **0.745 / 0.688** | 0.857 / 0.834 / 0.781 | **0.691 / 0.660 / 0.599** |
-| regulator_line | regulator.line_mv | at most 3 mV | 1.56 / 0.28 / 1.36 | 1.67 / 0.44 / 2.02 | 2.21 / 0.45 / 0.87 |
-| regulator_load | regulator.load_mv | at most 3 mV | 1.67 / 2.02 / 2.79 | 1.64 / 2.01 / 2.80 | 1.76 / 2.15 / **3.22** |
-| regulator_ready | regulator.ready_us | at most 3 us | 1.10 / 0.91 / 0.83 | 1.32 / 1.24 / 1.17 | 0.80 / 0.78 / 0.48 |
-| regulator_settle | regulator.settle_ns | at most 20 ns | 15 / 16 / 19 | 12 / 13 / 16 | 14 / 16 / 18 |
+| regulator_rail | regulator.vreg_v | 0.75 to 1.0 V | 0.834 / 0.802 / **0.739** | 0.933 / 0.906 / 0.846 | **0.737 / 0.702 / 0.636** |
+| regulator_line | regulator.line_mv | at most 3 mV | 1.36 / 0.44 / 1.00 | 1.80 / 0.78 / 1.54 | 1.60 / 0.43 / 0.62 |
+| regulator_load | regulator.load_mv | at most 3 mV | 1.86 / 2.26 / **3.10** | 1.92 / 2.36 / **3.31** | 1.93 / 2.37 / **3.50** |
+| regulator_ready | regulator.ready_us | at most 3 us | 1.77 / 1.70 / 1.63 | 2.34 / 2.37 / 1.95 | 1.31 / 1.34 / 1.63 |
+| regulator_settle | regulator.settle_ns | at most 20 ns | 9 / 10 / 12 | 12 / 14 / 15 | 11 / 12 / 15 |
+| regulator_phase_margin | regulator_loop.phase_margin_deg | at least 45 degrees | 66.3 / 66.3 / 66.1 | 70.1 / 70.0 / 69.4 | 63.0 / 63.1 / 63.1 |
+| (rail noise, 10 kHz to 25 MHz) | regulator_loop.rail_noise_uv | | 277 / 309 / 351 uV | 273 / 304 / 343 uV | 281 / 313 / 357 uV |
 | rail_table | rail.rail_v | 0.62 to 1.06 V | 0.770 / 0.744 / 0.687 | 0.849 / 0.831 / 0.786 | 0.689 / 0.657 / **0.592** |
 | rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.407 / 0.407 / 0.398 | 0.368 / 0.369 / 0.368 | 0.455 / 0.455 / 0.436 |
 | dac_corners | idac.worst_step_pct | at most 0.2% | 0.101 / 0.101 / 0.102 | 0.101 / 0.101 / 0.101 | 0.101 / 0.102 / 0.111 |
@@ -141,11 +143,11 @@ The regulator's rail is the one at 0.5 mA in the regulator bench. On the schemat
 | wiring capacitance a node | 5.01 to 5.11 fF (93.4 fF in all) | `signoff extract signoff/ring.toml ring` |
 | systematic spacing error, no mismatch | 3.16 ps at 399.6 MHz (0.21 ps on the schematic) | `signoff sim -j 1 signoff/ring.toml ring --corner tt --samples 0` on the netlists of 558ca68 |
 
-The extracted ring runs about 20% faster than its schematic on the same code and rail, because the kit simulates extracted devices without the overlap and fringe allowance that its schematic devices carry. A regulator fitted again to the extracted ring's rail table kept 400 MHz at 334.6 uA at tt, but left the rows named above missed, so this release keeps the schematic ring and the first regulator in the models configuration (regulator page and failure note on the extracted ring's rail table). The paragraphs below describe the extracted runs.
+The extracted ring runs about 20% faster than its schematic on the same code and rail, because the kit simulates extracted devices without the overlap and fringe allowance that its schematic devices carry. A regulator fitted again to the extracted ring's rail table kept 400 MHz at 334.6 uA at tt, but left the rows named above missed, so this release keeps the schematic ring and the regulator fitted to it in the models configuration (regulator page and failure note on the extracted ring's rail table). The paragraphs below describe the extracted runs.
 
 The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold 8 ring cycles in every reference cycle and bring the phase error from 40.4 ps to about 8 to 12 ps. The settling run then holds the last 29 of 40 cycles in lock, 0.88 LSB above the target. At ss_hot the transistor run settles 5 ps early and the settling run locks for 39 cycles 0.03 LSB from the target, the first lock at that corner. At ff_cold the code settles 2.79 LSB above the target and no lock is counted (design review R19). The reference spur misses by 5 to 9 dB at every corner, because the samplers still change the ring's period by 1.2 to 1.9% in the cycle that holds the sampling edge. The real-number model follows the transistor run within 10.3% at ss_hot and 6.9% at ff_cold, but at tt the transistor run's first code change (1616 to 1615) turns four binary cells on and one off, and the charge that the turning-on cells' internal nodes hold advances the ring by 48 ps in the next cycle, which the model does not have (failure note on the DAC's carry). 
 
-The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases and locks in 13.6 to 29.4 us at the three corners. The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimated 67.92 ps of random jitter at tt on the extracted ring with the previous budget, which took the error just before each pulse: the regulator's rail noise gave 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.30% on the schematic). The budget of this release integrates the locked output's phase noise over 10 kHz to 25 MHz, and on the schematic it gives 25.71 ps in band, 25.41 ps of it from the rail. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
+The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases and locks in 13.6 to 29.4 us at the three corners. The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimated 67.92 ps of random jitter at tt on the extracted ring with the previous budget, which took the error just before each pulse: the regulator's rail noise gave 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.30% on the schematic). The budget of this release integrates the locked output's phase noise over 10 kHz to 25 MHz. On the schematic with the regulator and injection pulse of this release it gives 8.27 ps in band, 7.42 ps of it from the rail, 0.27 ps over the specification's 8 ps. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
 
 All four of the specification's faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up, and the dac_corners row fails at every process corner. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap two fingers where its reference has three, which drops the DAC's full scale to two thirds, so the model's cold start at N = 9 ends in cal_fail at ss_hot and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. `tests/faults/ring_dummy_left_out.patch` leaves the dummy switch of stage 2 out of the drawing, so node p2 and n2 lose a source and drain, and LVS of the drawn ring fails while DRC still passes.
 
