@@ -83,17 +83,7 @@ def settle(corner, code, start=None):
     """
     name = f"op_{corner.suffix}"
     section = ITERATIONS + (f".include {start.guess}\n" if start else "") + toplevel.static_code(code)
-    control = f""".control
-set num_threads=1
-set xtrtol=7
-{STEPPING}
-set filetype=ascii
-tran 1p 2p
-write {name}.raw
-echo "time points: 1"
-.endc
-.end
-"""
+    control = toplevel.operating_point(name, STEPPING)
     toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER, section) + control)
     voltages = measure.read_operating_point(corner.folder / f"{name}.raw")
     if not all(map(math.isfinite, voltages.values())):

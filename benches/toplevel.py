@@ -278,16 +278,7 @@ def rescue(corner, name, text, output, result, log):
     raw = corner.folder / f"{held}.raw"
     raw.unlink(missing_ok=True)
     try:
-        ngspice(corner, held, head + bias_nodesets(head) + READY_HOLD + f""".control
-set num_threads=1
-set xtrtol=7
-{START_LADDER}
-set filetype=ascii
-tran 1p 2p
-write {held}.raw
-.endc
-.end
-""")
+        ngspice(corner, held, head + bias_nodesets(head) + READY_HOLD + operating_point(held))
         voltages = measure.read_operating_point(raw)
     except (OSError, measure.MeasureError):
         return output, result, log
@@ -345,18 +336,12 @@ def ngspice(corner, name, text):
     return log.read_text(errors="replace"), result, log
 
 
-def start_point(corner, code):
-    """Operating point at a static code by gmin and source stepping, whose node
-    voltages every later run takes as nodesets, with Newton alone.
-
-    The ring nodes, the preset latches, the DAC lines and the DAC's own nodes
-    are left out, because they differ from run to run.
-    """
-    name = "start"
-    text = deck(corner, 0.0, NEVER, ITERATIONS + static_code(code)) + f""".control
+def operating_point(name, ladder=START_LADDER):
+    """Control section that solves the operating point alone and writes it to NAME.raw."""
+    return f""".control
 set num_threads=1
 set xtrtol=7
-{START_LADDER}
+{ladder}
 set filetype=ascii
 tran 1p 2p
 write {name}.raw
@@ -364,6 +349,17 @@ echo "time points: 1"
 .endc
 .end
 """
+
+
+def start_point(corner, code):
+    """Operating point at a static code by gmin and source stepping, whose node
+    voltages every later run takes as nodesets, with Newton alone.
+
+    The ring nodes, the preset latches, the DAC lines and the DAC's cell nodes
+    are left out, because they differ from run to run.
+    """
+    name = "start"
+    text = deck(corner, 0.0, NEVER, ITERATIONS + static_code(code)) + operating_point(name)
     run_ngspice(corner, name, text)
     voltages = measure.read_operating_point(corner.folder / f"{name}.raw")
     ring = {f"xdut.xcore.{side}{stage}" for stage in range(4) for side in "pn"}
