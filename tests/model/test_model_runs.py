@@ -10,13 +10,13 @@ from toplevel import BenchError  # noqa: E402
 
 CHECK_FAILED = """result = fail dac lines changed before reg_ready
 [700000000] %Fatal: model_parameters.sv:62: Assertion failed in model_parameters.fail: model: dac lines changed before reg_ready
-%Error: /work/model/model_parameters.sv:62: Verilog $stop
+%Error: model/model_parameters.sv:62: Verilog $stop
 Aborting...
 """
 NO_LOCK = """lock_bound_us = 100
 result = fail cal_fail
 [100000000000] %Fatal: model_bench.sv:212: Assertion failed in model_bench.finish_fail: model_bench: cal_fail
-%Error: /work/model/model_bench.sv:212: Verilog $stop
+%Error: model/model_bench.sv:212: Verilog $stop
 Aborting...
 """
 LOCKED = """lock_us = 14.12

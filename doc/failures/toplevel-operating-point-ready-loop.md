@@ -18,7 +18,7 @@ Two causes were found on copies of the supply and divider decks at tt (27 C, 1.1
 
 The first cause is the regulator's ready chain. `readyb` gates the boost, which pulls the tap down and so raises `vreg`, which raises `mark` and turns the comparator and `readyb` back. This loop has the gain of the comparator, its gain stage and two logic gates, and Newton and gmin stepping cycled round it. Its settled state (`readyb` at 0.2 uV, boost off) is the same at every corner where the rail is up. The second cause is the DAC. Its bias nodes were left out of the nodesets together with the cells, and free bias nodes let Newton leave the start point even when every other node was given exactly. The same runs were not reliable in the other direction either: a hold of `readyb` that rescued one deck made another fail, so no single setting was taken as the fix.
 
-Fix, in `benches/toplevel.py`: the nodesets of the start point keep the DAC's bias nodes and leave out only the nodes of its cells, which follow the code. A run whose stepping fails is rescued once. Its operating point is solved with `readyb` held at 0 V and the DAC's bias nodes added from the rawfile next to its nodeset file, and the run is then repeated by Newton from every node of that point, first free and then, if Newton fails, with `readyb` held. The free run gives exactly the free operating point, and a held run differs from it by the 0.2 uV on `readyb`. `benches/divider.sp` holds `readyb` at 0 V in its operating point.
+Fix, in `benches/toplevel.py`: the nodesets of the start point keep the DAC's bias nodes and leave out only the nodes of its cells, which follow the code. A run whose stepping fails is rescued once. Its operating point is solved with `readyb` held at 0 V and the DAC's bias nodes added from the rawfile next to its nodeset file, and the run is then repeated by Newton from every node of that point, first free and then, if Newton fails, with `readyb` held. The free run gives exactly the free operating point, and a held run differs from it by the 0.2 uV on `readyb`. `benches/divider.sp` holds `readyb` at 0 V in its operating point. The loop and tempco benches, which solve their own start points, keep the DAC's bias nodes in their nodesets the same way; the loop run in the table below was made before that change.
 
 The NaN itself is the end of a diverged Newton run, not a fault of one device. The resistors' models warn of a voltage out of range on the way.
 
