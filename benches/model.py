@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_start  # noqa: E402
 import measure  # noqa: E402
 import toplevel  # noqa: E402
 import tuning  # noqa: E402
@@ -389,6 +390,12 @@ def characterise(corner):
           f"{parameters['reg_ready_s'] * 1e6:.2f} us later, vreg {parameters['vreg_v']:.4f} V, "
           f"sense {parameters['reg_vs_v']:.4f} V, intat {parameters['intat_a'] * 1e6:.3f} uA, "
           f"settling {parameters['reg_tau_s'] * 1e9:.1f} ns, {clock.time() - started:.0f} s")
+
+    rise = dac_start.run(corner)
+    delay, tau = dac_start.fit(rise)
+    parameters.update({"dac_start_delay_s": delay, "dac_start_tau_s": tau})
+    print(f"dac start: within 0.1% {rise['settle'] * 1e6:.3f} us after en, fitted {delay * 1e6:.3f} us dead and "
+          f"{tau * 1e6:.3f} us, {clock.time() - started:.0f} s")
 
     cells = dac(corner)
     parameters.update(cells)

@@ -6,7 +6,7 @@ module model_bench;
 
   localparam real REF_PERIOD_NS = 20.0;
   localparam real RAMP_NS = 1000.0;
-  localparam int  BIAS_CYCLES = 500;
+  localparam int  BIAS_CYCLES = 2000;
   localparam int  LOCK_CYCLES = 5000;
   localparam int  SETTLE_CYCLES = 256;
   localparam int  MEAN_CYCLES = 64;
@@ -221,9 +221,10 @@ module model_bench;
     repeat (count) @(posedge ref_clk);
   endtask
 
+  // the rail ready and the dac's bias settled, as the transistor runs start
   task automatic wait_bias();
     int waited = 0;
-    while (!reg_ready) begin
+    while (!reg_ready || model.idac.bias < 1.0) begin
       @(posedge ref_clk);
       waited++;
       if (waited > BIAS_CYCLES)

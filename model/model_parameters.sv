@@ -18,6 +18,8 @@ package model_parameters;
   real dac_therm_cell_a = 13.3376e-6;      // tuning bench, 64 units of the dc transfer
   real dac_binary_lsb_a = 0.20840e-6;      // tuning bench, 853.4 uA / 4095
   real dac_offset_a = 5.0e-9;              // idac page, code 0
+  real dac_start_delay_s = 2.297e-6;       // dac_start bench, first-order fit after en
+  real dac_start_tau_s = 1.187e-6;         // dac_start bench, first-order fit after en
 
   // tuning bench's curve, run "sim", at codes 480 to 4095
   int  ring_points = 12;
@@ -173,6 +175,8 @@ package model_parameters;
       "dac_therm_cell_a":     dac_therm_cell_a = value;
       "dac_binary_lsb_a":     dac_binary_lsb_a = value;
       "dac_offset_a":         dac_offset_a = value;
+      "dac_start_delay_s":    dac_start_delay_s = value;
+      "dac_start_tau_s":      dac_start_tau_s = value;
       "ring_points": begin
         ring_points = to_int(name, text);
         given_count = 1;
@@ -256,6 +260,8 @@ package model_parameters;
       fail("regulator parameters out of range");
     if (dac_therm_cell_a <= 0 || dac_binary_lsb_a <= 0 || dac_offset_a < 0)
       fail("dac parameters out of range");
+    if (dac_start_delay_s < 0 || dac_start_tau_s <= 0)
+      fail("dac start-up parameters out of range");
     for (int k = 0; k < ring_points; k++) begin
       if (ring_current_a[k] <= 0 || ring_frequency_hz[k] <= 0)
         fail($sformatf("ring point %0d must be positive", k));
@@ -295,6 +301,8 @@ package model_parameters;
     $fdisplay(file, "dac_therm_cell_a %.6e", dac_therm_cell_a);
     $fdisplay(file, "dac_binary_lsb_a %.6e", dac_binary_lsb_a);
     $fdisplay(file, "dac_offset_a %.6e", dac_offset_a);
+    $fdisplay(file, "dac_start_delay_s %.6e", dac_start_delay_s);
+    $fdisplay(file, "dac_start_tau_s %.6e", dac_start_tau_s);
     $fdisplay(file, "ring_points %0d", ring_points);
     for (int k = 0; k < ring_points; k++) begin
       $fdisplay(file, "ring_current_a_%0d %.6e", k, ring_current_a[k]);

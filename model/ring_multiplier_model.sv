@@ -57,7 +57,7 @@ module ring_multiplier_model (
   );
 
   idac_model idac (
-    .bias_ready (bg_ready),
+    .en         (en),
     .therm_n    (therm_n),
     .bin_n      (bin_n),
     .current    (dac_current_a),

@@ -66,11 +66,12 @@ module model_checks_tb;
       default: ;
     endcase
 
-    while (!reg_ready) begin
+    // the rail ready and the dac's bias settled
+    while (!reg_ready || model.idac.bias < 1.0) begin
       @(posedge ref_clk);
       waited++;
-      if (waited > 500)
-        fail("regulator not ready");
+      if (waited > 2000)
+        fail("bias not settled");
     end
     repeat (4) @(posedge ref_clk);
 

@@ -53,8 +53,10 @@ module model_unit_tb;
   int          dac_code;
   logic        dac_valid;
 
+  logic        dac_en = 0;
+
   idac_model idac (
-    .bias_ready (1'b1),
+    .en         (dac_en),
     .therm_n    (therm_n),
     .bin_n      (bin_n),
     .current    (dac_current),
@@ -191,6 +193,23 @@ module model_unit_tb;
     ring_current = 0.5 * ring_min_current_a;
     #1;
     check("stopped below the lowest current", frequency_hz, 0.0, 0.0);
+
+    // dac bias after en: nothing in the dead time, then first order
+    set_code(4095);
+    expected = dac_offset_a + 63 * dac_therm_cell_a + 63 * dac_binary_lsb_a;
+    dac_en = 1;
+    #(0.95 * dac_start_delay_s * 1e9);
+    check("dac off in its dead time", dac_current, 0.0, 0.0);
+    // the bias moves in steps of a tenth of the time constant, so it is read just after one
+    #((0.05 * dac_start_delay_s + 1.05 * dac_start_tau_s) * 1e9);
+    check("dac after one time constant", dac_current, expected * (1.0 - $exp(-1.0)), 1e-9 * expected);
+    #(20.0 * dac_start_tau_s * 1e9);
+    check("dac settled", dac_current, expected, 1e-15);
+    dac_en = 0;
+    #1;
+    check("dac off with en low", dac_current, 0.0, 0.0);
+    dac_en = 1;
+    #((dac_start_delay_s + 20.0 * dac_start_tau_s) * 1e9);
 
     // dac cells and binary lines
     set_code(0);
