@@ -25,7 +25,7 @@ FINAL = (15e-6, 16e-6)
 # counted one. These are the earliest the logic allows.
 SYNC_CYCLES = 2
 READY_HOLD = 16
-BIAS_SETTLE = 0
+BIAS_SETTLE = 128
 FIRST_WINDOW_CYCLES = 39
 
 # a quarter of the search's resolution at N = 9, 1 / (32 * 9)
@@ -98,6 +98,9 @@ def counted_from(time, ready, level, cycles):
 def analyse(data, vdd, settle_cycles=BIAS_SETTLE):
     """Times after en of the counted readies, the first counted window and the DAC's settling,
     and the DAC's largest deviation from its settled value from that window on."""
+    missing = [name for name in ("time", "i(vsense)", "v(bg_ready)", "v(reg_ready)") if name not in data]
+    if missing:
+        raise BenchError(f"the run wrote no {', '.join(missing)}")
     time = data["time"]
     current = data["i(vsense)"]
     inside = (time >= FINAL[0]) & (time <= FINAL[1])

@@ -217,3 +217,8 @@ The releases that built the logic, the model and the jitter budget and drew the 
      - moderate
      - Open, for the drawn ring's next release (row phase_spacing_drawn and key drawn_ring, open).
      - Drawn ring's configuration; a nominal run of the extracted ring in the ring page.
+   * - R28
+     - Cold start: the search decided while the DAC's gate lines were still rising, so no lock from reset.
+     - serious
+     - Fixed: 40 uA DAC bias, 10 uA cascode copy, 128-cycle settling count.
+     - dac_start row, nine points; lock_time with the fitted start.

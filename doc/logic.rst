@@ -85,11 +85,17 @@ into the reference domain and counts only after it has stayed high for 16
 reference cycles (320 ns), and ``reg_ready`` is counted only while the
 bandgap's ready still holds. The bandgap's ready pulses high for about
 0.15 us while the supply ramps through its empty state (bandgap page), so
-such a pulse cannot start the search. If both readies have not held within
-1000 reference cycles (20 us) of entering BIAS, bias_timeout is set and the
-sequencer stops in FAIL.
+such a pulse cannot start the search. Once both readies count, they must
+stay high for 128 more reference cycles (2.56 us) before the search, once
+after each enable. The readies follow the rail, while the bandgap's output and
+the DAC's gate lines come within 0.1% of their current only 1.5 to 3.1 us
+after ``en`` (idac page, ``dac_start`` bench), and a binary search cannot undo
+a bit decided on a weak DAC. The count puts the search's first counted window
+4.1 to 5.0 us after ``en``. If the readies have not held within 1000 reference
+cycles (20 us) of entering BIAS, bias_timeout is set and the sequencer stops
+in FAIL.
 
-Once both readies hold, the search runs (SEARCH). A search that ends without
+Once the settling count ends, the search runs (SEARCH). A search that ends without
 cal_fail leads to INJECT, where ``inj_en`` rises and the divider runs freely
 for 8 reference cycles while injection pulls the ring's phase in. The
 divider is then reloaded for one reference cycle, from one falling reference
@@ -100,7 +106,8 @@ so the divider is held until the search.
 Clearing CTRL.enable returns the sequencer to OFF from any state. CTRL.restart
 and an accepted RATIO write return it to BIAS, which clears cal_fail and
 bias_timeout, and with the readies still high the search starts again 16
-cycles later. Setting CTRL.manual_code moves it to MANUAL after BIAS or from
+cycles later, without a second settling count. A ready that falls clears the
+count, so the next start waits for it again. Setting CTRL.manual_code moves it to MANUAL after BIAS or from
 SEARCH, INJECT and TRACK. Clearing it starts a new search.
 
 Code search

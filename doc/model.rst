@@ -38,7 +38,7 @@ with ``reg_gain`` = 1 + R1/R2, ``reg_vs_v`` the voltage that the amplifier holds
 DAC
 ~~~
 
-The current is ``dac_offset_a`` plus ``dac_therm_cell_a`` for every thermometer line that is low and 2^j ``dac_binary_lsb_a`` for every binary line j that is low. Without ``bg_ready`` the DAC has no bias and gives no current.
+The current is ``dac_offset_a`` plus ``dac_therm_cell_a`` for every thermometer line that is low and 2^j ``dac_binary_lsb_a`` for every binary line j that is low, times the share of its bias that has come up. After ``en`` rises that share is 0 for ``dac_start_delay_s`` and then 1 - exp(-(t - ``dac_start_delay_s``)/``dac_start_tau_s``), with t from the rise of ``en``, updated at least every tenth of the time constant; it returns to 0 when ``en`` falls. The two parameters are a fit to the tail of the DAC current's start on transistors (idac page, ``dac_start`` bench), through its last excursions beyond 1% and 0.1%, so the model's DAC comes within 0.1% when the transistors' does, and the model's cold start covers the bias start. Before that instant the transistor current first overshoots, which the model leaves out; the sequencer holds the search until after it.
 
 Ring
 ~~~~
@@ -97,7 +97,7 @@ The file given by ``+params=FILE`` is read at time 0. It holds one ``name value`
 
 ``inj_beta`` is accepted above 0 and below 2. A pulse leaves 1 - ``inj_beta`` of the error, so the error still shrinks every cycle when a pulse overcorrects. The loop bench's pulse runs have measured a strength slightly above 1 at ff_cold (failure note on the injection strength's range).
 
-The defaults are the tt corner at 27 C, typed in from the schematic runs named in each row. The model bench (``benches/model.py``, command bench ``model``) measures most of them at each corner from transistor runs of its own and writes the file that the model runs read; the last column gives its run. The bias run is the bandgap and the regulator from a supply ramp with a 0.4 mA load, the trim stepped from 1000 to 1001 at 6 us and a 0.2 mA load step at 8 us. The loop bench writes a file of its own with the ring from its two free runs and the injection from two pulse runs at its preset (loop page), and leaves the rest at the defaults.
+The defaults are the tt corner at 27 C, typed in from the schematic runs named in each row. The model bench (``benches/model.py``, command bench ``model``) measures most of them at each corner from transistor runs of its own and writes the file that the model runs read; the last column gives its run. The bias run is the bandgap and the regulator from a supply ramp with a 0.4 mA load, the trim stepped from 1000 to 1001 at 6 us and a 0.2 mA load step at 8 us. The DAC start run is the ``dac_start`` bench's own deck at the corner: the bandgap, the regulator and the DAC at code 2048 into the ring held by its switch, from ``en`` on a settled supply. The loop bench writes a file of its own with the ring from its two free runs and the injection from two pulse runs at its preset (loop page), and leaves the rest at the defaults.
 
 ===================================== ========== ======================================================================================== ===========================================================================================================================================================
 name                                  default    source of the default (schematic, tt)                                                    model bench at the corner
@@ -114,6 +114,8 @@ intat_step_a                          0.624 uA   1.2 x the bandgap's 0.52 uA tri
 dac_therm_cell_a                      13.3376 uA 64 units of the tuning bench's DC transfer (853.4 uA at code 4095)                       DAC sweep into 0.5 V: codes 4032 and 0, over 63
 dac_binary_lsb_a                      0.20840 uA one unit of the same transfer                                                            DAC sweep: codes 63 and 0, over 63
 dac_offset_a                          5 nA       idac page, code 0 at tt and 27 C                                                         DAC sweep: code 0
+dac_start_delay_s                     0.862 us   ``dac_start`` bench at tt and 27 C                                                       DAC start run: dead time of the first-order fit after ``en``
+dac_start_tau_s                       0.162 us   ``dac_start`` bench at tt and 27 C                                                       DAC start run: time constant of the same fit
 ring_points                           12         codes 480 to 4095                                                                        4
 ring_current_a_K, ring_frequency_hz_K see below  tuning bench's curve (run "sim"), current of the code from the same DC transfer          free runs of the top level at codes 480, 1606 and 4095 and at the 400 MHz estimate, 10 to 22 ns, scaled for the samplers' kick; currents from the DAC cells
 ring_min_current_a                    100 uA     ring_start bench, the lower of its two currents                                          the table's lowest current
@@ -201,7 +203,7 @@ Tests
 
 ``make -C model test`` runs three sets, and ``make unit`` includes it.
 
-* ``tests/model/model_unit_tb.sv`` (39 comparisons): the ring at every point's current gives the point's frequency, the crossings give its period, one millivolt of rail gives the sensitivity, the ring stops below its lowest current, the DAC at codes 0, 1606 and 4095, a thermometer with a gap is flagged, one pulse removes ``inj_beta`` of the error on the rising and the falling crossing, no correction outside the lock range, the divider's first edge and period after a release, lost edges above its highest clock, equation 5 and one trim step, the regulator's settling after one time constant and its ready time.
+* ``tests/model/model_unit_tb.sv`` (43 comparisons): the ring at every point's current gives the point's frequency, the crossings give its period, one millivolt of rail gives the sensitivity, the ring stops below its lowest current, no DAC current in its dead time after ``en``, the first-order rise after one time constant, the settled current and none once ``en`` falls, the DAC at codes 0, 1606 and 4095, a thermometer with a gap is flagged, one pulse removes ``inj_beta`` of the error on the rising and the falling crossing, no correction outside the lock range, the divider's first edge and period after a release, lost edges above its highest clock, equation 5 and one trim step, the regulator's settling after one time constant and its ready time.
 * ``tests/model/run_parameter_tests.sh`` (14 cases): a missing file, a value that is not a number, a missing value, an extra field, an unknown name, an incomplete table, a falling table, a rail that contradicts equation 5 and an ``inj_beta`` of 0 or 2 must fail; a file of comments only and files with an ``inj_beta`` of 0.5 and of 1.011 must run; the defaults written out and read back must give the same phase step as the built-in ones.
 * ``tests/model/run_check_tests.sh`` (9 cases): a legal sequence runs, and DAC activity before ``reg_ready``, a reload before ``reg_ready``, a ratio of 4, a broken thermometer code, a code of 4096 (forced, because legal lines cannot give it), a search reload with injection on and a current above a shortened table must each stop the run with their message and a ``%Fatal`` line. The same testbench built with ``--no-assert`` must stop at time 0. A passing case must print no ``%Error`` or ``%Fatal`` line.
 
@@ -210,33 +212,35 @@ Tests
 Results
 -------
 
-On the extracted ring, with a regulator fitted to it (netlists of 558ca68, ``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER`` there, with up to nine other benches side by side), the bench measured a thermometer cell of 13.340, 12.163 and 14.915 uA at tt, ss_hot and ff_cold. The model's cold starts locked in 14.03 to 25.41 us at tt, 14.96 to 29.43 us at ss_hot and 13.64 to 22.84 us at ff_cold over N = 5, 8 and 9 and four seeds, so lock_us reads 25.41, 29.43 and 22.85 us against 40 us, and the tracking bandwidth is 0.684 MHz at every corner. The tables below are the schematic runs of the release before, whose netlists this release keeps; this release's bench reads the DAC's cells at a relative tolerance of 1e-7 and gave 22.27 us at ss_hot on the schematic (sim run).
-
-Runs of the model bench of this release at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``), with the parameters measured on the schematic netlists at the corner and the model runs of ``build/model/model_bench``. The figures are model results.
+Runs of the model bench of this release at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``, with up to seven other runs side by side), with the parameters measured on the schematic netlists at the corner and the model runs of ``build/model/model_bench``. The figures are model results, and every cold start includes the DAC's start fitted at the corner and the sequencer's 128-cycle settling count.
 
 =============================== ================ ================ ================
 quantity                        tt               ss_hot           ff_cold
 =============================== ================ ================ ================
-bandgap ready                   0.89 us          0.97 us          0.79 us
-regulator ready after it        0.02 us          0.18 us          0.02 us
-vreg                            0.8018 V         0.8463 V         0.7372 V
-thermometer cell                13.341 uA        12.163 uA        14.915 uA
-400 MHz estimate (table run)    code 1597        code 1937        code 1528
-inj_beta                        0.900            0.846            0.957
-no-correction point             +0.55 ps         +8.03 ps         +5.22 ps
-inj_lock_range                  0.71%            0.67%            0.62%
-samplers' kick                  87.1 ps          89.8 ps          65.3 ps
-lock_us, N = 5 (seeds 1 to 4)   14.12 to 14.96   15.03 to 15.04   14.06 to 14.87
-lock_us, N = 8                  14.14 to 15.72   14.24 to 15.82   14.09 to 14.87
-lock_us, N = 9                  17.34 to 20.57   22.25 to 22.27   18.84 to 20.48
-lock_us (worst)                 20.57            22.27            20.49
+bandgap ready                   0.84 us          0.95 us          0.95 us
+regulator ready after it        0.85 us          1.01 us          0.62 us
+vreg                            0.8018 V         0.8466 V         0.7370 V
+DAC within 0.1% after ``en``    1.978 us         3.103 us         1.507 us
+DAC start fit (dead, tau)       0.862, 0.162 us  0.871, 0.323 us  0.691, 0.118 us
+thermometer cell                13.349 uA        12.168 uA        14.925 uA
+400 MHz estimate (table run)    code 1600        code 1951        code 1532
+inj_beta                        0.920            0.834            0.933
+no-correction point             +2.77 ps         +2.05 ps         +18.69 ps
+inj_lock_range                  0.72%            0.63%            0.72%
+samplers' kick                  87.5 ps          88.2 ps          65.2 ps
+lock_us, N = 5 (seeds 1 to 4)   17.18 to 18.00   18.27 to 18.30   17.05 to 17.89
+lock_us, N = 8                  17.96 to 19.59   18.27 to 19.09   17.11 to 17.91
+lock_us, N = 9                  21.18 to 23.61   20.70 to 25.48   21.86 to 23.48
+lock_us (worst)                 23.61            25.49            23.48
 track_bw_mhz, 1 and 2 LSB       0.684, 0.342     0.684, 0.342     0.684, 0.342
-whole bench                     5.8 min          4.3 min          6.1 min
+whole bench                     4.9 min          3.5 min          4.5 min
 =============================== ================ ================ ================
 
-With the checks as assertions, the bench at tt (same command, schematic) gave the same lock_us of 20.565 us and track_bw_mhz of 0.6843 MHz in 3.0 minutes.
+The release before, with the DAC settled at ``en`` in the model and no settling count, read 20.57, 22.27 and 20.49 us. On the earlier DAC bias (10 uA into 48 units), with the model's DAC fitted to its start, no cold start at tt locked within the model run's 100 us bound at N = 8 or 9 (sim run of ebe2c91, failure note on the DAC's start).
 
-Every cold start locks within the specification's 40 us. The bench prints the worse of the two bandwidths, 0.684 MHz at every corner, because the code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2 whatever the corner (0.35 over 25.6 cycles). The no-correction point comes from a four-step bisection of the sampling instant, so it is known to within about 8 ps; the loop bench measures it with five steps and the injection bench locks on it. The bench took 4.3 to 6.1 minutes with three other benches side by side, over the 5 minutes that the plan set for the characterisation, most of it in the top level's ten transient runs.
+On the extracted ring, with a regulator fitted to it and the DAC settled at ``en`` (netlists of 558ca68, the same command there), the bench measured a thermometer cell of 13.340, 12.163 and 14.915 uA and lock_us of 25.41, 29.43 and 22.85 us at tt, ss_hot and ff_cold.
+
+Every cold start locks within the specification's 40 us. The bench prints the worse of the two bandwidths, 0.684 MHz at every corner, because the code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2 whatever the corner (0.35 over 25.6 cycles). The no-correction point comes from a four-step bisection of the sampling instant, so it is known to within about 8 ps; the loop bench measures it with five steps and the injection bench locks on it. The bench took 3.5 to 4.9 minutes, of which the characterisation took 3.5 to 4.8 minutes against the 5 minutes that the plan set, most of it in the top level's ten transient runs and 51 s in the DAC start run.
 
 With the fault ``tests/faults/dac_bias_mirror_short.patch`` applied to a copy, the bench at ss_hot (run of the same kind on that copy, with this release's logic before the search fix of the failure note on the first search window) measured a thermometer cell of 8.274 uA and 441.6 MHz at code 4095, and every cold start at N = 9 ended in cal_fail, so lock_us printed the model run's bound of 100 us and the row fails.
 

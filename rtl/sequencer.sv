@@ -1,5 +1,6 @@
 module sequencer #(
   parameter int READY_HOLD = 16,
+  parameter int BIAS_SETTLE = 128,
   parameter int BIAS_LIMIT = 1000,
   parameter int INJECT_WAIT = 8
 ) (
@@ -32,19 +33,27 @@ module sequencer #(
 
   logic [4:0]  bg_held;
   logic [4:0]  reg_held;
+  logic [7:0]  settle;
   logic [10:0] timer;
   logic        bg_good;
   logic        reg_good;
+  logic        settled;
 
   // a ready only counts once it has stayed high for READY_HOLD cycles, so a
   // pulse while the supply ramps does not start the search
   assign bg_good = bg_held == 5'(READY_HOLD);
   assign reg_good = reg_held == 5'(READY_HOLD);
 
+  // after en both readies then stay high for BIAS_SETTLE cycles before the search. The
+  // readies rise with the rail, while the bandgap's output and the dac's gate lines settle
+  // to 0.1% up to 3.1 us after en (dac_start bench), and the search cannot undo a wrong bit
+  assign settled = reg_good && settle == 8'(BIAS_SETTLE);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bg_held  <= '0;
       reg_held <= '0;
+      settle   <= '0;
     end else begin
       if (state != BIAS || !bg_ready)
         bg_held <= '0;
@@ -55,6 +64,12 @@ module sequencer #(
         reg_held <= '0;
       else if (!reg_good)
         reg_held <= reg_held + 5'd1;
+
+      // counted once an enable, so a restart or a new ratio does not wait again
+      if (state == OFF || !bg_ready || !reg_ready)
+        settle <= '0;
+      else if (reg_good && settle != 8'(BIAS_SETTLE))
+        settle <= settle + 8'd1;
     end
   end
 
@@ -93,7 +108,7 @@ module sequencer #(
 
           BIAS: begin
             timer <= timer + 11'd1;
-            if (bg_good && reg_good) begin
+            if (settled) begin
               if (manual) begin
                 state <= MANUAL;
               end else begin

@@ -590,7 +590,8 @@ module logic_tb;
     release_reset();
     write_register(CODE, 2000);
     write_register(CTRL, 32'h5);
-    for (cycles = 0; cycles < 200 && dut.state != MANUAL; cycles++)
+    // the readies' hold and the bias settling count come first
+    for (cycles = 0; cycles < 400 && dut.state != MANUAL; cycles++)
       @(posedge ref_clk);
     wait_cycles(20);
     expect_true(dut.state == MANUAL, "not in MANUAL");

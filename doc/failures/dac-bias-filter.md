@@ -8,4 +8,4 @@ It was not adopted, for three reasons found in those runs:
 - After power-up only the bandgap's 10 uA pulls the line down, so at tt the DAC current came within 1% of its final value 23.1 us after the supply ramp, against 10.4 us without the filter, while the code search runs from about 1.2 to 9 us. A switch across the resistor while injection is off would need a new pin on the DAC.
 - The jitter budget now integrates the locked output's phase noise over the specification's band, and on the unfiltered DAC it gives the DAC and its bias 2.20 ps in band (jitter bench at tt, jitter page), inside the 3 ps allocated to them.
 
-The gate line keeps no filter. The start of the DAC current after power-up, 10.4 us to 1% without the filter, is later than the search's first decisions and is not modelled.
+The gate line keeps no filter. The start of the DAC current after power-up, 10.4 us to 1% without the filter at the time of this trial, was later than the search's first decisions; the failure note on the DAC's start gives its fix and the model's rise after ``en``.
