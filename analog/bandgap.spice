@@ -30,8 +30,8 @@ xcc out vss cap_cmim w=40u l=40u $ dominant pole of the core loop, about 2.4 pF
 xp3 nb pg vdd vdd sg13_lv_pmos w=1u l=2u m=3 $ 1.5 times the branch current, 10 uA
 xcnd nb a nd vss sg13_lv_nmos w=2u l=1u m=3 $ cascode on the emitter voltage, holds every mirror drain equal
 xmnd nd nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ output mirror reference
-xmdac dd nb vss vss sg13_lv_nmos w=2u l=6u m=12 $ 40 uA to the idac, so its gate lines settle within a microsecond of this current
-xcdac ibias_dac a dd vss sg13_lv_nmos w=2u l=1u m=12 $ keeps the output from following vdd
+xmdac dd nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ 10 uA to the idac
+xcdac ibias_dac a dd vss sg13_lv_nmos w=2u l=1u m=3 $ keeps the output from following vdd
 xmreg dr nb vss vss sg13_lv_nmos w=2u l=6u m=3 $ 10 uA to the regulator
 xcreg ibias_reg a dr vss sg13_lv_nmos w=2u l=1u m=3 $ keeps the output from following vdd
 

@@ -6,12 +6,12 @@
 + therm58 therm59 therm60 therm61 therm62 bin0 bin1 bin2 bin3 bin4 bin5 iosc
 
 * input diode and cascode bias
-xdiode dsrc ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=192 $ 192 units, so 40 uA gives a 0.2083 uA unit and 853 uA at code 4095, above the ring's rail-limited knee
-xdcas ibias pcas dsrc vdd sg13_lv_pmos w=1u l=1u m=192 $ same density as the cell cascodes, so the diode sees the cells' vsd
-xcopy nmirror ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=48 $ 48 source units, 10 uA for the cascode bias, which pulls pcas from vdd with the ibias line
-xndiode nmirror nmirror vss vss sg13_lv_nmos w=8u l=4u $ long, so the copy keeps 0.4 V or more at 1.14 V
-xnsink pcas nmirror vss vss sg13_lv_nmos w=8u l=4u $ same as its diode
-xpcas pcas pcas vdd vdd sg13_lv_pmos w=6u l=2u $ weak diode, one cascode vsg plus 0.18 to 0.25 V for the sources
+xdiode dsrc ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=48 $ 48 units, so 10 uA gives a 0.2083 uA unit and 853 uA at code 4095, above the ring's rail-limited knee
+xdcas ibias pcas dsrc vdd sg13_lv_pmos w=1u l=1u m=48 $ same density as the cell cascodes, so the diode sees the cells' vsd
+xcopy nmirror ibias vdd vdd sg13_lv_pmos w=0.5u l=4u m=48 $ 48 source units, 10 uA for the cascode bias, so pcas comes down from vdd soon after ibias
+xndiode nmirror nmirror vss vss sg13_lv_nmos w=1u l=4u m=8 $ long, so the copy keeps 0.4 V or more at 1.14 V
+xnsink pcas nmirror vss vss sg13_lv_nmos w=1u l=4u m=8 $ same as its diode
+xpcas pcas pcas vdd vdd sg13_lv_pmos w=0.75u l=2u m=8 $ weak diode, one cascode vsg plus 0.18 to 0.25 V for the sources
 cw_ibias ibias vss {20f*wire_scale} $ gate line across the array
 cw_pcas pcas vss {20f*wire_scale} $ gate line across the array
 cw_iosc iosc vss {30f*wire_scale} $ output bus and the run to the ring

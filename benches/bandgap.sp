@@ -20,7 +20,7 @@ xbandgap vdd_bandgap vss en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat re
 
 * loads: the idac's input diode and the regulator's two diodes
 vdac ibias_dac dac_diode 0
-xdac_diode dac_diode dac_diode vdd vdd sg13_lv_pmos w=0.5u l=4u m=240
+xdac_diode dac_diode dac_diode vdd vdd sg13_lv_pmos w=0.5u l=4u m=60
 xreg_diode ibias_reg ibias_reg vdd vdd sg13_lv_pmos w=2u l=2u m=2
 vntat intat ntat_diode 0
 xntat_diode ntat_diode ntat_diode vdd vdd sg13_lv_pmos w=2u l=4u m=2

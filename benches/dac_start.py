@@ -25,12 +25,11 @@ FINAL = (15e-6, 16e-6)
 # counted one. These are the earliest the logic allows.
 SYNC_CYCLES = 2
 READY_HOLD = 16
-BIAS_SETTLE = 128
+BIAS_SETTLE = 256
 FIRST_WINDOW_CYCLES = 39
 
 # a quarter of the search's resolution at N = 9, 1 / (32 * 9)
 LIMIT = 0.001
-LAST_ONE_PCT = 0.01
 
 
 def deck(corner, name):
@@ -119,22 +118,27 @@ def analyse(data, vdd, settle_cycles=BIAS_SETTLE):
     if opening >= FINAL[0]:
         raise BenchError(f"the first counted window opens at {opening * 1e6:.2f} us, inside the settled window")
 
-    def settled(fraction):
-        outside = np.nonzero(error > fraction)[0]
-        return float(time[outside[-1]]) if len(outside) else float(time[0])
+    outside = np.nonzero(error > LIMIT)[0]
+    settle = float(time[outside[-1]]) if len(outside) else float(time[0])
+    half = np.nonzero((current >= final / 2) & (time > ENABLE))[0]
+    if not len(half):
+        raise BenchError("the DAC current never reaches half its settled value")
 
     return {"final": final, "bandgap": bandgap - ENABLE, "regulator": regulator - ENABLE,
-            "opening": opening - ENABLE, "settle_1": settled(LAST_ONE_PCT) - ENABLE,
-            "settle": settled(LIMIT) - ENABLE, "error": float(np.max(error[time >= opening])),
+            "opening": opening - ENABLE, "half": float(time[half[0]]) - ENABLE,
+            "settle": settle - ENABLE, "error": float(np.max(error[time >= opening])),
             "at_opening": float(np.interp(opening, time, current) / final - 1)}
 
 
 def fit(result):
-    """Dead time and time constant of a first-order rise through the run's last 1% and 0.1% excursions."""
-    tau = (result["settle"] - result["settle_1"]) / np.log(LAST_ONE_PCT / LIMIT)
+    """Dead time and time constant of a first-order rise that first reaches half the settled
+    current and last leaves 0.1% of it when the run does."""
+    tau = (result["settle"] - result["half"]) / np.log(0.5 / LIMIT)
     if not tau > 0:
-        raise BenchError("the DAC current does not settle from 1% to 0.1%")
-    delay = max(result["settle_1"] - tau * np.log(1 / LAST_ONE_PCT), 0.0)
+        raise BenchError("the DAC current is not within 0.1% after it first reaches half")
+    delay = result["half"] - tau * np.log(2)
+    if delay < 0:
+        raise BenchError(f"the fit puts the rise {-delay * 1e9:.0f} ns before en")
     return delay, tau
 
 

@@ -8,7 +8,7 @@ idac transfer, worst step and supply sensitivity by operating points
 * sources
 vsup vdd vss {vdd}
 vground vss 0 0
-ibias ibias vss dc 40u
+ibias ibias vss dc 10u
 
 * code lines, active low, all off at vdd
 vt0 lt0 vss {vdd}

@@ -76,7 +76,7 @@ rtrim0 trim0_source trim0 1k
 
 * bandgap with its idac diode, regulator
 xbandgap vdd 0 en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat_bandgap bg_ready bandgap
-xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=240
+xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=60
 vntat intat intat_bandgap 0
 xregulator vdd 0 en ibias_reg intat vreg reg_ready regulator
 cbg_ready bg_ready 0 5f

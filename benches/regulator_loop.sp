@@ -16,7 +16,7 @@ rtrim0 vss trim0 1k
 
 * bias source and its idac load
 xbandgap vdd vss en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat bandgap_ready bandgap
-xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=240
+xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=60
 
 * dut
 xregulator vdd vss en ibias_reg intat vreg ready regulator

@@ -52,7 +52,7 @@ rtrim0 trim0 0 1k
 
 * bias and rail, the dac's bias input as a pmos diode, the ring as its mean current
 xbandgap vdd 0 en trim3 trim2 trim1 trim0 ibias_dac ibias_reg intat bandgap_ready bandgap
-xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=240
+xdac_diode ibias_dac ibias_dac vdd vdd sg13_lv_pmos w=0.5u l=4u m=60
 xregulator vdd 0 en ibias_reg intat vreg ready regulator
 iring vreg 0 dc {load:.6e}
 

@@ -4,13 +4,13 @@ Bias generator (bandgap)
 Design
 ------
 
-The bandgap is a sub-1-V current-mode reference in the style of Banba et al., "A CMOS Bandgap Reference Circuit with Sub-1-V Operation" (IEEE Journal of Solid-State Circuits, 1999), and it plays the part of the bias current generator in Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.1. It delivers two zero-TC currents, 40 uA to the idac and 10 uA to the regulator, and one NTAT current that trims the regulator.
+The bandgap is a sub-1-V current-mode reference in the style of Banba et al., "A CMOS Bandgap Reference Circuit with Sub-1-V Operation" (IEEE Journal of Solid-State Circuits, 1999), and it plays the part of the bias current generator in Kavala et al., "A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.1. It delivers two zero-TC currents of 10 uA and one NTAT current that trims the regulator.
 
 Two equal PMOS branches feed a unit pnpMPA emitter (node ``a``) and an eight-unit emitter through R0 (node ``b``). Each node also carries a CTAT resistor R2 to vss. The amplifier holds ``a`` and ``b`` at the same voltage, so R0 carries the PTAT current dVbe/R0 and each R2 carries the CTAT current Veb/R2. The branch current is their sum. The amplifier senses taps at 45% of each R2 (``tapa``, ``tapb``, about 0.34 V), so its PMOS input pair keeps its tail in saturation at 1.14 V and -40 C, where the emitters rise to 0.86 V.
 
 The amplifier is a five-transistor PMOS stage whose tail is biased from the core itself. Its output ``out`` does not drive the mirror gates directly. It drives an NMOS (``xdrv``) into a PMOS diode that sets the mirror gate ``pg``. The amplifier output then sits at one NMOS gate-source voltage, matched to its own load diode, instead of following vdd, which removes the systematic offset that otherwise moved the core current by 3.5% over the supply range. A 2.4 pF MIM capacitor on ``out`` is the dominant pole of the core loop.
 
-A third PMOS branch at 1.5 times the branch current feeds an NMOS diode of three fingers, and two NMOS mirrors sink 40 uA (twelve fingers) from ``ibias_dac`` and 10 uA (three fingers) from ``ibias_reg``. The idac's current is four times the regulator's so that the DAC's large gate lines settle soon after ``en`` (idac page). Every NMOS in this mirror, the diode included, has a cascode whose gate is the emitter node ``a``, so all three mirror drains sit at the same voltage whatever the load pin does.
+A third PMOS branch at 1.5 times the branch current feeds an NMOS diode, and two NMOS mirrors sink 10 uA each from ``ibias_dac`` and ``ibias_reg``. Every NMOS in this mirror, the diode included, has a cascode whose gate is the emitter node ``a``, so all three mirror drains sit at the same voltage whatever the load pin does.
 
 The NTAT loop is a second small amplifier that forces node ``c`` to ``tapa`` across the resistor Rc. Its current, tapa/Rc, falls with temperature like Veb. The loop's own NMOS diode (``n2``) sets the gates of four binary trim cells of 1, 2, 4 and 8 units of 0.52 uA, and each cell reaches ``intat`` through a switch driven by its trim bit.
 
@@ -28,7 +28,7 @@ vdd           supply     1.2 V (1.14 to 1.26 V)
 vss           supply     0 V
 en            input      active high, vdd logic
 trim3..trim0  input      binary NTAT trim, vdd logic, typical setting 1000
-ibias_dac     output     sinks 40 uA from the idac's PMOS diode
+ibias_dac     output     sinks 10 uA from the idac's PMOS diode
 ibias_reg     output     sinks 10 uA from the regulator's PMOS diode
 intat         output     sinks the trimmed NTAT current from the regulator's intat diode
 ready         output     vdd logic, high once the core current is up
@@ -52,18 +52,18 @@ The supply current is the sum of two core branches, the amplifier tail, the driv
 Results
 -------
 
-The figures below are from the ``bandgap`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml bandgap --corner tt`` in about 4 s. The bench ramps vdd from 0 to 1.2 V in 1 us with ``en`` and the trim tied through 1 kOhm, and loads the outputs with the idac's input diode (w=0.5u l=4u m=240) and the regulator's ``ibias`` and ``intat`` diodes.
+The figures below are from the ``bandgap`` bench at tt (1.2 V, 27 C) on the schematic, run with ``signoff sim signoff/ring_multiplier.toml bandgap --corner tt`` in about 4 s. The bench ramps vdd from 0 to 1.2 V in 1 us with ``en`` and the trim tied through 1 kOhm, and loads the outputs with the idac's input diode (w=0.5u l=4u m=60) and the regulator's ``ibias`` and ``intat`` diodes.
 
 =======================  ===========  ============================================================
 Figure                   Value        Definition
 =======================  ===========  ============================================================
-``bandgap.ready_us``     0.845 us     last rising edge of ready, from the start of the ramp
-``bandgap.ibias_ua``     40.06 uA     ibias_dac current into the idac diode, 9 to 10 us
+``bandgap.ready_us``     0.889 us     last rising edge of ready, from the start of the ramp
+``bandgap.ibias_ua``     10.02 uA     ibias_dac current into the idac diode, 9 to 10 us
 ``bandgap.intat_ua``     4.03 uA      intat current at trim 1000, 9 to 10 us
 ``bandgap.supply_ua``    52.7 uA      bandgap supply current, 9 to 10 us
 =======================  ===========  ============================================================
 
-The bench at tt gives 39.94, 40.06 and 40.48 uA of ``ibias_dac`` at -40, 27 and 125 C (sim run of this release). Operating-point sweeps at tt outside the bench, with ``intat`` held at 0.5 V and the earlier 10 uA output, gave the following. ``ibias_dac`` was 9.97, 10.00 and 10.07 uA at -40, 27 and 125 C (1.1% span), and it moved by 0.08% between 1.14 and 1.26 V. ``intat`` at trim 1000 is 4.29, 3.94 and 3.44 uA at -40, 27 and 125 C (about -1300 ppm/K). The trim is monotonic from 0 to 7.56 uA in steps of 0.51 to 0.53 uA. A transient with vdd already up and ``en`` rising shows ``ready`` 40 ns after ``en`` and the outputs within 5% after 0.8 us, with an overshoot to about 2.6 times the final current while the kick releases.
+Operating-point sweeps at tt outside the bench, with ``intat`` held at 0.5 V, give the following. ``ibias_dac`` is 9.97, 10.00 and 10.07 uA at -40, 27 and 125 C (1.1% span), and it moves by 0.08% between 1.14 and 1.26 V. ``intat`` at trim 1000 is 4.29, 3.94 and 3.44 uA at -40, 27 and 125 C (about -1300 ppm/K). The trim is monotonic from 0 to 7.56 uA in steps of 0.51 to 0.53 uA. A transient with vdd already up and ``en`` rising shows ``ready`` 40 ns after ``en`` and the outputs within 5% after 0.8 us, with an overshoot to about 2.6 times the final current while the kick releases.
 
 Limitations
 -----------

@@ -117,7 +117,7 @@ offset register bits   reset  description
 Operation
 ---------
 
-After reset the IP is off. Software writes the NTAT trim found at test into TRIM, the ratio into RATIO, and sets CTRL.enable. The sequencer raises ``en``, waits for the bandgap's and the regulator's ready (bias_timeout after 20 us), holds both readies high for another 128 reference cycles (2.56 us) while the bandgap's output and the DAC's gate lines settle, runs the 12-bit code search with injection off (about 11 us), enables injection, waits 8 reference cycles and starts tracking. ``locked`` rises after 64 reference cycles with exactly one ``div`` edge each, a change of the early/late decision and a steady code. From the release of reset to ``locked`` the model takes 17.1 to 25.5 us at the three corners over N = 5, 8 and 9, with the DAC's start fitted to its transistor run at the corner (model bench, sim runs of this release; the table below quotes an earlier run without the start and the settling count). An accepted RATIO write clears ``locked`` and runs the search again without the settling count. lost_lock is set once locked when the ``div`` count per reference cycle differs from one, the code reaches a rail, the decision stays one-sided, or the reference stops.
+After reset the IP is off. Software writes the NTAT trim found at test into TRIM, the ratio into RATIO, and sets CTRL.enable. The sequencer raises ``en``, waits for the bandgap's and the regulator's ready (bias_timeout after 20 us), holds both readies high for another 256 reference cycles (5.12 us) while the DAC's gate lines settle, runs the 12-bit code search with injection off (about 11 us), enables injection, waits 8 reference cycles and starts tracking. ``locked`` rises after 64 reference cycles with exactly one ``div`` edge each, a change of the early/late decision and a steady code. From the release of reset to ``locked`` the model takes 19.6 to 28.1 us at the three corners over N = 5, 8 and 9, with the DAC's start fitted to its transistor run at the corner (model bench, sim runs of this release; the table below quotes an earlier run without the start and the settling count). An accepted RATIO write clears ``locked`` and runs the search again without the settling count. lost_lock is set once locked when the ``div`` count per reference cycle differs from one, the code reaches a rail, the decision stays one-sided, or the reference stops.
 
 The C bring-up code in ``sw/`` performs this sequence with a bounded wait at each step and returns a distinct code for a refused ratio, bias_timeout, cal_fail and lost_lock (bring-up page).
 

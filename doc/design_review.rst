@@ -220,5 +220,5 @@ The releases that built the logic, the model and the jitter budget and drew the 
    * - R28
      - Cold start: the search decided while the DAC's gate lines were still rising, so no lock from reset.
      - serious
-     - Fixed: 40 uA DAC bias, 10 uA cascode copy, 128-cycle settling count.
+     - Fixed: 10 uA cascode-bias copy, 256-cycle settling count before the search.
      - dac_start row, nine points; lock_time with the fitted start.

@@ -10,13 +10,13 @@ Every cell is a current source, a cascode and one switch into iosc. The units of
 
 Every therm and bin line is active low. A cell conducts into iosc while its line is at 0 V and is off at vdd. The logic drives the complement of the code, which saves an inverter per cell (138 devices in the loop deck).
 
-The input branch is a diode of 192 units with its own cascode of 192 cascode units. The bandgap sinks 40 uA from ``ibias``, so the unit current is 40 uA / 192 = 0.2083 uA. The ring's frequency rises only slowly with its current above about 350 uA on its operating rail, so a full scale of 853 uA is needed for 470 MHz at ss_hot (failure note on the full scale). The input cascode carries the same current density as the cell cascodes, so the diode and the cell sources see the same source-drain voltage and the ratio holds without a channel-length error.
+The input branch is a diode of 48 units with its own cascode of 48 cascode units. The bandgap sinks 10 uA from ``ibias``, so the unit current is 10 uA / 48 = 0.2083 uA. The ring's frequency rises only slowly with its current above about 350 uA on its operating rail, so a full scale of 853 uA is needed for 470 MHz at ss_hot (failure note on the full scale). The input cascode carries the same current density as the cell cascodes, so the diode and the cell sources see the same source-drain voltage and the ratio holds without a channel-length error.
 
 The cascode bias ``pcas`` comes from a weak PMOS diode from vdd. Its current is a copy of the unit current: 48 source units on ``ibias`` feed an NMOS diode, and an equal NMOS device sinks 10 uA from ``pcas``. The drop across the weak diode is one cascode gate-source voltage plus the headroom left to the sources. Because the bias current follows the unit current and the drop follows vdd, the sources keep their headroom over process, temperature and supply. The bias has no resistor.
 
 The bias has no stable state without current. If ``pcas`` were at vdd, the input cascode would be off, the bandgap would pull ``ibias`` down, the copy would turn on and the NMOS sink would pull ``pcas`` down again.
 
-Both gate lines are large. ``ibias`` carries the gates of 4,335 source units and ``pcas`` those of as many cascode units. After ``en`` the bandgap's current must pull ``ibias`` down from near vdd, and the copy's current must then pull ``pcas`` down before the input cascode lets the diode conduct. The input current of 40 uA and the copy's 10 uA are chosen for this start. With them the DAC current is within 0.1% of its settled value 1.5 to 3.1 us after ``en`` over the nine points, the longest at ss and 125 C, and its last approach has a time constant of 0.12 to 0.26 us at tt (``dac_start`` bench below). The sequencer holds the code search back for 128 reference cycles after the readies (logic page), so that the search's first counted window opens 4.1 to 5.0 us after ``en``.
+Both gate lines are large. ``ibias`` carries the gates of 4,191 source units and ``pcas`` those of 4,143 cascode units. After ``en`` the bandgap's 10 uA pulls ``ibias`` down from near vdd, and the copy must then pull ``pcas`` down before the input cascode lets the diode conduct. The copy's 10 uA is chosen for this start, so that ``pcas`` follows ``ibias`` closely. The DAC is then within 0.1% of its settled current 3.6 to 5.2 us after ``en`` over the nine points (``dac_start`` bench below). A larger input current would settle ``ibias`` sooner but widen the band in which the bias's noise reaches the DAC current (failure note on the DAC's start), so the sequencer waits instead: it holds the code search back for 256 reference cycles after the readies (logic page), and the search's first counted window opens 6.6 to 7.8 us after ``en``.
 
 Ports
 -----
@@ -26,7 +26,7 @@ Port                    Direction  Description
 ======================  =========  ===========================================================
 vdd                     supply     1.2 V (1.14 to 1.26 V)
 vss                     supply     0 V
-ibias                   input      PMOS diode from vdd, the bandgap sinks 40 uA (0.58 to 0.87 V)
+ibias                   input      PMOS diode from vdd, the bandgap sinks 10 uA (0.58 to 0.87 V)
 therm0 to therm62       input      thermometer cells of 64 units, active low
 bin0 to bin5            input      binary cells of 1 to 32 units, active low
 iosc                    output     DAC current, sourced into the ring's NMOS diode
@@ -43,7 +43,7 @@ The headroom budget is set by the ring's diode (w=14u l=2u m=4), which sits at 0
 * The cascode unit is w=1u l=1u, in weak inversion at the unit current. It needs about 0.1 V (four thermal voltages) to stay saturated.
 * The thermometer switch is w=2u l=0.13u. With its gate at 0 V and its body at vdd it drops about 0.06 V (125 C) to 0.17 V (-40 C) at 13.3 uA into the ring's diode. The 32-unit binary switch is w=1u and carries 6.7 uA, and the smaller binary switches are w=0.5u to keep the off leakage low.
 
-The weak diode (w=6u l=2u) carries 10 uA, the current density of the earlier w=0.75u at 1.25 uA, and sits 0.55 V (ff) to 0.67 V (ss) below vdd. This leaves 0.18 V (-40 C) to 0.25 V (125 C) across the sources and the input diode at full scale, and 0.17 to 0.46 V across the cascodes. The copy and its NMOS diode (w=8u l=4u) keep at least 0.69 V across the copy at vdd = 1.14 V. The input diode and the cell sources see the same source-drain voltage through their cascodes, so the ratio holds even where that voltage is small. An ideal ``pcas`` swept at full scale moves the current by less than 0.1% between 0.2 V and 0.53 V at ss, -40 C and 1.14 V, and the bias sits at 0.47 V there.
+The weak diode is eight fingers of w=0.75u l=2u at 1.25 uA each (10 uA), the density of the single finger of the earlier sizing. That finger, at 1.33 uA, sat 0.55 V (ff) to 0.67 V (ss) below vdd, which left 0.18 V (-40 C) to 0.25 V (125 C) across the sources and the input diode at full scale, and 0.17 to 0.46 V across the cascodes. The copy and its NMOS diode (eight fingers of w=1u l=4u) kept at least 0.69 V across the copy at vdd = 1.14 V in that sizing. The input diode and the cell sources see the same source-drain voltage through their cascodes, so the ratio holds even where that voltage is small. An ideal ``pcas`` swept at full scale moves the current by less than 0.1% between 0.2 V and 0.53 V at ss, -40 C and 1.14 V, and the bias sits at 0.47 V there.
 
 The ``ibias`` pin sits at vdd minus one source-gate voltage (0.70 V at tt), which gives the bandgap's NMOS mirror ample compliance.
 
@@ -52,7 +52,7 @@ The cell has 211 PMOS and 2 NMOS devices: 189 in the thermometer cells, 18 in th
 Results
 -------
 
-The figures below are from the ``idac`` bench on the schematic, run with ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` for each of tt, ss_hot and ff_cold (92, 93 and 113 s for three points). Each corner keeps its own supply (1.2, 1.14 and 1.26 V) and passives. The bench sinks 40 uA from ``ibias`` with an ideal source, loads iosc with a kit NMOS diode of the ring's size (w=14u l=2u m=4), ties every code line through 1 kOhm to vdd or vss, and finds each code by a DC operating point started from scratch. It covers codes 0, 1, 63, 64, 2399, 2400, 2431, 2432 and 4095, and both sides of every thermometer carry from 1023/1024 to 4031/4032. A point takes about 30 s on one core.
+The figures below are from the ``idac`` bench on the schematic, run with ``signoff sim -j 1 signoff/ring_multiplier.toml idac --corner CORNER --at temp=-40,27,125`` for each of tt, ss_hot and ff_cold (92, 93 and 113 s for three points). Each corner keeps its own supply (1.2, 1.14 and 1.26 V) and passives. The bench sinks 10 uA from ``ibias`` with an ideal source, loads iosc with a kit NMOS diode of the ring's size (w=14u l=2u m=4), ties every code line through 1 kOhm to vdd or vss, and finds each code by a DC operating point started from scratch. It covers codes 0, 1, 63, 64, 2399, 2400, 2431, 2432 and 4095, and both sides of every thermometer carry from 1023/1024 to 4031/4032. A point takes about 30 s on one core.
 
 =========================  =============================================================
 Figure                     Definition
@@ -67,18 +67,18 @@ Figure                     Definition
 =======  ======  =======  ==============  =================  ============  ============  ============
 Process  Supply  Temp     ``iosc_ua``     ``fullscale_ua``   ``lsb_pct``   worst step    supply
 =======  ======  =======  ==============  =================  ============  ============  ============
-tt       1.20 V  -40 C    500.42          853.88             0.04171       0.1014 %      0.039 %
-tt       1.20 V  27 C     500.42          853.87             0.04171       0.1012 %      0.036 %
-tt       1.20 V  125 C    500.57          853.90             0.04171       0.1023 %      0.041 %
-ss       1.14 V  -40 C    500.20          853.46             0.04171       0.1013 %      0.047 %
-ss       1.14 V  27 C     500.24          853.50             0.04171       0.1012 %      0.043 %
-ss       1.14 V  125 C    500.31          853.04             0.04169       0.1010 %      0.048 %
-ff       1.26 V  -40 C    500.57          854.17             0.04172       0.1014 %      0.033 %
-ff       1.26 V  27 C     500.49          854.06             0.04172       0.1016 %      0.031 %
-ff       1.26 V  125 C    501.04          854.15             0.04173       0.1106 %      0.044 %
+tt       1.20 V  -40 C    501.89          856.55             0.04173       0.1014 %      0.115 %
+tt       1.20 V  27 C     501.80          856.46             0.04173       0.1012 %      0.109 %
+tt       1.20 V  125 C    501.95          856.52             0.04173       0.1023 %      0.113 %
+ss       1.14 V  -40 C    501.44          855.64             0.04171       0.1013 %      0.126 %
+ss       1.14 V  27 C     501.49          855.72             0.04171       0.1011 %      0.119 %
+ss       1.14 V  125 C    501.66          855.47             0.04170       0.1009 %      0.121 %
+ff       1.26 V  -40 C    502.24          857.28             0.04174       0.1015 %      0.107 %
+ff       1.26 V  27 C     501.86          856.82             0.04175       0.1016 %      0.104 %
+ff       1.26 V  125 C    502.11          856.61             0.04177       0.1107 %      0.115 %
 =======  ======  =======  ==============  =================  ============  ============  ============
 
-The nine points come from ``signoff sim -j 3 signoff/ring_multiplier.toml idac --corner CORNER`` for each of tt, ss_hot and ff_cold on the schematic, with the 192-unit input branch and 40 uA. With 48 units and 10 uA the supply figure read 0.103 to 0.124%, and the other figures were within 0.4% of these. The bench gives every node a 1 GOhm path to ground (``.option rshunt=1e9``), because with the larger unit current one thermometer carry near code 3648 at ff and -40 C found no operating point with a cascode node behind an off switch left floating (failure note on the singular cascode node). The shunts add about 0.5% to the output current and about 0.1% to its supply figure at every point, which no row judges. Without them the eight other points read 851.5 to 852.5 uA at full scale and 0.0976 to 0.1075% of worst step.
+The nine points come from ``signoff sim -j 3 signoff/ring_multiplier.toml idac --corner CORNER`` for each of tt, ss_hot and ff_cold on the schematic, with the 10 uA cascode bias copy; the earlier 1.25 uA copy read within 0.01 uA and 0.01% of these. The bench gives every node a 1 GOhm path to ground (``.option rshunt=1e9``), because with the larger unit current one thermometer carry near code 3648 at ff and -40 C found no operating point with a cascode node behind an off switch left floating (failure note on the singular cascode node). The shunts add about 0.5% to the output current and about 0.1% to its supply figure at every point, which no row judges. Without them the eight other points read 851.5 to 852.5 uA at full scale and 0.0976 to 0.1075% of worst step.
 
 The bench sets ngspice's transient operating point to a length of 1 fs, so a code that Newton, gmin stepping and source stepping cannot solve ends the run with an error in place of an unsettled figure. The row ``dac_corners`` holds the worst step to at most 0.2%, which is two LSB at code 1000. The nominal step at code 1024 is 0.098%, so the row fails on any code that lands more than about one LSB away from its neighbours.
 
@@ -91,23 +91,23 @@ One LSB is 1/code of the current. At code 1606, the loop's 400 MHz code at tt, i
 Start-up
 --------
 
-The ``dac_start`` bench (``benches/dac_start.py``) starts the bandgap, the regulator and the DAC at code 2048, the code that the logic drives in BIAS and in the search's first trial, from ``en`` rising 20 ns into the run on a settled supply and the typical trim. The DAC drives the ring itself, held still by its injection switch (``inj`` at vdd), so the ring's diode and tails load the DAC and its stages load the rail as when it runs. The bench finds the earliest instant at which the logic can open the search's first counted window: the rise of the regulator's ready that the sequencer counts (after the bandgap's), plus 2 cycles of synchroniser, the 16-cycle hold, the 128-cycle settling count, and the 39 cycles of the dropped first window and the hold before the counted one. ``tests/test_dac_start.py`` checks that sum against the logic in Icarus, where the window opens 191.6 cycles after the ready. The row ``dac_start`` holds the largest deviation of the DAC current from its settled value (the mean over 15 to 16 us) from that instant on to at most 0.1%, a quarter of the search's resolution at N = 9. The bench also fits the tail with a dead time and a first-order rise through its last 1% and 0.1% excursions, which the model bench uses.
+The ``dac_start`` bench (``benches/dac_start.py``) starts the bandgap, the regulator and the DAC at code 2048, the code that the logic drives in BIAS and in the search's first trial, from ``en`` rising 20 ns into the run on a settled supply and the typical trim. The DAC drives the ring itself, held still by its injection switch (``inj`` at vdd), so the ring's diode and tails load the DAC and its stages load the rail as when it runs. The bench finds the earliest instant at which the logic can open the search's first counted window: the rise of the regulator's ready that the sequencer counts (after the bandgap's), plus 2 cycles of synchroniser, the 16-cycle hold, the 256-cycle settling count, and the 39 cycles of the dropped first window and the hold before the counted one. ``tests/test_dac_start.py`` checks that sum against the logic in Icarus. The row ``dac_start`` holds the largest deviation of the DAC current from its settled value (the mean over 15 to 16 us) from that instant on to at most 0.1%, a quarter of the search's resolution at N = 9. The bench also fits a dead time and a first-order rise that reaches half the settled current and last leaves 0.1% of it when the run does, which the model bench uses.
 
 =======  ======  ========  ================  =====================  ==============
 Process  Supply  Temp      ``opening_us``    ``settle_us`` (0.1%)   ``error_pct``
 =======  ======  ========  ================  =====================  ==============
-tt       1.20 V  -40 C     4.836             1.639                  0.0000
-tt       1.20 V  27 C      4.345             1.978                  0.0005
-tt       1.20 V  125 C     4.289             2.644                  0.0021
-ss       1.14 V  -40 C     5.008             1.880                  0.0000
-ss       1.14 V  27 C      4.764             2.256                  0.0004
-ss       1.14 V  125 C     4.510             3.103                  0.0009
-ff       1.26 V  -40 C     4.314             1.507                  0.0000
-ff       1.26 V  27 C      4.065             1.795                  0.0005
-ff       1.26 V  125 C     4.137             2.333                  0.0016
+tt       1.20 V  -40 C     7.318             4.168                  0.0006
+tt       1.20 V  27 C      7.089             4.400                  0.0023
+tt       1.20 V  125 C     6.833             3.661                  0.0016
+ss       1.14 V  -40 C     7.818             4.272                  0.0004
+ss       1.14 V  27 C      7.290             4.688                  0.0030
+ss       1.14 V  125 C     7.052             5.191                  0.0130
+ff       1.26 V  -40 C     6.830             3.812                  0.0006
+ff       1.26 V  27 C      6.625             3.570                  0.0014
+ff       1.26 V  125 C     6.667             4.680                  0.0073
 =======  ======  ========  ================  =====================  ==============
 
-Times are after ``en``, from ``signoff sim -j 3 signoff/ring_multiplier.toml dac_start --corner CORNER`` for each of tt, ss_hot and ff_cold on the schematic (29 to 37 s a point). At tt the fit gives 0.781, 0.862 and 0.856 us of dead time and 0.124, 0.162 and 0.259 us at -40, 27 and 125 C. With the earlier 10 uA and 1.25 uA the DAC took 9.1 to 12.3 us to come within 0.1% at tt, and the same bench read 27 to 52% at the window (failure note on the DAC's start).
+Times are after ``en``, from ``signoff sim -j 3 signoff/ring_multiplier.toml dac_start --corner CORNER`` for each of tt, ss_hot and ff_cold on the schematic (32 to 34 s a point). At tt the fit gives 0.227, 0.386 and 0.751 us of dead time and 0.570, 0.581 and 0.421 us at -40, 27 and 125 C. With the earlier copy of 1.25 uA the DAC took 9.1 to 12.3 us to come within 0.1% at tt, and the same bench read 27 to 52% at the window, which then opened 1.7 to 2.2 us after ``en`` (failure note on the DAC's start).
 
 Planted fault
 -------------

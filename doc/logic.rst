@@ -86,12 +86,12 @@ reference cycles (320 ns), and ``reg_ready`` is counted only while the
 bandgap's ready still holds. The bandgap's ready pulses high for about
 0.15 us while the supply ramps through its empty state (bandgap page), so
 such a pulse cannot start the search. Once both readies count, they must
-stay high for 128 more reference cycles (2.56 us) before the search, once
-after each enable. The readies follow the rail, while the bandgap's output and
-the DAC's gate lines come within 0.1% of their current only 1.5 to 3.1 us
-after ``en`` (idac page, ``dac_start`` bench), and a binary search cannot undo
-a bit decided on a weak DAC. The count puts the search's first counted window
-4.1 to 5.0 us after ``en``. If the readies have not held within 1000 reference
+stay high for 256 more reference cycles (5.12 us) before the search, once
+after each enable. The readies follow the rail, while the DAC's gate lines
+bring its current within 0.1% only 3.6 to 5.2 us after ``en`` (idac page,
+``dac_start`` bench), and a binary search cannot undo a bit decided on a weak
+DAC. The count puts the search's first counted window 6.6 to 7.8 us after
+``en``. If the readies have not held within 1000 reference
 cycles (20 us) of entering BIAS, bias_timeout is set and the sequencer stops
 in FAIL.
 

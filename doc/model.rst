@@ -114,8 +114,8 @@ intat_step_a                          0.624 uA   1.2 x the bandgap's 0.52 uA tri
 dac_therm_cell_a                      13.3376 uA 64 units of the tuning bench's DC transfer (853.4 uA at code 4095)                       DAC sweep into 0.5 V: codes 4032 and 0, over 63
 dac_binary_lsb_a                      0.20840 uA one unit of the same transfer                                                            DAC sweep: codes 63 and 0, over 63
 dac_offset_a                          5 nA       idac page, code 0 at tt and 27 C                                                         DAC sweep: code 0
-dac_start_delay_s                     0.862 us   ``dac_start`` bench at tt and 27 C                                                       DAC start run: dead time of the first-order fit after ``en``
-dac_start_tau_s                       0.162 us   ``dac_start`` bench at tt and 27 C                                                       DAC start run: time constant of the same fit
+dac_start_delay_s                     0.386 us   ``dac_start`` bench at tt and 27 C                                                       DAC start run: dead time of the first-order fit after ``en``
+dac_start_tau_s                       0.581 us   ``dac_start`` bench at tt and 27 C                                                       DAC start run: time constant of the same fit
 ring_points                           12         codes 480 to 4095                                                                        4
 ring_current_a_K, ring_frequency_hz_K see below  tuning bench's curve (run "sim"), current of the code from the same DC transfer          free runs of the top level at codes 480, 1606 and 4095 and at the 400 MHz estimate, 10 to 22 ns, scaled for the samplers' kick; currents from the DAC cells
 ring_min_current_a                    100 uA     ring_start bench, the lower of its two currents                                          the table's lowest current
@@ -212,35 +212,35 @@ Tests
 Results
 -------
 
-Runs of the model bench of this release at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``, with up to seven other runs side by side), with the parameters measured on the schematic netlists at the corner and the model runs of ``build/model/model_bench``. The figures are model results, and every cold start includes the DAC's start fitted at the corner and the sequencer's 128-cycle settling count.
+Runs of the model bench of this release at one corner each (``signoff sim -j 1 signoff/ring_multiplier.toml model --corner CORNER``, with up to five other runs side by side), with the parameters measured on the schematic netlists at the corner and the model runs of ``build/model/model_bench``. The figures are model results, and every cold start includes the DAC's start fitted at the corner and the sequencer's 256-cycle settling count.
 
 =============================== ================ ================ ================
 quantity                        tt               ss_hot           ff_cold
 =============================== ================ ================ ================
-bandgap ready                   0.84 us          0.95 us          0.95 us
-regulator ready after it        0.85 us          1.01 us          0.62 us
+bandgap ready                   0.89 us          0.97 us          0.79 us
+regulator ready after it        0.80 us          0.97 us          0.82 us
 vreg                            0.8018 V         0.8466 V         0.7370 V
-DAC within 0.1% after ``en``    1.978 us         3.103 us         1.507 us
-DAC start fit (dead, tau)       0.862, 0.162 us  0.871, 0.323 us  0.691, 0.118 us
-thermometer cell                13.349 uA        12.168 uA        14.925 uA
-400 MHz estimate (table run)    code 1600        code 1951        code 1532
-inj_beta                        0.920            0.834            0.933
-no-correction point             +2.77 ps         +2.05 ps         +18.69 ps
-inj_lock_range                  0.72%            0.63%            0.72%
-samplers' kick                  87.5 ps          88.2 ps          65.2 ps
-lock_us, N = 5 (seeds 1 to 4)   17.18 to 18.00   18.27 to 18.30   17.05 to 17.89
-lock_us, N = 8                  17.96 to 19.59   18.27 to 19.09   17.11 to 17.91
-lock_us, N = 9                  21.18 to 23.61   20.70 to 25.48   21.86 to 23.48
-lock_us (worst)                 23.61            25.49            23.48
+DAC within 0.1% after ``en``    4.400 us         5.191 us         3.812 us
+DAC start fit (dead, tau)       0.386, 0.581 us  0.722, 0.647 us  0.203, 0.522 us
+thermometer cell                13.340 uA        12.163 uA        14.915 uA
+400 MHz estimate (table run)    code 1598        code 1944        code 1530
+inj_beta                        0.983            0.741            0.954
+no-correction point             -4.19 ps         -8.32 ps         +14.33 ps
+inj_lock_range                  0.71%            0.61%            0.72%
+samplers' kick                  87.7 ps          88.4 ps          64.4 ps
+lock_us, N = 5 (seeds 1 to 4)   19.77 to 20.55   19.98 to 20.02   19.64 to 19.68
+lock_us, N = 8                  20.52 to 21.36   20.02 to 22.41   20.48
+lock_us, N = 9                  22.14 to 25.34   26.43 to 28.05   23.66 to 26.89
+lock_us (worst)                 25.35            28.05            26.89
 track_bw_mhz, 1 and 2 LSB       0.684, 0.342     0.684, 0.342     0.684, 0.342
-whole bench                     4.9 min          3.5 min          4.5 min
+whole bench                     4.7 min          3.6 min          4.8 min
 =============================== ================ ================ ================
 
 The release before, with the DAC settled at ``en`` in the model and no settling count, read 20.57, 22.27 and 20.49 us. On the earlier DAC bias (10 uA into 48 units), with the model's DAC fitted to its start, no cold start at tt locked within the model run's 100 us bound at N = 8 or 9 (sim run of ebe2c91, failure note on the DAC's start).
 
 On the extracted ring, with a regulator fitted to it and the DAC settled at ``en`` (netlists of 558ca68, the same command there), the bench measured a thermometer cell of 13.340, 12.163 and 14.915 uA and lock_us of 25.41, 29.43 and 22.85 us at tt, ss_hot and ff_cold.
 
-Every cold start locks within the specification's 40 us. The bench prints the worse of the two bandwidths, 0.684 MHz at every corner, because the code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2 whatever the corner (0.35 over 25.6 cycles). The no-correction point comes from a four-step bisection of the sampling instant, so it is known to within about 8 ps; the loop bench measures it with five steps and the injection bench locks on it. The bench took 3.5 to 4.9 minutes, of which the characterisation took 3.5 to 4.8 minutes against the 5 minutes that the plan set, most of it in the top level's ten transient runs and 51 s in the DAC start run.
+Every cold start locks within the specification's 40 us. The bench prints the worse of the two bandwidths, 0.684 MHz at every corner, because the code slews at the 1/32 LSB a cycle of the tracking step at gains 0 to 2 whatever the corner (0.35 over 25.6 cycles). The no-correction point comes from a four-step bisection of the sampling instant, so it is known to within about 8 ps; the loop bench measures it with five steps and the injection bench locks on it. The bench took 3.6 to 4.8 minutes, of which the characterisation took 3.6 to 4.7 minutes against the 5 minutes that the plan set, most of it in the top level's ten transient runs and about 55 s in the DAC start run.
 
 With the fault ``tests/faults/dac_bias_mirror_short.patch`` applied to a copy, the bench at ss_hot (run of the same kind on that copy, with this release's logic before the search fix of the failure note on the first search window) measured a thermometer cell of 8.274 uA and 441.6 MHz at code 4095, and every cold start at N = 9 ended in cal_fail, so lock_us printed the model run's bound of 100 us and the row fails.
 

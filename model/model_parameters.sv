@@ -18,8 +18,8 @@ package model_parameters;
   real dac_therm_cell_a = 13.3376e-6;      // tuning bench, 64 units of the dc transfer
   real dac_binary_lsb_a = 0.20840e-6;      // tuning bench, 853.4 uA / 4095
   real dac_offset_a = 5.0e-9;              // idac page, code 0
-  real dac_start_delay_s = 0.862e-6;       // dac_start bench, first-order fit after en
-  real dac_start_tau_s = 0.162e-6;         // dac_start bench, first-order fit after en
+  real dac_start_delay_s = 0.386e-6;       // dac_start bench, first-order fit after en
+  real dac_start_tau_s = 0.581e-6;         // dac_start bench, first-order fit after en
 
   // tuning bench's curve, run "sim", at codes 480 to 4095
   int  ring_points = 12;

@@ -1,6 +1,6 @@
 module sequencer #(
   parameter int READY_HOLD = 16,
-  parameter int BIAS_SETTLE = 128,
+  parameter int BIAS_SETTLE = 256,
   parameter int BIAS_LIMIT = 1000,
   parameter int INJECT_WAIT = 8
 ) (
@@ -33,7 +33,7 @@ module sequencer #(
 
   logic [4:0]  bg_held;
   logic [4:0]  reg_held;
-  logic [7:0]  settle;
+  logic [8:0]  settle;
   logic [10:0] timer;
   logic        bg_good;
   logic        reg_good;
@@ -45,9 +45,9 @@ module sequencer #(
   assign reg_good = reg_held == 5'(READY_HOLD);
 
   // after en both readies then stay high for BIAS_SETTLE cycles before the search. The
-  // readies rise with the rail, while the bandgap's output and the dac's gate lines settle
-  // to 0.1% up to 3.1 us after en (dac_start bench), and the search cannot undo a wrong bit
-  assign settled = reg_good && settle == 8'(BIAS_SETTLE);
+  // readies rise with the rail, while the dac's current comes within 0.1% only up to
+  // 5.2 us after en (dac_start bench), and the search cannot undo a wrong bit
+  assign settled = reg_good && settle == 9'(BIAS_SETTLE);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -68,8 +68,8 @@ module sequencer #(
       // counted once an enable, so a restart or a new ratio does not wait again
       if (state == OFF || !bg_ready || !reg_ready)
         settle <= '0;
-      else if (reg_good && settle != 8'(BIAS_SETTLE))
-        settle <= settle + 8'd1;
+      else if (reg_good && settle != 9'(BIAS_SETTLE))
+        settle <= settle + 9'd1;
     end
   end
 

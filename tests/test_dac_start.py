@@ -40,7 +40,7 @@ def test_known_rise():
     result = dac_start.analyse(run(), VDD)
     assert result["final"] == pytest.approx(FINAL_UA * 1e-6, rel=1e-9)
     assert result["opening"] == pytest.approx(opening_after_enable(), abs=4e-9)
-    assert result["settle_1"] == pytest.approx(DELAY + TAU * np.log(100), abs=4e-9)
+    assert result["half"] == pytest.approx(DELAY + TAU * np.log(2), abs=4e-9)
     assert result["settle"] == pytest.approx(DELAY + TAU * np.log(1000), abs=4e-9)
     delay, tau = dac_start.fit(result)
     assert delay == pytest.approx(DELAY, rel=0.02)
@@ -100,9 +100,16 @@ def test_short_run_fails():
         dac_start.analyse(data, VDD)
 
 
+def test_rise_before_en_fails_the_fit():
+    result = dac_start.analyse(run(), VDD)
+    result["half"] = 0.01e-6
+    with pytest.raises(BenchError):
+        dac_start.fit(result)
+
+
 def test_rise_that_never_settles_fails_the_fit():
     result = dac_start.analyse(run(), VDD)
-    result["settle_1"] = result["settle"]
+    result["half"] = result["settle"]
     with pytest.raises(BenchError):
         dac_start.fit(result)
 

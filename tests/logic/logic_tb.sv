@@ -591,7 +591,7 @@ module logic_tb;
     write_register(CODE, 2000);
     write_register(CTRL, 32'h5);
     // the readies' hold and the bias settling count come first
-    for (cycles = 0; cycles < 400 && dut.state != MANUAL; cycles++)
+    for (cycles = 0; cycles < 600 && dut.state != MANUAL; cycles++)
       @(posedge ref_clk);
     wait_cycles(20);
     expect_true(dut.state == MANUAL, "not in MANUAL");

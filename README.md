@@ -103,7 +103,7 @@ Every figure below comes from ngspice or from the real-number model, and each na
 | reference_spur | loop.spur_dbc | at most -35 dBc | -27.39 / -26.10 / -31.29 | **-26.88 / -25.70 / -30.06** | loop, transistor run |
 | power | loop.power_mw | at most 10 mW | 1.84 | 1.79 | loop, transistor run |
 | model_agreement | loop.agree_pct | at most 20% | 7.3 / 9.7 / 3.2 | **27.2** / 10.3 / 6.9 | loop, model against the transistor run |
-| lock_time | model.lock_us | at most 40 us | 23.61 / 25.49 / 23.48 with the DAC's start and the settling count, model sim runs of this release (20.57 / 22.27 / 20.49 before) | 25.41 / 29.43 / 22.85 without them | model |
+| lock_time | model.lock_us | at most 40 us | 25.35 / 28.05 / 26.89 with the DAC's start and the settling count, model sim runs of this release (20.57 / 22.27 / 20.49 before) | 25.41 / 29.43 / 22.85 without them | model |
 | tracking_bandwidth | model.track_bw_mhz | at most 1 MHz | 0.684 / 0.684 / 0.684 | 0.684 / 0.684 / 0.684 | model |
 | random_jitter | jitter.rj_ps | at most 8 ps | **8.27** in band (16.38 before the pulse) with this release's budget and bench, sim run at tt | **67.92** before the pulse, previous budget | jitter, model estimate |
 | phase_spacing | ring.spacing_err_ps, mean plus 3 sigma of 30 samples | at most 15 ps | 42.4 (27 of 30) | **52.1** (27 of 30) | ring, `--samples 30` |
@@ -113,7 +113,7 @@ Figures in bold miss their limit. The schematic column's misses stand in `signof
 
 Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 108 / 138 / 88 ps (80 to 150 ps, injpulse bench, sign-off run of 81bb2d0), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), flow_setup 1.323 ns, flow_hold 0.096 ns and flow_violations 0 (flow bench, routed logic with its OpenRCX extraction, `.ci/run` of 502f12e), and the bandgap and DAC rows below.
 
-The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd: the regulator rows from the sign-off run of 81bb2d0 (`.ci/run` on a clean clone, whose regulator is the one of this release), the rail rows from the rail bench on the extracted ring at 334.6 uA on the netlists of 558ca68, and the bandgap, DAC and DAC start rows from sim runs of this release on the 40 uA DAC bias (`signoff sim -j 3 signoff/ring_multiplier.toml BENCH --corner CORNER` for each corner):
+The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd: the regulator rows from the sign-off run of 81bb2d0 (`.ci/run` on a clean clone, whose regulator is the one of this release), the rail rows from the rail bench on the extracted ring at 334.6 uA on the netlists of 558ca68, the bandgap rows from the sign-off run of the release before, whose bandgap is unchanged, and the DAC and DAC start rows from sim runs of this release (`signoff sim -j 3 signoff/ring_multiplier.toml BENCH --corner CORNER` for each corner):
 
 | row | figure | limit | tt -40 / 27 / 125 C | ss -40 / 27 / 125 C | ff -40 / 27 / 125 C |
 |---|---|---|---|---|---|
@@ -126,12 +126,12 @@ The rows judged at every process corner at -40, 27 and 125 C, at the corner's ow
 | (rail noise, 10 kHz to 25 MHz) | regulator_loop.rail_noise_uv | | 277 / 309 / 351 uV | 273 / 304 / 343 uV | 281 / 313 / 357 uV |
 | rail_table | rail.rail_v | 0.62 to 1.06 V | 0.770 / 0.744 / 0.687 | 0.849 / 0.831 / 0.786 | 0.689 / 0.657 / **0.592** |
 | rail_sensitivity | rail.pct_per_mv | at least 0.15%/mV | 0.407 / 0.407 / 0.398 | 0.368 / 0.369 / 0.368 | 0.455 / 0.455 / 0.436 |
-| dac_corners | idac.worst_step_pct | at most 0.2% | 0.101 / 0.101 / 0.102 | 0.101 / 0.101 / 0.101 | 0.101 / 0.102 / 0.111 |
-| dac_start | dac_start.error_pct | at most 0.1% | 0.0000 / 0.0005 / 0.0021 | 0.0000 / 0.0004 / 0.0009 | 0.0000 / 0.0005 / 0.0016 |
-| bandgap_ready | bandgap.ready_us | at most 5 us | 0.69 to 0.99 at the nine points | | |
+| dac_corners | idac.worst_step_pct | at most 0.2% | 0.101 / 0.101 / 0.102 | 0.101 / 0.101 / 0.101 | 0.102 / 0.102 / 0.111 |
+| dac_start | dac_start.error_pct | at most 0.1% | 0.0006 / 0.0023 / 0.0016 | 0.0004 / 0.0030 / 0.0130 | 0.0006 / 0.0014 / 0.0073 |
+| bandgap_ready | bandgap.ready_us | at most 5 us | 0.70 to 1.02 at the nine points | | |
 | bandgap_supply | bandgap.supply_ua | at most 80 uA | 46.3 to 60.3 at the nine points | | |
 
-The dac_start row is the DAC current's largest deviation from its settled value from the opening of the code search's first counted window, after `en` on a settled supply (dac_start bench, sim runs of this release); the DAC comes within 0.1% 1.5 to 3.1 us after `en` and the window opens 4.1 to 5.0 us after it (idac page). The regulator's rail is the one at 0.5 mA in the regulator bench. On the schematic ring the rail table read 0.838 / 0.801 / 0.739, 0.990 / 0.909 / 0.852 and 0.737 / 0.701 / 0.633 V, and the sensitivity at ss and -40 C was only 0.036%/mV, at the cold ring's ceiling.
+The dac_start row is the DAC current's largest deviation from its settled value from the opening of the code search's first counted window, after `en` on a settled supply (dac_start bench, sim runs of this release); the DAC comes within 0.1% 3.6 to 5.2 us after `en` and the window opens 6.6 to 7.8 us after it, because the sequencer holds the search for 256 reference cycles after the readies (idac and logic pages). The regulator's rail is the one at 0.5 mA in the regulator bench. On the schematic ring the rail table read 0.838 / 0.801 / 0.739, 0.990 / 0.909 / 0.852 and 0.737 / 0.701 / 0.633 V, and the sensitivity at ss and -40 C was only 0.036%/mV, at the cold ring's ceiling.
 
 ## Drawn ring
 
@@ -148,9 +148,9 @@ The extracted ring runs about 20% faster than its schematic on the same code and
 
 The loop bench has the specification's two runs (loop page). At tt its ten reference cycles on transistors, started 2.4 LSB above the free-running target with a 200 ps phase error, hold 8 ring cycles in every reference cycle and bring the phase error from 40.4 ps to about 8 to 12 ps. The settling run then holds the last 29 of 40 cycles in lock, 0.88 LSB above the target. At ss_hot the transistor run settles 5 ps early and the settling run locks for 39 cycles 0.03 LSB from the target, the first lock at that corner. At ff_cold the code settles 2.79 LSB above the target and no lock is counted (design review R19). The reference spur misses by 5 to 9 dB at every corner, because the samplers still change the ring's period by 1.2 to 1.9% in the cycle that holds the sampling edge. The real-number model follows the transistor run within 10.3% at ss_hot and 6.9% at ff_cold, but at tt the transistor run's first code change (1616 to 1615) turns four binary cells on and one off, and the charge that the turning-on cells' internal nodes hold advances the ring by 48 ps in the next cycle, which the model does not have (failure note on the DAC's carry). 
 
-The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases, with the DAC's start after `en` fitted to the dac_start bench's transistor run at the corner, and locks in 17.1 to 25.5 us at the three corners on the schematic (sim runs of this release). The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimated 67.92 ps of random jitter at tt on the extracted ring with the previous budget, which took the error just before each pulse: the regulator's rail noise gave 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.30% on the schematic). The budget of this release integrates the locked output's phase noise over 10 kHz to 25 MHz. On the schematic with the regulator and injection pulse of this release it gives 8.27 ps in band, 7.42 ps of it from the rail, 0.27 ps over the specification's 8 ps. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
+The model bench (model page) runs the model's cold start from reset at N = 5, 8 and 9 from four fixed-seed ring phases, with the DAC's start after `en` fitted to the dac_start bench's transistor run at the corner, and locks in 19.6 to 28.1 us at the three corners on the schematic (sim runs of this release). The tracking bandwidth is 0.684 MHz after a 1 LSB step, because the tracking step is held to 1/32 LSB a cycle (design review C5). The jitter bench (jitter page) estimated 67.92 ps of random jitter at tt on the extracted ring with the previous budget, which took the error just before each pulse: the regulator's rail noise gave 67.56 ps of it, because the extracted ring moves 0.40% a millivolt of rail (0.30% on the schematic). The budget of this release integrates the locked output's phase noise over 10 kHz to 25 MHz. On the schematic with the regulator and injection pulse of this release it gives 8.27 ps in band, 7.42 ps of it from the rail, 0.27 ps over the specification's 8 ps. The logic bench (logic page) closes the logic around the model in Verilator over 34 cases, all passing, and the Icarus reset test finds no unknown output.
 
-All four of the specification's faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up, and the dac_corners row fails at every process corner. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap eight fingers where it should have twelve, which drops the DAC's full scale to two thirds, so the model's cold start at N = 9 ends in cal_fail at ss_hot and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. `tests/faults/ring_dummy_left_out.patch` leaves the dummy switch of stage 2 out of the drawing, so node p2 and n2 lose a source and drain, and LVS of the drawn ring fails while DRC still passes.
+All four of the specification's faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up, and the dac_corners row fails at every process corner. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap two fingers where its reference has three, which drops the DAC's full scale to two thirds, so the model's cold start at N = 9 ends in cal_fail at ss_hot and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. `tests/faults/ring_dummy_left_out.patch` leaves the dummy switch of stage 2 out of the drawing, so node p2 and n2 lose a source and drain, and LVS of the drawn ring fails while DRC still passes.
 
 Bench minutes a corner in the extracted sim runs, with eight to ten benches side by side, at tt, ss_hot and ff_cold: loop 21.2, 16.6 and 23.0; injection 21.3, 13.1 and 23.5; tuning 13.6, 7.1 and 13.8; model 9.6, 7.7 and 10.1; tempco 5.0, 7.5 and 9.8; supply 5.5, 7.9 and 9.5; divider 7.7, 6.8 and 7.6; rail 8.9, 6.5 and 10.1 for its three temperatures; jitter 10.4 at tt; the ring bench 0.8 to 1.2 minutes a mismatch sample.
 

@@ -2,7 +2,7 @@
 
 The code search decided its first bits while the DAC's gate lines were still
 far from their operating point, so a cold start from reset never locked. The
-idac's source gate line ``ibias`` (about 4,300 units) was pulled down from
+idac's source gate line ``ibias`` (4,149 source gates then) was pulled down from
 near vdd by the bandgap's 10 uA alone, and the cascode line ``pcas`` by a
 1.25 uA copy of the unit current. Until ``pcas`` came down, the input cascode
 kept the diode from conducting, ``ibias`` overshot, and the DAC current rose
@@ -21,18 +21,22 @@ transistor loop benches start from preset codes and voltages.
 
 Fix, in two parts:
 
-- The bandgap sinks 40 uA from the idac (12 fingers in its output mirror in
-  place of 3), into an input diode and cascode of 192 units in place of 48, so
-  the unit current is unchanged. The cascode bias copy is 48 units, 10 uA,
-  with its NMOS mirror and weak PMOS diode eight times wider, so ``pcas``
-  keeps its voltage. The DAC is then within 0.1% 1.5 to 3.1 us after ``en``
-  at the nine points.
-- The sequencer holds the search for 128 reference cycles after both readies
-  count, once after each enable, so the first counted window opens 4.1 to
-  5.0 us after ``en``. The ``dac_start`` row then reads at most 0.0021% at the
+- The cascode bias copy is 48 units, 10 uA in place of 1.25 uA, and its NMOS
+  mirror and weak PMOS diode have eight fingers of the earlier size, so
+  ``pcas`` keeps its voltage and comes down soon after ``ibias``. The DAC is
+  then within 0.1% 3.6 to 5.2 us after ``en`` at the nine points.
+- The sequencer holds the search for 256 reference cycles after both readies
+  count, once after each enable, so the first counted window opens 6.6 to
+  7.8 us after ``en``. The ``dac_start`` row then reads at most 0.013% at the
   nine points, against 0.1%.
+
+A faster ``ibias`` was tried first and not kept: 40 uA from the bandgap into
+an input diode and cascode of 192 units brought the DAC within 0.1% 1.5 to
+3.1 us after ``en`` (dac_start bench, sim runs of 79f04a8), but the line's
+wider bandwidth passed more of the bias's noise, and the jitter bench at tt
+gave 9.03 ps in band with 4.30 ps from the DAC and its bias (sim run of
+79f04a8), against 8.27 ps and 2.71 ps on the 10 uA bias of this release (sim run).
 
 The model's DAC gives no current for a dead time after ``en`` and then rises
 in first order. The model bench fits both from the same run at its corner, so
-lock_time covers the bias start. The model's cold start then locks within
-25.5 us at the three corners.
+lock_time covers the bias start.
