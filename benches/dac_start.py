@@ -94,7 +94,7 @@ def counted_from(time, ready, level, cycles):
     raise BenchError(f"no high run of {cycles} reference cycles")
 
 
-def analyse(data, vdd, settle_cycles=BIAS_SETTLE):
+def analyse(data, vdd):
     """Times after en of the counted readies, the first counted window and the DAC's settling,
     and the DAC's largest deviation from its settled value from that window on."""
     missing = [name for name in ("time", "i(vsense)", "v(bg_ready)", "v(reg_ready)") if name not in data]
@@ -112,9 +112,9 @@ def analyse(data, vdd, settle_cycles=BIAS_SETTLE):
 
     held = SYNC_CYCLES + READY_HOLD
     bandgap = counted_from(time, data["v(bg_ready)"], vdd / 2, held)
-    regulator = counted_from(time, data["v(reg_ready)"], vdd / 2, held + settle_cycles)
+    regulator = counted_from(time, data["v(reg_ready)"], vdd / 2, held + BIAS_SETTLE)
     counted = max(regulator, bandgap + held / REFERENCE)
-    opening = counted + (held + settle_cycles + FIRST_WINDOW_CYCLES) / REFERENCE
+    opening = counted + (held + BIAS_SETTLE + FIRST_WINDOW_CYCLES) / REFERENCE
     if opening >= FINAL[0]:
         raise BenchError(f"the first counted window opens at {opening * 1e6:.2f} us, inside the settled window")
 

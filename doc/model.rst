@@ -38,7 +38,7 @@ with ``reg_gain`` = 1 + R1/R2, ``reg_vs_v`` the voltage that the amplifier holds
 DAC
 ~~~
 
-The current is ``dac_offset_a`` plus ``dac_therm_cell_a`` for every thermometer line that is low and 2^j ``dac_binary_lsb_a`` for every binary line j that is low, times the share of its bias that has come up. After ``en`` rises that share is 0 for ``dac_start_delay_s`` and then 1 - exp(-(t - ``dac_start_delay_s``)/``dac_start_tau_s``), with t from the rise of ``en``, updated at least every tenth of the time constant; it returns to 0 when ``en`` falls. The two parameters are a fit to the tail of the DAC current's start on transistors (idac page, ``dac_start`` bench), through its last excursions beyond 1% and 0.1%, so the model's DAC comes within 0.1% when the transistors' does, and the model's cold start covers the bias start. Before that instant the transistor current first overshoots, which the model leaves out; the sequencer holds the search until after it.
+The current is ``dac_offset_a`` plus ``dac_therm_cell_a`` for every thermometer line that is low and 2^j ``dac_binary_lsb_a`` for every binary line j that is low, times the share of its bias that has come up. After ``en`` rises that share is 0 for ``dac_start_delay_s`` and then 1 - exp(-(t - ``dac_start_delay_s``)/``dac_start_tau_s``), with t from the rise of ``en``, updated at least every tenth of the time constant; it returns to 0 when ``en`` falls. The two parameters fit the DAC current's start on transistors (idac page, ``dac_start`` bench): the model's DAC first reaches half its current and last leaves 0.1% of it when the transistors' does, so the model's cold start covers the bias start. Between those instants the transistor current can overshoot, which the model leaves out, and the sequencer holds the search until after both.
 
 Ring
 ~~~~

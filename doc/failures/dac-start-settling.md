@@ -39,4 +39,8 @@ gave 9.03 ps in band with 4.30 ps from the DAC and its bias (sim run of
 
 The model's DAC gives no current for a dead time after ``en`` and then rises
 in first order. The model bench fits both from the same run at its corner, so
-lock_time covers the bias start.
+lock_time covers the bias start. The fit first went through the run's last 1%
+and 0.1% excursions; on the final bias that put the rise before ``en`` at tt
+(dac_start bench, sim run), because the current overshoots and then settles
+slowly, so the fit now goes through its first crossing of half the settled
+current and its last 0.1% excursion.
