@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Tuning range and DAC step on the whole netlist, run by signoff as the bench `tuning`."""
+"""Tuning range and DAC step on the whole netlist, run by signoff as the bench `tuning`,
+and with --crossed as `tuning_crossed`, on the kit's passives of the opposite extreme."""
 
+import copy
+import re
 import sys
 import time as clock
 from pathlib import Path
@@ -9,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import tempco  # noqa: E402
 import toplevel  # noqa: E402
 
 CODES = 4096
@@ -25,6 +29,69 @@ CEILING_HOLD = FIRST_HOLD
 HOLDS = 3
 DIODE_POINTS = 2000
 TAIL = 15e-9
+# passives against transistors: fast transistors with the kit's worst-case resistor, capacitor
+# and bipolar sections and slow ones with the best case, each with the wire scale that the
+# specification's corners pair with those passives
+CROSSED = {"ff": ("wcs", 1.1), "ss": ("bcs", 0.9)}
+# at ff, 125 C and wcs passives the rail dips 27 mV as the ring starts at code 4095 and comes
+# back within 0.2 mV of its running level only about 26 ns later, so the window starts later
+CROSSED_SETTLE = 40e-9
+# the temperatures of the specification's ss and ff corners, where the start point is found
+WALK_ORIGIN = {"ss": 125, "ff": -40}
+
+
+def crossed(corner):
+    """The corner with its passive sections and wire scale swapped for the opposite extreme's."""
+    process = toplevel.environment("SIGNOFF_PROCESS")
+    if process not in CROSSED:
+        raise toplevel.BenchError(f"process {process} has no crossing of passives against transistors")
+    section, scale = CROSSED[process]
+    text = corner.header.read_text()
+    text, sections = re.subn(r"\b(res|cap|hbt)_(typ|bcs|wcs)", rf"\1_{section}", text)
+    text, scales = re.subn(r"^\.param wire_scale=\S+", f".param wire_scale={scale}", text, flags=re.M)
+    if sections != 3 or scales != 1:
+        raise toplevel.BenchError(f"the header holds {sections} passive sections and {scales} wire scales, not 3 and 1")
+    variant = copy.copy(corner)
+    variant.header = corner.folder / "crossed_header.spice"
+    variant.header.write_text(text)
+    variant.name = f"{corner.name} with {section} passives"
+    variant.settle = CROSSED_SETTLE
+    variant.crossing = section
+    return variant
+
+
+def at_temperature(corner, temp):
+    condition = copy.copy(corner)
+    condition.suffix = f"crossed_{tempco.tag(round(temp))}c"
+    condition.header = corner.folder / f"{condition.suffix}_header.spice"
+    condition.header.write_text(tempco.replace_line(corner.header.read_text(), r"\.temp\s+\S+", f".temp {temp:g}"))
+    condition.name = f"{corner.name} at {temp:g} C"
+    return condition
+
+
+def start(corner):
+    """Nodesets of the start point at the tt code, for every free run.
+
+    At ss, bcs passives and -40 or 27 C gmin and source stepping found no
+    operating point of the whole deck, so a crossed corner that fails is
+    reached from its process corner's own temperature in the temperature
+    steps of the tempco bench.
+    """
+    try:
+        return toplevel.start_point(corner, toplevel.FIRST_CODE)
+    except toplevel.BenchError as error:
+        if corner.crossing is None:
+            raise
+        origin = WALK_ORIGIN[toplevel.environment("SIGNOFF_PROCESS")]
+        print(f"{error}; reached from {origin} C in steps instead")
+    toplevel.start_point(at_temperature(corner, origin), toplevel.FIRST_CODE)
+    point = copy.copy(corner)
+    point.guess = corner.folder / "start.nodeset"
+    own = float(toplevel.environment("SIGNOFF_TEMP"))
+    steps = max(1, int(np.ceil(abs(own - origin) / tempco.TEMP_STEP - 1e-9)))
+    for step in range(1, steps + 1):
+        point = tempco.settle(at_temperature(corner, origin + step * (own - origin) / steps), toplevel.FIRST_CODE, point)
+    return toplevel.ITERATIONS + f".include {point.guess}\n"
 
 
 def code_lines():
@@ -255,17 +322,22 @@ def free_running(corner, name, code, guess):
     fallback, the transient operating point, has no bound and ran for half an
     hour at code 1651 at tt.
     """
-    stop = toplevel.RAIL_SETTLE + toplevel.REFERENCE_START + 1 / toplevel.REFERENCE + TAIL
+    settle = corner.settle
+    stop = settle + toplevel.REFERENCE_START + 1 / toplevel.REFERENCE + TAIL
     vectors = ["v(xdut.xcore.p0)", "v(xdut.xcore.n0)", "v(ref)", "v(xdut.vreg)", *toplevel.STROBES]
     points = toplevel.run_ngspice(corner, name, toplevel.deck(corner, 0.0, toplevel.NEVER,
                                                              guess + toplevel.static_code(code))
                                   + toplevel.transient(stop, vectors, name, toplevel.NEWTON_ONLY))
     data = measure.read_wrdata(corner.folder / f"{name}.txt")
     found = toplevel.edges(corner, data)
-    start = found["reference"][found["reference"] > toplevel.RAIL_SETTLE][0]
+    start = found["reference"][found["reference"] > settle][0]
     stop = start + 1 / toplevel.REFERENCE
-    toplevel.settled(corner, name, data, start, stop)
-    return measure.mean_frequency(found["rising"], start, stop), points
+    frequency = measure.mean_frequency(found["rising"], start, stop)
+    try:
+        toplevel.settled(corner, name, data, start, stop)
+    except toplevel.BenchError as error:
+        raise toplevel.BenchError(f"{error}, where the ring ran at {frequency / 1e6:.3f} MHz") from error
+    return frequency, points
 
 
 class Runs:
@@ -356,6 +428,12 @@ def main():
     started = clock.time()
     try:
         corner = toplevel.Corner()
+        corner.settle = toplevel.RAIL_SETTLE
+        corner.crossing = None
+        if sys.argv[1:] == ["--crossed"]:
+            corner = crossed(corner)
+        elif sys.argv[1:]:
+            raise toplevel.BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
         currents, rail, holds, extrapolated, beyond, superposition = transfer(corner)
         print(f"DC transfer of {CODES} codes: {currents[0] * 1e9:.2f} nA at code 0, "
               f"{currents[-1] * 1e6:.2f} uA at code {CODES - 1}, vreg {rail.min():.4f} to {rail.max():.4f} V, "
@@ -367,12 +445,13 @@ def main():
         if len(backwards):
             print(f"the DAC current falls at {len(backwards)} codes, first from {backwards[0]} to {backwards[0] + 1}")
 
-        runs = Runs(corner, toplevel.start_point(corner, toplevel.FIRST_CODE))
+        runs = Runs(corner, start(corner))
         codes = np.array(choose(currents, runs))
         frequencies = np.array([runs.frequency[code] for code in codes])
         frequency, steps = measure.tuning_steps(currents, codes, frequencies)
         worst, worst_code = measure.worst_step(frequency, steps, RANGE_LOW, RANGE_HIGH)
-        target = measure.code_at(frequency, toplevel.TARGET_HZ)
+        # no code reaches 400 MHz where the top code runs slower, and the range rows still take their figures
+        target = measure.code_at(frequency, toplevel.TARGET_HZ) if frequency[-1] >= toplevel.TARGET_HZ else None
 
         # a drawn ring against the schematic ring with its wire estimates, at the run nearest the loop's current
         ratio = None
@@ -394,7 +473,10 @@ def main():
     print(f"fmax_mhz = {frequencies.max() / 1e6:.3f}")
     print(f"f4095_mhz = {top / 1e6:.3f}")
     print(f"step_pct = {worst:.4f}")
-    print(f"code_400mhz = {target:.1f}")
+    if target is None:
+        print(f"no code reaches {toplevel.TARGET_HZ / 1e6:.0f} MHz")
+    else:
+        print(f"code_400mhz = {target:.1f}")
     print(f"iosc4095_ua = {currents[-1] * 1e6:.2f}")
     if ratio is not None:
         print(f"extracted_ratio = {ratio:.4f}")

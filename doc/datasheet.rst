@@ -6,7 +6,7 @@ Datasheet of the ``ring_multiplier`` IP: the analog macro ``ring_multiplier`` (`
 Description
 -----------
 
-The IP is an eight-phase clock source for the mixed-signal blocks of an SoC. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45 degrees apart, 250 to 450 MHz, with 400 MHz at N = 8. It runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 125 C on the kit's low-voltage devices.
+The IP is an eight-phase clock source for the mixed-signal blocks of an SoC. It multiplies a 50 MHz reference by an integer N from 5 to 9 and delivers eight phases 45 degrees apart, 250 to 450 MHz, with 400 MHz at N = 8. It runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 125 C on the kit's low-voltage devices. Where fast transistors meet the kit's worst-case resistors and capacitors the range falls short: the DAC's top code reaches 432.3 MHz at -40 C and 396.7 MHz at 125 C on the schematic, so N = 9 cannot be reached there, and at 125 C neither can N = 8 (tuning_crossed bench, sim runs of this release, tuning page).
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Sections II.2 to II.4): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator whose rail follows process and temperature as the ring needs. A current-mode bandgap biases the DAC and the regulator and provides the regulator's NTAT trim current.
 

@@ -222,3 +222,8 @@ The releases that built the logic, the model and the jitter budget and drew the 
      - serious
      - Fixed: 10 uA cascode-bias copy, 256-cycle settling count before the search.
      - dac_start row, nine points; lock_time with the fitted start.
+   * - R29
+     - ff transistors, wcs passives: code 4095 gives 432 MHz at -40 C, 397 MHz at 125 C.
+     - serious
+     - Open: the replicas' current follows rppd, and the ring is rail-bound at ff, 125 C.
+     - tuning_crossed rows.

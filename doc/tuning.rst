@@ -88,6 +88,30 @@ bench time (s)                    809       424       824
 
 The extracted ring runs about 20% faster than the schematic ring at the same code and rail. That regulator's rail, fitted again so that 400 MHz still takes 334.6 uA at tt, is 63 mV lower at ss_hot, and there code 4095 reaches only 452.2 MHz, so range_high misses at ss_hot. With fmax below 470 MHz the bench runs only the bottom and top codes, so ``code_400mhz`` and ``step_pct`` at ss_hot come from those two runs; the loop bench's own free runs put 400 MHz at code 1987. The DAC's full scale at ss_hot is 778 uA, flat in its output voltage to well above the ring diode's, so more rail or a stronger ring at the top of its current, not the DAC, would lift fmax there. Neither has been made yet.
 
+Passives against transistors
+----------------------------
+
+The bench ``tuning_crossed`` is the same script with ``--crossed``. It swaps the corner's resistor, capacitor and bipolar sections for the opposite extreme's, and its wire scale with them, so it runs ff transistors with the wcs sections and 1.1 times the wire estimates, and ss transistors with the bcs sections and 0.9 times. It runs at -40 and 125 C at each of the two process corners, at the corner's own supply. The rows range_low_crossed, range_high_crossed and dac_step_crossed hold its figures to the limits of range_low, range_high and dac_step.
+
+Two things differ from the bench at the corners. The frequency is taken over the reference cycle from 42 ns, because at ff, wcs and 125 C the rail dips 27 mV as the ring starts at code 4095 and comes back within 0.2 mV only about 26 ns later. At ss, bcs and -40 C gmin and source stepping find no operating point of the whole deck at -40 or at 27 C, so a crossing whose start point fails is reached from its process corner's own temperature (125 C at ss, -40 C at ff) in the tempco bench's steps of at most 25 K. Where no code reaches 400 MHz the bench prints no ``code_400mhz``.
+
+The figures below are schematic results of ``signoff sim -j 4 signoff/ring_multiplier.toml tuning_crossed --corner ss_hot,ff_cold --at temp=-40,125`` on this release (run "sim"), with the two points marked by an asterisk run again alone, with ``--corner ff_cold --at temp=125`` and ``--corner ss_hot --at temp=-40``, after the bench's last change. The bench took 7 and 9 minutes at ff and 14 and 12 minutes at ss, at -40 and 125 C, with up to five other runs side by side.
+
+================================  ==========  ==========  ==========  ==========
+Figure                            ff, -40 C   ff, 125 C*  ss, -40 C*  ss, 125 C
+================================  ==========  ==========  ==========  ==========
+passives                          wcs         wcs         bcs         bcs
+fmin_mhz (at fmin_code)           166.3       219.4       78.0        163.2
+fmin_code                         619         469         405         404
+fmax_mhz = f4095_mhz              **432.3**   **396.7**   648.8       555.4
+step_pct                          0.041       0.046       0.163       0.243
+code_400mhz                       3512.5      none        1399.9      1093.8
+iosc4095_ua                       782.5       789.0       948.3       942.7
+vreg in the DC sweep (V)          0.712       0.606       0.964       0.879
+================================  ==========  ==========  ==========  ==========
+
+With fast transistors and worst-case passives the top code misses 470 MHz at both temperatures, so a ratio of 9 cannot be reached, and at 125 C no code reaches 400 MHz, so the search at N = 8 ends at code 4095 with cal_fail. The row range_high_crossed stands in ``signoff/pending``. The rail is 26 mV lower at -40 C and 30 mV lower at 125 C than with the best-case passives (0.738 V in the tuning bench at ff_cold, 0.636 V in the regulator bench at ff and 125 C), because the regulator's replicas run on mirrors of the bandgap's current, which the rppd resistors set, and at ff and 125 C the ring on that rail is bound by the rail rather than its current: 3.8 times the current of code 1080 gives 1.29 times its frequency. The attempts and what a mend needs are in the failure note on the passive crossing.
+
 Limitations
 -----------
 

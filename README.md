@@ -4,7 +4,7 @@ This IP is an eight-phase clock source for the mixed-signal blocks of an SoC on 
 
 The oscillator is the PVT-compensated ring of Kavala et al. ("A PVT-compensated 2.2 to 3.0 GHz Digitally Controlled Oscillator for All-Digital PLL", Section II.3): four differential current-starved stages with cross-coupled latch inverters, tuned by a 12-bit segmented PMOS current DAC and run from a PT-counteracting regulator. The ring runs at about 335 uA on a 0.80 V rail at tt, where both its current and its rail set its speed, and the regulator moves the rail with process and temperature as the ring needs (Section II.4 of the same paper). Every rising reference edge fires a short pulse into an NMOS switch across stage 0, which pulls the ring's phase onto the reference. A frequency tracking loop keeps the free-running frequency at N times the reference, so that injection has nothing systematic to correct. Two sense-amplifier samplers, clocked at the instant where injection makes no correction, tell whether stage 0 arrived early or late and on which of its two crossings the ring is held. A digital integrator at the reference rate steps the DAC from that signed decision.
 
-The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate, the locked output's phase noise integrated over the specification's band, comes within 0.3 ps of the specification's 8 ps at tt with a regulator whose upper divider resistor is bypassed by 10 pF, and the injection pulse's width follows a copy of the ring's tail current, so that it holds its window at the three corners. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
+The ring with its injection switch is drawn by a KLayout script from the kit's PCells, passes DRC and LVS and is extracted in its own configuration. The extracted ring runs about 20% faster than its schematic, and in the loop with a regulator fitted to it three rows that the schematic meets were missed (range_high at ss_hot, the rail table at ff and 125 C, the model's agreement at tt), so the models configuration still simulates the schematic ring. On the schematic the frequency at a fixed code moves by at most 3.3% over -40 to 125 °C at every process corner, against the specification's 4%, and over 1.14 to 1.26 V by 0.4 to 0.5% at tt and ss_hot but 1.6% at ff_cold, against 1%. The loop holds lock at tt in the loop bench's settling run fitted to ten reference cycles on transistors (with the drawn ring also at ss_hot); at ff_cold the timing detector's offset walks the code off its target. The logic (APB registers, sequencer, code search, tracking and lock detection) is built in SystemVerilog and routed by the kit's stock OpenROAD flow with no violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate, C bring-up code starts it and handles its failures on the model through DPI, and the real-number model of every analog block runs its cold start from reset to lock at every corner within the specification's 40 us, with its parameters taken from transistor runs at that corner. The random-jitter estimate, the locked output's phase noise integrated over the specification's band, comes within 0.3 ps of the specification's 8 ps at tt with a regulator whose upper divider resistor is bypassed by 10 pF, and the injection pulse's width follows a copy of the ring's tail current, so that it holds its window at the three corners. The phase spacing, the reference spur, the samplers' load step, the lock at ss_hot and ff_cold, the jitter, the range with fast transistors and worst-case passives and the drawn ring in the loop are still open; `signoff/pending` lists every one with its best figure.
 
 ## Block diagram
 
@@ -111,6 +111,14 @@ Every figure below comes from ngspice or from the real-number model, and each na
 
 Figures in bold miss their limit. The schematic column's misses stand in `signoff/pending`; the extracted column's misses of range_high, rail_table and model_agreement keep the drawn ring out of the loop (pending row drawn_ring). The tuning bench's 400 MHz code at ss_hot is interpolated between codes 1848 and 4095, because with fmax under 470 MHz the bench runs only the bottom and top codes besides; the loop bench's own free runs put it at 1987.
 
+The range with the kit's passives against the transistors, from the bench `tuning_crossed` (tuning page), which runs the tuning bench with the opposite extreme's resistor, capacitor and bipolar sections and wire scale at -40 and 125 C: ff with wcs passives at 1.26 V and ss with bcs passives at 1.14 V. Schematic, sim runs of this release (`signoff sim -j 4 signoff/ring_multiplier.toml tuning_crossed --corner ss_hot,ff_cold --at temp=-40,125`, with ff at 125 C and ss at -40 C run again alone after the bench's last change). With fast transistors and worst-case passives a ratio of 9 cannot be reached, and at 125 C no code reaches 400 MHz (failure note on the passive crossing).
+
+| row | figure | limit | ff, wcs, -40 / 125 C | ss, bcs, -40 / 125 C |
+|---|---|---|---|---|
+| range_low_crossed | tuning_crossed.fmin_mhz | at most 240 MHz | 166.3 / 219.4 | 78.0 / 163.2 |
+| range_high_crossed | tuning_crossed.fmax_mhz | at least 470 MHz | **432.3 / 396.7** | 648.8 / 555.4 |
+| dac_step_crossed | tuning_crossed.step_pct | at most 2% | 0.041 / 0.046 | 0.163 / 0.243 |
+
 Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 108 / 138 / 88 ps (80 to 150 ps, injpulse bench, sign-off run of 81bb2d0), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), flow_setup 1.323 ns, flow_hold 0.096 ns and flow_violations 0 (flow bench, routed logic with its OpenRCX extraction, `.ci/run` of 502f12e), and the bandgap and DAC rows below.
 
 The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd: the regulator rows from the sign-off run of 81bb2d0 (`.ci/run` on a clean clone, whose regulator is the one of this release), the rail rows from the rail bench on the extracted ring at 334.6 uA on the netlists of 558ca68, the bandgap rows from the sign-off run of the release before, whose bandgap is unchanged, and the DAC and DAC start rows from sim runs of this release (`signoff sim -j 3 signoff/ring_multiplier.toml BENCH --corner CORNER` for each corner):
@@ -152,7 +160,7 @@ The model bench (model page) runs the model's cold start from reset at N = 5, 8 
 
 All four of the specification's faults are built, each a deliberate test bug in a patch applied to a copy. `tests/faults/dac_binary_lines_swapped.patch` crosses the gate lines of the DAC's two largest binary switches, so the step from code 2399 to 2400 goes 31 units down instead of one up, and the dac_corners row fails at every process corner. `tests/faults/dac_bias_mirror_short.patch` gives the DAC's bias mirror in the bandgap two fingers where its reference has three, which drops the DAC's full scale to two thirds, so the model's cold start at N = 9 ends in cal_fail at ss_hot and lock_time fails. `tests/faults/lock_ignores_div_count.patch` stops the lock detector from checking one div edge a reference cycle once locked, and the logic bench's case of a ring stepped 2% off its frequency then fails. `tests/faults/ring_dummy_left_out.patch` leaves the dummy switch of stage 2 out of the drawing, so node p2 and n2 lose a source and drain, and LVS of the drawn ring fails while DRC still passes.
 
-Bench minutes a corner in the extracted sim runs, with eight to ten benches side by side, at tt, ss_hot and ff_cold: loop 21.2, 16.6 and 23.0; injection 21.3, 13.1 and 23.5; tuning 13.6, 7.1 and 13.8; model 9.6, 7.7 and 10.1; tempco 5.0, 7.5 and 9.8; supply 5.5, 7.9 and 9.5; divider 7.7, 6.8 and 7.6; rail 8.9, 6.5 and 10.1 for its three temperatures; jitter 10.4 at tt; the ring bench 0.8 to 1.2 minutes a mismatch sample.
+Bench minutes a corner in the extracted sim runs, with eight to ten benches side by side, at tt, ss_hot and ff_cold: loop 21.2, 16.6 and 23.0; injection 21.3, 13.1 and 23.5; tuning 13.6, 7.1 and 13.8; tuning_crossed (schematic, with up to five other runs) 7 and 9 at ff and 14 and 12 at ss, at -40 and 125 C; model 9.6, 7.7 and 10.1; tempco 5.0, 7.5 and 9.8; supply 5.5, 7.9 and 9.5; divider 7.7, 6.8 and 7.6; rail 8.9, 6.5 and 10.1 for its three temperatures; jitter 10.4 at tt; the ring bench 0.8 to 1.2 minutes a mismatch sample.
 
 ## Tools
 
