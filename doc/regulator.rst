@@ -20,7 +20,7 @@ A 10 pF MIM capacitor (``xff``) is placed across R1, from ``vreg`` to the tap, t
 
 The bandgap sinks Intat from the ``intat`` pin. The pin is the source of an NMOS cascode whose gate follows half the supply change, and a PMOS mirror of 5:6 sources 1.2 Intat into the tap. The cascode cancels the bandgap's supply dependence of Intat, which would otherwise move vreg by several millivolts over the supply range. Sourcing the current into the tap gives equation 5 its minus sign.
 
-``ready`` comes from a separate comparator on a copy of the divider at ten times its resistance, with a tenth of the NTAT and offset currents and no capacitor. Its tap sits 0.9 mV below ``sense``, at which the loop holds the main tap, at the target (tt, 27 C), and its upper resistor is split so that a node ``mark`` sits about 11 mV above the copy's tap, which corresponds to 5% of ``vreg``. The copy is needed because the main tap follows ``vreg`` at once through ``xff`` while the capacitor's charge still lags, so a mark on the main divider rose with the tap while ``vreg`` was at 42% of its target (failure note on ready with the feed-forward capacitor). A PMOS pair compares ``mark`` with ``sense``, a common-source stage and an inverter restore the swing, and a NAND with ``en`` and an inverter drive ``ready``. ``ready`` is therefore high while ``vreg`` is above about 95% of its target. With ``en`` low a PMOS holds the pass gate at vdd and ``ready`` is low.
+``ready`` comes from a separate comparator on a copy of the divider at ten times its resistance, with a tenth of the NTAT and offset currents and no capacitor. Its tap sits 0.9 mV below ``sense``, at which the loop holds the main tap, at the target (tt, 27 C), and its upper resistor is split so that a node ``mark`` sits about 11 mV above the copy's tap, which corresponds to 5% of ``vreg``. The copy is needed because the main tap follows ``vreg`` at once through ``xff`` while the capacitor's charge still lags, so a mark on the main divider rose with the tap while ``vreg`` was at 42% of its target (failure note on ready with the feed-forward capacitor). A PMOS pair compares ``mark`` with ``sense``, a common-source stage and an inverter restore the swing, and a NAND with ``en`` and an inverter drive ``ready``. ``ready`` therefore rises once ``vreg`` is within about 5% of its target. While the rail rises it can pulse high earlier, so the logic counts it only after 16 reference cycles high. With ``en`` low a PMOS holds the pass gate at vdd and ``ready`` is low.
 
 At start-up R1 alone would take 2 to 3 us to charge ``xff``. Until ``ready`` rises, an NMOS switch driven by the NAND's output (``readyb``) therefore draws 10 uA, a mirror of the cascode bias, from the tap. The loop holds the tap, so the current charges ``xff`` and ``vreg`` rises at about 1 V/us. The switch opens when ``ready`` rises, and R1 settles the last 5% without overshoot. The switch's gate is driven from the full-swing ``readyb``, because a gate on the comparator's common-source output let it lift ``vreg`` by 3 mV at ff and 125 C.
 
@@ -36,7 +36,7 @@ en       input      active high, vdd logic
 ibias    input      PMOS diode from vdd, the bandgap sinks 10 uA
 intat    input      NMOS cascode source, the bandgap sinks the NTAT current (trim 1000 typical)
 vreg     output     ring rail, 0.64 to 0.93 V over process and temperature, 0.1 to 2 mA
-ready    output     vdd logic, high while vreg is within 5% of its target
+ready    output     vdd logic, rises once vreg is within about 5% of its target, can pulse high earlier while the rail rises
 =======  =========  ============================================================================
 
 Sizing

@@ -62,7 +62,7 @@ Each block has a design page under `doc/`, and each design failure met on the wa
 | early | output | ref, vdd | stage 0 crossed before the sampling instant |
 | crossing | output | ref, vdd | which crossing of stage 0 injection holds |
 | bg_ready | output | vdd logic | bandgap current is up |
-| reg_ready | output | vdd logic | vreg within 5% of its target |
+| reg_ready | output | vdd logic | rises once vreg is within about 5% of its target, and can pulse high earlier while the rail rises, so the logic counts it only after 16 reference cycles high |
 
 ## Views
 
