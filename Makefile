@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODELS := signoff/ring_multiplier.toml
 DRAWN := $(filter-out $(MODELS),$(CONFIGS))
 
-.PHONY: all rtl model deps test unit sw-test signoff loop ring-mismatch flow plots layout layout-plot clean
+.PHONY: all rtl model deps test unit sw-test signoff loop ring-mismatch ring-headroom flow plots layout layout-plot clean
 
 all: rtl model
 
@@ -64,6 +64,10 @@ loop: all deps
 # ring core at tt with mismatch on one device group at a time, two ngspice runs at once, into build/ring_mismatch
 ring-mismatch: deps
 	$(PYTHON) benches/ring_mismatch.py
+
+# the top of the range on an ideal rail that holds 400 MHz at the design current, into build/ring_headroom
+ring-headroom: deps
+	$(PYTHON) benches/ring_headroom.py
 
 # the logic through the stock OpenROAD flow, into build/flow
 flow:

@@ -225,5 +225,5 @@ The releases that built the logic, the model and the jitter budget and drew the 
    * - R29
      - ff transistors, wcs passives: code 4095 gives 432 MHz at -40 C, 397 MHz at 125 C.
      - serious
-     - Open: the replicas' current follows rppd, and the ring is rail-bound at ff, 125 C.
-     - tuning_crossed rows.
+     - Open: replicas follow rppd; on an ideal rail the ring tops at 1.155 times 400 MHz.
+     - tuning_crossed rows; ``make ring-headroom``.

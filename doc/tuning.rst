@@ -110,7 +110,7 @@ iosc4095_ua                       782.5       789.0       948.3       942.7
 vreg in the DC sweep (V)          0.712       0.606       0.964       0.879
 ================================  ==========  ==========  ==========  ==========
 
-With fast transistors and worst-case passives the top code misses 470 MHz at both temperatures, so a ratio of 9 cannot be reached, and at 125 C no code reaches 400 MHz, so the search at N = 8 ends at code 4095 with cal_fail. The row range_high_crossed stands in ``signoff/pending``. The rail is 26 mV lower at -40 C and 30 mV lower at 125 C than with the best-case passives (0.738 V in the tuning bench at ff_cold, 0.636 V in the regulator bench at ff and 125 C), because the regulator's replicas run on mirrors of the bandgap's current, which the rppd resistors set, and at ff and 125 C the ring on that rail is bound by the rail rather than its current: 3.8 times the current of code 1080 gives 1.29 times its frequency. The attempts and what a mend needs are in the failure note on the passive crossing.
+With fast transistors and worst-case passives the top code misses 470 MHz at both temperatures, so a ratio of 9 cannot be reached, and at 125 C no code reaches 400 MHz, so the search at N = 8 ends at code 4095 with cal_fail. The row range_high_crossed stands in ``signoff/pending``. The rail is 26 mV lower at -40 C and 30 mV lower at 125 C than with the best-case passives (0.738 V in the tuning bench at ff_cold, 0.636 V in the regulator bench at ff and 125 C), because the regulator's replicas run on mirrors of the bandgap's current, which the rppd resistors set, and at ff and 125 C the ring on that rail is bound by the rail rather than its current: 3.8 times the current of code 1080 gives 1.29 times its frequency. The attempts and what a mend needs are in the failure note on the passive crossing. ``make ring-headroom`` gives the top of the range on an ideal rail that holds 400 MHz at the design current, at every process corner and crossing (README).
 
 Limitations
 -----------

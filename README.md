@@ -119,6 +119,24 @@ The range with the kit's passives against the transistors, from the bench `tunin
 | range_high_crossed | tuning_crossed.fmax_mhz | at least 470 MHz | **432.3 / 396.7** | 648.8 / 555.4 |
 | dac_step_crossed | tuning_crossed.step_pct | at most 2% | 0.041 / 0.046 | 0.163 / 0.243 |
 
+The top of the range on an ideal rail, from `make ring-headroom` (`benches/ring_headroom.py`): the ring core with all its loads on a fixed rail and a fixed current, at each process corner's own supply and passives and at the crossings. A secant finds the rail that holds 400 MHz at the design current of 334.6 uA, and the ring then runs on that rail at the DAC's code 4095 current for its resistor section (the lowest iosc4095_ua of the tuning benches with that section). Schematic, `make ring-headroom` on this release (270 s on four threads):
+
+| Process | Passives | vdd (V) | Temp (C) | Rail of 400 MHz at 334.6 uA | Top current (uA) | Top frequency on that rail | Top over 400 MHz | Runs |
+|---|---|---|---|---|---|---|---|---|
+| tt | typ | 1.20 | -40 | 0.8357 V | 853 | 538.6 MHz | 1.346 | 5 |
+| tt | typ | 1.20 | 27 | 0.7999 V | 853 | 506.8 MHz | 1.267 | 4 |
+| tt | typ | 1.20 | 125 | 0.7388 V | 853 | 477.0 MHz | 1.193 | 6 |
+| ss | wcs | 1.14 | -40 | 0.9804 V | 778 | 628.7 MHz | 1.572 | 6 |
+| ss | wcs | 1.14 | 125 | 0.8519 V | 778 | 483.5 MHz | 1.209 | 5 |
+| ff | bcs | 1.26 | -40 | 0.7360 V | 943 | 519.6 MHz | 1.299 | 5 |
+| ff | bcs | 1.26 | 125 | 0.6331 V | 943 | 472.6 MHz | 1.181 | 4 |
+| ff | wcs | 1.26 | -40 | 0.7480 V | 778 | 508.3 MHz | 1.271 | 6 |
+| ff | wcs | 1.26 | 125 | 0.6435 V | 778 | 462.1 MHz | 1.155 | 4 |
+| ss | bcs | 1.14 | -40 | 0.9325 V | 943 | 596.0 MHz | 1.490 | 5 |
+| ss | bcs | 1.14 | 125 | 0.8376 V | 943 | 495.6 MHz | 1.239 | 6 |
+
+At ff and 125 C the top is only 1.18 (bcs) and 1.155 (wcs) times 400 MHz even on the rail that holds 400 MHz exactly, because there the ring follows its rail and hardly its current. The temperature drift row allows the ring at most 4% above 400 MHz at the 27 C code, which caps the top at ff, wcs and 125 C near 1.16 times 416 MHz, about 480 MHz, on a rail held within about 10 mV of the one that holds 400 MHz. The regulator's rail there is 37 mV below it (0.6064 V in the tuning_crossed bench), so no change of the regulator or the DAC alone reaches 470 MHz at that crossing (failure note on the passive crossing).
+
 Rows that do not hold the ring, from the sign-off run of the release before unless named: pulse_width 108 / 138 / 88 ps (80 to 150 ps, injpulse bench, sign-off run of 81bb2d0), sampler_offset -0.008 / -0.007 / -0.009 ps (-5 to 5 ps), logic_bench 0 failures and logic_reset 0 unknown outputs (logic bench), flow_setup 1.323 ns, flow_hold 0.096 ns and flow_violations 0 (flow bench, routed logic with its OpenRCX extraction, `.ci/run` of 502f12e), and the bandgap and DAC rows below.
 
 The rows judged at every process corner at -40, 27 and 125 C, at the corner's own vdd: the regulator rows from the sign-off run of 81bb2d0 (`.ci/run` on a clean clone, whose regulator is the one of this release), the rail rows from the rail bench on the extracted ring at 334.6 uA on the netlists of 558ca68, the bandgap rows from the sign-off run of the release before, whose bandgap is unchanged, and the DAC and DAC start rows from sim runs of this release (`signoff sim -j 3 signoff/ring_multiplier.toml BENCH --corner CORNER` for each corner):
@@ -208,6 +226,12 @@ The ring core at tt with mismatch on one device group at a time (ring, outbufs, 
 
 ```
 make ring-mismatch
+```
+
+The top of the ring's range on an ideal rail at every process corner and crossing, four ngspice runs at a time (about 5 minutes; results under the range with the passives against the transistors):
+
+```
+make ring-headroom
 ```
 
 The layout of the ring, and its picture in `doc/ring_layout.png`:

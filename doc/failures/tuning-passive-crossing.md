@@ -29,7 +29,16 @@ Cause, in two parts:
   by its current: 3.8 times the current of code 1080 gives 1.29 times its
   frequency (308.5 MHz at code 1080, 357.2 MHz at 2106, 396.7 MHz at 4095).
   The DAC's full scale, which falls with the resistor section too, matters
-  little there.
+  little there. `make ring-headroom` (README) puts the ring core on an ideal
+  rail that holds 400 MHz at the design current of 334.6 uA and runs it at the
+  DAC's code 4095 current on that rail: at ff, wcs and 125 C that is 0.6435 V
+  and 462.1 MHz at 778 uA, 1.155 times 400 MHz, against 1.27 at tt and 27 C.
+  So even a regulator that hit that rail exactly would leave the top below
+  470 MHz. The temperature drift row lets the ring run at most 4% above
+  400 MHz at the 27 C code, which caps the top near 1.16 times 416 MHz, about
+  480 MHz, on a rail no more than about 10 mV above 0.6435 V. At ff, wcs and
+  -40 C the same run gives 508.3 MHz on 0.7480 V, so there the miss is the
+  regulator's 36 mV alone.
 
 Tried, each in a working copy with `signoff sim -j 2 signoff/ring_multiplier.toml
 tuning_crossed --corner ff_cold --at temp=-40,125`, with the free-running
@@ -47,13 +56,33 @@ and give the frequency of their code 4095 run:
    that table would take the rail, and the gain at the top, back down.
 3. Both 2 and the wider replica mirrors: 562.0 and 530.6 MHz, with the same
    shift of the rail table as 2.
+4. The rail follows the code: a sink of about iosc/600 from the regulator's
+   tap, with a fixed source from ibias that cancels it near the design
+   current (tuning_crossed at ff and tuning at tt, this time with the 42 ns
+   window, stopped after their first free runs). Code 4095 at ff and wcs ran at 513.1 MHz at -40 C and 437.6 MHz
+   at 125 C, where its rail rose only 23 mV, to 0.6294 V. At tt code 4095 ran
+   at 577.9 MHz and the rail at code 1447 sat 16 mV below the regulator's
+   0.803 V. Besides missing at 125 C, the rail follows a code step only
+   through R1 and the 10 pF across it (0.72 us), a slow part of the DAC's gain
+   that neither the tracking loop nor the model has.
+5. Other ring sizes, each on its own ideal rail (`make ring-headroom` in
+   working copies), top over 400 MHz at ff, wcs and 125 C: main NMOS 1.5 times
+   wider 1.179, main PMOS 1.5 times wider 1.165, ring tails and diode of
+   attempt 2 1.091, and ring tails 0.75 times as wide 1.238. The wider main
+   devices load the ring, so at ss, wcs and -40 C no rail gives 400 MHz at
+   334.6 uA (364.6 and 381.2 MHz at most). With the narrower tails no rail
+   gives 400 MHz at -40 C at any process corner (261.7 to 343.1 MHz at most),
+   nor at tt and 27 C.
 
-None is kept. A mend needs a replica bias that does not follow the resistor
-section, and a ring whose top at ff and 125 C is not bound by its rail on a
-new operating point (design current, rail table, regulator fit and the drawn
-ring made again), because the extracted ring is 20% faster still and already
-sits below the 0.62 V floor at ff and 125 C (failure note on the extracted
-ring's rail table).
+None is kept. The ring's top at ff and 125 C over its 400 MHz frequency is set
+by how far its design current lies above the knee where the ring stops
+following its current, and a lower current that gives headroom there starves
+it at -40 C. A mend needs a ring operating point whose top at ff and 125 C is
+at least about 1.25 times 400 MHz with every corner still reaching 400 MHz at
+-40 C, together with a regulator target that does not follow the resistor
+section; the drawn ring is then drawn again, because the extracted ring is
+20% faster still and already sits below the 0.62 V floor at ff and 125 C
+(failure note on the extracted ring's rail table).
 
 The bench itself needed two changes at the crossings. At ff, wcs and 125 C
 the rail dips 27 mV as the ring starts at code 4095 and is back within 0.2 mV
