@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
+import ring_mismatch  # noqa: E402
 import toplevel  # noqa: E402
 from toplevel import ROOT, TARGET_HZ  # noqa: E402
 
@@ -91,10 +92,9 @@ def header(folder, condition):
 
 def run(folder, condition):
     """Rail of 400 MHz at the design current, then the frequency at the DAC's top current on it."""
-    started = clock.time()
     place = folder / label(condition)
     place.mkdir(parents=True)
-    (place / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    ring_mismatch.spiceinit(place)
     corner = SimpleNamespace(name=label(condition), vdd=condition[2], folder=place,
                              netlist=folder / "cells.spice", header=header(place, condition))
 
@@ -128,7 +128,7 @@ def run(folder, condition):
     rail = found if found is not None else rails[int(np.argmax(frequencies))]
     top = ring.oscillate(corner, rail, top_current, CYCLES)["frequency"]
     return {"condition": condition, "rail": found, "best_rail": rail, "best": max(frequencies),
-            "top_current": top_current, "top": top, "runs": len(rails) + 1, "seconds": clock.time() - started}
+            "top_current": top_current, "top": top, "runs": len(rails) + 1}
 
 
 def row(result):
@@ -155,9 +155,6 @@ def main():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("".join((ROOT / "analog" / f"{cell}.spice").read_text() for cell in CELLS))
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    models = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{osdi / name}'\n" for name in models))
 
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
@@ -166,7 +163,7 @@ def main():
         print(f"ring_headroom: {error}", file=sys.stderr)
         sys.exit(1)
 
-    lines = ["| Process | Passives | vdd (V) | Temp (C) | Rail of 400 MHz at 334.6 uA | Top current (uA) "
+    lines = [f"| Process | Passives | vdd (V) | Temp (C) | Rail of 400 MHz at {DESIGN_CURRENT * 1e6:.1f} uA | Top current (uA) "
              "| Top frequency on that rail | Top over 400 MHz | Runs |",
              "|---|---|---|---|---|---|---|---|---|"]
     lines += [row(result) for result in results]
